@@ -1,0 +1,35 @@
+# qclk build
+
+KIT_NETLIST := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
+KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R INVx4_ASAP7_75t_R BUFx2_ASAP7_75t_R \
+	DFFASRHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R AND2x2_ASAP7_75t_R OR2x2_ASAP7_75t_R NAND2xp5_ASAP7_75t_R \
+	NOR2xp33_ASAP7_75t_R XOR2x1_ASAP7_75t_R XNOR2x1_ASAP7_75t_R TIEHIx1_ASAP7_75t_R TIELOx1_ASAP7_75t_R
+SCHEMATICS := $(wildcard design/*.sch)
+NETLISTS := $(patsubst design/%.sch,build/%.spice,$(SCHEMATICS))
+XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc
+
+.PHONY: all netlists symbols test clean loop
+all: netlists
+
+symbols: build/sym/.done
+
+build/sym/.done: design/sym/kit_symbol.py
+	python3 design/sym/kit_symbol.py $(KIT_NETLIST) build/sym $(KIT_CELLS)
+	touch $@
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem
+build/%.spice: design/%.sch build/sym/.done xschemrc
+	@mkdir -p build $(HOME)/.xschem
+	$(XSCHEM) -o build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+test: netlists
+	python3 -m pytest -q qclk/tests
+
+loop: netlists
+	signoff sim signoff/qclk.toml loop --corner tt
+
+clean:
+	rm -rf build

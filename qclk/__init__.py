@@ -1,0 +1,1 @@
+"""qclk measurements, fitting and noise budget"""
