@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS := $(patsubst design/%.sch,build/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc
 
-.PHONY: all netlists symbols test clean loop
+.PHONY: all netlists symbols test check clean loop
 all: netlists
 
 symbols: build/sym/.done
@@ -27,6 +27,14 @@ build/%.spice: design/%.sch build/sym/.done xschemrc
 
 test: netlists
 	python3 -m pytest -q qclk/tests
+
+# pytest, then every sign-off configuration whole
+check: netlists
+	python3 -m pytest -q qclk/tests
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
 
 loop: netlists
 	signoff sim signoff/qclk.toml loop --corner tt

@@ -71,6 +71,8 @@ def read_wrdata(path, columns):
     if not path.exists():
         raise SimError(f"{path} was not written")
     data = np.loadtxt(path, ndmin=2)
+    if not np.all(np.isfinite(data)):
+        raise SimError(f"{path} holds values that are not finite")
     if data.shape[0] < 2:
         raise SimError(f"{path} holds fewer than two points")
     # wrdata writes an x column before every vector

@@ -1,0 +1,100 @@
+"""ISF extraction tests"""
+
+import numpy as np
+import pytest
+
+from qclk.isf import IsfError, crossings, extract
+
+PERIOD = 200e-12
+RATIO = 0.01
+
+
+def kicked_cosine(isf, kicks=48, between=8, points=64):
+    """cos(omega t + phi), with phi stepped by isf(theta) * RATIO at each kick."""
+    omega = 2 * np.pi / PERIOD
+    kick_times = (np.arange(kicks) + 1) * between * PERIOD + (np.arange(kicks) / kicks + 0.013) * PERIOD
+    time = np.arange(0, (kicks + 1) * between * PERIOD + PERIOD, PERIOD / points)
+
+    phi = np.zeros_like(time)
+    total = 0.0
+    for kick in kick_times:
+        theta = np.mod(omega * kick + total, 2 * np.pi)
+        total += isf(theta) * RATIO
+        phi[time >= kick] = total
+    return time, np.cos(omega * time + phi), kick_times
+
+
+def cosine_isf(time, value, kick_times, rising=True):
+    edges = crossings(time, value, 0.0, rising)
+    return extract(edges, kick_times, RATIO * 1e-15, 1e-15, edge_phase=1.5 * np.pi if rising else 0.5 * np.pi)
+
+
+def ring_like(x):
+    return 0.1 + 0.8 * np.cos(x + 0.3) + 0.3 * np.cos(2 * x - 1.0) + 0.15 * np.cos(3 * x + 2.0)
+
+
+# cosine oscillator
+@pytest.mark.parametrize("rising", [True, False])
+def test_cosine_gives_minus_sine(rising):
+    time, value, kick_times = kicked_cosine(lambda x: -np.sin(x))
+    isf = cosine_isf(time, value, kick_times, rising)
+    error = np.max(np.abs(isf.gamma + np.sin(isf.phase)))
+    print(f"cosine, {'rising' if rising else 'falling'} edges: c0 {isf.c0:.2e} c1 {isf.c1:.4f} "
+          f"worst sample error {error:.2e}")
+    assert len(isf.gamma) == 48
+    assert error < 0.01
+    assert isf.c1 == pytest.approx(1.0, abs=0.01)
+    assert isf.angles[1] == pytest.approx(np.pi / 2, abs=0.01)
+    assert abs(isf.c0) < 0.01
+    assert isf.rms == pytest.approx(np.sqrt(0.5), rel=0.01)
+    assert isf.period == pytest.approx(PERIOD, rel=1e-6)
+
+
+def test_falling_edges_read_as_rising_are_caught():
+    time, value, kick_times = kicked_cosine(lambda x: -np.sin(x))
+    edges = crossings(time, value, 0.0, rising=False)
+    isf = extract(edges, kick_times, RATIO * 1e-15, 1e-15, edge_phase=1.5 * np.pi)
+    print(f"falling edges taken for rising: worst sample error {np.max(np.abs(isf.gamma + np.sin(isf.phase))):.2f}")
+    assert np.max(np.abs(isf.gamma + np.sin(isf.phase))) > 1.5
+
+
+# harmonics
+def test_parseval_and_dc_term():
+    time, value, kick_times = kicked_cosine(ring_like)
+    isf = cosine_isf(time, value, kick_times)
+    power = isf.coefficients[0] ** 2 / 2 + np.sum(isf.coefficients[1:] ** 2)
+    print(f"ring-like: c0 {isf.c0:.4f} c1 {isf.c1:.4f} c0/2 + sum cn^2 {power:.4f} 2 rms^2 {2 * isf.rms ** 2:.4f}")
+    assert power == pytest.approx(2 * isf.rms ** 2, rel=0.01)
+    assert isf.c0 == pytest.approx(0.2, abs=0.01)
+    assert isf.c0_ratio == pytest.approx(0.25, abs=0.015)
+    assert isf.coefficients[1:4] == pytest.approx([0.8, 0.3, 0.15], abs=0.01)
+    assert np.max(np.abs(isf.at(isf.phase) - ring_like(isf.phase))) < 0.02
+
+
+# garbled records
+def test_garbled_records_fail():
+    time, value, kick_times = kicked_cosine(ring_like)
+    edges = crossings(time, value)
+    charge, qmax = RATIO * 1e-15, 1e-15
+
+    cases = {
+        "too few edges": lambda: extract(edges[:5], kick_times[:1], charge, qmax),
+        "NaN in the waveform": lambda: crossings(time, np.where(time > 3e-9, np.nan, value)),
+        "NaN in the edges": lambda: extract(np.where(np.arange(len(edges)) == 40, np.nan, edges),
+                                            kick_times, charge, qmax),
+        "time not monotonic": lambda: crossings(time[::-1], value),
+        "edges not monotonic": lambda: extract(np.concatenate((edges[:30], edges[31:29:-1], edges[32:])),
+                                               kick_times, charge, qmax),
+        "a falling edge among rising ones": lambda: extract(
+            np.sort(np.concatenate((edges, crossings(time, value, rising=False)[50:51]))), kick_times, charge, qmax),
+        "a kick missing from the list": lambda: extract(
+            edges, np.delete(kick_times, np.argmax(np.abs(ring_like(np.arange(48) / 48 * 2 * np.pi)))),
+            charge, qmax),
+        "record ends at the last kick": lambda: extract(edges[edges < kick_times[-1] + 2 * PERIOD],
+                                                        kick_times, charge, qmax),
+        "zero charge": lambda: extract(edges, kick_times, 0.0, qmax),
+    }
+    for name, case in cases.items():
+        print(f"garbled record: {name}")
+        with pytest.raises(IsfError):
+            case()
