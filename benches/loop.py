@@ -83,7 +83,7 @@ def tune(env, folder, vdd):
     pwl = [(band, band * hold) for band in range(8)]
     bits = ""
     for bit in range(3):
-        points = " ".join(f"{t + (1e-12 if k else 0):.4g} {vdd * (band >> bit & 1)} {t + hold:.4g} {vdd * (band >> bit & 1)}"
+        points = " ".join(f"{t + (1e-12 if k else 0):.6g} {vdd * (band >> bit & 1)} {t + hold:.6g} {vdd * (band >> bit & 1)}"
                           for k, (band, t) in enumerate(pwl))
         bits += f"Vb{bit} b{bit} 0 PWL({points})\n"
     mid = vdd / 2
@@ -99,7 +99,7 @@ def tune(env, folder, vdd):
 
     # sweep the control voltage in that band
     levels = np.linspace(0.2, vdd - 0.2, 5)
-    points = " ".join(f"{k * hold + (1e-12 if k else 0):.4g} {v:.4f} {(k + 1) * hold:.4g} {v:.4f}" for k, v in enumerate(levels))
+    points = " ".join(f"{k * hold + (1e-12 if k else 0):.6g} {v:.4f} {(k + 1) * hold:.6g} {v:.4f}" for k, v in enumerate(levels))
     deck = top(vdd, band, False, extra=source + f"Vtune vctrl_drive 0 PWL({points})\n" + ring_start())
     stop = len(levels) * hold
     sim.run("tune_vctrl", deck + "\n" + transient(stop, "2p", ["v(i)"], "tune_vctrl.dat"), folder, stop, includes(env))

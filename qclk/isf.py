@@ -53,24 +53,6 @@ def _series(values, name):
     return values
 
 
-def crossings(time, value, level=0.0, rising=True):
-    """Times where value crosses level in one direction, by linear interpolation."""
-    time = _series(time, "time")
-    value = np.asarray(value, dtype=float)
-    if value.shape != time.shape:
-        raise IsfError("time and value differ in length")
-    if not np.all(np.isfinite(value)):
-        raise IsfError("the waveform holds NaN or infinite values")
-
-    above = value - level
-    if rising:
-        index = np.nonzero((above[:-1] < 0) & (above[1:] >= 0))[0]
-    else:
-        index = np.nonzero((above[:-1] > 0) & (above[1:] <= 0))[0]
-    share = above[index] / (above[index] - above[index + 1])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def phase_shifts(edges, kicks, settle_cycles=3, period=None, min_edges=3):
     """Phase of the oscillator at each kick and the phase step it caused (radians).
 

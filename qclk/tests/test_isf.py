@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from qclk.isf import IsfError, crossings, extract
+from qclk.isf import IsfError, extract
+from qclk.measure import edges as crossings
 
 PERIOD = 200e-12
 RATIO = 0.01
@@ -74,19 +75,19 @@ def test_parseval_and_dc_term():
 # garbled records
 def test_garbled_records_fail():
     time, value, kick_times = kicked_cosine(ring_like)
-    edges = crossings(time, value)
+    edges = crossings(time, value, 0.0)
     charge, qmax = RATIO * 1e-15, 1e-15
 
     cases = {
         "too few edges": lambda: extract(edges[:5], kick_times[:1], charge, qmax),
-        "NaN in the waveform": lambda: crossings(time, np.where(time > 3e-9, np.nan, value)),
+        "NaN in the waveform": lambda: crossings(time, np.where(time > 3e-9, np.nan, value), 0.0),
         "NaN in the edges": lambda: extract(np.where(np.arange(len(edges)) == 40, np.nan, edges),
                                             kick_times, charge, qmax),
-        "time not monotonic": lambda: crossings(time[::-1], value),
+        "time not monotonic": lambda: crossings(time[::-1], value, 0.0),
         "edges not monotonic": lambda: extract(np.concatenate((edges[:30], edges[31:29:-1], edges[32:])),
                                                kick_times, charge, qmax),
         "a falling edge among rising ones": lambda: extract(
-            np.sort(np.concatenate((edges, crossings(time, value, rising=False)[50:51]))), kick_times, charge, qmax),
+            np.sort(np.concatenate((edges, crossings(time, value, 0.0, rising=False)[50:51]))), kick_times, charge, qmax),
         "a kick missing from the list": lambda: extract(
             edges, np.delete(kick_times, np.argmax(np.abs(ring_like(np.arange(48) / 48 * 2 * np.pi)))),
             charge, qmax),
@@ -94,7 +95,8 @@ def test_garbled_records_fail():
                                                         kick_times, charge, qmax),
         "zero charge": lambda: extract(edges, kick_times, 0.0, qmax),
     }
+    assert issubclass(IsfError, ValueError)
     for name, case in cases.items():
         print(f"garbled record: {name}")
-        with pytest.raises(IsfError):
+        with pytest.raises(ValueError):
             case()
