@@ -58,7 +58,9 @@ def transient(stop, step, saves, data):
     return "\n".join([
         ".option method=trap",
         f".save {' '.join(saves)}",
-        f".tran {step} {stop} 0 {step}",
+        # start from zero with the given initial conditions, since the TSPC divider's
+        # dynamic nodes give the operating point no unique solution
+        f".tran {step} {stop} 0 {step} uic",
         ".control",
         "run",
         sim.MARK_END,
@@ -77,21 +79,22 @@ def frequencies(time, volts, windows, level):
 def tune(env, folder, vdd):
     """Band and control voltage for the target, from two open-loop runs of the whole top level."""
     hold = 2e-9
+    settle = 2e-9
     source = "Rref ref 0 1k\nRtune vctrl_drive xtop.vctrl 100\n"
 
     # sweep the band at mid-window
-    pwl = [(band, band * hold) for band in range(8)]
+    pwl = [(band, settle + band * hold) for band in range(8)]
     bits = ""
     for bit in range(3):
-        points = " ".join(f"{t + (1e-12 if k else 0):.6g} {vdd * (band >> bit & 1)} {t + hold:.6g} {vdd * (band >> bit & 1)}"
+        points = " ".join(f"{t + (1e-12 if k else -settle):.6g} {vdd * (band >> bit & 1)} {t + hold:.6g} {vdd * (band >> bit & 1)}"
                           for k, (band, t) in enumerate(pwl))
         bits += f"Vb{bit} b{bit} 0 PWL({points})\n"
     mid = vdd / 2
     deck = top(vdd, 0, False, driven=("b0", "b1", "b2"), extra=source + bits + f"Vtune vctrl_drive 0 {mid}\n" + ring_start())
-    stop = 8 * hold
-    sim.run("tune_band", deck + "\n" + transient(stop, "2p", ["v(i)"], "tune_band.dat"), folder, stop, includes(env))
+    stop = settle + 8 * hold
+    sim.run("tune_band", deck + "\n" + transient(stop, "4p", ["v(i)"], "tune_band.dat"), folder, stop, includes(env))
     wave = sim.read_wrdata(folder / "tune_band.dat", ["i"])
-    windows = [(band * hold + 0.8e-9, (band + 1) * hold - 0.05e-9) for band in range(8)]
+    windows = [(settle + band * hold + 0.8e-9, settle + (band + 1) * hold - 0.05e-9) for band in range(8)]
     f_mid = frequencies(wave["time"], wave["i"], windows, vdd / 2)
     for band, freq in enumerate(f_mid):
         print(f"loop: band {band} at {mid:.3f} V runs at {freq / 1e9:.3f} GHz", file=sys.stderr)
@@ -99,12 +102,13 @@ def tune(env, folder, vdd):
 
     # sweep the control voltage in that band
     levels = np.linspace(0.2, vdd - 0.2, 5)
-    points = " ".join(f"{k * hold + (1e-12 if k else 0):.6g} {v:.4f} {(k + 1) * hold:.6g} {v:.4f}" for k, v in enumerate(levels))
+    points = " ".join(f"{settle + k * hold + (1e-12 if k else -settle):.6g} {v:.4f} {settle + (k + 1) * hold:.6g} {v:.4f}"
+                      for k, v in enumerate(levels))
     deck = top(vdd, band, False, extra=source + f"Vtune vctrl_drive 0 PWL({points})\n" + ring_start())
-    stop = len(levels) * hold
-    sim.run("tune_vctrl", deck + "\n" + transient(stop, "2p", ["v(i)"], "tune_vctrl.dat"), folder, stop, includes(env))
+    stop = settle + len(levels) * hold
+    sim.run("tune_vctrl", deck + "\n" + transient(stop, "4p", ["v(i)"], "tune_vctrl.dat"), folder, stop, includes(env))
     wave = sim.read_wrdata(folder / "tune_vctrl.dat", ["i"])
-    windows = [(k * hold + 0.8e-9, (k + 1) * hold - 0.05e-9) for k in range(len(levels))]
+    windows = [(settle + k * hold + 0.8e-9, settle + (k + 1) * hold - 0.05e-9) for k in range(len(levels))]
     f_curve = frequencies(wave["time"], wave["i"], windows, vdd / 2)
     for v, freq in zip(levels, f_curve):
         print(f"loop: band {band} at {v:.3f} V runs at {freq / 1e9:.3f} GHz", file=sys.stderr)
@@ -133,26 +137,26 @@ def main():
 
     band, vctrl = tune(env, folder, vdd)
     print(f"loop: preset band {band}, vctrl {vctrl:.4f} V", file=sys.stderr)
-    preset = ring_start() + f"\n.ic v(xtop.vctrl)={vctrl:.5f}"
+    preset = ring_start() + f"\n.ic v(xtop.vctrl)={vctrl:.5f} v(xtop.xlpf.zero)={vctrl:.5f}"
 
     # find the first divider edge of the free-running ring
-    probe = 6e-9
+    probe = 8e-9
     deck = top(vdd, band, True, extra="Vref ref 0 0\n" + preset)
-    sim.run("first_edge", deck + "\n" + transient(probe, "2p", ["v(fb)"], "first_edge.dat"), folder, probe, includes(env))
+    sim.run("first_edge", deck + "\n" + transient(probe, "4p", ["v(fb)"], "first_edge.dat"), folder, probe, includes(env))
     wave = sim.read_wrdata(folder / "first_edge.dat", ["fb"])
     edges = measure.edges(wave["time"], wave["fb"], vdd / 2)
-    edges = edges[edges > 1e-9]
+    edges = edges[edges > 2e-9]
     if not len(edges):
-        raise sim.SimError("the divider gave no edge in the first 6 ns")
+        raise sim.SimError("the divider gave no edge from 2 to 8 ns")
     period = 1 / FREF
     delay = edges[0] + period / 8
 
     # close the loop a reference period after the first divider edge, fb leading by 1/8
-    cycles = int(os.environ.get("QCLK_LOOP_CYCLES", "60"))
+    cycles = int(os.environ.get("QCLK_LOOP_CYCLES", "45"))
     stop = delay + cycles * period
     deck = top(vdd, band, True, extra=reference(vdd, delay) + "\n" + preset)
     saves = ["v(ref)", "v(fb)", "v(xtop.vctrl)"]
-    sim.run("loop", deck + "\n" + transient(stop, "2p", saves, "loop.dat"), folder, stop, includes(env))
+    sim.run("loop", deck + "\n" + transient(stop, "4p", saves, "loop.dat"), folder, stop, includes(env))
     wave = sim.read_wrdata(folder / "loop.dat", ["ref", "fb", "vctrl"])
     ref_edges = measure.edges(wave["time"], wave["ref"], vdd / 2)
     fb_edges = measure.edges(wave["time"], wave["fb"], vdd / 2)

@@ -56,10 +56,10 @@ def _series(values, name):
 def phase_shifts(edges, kicks, settle_cycles=3, period=None, min_edges=3):
     """Phase of the oscillator at each kick and the phase step it caused (radians).
 
-    edges holds one crossing a cycle, all in the same direction. The edges
-    between two kicks, less the first settle_cycles after a kick, are fitted
-    with one line each, and all lines share one period (or the given one).
-    A phase advance, that is earlier edges, is a positive step.
+    edges holds one crossing a cycle, all in the same direction. The settled
+    edges before and after each kick are fitted with two parallel lines, so
+    a slow drift of the free-running period cancels. A phase advance, that
+    is earlier edges, is a positive step.
     """
     edges = _series(edges, "edge times")
     kicks = _series(kicks, "kick times")
@@ -81,44 +81,42 @@ def phase_shifts(edges, kicks, settle_cycles=3, period=None, min_edges=3):
     # sort settled edges into the windows between kicks
     bounds = np.concatenate(([-np.inf], kicks, [np.inf]))
     windows = []
-    cycle = np.arange(len(edges))
     for j in range(len(kicks) + 1):
         start = bounds[j] + (settle_cycles * typical if j > 0 else 0)
-        inside = (edges > start) & (edges < bounds[j + 1])
-        if np.count_nonzero(inside) < min_edges:
+        inside = np.flatnonzero((edges > start) & (edges < bounds[j + 1]))
+        if len(inside) < min_edges:
             where = "before the first kick" if j == 0 else f"after kick {j - 1} at {kicks[j - 1]:.4g}"
-            raise IsfError(f"only {np.count_nonzero(inside)} settled edges {where}")
+            raise IsfError(f"only {len(inside)} settled edges {where}")
         windows.append(inside)
 
-    # fit one line a window with a shared period
-    rows = sum(np.count_nonzero(w) for w in windows)
-    columns = len(windows) + (period is None)
-    design = np.zeros((rows, columns))
-    target = np.zeros(rows)
-    row = 0
-    for j, inside in enumerate(windows):
-        count = np.count_nonzero(inside)
-        design[row:row + count, j] = 1
+    # fit two parallel lines about each kick, the edge index counting cycles
+    phase, shift, periods, residuals = [], [], [], []
+    for k, kick in enumerate(kicks):
+        before, after = windows[k], windows[k + 1]
+        index = np.concatenate((before, after))
+        design = np.zeros((len(index), 3))
+        design[:len(before), 0] = 1
+        design[len(before):, 1] = 1
+        design[:, 2] = index
         if period is None:
-            design[row:row + count, -1] = cycle[inside]
-            target[row:row + count] = edges[inside]
+            solution, *_ = np.linalg.lstsq(design, edges[index], rcond=None)
         else:
-            target[row:row + count] = edges[inside] - period * cycle[inside]
-        row += count
-    solution, *_ = np.linalg.lstsq(design, target, rcond=None)
-    offsets = solution[:len(windows)]
-    fitted_period = solution[-1] if period is None else period
-    residual = target - design @ solution
+            solution, *_ = np.linalg.lstsq(design[:, :2], edges[index] - period * index, rcond=None)
+            solution = np.append(solution, period)
+        residuals.append(edges[index] - design @ solution)
+        local = solution[2]
+        phase.append(TWO_PI * np.mod((kick - solution[0]) / local, 1.0))
+        shift.append(-TWO_PI * (solution[1] - solution[0]) / local)
+        periods.append(local)
+    phase, shift = np.array(phase), np.array(shift)
 
-    steps = np.diff(offsets)
     # A kick missing from the list leaves a step inside a window.
-    if np.max(np.abs(residual)) > 0.25 * np.max(np.abs(steps)):
-        raise IsfError(f"edges stray {np.max(np.abs(residual)):.3g} from their fit, against steps of "
-                       f"{np.max(np.abs(steps)):.3g}; a kick may be missing from the list")
-
-    phase = TWO_PI * np.mod((kicks - offsets[:-1]) / fitted_period, 1.0)
-    shift = -TWO_PI * steps / fitted_period
-    return phase, shift, fitted_period
+    worst = max(np.max(np.abs(r)) for r in residuals)
+    largest = np.max(np.abs(shift)) * typical / TWO_PI
+    if worst > 0.25 * largest:
+        raise IsfError(f"edges stray {worst:.3g} from their fit, against steps of {largest:.3g}; "
+                       "a kick may be missing from the list")
+    return phase, shift, float(np.mean(periods))
 
 
 def fourier(phase, gamma, harmonics):
@@ -150,6 +148,9 @@ def periodic_rms(phase, gamma):
 
 def extract(edges, kicks, charge, qmax, edge_phase=0.0, settle_cycles=3, period=None, harmonics=12):
     """ISF from the edges of a kicked run, with delta_phi = gamma * charge / qmax.
+
+    gamma and its series c0/2 + sum cn cos(n x + angle_n) are as defined in A. Hajimiri
+    and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators", IEEE JSSC, 1998.
 
     edge_phase is the oscillator phase at the edges used, so that gamma is
     read against the waveform's own phase (3 pi / 2 for the rising zero

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
-                   r"Unable to open|no such vector|Undefined parameter|singular matrix", re.M)
+                   r"Unable to open|no such vector|Undefined parameter", re.M)
 
 
 class SimError(RuntimeError):

@@ -3,11 +3,13 @@
 import numpy as np
 import pytest
 
+from qclk import measure
 from qclk.isf import IsfError, extract
-from qclk.measure import edges as crossings
 
 PERIOD = 200e-12
 RATIO = 0.01
+CHARGE = RATIO * 1e-15
+QMAX = 1e-15
 
 
 def kicked_cosine(isf, kicks=48, between=8, points=64):
@@ -25,11 +27,6 @@ def kicked_cosine(isf, kicks=48, between=8, points=64):
     return time, np.cos(omega * time + phi), kick_times
 
 
-def cosine_isf(time, value, kick_times, rising=True):
-    edges = crossings(time, value, 0.0, rising)
-    return extract(edges, kick_times, RATIO * 1e-15, 1e-15, edge_phase=1.5 * np.pi if rising else 0.5 * np.pi)
-
-
 def ring_like(x):
     return 0.1 + 0.8 * np.cos(x + 0.3) + 0.3 * np.cos(2 * x - 1.0) + 0.15 * np.cos(3 * x + 2.0)
 
@@ -38,7 +35,8 @@ def ring_like(x):
 @pytest.mark.parametrize("rising", [True, False])
 def test_cosine_gives_minus_sine(rising):
     time, value, kick_times = kicked_cosine(lambda x: -np.sin(x))
-    isf = cosine_isf(time, value, kick_times, rising)
+    crossings = measure.edges(time, value, 0.0, rising)
+    isf = extract(crossings, kick_times, CHARGE, QMAX, edge_phase=1.5 * np.pi if rising else 0.5 * np.pi)
     error = np.max(np.abs(isf.gamma + np.sin(isf.phase)))
     print(f"cosine, {'rising' if rising else 'falling'} edges: c0 {isf.c0:.2e} c1 {isf.c1:.4f} "
           f"worst sample error {error:.2e}")
@@ -53,18 +51,19 @@ def test_cosine_gives_minus_sine(rising):
 
 def test_falling_edges_read_as_rising_are_caught():
     time, value, kick_times = kicked_cosine(lambda x: -np.sin(x))
-    edges = crossings(time, value, 0.0, rising=False)
-    isf = extract(edges, kick_times, RATIO * 1e-15, 1e-15, edge_phase=1.5 * np.pi)
-    print(f"falling edges taken for rising: worst sample error {np.max(np.abs(isf.gamma + np.sin(isf.phase))):.2f}")
-    assert np.max(np.abs(isf.gamma + np.sin(isf.phase))) > 1.5
+    crossings = measure.edges(time, value, 0.0, rising=False)
+    isf = extract(crossings, kick_times, CHARGE, QMAX, edge_phase=1.5 * np.pi)
+    error = np.max(np.abs(isf.gamma + np.sin(isf.phase)))
+    print(f"falling edges taken for rising: worst sample error {error:.2f}")
+    assert error > 1.5
 
 
 # harmonics
 def test_parseval_and_dc_term():
     time, value, kick_times = kicked_cosine(ring_like)
-    isf = cosine_isf(time, value, kick_times)
+    isf = extract(measure.edges(time, value, 0.0), kick_times, CHARGE, QMAX, edge_phase=1.5 * np.pi)
     power = isf.coefficients[0] ** 2 / 2 + np.sum(isf.coefficients[1:] ** 2)
-    print(f"ring-like: c0 {isf.c0:.4f} c1 {isf.c1:.4f} c0/2 + sum cn^2 {power:.4f} 2 rms^2 {2 * isf.rms ** 2:.4f}")
+    print(f"ring-like: c0 {isf.c0:.4f} c1 {isf.c1:.4f} c0^2/2 + sum cn^2 {power:.4f} 2 rms^2 {2 * isf.rms ** 2:.4f}")
     assert power == pytest.approx(2 * isf.rms ** 2, rel=0.01)
     assert isf.c0 == pytest.approx(0.2, abs=0.01)
     assert isf.c0_ratio == pytest.approx(0.25, abs=0.015)
@@ -75,25 +74,24 @@ def test_parseval_and_dc_term():
 # garbled records
 def test_garbled_records_fail():
     time, value, kick_times = kicked_cosine(ring_like)
-    edges = crossings(time, value, 0.0)
-    charge, qmax = RATIO * 1e-15, 1e-15
+    crossings = measure.edges(time, value, 0.0)
+    falling = measure.edges(time, value, 0.0, rising=False)
+    strongest = np.argmax(np.abs(ring_like(np.arange(48) / 48 * 2 * np.pi)))
 
     cases = {
-        "too few edges": lambda: extract(edges[:5], kick_times[:1], charge, qmax),
-        "NaN in the waveform": lambda: crossings(time, np.where(time > 3e-9, np.nan, value), 0.0),
-        "NaN in the edges": lambda: extract(np.where(np.arange(len(edges)) == 40, np.nan, edges),
-                                            kick_times, charge, qmax),
-        "time not monotonic": lambda: crossings(time[::-1], value, 0.0),
-        "edges not monotonic": lambda: extract(np.concatenate((edges[:30], edges[31:29:-1], edges[32:])),
-                                               kick_times, charge, qmax),
-        "a falling edge among rising ones": lambda: extract(
-            np.sort(np.concatenate((edges, crossings(time, value, 0.0, rising=False)[50:51]))), kick_times, charge, qmax),
-        "a kick missing from the list": lambda: extract(
-            edges, np.delete(kick_times, np.argmax(np.abs(ring_like(np.arange(48) / 48 * 2 * np.pi)))),
-            charge, qmax),
-        "record ends at the last kick": lambda: extract(edges[edges < kick_times[-1] + 2 * PERIOD],
-                                                        kick_times, charge, qmax),
-        "zero charge": lambda: extract(edges, kick_times, 0.0, qmax),
+        "too few edges": lambda: extract(crossings[:5], kick_times[:1], CHARGE, QMAX),
+        "NaN in the waveform": lambda: measure.edges(time, np.where(time > 3e-9, np.nan, value), 0.0),
+        "NaN in the edges": lambda: extract(np.where(np.arange(len(crossings)) == 40, np.nan, crossings),
+                                            kick_times, CHARGE, QMAX),
+        "time not monotonic": lambda: measure.edges(time[::-1], value, 0.0),
+        "edges not monotonic": lambda: extract(np.concatenate((crossings[:30], crossings[31:29:-1], crossings[32:])),
+                                               kick_times, CHARGE, QMAX),
+        "a falling edge among rising ones": lambda: extract(np.sort(np.append(crossings, falling[50])),
+                                                            kick_times, CHARGE, QMAX),
+        "a kick missing from the list": lambda: extract(crossings, np.delete(kick_times, strongest), CHARGE, QMAX),
+        "record ends at the last kick": lambda: extract(crossings[crossings < kick_times[-1] + 2 * PERIOD],
+                                                        kick_times, CHARGE, QMAX),
+        "zero charge": lambda: extract(crossings, kick_times, 0.0, QMAX),
     }
     assert issubclass(IsfError, ValueError)
     for name, case in cases.items():

@@ -1,0 +1,103 @@
+"""Charge pump current testbench"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from qclk import sim  # noqa: E402
+
+STEP = 0.005
+STATES = {
+    "up": {"up": 1, "dn": 0, "en": 1},
+    "dn": {"up": 0, "dn": 1, "en": 1},
+    "leak_up": {"up": 1, "dn": 0, "en": 0},
+    "leak_dn": {"up": 0, "dn": 1, "en": 0},
+}
+
+
+def log(text):
+    print(f"cpump: {text}", file=sys.stderr, flush=True)
+
+
+def main():
+    env = sim.environment()
+    vdd = float(env["vdd"])
+    folder = Path(env["dir"])
+    low, high = 0.2, vdd - 0.2
+
+    # sweep the held control node once per switch state
+    sweeps = []
+    for name, state in STATES.items():
+        levels = {"up": state["up"], "upb": 1 - state["up"], "dn": state["dn"], "dnb": 1 - state["dn"],
+                  "en": state["en"]}
+        sweeps += [f"alter v{pin}src dc = {level * vdd}" for pin, level in levels.items()]
+        sweeps += [f"dc vctrl {low} {high + STEP / 2} {STEP}", f"wrdata cpump_{name}.txt i(vctrl)"]
+    control = "\n".join(sweeps)
+
+    # write the deck
+    body = f"""
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vupsrc upsrc 0 0
+vupbsrc upbsrc 0 0
+vdnsrc dnsrc 0 0
+vdnbsrc dnbsrc 0 0
+vensrc ensrc 0 0
+
+* every control pin is held through a kit buffer
+xbup vss vdd upsrc up BUFx2_ASAP7_75t_R
+xbupb vss vdd upbsrc upb BUFx2_ASAP7_75t_R
+xbdn vss vdd dnsrc dn BUFx2_ASAP7_75t_R
+xbdnb vss vdd dnbsrc dnb BUFx2_ASAP7_75t_R
+xben vss vdd ensrc en BUFx2_ASAP7_75t_R
+
+xdut up upb dn dnb ibias vctrl en vdd vss cpump
+
+* stands in for the bias block, which sinks 10 uA from ibias in the closed loop
+ibias ibias 0 10u
+vctrl vctrl 0 {{vdd/2}}
+
+.control
+set num_threads=1
+{control}
+* the sweep value stands in for time in the end mark
+let time = v(vctrl)
+{sim.MARK_END}
+.endc
+"""
+    log(f"sweeping vctrl {low:.3f} to {high:.3f} V in {len(STATES)} states")
+    sim.run("cpump", body, folder, high, includes=(env["header"], env["netlist"]))
+
+    # read each sweep as current into the control node
+    current = {}
+    for name in STATES:
+        data = sim.read_wrdata(folder / f"cpump_{name}.txt", ["i"])
+        vctrl = data["time"]
+        # i(vctrl) flows into the source, which is the current the pump pushes out of vctrl
+        current[name] = data["i"]
+        if len(vctrl) < 2 or vctrl[-1] < high - STEP / 2:
+            raise sim.SimError(f"sweep {name} stopped at {vctrl[-1]:.3f} V")
+    iup, idn = current["up"], -current["dn"]
+    mismatch = np.abs(iup - idn) / ((iup + idn) / 2)
+    worst = int(np.argmax(mismatch))
+    log(f"worst mismatch at vctrl = {vctrl[worst]:.3f} V")
+    for level in (low, vdd / 2, high):
+        log(f"vctrl {level:.3f} V: iup {np.interp(level, vctrl, iup) * 1e6:.2f} uA, "
+            f"idn {np.interp(level, vctrl, idn) * 1e6:.2f} uA")
+
+    sim.figure("mismatch_pct", mismatch[worst] * 100, 4)
+    sim.figure("iup_ua", np.interp(vdd / 2, vctrl, iup) * 1e6, 4)
+    sim.figure("idn_ua", np.interp(vdd / 2, vctrl, idn) * 1e6, 4)
+    leak = max(np.max(np.abs(current["leak_up"])), np.max(np.abs(current["leak_dn"])))
+    sim.figure("leak_na", leak * 1e9, 4)
+    sim.figure("cpu_s", sim.cpu_seconds(), 3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except sim.SimError as error:
+        print(f"cpump: {error}", file=sys.stderr)
+        sys.exit(1)
