@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from qclk import sim  # noqa: E402
+from qclk import measure, sim  # noqa: E402
 
 PERIOD = 200e-12
 EDGE = 25e-12
@@ -64,16 +64,6 @@ def deck(name, high, schedule, stop, vdd):
     return "\n".join(lines)
 
 
-def crossings(time, wave, level, rising):
-    above = wave >= level
-    if rising:
-        index = np.where(~above[:-1] & above[1:])[0]
-    else:
-        index = np.where(above[:-1] & ~above[1:])[0]
-    slope = (wave[index + 1] - wave[index]) / (time[index + 1] - time[index])
-    return time[index] + (level - wave[index]) / slope
-
-
 def edge_after(edges, start, span):
     found = edges[(edges > start) & (edges < start + span)]
     if len(found) == 0:
@@ -87,10 +77,10 @@ class Waves:
         self.data = data
         self.vdd = vdd
         time = data["time"]
-        self.ring_rise = crossings(time, data["ring"], high / 2, True)
-        self.ring_fall = crossings(time, data["ring"], high / 2, False)
-        self.out_rise = crossings(time, data["out"], vdd / 2, True)
-        self.out_fall = crossings(time, data["out"], vdd / 2, False)
+        self.ring_rise = measure.edges(time, data["ring"], high / 2, rising=True)
+        self.ring_fall = measure.edges(time, data["ring"], high / 2, rising=False)
+        self.out_rise = measure.edges(time, data["out"], vdd / 2, rising=True)
+        self.out_fall = measure.edges(time, data["out"], vdd / 2, rising=False)
 
     def cycle(self, start):
         """Delays and duty of the output cycle launched by the first input rise after start."""

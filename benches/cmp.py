@@ -62,8 +62,7 @@ def deck(env, cycles, stop):
     plus = [common + difference * 5e-4 for _, difference, _ in cycles]
     minus = [common - difference * 5e-4 for _, difference, _ in cycles]
     return f"""
-* Put 0.1 fF on every node, because without it trap stops converging at ff_cold on the clock buffer input.
-.option method=trap klu cshunt=1e-16
+.option method=trap klu
 Vdd vdd 0 PWL(0 0 {RAMP} {{vdd}})
 Vdrive drive 0 PWL(0 0 {RAMP} {{vdd}})
 
@@ -88,7 +87,7 @@ xdut inp inn swap clk out vdd 0 chop_cmp
 xload 0 drive out load INVx1_ASAP7_75t_R
 
 .control
-tran 1p {stop:.6e} 0 5p uic
+tran 1p {stop:.6e} 0 2p uic
 wrdata cmp.dat v(clk) v(out) i(Vdd) v(inp) v(inn)
 {sim.MARK_END}
 .endc

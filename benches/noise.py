@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 from qclk import isf, measure, sim  # noqa: E402
 
 TARGET = 5.0e9
@@ -96,7 +97,7 @@ def frequency(env, name, band, vctrl, step=None):
     body = "\n".join([circuit(float(env["vdd"]), vctrl, band), ".control", "set num_threads=1",
                       f"tran {step:.4g} {TUNE_STOP:.4g} 0 {step:.4g}", f"wrdata {name}.dat v(p0) v(p180)",
                       sim.MARK_END, ".endc"])
-    sim.run(name, body, folder, TUNE_STOP, (env["header"], env["netlist"]))
+    sim.run(name, body, folder, TUNE_STOP, (env["header"], env["netlist"], ROOT / "design/vco.spice"))
     data = sim.read_wrdata(folder / f"{name}.dat", ["p0", "p180"])
     late = data["time"] > SETTLE
     difference = data["p0"][late] - data["p180"][late]
@@ -171,7 +172,7 @@ def main():
     body = "\n".join([circuit(vdd, vctrl, band), kick_source(kicks), ".control", "set num_threads=1",
                       f"tran {STEP:.4g} {stop:.9g} 0 {STEP:.4g}",
                       "wrdata kicked.dat v(p0) v(p180)", sim.MARK_END, ".endc"])
-    sim.run("kicked", body, folder, stop, (env["header"], env["netlist"]))
+    sim.run("kicked", body, folder, stop, (env["header"], env["netlist"], ROOT / "design/vco.spice"))
     data = sim.read_wrdata(folder / "kicked.dat", ["p0", "p180"])
     time = data["time"]
     edges = measure.edges(time, data["p0"] - data["p180"], 0.0)

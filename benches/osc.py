@@ -5,8 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from qclk import sim  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from qclk import measure, sim  # noqa: E402
 
 BANDS = range(8)
 SETTLE = 0.7e-9
@@ -26,7 +27,7 @@ START_STOP = 4.0e-9
 OPTIONS = ".options method=trap abstol=1e-10"
 
 
-def supplies(vdd_expr, phase_buf, level):
+def supplies(vdd_expr, level):
     """Bench around one vco: bias, control bits through BUFx2 and the ring load.
 
     level(x) is the source value of a static bit x (a parameter, 0 or 1).
@@ -62,36 +63,21 @@ def supplies(vdd_expr, phase_buf, level):
         "",
     ]
     nodes = ("p0", "p90", "p180", "p270")
-    if phase_buf:
-        lines += ["* phase buffers at mid-scale trim",
-                  "Vtrim_lo trim_lo_in 0 0",
-                  f"Vtrim_hi trim_hi_in 0 {level('1')}",
-                  "xbuf_t0 0 vdd trim_lo_in trim_lo BUFx2_ASAP7_75t_R",
-                  "xbuf_t4 0 vdd trim_hi_in trim_hi BUFx2_ASAP7_75t_R"]
-        for node in nodes:
-            lines += [f"xpb_{node} {node} out_{node} trim_lo trim_lo trim_lo trim_lo trim_hi vdd 0 phase_buf",
-                      f"Cload_{node} out_{node} 0 20f"]
-    else:
-        # load the stand-in outputs too, since a bare output node forces sub-ps steps
-        lines += ["* INVx2 inputs stand in for the phase buffers"]
-        for node in nodes:
-            lines += [f"xload_{node} 0 vdd {node} load_{node} INVx2_ASAP7_75t_R",
-                      f"Cload_{node} load_{node} 0 2f"]
+    lines += ["* phase buffers at mid-scale trim",
+              "Vtrim_lo trim_lo_in 0 0",
+              f"Vtrim_hi trim_hi_in 0 {level('1')}",
+              "xbuf_t0 0 vdd trim_lo_in trim_lo BUFx2_ASAP7_75t_R",
+              "xbuf_t4 0 vdd trim_hi_in trim_hi BUFx2_ASAP7_75t_R"]
+    for node in nodes:
+        lines += [f"xpb_{node} {node} out_{node} trim_lo trim_lo trim_lo trim_lo trim_hi vdd 0 phase_buf",
+                  f"Cload_{node} out_{node} 0 20f"]
     return "\n".join(lines)
-
-
-def crossings(time, wave, after):
-    """Rising zero crossings of wave after a time, interpolated."""
-    keep = time >= after
-    t, w = time[keep], wave[keep]
-    rise = np.nonzero((w[:-1] < 0) & (w[1:] >= 0))[0]
-    return t[rise] - w[rise] * (t[rise + 1] - t[rise]) / (w[rise + 1] - w[rise])
 
 
 def frequency(data, label):
     diff = data["v(p0)"] - data["v(p180)"]
-    edges = crossings(data["time"], diff, SETTLE)
     late = data["time"] >= SETTLE
+    edges = measure.edges(data["time"][late], diff[late], 0.0)
     if len(edges) < 3 or np.ptp(diff[late]) < 0.1:
         raise sim.SimError(f"{label}: the ring does not oscillate")
     if data["time"][-1] < STOP * (1 - 1e-6):
@@ -102,7 +88,7 @@ def frequency(data, label):
 COLUMNS = ["v(p0)", "v(p180)", "v(p90)", "v(xvco.vring)", "i(Vring_sup)", "i(Vicp)", "i(Vivco)"]
 
 
-def sweep(env, name, cases, phase_buf):
+def sweep(env, name, cases):
     """Run one transient per case in one ngspice process; return the waveforms."""
     folder = Path(env["dir"])
     control = [".control", "set num_threads=1"]
@@ -117,12 +103,12 @@ def sweep(env, name, cases, phase_buf):
         ".param vc=0.2 b0=0 b1=0 b2=0 vsup={vdd}",
         "Vbias_in bias_in 0 {vsup}",
         "Vring_in ring_in 0 {vsup}",
-        supplies("{vsup}", phase_buf, lambda bit: f"{{{bit}*vsup}}"),
+        supplies("{vsup}", lambda bit: f"{{{bit}*vsup}}"),
         "* start the ring off its metastable point",
         ".ic v(p0)=0.3 v(p180)=0 v(p90)=0.15 v(p270)=0.15",
         "\n".join(control),
     ])
-    sim.run(name, body, folder, STOP, includes=(env["header"], env["netlist"]))
+    sim.run(name, body, folder, STOP, includes=(env["header"], env["netlist"], ROOT / "design/vco.spice"))
     return [sim.read_wrdata(folder / f"{name}_{k}.txt", COLUMNS) for k in range(len(cases))]
 
 
@@ -131,7 +117,7 @@ def band_case(band, vctrl, vsup):
             "vsup": f"{vsup:.6g}"}
 
 
-def power_up(env, phase_buf):
+def power_up(env):
     """Ramp vdd from zero with the bias enabled and the ring held off; return the pump bias current."""
     folder = Path(env["dir"])
     vdd = float(env["vdd"])
@@ -140,7 +126,7 @@ def power_up(env, phase_buf):
         ".param vc=0.2 b0=1 b1=1 b2=1 vsup={vdd}",
         f"Vbias_in bias_in 0 pwl(0 0 {RAMP} {vdd})",
         "Vring_in ring_in 0 0",
-        supplies(f"pwl(0 0 {RAMP} {vdd})", phase_buf, lambda bit: f"pwl(0 0 {RAMP} {{{bit}*vdd}})"),
+        supplies(f"pwl(0 0 {RAMP} {vdd})", lambda bit: f"pwl(0 0 {RAMP} {{{bit}*vdd}})"),
         ".control",
         "set num_threads=1",
         f"tran {RAMP_STEP} {RAMP_STOP} 0 {RAMP_STEP} uic",
@@ -148,7 +134,7 @@ def power_up(env, phase_buf):
         sim.MARK_END,
         ".endc",
     ])
-    sim.run("power_up", body, folder, RAMP_STOP, includes=(env["header"], env["netlist"]))
+    sim.run("power_up", body, folder, RAMP_STOP, includes=(env["header"], env["netlist"], ROOT / "design/vco.spice"))
     data = sim.read_wrdata(folder / "power_up.txt", ["v(xbias.ng)", "i(Vicp)"])
     current = float(data["i(Vicp)"][-1])
     print(f"power_up: bias gate {data['v(xbias.ng)'][-1]:.3f} V, pump bias {current * 1e6:.2f} uA",
@@ -156,7 +142,7 @@ def power_up(env, phase_buf):
     return current
 
 
-def startup(env, phase_buf):
+def startup(env):
     """Raise en through its buffer with the bias running and every ring node at vss."""
     folder = Path(env["dir"])
     vdd = float(env["vdd"])
@@ -165,7 +151,7 @@ def startup(env, phase_buf):
         ".param vc=0.2 b0=1 b1=1 b2=1 vsup={vdd}",
         "Vbias_in bias_in 0 {vsup}",
         f"Vring_in ring_in 0 pwl(0 0 {START_EN} 0 {START_EN + 20e-12} {vdd})",
-        supplies("{vsup}", phase_buf, lambda bit: f"{{{bit}*vsup}}"),
+        supplies("{vsup}", lambda bit: f"{{{bit}*vsup}}"),
         # hold vring at vss through the en-low pull-down alone, since an .ic on vring beside it
         # leaves the operating point singular at ss_hot and ff_cold
         ".ic v(p0)=0 v(p90)=0 v(p180)=0 v(p270)=0",
@@ -176,12 +162,13 @@ def startup(env, phase_buf):
         sim.MARK_END,
         ".endc",
     ])
-    sim.run("startup", body, folder, START_STOP, includes=(env["header"], env["netlist"]))
+    sim.run("startup", body, folder, START_STOP, includes=(env["header"], env["netlist"], ROOT / "design/vco.spice"))
     data = sim.read_wrdata(folder / "startup.txt", COLUMNS)
     time = data["time"]
     diff = data["v(p0)"] - data["v(p180)"]
     tail = time >= START_STOP - 1.5e-9
-    edges = crossings(time, diff, START_STOP - 1.5e-9)
+    late = time >= START_STOP - 1.5e-9
+    edges = measure.edges(time[late], diff[late], 0.0)
     level = 0.5 * np.max(data["v(xvco.vring)"][tail])
     running = len(edges) >= 3 and np.ptp(diff[tail]) > level
     grown = np.nonzero((time > START_EN) & (np.abs(diff) > level))[0]
@@ -195,14 +182,10 @@ def main():
     vdd = float(env["vdd"])
     vhigh = vdd - 0.2
     window = vhigh - VCTRL_LOW
-    netlist = Path(env["netlist"]).read_text().lower()
-    phase_buf = ".subckt phase_buf " in netlist
-    print(f"osc {env['corner']}: ring load is {'phase_buf' if phase_buf else 'the INVx2 stand-in'}",
-          file=sys.stderr, flush=True)
 
     # sweep every band at both window ends
     cases = [band_case(band, v, vdd) for band in BANDS for v in (VCTRL_LOW, vhigh)]
-    waves = sweep(env, "bands", cases, phase_buf)
+    waves = sweep(env, "bands", cases)
     low, high = {}, {}
     for k, band in enumerate(BANDS):
         low[band] = frequency(waves[2 * k], f"band {band} at {VCTRL_LOW} V")
@@ -237,8 +220,7 @@ def main():
         print("osc: no band holds 5 GHz, supply figures skipped", file=sys.stderr, flush=True)
     else:
         band, v = best
-        runs = sweep(env, "push", [band_case(band, v, vdd + step) for step in (0, PUSH_STEP, -PUSH_STEP)],
-                     phase_buf)
+        runs = sweep(env, "push", [band_case(band, v, vdd + step) for step in (0, PUSH_STEP, -PUSH_STEP)])
         f_nom, f_up, f_down = (frequency(run, "supply step") for run in runs)
         nominal = runs[0]
         late = nominal["time"] >= SETTLE
@@ -255,9 +237,9 @@ def main():
         sim.figure("kpush_ghz_per_v", (f_up - f_down) / (2 * PUSH_STEP) / 1e9)
 
     # start the bias on a vdd ramp, then the ring from vss
-    bias = power_up(env, phase_buf)
+    bias = power_up(env)
     sim.figure("bias_start_ua", bias * 1e6)
-    running, start_ns = startup(env, phase_buf)
+    running, start_ns = startup(env)
     sim.figure("startup_ok", 1 if running else 0)
     if running:
         sim.figure("startup_ns", start_ns)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from qclk import sim  # noqa: E402
+from qclk import measure, sim  # noqa: E402
 
 PERIOD = 200e-12
 EDGE = 15e-12
@@ -112,15 +112,6 @@ def deck(vdd, skew_deg, plan, times, stop, start_ratio, out, decide=None):
     return "\n".join(lines)
 
 
-def crossings(time, wave, level, rising=True):
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def mean(time, wave, start, stop):
     inside = (time >= start) & (time <= stop)
     t, w = time[inside], wave[inside]
@@ -150,8 +141,8 @@ def phase_deg(data, lead, lag, start, stop):
     time = data["time"]
     inside = (time >= start) & (time <= stop)
     level = 0.5 * np.max(data[lead][inside])
-    lead_edges = crossings(time[inside], data[lead][inside], level)
-    lag_edges = crossings(time[inside], data[lag][inside], level)
+    lead_edges = measure.edges(time[inside], data[lead][inside], level)
+    lag_edges = measure.edges(time[inside], data[lag][inside], level)
     spacing = [np.min(lag_edges[lag_edges > t] - t) for t in lead_edges if np.any(lag_edges > t)]
     return float(np.mean(spacing)) / PERIOD * 360
 
@@ -160,8 +151,8 @@ def duty(data, net, start, stop):
     time = data["time"]
     inside = (time >= start) & (time <= stop)
     level = 0.5 * np.max(data[net][inside])
-    rising = crossings(time[inside], data[net][inside], level, True)
-    falling = crossings(time[inside], data[net][inside], level, False)
+    rising = measure.edges(time[inside], data[net][inside], level, rising=True)
+    falling = measure.edges(time[inside], data[net][inside], level, rising=False)
     high = [np.min(falling[falling > t] - t) for t in rising[:-1]]
     return float(np.mean(high)) / PERIOD
 

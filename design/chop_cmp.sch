@@ -135,7 +135,7 @@ C {lab_pin.sym} 1340 100 0 0 {name=l90 lab=outb}
 C {cap.sym} 0 500 0 0 {name=C1 value=\{10f*cscale\}}
 C {lab_pin.sym} 0 470 0 0 {name=l91 lab=gp}
 C {lab_pin.sym} 0 530 0 0 {name=l92 lab=vss}
-T {10 fF: kickback offset 0.15 mV with 30 kOhm against 100 Ohm sources, over 10 mV without} 20 510 0 0 0.2 0.2 {}
+T {10 fF: kickback offset 0.15 mV with 30 kOhm against 100 Ohm sources, over 10 mV with none (20 kOhm against 5 kOhm)} 20 510 0 0 0.2 0.2 {}
 C {cap.sym} 300 500 0 0 {name=C2 value=\{10f*cscale\}}
 C {lab_pin.sym} 300 470 0 0 {name=l93 lab=gn}
 C {lab_pin.sym} 300 530 0 0 {name=l94 lab=vss}
