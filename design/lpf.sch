@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by design/draw/pfd_pump_filter.py} 0 -120 0 0 0.3 0.3 {}
 C {res.sym} 200 200 0 0 {name=R1 value=\{10k*rscale\}}
 C {lab_pin.sym} 200 170 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 200 230 0 0 {name=l2 lab=zero}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by design/draw/pfd_pump_filter.py} 0 -120 0 0 0.3 0.3 {}
 C {INVx1_ASAP7_75t_R.sym} 200 200 0 0 {name=x1}
 C {lab_pin.sym} 200 160 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 200 300 0 0 {name=l2 lab=vss}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by design/draw/phase_buf.py} 0 -120 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -170 0 0 {name=p2 lab=out}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=t0}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by design/draw/quad_det.py} 0 -120 0 0 0.3 0.3 {}
 C {ipin.sym} -600 0 0 0 {name=p1 lab=i}
 C {ipin.sym} -600 40 0 0 {name=p2 lab=q}
 C {ipin.sym} -600 80 0 0 {name=p3 lab=ib}
