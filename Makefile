@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS := $(patsubst design/%.sch,build/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc
 
-.PHONY: all netlists symbols test check clean loop
+.PHONY: all netlists symbols test check clean loop swaps
 all: netlists
 
 symbols: build/sym/.done
@@ -38,6 +38,22 @@ check: netlists
 
 loop: netlists
 	signoff sim signoff/qclk.toml loop --corner tt
+
+# behavioural blocks swapped for transistors one at a time, at typical
+SWAPS := pfd,cpump,lpf,bias,vco,phase_buf,divider,tspc_div2,monitor \
+	pfd,cpump,bias,vco,phase_buf,divider,tspc_div2,monitor \
+	pfd,bias,vco,phase_buf,divider,tspc_div2,monitor \
+	bias,vco,phase_buf,divider,tspc_div2,monitor \
+	vco,phase_buf,divider,tspc_div2,monitor \
+	vco,phase_buf,monitor \
+	vco,monitor \
+	monitor
+swaps: netlists
+	@mkdir -p build
+	for blocks in $(SWAPS); do \
+	  echo "behavioural: $$blocks" | tee -a build/swaps.log; \
+	  QCLK_BEHAVIOURAL=$$blocks QCLK_LOOP_CYCLES=40 signoff sim signoff/qclk.toml loop --corner tt 2>&1 | tee -a build/swaps.log | tail -n 3; \
+	done
 
 clean:
 	rm -rf build

@@ -66,7 +66,7 @@ def deck(env, cycles, stop):
 Vdd vdd 0 PWL(0 0 {RAMP} {{vdd}})
 Vdrive drive 0 PWL(0 0 {RAMP} {{vdd}})
 
-* Drive the clock buffer from a sine: a pulse corner on its input stops Newton at some corners.
+* clock from a sine and swap, both through kit buffers
 Vclk clock_source 0 SIN({{vdd / 2}} {{vdd / 2}} {1 / PERIOD:.6e} {FIRST_EDGE - PERIOD / 4:.6e} 0 -90)
 Rclk clock_source clock_drive {SOURCE_R}
 xclock 0 drive clock_drive clk BUFx2_ASAP7_75t_R
@@ -87,6 +87,7 @@ xdut inp inn swap clk out vdd 0 chop_cmp
 xload 0 drive out load INVx1_ASAP7_75t_R
 
 .control
+* Cap the step at 2 ps, because at 5 ps trap stops converging at ff_cold on the clock buffer input.
 tran 1p {stop:.6e} 0 2p uic
 wrdata cmp.dat v(clk) v(out) i(Vdd) v(inp) v(inn)
 {sim.MARK_END}

@@ -74,7 +74,8 @@ xcompare vref inn swap clk out compare 0 chop_cmp
 xload 0 drive out load INVx1_ASAP7_75t_R
 
 .control
-tran 1p {stop:.6e} 0 5p uic
+* Cap the step at 2 ps, because at 5 ps trap stops converging at ff_cold on the kit buffers.
+tran 1p {stop:.6e} 0 2p uic
 wrdata ladder.dat v(vref) v(c5) i(Vdd)
 {sim.MARK_END}
 .endc

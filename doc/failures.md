@@ -42,3 +42,106 @@ and 12% more capacitance. The steps at tt are now 0.24 to 0.34 ps.
 11 mV above vdd/2 at ss_hot and cost 0.76% of duty (48.9% in all). At 3n/4p with
 a 2.5 fF coupling capacitor the buf bench gives 49.5 to 50.3% over the three
 corners.
+
+## PFD, charge pump and filter
+
+**Pump mismatch.** The first cut used 8 fins per PMOS mirror device and 8-fin
+PMOS switches. Iup fell to 54.6 uA at vctrl = vdd - 0.2 V because the up source
+ran out of headroom, which gave 10.9% mismatch at tt and 22% at ss_hot. With 16
+fins per PMOS device and 16-fin PMOS switches the cpump bench gives 6.8%, 8.9%
+and 9.3% at tt, ss_hot and ff_cold.
+
+**Transients abort with "timestep too small".** With the kit flops' parasitic
+netlists, transients failed erratically at step limits of 5 ps and more, and a
+BUFx2 driving an INVx1 alone failed at a 20 ps limit. The pfd_window bench uses
+KLU and a 4 ps limit, and retries at 3, 2.5 and 2 ps (ff_cold needed 3 ps).
+
+**No operating point with the kit flops.** Newton on the PFD flops reports a
+singular matrix, and at ff_cold gmin and source stepping fail too. The benches
+that hold flops ramp vdd from 0 or start with `uic`, so no operating point is
+needed.
+
+## Oscillator
+
+**Band overlap 16.7% at ss_hot.** Binary 3/6/12 fF capacitors put the largest
+step (9.3%) at the top band, against a 10.4% span (F8). Six decoded legs, three
+of them switched by series pairs, give geometric steps of about 9.5% at ss_hot
+with cscale 1.2, and 40.8% overlap.
+
+**Kvco/f 0.39 per volt at ss_hot.** The V-to-I gain scales with 1/R but the fixed
+current from the reference did not, so Kvco/f spread 0.39, 0.55 and 0.62 per
+volt over ss, tt and ff. The fixed part is now an slvt leg with a resistor of
+the same kind, which gives 0.55, 0.69 and 0.74 per volt.
+
+**f_min 4.35 GHz at ff_cold.** The ring drew 18% more current there and the band
+capacitors shrink with cscale 0.8. A wider capacitor ratio with geometric steps
+and 8% less fixed current brought f_min to 3.76 GHz.
+
+**Kpush 2.6 to 2.9 GHz/V.** The reference's output current rose 0.9% per volt of
+vdd and passed straight into the ring. The degenerated fixed leg brings it to
+0.44% per volt, and Kpush to 1.5 to 1.9 GHz/V.
+
+**Slow osc bench.** Bare output nodes on the load inverters forced sub-picosecond
+steps (70 s for each 2.5 ns case). A 2 fF load on each and abstol at 100 pA
+fixed it, and the phase buffers now load the ring instead.
+
+**Singular start-up deck.** An `.ic` on vring beside ring_tune's en-low pull-down
+made the operating point singular at ss_hot and ff_cold. The pull-down alone now
+holds vring at vss.
+
+## ISF bench
+
+**Biased c0.** The free-running period drifts slowly after start-up (0.03 ps over
+56 ns), and one period fitted over the whole run gave c0/c1 of 0.61 instead of
+0.69. Line fits local to each kick fixed it.
+
+**Wrong ISF at a 2 ps step.** A 1.2 ps kick is not resolved at 2 ps, which gave
+errors of up to 0.5 in the ISF. The kicked run uses 1 ps.
+
+**Gap in the kick phases.** A 30 deg gap appeared because the kicks were placed
+from a period measured at another time step. A planning run at the kicked run's
+own step fixed it.
+
+**Stop time rounded down.** "Run stopped at 4.097e-08 s, before 4.097e-08 s" came
+from a stop time printed to 6 digits. It is now rounded up to the step and
+printed to 9 digits.
+
+**c0 set by the ring supply, not by the stages' balance.** The first ring gave
+c0/c1 = +0.68 at tt, and resizing the main inverters moved it no lower than
++0.46. With vring fed from an ideal source it fell to 0.05, because a kick into
+a high node flows through the conducting PMOS into vring, which the tune current
+source cannot take away. See the entry on the ring supply's decoupling below.
+
+## Quadrature detector
+
+**Kit XOR2x1 too asymmetric.** Its delay runs from 7 to 21 ps with the input that
+switches, and as the polarity gate it left a 1.2% duty error that polarity
+chopping does not remove. A transistor XNOR with polarity swapping true and
+complement ahead of it replaced it.
+
+**Filter settled too slowly.** Equal RC sections with R2 = 2 R1 split the poles to
+about 0.5 and 2 ns, and the output stage's 2.4 kOhm added to R1. R2 more than 10
+times R1, a stronger output stage and R1 at 3.5 kOhm fixed it.
+
+**Output stage too weak.** With 3/3 fins into 5 kOhm the XOR node swung only 0.08
+to 0.57 V and the reading was 6.5 deg low. 6/9 fins fixed it.
+
+**Readings back to back in one deck.** When the filter started far from the new
+value, readings were off by up to 2 deg. The qdet bench now runs one deck a
+reading, with the filter started at vdd/2.
+
+## Closed loop
+
+**Behavioural oscillator through the supply.** The first behavioural VCO
+integrated its phase with a current of 5e9 A that returned through vss, and the
+operating point failed. The phase now lives on the global ground, at 1 pA a
+hertz into 1 pF.
+
+**Parameters inside behavioural subcircuits.** With the transistor leaves in the
+same deck, `.param` lines inside the behavioural pfd and pump became undefined
+parameters. Their values are now written in place.
+
+**No operating point for the whole loop.** The TSPC divider's dynamic nodes and
+the kit flops left the operating point unsolved with every block on transistors
+but the monitor, and with the front end alone. The loop bench starts from zero
+with `uic`, with initial conditions on the ring nodes and on both filter nodes.
