@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by design/draw/chop_cmp.py} 0 -120 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=swap}
