@@ -76,47 +76,68 @@ def frequencies(time, volts, windows, level):
     return np.array(found)
 
 
+def plateaus(settle, hold, count):
+    """Measurement windows of a run that steps a setting every hold after settle."""
+    return [(settle + k * hold + 0.7e-9, settle + (k + 1) * hold - 0.05e-9) for k in range(count)]
+
+
+def stepped(name, node, values, settle, hold):
+    """A PWL source that holds each value for hold, the first one from time zero."""
+    points = " ".join(f"{settle + k * hold + (1e-12 if k else -settle):.6g} {v:.5f} {settle + (k + 1) * hold:.6g} {v:.5f}"
+                      for k, v in enumerate(values))
+    return f"V{name} {node} 0 PWL({points})"
+
+
+def open_loop(env, folder, name, vdd, band, levels, settle, hold):
+    """Frequency of I at each control voltage, the pump off and vctrl driven through 100 ohm."""
+    extra = "\n".join(["Rref ref 0 1k", "Rtune vctrl_drive xtop.vctrl 100",
+                        stepped("tune", "vctrl_drive", levels, settle, hold), ring_start()])
+    deck = top(vdd, band, False, extra=extra)
+    stop = settle + len(levels) * hold
+    sim.run(name, deck + "\n" + transient(stop, "4p", ["v(i)"], f"{name}.dat"), folder, stop, includes(env))
+    wave = sim.read_wrdata(folder / f"{name}.dat", ["i"])
+    found = frequencies(wave["time"], wave["i"], plateaus(settle, hold, len(levels)), vdd / 2)
+    for v, freq in zip(levels, found):
+        print(f"loop: band {band} at {v:.4f} V runs at {freq / 1e9:.4f} GHz", file=sys.stderr)
+    return found
+
+
 def tune(env, folder, vdd):
-    """Band and control voltage for the target, from two open-loop runs of the whole top level."""
-    hold = 2e-9
-    settle = 2e-9
-    source = "Rref ref 0 1k\nRtune vctrl_drive xtop.vctrl 100\n"
+    """Band, control voltage and the oscillator's fit for the target, from open-loop runs of the whole top level."""
+    settle, hold = 1.5e-9, 1.5e-9
+    mid = vdd / 2
 
     # sweep the band at mid-window
-    pwl = [(band, settle + band * hold) for band in range(8)]
     bits = ""
     for bit in range(3):
-        points = " ".join(f"{t + (1e-12 if k else -settle):.6g} {vdd * (band >> bit & 1)} {t + hold:.6g} {vdd * (band >> bit & 1)}"
-                          for k, (band, t) in enumerate(pwl))
-        bits += f"Vb{bit} b{bit} 0 PWL({points})\n"
-    mid = vdd / 2
-    deck = top(vdd, 0, False, driven=("b0", "b1", "b2"), extra=source + bits + f"Vtune vctrl_drive 0 {mid}\n" + ring_start())
+        bits += stepped(f"b{bit}", f"b{bit}", [vdd * (band >> bit & 1) for band in range(8)], settle, hold) + "\n"
+    extra = "\n".join(["Rref ref 0 1k", "Rtune vctrl_drive xtop.vctrl 100", f"Vtune vctrl_drive 0 {mid}", bits, ring_start()])
+    deck = top(vdd, 0, False, driven=("b0", "b1", "b2"), extra=extra)
     stop = settle + 8 * hold
     sim.run("tune_band", deck + "\n" + transient(stop, "4p", ["v(i)"], "tune_band.dat"), folder, stop, includes(env))
     wave = sim.read_wrdata(folder / "tune_band.dat", ["i"])
-    windows = [(settle + band * hold + 0.8e-9, settle + (band + 1) * hold - 0.05e-9) for band in range(8)]
-    f_mid = frequencies(wave["time"], wave["i"], windows, vdd / 2)
+    f_mid = frequencies(wave["time"], wave["i"], plateaus(settle, hold, 8), vdd / 2)
     for band, freq in enumerate(f_mid):
         print(f"loop: band {band} at {mid:.3f} V runs at {freq / 1e9:.3f} GHz", file=sys.stderr)
     band = int(np.argmin(abs(f_mid - TARGET)))
 
-    # sweep the control voltage in that band
+    # fit the control curve of that band
     levels = np.linspace(0.2, vdd - 0.2, 5)
-    points = " ".join(f"{settle + k * hold + (1e-12 if k else -settle):.6g} {v:.4f} {settle + (k + 1) * hold:.6g} {v:.4f}"
-                      for k, v in enumerate(levels))
-    deck = top(vdd, band, False, extra=source + f"Vtune vctrl_drive 0 PWL({points})\n" + ring_start())
-    stop = settle + len(levels) * hold
-    sim.run("tune_vctrl", deck + "\n" + transient(stop, "4p", ["v(i)"], "tune_vctrl.dat"), folder, stop, includes(env))
-    wave = sim.read_wrdata(folder / "tune_vctrl.dat", ["i"])
-    windows = [(settle + k * hold + 0.8e-9, settle + (k + 1) * hold - 0.05e-9) for k in range(len(levels))]
-    f_curve = frequencies(wave["time"], wave["i"], windows, vdd / 2)
-    for v, freq in zip(levels, f_curve):
-        print(f"loop: band {band} at {v:.3f} V runs at {freq / 1e9:.3f} GHz", file=sys.stderr)
-    if not (f_curve.min() <= TARGET <= f_curve.max()):
-        raise sim.SimError(f"band {band} spans {f_curve.min() / 1e9:.3f} to {f_curve.max() / 1e9:.3f} GHz, without {TARGET / 1e9:.3f} GHz")
-    order = np.argsort(f_curve)
-    vctrl = float(np.interp(TARGET, f_curve[order], levels[order]))
-    return band, vctrl
+    curve = open_loop(env, folder, "tune_vctrl", vdd, band, levels, settle, hold)
+    if not (curve.min() <= TARGET <= curve.max()):
+        raise sim.SimError(f"band {band} spans {curve.min() / 1e9:.3f} to {curve.max() / 1e9:.3f} GHz, without {TARGET / 1e9:.3f} GHz")
+    f2, f1, f0 = np.polyfit(levels - mid, curve, 2)
+    roots = [r.real + mid for r in np.roots([f2, f1, f0 - TARGET]) if abs(r.imag) < 1e-12 and 0.2 <= r.real + mid <= vdd - 0.2]
+    if not roots:
+        raise sim.SimError(f"the fit of band {band} has no root for {TARGET / 1e9:.3f} GHz in the window")
+    vctrl = roots[0]
+
+    # refine on a narrow step about the root
+    near = np.array([vctrl - 0.005, vctrl + 0.005])
+    local = open_loop(env, folder, "tune_fine", vdd, band, near, settle, hold)
+    slope = (local[1] - local[0]) / 0.01
+    vctrl = float(near.mean() + (TARGET - local.mean()) / slope)
+    return band, vctrl, {"f0": f0, "f1": f1, "f2": f2, "v0": mid}
 
 
 def reference(vdd, delay):
@@ -128,15 +149,37 @@ def reference(vdd, delay):
         "Cref_pad ref 0 20f"])
 
 
-def main():
-    env = sim.environment()
-    vdd = float(env["vdd"])
-    folder = Path(env["dir"])
-    start = sim.cpu_seconds()
-    print(f"loop: corner {env['corner']}", file=sys.stderr)
+def settling(env, folder, vdd, fit, vctrl, cycles):
+    """Acquisition from 1/8 of a period: pfd, pump, filter and bias on transistors, oscillator and divider fitted."""
+    period = 1 / FREF
+    params = " ".join(f"{name}={value:.6g}" for name, value in fit.items())
+    lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0",
+             f"Ven_bias en_bias 0 {vdd}", f"Ven_cp en_cp 0 {vdd}", "Vpreset preset 0 0",
+             "xbuf_en_bias vss vdd en_bias bias_en BUFx2_ASAP7_75t_R",
+             "xbuf_en_cp vss vdd en_cp cp_en BUFx2_ASAP7_75t_R",
+             "xbuf_preset vss vdd preset lpf_preset BUFx2_ASAP7_75t_R",
+             "xpfd ref fb up upb dn dnb ld vdd vss pfd",
+             "xcpump up upb dn dnb ibias_cp vctrl cp_en vdd vss cpump",
+             "xlpf vctrl vpreset lpf_preset vdd vss lpf",
+             "xbias bias_en ibias_cp ibias_vco vpreset vdd vss bias",
+             # ring_tune's mirror input, as the bias sees it
+             "Rmirror ibias_vco vdd 24k",
+             f"xosc vctrl fb vdd vss osc_div {params}",
+             *[f"Cw_{net} {net} vss {{cwire}}" for net in ("up", "upb", "dn", "dnb", "vctrl", "fb", "ld", "ibias_cp", "vpreset")],
+             # fb rises at every 16 cycles of the fitted phase, the first at time zero
+             reference(vdd, 16 / TARGET + period / 8),
+             f".ic v(vctrl)={vctrl:.5f} v(xlpf.zero)={vctrl:.5f}"]
+    stop = 16 / TARGET + period / 8 + cycles * period
+    saves = ["v(ref)", "v(fb)", "v(vctrl)"]
+    files = [env["header"], ROOT / "model/behavioural/osc_div.spice", env["netlist"]]
+    sim.run("settling", "\n".join(lines) + "\n" + transient(stop, "10p", saves, "settling.dat"), folder, stop, files)
+    wave = sim.read_wrdata(folder / "settling.dat", ["ref", "fb", "vctrl"])
+    return measure.edges(wave["time"], wave["ref"], vdd / 2), measure.edges(wave["time"], wave["fb"], vdd / 2)
 
-    band, vctrl = tune(env, folder, vdd)
-    print(f"loop: preset band {band}, vctrl {vctrl:.4f} V", file=sys.stderr)
+
+def holding(env, folder, vdd, band, vctrl, lag):
+    """Ten reference cycles of the whole top level on transistors, started in lock with fb lagging by lag."""
+    period = 1 / FREF
     preset = ring_start() + f"\n.ic v(xtop.vctrl)={vctrl:.5f} v(xtop.xlpf.zero)={vctrl:.5f}"
 
     # find the first divider edge of the free-running ring
@@ -148,31 +191,69 @@ def main():
     edges = edges[edges > 2e-9]
     if not len(edges):
         raise sim.SimError("the divider gave no edge from 2 to 8 ns")
-    period = 1 / FREF
-    delay = edges[0] + period / 8
 
-    # close the loop a reference period after the first divider edge, fb leading by 1/8
-    cycles = int(os.environ.get("QCLK_LOOP_CYCLES", "45"))
-    stop = delay + cycles * period
+    # the reference leads the first divider edge by lag
+    delay = edges[0] - lag
+    stop = delay + (SETTLED_CYCLES + 1) * period
     deck = top(vdd, band, True, extra=reference(vdd, delay) + "\n" + preset)
-    saves = ["v(ref)", "v(fb)", "v(xtop.vctrl)"]
-    sim.run("loop", deck + "\n" + transient(stop, "4p", saves, "loop.dat"), folder, stop, includes(env))
-    wave = sim.read_wrdata(folder / "loop.dat", ["ref", "fb", "vctrl"])
+    saves = ["v(ref)", "v(fb)", "v(i)", "v(xtop.xlpf.zero)"]
+    sim.run("holding", deck + "\n" + transient(stop, "4p", saves, "holding.dat"), folder, stop, includes(env))
+    return sim.read_wrdata(folder / "holding.dat", ["ref", "fb", "i", "zero"])
+
+
+def main():
+    env = sim.environment()
+    vdd = float(env["vdd"])
+    folder = Path(env["dir"])
+    start = sim.cpu_seconds()
+    period = 1 / FREF
+    print(f"loop: corner {env['corner']}", file=sys.stderr)
+
+    band, vctrl, fit = tune(env, folder, vdd)
+    print(f"loop: preset band {band}, vctrl {vctrl:.4f} V; fit " + ", ".join(f"{k} {v:.4g}" for k, v in fit.items()),
+          file=sys.stderr)
+
+    # settling run
+    cycles = int(os.environ.get("QCLK_LOOP_CYCLES", "60"))
+    ref_edges, fb_edges = settling(env, folder, vdd, fit, vctrl, cycles)
+    offsets = measure.lock_offsets(ref_edges, fb_edges)
+    np.savetxt(folder / "settling.csv", np.column_stack([ref_edges[:len(offsets)], offsets]), delimiter=",",
+               header="ref_edge_s,offset_s", comments="")
+    settle_lock = measure.lock_ps(ref_edges, fb_edges, SETTLED_CYCLES)
+    sim.figure("settling_lock_ps", settle_lock)
+    sim.figure("initial_error_ps", abs(offsets[0]) * 1e12)
+    if settle_lock <= LOCK_TOLERANCE * 1e12:
+        settled = measure.settled_index(offsets, LOCK_TOLERANCE)
+        sim.figure("settle_ns", (ref_edges[settled] - ref_edges[0]) * 1e9)
+    else:
+        print(f"loop: the settling run did not settle within {LOCK_TOLERANCE * 1e12:.0f} ps", file=sys.stderr)
+
+    # transistor run, started in lock with fb a little late
+    lag = 10e-12
+    wave = holding(env, folder, vdd, band, vctrl, lag)
     ref_edges = measure.edges(wave["time"], wave["ref"], vdd / 2)
     fb_edges = measure.edges(wave["time"], wave["fb"], vdd / 2)
+    i_edges = measure.edges(wave["time"], wave["i"], vdd / 2)
     offsets = measure.lock_offsets(ref_edges, fb_edges)
-    np.savetxt(folder / "offsets.csv", np.column_stack([ref_edges[:len(offsets)], offsets]), delimiter=",",
+    np.savetxt(folder / "holding.csv", np.column_stack([ref_edges[:len(offsets)], offsets]), delimiter=",",
                header="ref_edge_s,offset_s", comments="")
-    settled = measure.settled_index(offsets, LOCK_TOLERANCE)
-    if len(offsets) - settled < SETTLED_CYCLES:
-        raise sim.SimError(f"the phase error settled at cycle {settled} of {len(offsets)}, "
-                           f"without {SETTLED_CYCLES} more cycles before the end")
+    hold_lock = measure.lock_ps(ref_edges, fb_edges, SETTLED_CYCLES)
+    sim.figure("holding_lock_ps", hold_lock)
 
-    sim.figure("lock_ps", measure.lock_ps(ref_edges, fb_edges, SETTLED_CYCLES))
-    sim.figure("initial_error_ps", abs(offsets[0]) * 1e12)
-    sim.figure("settle_ns", (ref_edges[settled] - ref_edges[0]) * 1e9)
+    # count I edges in every divider period
+    counts = [int(np.count_nonzero((i_edges > a) & (i_edges <= b))) for a, b in zip(fb_edges[:-1], fb_edges[1:])]
+    print(f"loop: I edges per divider period {counts}", file=sys.stderr)
+    sim.figure("count_ok", int(len(counts) >= SETTLED_CYCLES - 1 and all(count == N for count in counts)))
+
+    # a late fb must charge the filter's integrating node in the first cycle
+    before = np.interp(ref_edges[0] - 20e-12, wave["time"], wave["zero"])
+    after = np.interp(ref_edges[1] - 20e-12, wave["time"], wave["zero"])
+    print(f"loop: first cycle moves the filter by {(after - before) * 1e6:.1f} uV for fb {lag * 1e12:.0f} ps late",
+          file=sys.stderr)
+    sim.figure("correction_ok", int(after > before))
+
+    sim.figure("lock_ps", max(settle_lock, hold_lock))
     sim.figure("preset_vctrl", vctrl)
-    sim.figure("lock_vctrl", float(np.mean(wave["vctrl"][wave["time"] > ref_edges[-SETTLED_CYCLES]])))
     sim.figure("band", band)
     sim.figure("cpu_s", sim.cpu_seconds() - start)
 

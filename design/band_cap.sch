@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by design/draw/vco_leaves.py} -400 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=node}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=b0}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=b1}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by design/draw/vco_leaves.py} -400 -200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=en}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=ibias_cp}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=ibias_vco}

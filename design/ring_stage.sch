@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by design/draw/vco_leaves.py} -400 -200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 80 0 0 {name=p3 lab=outp}
@@ -15,20 +16,20 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=pa}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vring}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vring}
-T {main inverter inp to outn, sized with the band bank for 5 GHz near 0.38 mA (osc bench, tt)} 40 -10 0 0 0.2 0.2 {}
+T {main inverter inp to outn, sized with the band bank for 5 GHz (osc bench, tt)} 40 -10 0 0 0.2 0.2 {}
 C {pfet.sym} 0 100 0 0 {name=NP2 model=pmos_slvt l=20n nfin=106}
 C {lab_pin.sym} 20 70 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 130 0 0 {name=l7 lab=pa}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vring}
 T {two in series for twice the minimum length, against flicker noise} 40 90 0 0 0.2 0.2 {}
-C {nfet.sym} 0 200 0 0 {name=NN1 model=nmos_slvt l=20n nfin=80}
+C {nfet.sym} 0 200 0 0 {name=NN1 model=nmos_slvt l=20n nfin=50}
 C {lab_pin.sym} 20 170 0 0 {name=l9 lab=outn}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 230 0 0 {name=l11 lab=na}
 C {lab_pin.sym} 20 200 0 0 {name=l12 lab=vss}
-T {P to N fins 1.33 balance rise and fall slopes at vring near 0.3 V (osc bench, tt)} 40 190 0 0 0.2 0.2 {}
-C {nfet.sym} 0 300 0 0 {name=NN2 model=nmos_slvt l=20n nfin=80}
+T {50 fins against 106 P slow the fall and pull the ISF DC term down (noise bench, tt)} 40 190 0 0 0.2 0.2 {}
+C {nfet.sym} 0 300 0 0 {name=NN2 model=nmos_slvt l=20n nfin=50}
 C {lab_pin.sym} 20 270 0 0 {name=l13 lab=na}
 C {lab_pin.sym} -20 300 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 20 330 0 0 {name=l15 lab=vss}
@@ -44,54 +45,55 @@ C {lab_pin.sym} 420 70 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 380 100 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 420 130 0 0 {name=l23 lab=pb}
 C {lab_pin.sym} 420 100 0 0 {name=l24 lab=vring}
-C {nfet.sym} 400 200 0 0 {name=NN3 model=nmos_slvt l=20n nfin=80}
+C {nfet.sym} 400 200 0 0 {name=NN3 model=nmos_slvt l=20n nfin=50}
 C {lab_pin.sym} 420 170 0 0 {name=l25 lab=outp}
 C {lab_pin.sym} 380 200 0 0 {name=l26 lab=inn}
 C {lab_pin.sym} 420 230 0 0 {name=l27 lab=nb}
 C {lab_pin.sym} 420 200 0 0 {name=l28 lab=vss}
-C {nfet.sym} 400 300 0 0 {name=NN4 model=nmos_slvt l=20n nfin=80}
+C {nfet.sym} 400 300 0 0 {name=NN4 model=nmos_slvt l=20n nfin=50}
 C {lab_pin.sym} 420 270 0 0 {name=l29 lab=nb}
 C {lab_pin.sym} 380 300 0 0 {name=l30 lab=inn}
 C {lab_pin.sym} 420 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l32 lab=vss}
-C {pfet.sym} 800 0 0 0 {name=NP5 model=pmos_slvt l=20n nfin=106}
+C {pfet.sym} 800 0 0 0 {name=NP5 model=pmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 820 -30 0 0 {name=l33 lab=pc}
 C {lab_pin.sym} 780 0 0 0 {name=l34 lab=outp}
 C {lab_pin.sym} 820 30 0 0 {name=l35 lab=vring}
 C {lab_pin.sym} 820 0 0 0 {name=l36 lab=vring}
-T {latch half, equal to the main inverter to sit inside the start-up window (osc bench, all corners)} 840 -10 0 0 0.2 0.2 {}
-C {pfet.sym} 800 100 0 0 {name=NP6 model=pmos_slvt l=20n nfin=106}
+T {latch half, 30 fins so the weak pull-up lowers the ISF DC term (noise bench, tt)} 840 -10 0 0 0.2 0.2 {}
+C {pfet.sym} 800 100 0 0 {name=NP6 model=pmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 820 70 0 0 {name=l37 lab=outn}
 C {lab_pin.sym} 780 100 0 0 {name=l38 lab=outp}
 C {lab_pin.sym} 820 130 0 0 {name=l39 lab=pc}
 C {lab_pin.sym} 820 100 0 0 {name=l40 lab=vring}
-C {nfet.sym} 800 200 0 0 {name=NN5 model=nmos_slvt l=20n nfin=80}
+C {nfet.sym} 800 200 0 0 {name=NN5 model=nmos_slvt l=20n nfin=120}
 C {lab_pin.sym} 820 170 0 0 {name=l41 lab=outn}
 C {lab_pin.sym} 780 200 0 0 {name=l42 lab=outp}
 C {lab_pin.sym} 820 230 0 0 {name=l43 lab=nc}
 C {lab_pin.sym} 820 200 0 0 {name=l44 lab=vss}
-C {nfet.sym} 800 300 0 0 {name=NN6 model=nmos_slvt l=20n nfin=80}
+T {120 fins, the strong latch pull-down cancels the DC term that the current-fed vring adds, c0/c1 0.08 (noise bench, tt)} 840 190 0 0 0.2 0.2 {}
+C {nfet.sym} 800 300 0 0 {name=NN6 model=nmos_slvt l=20n nfin=120}
 C {lab_pin.sym} 820 270 0 0 {name=l45 lab=nc}
 C {lab_pin.sym} 780 300 0 0 {name=l46 lab=outp}
 C {lab_pin.sym} 820 330 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 820 300 0 0 {name=l48 lab=vss}
-C {pfet.sym} 1200 0 0 0 {name=NP7 model=pmos_slvt l=20n nfin=106}
+C {pfet.sym} 1200 0 0 0 {name=NP7 model=pmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 1220 -30 0 0 {name=l49 lab=pd}
 C {lab_pin.sym} 1180 0 0 0 {name=l50 lab=outn}
 C {lab_pin.sym} 1220 30 0 0 {name=l51 lab=vring}
 C {lab_pin.sym} 1220 0 0 0 {name=l52 lab=vring}
 T {matched to the other latch half} 1240 -10 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 100 0 0 {name=NP8 model=pmos_slvt l=20n nfin=106}
+C {pfet.sym} 1200 100 0 0 {name=NP8 model=pmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 1220 70 0 0 {name=l53 lab=outp}
 C {lab_pin.sym} 1180 100 0 0 {name=l54 lab=outn}
 C {lab_pin.sym} 1220 130 0 0 {name=l55 lab=pd}
 C {lab_pin.sym} 1220 100 0 0 {name=l56 lab=vring}
-C {nfet.sym} 1200 200 0 0 {name=NN7 model=nmos_slvt l=20n nfin=80}
+C {nfet.sym} 1200 200 0 0 {name=NN7 model=nmos_slvt l=20n nfin=120}
 C {lab_pin.sym} 1220 170 0 0 {name=l57 lab=outp}
 C {lab_pin.sym} 1180 200 0 0 {name=l58 lab=outn}
 C {lab_pin.sym} 1220 230 0 0 {name=l59 lab=nd}
 C {lab_pin.sym} 1220 200 0 0 {name=l60 lab=vss}
-C {nfet.sym} 1200 300 0 0 {name=NN8 model=nmos_slvt l=20n nfin=80}
+C {nfet.sym} 1200 300 0 0 {name=NN8 model=nmos_slvt l=20n nfin=120}
 C {lab_pin.sym} 1220 270 0 0 {name=l61 lab=nd}
 C {lab_pin.sym} 1180 300 0 0 {name=l62 lab=outn}
 C {lab_pin.sym} 1220 330 0 0 {name=l63 lab=vss}

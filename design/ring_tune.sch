@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by design/draw/vco_leaves.py} -400 -200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=ibias_vco}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=en}
@@ -76,10 +77,10 @@ C {lab_pin.sym} 20 570 0 0 {name=l45 lab=vb}
 C {lab_pin.sym} -20 600 0 0 {name=l46 lab=vctrl}
 C {lab_pin.sym} 20 630 0 0 {name=l47 lab=vs}
 C {lab_pin.sym} 20 600 0 0 {name=l48 lab=vss}
-C {res.sym} 20 730 0 0 {name=R1 value=\{37k*rscale\}}
+C {res.sym} 20 730 0 0 {name=R1 value=\{30k*rscale\}}
 C {lab_pin.sym} 20 700 0 0 {name=l49 lab=vs}
 C {lab_pin.sym} 20 760 0 0 {name=l50 lab=vss}
-T {degeneration holds Kvco/f above 0.5 per volt at ss_hot with Kvco near 3 GHz/V at tt (osc bench)} 60 720 0 0 0.2 0.2 {}
+T {degeneration sets Kvco, 30k keeps the band overlap above 30 percent at ss_hot after the ISF resizing (osc bench)} 60 720 0 0 0.2 0.2 {}
 C {cap.sym} 0 900 0 0 {name=Cw1 value=\{cwire\}}
 C {lab_pin.sym} 0 870 0 0 {name=l51 lab=ra}
 C {lab_pin.sym} 0 930 0 0 {name=l52 lab=vss}

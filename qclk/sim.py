@@ -73,6 +73,14 @@ def read_wrdata(path, columns):
     data = np.loadtxt(path, ndmin=2)
     if not np.all(np.isfinite(data)):
         raise SimError(f"{path} holds values that are not finite")
+    if data.shape[0] < 2 or data.shape[1] < 2:
+        raise SimError(f"{path} holds fewer than two points")
+
+    # ngspice can write a breakpoint's time twice
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise SimError(f"{path} has time going backwards")
+    data = data[np.concatenate([[True], steps > 0])]
     if data.shape[0] < 2:
         raise SimError(f"{path} holds fewer than two points")
     # wrdata writes an x column before every vector

@@ -63,3 +63,16 @@ def test_figure_refuses_a_value_that_is_not_finite(capsys, value):
     with pytest.raises(sim.SimError):
         sim.figure("lock_ps", value)
     assert capsys.readouterr().out == ""
+
+
+def test_read_wrdata_drops_a_repeated_time_point(tmp_path):
+    text = "0 0.1 0 0.2\n1e-12 0.3 1e-12 0.4\n1e-12 0.3 1e-12 0.4\n2e-12 0.5 2e-12 0.6\n"
+    data = sim.read_wrdata(write(tmp_path, text), ["a", "b"])
+    assert list(data["time"]) == [0, 1e-12, 2e-12]
+    assert list(data["b"]) == [0.2, 0.4, 0.6]
+
+
+def test_read_wrdata_refuses_time_going_backwards(tmp_path):
+    text = "0 0.1 0 0.2\n2e-12 0.3 2e-12 0.4\n1e-12 0.5 1e-12 0.6\n"
+    with pytest.raises(sim.SimError):
+        sim.read_wrdata(write(tmp_path, text), ["a", "b"])
