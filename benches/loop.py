@@ -172,7 +172,7 @@ def settling(env, folder, vdd, fit, vctrl, cycles):
     stop = 16 / TARGET + period / 8 + cycles * period
     saves = ["v(ref)", "v(fb)", "v(vctrl)"]
     files = [env["header"], ROOT / "model/behavioural/osc_div.spice", env["netlist"]]
-    sim.run("settling", "\n".join(lines) + "\n" + transient(stop, "10p", saves, "settling.dat"), folder, stop, files)
+    sim.run("settling", "\n".join(lines) + "\n" + transient(stop, "4p", saves, "settling.dat"), folder, stop, files)
     wave = sim.read_wrdata(folder / "settling.dat", ["ref", "fb", "vctrl"])
     return measure.edges(wave["time"], wave["ref"], vdd / 2), measure.edges(wave["time"], wave["fb"], vdd / 2)
 
@@ -214,7 +214,7 @@ def main():
           file=sys.stderr)
 
     # settling run
-    cycles = int(os.environ.get("QCLK_LOOP_CYCLES", "60"))
+    cycles = int(os.environ.get("QCLK_LOOP_CYCLES", "40"))
     ref_edges, fb_edges = settling(env, folder, vdd, fit, vctrl, cycles)
     offsets = measure.lock_offsets(ref_edges, fb_edges)
     np.savetxt(folder / "settling.csv", np.column_stack([ref_edges[:len(offsets)], offsets]), delimiter=",",
