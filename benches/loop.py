@@ -19,6 +19,7 @@ FREF = 312.5e6
 TARGET = N * FREF
 LOCK_TOLERANCE = 20e-12
 SETTLED_CYCLES = 10
+STEPS = ["4p", "2.5p", "1.5p"]
 
 
 def includes(env):
@@ -68,6 +69,17 @@ def transient(stop, step, saves, data):
         ".endc"])
 
 
+def simulate(name, deck, stop, saves, folder, files):
+    """Run a transient, with a finer step limit where the kit cells' parasitic nets stall ngspice."""
+    for step in STEPS:
+        try:
+            return sim.run(name, deck + "\n" + transient(stop, step, saves, f"{name}.dat"), folder, stop, files)
+        except sim.SimError as error:
+            if "Timestep too small" not in str(error) or step == STEPS[-1]:
+                raise
+            print(f"loop: {name} stalled at a {step} step limit, running it again finer", file=sys.stderr)
+
+
 def frequencies(time, volts, windows, level):
     found = []
     for start, stop in windows:
@@ -94,7 +106,7 @@ def open_loop(env, folder, name, vdd, band, levels, settle, hold):
                         stepped("tune", "vctrl_drive", levels, settle, hold), ring_start()])
     deck = top(vdd, band, False, extra=extra)
     stop = settle + len(levels) * hold
-    sim.run(name, deck + "\n" + transient(stop, "4p", ["v(i)"], f"{name}.dat"), folder, stop, includes(env))
+    simulate(name, deck, stop, ["v(i)"], folder, includes(env))
     wave = sim.read_wrdata(folder / f"{name}.dat", ["i"])
     found = frequencies(wave["time"], wave["i"], plateaus(settle, hold, len(levels)), vdd / 2)
     for v, freq in zip(levels, found):
@@ -104,7 +116,7 @@ def open_loop(env, folder, name, vdd, band, levels, settle, hold):
 
 def tune(env, folder, vdd):
     """Band, control voltage and the oscillator's fit for the target, from open-loop runs of the whole top level."""
-    settle, hold = 1.5e-9, 1.5e-9
+    settle, hold = 1.5e-9, 2e-9
     mid = vdd / 2
 
     # sweep the band at mid-window
@@ -114,7 +126,7 @@ def tune(env, folder, vdd):
     extra = "\n".join(["Rref ref 0 1k", "Rtune vctrl_drive xtop.vctrl 100", f"Vtune vctrl_drive 0 {mid}", bits, ring_start()])
     deck = top(vdd, 0, False, driven=("b0", "b1", "b2"), extra=extra)
     stop = settle + 8 * hold
-    sim.run("tune_band", deck + "\n" + transient(stop, "4p", ["v(i)"], "tune_band.dat"), folder, stop, includes(env))
+    simulate("tune_band", deck, stop, ["v(i)"], folder, includes(env))
     wave = sim.read_wrdata(folder / "tune_band.dat", ["i"])
     f_mid = frequencies(wave["time"], wave["i"], plateaus(settle, hold, 8), vdd / 2)
     for band, freq in enumerate(f_mid):
@@ -172,7 +184,7 @@ def settling(env, folder, vdd, fit, vctrl, cycles):
     stop = 16 / TARGET + period / 8 + cycles * period
     saves = ["v(ref)", "v(fb)", "v(vctrl)"]
     files = [env["header"], ROOT / "model/behavioural/osc_div.spice", env["netlist"]]
-    sim.run("settling", "\n".join(lines) + "\n" + transient(stop, "4p", saves, "settling.dat"), folder, stop, files)
+    simulate("settling", "\n".join(lines), stop, saves, folder, files)
     wave = sim.read_wrdata(folder / "settling.dat", ["ref", "fb", "vctrl"])
     return measure.edges(wave["time"], wave["ref"], vdd / 2), measure.edges(wave["time"], wave["fb"], vdd / 2)
 
@@ -185,7 +197,7 @@ def holding(env, folder, vdd, band, vctrl, lag):
     # find the first divider edge of the free-running ring
     probe = 8e-9
     deck = top(vdd, band, True, extra="Vref ref 0 0\n" + preset)
-    sim.run("first_edge", deck + "\n" + transient(probe, "4p", ["v(fb)"], "first_edge.dat"), folder, probe, includes(env))
+    simulate("first_edge", deck, probe, ["v(fb)"], folder, includes(env))
     wave = sim.read_wrdata(folder / "first_edge.dat", ["fb"])
     edges = measure.edges(wave["time"], wave["fb"], vdd / 2)
     edges = edges[edges > 2e-9]
@@ -197,7 +209,7 @@ def holding(env, folder, vdd, band, vctrl, lag):
     stop = delay + (SETTLED_CYCLES + 1) * period
     deck = top(vdd, band, True, extra=reference(vdd, delay) + "\n" + preset)
     saves = ["v(ref)", "v(fb)", "v(i)", "v(xtop.xlpf.zero)"]
-    sim.run("holding", deck + "\n" + transient(stop, "4p", saves, "holding.dat"), folder, stop, includes(env))
+    simulate("holding", deck, stop, saves, folder, includes(env))
     return sim.read_wrdata(folder / "holding.dat", ["ref", "fb", "i", "zero"])
 
 

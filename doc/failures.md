@@ -145,3 +145,29 @@ parameters. Their values are now written in place.
 the kit flops left the operating point unsolved with every block on transistors
 but the monitor, and with the front end alone. The loop bench starts from zero
 with `uic`, with initial conditions on the ring nodes and on both filter nodes.
+
+**XSPICE stand-ins slow every run.** With the behavioural PFD or divider in the
+deck, ngspice reduces trtol to 1 for the XSPICE devices, and a 128 ns loop with
+the front end on transistors had not finished after 60 minutes. The fitted
+oscillator and divider of the settling run are analog behavioural sources, with
+no XSPICE device.
+
+**The whole loop on transistors is too slow to settle in CI.** The top level holds
+about 1,200 devices (the pfd's kit flops 242, the ladder's switch tree 264, the
+29 static kit buffers 174), at about 11 us per device evaluation. 128 ns of the
+loop with every block but the monitor on transistors had not finished after 60
+minutes at tt (swap run with the behavioural monitor). The loop bench therefore
+takes the specification's two-run form: a settling run from 1/8 of a period
+with pfd, pump, filter and bias on transistors and the oscillator and divider
+fitted to the bench's own open-loop runs of the transistor ring at the corner,
+and ten reference cycles of the whole top level on transistors, started in lock
+with fb 10 ps late, which must show 16 I edges in every divider period and a
+first correction of the right sign.
+
+**Kit buffers stop a coarse step.** The settling run, which has no 5 GHz node, hit
+"timestep too small" in a kit buffer's internal node at a 10 ps step limit. It
+runs at 4 ps like the others.
+
+**Repeated time points.** ngspice can write a breakpoint's time twice in wrdata,
+which the edge finder refuses as time that does not increase. The reader now
+drops exact repeats and still refuses time that goes backwards.
