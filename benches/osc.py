@@ -195,13 +195,9 @@ def main():
 
     sim.figure("f_min_ghz", min(low.values()) / 1e9)
     sim.figure("f_max_ghz", max(high.values()) / 1e9)
-    overlaps = []
-    for band in list(BANDS)[:-1]:
-        slow, fast = sorted((band, band + 1), key=lambda b: low[b])
-        shared = high[slow] - low[fast]
-        narrow = min(high[slow] - low[slow], high[fast] - low[fast])
-        overlaps.append(100 * shared / narrow)
-    sim.figure("overlap_pct", min(overlaps))
+    sim.figure("overlap_pct", measure.band_overlap_pct([low[b] / 1e9 for b in BANDS], [high[b] / 1e9 for b in BANDS]))
+    np.savetxt(Path(env["dir"]) / "bands.csv", [(b, VCTRL_LOW, vhigh, low[b], high[b]) for b in BANDS], delimiter=",",
+               header="band,vctrl_low_v,vctrl_high_v,f_low_hz,f_high_hz", comments="")
     relative = []
     for band in BANDS:
         kvco = (high[band] - low[band]) / window

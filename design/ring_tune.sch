@@ -77,10 +77,10 @@ C {lab_pin.sym} 20 570 0 0 {name=l45 lab=vb}
 C {lab_pin.sym} -20 600 0 0 {name=l46 lab=vctrl}
 C {lab_pin.sym} 20 630 0 0 {name=l47 lab=vs}
 C {lab_pin.sym} 20 600 0 0 {name=l48 lab=vss}
-C {res.sym} 20 730 0 0 {name=R1 value=\{30k*rscale\}}
+C {res.sym} 20 730 0 0 {name=R1 value=\{31k*rscale\}}
 C {lab_pin.sym} 20 700 0 0 {name=l49 lab=vs}
 C {lab_pin.sym} 20 760 0 0 {name=l50 lab=vss}
-T {degeneration sets Kvco, 30k keeps the band overlap above 30 percent at ss_hot after the ISF resizing (osc bench)} 60 720 0 0 0.2 0.2 {}
+T {degeneration sets Kvco, 31k keeps the band overlap above 30 percent at ss_hot after the ISF resizing (osc bench)} 60 720 0 0 0.2 0.2 {}
 C {cap.sym} 0 900 0 0 {name=Cw1 value=\{cwire\}}
 C {lab_pin.sym} 0 870 0 0 {name=l51 lab=ra}
 C {lab_pin.sym} 0 930 0 0 {name=l52 lab=vss}

@@ -171,3 +171,23 @@ runs at 4 ps like the others.
 **Repeated time points.** ngspice can write a breakpoint's time twice in wrdata,
 which the edge finder refuses as time that does not increase. The reader now
 drops exact repeats and still refuses time that goes backwards.
+
+## Ring supply and the ISF's DC term
+
+**A decoupling capacitor on vring did not remove c0.** A charge that reaches the
+current-fed vring leaves only through the ring's own conductance (4.1 mS at tt),
+so the phase step is (df/dV) q / G whatever capacitance sits on vring; that
+predicts about 0.41 of the 0.34 measured. With 1 pF the noise bench read 0.38,
+but only because the capacitor's 0.24 ns time constant approached the bench's
+three-cycle reading window, and a run that waits 10 cycles after each kick read
+0.66. The capacitor was left out. Latch P/N is the strongest knob: the main
+inverters at 106/50 fins and the latch at 30/120 give c0/c1 = +0.083 at tt
+(0.096 with the long window), at the cost of gamma_rms 0.50 against 0.40.
+
+**Band overlap 25.6% at ss_hot after the new sizing.** The band steps grew
+against each band's tuning span. The V-to-I resistor went from 37 kOhm to
+31 kOhm, which gives 34.4% at ss_hot.
+
+**No transient start at ff_cold with the V-to-I at 30 kOhm.** The osc bench
+stopped with "timestep too small" at vctrl after its 16 band cases, twice. The
+cause was not found; 31 kOhm converges at every corner.
