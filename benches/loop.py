@@ -189,14 +189,14 @@ def settling(env, folder, vdd, fit, vctrl, cycles):
     return measure.edges(wave["time"], wave["ref"], vdd / 2), measure.edges(wave["time"], wave["fb"], vdd / 2)
 
 
-def holding(env, folder, vdd, band, vctrl, lag):
-    """Ten reference cycles of the whole top level on transistors, started in lock with fb lagging by lag."""
+def holding(env, folder, vdd, band, vctrl, lead):
+    """Ten reference cycles of the whole top level on transistors, started in lock with fb early by lead."""
     period = 1 / FREF
     preset = ring_start() + f"\n.ic v(xtop.vctrl)={vctrl:.5f} v(xtop.xlpf.zero)={vctrl:.5f}"
 
     # find the first divider edge of the free-running ring
     probe = 8e-9
-    deck = top(vdd, band, True, extra="Vref ref 0 0\n" + preset)
+    deck = top(vdd, band, False, extra="Vref ref 0 0\n" + preset)
     simulate("first_edge", deck, probe, ["v(fb)"], folder, includes(env))
     wave = sim.read_wrdata(folder / "first_edge.dat", ["fb"])
     edges = measure.edges(wave["time"], wave["fb"], vdd / 2)
@@ -204,13 +204,16 @@ def holding(env, folder, vdd, band, vctrl, lag):
     if not len(edges):
         raise sim.SimError("the divider gave no edge from 2 to 8 ns")
 
-    # the reference leads the first divider edge by lag
-    delay = edges[0] - lag
+    # Let fb lead, so that every pair starts with fb whatever state the PFD
+    # woke in, and enable the pump only once the first pair has reset it.
+    delay = edges[0] + lead
+    enable = delay + 0.25e-9
     stop = delay + (SETTLED_CYCLES + 1) * period
-    deck = top(vdd, band, True, extra=reference(vdd, delay) + "\n" + preset)
+    pump = f"Ven_cp en_cp 0 PWL(0 0 {enable:.6g} 0 {enable + 20e-12:.6g} {vdd})"
+    deck = top(vdd, band, False, driven=("en_cp",), extra=reference(vdd, delay) + "\n" + pump + "\n" + preset)
     saves = ["v(ref)", "v(fb)", "v(i)", "v(xtop.xlpf.zero)"]
     simulate("holding", deck, stop, saves, folder, includes(env))
-    return sim.read_wrdata(folder / "holding.dat", ["ref", "fb", "i", "zero"])
+    return delay, sim.read_wrdata(folder / "holding.dat", ["ref", "fb", "i", "zero"])
 
 
 def main():
@@ -240,11 +243,12 @@ def main():
     else:
         print(f"loop: the settling run did not settle within {LOCK_TOLERANCE * 1e12:.0f} ps", file=sys.stderr)
 
-    # transistor run, started in lock with fb a little late
-    lag = 10e-12
-    wave = holding(env, folder, vdd, band, vctrl, lag)
+    # transistor run, started in lock with fb a little early
+    lead = 10e-12
+    delay, wave = holding(env, folder, vdd, band, vctrl, lead)
     ref_edges = measure.edges(wave["time"], wave["ref"], vdd / 2)
     fb_edges = measure.edges(wave["time"], wave["fb"], vdd / 2)
+    fb_edges = fb_edges[fb_edges > delay - period / 2]
     i_edges = measure.edges(wave["time"], wave["i"], vdd / 2)
     offsets = measure.lock_offsets(ref_edges, fb_edges)
     np.savetxt(folder / "holding.csv", np.column_stack([ref_edges[:len(offsets)], offsets]), delimiter=",",
@@ -257,12 +261,12 @@ def main():
     print(f"loop: I edges per divider period {counts}", file=sys.stderr)
     sim.figure("count_ok", int(len(counts) >= SETTLED_CYCLES - 1 and all(count == N for count in counts)))
 
-    # a late fb must charge the filter's integrating node in the first cycle
-    before = np.interp(ref_edges[0] - 20e-12, wave["time"], wave["zero"])
-    after = np.interp(ref_edges[1] - 20e-12, wave["time"], wave["zero"])
-    print(f"loop: first cycle moves the filter by {(after - before) * 1e6:.1f} uV for fb {lag * 1e12:.0f} ps late",
+    # an early fb must discharge the filter's integrating node in the first pumped cycle
+    before = np.interp(ref_edges[1] - 50e-12, wave["time"], wave["zero"])
+    after = np.interp(ref_edges[2] - 50e-12, wave["time"], wave["zero"])
+    print(f"loop: first pumped cycle moves the filter by {(after - before) * 1e6:.1f} uV for fb {lead * 1e12:.0f} ps early",
           file=sys.stderr)
-    sim.figure("correction_ok", int(after > before))
+    sim.figure("correction_ok", int(after < before))
 
     sim.figure("lock_ps", max(settle_lock, hold_lock))
     sim.figure("preset_vctrl", vctrl)

@@ -56,7 +56,32 @@ so that the supply bench can put ripple on the rail that a block sees.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the sign-off run of CI_RUN on a fresh clone
+(`make check`, signoff SIGNOFF_VERSION), from the schematic netlists with junction areas and
+wire loads (cwire 0.15 fF on every net), and none from an extracted layout. The
+corners are tt (0.70 V, 25 C), ss_hot (0.665 V, 105 C, passives +20%) and
+ff_cold (0.735 V, -20 C, passives -20%).
+
+RESULTS_ROWS
+
+The loop bench takes the specification's two-run form, because the whole top
+level on transistors (about 1,200 devices) needs well over 30 minutes a corner
+to settle from 1/8 of a period. It first runs the transistor top level open
+loop to find the band and control voltage for 5 GHz and to fit the oscillator's
+control curve at the corner. The settling run then starts from a phase error of
+1/8 of a 312.5 MHz period with the pfd, pump, filter and bias on transistors and
+the oscillator and divider as that fit. Last, ten reference cycles of the whole
+top level on transistors, started in lock with fb 10 ps late, must show 16 I
+edges in every divider period and a first correction of the right sign.
+`loop.lock_ps` is the worse of the two runs' worst offset over their last 10
+cycles.
+
+RESULTS_BLOCKS
+
+Rows that are not met yet, and parts not built, are listed with their reasons in
+`signoff/pending`, which CI prints. Random jitter has no figure yet, because the
+noise budget that turns the ISF and device noise into an estimate is not
+written; a noiseless transient is never given as random jitter.
 
 ## Running it
 

@@ -191,3 +191,19 @@ against each band's tuning span. The V-to-I resistor went from 37 kOhm to
 **No transient start at ff_cold with the V-to-I at 30 kOhm.** The osc bench
 stopped with "timestep too small" at vctrl after its 16 band cases, twice. The
 cause was not found; 31 kOhm converges at every corner.
+
+**The holding run lost lock in its first cycle.** Started with fb 10 ps late,
+any dn left set by the start-up's divider edges was reset by the first ref edge,
+and fb then set dn again for nearly a whole period, so the pump discharged the
+filter by 10.8 mV at tt and the run read 464 ps. The run now starts with fb
+10 ps early, so that every pair begins with fb whatever state the PFD woke in,
+and enables the pump only after the first pair has reset it.
+
+**The phase error drifts below 50 ps with the transistor pump.** In the settling
+run at tt the error crossed zero at a steady 3.5 ps a cycle, with no sign of a
+correction, and it ended at 43.9 ps at ss_hot and 28.2 ps at ff_cold. The same
+run with the behavioural pump settles to 1 ps. The pump steers each source's
+off-current into one dump node that nothing holds near vctrl, so the sources'
+drains sit far from vctrl and the charge they share at each switch swamps the
+small-signal charge. A dump node held at vctrl by a unity-gain buffer, or a
+plain switched pump without the dump path, is the fix to try next.
