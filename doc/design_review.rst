@@ -23,8 +23,10 @@ for, and stands on the list of open items (``signoff/pending``).
      - Breaks lock detection
      - The pfd samples fb on ref delayed by tau and ref on fb delayed by tau,
        ORs the two and retimes to ref.
-     - pfd_window bench, ld against phase error of both signs at each corner.
-       The logic bench cases (lagging, leading, slow VCO) wait for the logic.
+     - pfd_window bench, ld against phase error of both signs at each corner,
+       and the row pfd_in_lock. The window is wider than planned at ss_hot
+       (ld first set between 100 and 200 ps). The logic bench cases (lagging,
+       leading, slow VCO) wait for the logic.
    * - F2
      - A binary search on a count of 64 with vctrl at mid-window ends on a band
        that cannot reach the target (4.000 GHz between bands k and k+1).
@@ -39,16 +41,16 @@ for, and stands on the list of open items (``signoff/pending``).
      - No oscillation
      - The latch is sized in its window, with a common-mode restoring element
        where a corner closes it.
-     - osc bench, start-up from every ring node at vss at each corner. The
-       mismatch seeds wait for the duty bench's seed loop.
+     - osc bench, start-up from every ring node at vss at each corner (row
+       ring_start). The mismatch seeds are not drawn yet.
    * - F4
      - A vdd inverter after a ring that swings from vss to vring puts the duty
        at 40 to 46%.
      - Breaks duty_cycle
      - phase_buf's first stage is AC-coupled with a feedback resistor, so it
        switches at the mean of the swing.
-     - buf bench (duty at 0.5 V and 0.6 V swings, each corner). The duty bench
-       under mismatch is not built yet.
+     - buf bench (duty at 0.5 V and 0.6 V swings, each corner, row
+       buffer_duty). The duty bench under mismatch is not built yet.
    * - F5
      - The XOR's mean reads the average of the rising and falling spacings, so
        a 1% duty difference reads as 1.8 deg of error.
@@ -92,7 +94,12 @@ for, and stands on the list of open items (``signoff/pending``).
      - Kvco held to 2 to 3 GHz/V, and the bounds checked from the fitted model
        at every corner and band.
      - ``qclk.noise`` computes bandwidth and phase margin with the sampling
-       delay (tested). The fitted model is not built yet.
+       delay (tested). With the Kvco that the loop bench fitted (3.87, 2.88 and
+       4.19 GHz/V at tt, ss_hot and ff_cold) and 60 uA, the unity gain is 20.1,
+       17.2 and 18.8 MHz and the margin with a 312.5 MHz reference's delay 45.6,
+       44.7 and 48.0 deg, 42 to 45 deg at 250 MHz (estimate). The 2-bit pump
+       register and the fitted model, which would hold it at 45 deg or more,
+       are not built yet.
    * - F11
      - The stretch supply-jitter row needs Kpush under 0.94 GHz/V, not 1.5.
      - Stretch row misses
@@ -102,7 +109,8 @@ for, and stands on the list of open items (``signoff/pending``).
      - A trim range of +/-3.6 ps is only +/-5.1 deg at 4 GHz.
      - Degrades quad_error
      - 31 steps of about 0.3 ps, +/-4.5 ps.
-     - buf bench (range at each corner).
+     - buf bench (range at each corner). The range is +/-4.8 ps at tt and
+       +/-7.6 ps at ss_hot but only +/-3.2 ps at ff_cold, which stays open.
    * - R1
      - The band search can accept a band whose lowest frequency lies 39 MHz
        under the target, 16 mV of vctrl, so a supply rise within range after
