@@ -146,6 +146,16 @@ the kit flops left the operating point unsolved with every block on transistors
 but the monitor, and with the front end alone. The loop bench starts from zero
 with `uic`, with initial conditions on the ring nodes and on both filter nodes.
 
+**Swaps from the behavioural loop.** These runs used the first form of the loop
+bench (one closed-loop run from 1/8 of a period, 40 to 60 cycles, tt). With
+every block behavioural the loop locked to 2.8 ps and settled in 83 ns. With the
+filter on transistors it locked to 10.4 ps. With the filter, pump and PFD on
+transistors the error still stood at 41 ps after 40 cycles, falling about 3.5 ps
+a cycle, which is the pump's drift described below. The runs with the bias, the
+divider and the buffers swapped in as well, and with every block but the monitor
+on transistors, did not finish within 60 minutes, which led to the two-run
+form. `make swaps` repeats the sequence with the present bench.
+
 **XSPICE stand-ins slow every run.** With the behavioural PFD or divider in the
 deck, ngspice reduces trtol to 1 for the XSPICE devices, and a 128 ns loop with
 the front end on transistors had not finished after 60 minutes. The fitted
