@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS := $(patsubst design/%.sch,build/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc
 
-.PHONY: all netlists symbols test check clean loop swaps
+.PHONY: all netlists symbols deps test check clean loop swaps
 all: netlists
 
 symbols: build/sym/.done
@@ -25,18 +25,27 @@ build/%.spice: design/%.sch build/sym/.done xschemrc
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
-test: netlists
+# Python packages that the benches and tests import
+deps: build/.deps
+
+build/.deps:
+	@mkdir -p build
+	python3 -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
+	  python3 -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+	touch $@
+
+test: netlists deps
 	python3 -m pytest -q qclk/tests
 
 # pytest, then every sign-off configuration whole
-check: netlists
+check: netlists deps
 	python3 -m pytest -q qclk/tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
 
-loop: netlists
+loop: netlists deps
 	signoff sim signoff/qclk.toml loop --corner tt
 
 # behavioural blocks swapped for transistors one at a time, at typical
@@ -48,7 +57,7 @@ SWAPS := pfd,cpump,lpf,bias,vco,phase_buf,divider,tspc_div2,monitor \
 	vco,phase_buf,monitor \
 	vco,monitor \
 	monitor
-swaps: netlists
+swaps: netlists deps
 	@mkdir -p build
 	for blocks in $(SWAPS); do \
 	  echo "behavioural: $$blocks" | tee -a build/swaps.log; \

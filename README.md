@@ -71,7 +71,7 @@ loop to find the band and control voltage for 5 GHz and to fit the oscillator's
 control curve at the corner. The settling run then starts from a phase error of
 1/8 of a 312.5 MHz period with the pfd, pump, filter and bias on transistors and
 the oscillator and divider as that fit. Last, ten reference cycles of the whole
-top level on transistors, started in lock with fb 10 ps late, must show 16 I
+top level on transistors, started in lock with fb 10 ps early, must show 16 I
 edges in every divider period and a first correction of the right sign.
 `loop.lock_ps` is the worse of the two runs' worst offset over their last 10
 cycles.
@@ -98,9 +98,18 @@ make loop     # the closed loop at typical, on transistors, printing lock_ps
 make check    # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make` alone netlists every schematic into `build/`. CI (`.ci/run`) installs
-what it uses, builds from source, runs `make check` and prints
-`signoff/pending`.
+Both install the Python packages the benches and tests import (numpy, scipy,
+matplotlib, pytest) if they are missing. `make` alone netlists every schematic
+into `build/`. CI (`.ci/run`) installs what it uses, builds from source, runs
+`make check` and prints `signoff/pending`.
+
+A single bench runs at one corner with
+`signoff sim signoff/qclk.toml BENCH --corner CORNER`; its decks and logs stay in
+`build/signoff/qclk.sim.BENCH/`. `make swaps` repeats the swap of each
+behavioural block for its transistors at tt, one more block each run, and logs
+the figures in `build/swaps.log`. The plots in `doc/plots/` are drawn by
+`benches/plot_isf.py` and `benches/plot_runs.py` from a run's folder, and each
+names the run that made it.
 
 ## Layout of the tree
 
