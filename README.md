@@ -57,12 +57,34 @@ so that the supply bench can put ripple on the rail that a block sees.
 ## Results
 
 Every figure below comes from the sign-off run of CI_RUN on a fresh clone
-(`make check`, signoff SIGNOFF_VERSION), from the schematic netlists with junction areas and
-wire loads (cwire 0.15 fF on every net), and none from an extracted layout. The
+(`make check`), from the schematic netlists with the kit's device models, the
+kit cells' extracted parasitics and estimated wire loads (cwire 0.15 fF on every
+net), and none from an extracted layout of the IP. The
 corners are tt (0.70 V, 25 C), ss_hot (0.665 V, 105 C, passives +20%) and
 ff_cold (0.735 V, -20 C, passives -20%).
 
-RESULTS_ROWS
+| Row | Limit | tt | ss_hot | ff_cold | From |
+|---|---|---|---|---|---|
+| range_low: lowest frequency, vctrl 0.2 V | 4.0 GHz or less | 3.08 | 2.50 | 3.93 | osc bench, schematic |
+| range_high: highest frequency, vctrl vdd - 0.2 V | 5.0 GHz or more | 6.79 | 5.58 | 8.11 | osc bench, schematic |
+| band_overlap: worst adjacent overlap | 30% or more | 62.0 | 34.4 | 76.2 | osc bench, schematic |
+| lock_typical: worst ref-to-fb offset, last 10 cycles | 20 ps or less | LOCK_TT | | | loop bench, two runs (below) |
+| lock_corners: the same at every corner | 20 ps or less | LOCK_TT | LOCK_SS | LOCK_FF | loop bench, two runs (below) |
+| isf_dc (stated): ISF c0 over c1 at 5 GHz | none | +0.083 | +0.021 | +0.135 | noise bench, schematic |
+| ring_start: ring starts from every node at vss | 1 | 1 | 1 | 1 | osc bench, schematic |
+| pfd_in_lock: ld with aligned edges | 0 | 0 | 0 | 0 | pfd_window bench, schematic |
+| pump_match: worst up/down mismatch over the window | 10% or less | 6.8 | 8.9 | 9.3 | cpump bench, schematic |
+| divider_ratio and divider_speed (6 GHz) | 1 | 1, 1 | 1, 1 | 1, 1 | div bench, schematic |
+| buffer_duty: one buffer, mid-scale trim | 48 to 52% | 50.10 | 49.53 | 50.29 | buf bench, schematic |
+| detector_settling: to 0.1 deg | 12.8 ns or less | 9.7 | 11.7 | 7.5 | qdet bench, schematic |
+| ladder_linearity: worst tap error | 0.5 step or less | 0.020 | 0.076 | 0.007 | ladder bench, schematic |
+| comparator_resolution and comparator_swap | 1 mV or less, 1 | 0.5, 1 | 0.5, 1 | 0.5, 1 | cmp bench, schematic, no noise |
+
+The rows lock_time, random_jitter, quad_error, duty_cycle, supply_jitter,
+monitor_accuracy, bist_flags, power, model_agreement and the logic and flow rows
+have no figure yet: their benches, the model, the noise budget and the logic
+are not built. The stretch rows (quad_error_stretch, quad_pre_trim,
+supply_jitter_stretch) have no figure for the same reason.
 
 The loop bench takes the specification's two-run form, because the whole top
 level on transistors (about 1,200 devices) needs well over 30 minutes a corner
@@ -76,7 +98,52 @@ edges in every divider period and a first correction of the right sign.
 `loop.lock_ps` is the worse of the two runs' worst offset over their last 10
 cycles.
 
-RESULTS_BLOCKS
+The block benches give these figures as well (same run, schematic).
+
+| Bench | Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| osc | Kvco at the 5 GHz band (GHz/V) | 3.87 (band 2) | 2.87 (band 0) | 4.19 (band 6) |
+| osc | Kvco over the bands (GHz/V) | 2.81 to 4.33 | 1.74 to 2.87 | 3.99 to 5.53 |
+| osc | Kvco/f, worst band (per V) | 0.71 | 0.55 | 0.77 |
+| osc | Kpush at 5 GHz (GHz/V) | 1.42 | 1.63 | 1.49 |
+| osc | ring and tune power at 5 GHz (mW) | 0.24 | 0.21 | 0.34 |
+| osc | start-up from all nodes at vss (ns) | 1.18 | 1.50 | 0.90 |
+| noise | gamma_rms of the ISF | 0.50 | 0.48 | 0.52 |
+| pfd_window | smallest offset that sets ld, either sign (ps) | 60 to 80 | 100 to 200 | 40 to 60 |
+| pfd_window | up and dn pulse at zero offset (ps) | 183 | 257 | 134 |
+| cpump | up / down current at mid-window (uA) | 60.0 / 60.6 | 59.6 / 59.5 | 60.4 / 61.9 |
+| cpump | leakage with en low (nA) | 2.1 | 61.0 | 0.26 |
+| div | clk to fb at 5 GHz (ps) | 81.8 | 107.8 | 64.6 |
+| div | power at 5 GHz (uW) | 7.7 | 6.7 | 9.0 |
+| buf | trim step, mean (ps) | 0.31 | 0.49 | 0.21 |
+| buf | trim range, code 0 to 31 (ps) | 9.5 | 15.3 | 6.4 |
+| buf | duty at swings of 0.5 V and 0.6 V (%) | 50.11, 50.08 | 49.52, 49.54 | 50.33, 50.26 |
+| buf | power at 5 GHz, one buffer (uW) | 82 | 74 | 92 |
+| qdet | XOR reading at 90 deg, in ratio to vdd | 0.5209 | 0.5274 | 0.5194 |
+| qdet | slope (mV/deg) | 4.35 | 4.61 | 4.43 |
+| qdet | four-state error against the pins (deg) | -0.12 | -0.31 | -0.11 |
+| qdet | ripple, peak to peak (deg) | 0.07 | 0.07 | 0.14 |
+| ladder | step (mV) | 1.944 | 1.845 | 2.042 |
+| ladder | settling after a full-scale step (ns) | 1.44 | 2.02 | 1.06 |
+| cmp | clock to output (ps) | 61 | 83 | 46 |
+
+CPU seconds a corner, as each bench prints them (cpu_s) in the same run:
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop | CPU_LOOP_TT | CPU_LOOP_SS | CPU_LOOP_FF |
+| osc | 104 | 90 | 11 (as printed, not checked) |
+| noise | 99 | 97 | 98 |
+| pfd_window | 130 | 133 | 225 |
+| cpump | 0.8 | 0.8 | 1.1 |
+| div | 33 | 35 | 33 |
+| buf | 20 | 19 | 18 |
+| qdet | 57 | 48 | 79 |
+| ladder | 117 | 119 | 128 |
+| cmp | 74 | 74 | 75 |
+
+The whole CI run took CI_MINUTES minutes on 8 cores, over the 30 minutes it aims
+at, because of the loop bench.
 
 Rows that are not met yet, and parts not built, are listed with their reasons in
 `signoff/pending`, which CI prints. Random jitter has no figure yet, because the
