@@ -100,10 +100,16 @@ def stepped(name, node, values, settle, hold):
     return f"V{name} {node} 0 PWL({points})"
 
 
+def integrator(volts):
+    # C1 charging from zero through R1 would pull vctrl 3 mV under the source's
+    # setting through the 100 ohm drive, and the preset would then run 0.2% fast
+    return f".ic v(xtop.xlpf.zero)={volts:.5f}"
+
+
 def open_loop(env, folder, name, vdd, band, levels, settle, hold):
     """Frequency of I at each control voltage, the pump off and vctrl driven through 100 ohm."""
     extra = "\n".join(["Rref ref 0 1k", "Rtune vctrl_drive xtop.vctrl 100",
-                        stepped("tune", "vctrl_drive", levels, settle, hold), ring_start()])
+                        stepped("tune", "vctrl_drive", levels, settle, hold), ring_start(), integrator(np.mean(levels))])
     deck = top(vdd, band, False, extra=extra)
     stop = settle + len(levels) * hold
     simulate(name, deck, stop, ["v(i)"], folder, includes(env))
@@ -123,7 +129,8 @@ def tune(env, folder, vdd):
     bits = ""
     for bit in range(3):
         bits += stepped(f"b{bit}", f"b{bit}", [vdd * (band >> bit & 1) for band in range(8)], settle, hold) + "\n"
-    extra = "\n".join(["Rref ref 0 1k", "Rtune vctrl_drive xtop.vctrl 100", f"Vtune vctrl_drive 0 {mid}", bits, ring_start()])
+    extra = "\n".join(["Rref ref 0 1k", "Rtune vctrl_drive xtop.vctrl 100", f"Vtune vctrl_drive 0 {mid}", bits, ring_start(),
+                        integrator(mid)])
     deck = top(vdd, 0, False, driven=("b0", "b1", "b2"), extra=extra)
     stop = settle + 8 * hold
     simulate("tune_band", deck, stop, ["v(i)"], folder, includes(env))
@@ -194,20 +201,21 @@ def holding(env, folder, vdd, band, vctrl, lead):
     period = 1 / FREF
     preset = ring_start() + f"\n.ic v(xtop.vctrl)={vctrl:.5f} v(xtop.xlpf.zero)={vctrl:.5f}"
 
-    # find the first divider edge of the free-running ring
-    probe = 8e-9
-    deck = top(vdd, band, False, extra="Vref ref 0 0\n" + preset)
-    simulate("first_edge", deck, probe, ["v(fb)"], folder, includes(env))
-    wave = sim.read_wrdata(folder / "first_edge.dat", ["fb"])
+    # find the first divider edge of the free-running ring, and the reference's latency
+    probe, trial = 8e-9, 1e-9
+    deck = top(vdd, band, False, extra=reference(vdd, trial) + "\n" + preset)
+    simulate("first_edge", deck, probe, ["v(fb)", "v(ref)"], folder, includes(env))
+    wave = sim.read_wrdata(folder / "first_edge.dat", ["fb", "ref"])
     edges = measure.edges(wave["time"], wave["fb"], vdd / 2)
     edges = edges[edges > 2e-9]
     if not len(edges):
         raise sim.SimError("the divider gave no edge from 2 to 8 ns")
+    latency = measure.edges(wave["time"], wave["ref"], vdd / 2)[0] - trial
 
     # Let fb lead, so that every pair starts with fb whatever state the PFD
     # woke in, and enable the pump only once the first pair has reset it.
-    delay = edges[0] + lead
-    enable = delay + 0.25e-9
+    delay = edges[0] + lead - latency
+    enable = delay + latency + 0.25e-9
     stop = delay + (SETTLED_CYCLES + 1) * period
     pump = f"Ven_cp en_cp 0 PWL(0 0 {enable:.6g} 0 {enable + 20e-12:.6g} {vdd})"
     deck = top(vdd, band, False, driven=("en_cp",), extra=reference(vdd, delay) + "\n" + pump + "\n" + preset)
