@@ -56,8 +56,8 @@ so that the supply bench can put ripple on the rail that a block sees.
 
 ## Results
 
-Every figure below comes from the sign-off run of CI_RUN on a fresh clone
-(`make check`), from the schematic netlists with the kit's device models, the
+Every figure below comes from the sign-off run of the CI script on a fresh
+clone of 2026-12-21 (`make check`) unless it names another run, from the schematic netlists with the kit's device models, the
 kit cells' extracted parasitics and estimated wire loads (cwire 0.15 fF on every
 net), and none from an extracted layout of the IP. The
 corners are tt (0.70 V, 25 C), ss_hot (0.665 V, 105 C, passives +20%) and
@@ -68,8 +68,8 @@ ff_cold (0.735 V, -20 C, passives -20%).
 | range_low: lowest frequency, vctrl 0.2 V | 4.0 GHz or less | 3.08 | 2.50 | 3.93 | osc bench, schematic |
 | range_high: highest frequency, vctrl vdd - 0.2 V | 5.0 GHz or more | 6.79 | 5.58 | 8.11 | osc bench, schematic |
 | band_overlap: worst adjacent overlap | 30% or more | 62.0 | 34.4 | 76.2 | osc bench, schematic |
-| lock_typical: worst ref-to-fb offset, last 10 cycles | 20 ps or less | LOCK_TT | | | loop bench, two runs (below) |
-| lock_corners: the same at every corner | 20 ps or less | LOCK_TT | LOCK_SS | LOCK_FF | loop bench, two runs (below) |
+| lock_typical: worst ref-to-fb offset, last 10 cycles | 20 ps or less | 56.1, unmet | | | loop bench, two runs (below) |
+| lock_corners: the same at every corner | 20 ps or less | 56.1 | 65.5 | 46.7 | loop bench, two runs (below), unmet |
 | isf_dc (stated): ISF c0 over c1 at 5 GHz | none | +0.083 | +0.021 | +0.135 | noise bench, schematic |
 | ring_start: ring starts from every node at vss | 1 | 1 | 1 | 1 | osc bench, schematic |
 | pfd_in_lock: ld with aligned edges | 0 | 0 | 0 | 0 | pfd_window bench, schematic |
@@ -97,6 +97,19 @@ top level on transistors, started in lock with fb 10 ps early, must show 16 I
 edges in every divider period and a first correction of the right sign.
 `loop.lock_ps` is the worse of the two runs' worst offset over their last 10
 cycles.
+
+The loop does not meet its rows yet. In the settling run the phase error comes
+down from 420 ps to about 50 ps in 15 cycles, then drifts at about 3.5 ps a
+cycle with no visible correction: at tt it read 17.9 ps over its last 10 cycles
+in the CI run and 20.9 ps in a later run of the loop bench alone, after the
+open-loop runs started preset their filter node (both 2026-12-21). The same
+settling run with the behavioural pump settles to 1 ps, so the transistor pump
+is the cause (its two sources share one unbuffered dump node), as
+`doc/failures.md` records. In the CI run the holding run, whose reference was
+then placed without its measured latency and from a preset 0.2% fast, drifted
+from -26 ps to -56 ps at tt and to -65 ps at ss_hot; it showed 16 I edges in
+every divider period at each corner and a first correction of the right sign at
+tt.
 
 The block benches give these figures as well (same run, schematic).
 
@@ -131,7 +144,7 @@ CPU seconds a corner, as each bench prints them (cpu_s) in the same run:
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop | CPU_LOOP_TT | CPU_LOOP_SS | CPU_LOOP_FF |
+| loop | 1766 | 1659 | 2816 (finer steps) |
 | osc | 104 | 90 | 11 (as printed, not checked) |
 | noise | 99 | 97 | 98 |
 | pfd_window | 130 | 133 | 225 |
@@ -142,7 +155,7 @@ CPU seconds a corner, as each bench prints them (cpu_s) in the same run:
 | ladder | 117 | 119 | 128 |
 | cmp | 74 | 74 | 75 |
 
-The whole CI run took CI_MINUTES minutes on 8 cores, over the 30 minutes it aims
+The whole CI run took about 60 (the sign-off's spec group alone 2913 s) minutes on 8 cores, over the 30 minutes it aims
 at, because of the loop bench.
 
 Rows that are not met yet, and parts not built, are listed with their reasons in
