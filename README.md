@@ -108,8 +108,8 @@ is the cause (its two sources share one unbuffered dump node), as
 `doc/failures.md` records. In the CI run the holding run, whose reference was
 then placed without its measured latency and from a preset 0.2% fast, drifted
 from -26 ps to -56 ps at tt and to -65 ps at ss_hot; it showed 16 I edges in
-every divider period at each corner and a first correction of the right sign at
-tt.
+every divider period at each corner, and a first correction of the right sign
+at tt and ff_cold but not at ss_hot.
 
 The block benches give these figures as well (same run, schematic).
 
