@@ -35,7 +35,7 @@ def tuning(runs, out, label):
 
 def lock(settling, holding, out, label):
     figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100)
-    for axes, path, title in ((left, settling, "settling run"), (right, holding, "whole top level, in lock")):
+    for axes, path, title in ((left, settling, "settling run"), (right, holding, "whole top level, started in lock")):
         edge, offset = np.loadtxt(path, delimiter=",", skiprows=1, unpack=True, ndmin=2)
         print(f"plot_runs: {len(edge)} cycles from {path}", file=sys.stderr)
         axes.plot(np.arange(len(edge)), offset * 1e12, marker=".")

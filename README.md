@@ -109,7 +109,9 @@ is the cause (its two sources share one unbuffered dump node), as
 then placed without its measured latency and from a preset 0.2% fast, drifted
 from -26 ps to -56 ps at tt and to -65 ps at ss_hot; it showed 16 I edges in
 every divider period at each corner, and a first correction of the right sign
-at tt and ff_cold but not at ss_hot.
+at tt and ff_cold but not at ss_hot. `doc/plots/lock.png` shows both runs at tt
+from the CI run, and `doc/plots/tuning.png` the bands at each corner from the
+same run.
 
 The block benches give these figures as well (same run, schematic).
 
