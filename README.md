@@ -109,7 +109,11 @@ is the cause (its two sources share one unbuffered dump node), as
 then placed without its measured latency and from a preset 0.2% fast, drifted
 from -26 ps to -56 ps at tt and to -65 ps at ss_hot; it showed 16 I edges in
 every divider period at each corner, and a first correction of the right sign
-at tt and ff_cold but not at ss_hot. `doc/plots/lock.png` shows both runs at tt
+at tt and ff_cold but not at ss_hot. With both fixed, the loop bench alone at tt
+(a later run the same day, 1693 CPU seconds) gave lock_ps 23.0 ps: 20.9 ps in the
+settling run, and in the ten-cycle run an offset that moved from -10.6 to
+-23.0 ps, with 16 I edges in every divider period and a first correction of the
+wrong sign, which again points at the pump. `doc/plots/lock.png` shows both runs at tt
 from the CI run, and `doc/plots/tuning.png` the bands at each corner from the
 same run.
 
