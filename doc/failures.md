@@ -217,3 +217,12 @@ off-current into one dump node that nothing holds near vctrl, so the sources'
 drains sit far from vctrl and the charge they share at each switch swamps the
 small-signal charge. A dump node held at vctrl by a unity-gain buffer, or a
 plain switched pump without the dump path, is the fix to try next.
+
+**Preset 0.2% fast and the reference placed late.** In the open-loop runs C1
+started at zero and drew current through R1, so vctrl sat about 3 mV under the
+100 ohm drive's setting, and the preset taken from those runs ran 0.2% fast; the
+ten-cycle run also placed the reference without its 16 ps source latency. In
+the CI run its offset went from -26 ps to -56 ps at tt. The open-loop runs now
+preset C1's node, and the reference is placed by its latency measured in the
+first-edge run; the ten-cycle run at tt then starts at -10.6 ps and ends at
+-23.0 ps, the remaining drift being the pump's.
