@@ -49,14 +49,14 @@ loop: netlists deps
 	signoff sim signoff/qclk.toml loop --corner tt
 
 # behavioural blocks swapped for transistors one at a time, at typical
-SWAPS := pfd,cpump,lpf,bias,vco,phase_buf,divider,tspc_div2,monitor \
-	pfd,cpump,bias,vco,phase_buf,divider,tspc_div2,monitor \
-	pfd,bias,vco,phase_buf,divider,tspc_div2,monitor \
-	bias,vco,phase_buf,divider,tspc_div2,monitor \
-	vco,phase_buf,divider,tspc_div2,monitor \
-	vco,phase_buf,monitor \
-	vco,monitor \
-	monitor
+SWAPS := pfd,cpump,lpf,bias,vco,phase_buf,divider,tspc_div2 \
+	pfd,cpump,bias,vco,phase_buf,divider,tspc_div2 \
+	pfd,bias,vco,phase_buf,divider,tspc_div2 \
+	bias,vco,phase_buf,divider,tspc_div2 \
+	vco,phase_buf,divider,tspc_div2 \
+	vco,phase_buf \
+	vco \
+	""
 swaps: netlists deps
 	@mkdir -p build
 	for blocks in $(SWAPS); do \

@@ -33,17 +33,18 @@ def tuning(runs, out, label):
     figure.savefig(out)
 
 
-def lock(settling, holding, out, label):
-    figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100)
-    for axes, path, title in ((left, settling, "settling run"), (right, holding, "whole top level, started in lock")):
+def lock(runs, out, label):
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for path in runs:
+        corner = path.parent.name
         edge, offset = np.loadtxt(path, delimiter=",", skiprows=1, unpack=True, ndmin=2)
         print(f"plot_runs: {len(edge)} cycles from {path}", file=sys.stderr)
-        axes.plot(np.arange(len(edge)), offset * 1e12, marker=".")
-        axes.axhspan(-20, 20, color="0.9", zorder=0)
-        axes.set_xlabel("reference cycle")
-        axes.set_title(title, fontsize=9)
-    left.set_ylabel("fb minus ref (ps)")
-    figure.suptitle(f"Lock from 1/8 of a period, {label}", fontsize=9)
+        axes.plot((edge - edge[0]) * 1e9, offset * 1e12, marker=".", label=corner)
+    axes.axhspan(-20, 20, color="0.9", zorder=0)
+    axes.set_xlabel("time from the first pumped cycle (ns)")
+    axes.set_ylabel("fb minus ref (ps)")
+    axes.set_title(f"Lock from 1/8 of a period, whole transistor deck, {label}", fontsize=9)
+    axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 
@@ -51,14 +52,13 @@ def lock(settling, holding, out, label):
 def main():
     parser = argparse.ArgumentParser(description="Draw the tuning curves and the lock transient from bench runs.")
     parser.add_argument("--osc", nargs="*", default=[], help="bands.csv of osc runs, one a corner")
-    parser.add_argument("--loop", help="run folder of a loop bench run")
+    parser.add_argument("--loop", nargs="*", default=[], help="closed_loop.csv of loop runs, one a corner")
     parser.add_argument("--label", required=True, help="the run that made the data")
     args = parser.parse_args()
     if args.osc:
         tuning([Path(path) for path in args.osc], ROOT / "doc/plots/tuning.png", args.label)
     if args.loop:
-        folder = Path(args.loop)
-        lock(folder / "settling.csv", folder / "holding.csv", ROOT / "doc/plots/lock.png", args.label)
+        lock([Path(path) for path in args.loop], ROOT / "doc/plots/lock.png", args.label)
 
 
 if __name__ == "__main__":

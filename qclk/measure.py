@@ -137,6 +137,14 @@ def lock_ps(ref_edges, fb_edges, cycles=10):
     return float(np.max(np.abs(offsets)) * 1e12)
 
 
+def drift_ps_per_cycle(offsets, cycles=10):
+    """Magnitude of the least-squares slope of the last cycles offsets (s), in ps a cycle."""
+    cycles = _count("cycles", cycles, 2)
+    values = _samples("offsets", offsets, cycles)[-cycles:]
+    slope = np.polyfit(np.arange(cycles), values, 1)[0]
+    return float(abs(slope) * 1e12)
+
+
 def settled_index(offsets, tolerance):
     """First index from which every |offset| stays within tolerance."""
     values = _samples("offsets", offsets, 1)

@@ -37,7 +37,7 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def run(name, body, folder, stop, includes=(), timeout=3600):
+def run(name, body, folder, stop, includes=()):
     """Write NAME.sp, run it in batch mode and return the log.
 
     body is the deck between the includes and .end; its control block must
@@ -49,7 +49,7 @@ def run(name, body, folder, stop, includes=(), timeout=3600):
     lines = [f"* {name}"] + [f'.include "{path}"' for path in includes] + [body, ".end", ""]
     deck.write_text("\n".join(lines))
     print(f"{name}: running ngspice", file=sys.stderr, flush=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if bad := ERROR.search(log):

@@ -225,6 +225,34 @@ def test_lock_ps_refuses_feedback_at_twice_the_rate():
         measure.lock_ps(ref, fb)
 
 
+# drift
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_is_the_slope_of_the_last_cycles(sign):
+    offsets = np.concatenate([np.full(20, 300e-12), 5e-12 + sign * 2.5e-12 * np.arange(10)])
+    assert measure.drift_ps_per_cycle(offsets, 10) == pytest.approx(2.5, rel=1e-9)
+
+
+def test_drift_ignores_a_constant_offset():
+    assert measure.drift_ps_per_cycle(np.full(12, -15e-12), 10) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_drift_widens_its_window():
+    offsets = np.concatenate([[0.0, 40e-12], np.zeros(10)])
+    assert measure.drift_ps_per_cycle(offsets, 10) == pytest.approx(0.0, abs=1e-9)
+    assert measure.drift_ps_per_cycle(offsets, 12) > 0.5
+
+
+@pytest.mark.parametrize("offsets, cycles", [
+    (np.zeros(5), 10),
+    (np.array([0.0] * 9 + [np.nan]), 10),
+    (np.zeros(12), 1),
+])
+def test_drift_refuses_short_or_garbled_input(offsets, cycles):
+    with pytest.raises(ValueError):
+        measure.drift_ps_per_cycle(offsets, cycles)
+
+
 @pytest.mark.parametrize("ref, fb", [
     ([], [1.0]),
     ([1.0, 2.0], []),

@@ -1,0 +1,72 @@
+* qclk loop with its real loads
+* The top level's loop, buffers, divider and detector, as design/qclk.spice
+* connects them. Static control bits come from sources through the output
+* resistance of the kit buffer that drives them in the top level (1.0 kOhm
+* low, 1.4 kOhm high at tt), since the buffers cost a fifth to a third of the
+* run and stalled one at a 4 ps step. The monitor's ladder and comparator are
+* left out; the detector stays as the buffers' load.
+.subckt loop_core ref en_cp vctrl i q ib qb fb div4 ld vdd vss b0=0 b1=0 b2=0
+
+* static control bits
+Ven_bias bias_en_s vss {vdd}
+Rbias_en bias_en_s bias_en 1.2k
+Ven_ring ring_en_s vss {vdd}
+Rring_en ring_en_s ring_en 1.2k
+Vpreset lpf_preset_s vss 0
+Rpreset lpf_preset_s lpf_preset 1.2k
+Vband0 band0_s vss {vdd*b0}
+Rband0 band0_s band0 1.2k
+Vband1 band1_s vss {vdd*b1}
+Rband1 band1_s band1 1.2k
+Vband2 band2_s vss {vdd*b2}
+Rband2 band2_s band2 1.2k
+Vtrim_lo trim_lo_s vss 0
+Rtrim_lo trim_lo_s trim_lo 1.2k
+Vtrim_hi trim_hi_s vss {vdd}
+Rtrim_hi trim_hi_s trim_hi 1.2k
+Rcp_en en_cp cp_en 1.2k
+
+* loop
+xpfd ref fb up upb dn dnb ld vdd vss pfd
+xcpump up upb dn dnb ibias_cp vctrl cp_en vdd vss cpump
+xlpf vctrl vpreset lpf_preset vdd vss lpf
+xbias bias_en ibias_cp ibias_vco vpreset vdd vss bias
+xvco vctrl ibias_vco ring_en band0 band1 band2 p0 p90 p180 p270 vdd vss vco
+
+* phase buffers at mid-scale trim
+xbuf_i p0 i trim_lo trim_lo trim_lo trim_lo trim_hi vdd vss phase_buf
+xbuf_q p90 q trim_lo trim_lo trim_lo trim_lo trim_hi vdd vss phase_buf
+xbuf_ib p180 ib trim_lo trim_lo trim_lo trim_lo trim_hi vdd vss phase_buf
+xbuf_qb p270 qb trim_lo trim_lo trim_lo trim_lo trim_hi vdd vss phase_buf
+
+* divider on I, equal dummy loads on the others
+xdivider i fb div4 vdd vss divider
+xdummy_q q dummy_q dummy_qn vdd vss tspc_div2
+xdummy_ib ib dummy_ib dummy_ibn vdd vss tspc_div2
+xdummy_qb qb dummy_qb dummy_qbn vdd vss tspc_div2
+
+* detector reading I against Q
+xdet i q ib qb trim_lo trim_lo trim_lo trim_lo vdet vdd vss quad_det
+
+* wire loads
+Cw_up up vss {cwire}
+Cw_upb upb vss {cwire}
+Cw_dn dn vss {cwire}
+Cw_dnb dnb vss {cwire}
+Cw_vctrl vctrl vss {cwire}
+Cw_ibias_cp ibias_cp vss {cwire}
+Cw_ibias_vco ibias_vco vss {cwire}
+Cw_vpreset vpreset vss {cwire}
+Cw_p0 p0 vss {cwire}
+Cw_p90 p90 vss {cwire}
+Cw_p180 p180 vss {cwire}
+Cw_p270 p270 vss {cwire}
+Cw_i i vss {cwire}
+Cw_q q vss {cwire}
+Cw_ib ib vss {cwire}
+Cw_qb qb vss {cwire}
+Cw_fb fb vss {cwire}
+Cw_div4 div4 vss {cwire}
+Cw_ld ld vss {cwire}
+Cw_vdet vdet vss {cwire}
+.ends loop_core
