@@ -72,9 +72,9 @@ xload vss vdd ld ldb INVx1_ASAP7_75t_R
 .tran {{step}} {stop:.5e} 0 {{step}} uic
 .control
 set num_threads=1
-save v(ref) v(fb) v(up) v(dn) v(ld)
+save v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(ld)
 run
-wrdata pfd_window.txt v(ref) v(fb) v(up) v(dn) v(ld)
+wrdata pfd_window.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(ld)
 {sim.MARK_END}
 .endc
 """
@@ -88,7 +88,7 @@ wrdata pfd_window.txt v(ref) v(fb) v(up) v(dn) v(ld)
             if step == MAX_STEPS[-1]:
                 raise
             log(f"no convergence with a {step} step limit, retrying")
-    data = sim.read_wrdata(folder / "pfd_window.txt", ["ref", "fb", "up", "dn", "ld"])
+    data = sim.read_wrdata(folder / "pfd_window.txt", ["ref", "fb", "up", "upb", "dn", "dnb", "ld"])
     time = data["time"]
     half = vdd / 2
 
@@ -121,9 +121,9 @@ wrdata pfd_window.txt v(ref) v(fb) v(up) v(dn) v(ld)
 
     # measure the up and dn pulse widths in the last zero-offset cycle of the warm-up
     start = WARMUP_CYCLES * PERIOD - PERIOD / 4
+    inside = (time > start) & (time < start + PERIOD / 2)
     widths = []
     for name in ("up", "dn"):
-        inside = (time > start) & (time < start + PERIOD / 2)
         wave, t = data[name][inside], time[inside]
         above = wave > half
         rises = np.flatnonzero(~above[:-1] & above[1:])
@@ -134,12 +134,24 @@ wrdata pfd_window.txt v(ref) v(fb) v(up) v(dn) v(ld)
         def cross(index):
             level0, level1 = wave[index], wave[index + 1]
             return t[index] + (half - level0) * (t[index + 1] - t[index]) / (level1 - level0)
-        widths.append(cross(falls[falls > rises[0]][0]) - cross(rises[0]))
+        ends = falls[falls > rises[0]]
+        if len(ends) == 0:
+            raise sim.SimError(f"{name} pulse at zero offset has no end")
+        widths.append(cross(ends[0]) - cross(rises[0]))
+    up_width, dn_width = widths
+
+    # the switch gates must reach their rails within the overlap (no dead zone)
+    shortfall = max(vdd - data["up"][inside].max(), vdd - data["dn"][inside].max(),
+                    data["upb"][inside].min(), data["dnb"][inside].min())
+    log(f"zero offset: up {up_width * 1e12:.2f} ps, dn {dn_width * 1e12:.2f} ps, "
+        f"rails missed by {100 * shortfall / vdd:.1f}% of vdd at most")
 
     sim.figure("window_lag_ps", lag)
     sim.figure("window_lead_ps", lead)
     sim.figure("inlock_ld", float(asserted[0]))
-    sim.figure("reset_ps", max(widths) * 1e12, 4)
+    sim.figure("overlap_ps", max(up_width, dn_width) * 1e12, 4)
+    sim.figure("width_skew_ps", abs(dn_width - up_width) * 1e12, 3)
+    sim.figure("rail_miss_pct", max(100 * shortfall / vdd, 0.0), 3)
     sim.figure("cpu_s", sim.cpu_seconds(), 3)
 
 
