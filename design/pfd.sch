@@ -19,8 +19,8 @@ T {Kit inverter pair, the same on ref and fb} 40 -120 0 0 0.25 0.25 {}
 T {DFFASRHQNx1: QN low while up is on} 330 -160 0 0 0.25 0.25 {}
 T {OR with mask ends each pulse one overlap
 after both are on, before the flops clear} 1000 -160 0 0 0.25 0.25 {}
-T {INVx4 drives twice the pump's switch
-gates to the rails; widths match in 1 ps} 1380 -110 0 0 0.25 0.25 {}
+T {INVx4: twice the pump's switch gates reach
+the rails; INVx3 left 1.9 ps of width skew there} 1380 -110 0 0 0.25 0.25 {}
 
 N 20 0 60 0 {lab=ref}
 C {INVx1_ASAP7_75t_R.sym} 100 0 0 0 {name=x1}
@@ -127,9 +127,9 @@ C {lab_pin.sym} 910 390 0 0 {name=l38 lab=vss}
 C {INVx1_ASAP7_75t_R.sym} 980 300 0 0 {name=x10}
 C {lab_pin.sym} 980 260 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 980 400 0 0 {name=l40 lab=vss}
-T {Three INVx1 set the overlap: 52, 74 and 38 ps at
+T {Three INVx1 set the overlap: 53, 76 and 38 ps at
 tt, ss_hot and ff_cold; the flops' own reset path
-alone gives 108, 152 and 79 ps} 600 430 0 0 0.25 0.25 {}
+alone gave about 110, 155 and 80 ps} 600 430 0 0 0.25 0.25 {}
 N 1020 300 1030 300 {lab=mask}
 N 1030 300 1050 300 {lab=mask}
 N 1030 300 1030 330 {lab=mask}

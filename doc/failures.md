@@ -61,6 +61,24 @@ singular matrix, and at ff_cold gmin and source stepping fail too. The benches
 that hold flops ramp vdd from 0 or start with `uic`, so no operating point is
 needed.
 
+**Long up/dn overlap and unequal input loads (design review G2).** The first
+PFD reset its flops through an OR2 and four NOR2xp33 stages, and the pulses
+ended only when the flops had cleared: the overlap at zero offset was 183, 257
+and 134 ps at tt, ss_hot and ff_cold, which turns a few percent of pump mismatch
+into a static phase offset of many ps. The flops' own reset path (OR2 to RESETN
+to QN) alone still gave about 110, 155 and 80 ps, so no shorter chain could
+reach 60 to 80 ps at ss_hot. dn was also 2.7 ps wider than up, because only the
+ref buffer carried the ld flop's clock pin. Fix: the AND reset now clears the
+flops directly, three INVx1 after it raise a mask, and an OR2 on each flop output
+ends both pulses on that mask before the flops clear; a dummy DFFHQNx1 clock pin
+on the fb buffer matches the ld flop on ref; the outputs end in INVx4. The
+pfd_window bench (schematic, 22 Dec 2026) gives an overlap of 52.8, 75.6 and
+38.1 ps, widths equal within 0.31, 0.69 and 0.29 ps, every switch gate at its
+rail, and ld setting from 60 to 80, 100 to 200 and 40 to 60 ps of offset of
+either sign, low with aligned edges. With twice the present switch gates the
+width skew grows to 0.9 to 1.4 ps, since the up gates are PMOS and the dn gates
+NMOS and load the two drivers unequally.
+
 ## Oscillator
 
 **Band overlap 16.7% at ss_hot.** Binary 3/6/12 fF capacitors put the largest
