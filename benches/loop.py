@@ -132,10 +132,16 @@ def tune(env, folder, vdd):
 
 
 def reference(vdd, delay):
-    # the reference arrives through 50 ohm and a pad with 30 ps edges
+    """The reference through 50 ohm and a pad, crossing mid-rail at delay + 15 ps with 30 ps edges (10 to 90%).
+
+    The source is a smooth square wave with no breakpoints, since a PULSE corner
+    that met a PFD transition stopped a run with "timestep too small".
+    """
     period = 1 / FREF
+    sharpness = 2 * np.arctanh(0.8) / (2 * np.pi * FREF * 30e-12)
+    wave = f"{vdd / 2}*(1+tanh({sharpness:.4f}*sin(2*pi*{FREF:.6g}*(time-{delay + 15e-12:.6g}))))"
     return "\n".join([
-        f"Vref_source ref_source 0 PULSE(0 {vdd} {delay:.6g} 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})",
+        f"Bref_source ref_source 0 V={{time < {delay - period / 4:.6g} ? 0 : {wave}}}",
         "Rref_source ref_source ref 50",
         "Cref_pad ref 0 20f"])
 
