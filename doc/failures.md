@@ -200,6 +200,27 @@ runs at 4 ps like the others.
 which the edge finder refuses as time that does not increase. The reader now
 drops exact repeats and still refuses time that goes backwards.
 
+**The two-run form did not show the lock rows (design review G4).** Its
+settling run used a fitted oscillator and divider, and its ten-cycle run started
+in lock. The loop bench now runs the whole loop on transistors, from its own
+preset and a step of 1/8 of a reference period, for 48 reference cycles, and
+prints the worst offset and the drift over the last 10. Its deck
+(`benches/loop_core.spice`) holds the top level's loop, buffers, divider, dummy
+loads and the detector, with the static control bits as sources through the kit
+buffer's output resistance and the ladder and comparator left out, and runs at
+about 5.6 CPU seconds a simulated ns at a 4 ps step with KLU. With the first
+pump and PFD the loop bench at tt (2026-12-22, 2.5 ps step) overshot to 67 ps,
+then slid through zero at about 3 ps a cycle and ended at -24.3 ps, drifting
+1.6 ps a cycle: the pump's missing gain near lock, seen on transistors alone.
+
+**"Timestep too small" at a reference edge.** The whole-deck run stopped at the
+eighth falling edge of the PULSE reference at tt, at 4 ps and again at 2.5 ps,
+reporting a different node each time (a static bit, a divider node, the pfd's
+input inverter); a falling edge 16 ps earlier, or gear integration, or a 1 TOhm
+shunt on every node did not help except the first. The reference source is now
+a smooth square wave (tanh of a sine, 30 ps edges) with no breakpoints, behind
+the same 50 ohm and 20 fF pad, and the run passes.
+
 ## Ring supply and the ISF's DC term
 
 **A decoupling capacitor on vring did not remove c0.** A charge that reaches the
