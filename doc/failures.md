@@ -216,8 +216,8 @@ then slid through zero at about 3 ps a cycle and ended at -24.3 ps, drifting
 **"Timestep too small" at a reference edge.** The whole-deck run stopped at the
 eighth falling edge of the PULSE reference at tt, at 4 ps and again at 2.5 ps,
 reporting a different node each time (a static bit, a divider node, the pfd's
-input inverter); a falling edge 16 ps earlier, or gear integration, or a 1 TOhm
-shunt on every node did not help except the first. The reference source is now
+input inverter). Gear integration and a 1 TOhm shunt on every node stopped at
+the same edge, and moving that edge 16 ps earlier passed. The reference source is now
 a smooth square wave (tanh of a sine, 30 ps edges) with no breakpoints, behind
 the same 50 ohm and 20 fF pad, and the run passes.
 
