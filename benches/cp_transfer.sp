@@ -1,0 +1,62 @@
+cp_transfer: charge pump transfer
+* Net charge into vctrl over one settled reference cycle against fb lateness,
+* with pfd, cpump and bias on transistors and vctrl held at 0.2 V, mid-window
+* and vdd - 0.2 V. Feeds the rows cp_zero, cp_gain_low and cp_gain_high.
+* Each level is a block of 29 cycles: 3 to settle at zero, then the 13 phase
+* errors 0, +-2, +-5, +-10, +-20, +-50, +-100 ps, two cycles each; the second
+* cycle of each pair is measured. The post script reads the edges at the pfd
+* pins and the current of vctl from cp_transfer.txt.
+
+.param per=3.2n edge=25p block={29*per}
+.csparam stop={3*block}
+
+vdd vdd 0 pwl(0 0 300p {vdd})
+vss vss 0 0
+
+* fb lateness in ps, stepped a quarter period after a reference edge
+vdt dt 0 pwl(0 0
++ {4.25*per} 0 {4.26*per} 2 {6.25*per} 2 {6.26*per} -2
++ {8.25*per} -2 {8.26*per} 5 {10.25*per} 5 {10.26*per} -5
++ {12.25*per} -5 {12.26*per} 10 {14.25*per} 10 {14.26*per} -10
++ {16.25*per} -10 {16.26*per} 20 {18.25*per} 20 {18.26*per} -20
++ {20.25*per} -20 {20.26*per} 50 {22.25*per} 50 {22.26*per} -50
++ {24.25*per} -50 {24.26*per} 100 {26.25*per} 100 {26.26*per} -100
++ {28.25*per} -100 {28.26*per} 0 {block} 0) r=0
+
+* ref and fb sources: low from each edge for half a period, 25 ps ramps
+.func sq(x) {vdd*(x < edge/per ? 1 - x*per/edge : x < 0.5 ? 0 : x < 0.5 + edge/per ? (x - 0.5)*per/edge : 1)}
+bref refsrc 0 v = sq(time/per - floor(time/per))
+bfb fbsrc 0 v = sq((time - v(dt)*1p)/per - floor((time - v(dt)*1p)/per))
+
+* each reaches the pfd through 1 kOhm and a kit inverter
+rref refsrc refg 1k
+rfb fbsrc fbg 1k
+xdrvref vss vdd refg ref INVx1_ASAP7_75t_R
+xdrvfb vss vdd fbg fb INVx1_ASAP7_75t_R
+
+xpfd ref fb up upb dn dnb ld vdd vss pfd
+xpump up upb dn dnb ibias_cp vctrl cp_en vdd vss cpump
+xbias bias_en ibias_cp ibias_vco vpreset vdd vss bias
+xben vss vdd vdd bias_en BUFx2_ASAP7_75t_R
+xcpen vss vdd vdd cp_en BUFx2_ASAP7_75t_R
+xld vss vdd ld ldb INVx1_ASAP7_75t_R
+* ring_tune's mirror input, as the bias sees it
+rmirror ibias_vco vdd 24k
+
+* vctrl held at each level for one block
+vctl vctrl 0 pwl(0 0.2 {block - 0.5*per} 0.2 {block - 0.3*per} {vdd/2}
++ {2*block - 0.5*per} {vdd/2} {2*block - 0.3*per} {vdd - 0.2})
+
+.option method=trap klu
+.save v(ref) v(fb) i(vctl) v(vctrl)
+.tran 4p {3*block} 0 4p uic
+.control
+set num_threads=1
+run
+wrdata cp_transfer.txt v(ref) v(fb) i(vctl) v(vctrl)
+let reached_end = time[length(time) - 1]
+print reached_end
+print stop
+rusage everything
+.endc
+.end

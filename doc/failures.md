@@ -79,6 +79,32 @@ either sign, low with aligned edges. With twice the present switch gates the
 width skew grows to 0.9 to 1.4 ps, since the up gates are PMOS and the dn gates
 NMOS and load the two drivers unequally.
 
+**Unheld dump node (design review G1).** The first pump steered both sources'
+idle currents into one shared node, dump, that nothing held. In each interval
+with one source on vctrl and the other idle, dump slewed to a rail in about
+10 ps and dragged the idle source's node with it, and its recharge when the
+second switch closed cancelled most of the pulse's charge: near lock the net
+charge per cycle followed the phase error at 8 to 25% of Icp, and its zero
+moved from -75 ps at vctrl 0.2 V to +55 ps at 0.5 V. Fix: dump carries 200 fF
+and an amplifier (A1) holds its level at vctrl; A1 has an NMOS and a PMOS input
+pair, since neither alone covers 0.2 to 0.465 V at ss_hot. A replica of a
+quarter of each source, its switches held on, feeds a node that a second
+amplifier (A2) holds at vctrl by adding current to the down diode, so that Idn
+matches Iup at vctrl; the cpump bench's worst mismatch fell from 6.8% to 1.3%
+at tt. The cp_transfer bench measures the charge per cycle against fb lateness
+at three vctrl levels.
+
+**Break-before-make steering.** With dump held and the overlap cut, the charge
+at zero offset was still +0.09 to +0.26 fC (zero crossings of -1.8 to -3.7 ps
+at tt) and the gain near zero up to 1.34 Icp. The switches' sources sit near
+0.4 V, so the PMOS pair switches near 0.2 V of its gates: up turned the dump
+switch off a few ps before upb turned the vctrl switch on, the up source charged
+its node meanwhile, and that charge went into vctrl. Fix: the dump-side gates
+are made in the pump, an INVx1 late, from upb and from dn, so that both sides
+steer make-before-break into vctrl whatever the skew between the pfd's true and
+complementary outputs; up and dnb carry equal dummy loads. At 0.5 V (tt) the
+charge at zero offset went from +0.11 to -0.01 fC.
+
 ## Oscillator
 
 **Band overlap 16.7% at ss_hot.** Binary 3/6/12 fF capacitors put the largest
