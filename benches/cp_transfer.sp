@@ -49,7 +49,7 @@ vctl vctrl 0 pwl(0 0.2 {block - 0.5*per} 0.2 {block - 0.3*per} {vdd/2}
 
 .option method=trap klu
 .save v(ref) v(fb) i(vctl) v(vctrl)
-.tran 4p {3*block} 0 4p uic
+.tran 3p {3*block} 0 3p uic
 .control
 set num_threads=1
 run

@@ -31,7 +31,9 @@ from upb and dn, one inverter late, so that
 each side steers make-before-break into
 vctrl whatever the skew between up and upb
 (cp_transfer at 0.5 V: offset 0.11 to -0.01 fC).
-x4, x5, NPDM, NNDM: equal loads on up and dnb} 100 980 0 0 0.2 0.2 {}
+x4, x5: INVx1 loads on up and dnb, as x2 and
+x3 on upb and dn (with INVx4, or a MOS dummy with
+source and drain tied, ff_cold found no operating point)} 100 980 0 0 0.2 0.2 {}
 C {INVx1_ASAP7_75t_R.sym} 200 620 0 0 {name=x4}
 C {lab_pin.sym} 160 620 0 0 {name=l176 lab=up}
 C {lab_pin.sym} 200 580 0 0 {name=l177 lab=vdd}
@@ -39,11 +41,6 @@ C {lab_pin.sym} 200 720 0 0 {name=l178 lab=vss}
 N 240 620 300 620 {}
 C {cap.sym} 300 650 0 0 {name=Cw38 value=\{cwire\}}
 C {lab_pin.sym} 300 680 0 1 {name=l179 lab=vss}
-C {pfet.sym} 460 620 0 0 {name=NPDM model=pmos_slvt l=20n nfin=16}
-C {lab_pin.sym} 440 620 0 0 {name=l180 lab=up}
-C {lab_pin.sym} 480 590 0 1 {name=l181 lab=vdd}
-C {lab_pin.sym} 480 620 0 1 {name=l182 lab=vdd}
-C {lab_pin.sym} 480 650 0 1 {name=l183 lab=vdd}
 C {INVx1_ASAP7_75t_R.sym} 200 800 0 0 {name=x5}
 C {lab_pin.sym} 160 800 0 0 {name=l184 lab=dnb}
 C {lab_pin.sym} 200 760 0 0 {name=l185 lab=vdd}
@@ -51,11 +48,6 @@ C {lab_pin.sym} 200 900 0 0 {name=l186 lab=vss}
 N 240 800 300 800 {}
 C {cap.sym} 300 830 0 0 {name=Cw39 value=\{cwire\}}
 C {lab_pin.sym} 300 860 0 1 {name=l187 lab=vss}
-C {nfet.sym} 460 800 0 0 {name=NNDM model=nmos_slvt l=20n nfin=16}
-C {lab_pin.sym} 440 800 0 0 {name=l188 lab=dnb}
-C {lab_pin.sym} 480 770 0 1 {name=l189 lab=vss}
-C {lab_pin.sym} 480 800 0 1 {name=l190 lab=vss}
-C {lab_pin.sym} 480 830 0 1 {name=l191 lab=vss}
 
 T {NPR1-3: ibias diode; 3 in series for
 output resistance, 16 fins keep it in
@@ -156,10 +148,19 @@ N 1020 420 1020 440 {lab=dump}
 N 900 420 1020 420 {lab=dump}
 N 820 420 900 420 {lab=dump}
 C {lab_pin.sym} 820 420 0 0 {name=l35 lab=dump}
+N 780 420 820 420 {lab=dump}
+N 780 420 780 440 {lab=dump}
+C {nfet.sym} 760 470 0 0 {name=NNDC model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 740 470 0 0 {name=l192 lab=enb}
+C {lab_pin.sym} 780 470 0 1 {name=l193 lab=vss}
+C {lab_pin.sym} 780 500 0 1 {name=l194 lab=vss}
+T {NNDC, NNRC: hold dump and rep
+at vss while en is low, so that
+no node floats (2 fins)} 560 580 0 0 0.2 0.2 {}
 
 T {Cdump: holds dump through a pulse;
 the gain error is about C(pa, nb) / Cdump
-(cp_transfer: under 5% at 200 fF)} 600 520 0 0 0.2 0.2 {}
+(cp_transfer: under 5% at 200 fF)} 560 640 0 0 0.2 0.2 {}
 C {cap.sym} 900 450 0 0 {name=Cdump value=\{200f*cscale\}}
 C {lab_pin.sym} 900 480 0 1 {name=l36 lab=vss}
 C {cap.sym} 820 450 0 0 {name=Cw8 value=\{cwire\}}
@@ -293,6 +294,12 @@ N 1920 320 1920 340 {lab=rep}
 N 1920 320 2100 320 {lab=rep}
 N 2100 320 2160 320 {lab=rep}
 C {lab_pin.sym} 2160 320 0 1 {name=l78 lab=rep}
+N 2160 320 2220 320 {lab=rep}
+N 2220 320 2220 340 {lab=rep}
+C {nfet.sym} 2200 370 0 0 {name=NNRC model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2180 370 0 0 {name=l195 lab=enb}
+C {lab_pin.sym} 2220 370 0 1 {name=l196 lab=vss}
+C {lab_pin.sym} 2220 400 0 1 {name=l197 lab=vss}
 
 T {Crep: 100 fF, the
 servo's dominant pole} 2060 400 0 0 0.2 0.2 {}
@@ -329,7 +336,8 @@ C {lab_pin.sym} 1960 620 0 1 {name=l90 lab=vss}
 T {NPT1-3: 4 fins, a quarter of
 ibias for the amplifiers' tails;
 NNTB, NNTC, NPTB: 2 fins, so that
-the tails (4 fins) take about 5 uA} 2240 420 0 0 0.2 0.2 {}
+A1's tails (4 fins) take 3 to 6 uA
+over the window (op at tt)} 2240 420 0 0 0.2 0.2 {}
 C {pfet.sym} 2300 60 2 1 {name=NPT1 model=pmos_lvt l=20n nfin=4}
 C {pfet.sym} 2300 120 2 1 {name=NPT2 model=pmos_lvt l=20n nfin=4}
 C {pfet.sym} 2300 180 2 1 {name=NPT3 model=pmos_lvt l=20n nfin=4}
@@ -390,7 +398,7 @@ T {A1 holds dump at vctrl. NMOS pair for
 the top of the window, PMOS pair for
 the bottom (0.2 to 0.465 V at ss_hot).
 Pairs 4 fins slvt, mirrors 2 fins, tails
-4 fins (about 5 uA): dump within 11 mV
+4 fins (3 to 6 uA): dump within 11 mV
 of vctrl (dc sweep of the idle pump)} 2860 400 0 0 0.2 0.2 {}
 C {pfet.sym} 2960 60 2 0 {name=NA1PD model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2940 30 0 0 {name=l115 lab=vdd}

@@ -102,8 +102,16 @@ switch off a few ps before upb turned the vctrl switch on, the up source charged
 its node meanwhile, and that charge went into vctrl. Fix: the dump-side gates
 are made in the pump, an INVx1 late, from upb and from dn, so that both sides
 steer make-before-break into vctrl whatever the skew between the pfd's true and
-complementary outputs; up and dnb carry equal dummy loads. At 0.5 V (tt) the
-charge at zero offset went from +0.11 to -0.01 fC.
+complementary outputs; up and dnb carry INVx1 loads, as upb and dn do. At
+0.5 V (tt) the charge at zero offset went from +0.11 to -0.01 fC.
+
+**No operating point at ff_cold.** A dummy switch gate on up and dnb (a MOS
+with source and drain tied to its rail) left its internal drain node singular
+at ff_cold, and an INVx4 as the dummy load, or nodes that float while en is
+low (dump, rep and the amplifiers' tails), left the cpump bench's sweep with
+en low without an operating point. The dummies are INVx1, and two NMOS hold
+dump and rep at vss while en is low. The cp_transfer deck stalled at ff_cold
+with a 4 ps step limit, as pfd_window does; it runs at 3 ps at every corner.
 
 ## Oscillator
 
