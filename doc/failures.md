@@ -91,8 +91,17 @@ pair, since neither alone covers 0.2 to 0.465 V at ss_hot. A replica of a
 quarter of each source, its switches held on, feeds a node that a second
 amplifier (A2) holds at vctrl by adding current to the down diode, so that Idn
 matches Iup at vctrl; the cpump bench's worst mismatch fell from 6.8% to 1.3%
-at tt. The cp_transfer bench measures the charge per cycle against fb lateness
-at three vctrl levels.
+at tt, 2.2% at ss_hot and 1.9% at ff_cold. The cp_transfer bench measures the
+charge per cycle against fb lateness at three vctrl levels: on the schematic
+(22 Dec 2026, 3 ps step) its worst zero crossing is 4.84, 5.42 and 3.89 ps at
+tt, ss_hot and ff_cold, and (Q(dt) - Q(0)) / (Icp dt) lies within 0.99 to
+1.25, 0.99 to 1.24 and 0.81 to 1.79, with Icp 62.4, 63.7 and 69.9 uA, against
+8 to 25% before. Still open: the ratio exceeds 1.2 from 2 to 10 ps at every
+corner, most on the side where fb leads (1.79 at -2 ps, ff_cold, mid-window);
+there the pfd's own up-minus-dn width moves 1.1 to 1.2 times the lateness, and
+the switches, which commute within a few ps of each other, add the rest. The
+zero crossing at ss_hot, +5.2 to +5.4 ps at every level, is the up side's
+shorter effective pulse (next note).
 
 **Break-before-make steering.** With dump held and the overlap cut, the charge
 at zero offset was still +0.09 to +0.26 fC (zero crossings of -1.8 to -3.7 ps
@@ -103,7 +112,11 @@ its node meanwhile, and that charge went into vctrl. Fix: the dump-side gates
 are made in the pump, an INVx1 late, from upb and from dn, so that both sides
 steer make-before-break into vctrl whatever the skew between the pfd's true and
 complementary outputs; up and dnb carry INVx1 loads, as upb and dn do. At
-0.5 V (tt) the charge at zero offset went from +0.11 to -0.01 fC.
+0.5 V (tt) the charge at zero offset went from +0.11 to -0.01 fC. What
+remains is that each switch still turns on and off where its gate crosses its
+source node's voltage less a threshold, and those nodes follow vctrl: at tt
+the charge at zero offset is -0.35, -0.18 and 0.00 fC at the three levels, and
+at ss_hot about -0.37 fC at each, the up side's pulse about 6 ps the shorter.
 
 **No operating point at ff_cold.** A dummy switch gate on up and dnb (a MOS
 with source and drain tied to its rail) left its internal drain node singular
