@@ -123,7 +123,10 @@ with source and drain tied to its rail) left its internal drain node singular
 at ff_cold, and an INVx4 as the dummy load, or nodes that float while en is
 low (dump, rep and the amplifiers' tails), left the cpump bench's sweep with
 en low without an operating point. The dummies are INVx1, and two NMOS hold
-dump and rep at vss while en is low. The cp_transfer deck stalled at ff_cold
+dump and rep at vss while en is low (without the dump clamp ff_cold still
+fails). The price is leakage from vctrl through the off dump switch: with en
+low the cpump bench reads 20, 130 and 5 nA at tt, ss_hot and ff_cold, against
+2.1, 61 and 0.26 nA for the first pump. The cp_transfer deck stalled at ff_cold
 with a 4 ps step limit, as pfd_window does; it runs at 3 ps at every corner.
 
 ## Oscillator
