@@ -79,6 +79,56 @@ either sign, low with aligned edges. With twice the present switch gates the
 width skew grows to 0.9 to 1.4 ps, since the up gates are PMOS and the dn gates
 NMOS and load the two drivers unequally.
 
+**Unheld dump node (design review G1).** The first pump steered both sources'
+idle currents into one shared node, dump, that nothing held. In each interval
+with one source on vctrl and the other idle, dump slewed to a rail in about
+10 ps and dragged the idle source's node with it, and its recharge when the
+second switch closed cancelled most of the pulse's charge: near lock the net
+charge per cycle followed the phase error at 8 to 25% of Icp, and its zero
+moved from -75 ps at vctrl 0.2 V to +55 ps at 0.5 V. Fix: dump carries 200 fF
+and an amplifier (A1) holds its level at vctrl; A1 has an NMOS and a PMOS input
+pair, since neither alone covers 0.2 to 0.465 V at ss_hot. A replica of a
+quarter of each source, its switches held on, feeds a node that a second
+amplifier (A2) holds at vctrl by adding current to the down diode, so that Idn
+matches Iup at vctrl; the cpump bench's worst mismatch fell from 6.8% to 1.3%
+at tt, 2.2% at ss_hot and 1.9% at ff_cold. The cp_transfer bench measures the
+charge per cycle against fb lateness at three vctrl levels: on the schematic
+(22 Dec 2026, 3 ps step) its worst zero crossing is 4.84, 5.42 and 3.89 ps at
+tt, ss_hot and ff_cold, and (Q(dt) - Q(0)) / (Icp dt) lies within 0.99 to
+1.25, 0.99 to 1.24 and 0.81 to 1.79, with Icp 62.4, 63.7 and 69.9 uA, against
+8 to 25% before. Still open: the ratio exceeds 1.2 from 2 to 10 ps at every
+corner, most on the side where fb leads (1.79 at -2 ps, ff_cold, mid-window);
+there the pfd's own up-minus-dn width moves 1.1 to 1.2 times the lateness, and
+the switches, which commute within a few ps of each other, add the rest. The
+zero crossing at ss_hot, +5.2 to +5.4 ps at every level, is the up side's
+shorter effective pulse (next note).
+
+**Break-before-make steering.** With dump held and the overlap cut, the charge
+at zero offset was still +0.09 to +0.26 fC (zero crossings of -1.8 to -3.7 ps
+at tt) and the gain near zero up to 1.34 Icp. The switches' sources sit near
+0.4 V, so the PMOS pair switches near 0.2 V of its gates: up turned the dump
+switch off a few ps before upb turned the vctrl switch on, the up source charged
+its node meanwhile, and that charge went into vctrl. Fix: the dump-side gates
+are made in the pump, an INVx1 late, from upb and from dn, so that both sides
+steer make-before-break into vctrl whatever the skew between the pfd's true and
+complementary outputs; up and dnb carry INVx1 loads, as upb and dn do. At
+0.5 V (tt) the charge at zero offset went from +0.11 to -0.01 fC. What
+remains is that each switch still turns on and off where its gate crosses its
+source node's voltage less a threshold, and those nodes follow vctrl: at tt
+the charge at zero offset is -0.35, -0.18 and 0.00 fC at the three levels, and
+at ss_hot about -0.37 fC at each, the up side's pulse about 6 ps the shorter.
+
+**No operating point at ff_cold.** A dummy switch gate on up and dnb (a MOS
+with source and drain tied to its rail) left its internal drain node singular
+at ff_cold, and an INVx4 as the dummy load, or nodes that float while en is
+low (dump, rep and the amplifiers' tails), left the cpump bench's sweep with
+en low without an operating point. The dummies are INVx1, and two NMOS hold
+dump and rep at vss while en is low (without the dump clamp ff_cold still
+fails). The price is leakage from vctrl through the off dump switch: with en
+low the cpump bench reads 20, 130 and 5 nA at tt, ss_hot and ff_cold, against
+2.1, 61 and 0.26 nA for the first pump. The cp_transfer deck stalled at ff_cold
+with a 4 ps step limit, as pfd_window does; it runs at 3 ps at every corner.
+
 ## Oscillator
 
 **Band overlap 16.7% at ss_hot.** Binary 3/6/12 fF capacitors put the largest
