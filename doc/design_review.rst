@@ -4,8 +4,8 @@ Design review
 The plan was read by reviewers who had no part in it, with only the
 specification and the plan in hand. Each finding below held for the plan and
 changed it. F1 to F12 come from the first review and R1 to R4 from a second
-reading of the plan. A finding whose part is not built yet names what it waits
-for, and stands on the list of open items (``signoff/pending``).
+reading of the plan, and G1 to G8 from the review of the first loop on
+transistors. A finding whose part is not built yet names what it waits for, and stands on the list of open items (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -146,3 +146,63 @@ for, and stands on the list of open items (``signoff/pending``).
      - In the reference domain, drop lock and restart when the /4 counter stops
        advancing; band search flags failure on a count near zero.
      - Waits for the logic.
+   * - G1
+     - At tt the pump's net charge grows only 8 to 25% of Icp near lock, and
+       its zero moves from -75 ps at vctrl 0.2 V to +55 ps at 0.5 V, because
+       the shared dump node slews to a rail in each single-source interval.
+     - Breaks lock_typical and lock_corners
+     - dump carries 200 fF and an amplifier with both input pairs holds it at
+       vctrl; the dump-side switch gates are made inside the pump, so each
+       side reaches vctrl before it lets go of dump.
+     - cp_transfer bench (charge against -100 to +100 ps at three vctrl levels,
+       every corner; rows cp_zero, cp_gain_low, cp_gain_high) and the loop
+       bench. cp_gain_high (1.24 to 1.79 from 2 to 10 ps) and cp_zero at
+       ss_hot (5.4 ps) stay open.
+   * - G2
+     - The up/dn overlap is 183 ps at tt and 257 ps at ss_hot, so a few percent
+       of pump mismatch is tens of ps of offset; dn is 2.7 ps wider than up.
+     - Breaks lock_corners on most dice
+     - The pfd's pulses end on a mask three inverters after the reset, before
+       the flops clear; a dummy flop clock pin on fb matches ref's load; a
+       quarter-size replica servos Idn to Iup at vctrl.
+     - pfd_window bench (rows pfd_overlap, pfd_skew), cpump bench (pump_match)
+       and cp_transfer. cp_transfer over the mismatch seeds waits for the
+       mismatch benches.
+   * - G3
+     - At the measured Kvco the closed-loop bandwidth is 31 to 38 MHz and the
+       margin 25 to 31 deg with R and C spread.
+     - Breaks loop_bandwidth
+     - The 2-bit Icp code and R1, C1, C2 from the measured Kvco.
+     - Waits for the Icp code and the fitted model (row loop_bandwidth).
+   * - G4
+     - The loop bench's lock figure came from a fitted oscillator and a run
+       started in lock.
+     - The lock rows cannot be shown
+     - The loop bench runs the whole loop on transistors from its own preset
+       and a step of 1/8 of a period until settled and 10 more cycles, and
+       prints the drift over them.
+     - loop bench at every corner (rows lock_typical, lock_corners). The model
+       run and model_error_pct wait for the model.
+   * - G5
+     - vpreset is a share of vdd, 0.19 V at ss_hot, under the window.
+     - Band search can find no band at ff_cold
+     - A fixed preset inside the window by the drift margin.
+     - Waits for the bias block's new preset and the model's band search.
+   * - G6
+     - Plots and tables did not match their runs.
+     - The documents mislead
+     - Every plot and table redrawn from the latest run, naming it.
+     - The lock and tuning plots name their run. ``make plots`` waits.
+   * - G7
+     - The loop was never run away from 312.5 MHz.
+     - The lock rows hold at one frequency at best
+     - The loop bench at 250 and 312.5 MHz at tt, the model at both.
+     - The loop bench takes the reference from QCLK_FREF. The run at 250 MHz
+       and the model wait.
+   * - G8
+     - Schematics drawn by scripts as labels on a grid, benches written by
+       Python.
+     - The design cannot be reviewed as drawn
+     - Each leaf drawn by hand, benches as plain decks.
+     - pfd and cpump are drawn by hand, and cp_transfer is a plain deck. The
+       other leaves and benches wait.
