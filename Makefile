@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS := $(patsubst design/%.sch,build/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc
 
-.PHONY: all netlists symbols deps test check clean loop swaps
+.PHONY: all netlists symbols deps test check clean loop loop-250 swaps
 all: netlists
 
 symbols: build/sym/.done
@@ -47,6 +47,10 @@ check: netlists deps
 
 loop: netlists deps
 	signoff sim signoff/qclk.toml loop --corner tt
+
+# the same loop with a 250 MHz reference (4 GHz), outside CI
+loop-250: netlists deps
+	QCLK_FREF=250e6 signoff sim signoff/qclk.toml loop --corner tt
 
 # behavioural blocks swapped for transistors one at a time, at typical
 SWAPS := pfd,cpump,lpf,bias,vco,phase_buf,divider,tspc_div2 \
