@@ -181,8 +181,10 @@ transistors. A finding whose part is not built yet names what it waits for, and 
      - The loop bench runs the whole loop on transistors from its own preset
        and a step of 1/8 of a period until settled and 10 more cycles, and
        prints the drift over them.
-     - loop bench at every corner (rows lock_typical, lock_corners). The model
-       run and model_error_pct wait for the model.
+     - loop bench at every corner (rows lock_typical, lock_corners,
+       lock_drift): 10.6, 15.3 and 5.1 ps at tt, ss_hot and ff_cold in the CI
+       run of 2026-12-22, at most 2590 CPU s a corner. The model run and
+       model_error_pct wait for the model.
    * - G5
      - vpreset is a share of vdd, 0.19 V at ss_hot, under the window.
      - Band search can find no band at ff_cold
@@ -197,8 +199,10 @@ transistors. A finding whose part is not built yet names what it waits for, and 
      - The loop was never run away from 312.5 MHz.
      - The lock rows hold at one frequency at best
      - The loop bench at 250 and 312.5 MHz at tt, the model at both.
-     - The loop bench takes the reference from QCLK_FREF. The run at 250 MHz
-       and the model wait.
+     - ``make loop-250``, the loop bench with a 250 MHz reference at tt: 8.98 ps
+       over the last 10 cycles, drifting 0.085 ps a cycle (run alone,
+       2026-12-22, schematic). The model at both references waits for the
+       model.
    * - G8
      - Schematics drawn by scripts as labels on a grid, benches written by
        Python.

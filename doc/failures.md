@@ -72,7 +72,7 @@ ref buffer carried the ld flop's clock pin. Fix: the AND reset now clears the
 flops directly, three INVx1 after it raise a mask, and an OR2 on each flop output
 ends both pulses on that mask before the flops clear; a dummy DFFHQNx1 clock pin
 on the fb buffer matches the ld flop on ref; the outputs end in INVx4. The
-pfd_window bench (schematic, 22 Dec 2026) gives an overlap of 52.8, 75.6 and
+pfd_window bench (schematic, 22 Dec 2026, with the first pump as its load) gives an overlap of 52.8, 75.6 and
 38.1 ps, widths equal within 0.31, 0.69 and 0.29 ps, every switch gate at its
 rail, and ld setting from 60 to 80, 100 to 200 and 40 to 60 ps of offset of
 either sign, low with aligned edges. With twice the present switch gates the
@@ -304,8 +304,11 @@ correction, and it ended at 43.9 ps at ss_hot and 28.2 ps at ff_cold. The same
 run with the behavioural pump settles to 1 ps. The pump steers each source's
 off-current into one dump node that nothing holds near vctrl, so the sources'
 drains sit far from vctrl and the charge they share at each switch swamps the
-small-signal charge. A dump node held at vctrl by a unity-gain buffer, or a
-plain switched pump without the dump path, is the fix to try next.
+small-signal charge. Fix: the held dump node and the short PFD overlap (see
+"PFD, charge pump and filter"). On the whole transistor deck the loop bench
+then settles within 20 ps after 74, 93 and 54 ns and reads 10.6, 15.3 and 5.1 ps
+over the last 10 cycles at tt, ss_hot and ff_cold (runs of the loop bench
+alone, 2026-12-22).
 
 **Preset 0.2% fast and the reference placed late.** In the open-loop runs C1
 started at zero and drew current through R1, so vctrl sat about 3 mV under the
