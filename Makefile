@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS := $(patsubst design/%.sch,build/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc
 
-.PHONY: all netlists symbols deps test check clean loop loop-250 plots model monitor monitor-one
+.PHONY: all netlists symbols deps test check clean loop loop-250 plots model monitor monitor-one views
 all: netlists model
 
 # behavioural loop: Verilog-A under OpenVAF, the controller's co-simulation image under Icarus
@@ -31,6 +31,15 @@ build/%.spice: design/%.sch build/sym/.done xschemrc
 	@mkdir -p build $(HOME)/.xschem
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+# a drawing of each leaf, from xschem's SVG through rsvg-convert (Debian's librsvg2-bin)
+VIEWS := $(patsubst design/%.sch,build/views/%.png,$(SCHEMATICS))
+views: $(VIEWS)
+
+build/views/%.png: design/%.sch build/sym/.done xschemrc
+	@mkdir -p build/views $(HOME)/.xschem
+	xschem -q -x -z --rcfile xschemrc --svg --plotfile build/views/$*.svg $<
+	rsvg-convert -z 2 -b white -o $@ build/views/$*.svg
 
 # Python packages that the benches and tests import
 deps: build/.deps

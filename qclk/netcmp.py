@@ -1,0 +1,132 @@
+"""Compare two netlists of one subcircuit, device for device and net for net.
+
+Usage: python3 -m qclk.netcmp OLD.spice NEW.spice [--rename OLD=NEW ...]
+
+Devices are matched by name (case-insensitive, after any --rename), and each
+matched pair must have the same kind, model or subcircuit, and parameters.
+Nets are matched through the devices' terminals: ports must keep their names
+and order, and every internal net of the old netlist must map to exactly one
+net of the new one and back, whatever either is called. The report lists
+every difference; the exit code is 0 only when there is none.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+# terminals of each primitive: SPICE letter -> count of nodes
+TERMINALS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "m": 4, "n": 4}
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def _tokens(line):
+    # keep {expressions} whole
+    return re.findall(r"\{[^}]*\}|'[^']*'|\S+", line)
+
+
+def parse(text, name=None):
+    """Return (subckt name, ports, {device: (kind, nodes, model, params)})."""
+    inside, ports, devices, subckt = False, None, {}, None
+    for line in _logical_lines(text):
+        tokens = _tokens(line)
+        head = tokens[0].lower()
+        if head == ".subckt":
+            if name is None or tokens[1] == name:
+                inside, subckt, ports = True, tokens[1], [t for t in tokens[2:] if "=" not in t]
+            continue
+        if head == ".ends":
+            if inside:
+                break
+            continue
+        if not inside or head.startswith("."):
+            continue
+        device = tokens[0].lower()
+        params = {}
+        rest = []
+        for token in tokens[1:]:
+            if "=" in token and not token.startswith("{"):
+                key, value = token.split("=", 1)
+                params[key.lower()] = value.replace(" ", "")
+            else:
+                rest.append(token)
+        kind = device[0]
+        if kind == "x":
+            nodes, model = rest[:-1], rest[-1]
+        elif kind in TERMINALS:
+            count = TERMINALS[kind]
+            nodes, tail = rest[:count], rest[count:]
+            model = " ".join(tail).replace(" ", "")
+        else:
+            raise ValueError(f"unknown device {tokens[0]}")
+        devices[device] = (kind, nodes, model, params)
+    if ports is None:
+        raise ValueError(f"no .subckt {name or ''} in the netlist")
+    return subckt, ports, devices
+
+
+def compare(old_text, new_text, renames=()):
+    """List the differences between two netlists of one subcircuit."""
+    name_old, ports_old, old = parse(old_text)
+    name_new, ports_new, new = parse(new_text, name_old)
+    rename = {a.lower(): b.lower() for a, b in renames}
+    problems = []
+    if ports_old != ports_new:
+        problems.append(f"ports differ: {' '.join(ports_old)} against {' '.join(ports_new)}")
+    forward = {port: port for port in ports_old}
+    backward = {port: port for port in ports_new}
+    matched = set()
+    for device, (kind, nodes, model, params) in sorted(old.items()):
+        other = rename.get(device, device)
+        if other not in new:
+            problems.append(f"{device}: missing from the new netlist")
+            continue
+        matched.add(other)
+        kind2, nodes2, model2, params2 = new[other]
+        if (kind, model.lower()) != (kind2, model2.lower()):
+            problems.append(f"{device}: {kind} {model} against {kind2} {model2}")
+        if params != params2:
+            problems.append(f"{device}: parameters {params} against {params2}")
+        if len(nodes) != len(nodes2):
+            problems.append(f"{device}: {len(nodes)} terminals against {len(nodes2)}")
+            continue
+        for a, b in zip(nodes, nodes2):
+            if forward.setdefault(a, b) != b or backward.setdefault(b, a) != a:
+                problems.append(f"{device}: net {a} maps to {forward[a]} and {b} maps to {backward[b]}")
+    for device in sorted(set(new) - matched):
+        problems.append(f"{device}: only in the new netlist")
+    renamed = {a: b for a, b in forward.items() if a != b}
+    return problems, len(old), len(forward), renamed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("old")
+    parser.add_argument("new")
+    parser.add_argument("--rename", action="append", default=[], metavar="OLD=NEW",
+                        help="a device renamed on purpose")
+    args = parser.parse_args(argv)
+    renames = [pair.split("=", 1) for pair in args.rename]
+    problems, devices, nets, renamed = compare(Path(args.old).read_text(), Path(args.new).read_text(), renames)
+    for line in problems:
+        print(line)
+    names = ", ".join(f"{a}->{b}" for a, b in sorted(renamed.items())) or "none"
+    verdict = "match" if not problems else f"{len(problems)} differences"
+    print(f"netcmp: {devices} devices, {nets} nets, internal nets renamed: {names}; {verdict}")
+    return 0 if not problems else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
