@@ -83,13 +83,15 @@ plots: deps
 	python3 benches/plot_runs.py --label "$(LABEL)" \
 	  --osc $(wildcard $(RUN)/spec/osc/*/bands.csv) --loop $(wildcard $(RUN)/spec/loop/*/closed_loop.csv)
 	python3 benches/plot_isf.py $(RUN)/spec/noise/tt/isf.csv
-	python3 benches/plot_noise.py $(RUN)/spec/noise/ss_hot/phase_noise.csv
+	python3 benches/plot_noise.py $(RUN)/spec/noise/ss_hot/phase_noise.csv \
+	  --wires $(RUN)/spec/noise/ss_hot_cwire_3e-16/phase_noise.csv
 	python3 benches/plot_model.py $(wildcard $(RUN)/spec/model/tt/lock_*.dat) --out doc/plots/model_lock.png \
 	  --label "$(LABEL), tt"
 	python3 benches/plot_mismatch.py --label "$(LABEL)" \
 	  --spacing $(foreach corner,tt ss_hot ff_cold,$(corner)=$(RUN)/spec/quad/$(corner)/quad.csv) \
 	  --tie nominal=$(RUN)/spec/supply/tt/nominal/supply.txt
 	python3 benches/results.py $(RUN) --label "$(LABEL)"
+	python3 benches/wire_loads.py $(RUN) --label "$(LABEL)"
 
 clean:
 	rm -rf build

@@ -16,14 +16,8 @@ SOURCES = {"ring": ("ring devices, in loop", "tab:blue"), "tune": ("tune source 
            "pump": ("charge pump", "tab:green"), "r1": ("R1", "tab:purple"), "total": ("total", "black")}
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Plot the phase noise that the noise bench wrote.")
-    parser.add_argument("csv", nargs="?", default="build/signoff/qclk.sim.noise/spec/noise/ss_hot/phase_noise.csv")
-    parser.add_argument("--out", default=str(ROOT / "doc/plots/phase_noise.png"))
-    args = parser.parse_args()
-
-    # read the run note and columns
-    path = Path(args.csv)
+def read(path):
+    """The run note, its fields and the columns of a phase_noise.csv."""
     lines = path.read_text().splitlines()
     if len(lines) < 3 or not lines[0].startswith("# noise bench"):
         sys.exit(f"plot_noise: {path} is not a phase_noise.csv of the noise bench")
@@ -32,11 +26,21 @@ def main():
     data = np.loadtxt(path, delimiter=",", ndmin=2)
     if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
         sys.exit(f"plot_noise: {path} has {data.shape[1]} columns against {len(names)} names, or bad values")
-    columns = dict(zip(names, data.T))
     fields = [field.strip() for field in note.split(",")]
+    print(f"plot_noise: {data.shape[0]} offsets from {path}", file=sys.stderr)
+    return fields, dict(zip(names, data.T))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Plot the phase noise that the noise bench wrote.")
+    parser.add_argument("csv", nargs="?", default="build/signoff/qclk.sim.noise/spec/noise/ss_hot/phase_noise.csv")
+    parser.add_argument("--wires", help="the same bench's phase_noise.csv at the doubled wire load")
+    parser.add_argument("--out", default=str(ROOT / "doc/plots/phase_noise.png"))
+    args = parser.parse_args()
+
+    fields, columns = read(Path(args.csv))
     run = ", ".join(fields[:4])
     rj = next(field for field in fields if field.startswith("rj "))
-    print(f"plot_noise: {data.shape[0]} offsets from {path}", file=sys.stderr)
 
     # draw
     figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=100)
@@ -46,6 +50,14 @@ def main():
     for name, (label, colour) in SOURCES.items():
         axes.semilogx(offset, columns[f"{name}_dbc"], color=colour, linewidth=1.8 if name == "total" else 1.2,
                       label=label)
+    if args.wires:
+        wire_fields, wires = read(Path(args.wires))
+        wire_rj = next(field for field in wire_fields if field.startswith("rj "))
+        for name in ("ring", "total"):
+            label, colour = SOURCES[name]
+            axes.semilogx(wires["offset_hz"], wires[f"{name}_dbc"], color=colour, linestyle="--", linewidth=1.0,
+                          label=f"{label}, cwire 0.30 fF ({wire_rj})")
+        rj = f"{rj} at cwire 0.15 fF"
     axes.axvspan(1e6, 100e6, color="0.9", zorder=0, label="jitter band, 1 to 100 MHz")
     axes.set_xlim(offset[0], offset[-1])
     axes.set_ylim(max(np.min(columns["total_dbc"]) - 40, -200), np.max(columns["total_dbc"]) + 10)

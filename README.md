@@ -147,11 +147,13 @@ bench then fits the model at the corner, runs it from the same preset and
 step, and prints the largest per-cycle difference as a share of the step
 (`loop.model_error_pct`), each response read from its first correction.
 
-FILL_LOOP_TABLE
+<!-- loop table: written by benches/results.py from a run's loop logs -->
+<!-- end of loop table -->
 
 ### CPU time
 
-FILL_CPU_TABLE
+<!-- cpu table: written by benches/results.py from a run's logs -->
+<!-- end of cpu table -->
 
 ## Running it
 
