@@ -32,14 +32,17 @@ build/%.spice: design/%.sch build/sym/.done xschemrc
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
-# a drawing of each leaf, from xschem's SVG through rsvg-convert (Debian's librsvg2-bin)
+# a drawing of each leaf, from xschem's SVG through rsvg-convert (Debian's librsvg2-bin);
+# qclk/views.py gives the area, texts included, that xschem's own fit cuts off
 VIEWS := $(patsubst design/%.sch,build/views/%.png,$(SCHEMATICS))
 views: $(VIEWS)
 
-build/views/%.png: design/%.sch build/sym/.done xschemrc
+build/views/%.png: design/%.sch build/sym/.done xschemrc qclk/views.py
 	@mkdir -p build/views $(HOME)/.xschem
-	xschem -q -x -z --rcfile xschemrc --svg --plotfile build/views/$*.svg $<
-	rsvg-convert -z 2 -b white -o $@ build/views/$*.svg
+	xschem -q -x -z --rcfile xschemrc \
+	  --command "xschem print svg build/views/$*.svg $$(python3 -m qclk.views $<); exit" $<
+	@test -s build/views/$*.svg || { echo "views: xschem wrote no drawing of $*"; exit 1; }
+	rsvg-convert -b white -o $@ build/views/$*.svg
 
 # Python packages that the benches and tests import
 deps: build/.deps
