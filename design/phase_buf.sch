@@ -4,251 +4,268 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by design/draw/phase_buf.py} 0 -120 0 0 0.3 0.3 {}
-C {ipin.sym} -400 -200 0 0 {name=p1 lab=in}
-C {opin.sym} -400 -170 0 0 {name=p2 lab=out}
-C {ipin.sym} -400 -140 0 0 {name=p3 lab=t0}
-C {ipin.sym} -400 -110 0 0 {name=p4 lab=t1}
-C {ipin.sym} -400 -80 0 0 {name=p5 lab=t2}
-C {ipin.sym} -400 -50 0 0 {name=p6 lab=t3}
-C {ipin.sym} -400 -20 0 0 {name=p7 lab=t4}
-C {iopin.sym} -400 10 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 40 0 0 {name=p9 lab=vss}
-C {cap.sym} 0 0 0 0 {name=CC1 value=\{2.5f*cscale\}}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=coupled}
-T {2.5 fF passes about 3/4 of the ring swing and loads the ring node with 0.6 to 0.75 fF (buf bench)} 40 -10 0 0 0.2 0.2 {}
-C {res.sym} 0 200 0 0 {name=RF1 value=\{200k*rscale\}}
-C {lab_pin.sym} 0 170 0 0 {name=l3 lab=stage1}
-C {lab_pin.sym} 0 230 0 0 {name=l4 lab=coupled}
-T {Ideal resistor rather than an off device, so the bias corner follows rscale alone. 200 kohm gives a bias time constant near 0.35 ns, so the coupling corner sits near 0.5 GHz, well under 4 GHz} 40 190 0 0 0.2 0.2 {}
-C {pfet.sym} 200 0 0 0 {name=NP1 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=stage1}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=coupled}
-C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
-T {p:n of 4:3 puts the trip point near vdd/2 at every corner, duty 49.5 to 50.3% (buf bench)} 260 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 200 150 0 0 {name=NN1 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 220 120 0 0 {name=l9 lab=stage1}
-C {lab_pin.sym} 180 150 0 0 {name=l10 lab=coupled}
-C {lab_pin.sym} 220 180 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 220 150 0 0 {name=l12 lab=vss}
-C {pfet.sym} 600 0 0 0 {name=NP2 model=pmos_lvt l=20n nfin=15}
-C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=trimmed}
-C {lab_pin.sym} 580 0 0 0 {name=l14 lab=stage1}
-C {lab_pin.sym} 620 30 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
-C {nfet.sym} 600 150 0 0 {name=NN2 model=nmos_lvt l=20n nfin=12}
-C {lab_pin.sym} 620 120 0 0 {name=l17 lab=trimmed}
-C {lab_pin.sym} 580 150 0 0 {name=l18 lab=stage1}
-C {lab_pin.sym} 620 180 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 620 150 0 0 {name=l20 lab=vss}
-T {Drives the trim node. 12 and 15 fins set the trim step near 0.3 ps at tt (buf bench)} 660 140 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 0 0 0 {name=NP3 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=stage3}
-C {lab_pin.sym} 980 0 0 0 {name=l22 lab=trimmed}
-C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=vdd}
-C {nfet.sym} 1000 150 0 0 {name=NN3 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1020 120 0 0 {name=l25 lab=stage3}
-C {lab_pin.sym} 980 150 0 0 {name=l26 lab=trimmed}
-C {lab_pin.sym} 1020 180 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 1020 150 0 0 {name=l28 lab=vss}
-T {Kept small so the trim node carries little fixed load} 1060 140 0 0 0.2 0.2 {}
-C {pfet.sym} 1400 0 0 0 {name=NP4 model=pmos_lvt l=20n nfin=15}
-C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=out}
-C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=stage3}
-C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=vdd}
-C {nfet.sym} 1400 150 0 0 {name=NN4 model=nmos_lvt l=20n nfin=12}
-C {lab_pin.sym} 1420 120 0 0 {name=l33 lab=out}
-C {lab_pin.sym} 1380 150 0 0 {name=l34 lab=stage3}
-C {lab_pin.sym} 1420 180 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} 1420 150 0 0 {name=l36 lab=vss}
-T {Drives 20 fF plus the divider clock input} 1460 140 0 0 0.2 0.2 {}
-C {pfet.sym} 0 500 0 0 {name=NPB0 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 470 0 0 {name=l37 lab=t0_b}
-C {lab_pin.sym} -20 500 0 0 {name=l38 lab=t0}
-C {lab_pin.sym} 20 530 0 0 {name=l39 lab=vdd}
-C {lab_pin.sym} 20 500 0 0 {name=l40 lab=vdd}
-T {Static complement of the bit, one fin each} 60 490 0 0 0.2 0.2 {}
-C {nfet.sym} 0 650 0 0 {name=NNB0 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 620 0 0 {name=l41 lab=t0_b}
-C {lab_pin.sym} -20 650 0 0 {name=l42 lab=t0}
-C {lab_pin.sym} 20 680 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 20 650 0 0 {name=l44 lab=vss}
-C {nfet.sym} 0 800 0 0 {name=NNS0 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 770 0 0 {name=l45 lab=trimmed}
-C {lab_pin.sym} -20 800 0 0 {name=l46 lab=t0}
-C {lab_pin.sym} 20 830 0 0 {name=l47 lab=load0}
-C {lab_pin.sym} 20 800 0 0 {name=l48 lab=vss}
-C {pfet.sym} 0 950 0 0 {name=NPS0 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 920 0 0 {name=l49 lab=trimmed}
-C {lab_pin.sym} -20 950 0 0 {name=l50 lab=t0_b}
-C {lab_pin.sym} 20 980 0 0 {name=l51 lab=load0}
-C {lab_pin.sym} 20 950 0 0 {name=l52 lab=vdd}
-C {nfet.sym} 0 1100 0 0 {name=NNK0 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 1070 0 0 {name=l53 lab=load0}
-C {lab_pin.sym} -20 1100 0 0 {name=l54 lab=t0_b}
-C {lab_pin.sym} 20 1130 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 20 1100 0 0 {name=l56 lab=vss}
-T {Holds an unselected capacitor at vss so its node never floats. Fins follow the bit weight to keep the bits binary} 60 1090 0 0 0.2 0.2 {}
-C {cap.sym} 150 1250 0 0 {name=CT0 value=\{0.07f*cscale\}}
-C {lab_pin.sym} 150 1220 0 0 {name=l57 lab=load0}
-C {lab_pin.sym} 150 1280 0 0 {name=l58 lab=vss}
-T {Each capacitor is its weight times 0.22 fF less one cwire, so every bit stays binary. Bits 3 and 4 carry 5% and 12% more to offset the smaller step at high load (buf bench sweep)} 190 1240 0 0 0.2 0.2 {}
-C {pfet.sym} 400 500 0 0 {name=NPB1 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 420 470 0 0 {name=l59 lab=t1_b}
-C {lab_pin.sym} 380 500 0 0 {name=l60 lab=t1}
-C {lab_pin.sym} 420 530 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} 420 500 0 0 {name=l62 lab=vdd}
-C {nfet.sym} 400 650 0 0 {name=NNB1 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 420 620 0 0 {name=l63 lab=t1_b}
-C {lab_pin.sym} 380 650 0 0 {name=l64 lab=t1}
-C {lab_pin.sym} 420 680 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 420 650 0 0 {name=l66 lab=vss}
-C {nfet.sym} 400 800 0 0 {name=NNS1 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 420 770 0 0 {name=l67 lab=trimmed}
-C {lab_pin.sym} 380 800 0 0 {name=l68 lab=t1}
-C {lab_pin.sym} 420 830 0 0 {name=l69 lab=load1}
-C {lab_pin.sym} 420 800 0 0 {name=l70 lab=vss}
-C {pfet.sym} 400 950 0 0 {name=NPS1 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 420 920 0 0 {name=l71 lab=trimmed}
-C {lab_pin.sym} 380 950 0 0 {name=l72 lab=t1_b}
-C {lab_pin.sym} 420 980 0 0 {name=l73 lab=load1}
-C {lab_pin.sym} 420 950 0 0 {name=l74 lab=vdd}
-C {nfet.sym} 400 1100 0 0 {name=NNK1 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 420 1070 0 0 {name=l75 lab=load1}
-C {lab_pin.sym} 380 1100 0 0 {name=l76 lab=t1_b}
-C {lab_pin.sym} 420 1130 0 0 {name=l77 lab=vss}
-C {lab_pin.sym} 420 1100 0 0 {name=l78 lab=vss}
-C {cap.sym} 550 1250 0 0 {name=CT1 value=\{0.29f*cscale\}}
-C {lab_pin.sym} 550 1220 0 0 {name=l79 lab=load1}
-C {lab_pin.sym} 550 1280 0 0 {name=l80 lab=vss}
-C {pfet.sym} 800 500 0 0 {name=NPB2 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 820 470 0 0 {name=l81 lab=t2_b}
-C {lab_pin.sym} 780 500 0 0 {name=l82 lab=t2}
-C {lab_pin.sym} 820 530 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 820 500 0 0 {name=l84 lab=vdd}
-C {nfet.sym} 800 650 0 0 {name=NNB2 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 820 620 0 0 {name=l85 lab=t2_b}
-C {lab_pin.sym} 780 650 0 0 {name=l86 lab=t2}
-C {lab_pin.sym} 820 680 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 820 650 0 0 {name=l88 lab=vss}
-C {nfet.sym} 800 800 0 0 {name=NNS2 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 820 770 0 0 {name=l89 lab=trimmed}
-C {lab_pin.sym} 780 800 0 0 {name=l90 lab=t2}
-C {lab_pin.sym} 820 830 0 0 {name=l91 lab=load2}
-C {lab_pin.sym} 820 800 0 0 {name=l92 lab=vss}
-C {pfet.sym} 800 950 0 0 {name=NPS2 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 820 920 0 0 {name=l93 lab=trimmed}
-C {lab_pin.sym} 780 950 0 0 {name=l94 lab=t2_b}
-C {lab_pin.sym} 820 980 0 0 {name=l95 lab=load2}
-C {lab_pin.sym} 820 950 0 0 {name=l96 lab=vdd}
-C {nfet.sym} 800 1100 0 0 {name=NNK2 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 820 1070 0 0 {name=l97 lab=load2}
-C {lab_pin.sym} 780 1100 0 0 {name=l98 lab=t2_b}
-C {lab_pin.sym} 820 1130 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 820 1100 0 0 {name=l100 lab=vss}
-C {cap.sym} 950 1250 0 0 {name=CT2 value=\{0.73f*cscale\}}
-C {lab_pin.sym} 950 1220 0 0 {name=l101 lab=load2}
-C {lab_pin.sym} 950 1280 0 0 {name=l102 lab=vss}
-C {pfet.sym} 1200 500 0 0 {name=NPB3 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1220 470 0 0 {name=l103 lab=t3_b}
-C {lab_pin.sym} 1180 500 0 0 {name=l104 lab=t3}
-C {lab_pin.sym} 1220 530 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 1220 500 0 0 {name=l106 lab=vdd}
-C {nfet.sym} 1200 650 0 0 {name=NNB3 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1220 620 0 0 {name=l107 lab=t3_b}
-C {lab_pin.sym} 1180 650 0 0 {name=l108 lab=t3}
-C {lab_pin.sym} 1220 680 0 0 {name=l109 lab=vss}
-C {lab_pin.sym} 1220 650 0 0 {name=l110 lab=vss}
-C {nfet.sym} 1200 800 0 0 {name=NNS3 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 1220 770 0 0 {name=l111 lab=trimmed}
-C {lab_pin.sym} 1180 800 0 0 {name=l112 lab=t3}
-C {lab_pin.sym} 1220 830 0 0 {name=l113 lab=load3}
-C {lab_pin.sym} 1220 800 0 0 {name=l114 lab=vss}
-C {pfet.sym} 1200 950 0 0 {name=NPS3 model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 1220 920 0 0 {name=l115 lab=trimmed}
-C {lab_pin.sym} 1180 950 0 0 {name=l116 lab=t3_b}
-C {lab_pin.sym} 1220 980 0 0 {name=l117 lab=load3}
-C {lab_pin.sym} 1220 950 0 0 {name=l118 lab=vdd}
-C {nfet.sym} 1200 1100 0 0 {name=NNK3 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 1220 1070 0 0 {name=l119 lab=load3}
-C {lab_pin.sym} 1180 1100 0 0 {name=l120 lab=t3_b}
-C {lab_pin.sym} 1220 1130 0 0 {name=l121 lab=vss}
-C {lab_pin.sym} 1220 1100 0 0 {name=l122 lab=vss}
-C {cap.sym} 1350 1250 0 0 {name=CT3 value=\{1.7f*cscale\}}
-C {lab_pin.sym} 1350 1220 0 0 {name=l123 lab=load3}
-C {lab_pin.sym} 1350 1280 0 0 {name=l124 lab=vss}
-C {pfet.sym} 1600 500 0 0 {name=NPB4 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1620 470 0 0 {name=l125 lab=t4_b}
-C {lab_pin.sym} 1580 500 0 0 {name=l126 lab=t4}
-C {lab_pin.sym} 1620 530 0 0 {name=l127 lab=vdd}
-C {lab_pin.sym} 1620 500 0 0 {name=l128 lab=vdd}
-C {nfet.sym} 1600 650 0 0 {name=NNB4 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1620 620 0 0 {name=l129 lab=t4_b}
-C {lab_pin.sym} 1580 650 0 0 {name=l130 lab=t4}
-C {lab_pin.sym} 1620 680 0 0 {name=l131 lab=vss}
-C {lab_pin.sym} 1620 650 0 0 {name=l132 lab=vss}
-C {nfet.sym} 1600 800 0 0 {name=NNS4 model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 1620 770 0 0 {name=l133 lab=trimmed}
-C {lab_pin.sym} 1580 800 0 0 {name=l134 lab=t4}
-C {lab_pin.sym} 1620 830 0 0 {name=l135 lab=load4}
-C {lab_pin.sym} 1620 800 0 0 {name=l136 lab=vss}
-T {Transmission gates so both edges see the same switched load. Fins follow the bit weight} 1660 790 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 950 0 0 {name=NPS4 model=pmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 1620 920 0 0 {name=l137 lab=trimmed}
-C {lab_pin.sym} 1580 950 0 0 {name=l138 lab=t4_b}
-C {lab_pin.sym} 1620 980 0 0 {name=l139 lab=load4}
-C {lab_pin.sym} 1620 950 0 0 {name=l140 lab=vdd}
-C {nfet.sym} 1600 1100 0 0 {name=NNK4 model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 1620 1070 0 0 {name=l141 lab=load4}
-C {lab_pin.sym} 1580 1100 0 0 {name=l142 lab=t4_b}
-C {lab_pin.sym} 1620 1130 0 0 {name=l143 lab=vss}
-C {lab_pin.sym} 1620 1100 0 0 {name=l144 lab=vss}
-C {cap.sym} 1750 1250 0 0 {name=CT4 value=\{3.79f*cscale\}}
-C {lab_pin.sym} 1750 1220 0 0 {name=l145 lab=load4}
-C {lab_pin.sym} 1750 1280 0 0 {name=l146 lab=vss}
-C {cap.sym} 2200 0 0 0 {name=Cw1 value=\{cwire\}}
-C {lab_pin.sym} 2200 -30 0 0 {name=l147 lab=coupled}
-C {lab_pin.sym} 2200 30 0 0 {name=l148 lab=vss}
-C {cap.sym} 2320 0 0 0 {name=Cw2 value=\{cwire\}}
-C {lab_pin.sym} 2320 -30 0 0 {name=l149 lab=stage1}
-C {lab_pin.sym} 2320 30 0 0 {name=l150 lab=vss}
-C {cap.sym} 2440 0 0 0 {name=Cw3 value=\{cwire\}}
-C {lab_pin.sym} 2440 -30 0 0 {name=l151 lab=trimmed}
-C {lab_pin.sym} 2440 30 0 0 {name=l152 lab=vss}
-C {cap.sym} 2560 0 0 0 {name=Cw4 value=\{cwire\}}
-C {lab_pin.sym} 2560 -30 0 0 {name=l153 lab=stage3}
-C {lab_pin.sym} 2560 30 0 0 {name=l154 lab=vss}
-C {cap.sym} 2680 0 0 0 {name=Cw5 value=\{cwire\}}
-C {lab_pin.sym} 2680 -30 0 0 {name=l155 lab=t0_b}
-C {lab_pin.sym} 2680 30 0 0 {name=l156 lab=vss}
-C {cap.sym} 2800 0 0 0 {name=Cw6 value=\{cwire\}}
-C {lab_pin.sym} 2800 -30 0 0 {name=l157 lab=t1_b}
-C {lab_pin.sym} 2800 30 0 0 {name=l158 lab=vss}
-C {cap.sym} 2920 0 0 0 {name=Cw7 value=\{cwire\}}
-C {lab_pin.sym} 2920 -30 0 0 {name=l159 lab=t2_b}
-C {lab_pin.sym} 2920 30 0 0 {name=l160 lab=vss}
-C {cap.sym} 2200 150 0 0 {name=Cw8 value=\{cwire\}}
-C {lab_pin.sym} 2200 120 0 0 {name=l161 lab=t3_b}
-C {lab_pin.sym} 2200 180 0 0 {name=l162 lab=vss}
-C {cap.sym} 2320 150 0 0 {name=Cw9 value=\{cwire\}}
-C {lab_pin.sym} 2320 120 0 0 {name=l163 lab=t4_b}
-C {lab_pin.sym} 2320 180 0 0 {name=l164 lab=vss}
-C {cap.sym} 2440 150 0 0 {name=Cw10 value=\{cwire\}}
-C {lab_pin.sym} 2440 120 0 0 {name=l165 lab=load0}
-C {lab_pin.sym} 2440 180 0 0 {name=l166 lab=vss}
-C {cap.sym} 2560 150 0 0 {name=Cw11 value=\{cwire\}}
-C {lab_pin.sym} 2560 120 0 0 {name=l167 lab=load1}
-C {lab_pin.sym} 2560 180 0 0 {name=l168 lab=vss}
-C {cap.sym} 2680 150 0 0 {name=Cw12 value=\{cwire\}}
-C {lab_pin.sym} 2680 120 0 0 {name=l169 lab=load2}
-C {lab_pin.sym} 2680 180 0 0 {name=l170 lab=vss}
-C {cap.sym} 2800 150 0 0 {name=Cw13 value=\{cwire\}}
-C {lab_pin.sym} 2800 120 0 0 {name=l171 lab=load3}
-C {lab_pin.sym} 2800 180 0 0 {name=l172 lab=vss}
-C {cap.sym} 2920 150 0 0 {name=Cw14 value=\{cwire\}}
-C {lab_pin.sym} 2920 120 0 0 {name=l173 lab=load4}
-C {lab_pin.sym} 2920 180 0 0 {name=l174 lab=vss}
+T {Phase buffer} -120 -220 0 0 0.5 0.5 {}
+T {The first stage is AC-coupled and biased through RF1, so it switches at the mean of the ring swing whatever vring is
+(design review F4). A 5-bit switched load on the trimmed node sets the skew trim, 31 steps of about 0.3 ps.
+Every local net carries cwire to vss.} -120 -160 0 0 0.25 0.25 {}
+C {ipin.sym} 0 150 0 0 {name=p1 lab=in}
+C {opin.sym} 2040 150 0 0 {name=p2 lab=out}
+C {ipin.sym} 0 600 0 0 {name=p3 lab=t[0..4]}
+C {iopin.sym} -120 0 0 1 {name=p4 lab=vdd}
+C {iopin.sym} -120 800 0 1 {name=p5 lab=vss}
+
+N -120 0 1690 0 {lab=vdd}
+N -120 0 -120 460 {lab=vdd}
+N 200 350 2120 350 {lab=vss}
+N 2120 350 2120 800 {lab=vss}
+N -120 800 2120 800 {lab=vss}
+
+T {CC1: 2.5 fF passes about 3/4 of the
+ring swing and loads the ring node
+with 0.6 to 0.75 fF (buf bench)} -100 200 0 0 0.2 0.2 {}
+N 0 150 50 150 {lab=in}
+C {cap.sym} 80 150 3 0 {name=CC1 value=\{2.5f*cscale\}}
+N 110 150 240 150 {lab=coupled}
+C {lab_wire.sym} 170 150 0 0 {name=l1 lab=coupled}
+N 200 150 200 250 {lab=coupled}
+C {cap.sym} 200 280 0 0 {name=Cw1 value=\{cwire\}}
+N 200 310 200 350 {lab=vss}
+
+C {pfet.sym} 280 60 2 1 {name=NP1 model=pmos_lvt l=20n nfin=4}
+C {nfet.sym} 280 280 0 0 {name=NN1 model=nmos_lvt l=20n nfin=3}
+N 260 60 240 60 {lab=coupled}
+N 240 60 240 150 {lab=coupled}
+N 240 150 240 280 {lab=coupled}
+N 240 280 260 280 {lab=coupled}
+N 300 90 300 150 {lab=stage1}
+N 300 150 300 250 {lab=stage1}
+N 300 30 300 0 {lab=vdd}
+N 300 60 340 60 {lab=vdd}
+N 340 60 340 0 {lab=vdd}
+N 300 310 300 350 {lab=vss}
+N 300 280 340 280 {lab=vss}
+N 340 280 340 350 {lab=vss}
+C {res.sym} 270 150 1 0 {name=RF1 value=\{200k*rscale\}}
+T {NP1, NN1: p:n of 4:3 puts the trip point
+near vdd/2 at every corner, duty 49.5
+to 50.3% (buf bench)} 370 30 0 0 0.2 0.2 {}
+T {RF1: ideal resistor rather than an off
+device, so the bias corner follows rscale
+alone. 200 kohm gives a bias time constant
+near 0.35 ns, so the coupling corner sits
+near 0.5 GHz, well under 4 GHz} 450 180 0 0 0.2 0.2 {}
+N 300 150 690 150 {lab=stage1}
+C {lab_wire.sym} 560 150 0 0 {name=l2 lab=stage1}
+N 380 150 380 250 {lab=stage1}
+C {cap.sym} 380 280 0 0 {name=Cw2 value=\{cwire\}}
+N 380 310 380 350 {lab=vss}
+
+C {pfet.sym} 730 60 2 1 {name=NP2 model=pmos_lvt l=20n nfin=15}
+C {nfet.sym} 730 280 0 0 {name=NN2 model=nmos_lvt l=20n nfin=12}
+N 710 60 690 60 {lab=stage1}
+N 690 60 690 150 {lab=stage1}
+N 690 150 690 280 {lab=stage1}
+N 690 280 710 280 {lab=stage1}
+N 750 90 750 150 {lab=trimmed}
+N 750 150 750 250 {lab=trimmed}
+N 750 30 750 0 {lab=vdd}
+N 750 60 790 60 {lab=vdd}
+N 790 60 790 0 {lab=vdd}
+N 750 310 750 350 {lab=vss}
+N 750 280 790 280 {lab=vss}
+N 790 280 790 350 {lab=vss}
+T {NP2, NN2: drive the trim node. 12 and 15
+fins set the trim step near 0.3 ps at tt
+(buf bench)} 820 30 0 0 0.2 0.2 {}
+N 750 150 1140 150 {lab=trimmed}
+C {lab_wire.sym} 1010 150 0 0 {name=l3 lab=trimmed}
+N 830 150 830 250 {lab=trimmed}
+C {cap.sym} 830 280 0 0 {name=Cw3 value=\{cwire\}}
+N 830 310 830 350 {lab=vss}
+
+C {pfet.sym} 1180 60 2 1 {name=NP3 model=pmos_lvt l=20n nfin=4}
+C {nfet.sym} 1180 280 0 0 {name=NN3 model=nmos_lvt l=20n nfin=3}
+N 1160 60 1140 60 {lab=trimmed}
+N 1140 60 1140 150 {lab=trimmed}
+N 1140 150 1140 280 {lab=trimmed}
+N 1140 280 1160 280 {lab=trimmed}
+N 1200 90 1200 150 {lab=stage3}
+N 1200 150 1200 250 {lab=stage3}
+N 1200 30 1200 0 {lab=vdd}
+N 1200 60 1240 60 {lab=vdd}
+N 1240 60 1240 0 {lab=vdd}
+N 1200 310 1200 350 {lab=vss}
+N 1200 280 1240 280 {lab=vss}
+N 1240 280 1240 350 {lab=vss}
+T {NP3, NN3: kept small so the trim node
+carries little fixed load} 1270 30 0 0 0.2 0.2 {}
+N 1200 150 1590 150 {lab=stage3}
+C {lab_wire.sym} 1460 150 0 0 {name=l4 lab=stage3}
+N 1280 150 1280 250 {lab=stage3}
+C {cap.sym} 1280 280 0 0 {name=Cw4 value=\{cwire\}}
+N 1280 310 1280 350 {lab=vss}
+
+C {pfet.sym} 1630 60 2 1 {name=NP4 model=pmos_lvt l=20n nfin=15}
+C {nfet.sym} 1630 280 0 0 {name=NN4 model=nmos_lvt l=20n nfin=12}
+N 1610 60 1590 60 {lab=stage3}
+N 1590 60 1590 150 {lab=stage3}
+N 1590 150 1590 280 {lab=stage3}
+N 1590 280 1610 280 {lab=stage3}
+N 1650 90 1650 150 {lab=out}
+N 1650 150 1650 250 {lab=out}
+N 1650 30 1650 0 {lab=vdd}
+N 1650 60 1690 60 {lab=vdd}
+N 1690 60 1690 0 {lab=vdd}
+N 1650 310 1650 350 {lab=vss}
+N 1650 280 1690 280 {lab=vss}
+N 1690 280 1690 350 {lab=vss}
+T {NP4, NN4: drive 20 fF plus
+the divider clock input} 1720 30 0 0 0.2 0.2 {}
+N 1650 150 2040 150 {lab=out}
+
+N -120 460 280 460 {lab=vdd}
+T {NPB, NNB: static complement
+of the bit, one fin each} -100 660 0 0 0.2 0.2 {}
+N 0 600 140 600 {lab=t[0..4] bus=true}
+C {pfet.sym} 180 530 2 1 {name=NPB[0..4] model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 180 670 0 0 {name=NNB[0..4] model=nmos_lvt l=20n nfin=1}
+N 160 530 140 530 {lab=t[0..4] bus=true}
+N 140 530 140 600 {lab=t[0..4] bus=true}
+N 140 600 140 670 {lab=t[0..4] bus=true}
+N 140 670 160 670 {lab=t[0..4] bus=true}
+N 200 560 200 600 {lab=t[0..4]_b bus=true}
+N 200 600 200 640 {lab=t[0..4]_b bus=true}
+N 200 500 200 460 {lab=vdd}
+N 200 530 280 530 {lab=vdd}
+N 280 530 280 460 {lab=vdd}
+N 200 700 200 800 {lab=vss}
+N 200 670 280 670 {lab=vss}
+N 280 670 280 800 {lab=vss}
+N 200 600 370 600 {lab=t[0..4]_b bus=true}
+N 320 600 320 640 {lab=t[0..4]_b bus=true}
+C {cap.sym} 320 670 0 0 {name=Cw[5..9] value=\{cwire\}}
+N 320 700 320 800 {lab=vss}
+C {lab_pin.sym} 370 600 0 1 {name=l5 lab=t[0..4]_b}
+
+T {NNS, NPS: transmission gates so both edges
+see the same switched load. Fins follow the
+bit weight: 1, 2, 4, 8 and 16} 520 380 0 0 0.2 0.2 {}
+T {NNK: holds an unselected capacitor at vss so
+its node never floats. Fins follow the bit
+weight to keep the bits binary} 1010 380 0 0 0.2 0.2 {}
+T {CT: each capacitor is its weight times 0.22 fF less one
+cwire, so every bit stays binary. Bits 3 and 4 carry 5%
+and 12% more to offset the smaller step at high load
+(buf bench sweep)} 1500 380 0 0 0.2 0.2 {}
+N 470 500 1930 500 {lab=trimmed}
+C {lab_pin.sym} 470 500 0 0 {name=l6 lab=trimmed}
+
+T {bit 0} 500 520 0 0 0.25 0.25 {}
+C {nfet.sym} 520 560 0 0 {name=NNS0 model=nmos_lvt l=20n nfin=1}
+C {pfet.sym} 700 560 0 1 {name=NPS0 model=pmos_lvt l=20n nfin=1}
+N 610 500 610 530 {lab=trimmed}
+N 540 530 680 530 {lab=trimmed}
+N 540 590 680 590 {lab=load0}
+C {lab_pin.sym} 500 560 0 0 {name=l7 lab=t0}
+C {lab_pin.sym} 720 560 0 1 {name=l8 lab=t0_b}
+C {lab_pin.sym} 540 560 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 680 560 0 0 {name=l10 lab=vdd}
+N 540 590 540 650 {lab=load0}
+C {nfet.sym} 520 680 0 0 {name=NNK0 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 500 680 0 0 {name=l11 lab=t0_b}
+C {lab_pin.sym} 540 680 0 1 {name=l12 lab=vss}
+N 540 650 715 650 {lab=load0}
+C {lab_wire.sym} 600 650 0 0 {name=l13 lab=load0}
+C {cap.sym} 610 680 0 0 {name=CT0 value=\{0.07f*cscale\}}
+C {cap.sym} 715 680 0 0 {name=Cw10 value=\{cwire\}}
+N 540 710 540 800 {lab=vss}
+N 610 710 610 800 {lab=vss}
+N 715 710 715 800 {lab=vss}
+
+T {bit 1} 830 520 0 0 0.25 0.25 {}
+C {nfet.sym} 850 560 0 0 {name=NNS1 model=nmos_lvt l=20n nfin=2}
+C {pfet.sym} 1030 560 0 1 {name=NPS1 model=pmos_lvt l=20n nfin=2}
+N 940 500 940 530 {lab=trimmed}
+N 870 530 1010 530 {lab=trimmed}
+N 870 590 1010 590 {lab=load1}
+C {lab_pin.sym} 830 560 0 0 {name=l14 lab=t1}
+C {lab_pin.sym} 1050 560 0 1 {name=l15 lab=t1_b}
+C {lab_pin.sym} 870 560 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} 1010 560 0 0 {name=l17 lab=vdd}
+N 870 590 870 650 {lab=load1}
+C {nfet.sym} 850 680 0 0 {name=NNK1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 830 680 0 0 {name=l18 lab=t1_b}
+C {lab_pin.sym} 870 680 0 1 {name=l19 lab=vss}
+N 870 650 1045 650 {lab=load1}
+C {lab_wire.sym} 930 650 0 0 {name=l20 lab=load1}
+C {cap.sym} 940 680 0 0 {name=CT1 value=\{0.29f*cscale\}}
+C {cap.sym} 1045 680 0 0 {name=Cw11 value=\{cwire\}}
+N 870 710 870 800 {lab=vss}
+N 940 710 940 800 {lab=vss}
+N 1045 710 1045 800 {lab=vss}
+
+T {bit 2} 1160 520 0 0 0.25 0.25 {}
+C {nfet.sym} 1180 560 0 0 {name=NNS2 model=nmos_lvt l=20n nfin=4}
+C {pfet.sym} 1360 560 0 1 {name=NPS2 model=pmos_lvt l=20n nfin=4}
+N 1270 500 1270 530 {lab=trimmed}
+N 1200 530 1340 530 {lab=trimmed}
+N 1200 590 1340 590 {lab=load2}
+C {lab_pin.sym} 1160 560 0 0 {name=l21 lab=t2}
+C {lab_pin.sym} 1380 560 0 1 {name=l22 lab=t2_b}
+C {lab_pin.sym} 1200 560 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 1340 560 0 0 {name=l24 lab=vdd}
+N 1200 590 1200 650 {lab=load2}
+C {nfet.sym} 1180 680 0 0 {name=NNK2 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1160 680 0 0 {name=l25 lab=t2_b}
+C {lab_pin.sym} 1200 680 0 1 {name=l26 lab=vss}
+N 1200 650 1375 650 {lab=load2}
+C {lab_wire.sym} 1260 650 0 0 {name=l27 lab=load2}
+C {cap.sym} 1270 680 0 0 {name=CT2 value=\{0.73f*cscale\}}
+C {cap.sym} 1375 680 0 0 {name=Cw12 value=\{cwire\}}
+N 1200 710 1200 800 {lab=vss}
+N 1270 710 1270 800 {lab=vss}
+N 1375 710 1375 800 {lab=vss}
+
+T {bit 3} 1490 520 0 0 0.25 0.25 {}
+C {nfet.sym} 1510 560 0 0 {name=NNS3 model=nmos_lvt l=20n nfin=8}
+C {pfet.sym} 1690 560 0 1 {name=NPS3 model=pmos_lvt l=20n nfin=8}
+N 1600 500 1600 530 {lab=trimmed}
+N 1530 530 1670 530 {lab=trimmed}
+N 1530 590 1670 590 {lab=load3}
+C {lab_pin.sym} 1490 560 0 0 {name=l28 lab=t3}
+C {lab_pin.sym} 1710 560 0 1 {name=l29 lab=t3_b}
+C {lab_pin.sym} 1530 560 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 1670 560 0 0 {name=l31 lab=vdd}
+N 1530 590 1530 650 {lab=load3}
+C {nfet.sym} 1510 680 0 0 {name=NNK3 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 1490 680 0 0 {name=l32 lab=t3_b}
+C {lab_pin.sym} 1530 680 0 1 {name=l33 lab=vss}
+N 1530 650 1705 650 {lab=load3}
+C {lab_wire.sym} 1590 650 0 0 {name=l34 lab=load3}
+C {cap.sym} 1600 680 0 0 {name=CT3 value=\{1.7f*cscale\}}
+C {cap.sym} 1705 680 0 0 {name=Cw13 value=\{cwire\}}
+N 1530 710 1530 800 {lab=vss}
+N 1600 710 1600 800 {lab=vss}
+N 1705 710 1705 800 {lab=vss}
+
+T {bit 4} 1820 520 0 0 0.25 0.25 {}
+C {nfet.sym} 1840 560 0 0 {name=NNS4 model=nmos_lvt l=20n nfin=16}
+C {pfet.sym} 2020 560 0 1 {name=NPS4 model=pmos_lvt l=20n nfin=16}
+N 1930 500 1930 530 {lab=trimmed}
+N 1860 530 2000 530 {lab=trimmed}
+N 1860 590 2000 590 {lab=load4}
+C {lab_pin.sym} 1820 560 0 0 {name=l35 lab=t4}
+C {lab_pin.sym} 2040 560 0 1 {name=l36 lab=t4_b}
+C {lab_pin.sym} 1860 560 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 2000 560 0 0 {name=l38 lab=vdd}
+N 1860 590 1860 650 {lab=load4}
+C {nfet.sym} 1840 680 0 0 {name=NNK4 model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 1820 680 0 0 {name=l39 lab=t4_b}
+C {lab_pin.sym} 1860 680 0 1 {name=l40 lab=vss}
+N 1860 650 2035 650 {lab=load4}
+C {lab_wire.sym} 1920 650 0 0 {name=l41 lab=load4}
+C {cap.sym} 1930 680 0 0 {name=CT4 value=\{3.79f*cscale\}}
+C {cap.sym} 2035 680 0 0 {name=Cw14 value=\{cwire\}}
+N 1860 710 1860 800 {lab=vss}
+N 1930 710 1930 800 {lab=vss}
+N 2035 710 2035 800 {lab=vss}
