@@ -19,7 +19,7 @@ T {Kit inverter pair, the same on ref and fb} 40 -120 0 0 0.25 0.25 {}
 T {DFFASRHQNx1: QN low while up is on} 330 -160 0 0 0.25 0.25 {}
 T {OR with mask ends each pulse one overlap
 after both are on, before the flops clear} 1000 -160 0 0 0.25 0.25 {}
-T {INVx4: twice the pump's switch gates reach
+T {x13, x15, x16, x18, INVx4: twice the pump's switch gates reach
 the rails; INVx3 left 1.9 ps of width skew there} 1380 -110 0 0 0.25 0.25 {}
 
 N 20 0 60 0 {lab=ref}
@@ -36,10 +36,10 @@ C {lab_pin.sym} 240 -40 0 0 {name=l4 lab=vdd}
 C {lab_pin.sym} 240 100 0 0 {name=l5 lab=vss}
 N 280 0 310 0 {lab=refi}
 N 310 0 360 0 {lab=refi}
-N 310 0 310 30 {lab=refi}
-C {lab_pin.sym} 310 0 0 0 {name=l6 lab=refi}
-C {cap.sym} 310 60 0 0 {name=Cw2 value=\{cwire\}}
-C {lab_pin.sym} 310 90 0 0 {name=l7 lab=vss}
+N 310 0 310 100 {lab=refi}
+C {lab_wire.sym} 345 0 0 0 {name=l6 sig_type=std_logic lab=refi}
+C {cap.sym} 310 130 0 0 {name=Cw2 value=\{cwire\}}
+C {lab_pin.sym} 310 160 0 0 {name=l7 lab=vss}
 C {DFFASRHQNx1_ASAP7_75t_R.sym} 400 0 0 0 {name=x5}
 C {lab_pin.sym} 400 -40 0 0 {name=l8 lab=vdd}
 C {lab_pin.sym} 400 100 0 0 {name=l9 lab=vss}
@@ -62,24 +62,24 @@ N 1180 0 1230 0 {lab=upan}
 N 1180 0 1180 200 {lab=upan}
 N 1180 200 1240 200 {lab=upan}
 N 1240 200 1280 200 {lab=upan}
-N 1280 200 1320 200 {lab=upan}
+N 1280 200 1380 200 {lab=upan}
 N 1280 200 1280 230 {lab=upan}
 C {cap.sym} 1280 260 0 0 {name=Cw4 value=\{cwire\}}
 C {lab_pin.sym} 1280 290 0 0 {name=l16 lab=vss}
 C {nfet.sym} 1220 170 0 0 {name=NNup model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1200 170 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 1240 170 0 0 {name=l18 lab=vss}
-C {pfet.sym} 1300 170 0 0 {name=NPup model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1280 170 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 1320 170 0 0 {name=l20 lab=vdd}
-T {Always-on TG matches the INVx1
+C {lab_pin.sym} 1240 170 2 0 {name=l18 lab=vss}
+C {pfet.sym} 1360 170 0 0 {name=NPup model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1340 170 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 1380 170 2 0 {name=l20 lab=vdd}
+T {NNup, NPup: always-on TG, 2 fins, matches the INVx1 (x14)
 so up and upb cross together} 1140 310 0 0 0.25 0.25 {}
-N 1240 140 1320 140 {lab=upt}
-N 1320 140 1400 140 {lab=upt}
-N 1400 140 1480 140 {lab=upt}
-N 1400 140 1400 170 {lab=upt}
-C {cap.sym} 1400 200 0 0 {name=Cw5 value=\{cwire\}}
-C {lab_pin.sym} 1400 230 0 0 {name=l21 lab=vss}
+N 1240 140 1380 140 {lab=upt}
+N 1380 140 1440 140 {lab=upt}
+N 1440 140 1480 140 {lab=upt}
+N 1440 140 1440 170 {lab=upt}
+C {cap.sym} 1440 200 0 0 {name=Cw5 value=\{cwire\}}
+C {lab_pin.sym} 1440 230 0 0 {name=l21 lab=vss}
 C {INVx4_ASAP7_75t_R.sym} 1520 140 0 0 {name=x13}
 C {lab_pin.sym} 1520 100 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1520 240 0 0 {name=l23 lab=vss}
@@ -105,7 +105,7 @@ T {rstn falls once up and dn are both on
 N 600 300 630 300 {lab=rstn}
 N 630 300 660 300 {lab=rstn}
 N 630 300 630 330 {lab=rstn}
-C {lab_pin.sym} 630 300 0 0 {name=l31 lab=rstn}
+C {lab_wire.sym} 655 300 0 0 {name=l31 sig_type=std_logic lab=rstn}
 C {cap.sym} 630 360 0 0 {name=Cw7 value=\{cwire\}}
 C {lab_pin.sym} 630 390 0 0 {name=l32 lab=vss}
 C {INVx1_ASAP7_75t_R.sym} 700 300 0 0 {name=x8}
@@ -154,10 +154,10 @@ C {lab_pin.sym} 240 560 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 240 700 0 0 {name=l46 lab=vss}
 N 280 600 310 600 {lab=fbi}
 N 310 600 360 600 {lab=fbi}
-N 310 600 310 630 {lab=fbi}
-C {lab_pin.sym} 310 600 0 0 {name=l47 lab=fbi}
-C {cap.sym} 310 660 0 0 {name=Cw12 value=\{cwire\}}
-C {lab_pin.sym} 310 690 0 0 {name=l48 lab=vss}
+N 310 600 310 700 {lab=fbi}
+C {lab_wire.sym} 345 600 0 0 {name=l47 sig_type=std_logic lab=fbi}
+C {cap.sym} 310 730 0 0 {name=Cw12 value=\{cwire\}}
+C {lab_pin.sym} 310 760 0 0 {name=l48 lab=vss}
 C {DFFASRHQNx1_ASAP7_75t_R.sym} 400 600 0 0 {name=x6}
 C {lab_pin.sym} 400 560 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 400 700 0 0 {name=l50 lab=vss}
@@ -180,22 +180,24 @@ N 1180 600 1230 600 {lab=dnan}
 N 1180 600 1180 800 {lab=dnan}
 N 1180 800 1240 800 {lab=dnan}
 N 1240 800 1280 800 {lab=dnan}
-N 1280 800 1320 800 {lab=dnan}
+N 1280 800 1380 800 {lab=dnan}
 N 1280 800 1280 830 {lab=dnan}
 C {cap.sym} 1280 860 0 0 {name=Cw14 value=\{cwire\}}
 C {lab_pin.sym} 1280 890 0 0 {name=l57 lab=vss}
 C {nfet.sym} 1220 770 0 0 {name=NNdn model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1200 770 0 0 {name=l58 lab=vdd}
-C {lab_pin.sym} 1240 770 0 0 {name=l59 lab=vss}
-C {pfet.sym} 1300 770 0 0 {name=NPdn model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1280 770 0 0 {name=l60 lab=vss}
-C {lab_pin.sym} 1320 770 0 0 {name=l61 lab=vdd}
-N 1240 740 1320 740 {lab=dnt}
-N 1320 740 1400 740 {lab=dnt}
-N 1400 740 1480 740 {lab=dnt}
-N 1400 740 1400 770 {lab=dnt}
-C {cap.sym} 1400 800 0 0 {name=Cw15 value=\{cwire\}}
-C {lab_pin.sym} 1400 830 0 0 {name=l62 lab=vss}
+C {lab_pin.sym} 1240 770 2 0 {name=l59 lab=vss}
+C {pfet.sym} 1360 770 0 0 {name=NPdn model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1340 770 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 1380 770 2 0 {name=l61 lab=vdd}
+N 1240 740 1380 740 {lab=dnt}
+N 1380 740 1440 740 {lab=dnt}
+N 1440 740 1480 740 {lab=dnt}
+N 1440 740 1440 770 {lab=dnt}
+C {cap.sym} 1440 800 0 0 {name=Cw15 value=\{cwire\}}
+C {lab_pin.sym} 1440 830 0 0 {name=l62 lab=vss}
+T {NNdn, NPdn: the same TG, matches x17,
+so dn and dnb cross together} 1360 880 0 0 0.25 0.25 {}
 C {INVx4_ASAP7_75t_R.sym} 1520 740 0 0 {name=x16}
 C {lab_pin.sym} 1520 700 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 1520 840 0 0 {name=l64 lab=vss}
