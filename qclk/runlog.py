@@ -1,0 +1,53 @@
+"""What a deck's log says of its runs: how far each ran, and its CPU time
+
+A deck that runs several transients prints, after each, a line
+"NAME ran to REACHED s of STOP s" and then `rusage time`, whose
+"Total analysis time (seconds) = T" counts from the last reset. ngspice on
+the kit's models can stop a transient early and still exit 0, so every run
+that a post script reads must be named here and must have reached its stop.
+"""
+
+import re
+
+ENDED = re.compile(r"^(\S+) ran to (\S+) s of (\S+) s\s*$", re.M)
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
+
+
+class LogError(RuntimeError):
+    pass
+
+
+def ended(log, names):
+    """{name: (reached, stop)} of each named run; raises LogError if one is absent or stopped early."""
+    found = {}
+    for match in ENDED.finditer(log):
+        try:
+            found[match[1]] = (float(match[2]), float(match[3]))
+        except ValueError:
+            raise LogError(f"run {match[1]}: '{match[0].strip()}' holds no times") from None
+    for name in names:
+        if name not in found:
+            raise LogError(f"the log has no end of run {name}; it may have aborted")
+        reached, stop = found[name]
+        if not stop > 0:
+            raise LogError(f"run {name} asked for a stop time of {stop:g} s")
+        if reached < stop * (1 - 1e-5):
+            raise LogError(f"run {name} stopped at {reached:.6g} s, before {stop:.6g} s")
+    return {name: found[name] for name in names}
+
+
+def cpu_seconds(log, names):
+    """Analysis seconds of the named runs, each read between its end line and the next run's."""
+    marks = sorted((match.start(), match.end(), match[1]) for match in ENDED.finditer(log))
+    total = 0.0
+    for name in names:
+        place = [k for k, mark in enumerate(marks) if mark[2] == name]
+        if not place:
+            raise LogError(f"the log has no end of run {name}")
+        k = place[-1]
+        until = marks[k + 1][0] if k + 1 < len(marks) else len(log)
+        time = ANALYSIS.search(log, marks[k][1], until)
+        if not time:
+            raise LogError(f"the log has no analysis time after run {name}")
+        total += float(time[1])
+    return total
