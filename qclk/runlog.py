@@ -26,19 +26,21 @@ def read(path):
     return path.read_text()
 
 
-def reached(log, name, stop):
-    """Check that every run that printed NAME = its end time reached stop; return how many did.
+def reached(log, runs=1):
+    """Check that each of runs transients reached its stop time.
 
-    ASAP7 aborts a run with exit code 0, so a run that stopped early prints
-    an earlier time, or nothing.
+    Each run prints reached_end (its last time point) and then stop. ASAP7
+    aborts a run with exit code 0, so a run that stopped early prints an
+    earlier time, or nothing.
     """
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M)
-    if not found:
-        raise sim.SimError(f"the run printed no {name}; it may have aborted")
-    for value in found:
-        if float(value) < stop * (1 - 1e-6):
-            raise sim.SimError(f"a run stopped at {float(value):.4g} s, before {stop:.4g} s")
-    return len(found)
+    ends = [float(value) for value in re.findall(r"^reached_end\s*=\s*(\S+)", log, re.M)]
+    stops = [float(value) for value in re.findall(r"^stop\s*=\s*(\S+)", log, re.M)]
+    if len(ends) != runs or len(stops) != runs:
+        raise sim.SimError(f"{len(ends)} end times and {len(stops)} stop times printed for {runs} runs; "
+                           "a run may have aborted")
+    for end, stop in zip(ends, stops):
+        if end < stop * (1 - 1e-6):
+            raise sim.SimError(f"a run stopped at {end:.4g} s, before {stop:.4g} s")
 
 
 def cpu_seconds(log):

@@ -5,16 +5,20 @@ import pytest
 from qclk import runlog, sim
 
 
-def test_reached_counts_the_runs_that_reached_their_end():
-    log = "reached_end = 2.784e-07\nother = 1\nreached_end = 2.7840001e-07\n"
-    assert runlog.reached(log, "reached_end", 2.784e-07) == 2
+def test_reached_passes_runs_that_reached_their_stop():
+    log = "reached_end = 2.784e-07\nstop = 2.784e-07\nother = 1\nreached_end = 1.0000000001e-08\nstop = 1e-08\n"
+    runlog.reached(log, 2)
 
 
-def test_reached_fails_on_an_early_end_or_none():
-    with pytest.raises(sim.SimError, match="stopped"):
-        runlog.reached("reached_end = 2.784e-07\nreached_end = 1.0e-07\n", "reached_end", 2.784e-07)
-    with pytest.raises(sim.SimError, match="no reached_end"):
-        runlog.reached("stop = 2.784e-07\n", "reached_end", 2.784e-07)
+@pytest.mark.parametrize("log, runs", [
+    ("reached_end = 2.784e-07\nstop = 2.784e-07\nreached_end = 1.0e-09\nstop = 1e-08\n", 2),
+    ("stop = 2.784e-07\n", 1),
+    ("reached_end = 2.784e-07\nstop = 2.784e-07\n", 2),
+    ("", 1),
+], ids=["early", "no-end", "one-run-missing", "empty"])
+def test_reached_fails_on_an_early_or_missing_end(log, runs):
+    with pytest.raises(sim.SimError):
+        runlog.reached(log, runs)
 
 
 def test_cpu_seconds_takes_the_last_analysis_time():
