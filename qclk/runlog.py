@@ -43,9 +43,18 @@ def reached(log, runs=1):
             raise sim.SimError(f"a run stopped at {end:.4g} s, before {stop:.4g} s")
 
 
-def cpu_seconds(log):
-    """Analysis time of the deck, which ngspice counts in CPU seconds over all its analyses."""
-    found = re.findall(r"^Total analysis time \(seconds\)\s*=\s*(\S+)", log, re.M)
+def cpu_seconds(log, runs=None):
+    """CPU seconds of the deck's analyses, which ngspice counts as its analysis time.
+
+    Without runs, the deck's circuit ran all its analyses and printed the
+    count once at the end. With runs, each of that many runs (reset between
+    them, which starts the count afresh) printed its own, and they add up.
+    """
+    found = [float(value) for value in re.findall(r"^Total analysis time \(seconds\)\s*=\s*(\S+)", log, re.M)]
     if not found:
         raise sim.SimError("the run printed no analysis time")
-    return float(found[-1])
+    if runs is None:
+        return found[-1]
+    if len(found) != runs:
+        raise sim.SimError(f"{len(found)} analysis times printed for {runs} runs")
+    return sum(found)

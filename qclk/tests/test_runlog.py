@@ -28,6 +28,13 @@ def test_cpu_seconds_takes_the_last_analysis_time():
         runlog.cpu_seconds("Total elapsed time (seconds) = 3\n")
 
 
+def test_cpu_seconds_of_runs_add_up_and_need_one_a_run():
+    log = "Total analysis time (seconds) = 1.5\nTotal analysis time (seconds) = 12.5\n"
+    assert runlog.cpu_seconds(log, 2) == 14.0
+    with pytest.raises(sim.SimError):
+        runlog.cpu_seconds(log, 3)
+
+
 def test_folder_and_a_missing_log_fail(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(sim.SimError):
