@@ -7,7 +7,11 @@ the kit's models can stop a transient early and still exit 0, so every run
 that a post script reads must be named here and must have reached its stop.
 """
 
+import os
 import re
+from pathlib import Path
+
+from qclk import sim
 
 ENDED = re.compile(r"^(\S+) ran to (\S+) s of (\S+) s\s*$", re.M)
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
@@ -51,3 +55,59 @@ def cpu_seconds(log, names):
             raise LogError(f"the log has no analysis time after run {name}")
         total += float(time[1])
     return total
+
+
+# Decks that print "reached_end = T" and "stop = T" after each transient, as
+# cp_transfer does, are read by the functions below.
+
+def folder():
+    """The run folder signoff hands a post script."""
+    name = os.environ.get("SIGNOFF_DIR")
+    if not name:
+        raise sim.SimError("not run by signoff: SIGNOFF_DIR unset")
+    return Path(name)
+
+
+def vdd():
+    return sim.param("vdd")
+
+
+def read(path):
+    path = Path(path)
+    if not path.exists():
+        raise sim.SimError(f"{path} was not written")
+    return path.read_text()
+
+
+def reached(log, runs=1):
+    """Check that each of runs transients reached its stop time.
+
+    Each run prints reached_end (its last time point) and then stop. ASAP7
+    aborts a run with exit code 0, so a run that stopped early prints an
+    earlier time, or nothing.
+    """
+    ends = [float(value) for value in re.findall(r"^reached_end\s*=\s*(\S+)", log, re.M)]
+    stops = [float(value) for value in re.findall(r"^stop\s*=\s*(\S+)", log, re.M)]
+    if len(ends) != runs or len(stops) != runs:
+        raise sim.SimError(f"{len(ends)} end times and {len(stops)} stop times printed for {runs} runs; "
+                           "a run may have aborted")
+    for end, stop in zip(ends, stops):
+        if end < stop * (1 - 1e-6):
+            raise sim.SimError(f"a run stopped at {end:.4g} s, before {stop:.4g} s")
+
+
+def analysis_seconds(log, runs=None):
+    """CPU seconds of the deck's analyses, which ngspice counts as its analysis time.
+
+    Without runs, the deck's circuit ran all its analyses and printed the
+    count once at the end. With runs, each of that many runs (reset between
+    them, which starts the count afresh) printed its own, and they add up.
+    """
+    found = [float(value) for value in ANALYSIS.findall(log)]
+    if not found:
+        raise sim.SimError("the run printed no analysis time")
+    if runs is None:
+        return found[-1]
+    if len(found) != runs:
+        raise sim.SimError(f"{len(found)} analysis times printed for {runs} runs")
+    return sum(found)
