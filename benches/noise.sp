@@ -142,7 +142,10 @@ xlpf h_vctrl vpreset lpf_preset vdd 0 lpf
 xlpf_preset 0 vbench vbench lpf_preset INVx1_ASAP7_75t_R
 .endif
 
-.option method=trap klu
+* The sparse solver throughout: KLU breaks .noise, and in the transients it
+* lost the operating point of band 5 at ff_cold (gmin and source stepping
+* failed), which the sparse solver finds.
+.option method=trap
 .csparam vsupply={vdd}
 
 .control
@@ -165,7 +168,8 @@ let kick_edge = 0.2e-12
 let phases = 48
 let tune_gm_step = 0.01
 
-* state, kept in the constants plot
+* state, kept in the constants plot; no name here is a node's, since an
+* analysis plot's node vector hides a constant of the same name
 let ok = 1
 let stage = 1
 let was = 1
@@ -203,13 +207,16 @@ let s_p270 = vector(48) * 0
 let s_vring = vector(48) * 0
 let shape = vector(8) * 0
 
-* Tuning, one free-running transient a pass: stage 1 bisects the band at
+* Tuning, one free-running transient a pass, each from a fresh load of the
+* circuit as in separate runs: stage 1 bisects the band at
 * mid-window (band 0 is the fastest), 2 runs a secant on vctrl to within
 * 0.3% of 5 GHz, 3 and 4 run 20 mV either side for Kvco, and 5 reruns the
 * tuned point at the kicked run's 1 ps step, whose period places the kicks.
 * Each pass reads the mean frequency from the rising zero crossings of
 * p0 - p180 after 1 ns, 0 if fewer than 4 or a swing under 50 mV.
 while stage lt 6
+  rusage time
+  reset
   alter vb0 dc = vsupply * (band - 2 * floor(band / 2))
   alter vb1 dc = vsupply * (floor(band / 2) - 2 * floor(band / 4))
   alter vb2 dc = vsupply * floor(band / 4)
@@ -362,6 +369,12 @@ if ok eq 1
   let shape[5] = kick_width - kick_edge
   let shape[6] = kick_period
   let shape[7] = kick_count
+  rusage time
+  reset
+  alter vb0 dc = vsupply * (band - 2 * floor(band / 2))
+  alter vb1 dc = vsupply * (floor(band / 2) - 2 * floor(band / 4))
+  alter vb2 dc = vsupply * floor(band / 4)
+  alter vctl dc = vctrl_lock
   alter @ikick[pulse] = shape
   echo "noise: $&kick_count kicks into p0 from $&kick_first s every $&kick_period s, to $&kick_stop s"
   tran 1e-12 $&kick_stop 0 1e-12
@@ -463,14 +476,12 @@ if ok eq 1
   destroy
 end
 
-* .noise at each held phase of the ring, with the sparse solver (KLU breaks
-* .noise): the output is p0's current through its holder, as the density in
-* V per root Hz over 1 Ohm
+* .noise at each held phase of the ring: the output is p0's current through
+* its holder, as the density in V per root Hz over 1 Ohm
 if ok eq 1
   rusage time
   alterparam circuit = 2
   reset
-  option sparse
   alter vb0 dc = vsupply * (band - 2 * floor(band / 2))
   alter vb1 dc = vsupply * (floor(band / 2) - 2 * floor(band / 4))
   alter vb2 dc = vsupply * floor(band / 4)
@@ -495,7 +506,6 @@ if ok eq 1
   * from 10 mV either side, its extra current leaving vring through the holder
   alterparam circuit = 3
   reset
-  option sparse
   alter vctl dc = vctrl_lock
   alter vh_vring dc = vring_mean
   noise v(vring, h_vring) vctl dec 4 1e3 1e10
@@ -513,7 +523,6 @@ if ok eq 1
   * the up current alone
   alterparam circuit = 4
   reset
-  option sparse
   alter vh_vctrl dc = vctrl_lock
   noise v(vctrl, h_vctrl) vh_vctrl dec 4 1e3 1e10
   setplot previous
