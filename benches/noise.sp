@@ -536,6 +536,6 @@ if ok eq 1
   setplot const
   print band vctrl_lock kvco f_plan settle_cycles read_cycles phases kick_charge kick_width kick_edge kick_first kick_period kick_count kick_stop held_period vring_mean tune_low tune_high tune_gm_step pump_net pump_up > noise_values.txt
 end
-rusage time
+rusage everything
 .endc
 .end
