@@ -86,7 +86,11 @@ Cload_p270 out_p270 0 20f
 * source stepping both, singular at device thermal nodes in the bias block and
 * its enable buffer), where Sparse converges by gmin stepping. abstol is
 * 100 pA from the project's [spice] options. Steps: 2.5 ps, 100 ps on the ramp.
-.option method=trap
+* rshunt: 1 TOhm from every node to ground, 0.7 pA at vdd, under a
+* thousandth of the smallest leakage here; without it the operating point of
+* band 2 at vdd - 0.2 V failed (gmin and source stepping) once the redrawn
+* leaves listed their devices in another order (tt, 22 Dec 2026).
+.option method=trap rshunt=1e12
 .save v(p0) v(p180) v(p90) v(xvco.vring) i(vring_sup) i(vicp) i(vivco) v(vpreset) v(xbias.ng)
 
 .control

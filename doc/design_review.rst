@@ -237,6 +237,12 @@ transistors. A finding whose part is not built yet names what it waits for, and 
        Python.
      - The design cannot be reviewed as drawn
      - Each leaf drawn by hand, benches as plain decks.
-     - pfd, cpump, lpf, bias and ring_tune are drawn by hand; cp_transfer,
-       duty, supply and quad are plain decks (the last three run once a seed
-       from their scripts). The other leaves and benches are open.
+     - All twelve leaves are drawn by hand and design/draw is gone; each
+       redrawn netlist was compared with its predecessor by qclk.netcmp
+       (device for device, net for net; every leaf matched, README "Drawn
+       leaves"). osc, noise, buf, div, cmp, ladder, cpump, pfd_window, qdet and
+       cp_transfer are plain decks with post scripts, each run before and
+       after at the three corners (README "Benches as plain decks"). loop,
+       model and quad stay command benches as the plan allows; duty, supply
+       and cp_mismatch draw mismatch into the netlist a seed at a time and
+       are open in signoff/pending.

@@ -375,7 +375,10 @@ OSC_SETTLE = 0.6e-9
 OSC_HOLD = 1.6e-9
 OSC_SKIP = 0.45e-9
 OSC_POINTS = 4
-OSC_OPTIONS = ".options method=trap abstol=1e-10"
+# rshunt: 1 TOhm from every node to ground (0.7 pA at vdd, under a thousandth of
+# any leakage here) keeps the band runs' operating point found whatever order
+# the schematics list their devices in (doc/failures.md, the osc deck)
+OSC_OPTIONS = ".options method=trap abstol=1e-10 rshunt=1e12"
 
 
 def oscillator_bench(vdd_source):

@@ -155,6 +155,93 @@ step, and prints the largest per-cycle difference as a share of the step
 <!-- cpu table: written by benches/results.py from a run's logs -->
 <!-- end of cpu table -->
 
+## The one layout step: doubled wire loads, drawn leaves, plain decks
+
+On ASAP7 nothing analog is drawn, so the layout step doubles the wire loads
+(the plan, "Views and the one layout step"). Every local net of every leaf, and
+every net of the levels above them, carries `{cwire}` to vss: 0.15 fF at each
+corner. Each row that a parasitic moves has a twin in `signoff/qclk.toml`
+whose name ends in `_wires`, with the same figure and limit and
+`at = {cwire = [3e-16]}`: range_low, range_high, band_overlap, isf_dc,
+random_jitter, duty_cycle, quad_error, quad_pre_trim, supply_jitter,
+monitor_accuracy, power, and lock_typical at tt. `doc/wire_loads.md`, written
+by `benches/wire_loads.py` from a run's `spec/values.csv` (`make plots` runs
+it), gives each twin's limit, both figures, both margins and how far the
+margin moves. The phase-noise plot shows the ring and the total at both loads.
+
+### Drawn leaves
+
+Every leaf in `design/` is an xschem schematic drawn by hand and edited as the
+source: devices placed by function, wires, vdd (or vring) along the top and vss
+along the bottom, inputs at the left edge and outputs at the right, and the
+reason for each size beside its device. Repeated cells are vectored instances
+on buses (the ladder's taps and its selection tree, the bias's vpreset
+fingers, the phase buffer's trim complements). `make views` writes a PNG of
+each leaf into `build/views/`; `doc/plots/ring_stage.png` is one.
+
+When each leaf was redrawn, its netlist was compared with the one before by
+`python3 -m qclk.netcmp OLD NEW` (device for device by name, model and
+parameters; net for net through the devices' terminals, ports by name and
+order). Every leaf matched; no circuit changed. The redrawn schematics list
+their devices in another order, which has two effects. The mismatch benches
+draw each transistor's offset with agauss in the order the netlist lists the
+devices, so a seed now gives another die: quad at tt read 4.45 deg before trim
+and 0.48 deg after (quad, schematic, 22 Dec 2026, after the redraw) against
+6.15 and 0.51 deg in the CI run of 22 Dec 2026 at commit 0e5405e. And the
+sparse solver's pivots change: the osc deck and the model's band runs lost an
+operating point until they were given rshunt of 1 TOhm (doc/failures.md).
+
+| Leaf | netcmp | Renamed |
+|---|---|---|
+| ring_stage | 24 devices, 14 nets: match | none |
+| band_cap | 24 devices, 14 nets: match | none |
+| tspc_div2 | 21 devices, 11 nets: match | none |
+| phase_buf | 54 devices, 23 nets: match | none (xschem's NPB[0..4] keeps NPB0 to NPB4) |
+| chop_cmp | 33 devices, 16 nets: match | none |
+| quad_det | 109 devices, 44 nets: match | devices of a vector take their index in brackets (NNa0 to NNa[0], x5 to x[5], Cw5 to Cw[5]), 48 in all |
+| ref_ladder | 457 devices, 142 nets: match | devices and nets of a vector take their index in brackets (R12 to R[12], t12 to t[12], n1_3 to n1[3]) |
+| lpf | 8 devices, 7 nets: match | internal net presetb to net1 |
+| bias | 49 devices, 21 nets: match | the vpreset fingers NPV1 to NPV8 and NNV1 to NNV4 to NPV[1] to NPV[8] and NNV[1] to NNV[4]; xschem's own net numbers |
+| ring_tune | 47 devices, 25 nets: match | xschem's own net numbers |
+| pfd | 71 devices, 41 nets: match | none |
+| cpump | 138 devices, 62 nets: match | xschem's own net numbers |
+
+### Benches as plain decks
+
+A bench is a plain ngspice deck, `benches/NAME.sp`, that signoff runs at each
+corner with a `post =` measurement in `qclk/` where it can be. A level above
+the leaves is reached with `.include $ROOT/design/vco.spice`, which signoff
+expands and whose cells it supplies. Each deck opens with what it measures and
+the rows it feeds, and prints where each transient ended, so that a run that
+stopped early fails its post script.
+
+Each bench made a deck was run before and after at tt, ss_hot and ff_cold with
+`signoff sim` on the schematic (22 Dec 2026, on the branches that made the
+decks). The figures at tt, and the CPU seconds at tt (a command bench's own
+count, then the deck's):
+
+| Bench | Form | Figures at tt, before and after | CPU s at tt |
+|---|---|---|---|
+| buf | deck | all 14 equal (duty 50.0962%); at ff_cold two move in the 5th digit (device order) | 17.3, 16.0 |
+| div | deck | all equal but clk_to_fb_spread_ps 0.000987 to 0.000988 | 29.1, 30.2 |
+| cmp | deck | all equal (resolution 0.5 mV, swap 1) | 67.4, 65.9 |
+| ladder | deck | inl_lsb 0.0199653 to 0.0199654 (a PWL corner one ulp off) | 73.0, 73.1 |
+| cpump | deck | all equal (mismatch 1.898%) | 5.6, 5.6 |
+| pfd_window | deck | all equal (overlap 53.04 ps, skew 0.0808 ps) | 160, 161 |
+| qdet | deck | settle_ns 9.67733 equal; ripple_deg and chop_error_deg in the 6th digit | 43.8, 41.4 |
+| osc | deck | f_min 2.84429 to 2.84428 GHz, f_max 6.5279 equal, overlap 66.3386 to 66.3392%, startup_ns 1.00875 to 0.96625 (the .ic as a parameter, point order) | 143.4, 144.1 |
+| cp_transfer | deck | a deck before this step | |
+| noise | deck | rj_ps 2.898 equal, rj by source equal, pn at 1 and 10 MHz equal to 0.001 dB; c0_ratio 0.09002 to 0.09012 and gamma_rms 0.5129 to 0.5125 (kicks now at their exact times, where the script rounded them to 7 digits) | 138, 134 |
+| loop, model | command | run the fitted model beside the transistors (kept by the plan) | |
+| quad | command | the trim search across runs (kept by the plan) | |
+| duty, supply | command | a band search and each die's tuning across runs, as the controller's band search does, and a mismatch draw written into every transistor, kit cells included | |
+| cp_mismatch | command | a mismatch draw written into every transistor, kit cells included, for each seed: a deck that signoff supplies with the cells cannot draw it (open in `signoff/pending`) | |
+| logic | command | the controller's Icarus benches (no corners) | |
+
+Three decks keep ngspice's default sparse solver, where KLU found no operating
+point (buf and osc at the kit buffers' internal nodes, cpump's en-low sweeps
+and qdet's sel 100 run at ff_cold); each says so in a comment.
+
 ## Running it
 
 You need the tools of the `chip` machine (ngspice 45 with OSDI and XSPICE,
@@ -185,16 +272,17 @@ A single bench runs at one corner with
 | `make logic-synth` | Yosys on the controller (read_slang), with a check for latches |
 | `make cosim-smoke` | the controller through d_cosim in a small ngspice deck |
 | `make monitor`, `make monitor-one` | the monitor bench (benches/monitor.toml), all dies and skews or one die at +/-6 deg; about 105 CPU minutes a run |
-| `make plots RUN=folder LABEL=text` | every plot in `doc/plots/` and the results table above, from a sign-off run's folder |
+| `make plots RUN=folder LABEL=text` | every plot in `doc/plots/`, the results, loop and CPU tables above and `doc/wire_loads.md`, from a sign-off run's folder |
+| `make views` | a PNG of each leaf schematic in `build/views/` (needs rsvg-convert, Debian's librsvg2-bin) |
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
-| design/ | leaf schematics, the SPICE levels above them, project symbols, and the scripts that drew the leaves not yet redrawn by hand (ring_stage, band_cap, phase_buf, quad_det, ref_ladder, chop_cmp) |
+| design/ | the leaf schematics, drawn by hand, the SPICE levels above them, and the script that writes the kit cells' symbols into build/sym |
 | rtl/, tb/ | the controller in SystemVerilog, and its Icarus benches and co-simulation smoke deck |
 | model/ | the loop model: Verilog-A oscillator and filter, behavioural PFD, pump and dividers, the controller's d_cosim element |
-| benches/ | the benches: plain decks (cp_transfer, duty, supply, quad, monitor), the scripts that run the others, the loop's netlist, and the plot and table scripts |
+| benches/ | the benches: plain decks (osc, noise, buf, div, cmp, ladder, cpump, pfd_window, qdet, cp_transfer), the decks that the command benches run over dies (duty, supply, quad, monitor), the command benches (loop, model, quad, duty, supply, cp_mismatch, logic), the loop's netlist, and the plot, table and report scripts |
 | qclk/ | the Python package (ngspice runs, measurements, fitting, mismatch draws, the noise budget) with its tests |
-| doc/ | the controller's datasheet, the model guide, the monitor bench's notes, the design review table, the failure notes and plots |
+| doc/ | the controller's datasheet, the model guide, the monitor bench's notes, the design review table, the wire-load report, the failure notes and plots |
 | signoff/ | the sign-off configuration, the locked limits and the open items |

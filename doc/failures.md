@@ -690,3 +690,16 @@ undistorted, so their width is not carried through linearly. Fix (in the
 detector, not made here): a faster XOR and output stage, sized from a sweep of
 the detector's reading against the measured spacings from -6 to +6 deg, before
 the monitor bench runs again. Unmet.
+
+**The osc deck lost an operating point when the leaves were redrawn.** After
+bias, ring_tune, cpump and the other leaves were redrawn by hand (their
+netlists matched the old ones device for device and net for net), the osc
+deck stopped at band 2 with vctrl at vdd - 0.2 V: dynamic and true gmin
+stepping and source stepping failed, and the transient operating point ran out
+of time step at vctrl (osc, tt, schematic, 22 Dec 2026). Cause: the redrawn
+schematics list the same devices in another order, which changes the sparse
+solver's pivots, and with them where the homotopies go; which node the
+search lost was not traced further than vctrl. More iterations and
+gmin steps (itl1 400, 50 steps) made it worse. Fix: rshunt 1 TOhm on every node
+in the osc deck (0.7 pA at vdd, under a thousandth of any leakage there); the
+deck then ran every case at tt.
