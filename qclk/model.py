@@ -375,10 +375,45 @@ OSC_SETTLE = 0.6e-9
 OSC_HOLD = 1.6e-9
 OSC_SKIP = 0.45e-9
 OSC_POINTS = 4
-# rshunt: 1 TOhm from every node to ground (0.7 pA at vdd, under a thousandth of
-# any leakage here) keeps the band runs' operating point found whatever order
-# the schematics list their devices in (doc/failures.md, the osc deck)
-OSC_OPTIONS = ".options method=trap abstol=1e-10 rshunt=1e12"
+# The solver's settings of the fitting runs, tried in this order where an
+# operating point is not found: rshunt is 1 TOhm from every node to ground
+# (0.7 pA at vdd, under a thousandth of any leakage here), and noopiter goes to
+# gmin stepping without a plain Newton start. Once the redrawn leaves listed
+# their devices in another order, band 1's operating point at tt ran to NaN on
+# every node under the plain settings and under rshunt alone, and the drift
+# runs' under rshunt with noopiter (doc/failures.md, the osc deck). Only the
+# solver's path changes; the circuit is the same in each.
+OSC_OPTION_SETS = (".options method=trap abstol=1e-10 rshunt=1e12 noopiter",
+                   ".options method=trap abstol=1e-10 rshunt=1e12",
+                   ".options method=trap abstol=1e-10")
+OSC_OPTIONS = OSC_OPTION_SETS[0]
+# what a log holds when the operating point or the first time step was not found
+NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|Transient solution failed|"
+                                r"Timestep too small", re.I)
+
+
+def run_settled(name, body, folder, stop, includes, outputs):
+    """sim.run with each of OSC_OPTION_SETS in turn while the operating point is not found.
+
+    body holds OSC_OPTIONS, which each try replaces; outputs is a glob of the
+    files the deck writes, removed before each try so that none is stale.
+    """
+    folder = Path(folder)
+    for k, options in enumerate(OSC_OPTION_SETS):
+        for stale in folder.glob(outputs):
+            stale.unlink()
+        try:
+            log_text = sim.run(name, body.replace(OSC_OPTIONS, options, 1), folder, stop, includes)
+        except sim.SimError:
+            text = (folder / f"{name}.log").read_text() if (folder / f"{name}.log").exists() else ""
+            if k + 1 == len(OSC_OPTION_SETS) or not NO_OPERATING_POINT.search(text):
+                raise
+            (folder / f"{name}.log").rename(folder / f"{name}.try{k + 1}.log")
+            log(f"{name}: no operating point under '{options}', trying the next settings")
+            continue
+        if k:
+            log(f"{name}: ran under '{options}'")
+        return log_text
 
 
 def oscillator_bench(vdd_source):
@@ -472,7 +507,7 @@ def oscillator_runs(env, cases, name, levels):
     body = "\n".join([OSC_OPTIONS, f".param b0=0 b1=0 b2=0 vsup={float(env['vdd']):.6g}",
                       oscillator_bench("{vsup}"), plateau_source(levels),
                       ".ic v(p0)=0.3 v(p180)=0 v(p90)=0.15 v(p270)=0.15", "\n".join(control)])
-    sim.run(name, body, folder, stop, includes=(env["header"], env["netlist"], ROOT / "design/vco.spice"))
+    run_settled(name, body, folder, stop, (env["header"], env["netlist"], ROOT / "design/vco.spice"), f"{name}_*.txt")
     result = []
     for k, case in enumerate(cases):
         wave = sim.read_wrdata(folder / f"{name}_{k}.txt", ["v(p0)", "v(p180)"])
@@ -520,7 +555,7 @@ def pump_and_bias(env):
         pump,
         f"Vctrl vctrl 0 {(low + high) / 2:.4f}",
         "\n".join(control)])
-    sim.run("pump_bias", body, folder, high, includes=(env["header"], env["netlist"], ROOT / "design/vco.spice"))
+    run_settled("pump_bias", body, folder, high, (env["header"], env["netlist"], ROOT / "design/vco.spice"), "pump_*.txt")
     current = {}
     for name in states:
         data = sim.read_wrdata(folder / f"pump_{name}.txt", ["i", "vpreset"])

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from qclk import model, noise
+from qclk import model, noise, sim
 
 PS = 1e12
 
@@ -259,3 +259,32 @@ def test_osdi_preloaded_reads_the_start_up_file(tmp_path, monkeypatch):
     assert not model.osdi_preloaded()
     (tmp_path / ".spiceinit").write_text("".join(f"osdi '{model.ROOT / path}'\n" for path in model.OSDI))
     assert model.osdi_preloaded()
+
+
+def test_run_settled_tries_the_next_settings_only_where_no_operating_point(tmp_path, monkeypatch):
+    tries = []
+
+    def fake_run(name, body, folder, stop, includes=()):
+        tries.append(body.splitlines()[0])
+        if len(tries) == 1:
+            (tmp_path / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise sim.SimError("no operating point")
+        return "reached_end = 1"
+
+    monkeypatch.setattr(sim, "run", fake_run)
+    (tmp_path / "bands_0.txt").write_text("stale")
+    body = model.OSC_OPTIONS + "\nV1 a 0 1"
+    assert model.run_settled("bands", body, tmp_path, 1.0, (), "bands_*.txt") == "reached_end = 1"
+    assert tries == [model.OSC_OPTION_SETS[0], model.OSC_OPTION_SETS[1]]
+    assert not (tmp_path / "bands_0.txt").exists()
+    assert (tmp_path / "bands.try1.log").exists()
+
+
+def test_run_settled_raises_other_errors_at_once(tmp_path, monkeypatch):
+    def fake_run(name, body, folder, stop, includes=()):
+        (tmp_path / f"{name}.log").write_text("Error: unknown subckt\n")
+        raise sim.SimError("unknown subckt")
+
+    monkeypatch.setattr(sim, "run", fake_run)
+    with pytest.raises(sim.SimError, match="unknown subckt"):
+        model.run_settled("bands", model.OSC_OPTIONS, tmp_path, 1.0, (), "bands_*.txt")

@@ -703,3 +703,11 @@ search lost was not traced further than vctrl. More iterations and
 gmin steps (itl1 400, 50 steps) made it worse. Fix: rshunt 1 TOhm on every node
 in the osc deck (0.7 pA at vdd, under a thousandth of any leakage there); the
 deck then ran every case at tt.
+The model's fitting runs, the same blocks in another deck, met the same loss
+at tt: band 1's operating point ran to NaN on every node under the plain
+settings and under rshunt alone, and passed with noopiter added (gmin
+stepping without a plain Newton start), while the drift runs failed under
+that and passed under rshunt alone (model, tt, schematic, 22 Dec 2026). Fix:
+the model's runs try three fixed solver settings in turn where the operating
+point is not found, and log the one that served; the circuit is the same in
+each.
