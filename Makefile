@@ -81,10 +81,13 @@ loop-250: netlists deps
 
 # every plot and the README's results table, from a sign-off run's folder
 RUN ?= build/signoff/qclk
+# the corners' own folders, not their doubled-load twins (CORNER_cwire_3e-16)
+CORNERS := tt ss_hot ff_cold
 LABEL ?= sign-off run in $(RUN)
 plots: deps
 	python3 benches/plot_runs.py --label "$(LABEL)" \
-	  --osc $(wildcard $(RUN)/spec/osc/*/bands.csv) --loop $(wildcard $(RUN)/spec/loop/*/closed_loop.csv)
+	  --osc $(foreach c,$(CORNERS),$(wildcard $(RUN)/spec/osc/$(c)/bands.csv)) \
+	  --loop $(foreach c,$(CORNERS),$(wildcard $(RUN)/spec/loop/$(c)/closed_loop.csv))
 	python3 benches/plot_isf.py $(RUN)/spec/noise/tt/isf.csv
 	python3 benches/plot_noise.py $(RUN)/spec/noise/ss_hot/phase_noise.csv \
 	  --wires $(RUN)/spec/noise/ss_hot_cwire_3e-16/phase_noise.csv
