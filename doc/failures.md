@@ -711,3 +711,15 @@ that and passed under rshunt alone (model, tt, schematic, 22 Dec 2026). Fix:
 the model's runs try three fixed solver settings in turn where the operating
 point is not found, and log the one that served; the circuit is the same in
 each.
+
+**The tuning range's margins are thin at the corners, and thinner with doubled
+wires.** With cwire at 0.30 fF the highest frequency at ss_hot is 5.24 GHz
+(0.24 GHz over the 5.0 GHz limit, 5% of it) and the lowest at ff_cold 3.60 GHz
+(0.40 GHz under 4.0, 10%); at 0.15 fF they were 5.40 and 3.62 GHz (osc,
+schematic, CI run of 22 Dec 2026, commit 1f71afc; doc/wire_loads.md). Cause:
+the ring's speed spreads about -17% and +19% from tt over the corners, and the
+band bank spans 2.84 to 6.53 GHz at tt, so the two ends leave little beyond
+4.0 to 5.0 GHz at the opposite corners; the doubled load slows the ring by
+3%. Fix not made: a margin of a quarter of the limit asks for 3.0 to 6.25 GHz
+at every corner, a faster ring at ss_hot and a wider band bank. Open in the
+list of open items (wire_margin_range).
