@@ -1,23 +1,4 @@
 cmp: chopped comparator decisions
-* One chop_cmp on transistors, its inputs at mid-supply plus and minus half a
-* difference through the ladder's and the detector's source resistance, its
-* clock and swap from kit buffers, its output loaded by a kit INVx1. Feeds
-* the rows comparator_resolution (cmp.resolution_mv: the smallest swept
-* difference above which every decision is right) and comparator_swap
-* (cmp.swap_ok: swap inverts every decision at 1 mV and more); also prints
-* the switching point of each swap state, the clock to output delay and the
-* power.
-* One run of 94 decisions, one a clock cycle of 3.2 ns from 1 ns. For each
-* swap state: two warm-up decisions at +-10 mV; the sweep, each of 0.5, 1,
-* 2, 5 and 10 mV twice with either sign; the switching point, from +-3 mV
-* down in 0.25 mV steps to 0. The swept differences are fixed points in
-* this one run, as they were; the resolution is the smallest of them above
-* which every decision is right, to the same 0.5, 1, 2, 5, 10 mV steps.
-* The control block builds the steps, each applied 0.8 ns after the edge
-* before its decision, and echoes each decision as "decision K GROUP swap S
-* difference D mV". The post script (python3 -m qclk.cmp) reads those lines
-* and cmp.dat (time, then v(clk), v(out), i(Vdd), v(inp), v(inn)), and reads
-* each decision 1.5 ns after its edge.
 
 .param per=3.2n first=1n settle=0.8n ramp=50p
 .csparam per={per}
@@ -32,8 +13,7 @@ cmp: chopped comparator decisions
 Vdd vdd 0 pwl(0 0 500p {vdd})
 Vdrive drive 0 pwl(0 0 500p {vdd})
 
-* clock from a sine rising through mid-supply at first and each period after,
-* and swap, both through kit buffers
+* clock and swap through kit buffers
 Vclk clock_source 0 sin({vdd/2} {vdd/2} 312.5meg 200p 0 -90)
 Rclk clock_source clock_drive 100
 xclock 0 drive clock_drive clk BUFx2_ASAP7_75t_R

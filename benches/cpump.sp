@@ -1,10 +1,4 @@
 cpump: charge pump currents
-* The pump's up and down currents into vctrl, with vctrl swept from 0.2 V to
-* vdd - 0.2 V in 5 mV steps, up or dn held on with en high, and its leakage
-* with en low, at Icp code 0 (the loop's) and code 2. Feeds the row
-* pump_match (mismatch_pct, code 0). Each sweep writes i(vctrl) to
-* cpump_STATE_CODE.txt; the post script qclk.cpump reads them and prints the
-* mismatch, the currents at vdd/2 and the leakage.
 
 * the high level of the held pins, and the sweep's end half a step past vdd - 0.2
 .csparam rail={vdd} top={vdd - 0.2 + 0.0025}

@@ -1,19 +1,4 @@
 div: divider ratio and speed
-* The divider level (design/divider.spice: four tspc_div2 in a ripple chain,
-* with its fb and div4 buffers) on its own supply, clocked through 100 Ohm
-* and a kit inverter pair, fb loaded by a PFD flop's clock and an inverter,
-* div4 by the counter's synchroniser flop. Feeds the rows divider_ratio
-* (div.div_ok: fb divides by 16 and div4 by 4 at 4 and 5 GHz, and the last
-* stage holds its levels within 10% of vdd at 4 GHz) and divider_speed
-* (div.f_max_ok_6ghz: the same ratios at 6 GHz); also prints, at 5 GHz, the
-* clk to fb delay and its spread, the divider's power and the last stage's
-* droop at 4 GHz.
-* One run a frequency, div_f4, div_f5 and div_f6: 42 input cycles at 100
-* steps a cycle, from zero. The post script (python3 -m qclk.div) reads
-* div_f4.dat, div_f5.dat and div_f6.dat (time, then v(clk), v(fb), v(div4),
-* v(xdiv.q1) to v(xdiv.q4), v(xdiv.x4.state), i(vdiv)).
-* The divider is a level above the leaves, not a cell: signoff reads the
-* included file into the deck, and supplies its tspc_div2 and kit cells.
 
 .include $ROOT/design/divider.spice
 

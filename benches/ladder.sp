@@ -1,19 +1,4 @@
 ladder: reference ladder taps and settling
-* One ref_ladder on transistors, its six code bits from kit buffers, its tap
-* loaded by the chop_cmp that reads it (the other input at mid-supply through
-* the detector's 5 kOhm, swap low, its output into a kit INVx1). Feeds the
-* row ladder_linearity (ladder.inl_lsb: the worst departure of the tap from
-* vdd*(1/2 + (k-32)/360), in steps of vdd/360); also prints the mean step,
-* the mid-scale ratio, the full-scale settling time and the power.
-* One run. First 0, 63 and 0 are held 4 ns each with the comparator's clock
-* stopped, for the settling of a full-scale step to half a step, timed from
-* the buffered MSB's edge. Then 11 codes, one a clock cycle of 3.2 ns, each
-* moving 100 ps after a rising edge and read one cycle later, at the
-* comparator's decision.
-* The control block builds the bits' steps and echoes each code as
-* "step K code C from T0 s to T1 s" (held) or "decision K code C from T0 s
-* read at T1 s" (clocked). The post script (python3 -m qclk.ladder) reads
-* those lines and ladder.dat (time, then v(vref), v(c5), i(Vdd)).
 
 .param per=3.2n hold=4n edge=20p delay=100p held=3
 .csparam per={per}

@@ -1,13 +1,4 @@
 pfd_window: pfd lock window and pulse overlap
-* The pfd with the pump as its load, fed ref and fb at 312.5 MHz whose rising
-* edges are offset by a schedule: two cycles at zero, then two cycles at each
-* fb lateness of +20, +40, +60, +80, +100, +200, 0, -20, -40, -60, -80, -100
-* and -200 ps, and a last cycle at zero. Feeds the rows pfd_in_lock
-* (inlock_ld), pfd_overlap (overlap_ps) and pfd_skew (width_skew_ps). The post
-* script qclk.pfd_window reads ref, fb, up, upb, dn, dnb and ld from
-* pfd_window.txt: ld, read late in the cycle after each cycle of a lateness,
-* gives the lock window, and up and dn of the last warm-up cycle give the
-* overlap, the width skew and how near the switch gates come to their rails.
 
 .param per=3.2n edge=25p h={edge/2}
 * 29 reference cycles and a period to end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of the mismatch benches: TIE of I under supply ripple, I/Q spacing before and after trim"""
+"""Plots of the mismatch benches"""
 
 import argparse
 import sys

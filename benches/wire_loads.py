@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Wire-load report: how each margin moves when cwire doubles
-
-Reads a sign-off run's spec/values.csv and writes doc/wire_loads.md. Every row
-of signoff/qclk.toml whose name ends in _wires and whose `at` sets cwire is the
-twin of the row named without the suffix; the report gives, for each twin and
-corner, the limit, the figure at the corner's cwire (0.15 fF) and at the
-doubled load, the margin at each and how far it moves. A margin is the
-distance from the worst figure to the nearest bound, positive when the row is
-met; it is also given as a share of the limit, and one under a quarter of its
-limit is marked, since the plan asks for a circuit change there.
-"""
+"""Wire-load report"""
 
 import argparse
 import csv
@@ -19,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 SUFFIX = "_wires"
+# The plan asks for a circuit change where a margin falls under a quarter of its limit.
 QUARTER = 0.25
 
 

@@ -1,14 +1,4 @@
-"""Compare two netlists of one subcircuit, device for device and net for net.
-
-Usage: python3 -m qclk.netcmp OLD.spice NEW.spice [--rename OLD=NEW ...]
-
-Devices are matched by name (case-insensitive, after any --rename), and each
-matched pair must have the same kind, model or subcircuit, and parameters.
-Nets are matched through the devices' terminals: ports must keep their names
-and order, and every internal net of the old netlist must map to exactly one
-net of the new one and back, whatever either is called. The report lists
-every difference; the exit code is 0 only when there is none.
-"""
+"""Netlist comparison of one subcircuit"""
 
 import argparse
 import re
@@ -112,7 +102,12 @@ def compare(old_text, new_text, renames=()):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=(
+        "Compare two netlists of one subcircuit, device for device and net for net. Devices are matched by "
+        "name (case-insensitive, after any --rename) and must have the same kind, model or subcircuit, and "
+        "parameters. Nets are matched through the devices' terminals: ports keep their names and order, and "
+        "every internal net of the old netlist maps to exactly one net of the new one and back. The exit "
+        "code is 0 only when there is no difference."))
     parser.add_argument("old")
     parser.add_argument("new")
     parser.add_argument("--rename", action="append", default=[], metavar="OLD=NEW",

@@ -1,10 +1,4 @@
-"""Noise budget from the files of the noise deck (benches/noise.sp)
-
-Reads the kicked transient for the ISF, the output noise of the ring held
-at each phase, of the tune source and of the pump, and the tuning and
-operating-point currents that the deck wrote, and prints the figures of the
-noise bench. Run by signoff after the deck: python3 -m qclk.noise_post.
-"""
+"""Noise budget from the noise deck's files"""
 
 import datetime
 import os

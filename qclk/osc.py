@@ -1,12 +1,4 @@
-"""Oscillator figures from the osc deck's runs
-
-python3 -m qclk.osc runs after the osc deck, in the project's root, and reads
-what the deck wrote in $SIGNOFF_DIR: one wrdata file a case and its log. Each
-band's frequency comes from the rising crossings of p0 - p180 after SETTLE.
-The deck chose the push and preset cases from the same crossings; the figures
-here are measured again from its files, and a case that the deck ran at
-another band or vctrl than these figures give is an error.
-"""
+"""Oscillator figures from the osc deck's runs"""
 
 import os
 import re
@@ -69,6 +61,8 @@ def deck_case(log, name):
     return (int(band), float(volts)) if band else None
 
 
+# The deck chose its push and preset cases from its own crossings, so a case
+# at another band or vctrl than the figures here give is an error.
 def check_case(log, name, band, volts):
     """The deck's case must be the band and vctrl that the figures give."""
     ran = deck_case(log, name)

@@ -1,11 +1,4 @@
-"""What a deck's log says of its runs: how far each ran, and its CPU time
-
-A deck that runs several transients prints, after each, a line
-"NAME ran to REACHED s of STOP s" and then `rusage time`, whose
-"Total analysis time (seconds) = T" counts from the last reset. ngspice on
-the kit's models can stop a transient early and still exit 0, so every run
-that a post script reads must be named here and must have reached its stop.
-"""
+"""Runs and CPU time in a deck's log"""
 
 import os
 import re
@@ -13,7 +6,10 @@ from pathlib import Path
 
 from qclk import sim
 
+# ngspice on the kit's models can stop a transient early and still exit 0, so
+# each run that a post script reads prints this line, and `rusage time` after it.
 ENDED = re.compile(r"^(\S+) ran to (\S+) s of (\S+) s\s*$", re.M)
+# counted from the last reset
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
 
 

@@ -1,11 +1,4 @@
-"""Drawing area of an xschem schematic, for `make views`
-
-xschem's own fit leaves text out of the drawing's extent, so a title or a
-note beyond the wires and symbols is cut off. This reads the wires (N),
-symbols (C) and texts (T) of a .sch file and prints the image size and the
-area "W H X1 Y1 X2 Y2" for `xschem print svg FILE W H X1 Y1 X2 Y2`.
-It reads the schematic; it never writes one.
-"""
+"""Drawing area of an xschem schematic"""
 
 import re
 import sys
@@ -21,6 +14,8 @@ PIXELS_PER_UNIT = 1.3
 MAX_PIXELS = 4000
 
 
+# Take texts into the area, because xschem's own fit leaves them out and cuts
+# off a title or a note beyond the wires and symbols.
 def area(text):
     xs, ys = [], []
     for match in re.finditer(r"^N (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) (-?[\d.]+)", text, re.M):
