@@ -108,6 +108,44 @@ estimate leaves out the reference input, PFD, divider and phase buffers, which
 the plan allots 0.3 ps. `doc/plots/phase_noise.png` shows the sources at the
 worst corner.
 
+## Benches
+
+Every row of the sign-off configuration reads one figure that a bench prints,
+named BENCH.FIGURE. A deck is a plain ngspice deck in `benches/` that signoff
+runs at each corner, after which its post script in `qclk/` measures the
+figures. A command bench is a Python script in `benches/` that writes and runs
+its own decks. The CPU minutes are those of each corner in the CPU table under
+Results (CI run of 22 Dec 2026, commit 1f71afc, schematic), and a twin is the
+same bench at the doubled wire load of 0.30 fF, which feeds the rows ending in
+`_wires`.
+
+| Bench | Form | Cases | Figures | Rows | CPU minutes a corner |
+|---|---|---|---|---|---|
+| osc | deck, post qclk.osc | every band at vctrl 0.2 V and vdd - 0.2 V; the band that holds 5 GHz nearest the window's centre at vdd and vdd +/- 10 mV; the slowest band at vpreset at vdd +/- 10 mV and the corner's temperature +/- 5 K; vdd ramped from zero over 100 ns with the ring held off; the ring enabled with every node at vss | f_min_ghz, f_max_ghz, overlap_pct, vpreset_v, f_preset_slow_ghz, startup_ok; also each band's Kvco, the 5 GHz point and its pushing, the preset's margins and cover, the bias and ring currents, power, swing and start-up time | range_low, range_high, band_overlap and their twins, preset_window, preset_reach, ring_start | 2.8 to 3.5, twin 2.8 to 3.5 |
+| noise | deck, post qclk.noise_post | the ring tuned to 5 GHz; Kvco from 20 mV either side; 48 kicks of 0.2 fC on p0 in one transient for the ISF; .noise of the ring held at 48 phases; .noise of the tune source with its bias and of the pump with up and dn on | rj_ps, c0_ratio, rj_ring_ps, rj_tune_ps, rj_pump_ps, rj_r1_ps, pn_total_1mhz_dbc, pn_total_10mhz_dbc; also gamma_rms, Kvco and each source's phase noise | random_jitter, isf_dc and their twins, rj_ring, rj_tune, rj_pump, rj_r1, phase_noise_1mhz, phase_noise_10mhz | 2.8 to 4.7, twin 3.0 to 3.9 |
+| buf | deck, post qclk.buf | one phase buffer fed a 5 GHz ring-like clock, at code 16 and then every code from 0 to 31; the clock's swing at 0.50 and 0.60 V | duty_pct; also the delay at codes 0, 16 and 31, the trim's range and steps, the duty at codes 0 and 31 and at each swing, power and input capacitance | buffer_duty | 0.3 to 0.4 |
+| div | deck, post qclk.div | the divider level clocked at 4, 5 and 6 GHz for 42 input cycles each | div_ok, f_max_ok_6ghz; also the clk to fb delay and its spread at 5 GHz, power and the last stage's droop at 4 GHz | divider_ratio, divider_speed | 0.6 to 0.7 |
+| pfd_window | deck, post qclk.pfd_window | the pfd with the pump as its load at 312.5 MHz, fb late and then early by 20 to 200 ps, two cycles at each offset | inlock_ld, overlap_ps, width_skew_ps; also the lock window's edges and how far the switch gates miss their rails | pfd_in_lock, pfd_overlap, pfd_skew | 3.6 to 4.2 |
+| cpump | deck, post qclk.cpump | vctrl swept from 0.2 V to vdd - 0.2 V with up or dn on, with en high and low, at Icp codes 0 and 2 | mismatch_pct; also the up and down currents at vdd/2 and the leakage, and the same at code 2 | pump_match | 0.1 |
+| cp_transfer | deck, post qclk.cp_transfer | pfd, pump and bias with vctrl held at 0.2 V, mid-window and vdd - 0.2 V, fb late by 0, +/-2, +/-5, +/-10, +/-20, +/-50 and +/-100 ps | zero_ps, gain_ratio_min, gain_ratio_max; also the charge offset, Icp and the settling charge | cp_zero, cp_gain_low, cp_gain_high | 15.4 to 15.7 |
+| cp_mismatch | command, benches/cp_mismatch.py | the circuit of cp_transfer with every transistor drawn, six seeds, vctrl at vdd/2, fb late by 0, +/-10 and +/-50 ps | zero_ps, worst_seed | cp_zero_mismatch | 15.2 at ff_cold, no record at tt and ss_hot |
+| qdet | deck, post qclk.qdet | the detector at 90 deg with sel 000, 001 and 100 and pol 0 and 1; at 96 deg with pol stepped, 12.8 ns of settling and one comparator decision | settle_ns; also the XOR and duty ratios, the slope, ripple, chopped error, pol step and the comparator's kick | detector_settling | 0.7 to 0.9 |
+| ladder | deck, post qclk.ladder | codes 0, 63 and 0 held 4 ns each for the full-scale settling, then 11 codes read at the comparator's decisions | inl_lsb; also the mean step, the mid-scale ratio, the settling time and power | ladder_linearity | 1.7 to 1.8 |
+| cmp | deck, post qclk.cmp | 94 decisions at 312.5 MHz in each swap state: warm-up, differences of +/-0.5, 1, 2, 5 and 10 mV, and the switching point in 0.25 mV steps | resolution_mv, swap_ok; also each swap state's switching point, the clock to output delay and power | comparator_resolution, comparator_swap | 1.2 to 1.4 |
+| loop | command, benches/loop.py | the loop on transistors from its own preset after a 400 ps phase step at 312.5 MHz, then the model fitted at the corner from the same preset and step | lock_ps, drift_ps_per_cycle, model_error_pct; also the band, preset, Kvco, settling and run times | lock_typical (tt), lock_corners, lock_drift, model_agreement, lock_typical_wires (tt) | 36.0 to 54.8, twin 30.2 at tt |
+| model | command, benches/model.py | the model fitted from transistor runs of the blocks; lock from reset at five references from 250 to 312.5 MHz; the supply and temperature ramps after lock; bandwidth and margin at every band the search picks | lock_time_us, bw_mhz, pm_deg, ramp_lock; also the fit's error, Icp, vpreset, the supply and temperature coefficients and the ramp's margin | lock_time, loop_bandwidth, loop_margin, drift_lock | 5.2 to 6.1 |
+| logic | command, benches/logic.py | tb_qclk_ctrl (96 checks) and tb_reset in Icarus, once, without corners | failures, unknown_outputs | logic_bench, logic_reset | no record |
+| duty (to be replaced by dies) | command, benches/duty.py | the nominal die and six seeds at the bands that carry 4.0 and 5.0 GHz, every trim at mid-scale | error_pct; also the signed error, the worst die, output and frequency, and the nominal die's error | duty_cycle and its twin | 6.4 to 11.4, twin 5.2 to 10.5 |
+| supply (to be replaced by dies) | command, benches/supply.py | the nominal die and six seeds at the band that carries 5.0 GHz, with 5 mV peak of 100 MHz ripple on vdd | jitter_pp_ps; also the nominal die's jitter, and the frequency and pushing over the dies | supply_jitter, supply_jitter_stretch and its twin | 15.8 to 21.3, twin 15.1 to 19.1 |
+| quad (to be replaced by dies) | command, benches/quad.py | the nominal die and six seeds at 4.0 and 5.0 GHz, the trim codes stepped in five windows, the controller's 5-bit search on that table and a run at the chosen codes | error_deg, pre_trim_deg; also the signed error, the worst die and frequency, the I trims' use and the largest trim step | quad_error, quad_error_stretch, quad_pre_trim and the twins of quad_error and quad_pre_trim | 20.6 to 27.9, twin 21.9 to 28.0 |
+| monitor (outside CI, to move into it) | command, benches/monitor.py | the transistor monitor behind four phase buffers, read by the controller through d_cosim, six seeds at skews of -6, 0 and +6 deg | error_deg; also each pair's error, the worst die and skew | monitor_accuracy and its twin | not in the CI run (about 105 a run of one die at one skew, 18 runs a corner) |
+
+The rows given for duty, supply and quad are those that the three benches fed
+in that run. The locked rows now read dies.duty_error_pct, dies.quad_error_deg,
+dies.quad_pre_trim_deg and dies.supply_jitter_pp_ps, from the bench dies that
+replaces the three. The rows power, power_wires, bist_flags, flow_setup, flow_hold and
+flow_violations have no bench yet and are in the open items.
+
 ## Results
 
 Unless a figure names another run, it comes from the sign-off run of the CI
@@ -314,9 +352,9 @@ operating point until they were given rshunt of 1 TOhm (doc/failures.md).
 A bench is a plain ngspice deck, `benches/NAME.sp`, that signoff runs at each
 corner with a `post =` measurement in `qclk/` where it can be. A level above
 the leaves is reached with `.include $ROOT/design/vco.spice`, which signoff
-expands and whose cells it supplies. Each deck opens with what it measures and
-the rows it feeds, and prints where each transient ended, so that a run that
-stopped early fails its post script.
+expands and whose cells it supplies. Each deck opens with its title line
+alone, since its cases and rows are in the table under Benches. It prints where
+each transient ended, so that a run that stopped early fails its post script.
 
 Each bench made a deck was run before and after at tt, ss_hot and ff_cold with
 `signoff sim` on the schematic (22 Dec 2026, on the branches that made the
@@ -385,7 +423,7 @@ A single bench runs at one corner with
 | design/ | the leaf schematics, drawn by hand, the SPICE levels above them, and the script that writes the kit cells' symbols into build/sym |
 | rtl/, tb/ | the controller in SystemVerilog, and its Icarus benches and co-simulation smoke deck |
 | model/ | the loop model: Verilog-A oscillator and filter, behavioural PFD, pump and dividers, the controller's d_cosim element |
-| benches/ | the benches: plain decks (osc, noise, buf, div, cmp, ladder, cpump, pfd_window, qdet, cp_transfer), the decks that the command benches run over dies (duty, supply, quad, monitor), the command benches (loop, model, quad, duty, supply, cp_mismatch, logic), the loop's netlist, and the plot, table and report scripts |
+| benches/ | the benches of the table under Benches, the decks that the command benches run, the loop's netlist, and the plot, table and report scripts |
 | qclk/ | the Python package (ngspice runs, measurements, fitting, mismatch draws, the noise budget) with its tests |
 | doc/ | the controller's datasheet, the model guide, the monitor bench's notes, the design review table, the wire-load report, the failure notes and plots |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
