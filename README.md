@@ -143,8 +143,8 @@ same bench at the doubled wire load of 0.30 fF, which feeds the rows ending in
 The rows given for duty, supply and quad are those that the three benches fed
 in that run. The locked rows now read dies.duty_error_pct, dies.quad_error_deg,
 dies.quad_pre_trim_deg and dies.supply_jitter_pp_ps, from the bench dies that
-replaces the three. The rows power, power_wires, bist_flags, flow_setup, flow_hold and
-flow_violations have no bench yet and are in the open items.
+replaces the three. The rows power, power_wires, bist_flags, flow_setup,
+flow_hold and flow_violations have no bench yet and are in the open items.
 
 ## Results
 
