@@ -1,20 +1,12 @@
-qdet: quadrature detector readings, settling and comparator kick
-* The quad_det fed I, Q, Ib and Qb at 5 GHz, with chop_cmp on its output as
-* its load, in seven runs: six at 90 deg with the filter started at its ideal
-* reading (sel 000 and 001 with pol 0 and 1, and sel 100 with pol 0 and 1),
-* each 0.8 ns with a reading over its last two periods; then one at 96 deg
-* whose pol steps from 0 to 1 at 0.8 ns, run for 12.8 ns of settling and 1 ns
-* more, after which the comparator makes one decision. Feeds the row
-* detector_settling (settle_ns). Each run writes its waveforms to
-* qdet_90_SELPOL.dat or qdet_96.dat; the post script qclk.qdet reads them.
+qdet: quadrature detector readings, linearity and settling
 
 * phase period, source edges, end of the reading window
 .param per=200p edge=15p read=0.8n
 * what each run sets by alterparam: Q's lag beyond 90 deg, the select code,
 * pol before and after read, the comparator's decision time and the stop time
 .param skew=0 sel0=0 sel1=0 sel2=0 pol0=0 pol1=0 decide=1 stop={read}
-* the filter starts at the reading of the phase, (90 + skew) / 180 of vdd
-.param ratio={(90 + skew)/180} shift={skew/360*per}
+* start the filter at the reading: (90 + skew) / 180 of vdd, mirrored for pol 1
+.param ratio={(90 + skew*(1 - 2*pol0))/180} shift={skew/360*per}
 .csparam stop={stop}
 
 * supplies: the bench's, and the detector's own to read its power
@@ -88,15 +80,15 @@ cw_out cmp_out 0 {cwire}
 * ff_cold, and the readings at ss_hot move by 2e-5 of vdd
 .option method=trap abstol=1e-11
 .save v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply)
++ v(xdet.at) v(xdet.ac) v(xdet.bt) v(xdet.bc)
 
 .control
 set num_threads=1
-* each run ends with its end time and stop time for the post script's check,
-* and its resource use, whose analysis time reset starts afresh
+* print end and stop times, then resource use
 
 * sel 000 (XOR of I and Q), pol 0, at 90 deg
 tran 2p $&stop 0 2p
-wrdata qdet_90_00.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply)
+wrdata qdet_90_00.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply) v(xdet.at) v(xdet.ac) v(xdet.bt) v(xdet.bc)
 let reached_end = time[length(time) - 1]
 print reached_end
 print stop
@@ -106,7 +98,7 @@ rusage everything
 alterparam sel0=1
 reset
 tran 2p $&stop 0 2p
-wrdata qdet_90_10.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply)
+wrdata qdet_90_10.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply) v(xdet.at) v(xdet.ac) v(xdet.bt) v(xdet.bc)
 let reached_end = time[length(time) - 1]
 print reached_end
 print stop
@@ -117,7 +109,7 @@ alterparam pol0=1
 alterparam pol1=1
 reset
 tran 2p $&stop 0 2p
-wrdata qdet_90_11.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply)
+wrdata qdet_90_11.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply) v(xdet.at) v(xdet.ac) v(xdet.bt) v(xdet.bc)
 let reached_end = time[length(time) - 1]
 print reached_end
 print stop
@@ -127,7 +119,7 @@ rusage everything
 alterparam sel0=0
 reset
 tran 2p $&stop 0 2p
-wrdata qdet_90_01.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply)
+wrdata qdet_90_01.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply) v(xdet.at) v(xdet.ac) v(xdet.bt) v(xdet.bc)
 let reached_end = time[length(time) - 1]
 print reached_end
 print stop
@@ -139,7 +131,7 @@ alterparam pol0=0
 alterparam pol1=0
 reset
 tran 2p $&stop 0 2p
-wrdata qdet_90_40.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply)
+wrdata qdet_90_40.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply) v(xdet.at) v(xdet.ac) v(xdet.bt) v(xdet.bc)
 let reached_end = time[length(time) - 1]
 print reached_end
 print stop
@@ -150,7 +142,97 @@ alterparam pol0=1
 alterparam pol1=1
 reset
 tran 2p $&stop 0 2p
-wrdata qdet_90_41.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply)
+wrdata qdet_90_41.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply) v(xdet.at) v(xdet.ac) v(xdet.bt) v(xdet.bc)
+let reached_end = time[length(time) - 1]
+print reached_end
+print stop
+rusage everything
+
+* sel 000 from 84 to 96 deg, both pol states: the reading's linearity
+alterparam sel2=0
+alterparam skew=-6
+alterparam pol0=0
+alterparam pol1=0
+reset
+tran 2p $&stop 0 2p
+wrdata qdet_lin_84_0.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply) v(xdet.at) v(xdet.ac) v(xdet.bt) v(xdet.bc)
+let reached_end = time[length(time) - 1]
+print reached_end
+print stop
+rusage everything
+
+alterparam skew=-6
+alterparam pol0=1
+alterparam pol1=1
+reset
+tran 2p $&stop 0 2p
+wrdata qdet_lin_84_1.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply) v(xdet.at) v(xdet.ac) v(xdet.bt) v(xdet.bc)
+let reached_end = time[length(time) - 1]
+print reached_end
+print stop
+rusage everything
+
+alterparam skew=-3
+alterparam pol0=0
+alterparam pol1=0
+reset
+tran 2p $&stop 0 2p
+wrdata qdet_lin_87_0.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply) v(xdet.at) v(xdet.ac) v(xdet.bt) v(xdet.bc)
+let reached_end = time[length(time) - 1]
+print reached_end
+print stop
+rusage everything
+
+alterparam skew=-3
+alterparam pol0=1
+alterparam pol1=1
+reset
+tran 2p $&stop 0 2p
+wrdata qdet_lin_87_1.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply) v(xdet.at) v(xdet.ac) v(xdet.bt) v(xdet.bc)
+let reached_end = time[length(time) - 1]
+print reached_end
+print stop
+rusage everything
+
+alterparam skew=3
+alterparam pol0=0
+alterparam pol1=0
+reset
+tran 2p $&stop 0 2p
+wrdata qdet_lin_93_0.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply) v(xdet.at) v(xdet.ac) v(xdet.bt) v(xdet.bc)
+let reached_end = time[length(time) - 1]
+print reached_end
+print stop
+rusage everything
+
+alterparam skew=3
+alterparam pol0=1
+alterparam pol1=1
+reset
+tran 2p $&stop 0 2p
+wrdata qdet_lin_93_1.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply) v(xdet.at) v(xdet.ac) v(xdet.bt) v(xdet.bc)
+let reached_end = time[length(time) - 1]
+print reached_end
+print stop
+rusage everything
+
+alterparam skew=6
+alterparam pol0=0
+alterparam pol1=0
+reset
+tran 2p $&stop 0 2p
+wrdata qdet_lin_96_0.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply) v(xdet.at) v(xdet.ac) v(xdet.bt) v(xdet.bc)
+let reached_end = time[length(time) - 1]
+print reached_end
+print stop
+rusage everything
+
+alterparam skew=6
+alterparam pol0=1
+alterparam pol1=1
+reset
+tran 2p $&stop 0 2p
+wrdata qdet_lin_96_1.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply) v(xdet.at) v(xdet.ac) v(xdet.bt) v(xdet.bc)
 let reached_end = time[length(time) - 1]
 print reached_end
 print stop
@@ -159,7 +241,6 @@ rusage everything
 * sel 000 at 96 deg: pol steps from 0 to 1 at read; the comparator decides
 * after 12.8 ns of settling and 1 ns of final reading, and the run goes on
 * for 1 ns to catch its kick
-alterparam sel2=0
 alterparam pol0=0
 alterparam pol1=1
 alterparam skew=6
@@ -167,7 +248,7 @@ alterparam decide=14.6n
 alterparam stop=15.6n
 reset
 tran 2p $&stop 0 2p
-wrdata qdet_96.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply)
+wrdata qdet_96.dat v(vdet) v(i) v(q) v(ib) v(qb) v(xdet.x) v(xdet.f1) i(vdet_supply) v(xdet.at) v(xdet.ac) v(xdet.bt) v(xdet.bc)
 let reached_end = time[length(time) - 1]
 print reached_end
 print stop

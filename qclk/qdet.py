@@ -1,4 +1,4 @@
-"""Quadrature detector figures, from the runs of the qdet deck"""
+"""Quadrature detector figures"""
 
 import sys
 
@@ -20,10 +20,14 @@ KICK_SPAN = 1e-9
 # vdet settled within this of its final value
 SETTLE_DEG = 0.1
 
-NODES = ["vdet", "i", "q", "ib", "qb", "xdet.x", "xdet.f1"]
+NODES = ["vdet", "i", "q", "ib", "qb", "xdet.x", "xdet.f1", "i(vdet_supply)",
+         "xdet.at", "xdet.ac", "xdet.bt", "xdet.bc"]
 # sel code, pol
 I_Q, Q_I, DUTY_I = 0, 1, 4
 PHASE_READS = [(I_Q, 0), (Q_I, 0), (Q_I, 1), (I_Q, 1), (DUTY_I, 0), (DUTY_I, 1)]
+# Q's lag beyond 90 deg in the linearity runs, each in both pol states; 0 is the 90 deg pair
+LINEARITY_SKEWS = [-6, -3, 3, 6]
+RUNS = len(PHASE_READS) + 2 * len(LINEARITY_SKEWS) + 1
 
 
 def mean(time, wave, start, stop):
@@ -50,17 +54,67 @@ def reading(data, vdd, start, stop):
     return -offset / slope / vdd
 
 
-def phase_deg(data, lead, lag, start, stop):
-    """Rising-edge spacing lead to lag at the detector pins."""
+def phase_deg(data, lead, lag, start, stop, rising=True):
+    """Spacing of each rising (or falling) edge of lead to the next of lag at the detector pins."""
     time = data["time"]
     inside = (time >= start) & (time <= stop)
     level = 0.5 * np.max(data[lead][inside])
-    lead_edges = measure.edges(time[inside], data[lead][inside], level)
-    lag_edges = measure.edges(time[inside], data[lag][inside], level)
+    lead_edges = measure.edges(time[inside], data[lead][inside], level, rising)
+    lag_edges = measure.edges(time[inside], data[lag][inside], level, rising)
     spacing = [np.min(lag_edges[lag_edges > t] - t) for t in lead_edges if np.any(lag_edges > t)]
     if not spacing:
         raise sim.SimError(f"no {lead} edge with a {lag} edge after it")
     return float(np.mean(spacing)) / PERIOD * 360
+
+
+def xor_phase_deg(data, lead, lag, start, stop):
+    """The phase that an ideal XOR's mean reads: rising and falling spacings averaged."""
+    return 0.5 * (phase_deg(data, lead, lag, start, stop, True) + phase_deg(data, lead, lag, start, stop, False))
+
+
+def split_skew_ps(data, true, complement, start, stop):
+    """Worst mean time from an edge of true to the opposite edge of complement nearest it, either edge."""
+    time = data["time"]
+    inside = (time >= start) & (time <= stop)
+    t = time[inside]
+    level = 0.5 * np.max(data[true][inside])
+    worst = 0.0
+    for rising in (True, False):
+        lead = measure.edges(t, data[true][inside], level, rising)
+        other = measure.edges(t, data[complement][inside], level, not rising)
+        if lead.size == 0 or other.size == 0:
+            raise sim.SimError(f"no {'rising' if rising else 'falling'} edge of {true} with an opposite one of {complement}")
+        # pair only edges within a quarter period, so an edge cut by the window finds no partner
+        nearest = [other[np.argmin(np.abs(other - edge))] - edge for edge in lead]
+        gaps = [gap for gap in nearest if abs(gap) < PERIOD / 4]
+        if not gaps:
+            raise sim.SimError(f"no edge of {complement} within a quarter period of one of {true}")
+        gap = float(np.mean(gaps))
+        if abs(gap) > abs(worst):
+            worst = gap
+    return worst * 1e12
+
+
+def chopped_deg(pol0, pol1):
+    """XOR phase from the readings vdet / vdd in both pol states, as the four-state average takes them."""
+    return 90 * (pol0 + 1 - pol1)
+
+
+def linearity(phases, readings):
+    """Largest departure of readings from the line fitted through them against phases, with its slope and offset."""
+    x = np.asarray(phases, dtype=float)
+    y = np.asarray(readings, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise ValueError(f"{x.size} phases against {y.size} readings")
+    if x.size < 3:
+        raise ValueError(f"a line through {x.size} points shows no departure")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("a phase or a reading is not finite")
+    if np.ptp(x) <= 0:
+        raise ValueError("the phases do not spread")
+    slope, offset = np.polyfit(x, y, 1)
+    departure = y - (slope * x + offset)
+    return float(np.max(np.abs(departure))), float(slope), float(offset)
 
 
 def duty(data, net, start, stop):
@@ -77,10 +131,25 @@ def duty(data, net, start, stop):
 
 def read_run(folder, name, stop):
     """One run's waveforms, named by node (and i(vdet_supply)), checked to reach stop."""
-    data = sim.read_wrdata(folder / f"{name}.dat", [f"v({node})" for node in NODES] + ["i(vdet_supply)"])
+    data = sim.read_wrdata(folder / f"{name}.dat", [node if node.startswith("i(") else f"v({node})" for node in NODES])
     if data["time"][-1] < stop * (1 - 1e-6):
         raise sim.SimError(f"{name}.dat ends at {data['time'][-1]:.4g} s, before {stop:.4g} s")
     return {key[2:-1] if key.startswith("v(") else key: value for key, value in data.items()}
+
+
+def linearity_figures(pairs, vdd):
+    """Linearity from {skew: (pol 0 run, pol 1 run)} of sel 000: figures and one row a skew."""
+    rows = []
+    for skew in sorted(pairs):
+        low, high = pairs[skew]
+        pin = 0.5 * (xor_phase_deg(low, "i", "q", READ_WAIT, READ) + xor_phase_deg(high, "i", "q", READ_WAIT, READ))
+        pol0 = reading(low, vdd, READ_WAIT, READ)
+        pol1 = reading(high, vdd, READ_WAIT, READ)
+        rows.append((skew, pin, 180 * pol0, 180 * (1 - pol1), chopped_deg(pol0, pol1)))
+    departure, slope, offset = linearity([row[1] for row in rows], [row[4] for row in rows])
+    found = {"linearity_deg": departure, "linearity_slope": slope,
+             "linearity_offset_deg": offset + (slope - 1) * 90}
+    return found, rows
 
 
 def figures(reads, step, vdd):
@@ -116,6 +185,11 @@ def figures(reads, step, vdd):
     low_96 = final / vdd
     phase_96 = phase_deg(step, "i", "q", READ_WAIT, DECIDE)
 
+    # true and complement at the XOR's inputs, in both pol states
+    skew_ps = max((split_skew_ps(reads[I_Q, pol], true, complement, READ_WAIT, READ)
+                   for pol in (0, 1) for true, complement in (("xdet.at", "xdet.ac"), ("xdet.bt", "xdet.bc"))),
+                  key=abs)
+
     # chopped phase: both exchanges and both pol states
     chopped_90 = 45 * (values[I_Q, 0] + values[Q_I, 0] + 2 - values[I_Q, 1] - values[Q_I, 1])
     slope = (values[I_Q, 0] - high_96) * vdd / (phase_90 - phase_96) * 1e3
@@ -133,19 +207,30 @@ def figures(reads, step, vdd):
             "pol_step_deg": 180 * (high_96 - low_96),
             "duty_i_pins": duty_i,
             "duty_error_pct": 100 * (duty_chopped - duty_i),
-            "power_uw": power_uw}
+            "power_uw": power_uw,
+            "split_skew_ps": skew_ps}
 
 
 def main():
     folder = runlog.folder()
     vdd = runlog.vdd()
     text = runlog.read(folder / "run.log")
-    runlog.reached(text, len(PHASE_READS) + 1)
+    runlog.reached(text, RUNS)
     reads = {(code, pol): read_run(folder, f"qdet_90_{code}{pol}", READ) for code, pol in PHASE_READS}
+    pairs = {0: (reads[I_Q, 0], reads[I_Q, 1])}
+    for skew in LINEARITY_SKEWS:
+        pairs[skew] = tuple(read_run(folder, f"qdet_lin_{90 + skew}_{pol}", READ) for pol in (0, 1))
     step = read_run(folder, "qdet_96", DECIDE + KICK_SPAN)
-    for name, value in figures(reads, step, vdd).items():
+    found = figures(reads, step, vdd)
+    found_linearity, rows = linearity_figures(pairs, vdd)
+    found.update(found_linearity)
+    with open(folder / "qdet_linearity.csv", "w") as table:
+        table.write("skew_deg,pin_phase_deg,pol0_deg,pol1_deg,chopped_deg\n")
+        for row in rows:
+            table.write(",".join(f"{value:.4f}" for value in row) + "\n")
+    for name, value in found.items():
         sim.figure(name, value)
-    sim.figure("cpu_s", runlog.analysis_seconds(text, len(PHASE_READS) + 1))
+    sim.figure("cpu_s", runlog.analysis_seconds(text, RUNS))
 
 
 if __name__ == "__main__":
