@@ -183,87 +183,152 @@ C {lab_wire.sym} 1540 230 0 0 {name=l45 lab=na}
 C {cap.sym} 1590 200 2 0 {name=Cw14 value=\{cwire\}}
 C {lab_pin.sym} 1590 170 0 0 {name=l46 lab=vss}
 
-T {NNai1, NPai1 3 fins: restore the switch node edges.
-NNai2, NPai2 3 fins, the same, so that both polarities
-leave with matched edges} 1800 30 0 0 0.2 0.2 {}
-C {pfet.sym} 1640 220 2 1 {name=NPai1 model=pmos_lvt l=20n nfin=3}
-C {nfet.sym} 1640 300 0 0 {name=NNai1 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1660 220 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 1660 300 0 1 {name=l48 lab=vss}
-C {lab_pin.sym} 1660 330 0 1 {name=l49 lab=vss}
-N 1660 0 1660 190 {lab=vdd}
+T {NPab, NNab 3 fins: sharpen the switch node's edges, so that
+both halves of the splitter start from one edge and one threshold.
+NPai1 .. NNai2 3 fins: the inverter half, two inverters, gives
+the complement. NNap, NPap 2 fins: an always-on pass gate in place
+of the first inverter, so that the true half is as deep; NPat, NNat
+3 fins as NPai2. NPal1 .. NNal2 1 fin: a weak latch that pulls the
+crossings of true and complement together.} 1640 -200 0 0 0.2 0.2 {}
+C {pfet.sym} 1640 220 2 1 {name=NPab model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 1640 300 0 0 {name=NNab model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1660 190 0 1 {name=la1 lab=vdd}
+C {lab_pin.sym} 1660 220 0 1 {name=la2 lab=vdd}
+C {lab_pin.sym} 1660 300 0 1 {name=la3 lab=vss}
+C {lab_pin.sym} 1660 330 0 1 {name=la4 lab=vss}
 N 1620 220 1620 230 {lab=na}
 N 1620 230 1620 300 {lab=na}
-N 1660 250 1660 260 {lab=a1}
-N 1660 260 1660 270 {lab=a1}
-N 1660 260 1710 260 {lab=a1}
-N 1710 260 1740 260 {lab=a1}
-N 1710 260 1710 360 {lab=a1}
-N 1710 360 1880 360 {lab=a1}
-N 1880 360 1990 360 {lab=a1}
-N 1990 360 2270 360 {lab=a1}
-C {lab_wire.sym} 1790 360 0 0 {name=l50 lab=a1}
-C {cap.sym} 1880 390 0 0 {name=Cw15 value=\{cwire\}}
-C {lab_pin.sym} 1880 420 0 0 {name=l51 lab=vss}
-C {pfet.sym} 1760 220 2 1 {name=NPai2 model=pmos_lvt l=20n nfin=3}
-C {nfet.sym} 1760 300 0 0 {name=NNai2 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1780 220 0 1 {name=l52 lab=vdd}
-C {lab_pin.sym} 1780 300 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 1780 330 0 1 {name=l54 lab=vss}
-N 1780 0 1780 190 {lab=vdd}
-N 1740 220 1740 260 {lab=a1}
-N 1740 260 1740 300 {lab=a1}
-N 1780 250 1780 260 {lab=a2}
-N 1780 260 1780 270 {lab=a2}
-N 1780 260 1830 260 {lab=a2}
-N 1830 260 1830 320 {lab=a2}
-N 1830 320 1990 320 {lab=a2}
-N 1990 320 2270 320 {lab=a2}
-N 2270 320 2400 320 {lab=a2}
-C {lab_wire.sym} 1930 320 0 0 {name=l55 lab=a2}
-C {cap.sym} 2400 350 0 0 {name=Cw16 value=\{cwire\}}
-C {lab_pin.sym} 2400 380 0 1 {name=l56 lab=vss}
+N 1660 250 1660 260 {lab=a_buffer}
+N 1660 260 1660 270 {lab=a_buffer}
+N 1660 260 1690 260 {lab=a_buffer}
+N 1690 260 1720 260 {lab=a_buffer}
+N 1720 220 1720 260 {lab=a_buffer}
+N 1720 260 1720 300 {lab=a_buffer}
+C {cap.sym} 1690 370 0 0 {name=Cwa1 value=\{cwire\}}
+N 1690 260 1690 340 {lab=a_buffer}
+C {lab_pin.sym} 1690 400 0 0 {name=la5 lab=vss}
+C {lab_pin.sym} 1690 260 0 1 {name=la58 lab=a_buffer}
 
-T {NNas[3:0], NPas[3:0] 3 fins: pol swaps true and complement,
-the inversion point sits ahead of the XOR} 2100 100 0 0 0.2 0.2 {}
-C {nfet.sym} 1920 260 0 0 {name=NNas[1:0] model=nmos_lvt l=20n nfin=3}
-C {pfet.sym} 2080 260 0 1 {name=NPas[1:0] model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1940 260 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 2060 260 0 0 {name=l58 lab=vdd}
-C {lab_pin.sym} 1900 260 0 0 {name=l59 lab=pol,polb}
-N 2100 260 2180 260 {lab=polb,pol bus=true}
-C {lab_wire.sym} 2170 260 0 0 {name=l60 lab=polb,pol}
-N 1940 230 2000 230 {lab=at}
-N 2000 230 2060 230 {lab=at}
-N 2000 190 2000 230 {lab=at}
-N 2000 190 2440 190 {lab=at}
-N 2440 190 2540 190 {lab=at}
-C {lab_pin.sym} 2540 190 0 1 {name=l61 lab=at}
-C {cap.sym} 2440 160 2 0 {name=Cw17 value=\{cwire\}}
-C {lab_pin.sym} 2440 130 0 0 {name=l62 lab=vss}
-N 1940 290 2000 290 {lab=a1,a2 bus=true}
-N 2000 290 2060 290 {lab=a1,a2 bus=true}
-N 2000 290 2000 380 {lab=a1,a2 bus=true}
-C {lab_pin.sym} 2000 380 0 1 {name=l63 lab=a1,a2}
-C {bus_connect.sym} 2000 330 0 1 {name=l64 lab=a2}
-C {bus_connect.sym} 2000 370 0 1 {name=l65 lab=a1}
-C {pfet.sym} 2200 260 0 0 {name=NPas[3:2] model=pmos_lvt l=20n nfin=3}
-C {nfet.sym} 2360 260 0 1 {name=NNas[3:2] model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 2220 260 0 1 {name=l66 lab=vdd}
-C {lab_pin.sym} 2340 260 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 2380 260 0 1 {name=l68 lab=pol,polb}
-N 2220 230 2340 230 {lab=ac}
-N 2340 230 2500 230 {lab=ac}
-N 2500 230 2540 230 {lab=ac}
-C {lab_pin.sym} 2540 230 0 1 {name=l69 lab=ac}
-C {cap.sym} 2500 260 0 0 {name=Cw18 value=\{cwire\}}
-C {lab_pin.sym} 2500 290 0 0 {name=l70 lab=vss}
-N 2220 290 2280 290 {lab=a2,a1 bus=true}
-N 2280 290 2340 290 {lab=a2,a1 bus=true}
-N 2280 290 2280 380 {lab=a2,a1 bus=true}
-C {lab_pin.sym} 2280 380 0 1 {name=l71 lab=a2,a1}
-C {bus_connect.sym} 2280 330 0 1 {name=l72 lab=a2}
-C {bus_connect.sym} 2280 370 0 1 {name=l73 lab=a1}
+C {pfet.sym} 1740 220 2 1 {name=NPai1 model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 1740 300 0 0 {name=NNai1 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1760 190 0 1 {name=la6 lab=vdd}
+C {lab_pin.sym} 1760 220 0 1 {name=la7 lab=vdd}
+C {lab_pin.sym} 1760 300 0 1 {name=la8 lab=vss}
+C {lab_pin.sym} 1760 330 0 1 {name=la9 lab=vss}
+N 1760 250 1760 260 {lab=a_middle}
+N 1760 260 1760 270 {lab=a_middle}
+N 1760 260 1790 260 {lab=a_middle}
+N 1790 260 1820 260 {lab=a_middle}
+N 1820 220 1820 260 {lab=a_middle}
+N 1820 260 1820 300 {lab=a_middle}
+C {cap.sym} 1790 370 0 0 {name=Cwa2 value=\{cwire\}}
+N 1790 260 1790 340 {lab=a_middle}
+C {lab_pin.sym} 1790 400 0 0 {name=la10 lab=vss}
+C {lab_pin.sym} 1790 260 0 1 {name=la59 lab=a_middle}
+
+C {pfet.sym} 1840 220 2 1 {name=NPai2 model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 1840 300 0 0 {name=NNai2 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1860 190 0 1 {name=la11 lab=vdd}
+C {lab_pin.sym} 1860 220 0 1 {name=la12 lab=vdd}
+C {lab_pin.sym} 1860 300 0 1 {name=la13 lab=vss}
+C {lab_pin.sym} 1860 330 0 1 {name=la14 lab=vss}
+N 1860 250 1860 260 {lab=a_complement}
+N 1860 260 1860 270 {lab=a_complement}
+N 1860 260 1890 260 {lab=a_complement}
+C {lab_pin.sym} 1890 260 0 1 {name=la15 lab=a_complement}
+C {cap.sym} 1890 370 0 0 {name=Cwa3 value=\{cwire\}}
+N 1890 260 1890 340 {lab=a_complement}
+C {lab_pin.sym} 1890 400 0 0 {name=la16 lab=vss}
+
+C {nfet.sym} 1960 140 0 0 {name=NNap model=nmos_lvt l=20n nfin=2}
+C {pfet.sym} 2080 140 0 1 {name=NPap model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1940 140 0 0 {name=la17 lab=vdd}
+C {lab_pin.sym} 1980 140 0 1 {name=la18 lab=vss}
+C {lab_pin.sym} 2060 140 0 0 {name=la19 lab=vdd}
+C {lab_pin.sym} 2100 140 0 1 {name=la20 lab=vss}
+N 1980 110 2060 110 {lab=a_buffer}
+C {lab_pin.sym} 1980 110 0 0 {name=la21 lab=a_buffer}
+N 1980 170 2060 170 {lab=a_pass}
+N 2060 170 2100 170 {lab=a_pass}
+N 2100 170 2140 170 {lab=a_pass}
+N 2140 170 2140 260 {lab=a_pass}
+N 2140 260 2160 260 {lab=a_pass}
+C {cap.sym} 2100 200 0 0 {name=Cwa4 value=\{cwire\}}
+C {lab_pin.sym} 2100 230 0 0 {name=la22 lab=vss}
+C {lab_pin.sym} 2140 260 0 0 {name=la60 lab=a_pass}
+
+C {pfet.sym} 2180 220 2 1 {name=NPat model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 2180 300 0 0 {name=NNat model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 2200 190 0 1 {name=la23 lab=vdd}
+C {lab_pin.sym} 2200 220 0 1 {name=la24 lab=vdd}
+C {lab_pin.sym} 2200 300 0 1 {name=la25 lab=vss}
+C {lab_pin.sym} 2200 330 0 1 {name=la26 lab=vss}
+N 2160 220 2160 260 {lab=a_pass}
+N 2160 260 2160 300 {lab=a_pass}
+N 2200 250 2200 260 {lab=a_true}
+N 2200 260 2200 270 {lab=a_true}
+N 2200 260 2230 260 {lab=a_true}
+C {lab_pin.sym} 2230 260 0 1 {name=la27 lab=a_true}
+C {cap.sym} 2250 130 0 0 {name=Cwa5 value=\{cwire\}}
+C {lab_pin.sym} 2250 100 0 1 {name=la28 lab=a_true}
+C {lab_pin.sym} 2250 160 0 1 {name=la57 lab=vss}
+
+C {pfet.sym} 2300 220 2 1 {name=NPal1 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 2300 300 0 0 {name=NNal1 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2320 190 0 1 {name=la29 lab=vdd}
+C {lab_pin.sym} 2320 220 0 1 {name=la30 lab=vdd}
+C {lab_pin.sym} 2320 300 0 1 {name=la31 lab=vss}
+C {lab_pin.sym} 2320 330 0 1 {name=la32 lab=vss}
+N 2280 220 2280 260 {lab=a_complement}
+N 2280 260 2280 300 {lab=a_complement}
+C {lab_pin.sym} 2280 260 0 0 {name=la33 lab=a_complement}
+N 2320 250 2320 260 {lab=a_true}
+N 2320 260 2320 270 {lab=a_true}
+C {lab_pin.sym} 2320 260 0 1 {name=la34 lab=a_true}
+
+C {pfet.sym} 2400 220 2 1 {name=NPal2 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 2400 300 0 0 {name=NNal2 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2420 190 0 1 {name=la35 lab=vdd}
+C {lab_pin.sym} 2420 220 0 1 {name=la36 lab=vdd}
+C {lab_pin.sym} 2420 300 0 1 {name=la37 lab=vss}
+C {lab_pin.sym} 2420 330 0 1 {name=la38 lab=vss}
+N 2380 220 2380 260 {lab=a_true}
+N 2380 260 2380 300 {lab=a_true}
+C {lab_pin.sym} 2380 260 0 0 {name=la39 lab=a_true}
+N 2420 250 2420 260 {lab=a_complement}
+N 2420 260 2420 270 {lab=a_complement}
+C {lab_pin.sym} 2420 260 0 1 {name=la40 lab=a_complement}
+
+C {nfet.sym} 1960 400 0 0 {name=NNas[1:0] model=nmos_lvt l=20n nfin=3}
+C {pfet.sym} 2080 400 0 1 {name=NPas[1:0] model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1940 400 0 0 {name=la41 lab=pol,polb}
+C {lab_pin.sym} 1980 400 0 1 {name=la42 lab=vss}
+C {lab_pin.sym} 2060 400 0 0 {name=la43 lab=vdd}
+C {lab_pin.sym} 2100 400 0 1 {name=la44 lab=polb,pol}
+N 1980 370 2060 370 {lab=at}
+C {lab_pin.sym} 1980 370 0 0 {name=la45 lab=at}
+N 1980 430 2060 430 {lab=a_true,a_complement bus=true}
+C {lab_pin.sym} 1980 430 0 0 {name=la46 lab=a_true,a_complement}
+C {pfet.sym} 2200 400 0 0 {name=NPas[3:2] model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 2360 400 0 1 {name=NNas[3:2] model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 2180 400 0 0 {name=la47 lab=polb,pol}
+C {lab_pin.sym} 2220 400 0 1 {name=la48 lab=vdd}
+C {lab_pin.sym} 2340 400 0 0 {name=la49 lab=vss}
+C {lab_pin.sym} 2380 400 0 1 {name=la50 lab=pol,polb}
+N 2220 370 2340 370 {lab=ac}
+C {lab_pin.sym} 2340 370 0 1 {name=la51 lab=ac}
+N 2220 430 2340 430 {lab=a_complement,a_true bus=true}
+C {lab_pin.sym} 2340 430 0 1 {name=la52 lab=a_complement,a_true}
+C {cap.sym} 2460 400 0 0 {name=Cw17 value=\{cwire\}}
+C {lab_pin.sym} 2460 370 0 1 {name=la53 lab=at}
+C {lab_pin.sym} 2460 430 0 1 {name=la54 lab=vss}
+C {cap.sym} 2520 400 0 0 {name=Cw18 value=\{cwire\}}
+C {lab_pin.sym} 2520 370 0 1 {name=la55 lab=ac}
+C {lab_pin.sym} 2520 430 0 1 {name=la56 lab=vss}
+T {NNas, NPas 3 fins: pol swaps true and complement, both two
+stages deep, so that the two pol states are mirror images (design
+review H4). pol = 0 takes the complement to at: the gate's XNOR,
+then y and the output stage, make x the XOR of a and b.} 1960 -60 0 0 0.2 0.2 {}
 
 T {input b} 960 470 0 0 0.3 0.3 {}
 C {nfet.sym} 960 600 2 1 {name=NNb[3:0] model=nmos_lvt l=20n nfin=2}
@@ -300,90 +365,149 @@ C {lab_wire.sym} 1540 570 0 0 {name=l84 lab=nb}
 C {cap.sym} 1590 540 2 0 {name=Cw20 value=\{cwire\}}
 C {lab_pin.sym} 1590 510 0 0 {name=l85 lab=vss}
 
-C {pfet.sym} 1640 560 2 1 {name=NPbi1 model=pmos_lvt l=20n nfin=3}
-C {nfet.sym} 1640 640 0 0 {name=NNbi1 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1660 560 0 1 {name=l86 lab=vdd}
-C {lab_pin.sym} 1660 640 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 1660 530 0 1 {name=l88 lab=vdd}
-C {lab_pin.sym} 1660 670 0 1 {name=l89 lab=vss}
+C {pfet.sym} 1640 560 2 1 {name=NPbb model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 1640 640 0 0 {name=NNbb model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1660 530 0 1 {name=lb1 lab=vdd}
+C {lab_pin.sym} 1660 560 0 1 {name=lb2 lab=vdd}
+C {lab_pin.sym} 1660 640 0 1 {name=lb3 lab=vss}
+C {lab_pin.sym} 1660 670 0 1 {name=lb4 lab=vss}
 N 1620 560 1620 570 {lab=nb}
 N 1620 570 1620 640 {lab=nb}
-N 1660 590 1660 600 {lab=b1}
-N 1660 600 1660 610 {lab=b1}
-N 1660 600 1710 600 {lab=b1}
-N 1710 600 1740 600 {lab=b1}
-N 1710 600 1710 700 {lab=b1}
-N 1710 700 1880 700 {lab=b1}
-N 1880 700 1990 700 {lab=b1}
-N 1990 700 2270 700 {lab=b1}
-C {lab_wire.sym} 1790 700 0 0 {name=l90 lab=b1}
-C {cap.sym} 1880 730 0 0 {name=Cw21 value=\{cwire\}}
-C {lab_pin.sym} 1880 760 0 0 {name=l91 lab=vss}
-C {pfet.sym} 1760 560 2 1 {name=NPbi2 model=pmos_lvt l=20n nfin=3}
-C {nfet.sym} 1760 640 0 0 {name=NNbi2 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1780 560 0 1 {name=l92 lab=vdd}
-C {lab_pin.sym} 1780 640 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} 1780 530 0 1 {name=l94 lab=vdd}
-C {lab_pin.sym} 1780 670 0 1 {name=l95 lab=vss}
-N 1740 560 1740 600 {lab=b1}
-N 1740 600 1740 640 {lab=b1}
-N 1780 590 1780 600 {lab=b2}
-N 1780 600 1780 610 {lab=b2}
-N 1780 600 1830 600 {lab=b2}
-N 1830 600 1830 660 {lab=b2}
-N 1830 660 1990 660 {lab=b2}
-N 1990 660 2270 660 {lab=b2}
-N 2270 660 2400 660 {lab=b2}
-C {lab_wire.sym} 1930 660 0 0 {name=l96 lab=b2}
-C {cap.sym} 2400 690 0 0 {name=Cw22 value=\{cwire\}}
-C {lab_pin.sym} 2400 720 0 1 {name=l97 lab=vss}
+N 1660 590 1660 600 {lab=b_buffer}
+N 1660 600 1660 610 {lab=b_buffer}
+N 1660 600 1690 600 {lab=b_buffer}
+N 1690 600 1720 600 {lab=b_buffer}
+N 1720 560 1720 600 {lab=b_buffer}
+N 1720 600 1720 640 {lab=b_buffer}
+C {cap.sym} 1690 710 0 0 {name=Cwb1 value=\{cwire\}}
+N 1690 600 1690 680 {lab=b_buffer}
+C {lab_pin.sym} 1690 740 0 0 {name=lb5 lab=vss}
+C {lab_pin.sym} 1690 600 0 1 {name=lb58 lab=b_buffer}
 
-C {nfet.sym} 1920 600 0 0 {name=NNbs[1:0] model=nmos_lvt l=20n nfin=3}
-C {pfet.sym} 2080 600 0 1 {name=NPbs[1:0] model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1940 600 0 1 {name=l98 lab=vss}
-C {lab_pin.sym} 2060 600 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 1900 600 0 0 {name=l100 lab=vss,vdd}
-N 2100 600 2180 600 {lab=vdd,vss bus=true}
-C {lab_wire.sym} 2170 600 0 0 {name=l101 lab=vdd,vss}
-N 1940 570 2000 570 {lab=bt}
-N 2000 570 2060 570 {lab=bt}
-N 2000 530 2000 570 {lab=bt}
-N 2000 530 2440 530 {lab=bt}
-N 2440 530 2540 530 {lab=bt}
-C {lab_pin.sym} 2540 530 0 1 {name=l102 lab=bt}
-C {cap.sym} 2440 500 2 0 {name=Cw23 value=\{cwire\}}
-C {lab_pin.sym} 2440 470 0 0 {name=l103 lab=vss}
-N 1940 630 2000 630 {lab=b1,b2 bus=true}
-N 2000 630 2060 630 {lab=b1,b2 bus=true}
-N 2000 630 2000 720 {lab=b1,b2 bus=true}
-C {lab_pin.sym} 2000 720 0 1 {name=l104 lab=b1,b2}
-C {bus_connect.sym} 2000 670 0 1 {name=l105 lab=b2}
-C {bus_connect.sym} 2000 710 0 1 {name=l106 lab=b1}
-C {pfet.sym} 2200 600 0 0 {name=NPbs[3:2] model=pmos_lvt l=20n nfin=3}
-C {nfet.sym} 2360 600 0 1 {name=NNbs[3:2] model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 2220 600 0 1 {name=l107 lab=vdd}
-C {lab_pin.sym} 2340 600 0 0 {name=l108 lab=vss}
-C {lab_pin.sym} 2380 600 0 1 {name=l109 lab=vss,vdd}
-N 2220 570 2340 570 {lab=bc}
-N 2340 570 2500 570 {lab=bc}
-N 2500 570 2540 570 {lab=bc}
-C {lab_pin.sym} 2540 570 0 1 {name=l110 lab=bc}
-C {cap.sym} 2500 600 0 0 {name=Cw24 value=\{cwire\}}
-C {lab_pin.sym} 2500 630 0 0 {name=l111 lab=vss}
-N 2220 630 2280 630 {lab=b2,b1 bus=true}
-N 2280 630 2340 630 {lab=b2,b1 bus=true}
-N 2280 630 2280 720 {lab=b2,b1 bus=true}
-C {lab_pin.sym} 2280 720 0 1 {name=l112 lab=b2,b1}
-C {bus_connect.sym} 2280 670 0 1 {name=l113 lab=b2}
-C {bus_connect.sym} 2280 710 0 1 {name=l114 lab=b1}
+C {pfet.sym} 1740 560 2 1 {name=NPbi1 model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 1740 640 0 0 {name=NNbi1 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1760 530 0 1 {name=lb6 lab=vdd}
+C {lab_pin.sym} 1760 560 0 1 {name=lb7 lab=vdd}
+C {lab_pin.sym} 1760 640 0 1 {name=lb8 lab=vss}
+C {lab_pin.sym} 1760 670 0 1 {name=lb9 lab=vss}
+N 1760 590 1760 600 {lab=b_middle}
+N 1760 600 1760 610 {lab=b_middle}
+N 1760 600 1790 600 {lab=b_middle}
+N 1790 600 1820 600 {lab=b_middle}
+N 1820 560 1820 600 {lab=b_middle}
+N 1820 600 1820 640 {lab=b_middle}
+C {cap.sym} 1790 710 0 0 {name=Cwb2 value=\{cwire\}}
+N 1790 600 1790 680 {lab=b_middle}
+C {lab_pin.sym} 1790 740 0 0 {name=lb10 lab=vss}
+C {lab_pin.sym} 1790 600 0 1 {name=lb59 lab=b_middle}
+
+C {pfet.sym} 1840 560 2 1 {name=NPbi2 model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 1840 640 0 0 {name=NNbi2 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1860 530 0 1 {name=lb11 lab=vdd}
+C {lab_pin.sym} 1860 560 0 1 {name=lb12 lab=vdd}
+C {lab_pin.sym} 1860 640 0 1 {name=lb13 lab=vss}
+C {lab_pin.sym} 1860 670 0 1 {name=lb14 lab=vss}
+N 1860 590 1860 600 {lab=b_complement}
+N 1860 600 1860 610 {lab=b_complement}
+N 1860 600 1890 600 {lab=b_complement}
+C {lab_pin.sym} 1890 600 0 1 {name=lb15 lab=b_complement}
+C {cap.sym} 1890 710 0 0 {name=Cwb3 value=\{cwire\}}
+N 1890 600 1890 680 {lab=b_complement}
+C {lab_pin.sym} 1890 740 0 0 {name=lb16 lab=vss}
+
+C {nfet.sym} 1960 480 0 0 {name=NNbp model=nmos_lvt l=20n nfin=2}
+C {pfet.sym} 2080 480 0 1 {name=NPbp model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1940 480 0 0 {name=lb17 lab=vdd}
+C {lab_pin.sym} 1980 480 0 1 {name=lb18 lab=vss}
+C {lab_pin.sym} 2060 480 0 0 {name=lb19 lab=vdd}
+C {lab_pin.sym} 2100 480 0 1 {name=lb20 lab=vss}
+N 1980 450 2060 450 {lab=b_buffer}
+C {lab_pin.sym} 1980 450 0 0 {name=lb21 lab=b_buffer}
+N 1980 510 2060 510 {lab=b_pass}
+N 2060 510 2100 510 {lab=b_pass}
+N 2100 510 2140 510 {lab=b_pass}
+N 2140 510 2140 600 {lab=b_pass}
+N 2140 600 2160 600 {lab=b_pass}
+C {cap.sym} 2100 540 0 0 {name=Cwb4 value=\{cwire\}}
+C {lab_pin.sym} 2100 570 0 0 {name=lb22 lab=vss}
+C {lab_pin.sym} 2140 600 0 0 {name=lb60 lab=b_pass}
+
+C {pfet.sym} 2180 560 2 1 {name=NPbt model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 2180 640 0 0 {name=NNbt model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 2200 530 0 1 {name=lb23 lab=vdd}
+C {lab_pin.sym} 2200 560 0 1 {name=lb24 lab=vdd}
+C {lab_pin.sym} 2200 640 0 1 {name=lb25 lab=vss}
+C {lab_pin.sym} 2200 670 0 1 {name=lb26 lab=vss}
+N 2160 560 2160 600 {lab=b_pass}
+N 2160 600 2160 640 {lab=b_pass}
+N 2200 590 2200 600 {lab=b_true}
+N 2200 600 2200 610 {lab=b_true}
+N 2200 600 2230 600 {lab=b_true}
+C {lab_pin.sym} 2230 600 0 1 {name=lb27 lab=b_true}
+C {cap.sym} 2250 470 0 0 {name=Cwb5 value=\{cwire\}}
+C {lab_pin.sym} 2250 440 0 1 {name=lb28 lab=b_true}
+C {lab_pin.sym} 2250 500 0 1 {name=lb57 lab=vss}
+
+C {pfet.sym} 2300 560 2 1 {name=NPbl1 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 2300 640 0 0 {name=NNbl1 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2320 530 0 1 {name=lb29 lab=vdd}
+C {lab_pin.sym} 2320 560 0 1 {name=lb30 lab=vdd}
+C {lab_pin.sym} 2320 640 0 1 {name=lb31 lab=vss}
+C {lab_pin.sym} 2320 670 0 1 {name=lb32 lab=vss}
+N 2280 560 2280 600 {lab=b_complement}
+N 2280 600 2280 640 {lab=b_complement}
+C {lab_pin.sym} 2280 600 0 0 {name=lb33 lab=b_complement}
+N 2320 590 2320 600 {lab=b_true}
+N 2320 600 2320 610 {lab=b_true}
+C {lab_pin.sym} 2320 600 0 1 {name=lb34 lab=b_true}
+
+C {pfet.sym} 2400 560 2 1 {name=NPbl2 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 2400 640 0 0 {name=NNbl2 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2420 530 0 1 {name=lb35 lab=vdd}
+C {lab_pin.sym} 2420 560 0 1 {name=lb36 lab=vdd}
+C {lab_pin.sym} 2420 640 0 1 {name=lb37 lab=vss}
+C {lab_pin.sym} 2420 670 0 1 {name=lb38 lab=vss}
+N 2380 560 2380 600 {lab=b_true}
+N 2380 600 2380 640 {lab=b_true}
+C {lab_pin.sym} 2380 600 0 0 {name=lb39 lab=b_true}
+N 2420 590 2420 600 {lab=b_complement}
+N 2420 600 2420 610 {lab=b_complement}
+C {lab_pin.sym} 2420 600 0 1 {name=lb40 lab=b_complement}
+
+C {nfet.sym} 1960 740 0 0 {name=NNbs[1:0] model=nmos_lvt l=20n nfin=3}
+C {pfet.sym} 2080 740 0 1 {name=NPbs[1:0] model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1940 740 0 0 {name=lb41 lab=vdd,vss}
+C {lab_pin.sym} 1980 740 0 1 {name=lb42 lab=vss}
+C {lab_pin.sym} 2060 740 0 0 {name=lb43 lab=vdd}
+C {lab_pin.sym} 2100 740 0 1 {name=lb44 lab=vss,vdd}
+N 1980 710 2060 710 {lab=bt}
+C {lab_pin.sym} 1980 710 0 0 {name=lb45 lab=bt}
+N 1980 770 2060 770 {lab=b_true,b_complement bus=true}
+C {lab_pin.sym} 1980 770 0 0 {name=lb46 lab=b_true,b_complement}
+C {pfet.sym} 2200 740 0 0 {name=NPbs[3:2] model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 2360 740 0 1 {name=NNbs[3:2] model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 2180 740 0 0 {name=lb47 lab=vss,vdd}
+C {lab_pin.sym} 2220 740 0 1 {name=lb48 lab=vdd}
+C {lab_pin.sym} 2340 740 0 0 {name=lb49 lab=vss}
+C {lab_pin.sym} 2380 740 0 1 {name=lb50 lab=vdd,vss}
+N 2220 710 2340 710 {lab=bc}
+C {lab_pin.sym} 2340 710 0 1 {name=lb51 lab=bc}
+N 2220 770 2340 770 {lab=b_complement,b_true bus=true}
+C {lab_pin.sym} 2340 770 0 1 {name=lb52 lab=b_complement,b_true}
+C {cap.sym} 2460 740 0 0 {name=Cw23 value=\{cwire\}}
+C {lab_pin.sym} 2460 710 0 1 {name=lb53 lab=bt}
+C {lab_pin.sym} 2460 770 0 1 {name=lb54 lab=vss}
+C {cap.sym} 2520 740 0 0 {name=Cw24 value=\{cwire\}}
+C {lab_pin.sym} 2520 710 0 1 {name=lb55 lab=bc}
+C {lab_pin.sym} 2520 770 0 1 {name=lb56 lab=vss}
 
 T {NNb[3:0], NPb[3:0] 2 fins each side, as input a.
 NNben, NPben 2 fins: open input b for the duty codes.
 NNbpd 1 fin: holds input b low for the duty codes.
-NNbi1 .. NPbi2 3 fins, as input a: both XOR inputs arrive
-with one delay.
-NNbs[3:0], NPbs[3:0] 3 fins, tied straight: load twin of
-the pol swap.} 1260 810 0 0 0.2 0.2 {}
+NPbb .. NNbl2 as input a: both XOR inputs arrive through
+one splitter and one delay.
+NNbs[3:0], NPbs[3:0] 3 fins, tied to pass the true half
+to bt: load twin of the pol swap.} 1260 810 0 0 0.2 0.2 {}
 
 T {sel2 sel1 sel0, with pol = 0:
 000: input a = i, input b = q, vdet / vdd = phase of q after i / 180 deg
@@ -506,38 +630,59 @@ in both orders, so that a and b see
 one mix of positions.} 2740 440 0 0 0.2 0.2 {}
 
 T {output and filter} 3300 -60 0 0 0.3 0.3 {}
-T {NPo 9, NNo 6 fins: balance the pull-up and the pull-down into R1.
-R1 3.5k with C1 200f: the first pole, near 1 ns with the driver
-resistance. R2 40k, over 10 times R1, keeps the poles apart;
-with C2 27.5f the second pole is 1.1 ns. The comparator input
-switches load vdet too.} 3340 20 0 0 0.2 0.2 {}
-C {pfet.sym} 3300 160 2 1 {name=NPo model=pmos_lvt l=20n nfin=9}
-C {nfet.sym} 3300 240 0 0 {name=NNo model=nmos_lvt l=20n nfin=6}
+T {NPy 4, NNy 3 fins: keep the XOR's node light. Driving the output
+stage itself, z swung too slowly for 10 GHz pulses and the reading
+grew faster than the phase.
+NPo 9, NNo 6 fins into R1 14k: R1 four times the driver's old load,
+so that the driver's resistance, which changes along the swing, is
+small beside it (the reading's gain against phase at ss_hot: 1.26
+with 3.5k, 1.06 with 14k and y). C1 50f: R1 C1 0.7 ns, the first pole.
+R2 80k with C2 13.75f: the second pole 1.1 ns; R2 over 5 times R1
+keeps the poles apart. The comparator input switches load vdet too.} 3340 -250 0 0 0.2 0.2 {}
+C {pfet.sym} 3300 160 2 1 {name=NPy model=pmos_lvt l=20n nfin=4}
+C {nfet.sym} 3300 240 0 0 {name=NNy model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 3320 160 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 3320 240 0 1 {name=l154 lab=vss}
 N 3320 0 3320 130 {lab=vdd}
 N 3280 160 3280 200 {lab=z}
 N 3280 200 3280 240 {lab=z}
-N 3320 190 3320 200 {lab=x}
-N 3320 200 3320 210 {lab=x}
-N 3320 270 3320 1040 {lab=vss}
-N 3320 200 3370 200 {lab=x}
-N 3370 200 3430 200 {lab=x}
-C {lab_wire.sym} 3410 200 0 0 {name=l155 lab=x}
-C {cap.sym} 3370 230 0 0 {name=Cw32 value=\{cwire\}}
+N 3320 190 3320 200 {lab=y}
+N 3320 200 3320 210 {lab=y}
+C {lab_pin.sym} 3320 270 0 1 {name=l159 lab=vss}
+N 3320 200 3370 200 {lab=y}
+C {lab_wire.sym} 3360 200 0 0 {name=l155 lab=y}
+C {cap.sym} 3370 230 0 0 {name=Cwy value=\{cwire\}}
 C {lab_pin.sym} 3370 260 0 1 {name=l156 lab=vss}
 
-C {res.sym} 3460 200 3 0 {name=R1 value=\{3.5k*rscale\}}
+C {pfet.sym} 3300 400 2 1 {name=NPo model=pmos_lvt l=20n nfin=9}
+C {nfet.sym} 3300 480 0 0 {name=NNo model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 3320 370 0 1 {name=l160 lab=vdd}
+C {lab_pin.sym} 3320 400 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 3320 480 0 1 {name=l162 lab=vss}
+C {lab_pin.sym} 3320 510 0 1 {name=l163 lab=vss}
+N 3280 400 3280 440 {lab=y}
+N 3280 440 3280 480 {lab=y}
+C {lab_pin.sym} 3280 440 0 0 {name=l164 lab=y}
+N 3320 430 3320 440 {lab=x}
+N 3320 440 3320 450 {lab=x}
+N 3320 440 3370 440 {lab=x}
+N 3370 440 3400 440 {lab=x}
+C {lab_pin.sym} 3400 440 0 1 {name=l165 lab=x}
+C {cap.sym} 3370 470 0 0 {name=Cw32 value=\{cwire\}}
+C {lab_pin.sym} 3370 500 0 1 {name=l166 lab=vss}
+C {lab_pin.sym} 3430 200 0 0 {name=l167 lab=x}
+
+C {res.sym} 3460 200 3 0 {name=R1 value=\{14k*rscale\}}
 N 3490 200 3530 200 {lab=f1}
 N 3530 200 3610 200 {lab=f1}
 N 3610 200 3660 200 {lab=f1}
 C {lab_wire.sym} 3650 200 0 0 {name=l157 lab=f1}
-C {cap.sym} 3530 230 0 0 {name=C1 value=\{200f*cscale\}}
+C {cap.sym} 3530 230 0 0 {name=C1 value=\{50f*cscale\}}
 N 3530 260 3530 1040 {lab=vss}
 C {cap.sym} 3610 230 0 0 {name=Cw33 value=\{cwire\}}
 C {lab_pin.sym} 3610 260 0 1 {name=l158 lab=vss}
-C {res.sym} 3690 200 3 0 {name=R2 value=\{40k*rscale\}}
+C {res.sym} 3690 200 3 0 {name=R2 value=\{80k*rscale\}}
 N 3720 200 3770 200 {lab=vdet}
 N 3770 200 3860 200 {lab=vdet}
-C {cap.sym} 3770 230 0 0 {name=C2 value=\{27.5f*cscale\}}
+C {cap.sym} 3770 230 0 0 {name=C2 value=\{13.75f*cscale\}}
 N 3770 260 3770 1040 {lab=vss}
