@@ -93,8 +93,10 @@ def compare(old_text, new_text, renames=()):
             problems.append(f"{device}: {len(nodes)} terminals against {len(nodes2)}")
             continue
         for a, b in zip(nodes, nodes2):
-            if forward.setdefault(a, b) != b or backward.setdefault(b, a) != a:
-                problems.append(f"{device}: net {a} maps to {forward[a]} and {b} maps to {backward[b]}")
+            # set both maps before judging, so that a clash on either side can be reported
+            mapped_to, mapped_from = forward.setdefault(a, b), backward.setdefault(b, a)
+            if mapped_to != b or mapped_from != a:
+                problems.append(f"{device}: net {a} maps to {mapped_to} and {b} maps to {mapped_from}")
     for device in sorted(set(new) - matched):
         problems.append(f"{device}: only in the new netlist")
     renamed = {a: b for a, b in forward.items() if a != b}

@@ -28,3 +28,9 @@ def test_miswired_device_and_size_are_found():
 def test_missing_device_is_found():
     problems, _, _, _ = netcmp.compare(read("old"), read("old").replace("Cw1 mid vss {cwire}\n", ""))
     assert problems == ["cw1: missing from the new netlist"]
+
+
+
+def test_net_split_in_two_is_reported_not_raised():
+    problems, _, _, _ = netcmp.compare(read("split_old"), read("split_new"))
+    assert problems == ["r3: net mid maps to mid and other maps to mid"]
