@@ -92,6 +92,8 @@ def trim_figures(waves, vdd):
         "delay_code16_ps": delays[MID_CODE] * 1e12,
         "delay_code31_ps": delays[-1] * 1e12,
         "range_ps": (delays[-1] - delays[0]) * 1e12,
+        "trim_early_ps": (delays[MID_CODE] - delays[0]) * 1e12,
+        "trim_late_ps": (delays[-1] - delays[MID_CODE]) * 1e12,
         "step_ps": (delays[-1] - delays[0]) / (len(codes) - 1) * 1e12,
         "step_min_ps": steps.min() * 1e12,
         "step_max_ps": steps.max() * 1e12,
@@ -119,8 +121,8 @@ def main():
         waves = Waves(folder / f"buf_swing_{label}.dat", high, vdd)
         figures[f"duty_swing_{label}_pct"] = waves.cycle(settle - 2 * PERIOD)["duty"] * 100
 
-    for name in ("delay_code0_ps", "delay_code16_ps", "delay_code31_ps", "range_ps", "step_ps", "step_min_ps",
-                 "step_max_ps", "duty_pct", "duty_code0_pct", "duty_code31_pct", "duty_swing_low_pct",
+    for name in ("delay_code0_ps", "delay_code16_ps", "delay_code31_ps", "range_ps", "trim_early_ps",
+                 "trim_late_ps", "step_ps", "step_min_ps", "step_max_ps", "duty_pct", "duty_code0_pct", "duty_code31_pct", "duty_swing_low_pct",
                  "duty_swing_high_pct", "power_uw", "in_cap_ff"):
         sim.figure(name, figures[name])
     sim.figure("cpu_s", runlog.cpu_seconds(log, RUNS), 4)

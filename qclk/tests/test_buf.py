@@ -60,13 +60,17 @@ def test_cycle_refuses_an_output_that_never_moves(tmp_path):
         waves.cycle(buf.PERIOD * 3.2)
 
 
-def test_trim_figures_read_each_code_on_its_second_cycle(tmp_path):
-    # codes as the deck applies them: 16 while settling, then one code every two cycles from 1.3 ns
+def deck_codes():
+    """The code of each input cycle as the deck applies them: 16 while settling, then one code every two
+    cycles from 1.3 ns."""
     settle = buf.SETTLE_CYCLES * buf.PERIOD
     window = buf.CYCLES_PER_CODE * buf.PERIOD
     rises = buf.PERIOD * (0.5 + np.arange(buf.SETTLE_CYCLES + 2 ** buf.BITS * buf.CYCLES_PER_CODE + 1))
-    codes = [16 if t < settle + buf.PERIOD / 2 else int((t - settle - buf.PERIOD / 2) // window) for t in rises]
-    write_waves(tmp_path / "w.dat", [30e-12 + 0.3e-12 * code for code in codes])
+    return [16 if t < settle + buf.PERIOD / 2 else int((t - settle - buf.PERIOD / 2) // window) for t in rises]
+
+
+def test_trim_figures_read_each_code_on_its_second_cycle(tmp_path):
+    write_waves(tmp_path / "w.dat", [30e-12 + 0.3e-12 * code for code in deck_codes()])
     figures, table = buf.trim_figures(buf.Waves(tmp_path / "w.dat", buf.SWING, VDD), VDD)
     assert figures["delay_code0_ps"] == pytest.approx(30, abs=0.01)
     assert figures["delay_code16_ps"] == pytest.approx(34.8, abs=0.01)
@@ -74,3 +78,23 @@ def test_trim_figures_read_each_code_on_its_second_cycle(tmp_path):
     assert figures["step_min_ps"] == pytest.approx(0.3, abs=0.01)
     assert figures["duty_pct"] == pytest.approx(50, abs=0.1)
     assert table.splitlines()[0] == "code,delay_ps,duty_pct" and len(table.splitlines()) == 33
+
+
+@pytest.mark.parametrize("below, above", [(0.3e-12, 0.5e-12), (0.5e-12, 0.3e-12)])
+def test_trim_reach_reads_each_side_of_mid_scale(tmp_path, below, above):
+    # steps of one size below code 16 and another above it
+    delays = [30e-12 + below * min(code, 16) + above * max(code - 16, 0) for code in deck_codes()]
+    write_waves(tmp_path / "w.dat", delays)
+    figures, _ = buf.trim_figures(buf.Waves(tmp_path / "w.dat", buf.SWING, VDD), VDD)
+    assert figures["trim_early_ps"] == pytest.approx(16 * below * 1e12, abs=0.01)
+    assert figures["trim_late_ps"] == pytest.approx(15 * above * 1e12, abs=0.01)
+    assert figures["step_max_ps"] == pytest.approx(max(below, above) * 1e12, abs=0.01)
+    assert figures["step_min_ps"] == pytest.approx(min(below, above) * 1e12, abs=0.01)
+
+
+def test_trim_reach_turns_negative_for_a_reversed_trim(tmp_path):
+    write_waves(tmp_path / "w.dat", [40e-12 - 0.3e-12 * code for code in deck_codes()])
+    figures, _ = buf.trim_figures(buf.Waves(tmp_path / "w.dat", buf.SWING, VDD), VDD)
+    assert figures["trim_early_ps"] == pytest.approx(-4.8, abs=0.01)
+    assert figures["trim_late_ps"] == pytest.approx(-4.5, abs=0.01)
+    assert figures["step_max_ps"] == pytest.approx(-0.3, abs=0.01)
