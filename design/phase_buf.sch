@@ -6,7 +6,8 @@ S {}
 E {}
 T {Phase buffer} -120 -220 0 0 0.5 0.5 {}
 T {The first stage is AC-coupled and biased through RF1, so it switches at the mean of the ring swing whatever vring is
-(design review F4). A 5-bit switched load on the trimmed node sets the skew trim, 31 steps of 0.38 to 0.61 ps.
+(design review F4). A 5-bit switched load on the trimmed node sets the skew trim, 31 steps of 0.38 to 0.61 ps; from mid-scale it
+reaches at least 5.7 ps either way at ff_cold, 1.36 times the worst pre-trim error at 4 GHz (design review H3).
 Every local net carries cwire to vss.} -120 -160 0 0 0.25 0.25 {}
 C {ipin.sym} 0 150 0 0 {name=p1 lab=in}
 C {opin.sym} 2040 150 0 0 {name=p2 lab=out}
@@ -153,14 +154,13 @@ bit weight: 1, 2, 4, 8 and 16} 520 380 0 0 0.2 0.2 {}
 T {NNK: holds an unselected capacitor at vss so
 its node never floats. Fins follow the bit
 weight to keep the bits binary} 1010 380 0 0 0.2 0.2 {}
-T {NNC, NPC: gate capacitors, so the load grows at ff and
-shrinks at ss as the drive does; fixed capacitors scale the
-other way (cscale) and spread the step 2.4 times over the
-corners, gates 1.6 times. Fins set 16 codes from mid-scale
-to 1.36 times the worst pre-trim error at ff_cold (4.2 ps).
-n:p of 3:5 evens the rise and fall delays, so the duty moves
-under 0.6% over the codes. Fins per bit fitted from the
-switches' own load so the bits stay binary (buf bench sweep)} 1500 380 0 0 0.2 0.2 {}
+T {NNC, NPC: gate capacitors, which grow at ff and shrink
+at ss as the drive does, so the step spreads 1.6 times over
+the corners; fixed capacitors follow cscale the other way
+and spread it 2.4 times. n:p of 3:5 evens the rise and fall
+delays: the duty moves under 0.6% over the codes. Fins per
+bit fitted against the switches' own load so the bits stay
+binary (buf bench sweep)} 1500 380 0 0 0.2 0.2 {}
 N 470 500 1930 500 {lab=trimmed}
 C {lab_pin.sym} 470 500 0 0 {name=l6 lab=trimmed}
 
