@@ -6,8 +6,8 @@ S {}
 E {}
 T {Phase buffer} -120 -220 0 0 0.5 0.5 {}
 T {The first stage is AC-coupled and biased through RF1, so it switches at the mean of the ring swing whatever vring is
-(design review F4). A 5-bit switched load on the trimmed node sets the skew trim, 31 steps of 0.38 to 0.61 ps; from mid-scale it
-reaches at least 5.7 ps either way at ff_cold, 1.36 times the worst pre-trim error at 4 GHz (design review H3).
+(design review F4). A 5-bit switched load on the trimmed node sets the skew trim, 31 steps of 0.47 to 0.74 ps; from mid-scale it
+reaches at least 7.1 ps either way at ff_cold, 1.39 times the worst pre-trim error at 4 GHz (design review H3).
 Every local net carries cwire to vss.} -120 -160 0 0 0.25 0.25 {}
 C {ipin.sym} 0 150 0 0 {name=p1 lab=in}
 C {opin.sym} 2040 150 0 0 {name=p2 lab=out}
@@ -77,7 +77,7 @@ N 750 280 790 280 {lab=vss}
 N 790 280 790 350 {lab=vss}
 T {NP2, NN2: drive the trim node; with the
 switched load they set the trim step,
-0.46 ps at tt (buf bench)} 820 30 0 0 0.2 0.2 {}
+0.56 ps at tt (buf bench)} 820 30 0 0 0.2 0.2 {}
 N 750 150 1140 150 {lab=trimmed}
 C {lab_wire.sym} 1010 150 0 0 {name=l3 lab=trimmed}
 N 830 150 830 250 {lab=trimmed}
@@ -158,7 +158,7 @@ T {NNC, NPC: gate capacitors, which grow at ff and shrink
 at ss as the drive does, so the step spreads 1.6 times over
 the corners; fixed capacitors follow cscale the other way
 and spread it 2.4 times. n:p of 3:5 evens the rise and fall
-delays: the duty moves under 0.6% over the codes. Fins per
+delays: the duty moves under 0.7% over the codes. Fins per
 bit fitted against the switches' own load so the bits stay
 binary (buf bench sweep)} 1500 380 0 0 0.2 0.2 {}
 N 470 500 1930 500 {lab=trimmed}
@@ -181,12 +181,12 @@ C {lab_pin.sym} 540 680 0 1 {name=l12 lab=vss}
 N 540 650 775 650 {lab=load0}
 C {lab_wire.sym} 570 650 0 0 {name=l13 lab=load0}
 N 600 650 600 700 {lab=load0}
-C {nfet.sym} 620 700 0 0 {name=NNC0 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 620 700 0 0 {name=NNC0 model=nmos_lvt l=20n nfin=3}
 N 640 670 640 700 {lab=vss}
 N 640 700 640 730 {lab=vss}
 N 640 730 640 800 {lab=vss}
 N 680 650 680 700 {lab=load0}
-C {pfet.sym} 700 700 0 0 {name=NPC0 model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 700 700 0 0 {name=NPC0 model=pmos_lvt l=20n nfin=5}
 N 720 670 720 700 {lab=vdd}
 N 720 700 720 730 {lab=vdd}
 C {lab_pin.sym} 720 730 0 1 {name=l42 lab=vdd}
@@ -211,12 +211,12 @@ C {lab_pin.sym} 870 680 0 1 {name=l19 lab=vss}
 N 870 650 1105 650 {lab=load1}
 C {lab_wire.sym} 900 650 0 0 {name=l20 lab=load1}
 N 930 650 930 700 {lab=load1}
-C {nfet.sym} 950 700 0 0 {name=NNC1 model=nmos_lvt l=20n nfin=5}
+C {nfet.sym} 950 700 0 0 {name=NNC1 model=nmos_lvt l=20n nfin=7}
 N 970 670 970 700 {lab=vss}
 N 970 700 970 730 {lab=vss}
 N 970 730 970 800 {lab=vss}
 N 1010 650 1010 700 {lab=load1}
-C {pfet.sym} 1030 700 0 0 {name=NPC1 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 1030 700 0 0 {name=NPC1 model=pmos_lvt l=20n nfin=12}
 N 1050 670 1050 700 {lab=vdd}
 N 1050 700 1050 730 {lab=vdd}
 C {lab_pin.sym} 1050 730 0 1 {name=l43 lab=vdd}
@@ -241,12 +241,12 @@ C {lab_pin.sym} 1200 680 0 1 {name=l26 lab=vss}
 N 1200 650 1435 650 {lab=load2}
 C {lab_wire.sym} 1230 650 0 0 {name=l27 lab=load2}
 N 1260 650 1260 700 {lab=load2}
-C {nfet.sym} 1280 700 0 0 {name=NNC2 model=nmos_lvt l=20n nfin=11}
+C {nfet.sym} 1280 700 0 0 {name=NNC2 model=nmos_lvt l=20n nfin=15}
 N 1300 670 1300 700 {lab=vss}
 N 1300 700 1300 730 {lab=vss}
 N 1300 730 1300 800 {lab=vss}
 N 1340 650 1340 700 {lab=load2}
-C {pfet.sym} 1360 700 0 0 {name=NPC2 model=pmos_lvt l=20n nfin=19}
+C {pfet.sym} 1360 700 0 0 {name=NPC2 model=pmos_lvt l=20n nfin=26}
 N 1380 670 1380 700 {lab=vdd}
 N 1380 700 1380 730 {lab=vdd}
 C {lab_pin.sym} 1380 730 0 1 {name=l44 lab=vdd}
@@ -271,12 +271,12 @@ C {lab_pin.sym} 1530 680 0 1 {name=l33 lab=vss}
 N 1530 650 1765 650 {lab=load3}
 C {lab_wire.sym} 1560 650 0 0 {name=l34 lab=load3}
 N 1590 650 1590 700 {lab=load3}
-C {nfet.sym} 1610 700 0 0 {name=NNC3 model=nmos_lvt l=20n nfin=24}
+C {nfet.sym} 1610 700 0 0 {name=NNC3 model=nmos_lvt l=20n nfin=33}
 N 1630 670 1630 700 {lab=vss}
 N 1630 700 1630 730 {lab=vss}
 N 1630 730 1630 800 {lab=vss}
 N 1670 650 1670 700 {lab=load3}
-C {pfet.sym} 1690 700 0 0 {name=NPC3 model=pmos_lvt l=20n nfin=41}
+C {pfet.sym} 1690 700 0 0 {name=NPC3 model=pmos_lvt l=20n nfin=54}
 N 1710 670 1710 700 {lab=vdd}
 N 1710 700 1710 730 {lab=vdd}
 C {lab_pin.sym} 1710 730 0 1 {name=l45 lab=vdd}
@@ -301,12 +301,12 @@ C {lab_pin.sym} 1860 680 0 1 {name=l40 lab=vss}
 N 1860 650 2095 650 {lab=load4}
 C {lab_wire.sym} 1890 650 0 0 {name=l41 lab=load4}
 N 1920 650 1920 700 {lab=load4}
-C {nfet.sym} 1940 700 0 0 {name=NNC4 model=nmos_lvt l=20n nfin=52}
+C {nfet.sym} 1940 700 0 0 {name=NNC4 model=nmos_lvt l=20n nfin=69}
 N 1960 670 1960 700 {lab=vss}
 N 1960 700 1960 730 {lab=vss}
 N 1960 730 1960 800 {lab=vss}
 N 2000 650 2000 700 {lab=load4}
-C {pfet.sym} 2020 700 0 0 {name=NPC4 model=pmos_lvt l=20n nfin=88}
+C {pfet.sym} 2020 700 0 0 {name=NPC4 model=pmos_lvt l=20n nfin=116}
 N 2040 670 2040 700 {lab=vdd}
 N 2040 700 2040 730 {lab=vdd}
 C {lab_pin.sym} 2040 730 0 1 {name=l46 lab=vdd}
