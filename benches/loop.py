@@ -30,6 +30,11 @@ SAVES = ["v(ref)", "v(fb)", "v(i)", "v(vctrl)"]
 SCAN_SETTLE, SCAN_HOLD = 1.5e-9, 2.0e-9
 SCAN_GUESS = 0.25
 SCAN_SLOPE = 0.7
+# the refinement's first pass only centres the second, so its windows are the scan's
+REFINE = ((0.02, SCAN_HOLD), (0.004, 4.7e-9))
+# the probe reads the divider's first edge after 2 ns, within one divider period of the tuned ring
+PROBE_SKIP = 2e-9
+PROBE_PERIODS = 1.25
 
 
 def includes(env):
@@ -107,26 +112,24 @@ def frequencies(wave, vdd, windows):
                      for a, b in windows])
 
 
-def scan(env, folder, vdd):
-    """Every band's frequency with vctrl held at vpreset, as band search sees them."""
-    bands = range(8)
+def scan(env, folder, vdd, band):
+    """One band's frequency with vctrl held at vpreset, as band search sees it."""
     extra = "\n".join(["Rref ref 0 1k", "Ven_cp en_cp 0 0", f"Vpreset preset 0 {vdd}",
-                       f".ic v(vctrl)={SCAN_GUESS} v(xloop.xlpf.zero)={SCAN_GUESS}"] +
-                      [stepped(f"b{bit}", f"b{bit}", [vdd * (band >> bit & 1) for band in bands],
-                               SCAN_SETTLE, SCAN_HOLD) for bit in range(3)])
-    stop = SCAN_SETTLE + len(bands) * SCAN_HOLD
-    wave = simulate("band_scan", core(vdd, extra), stop, folder, includes(env), SAVES + ["v(xloop.vpreset)"])
-    windows = plateaus(SCAN_SETTLE, SCAN_HOLD, len(bands))
-    found = frequencies(wave, vdd, windows)
+                       f".ic v(vctrl)={SCAN_GUESS} v(xloop.xlpf.zero)={SCAN_GUESS}", band_bits(vdd, band)])
+    stop = SCAN_SETTLE + SCAN_HOLD
+    wave = simulate(f"band_scan_{band}", core(vdd, extra), stop, folder, includes(env),
+                    SAVES + ["v(xloop.vpreset)"])
+    window = plateaus(SCAN_SETTLE, SCAN_HOLD, 1)
+    found = frequencies(wave, vdd, window)[0]
 
-    # C1 holds vctrl near the guess through R1, so move each reading to vpreset at 0.7 of f a volt
-    inside = [(wave["time"] >= a) & (wave["time"] <= b) for a, b in windows]
-    vctrl = np.array([np.mean(wave["vctrl"][mask]) for mask in inside])
-    vpreset = float(np.mean([np.mean(wave["vpreset"][mask]) for mask in inside]))
+    # C1 holds vctrl near the guess through R1, so move the reading to vpreset at 0.7 of f a volt
+    a, b = window[0]
+    inside = (wave["time"] >= a) & (wave["time"] <= b)
+    vctrl = float(np.mean(wave["vctrl"][inside]))
+    vpreset = float(np.mean(wave["vpreset"][inside]))
     found = found * (1 + SCAN_SLOPE * (vpreset - vctrl))
-    for band, freq, level in zip(bands, found, vctrl):
-        print(f"loop: band {band} at vpreset {vpreset:.4f} V runs at {freq / 1e9:.5f} GHz "
-              f"(read at {level:.4f} V)", file=sys.stderr)
+    print(f"loop: band {band} at vpreset {vpreset:.4f} V runs at {found / 1e9:.5f} GHz "
+          f"(read at {vctrl:.4f} V)", file=sys.stderr)
     return found, vpreset
 
 
@@ -147,17 +150,25 @@ def open_loop(env, folder, name, vdd, band, levels, settle, hold):
 
 def tune(env, folder, vdd):
     """Band as band search picks it, and the control voltage for the target, from open-loop runs."""
-    found, vpreset = scan(env, folder, vdd)
-    below = [band for band, freq in enumerate(found) if freq <= SEARCH_LIMIT]
-    if not below:
-        raise sim.SimError(f"no band runs at or under {SEARCH_LIMIT / 1e9:.4f} GHz at vpreset {vpreset:.4f} V")
-    band = below[0]
+    levels = {}
 
-    # refine on narrow steps about the root, over windows of 20 periods
+    def read(band):
+        found, levels[band] = scan(env, folder, vdd, band)
+        return found
+
+    try:
+        band, found = loop.band_search(read, SEARCH_LIMIT)
+    except ValueError as error:
+        raise sim.SimError(str(error)) from error
+    vpreset = float(np.mean(list(levels.values())))
+    print(f"loop: band search read bands {sorted(found)}, vpreset {min(levels.values()):.4f} to "
+          f"{max(levels.values()):.4f} V", file=sys.stderr)
+
+    # refine on narrow steps about the root
     vctrl = vpreset + (TARGET - found[band]) / (0.7 * found[band])
-    for step in (0.02, 0.004):
+    for step, hold in REFINE:
         near = np.array([vctrl - step, vctrl + step])
-        local = open_loop(env, folder, f"tune_{step * 1e3:.0f}mv", vdd, band, near, 1.5e-9, 4.7e-9)
+        local = open_loop(env, folder, f"tune_{step * 1e3:.0f}mv", vdd, band, near, 1.5e-9, hold)
         slope = (local[1] - local[0]) / (2 * step)
         vctrl = float(near.mean() + (TARGET - local.mean()) / slope)
     return band, vctrl, slope, vpreset, found[band]
@@ -198,13 +209,13 @@ def closed_loop(env, folder, vdd, band, vctrl, length):
     static = "\n".join(["Vpreset preset 0 0", band_bits(vdd, band)])
 
     # the first divider edge of the free-running ring, and the reference's latency
-    probe, trial = 8e-9, 1e-9
+    probe, trial = PROBE_SKIP + PROBE_PERIODS * N / TARGET, 1e-9
     extra = "\n".join([reference(vdd, trial), "Ven_cp en_cp 0 0", static, preset(vctrl)])
     wave = simulate("first_edge", core(vdd, extra), probe, folder, includes(env))
     edges = measure.edges(wave["time"], wave["fb"], vdd / 2)
-    edges = edges[edges > 2e-9]
+    edges = edges[edges > PROBE_SKIP]
     if not len(edges):
-        raise sim.SimError("the divider gave no edge from 2 to 8 ns")
+        raise sim.SimError(f"the divider gave no edge from {PROBE_SKIP * 1e9:g} to {probe * 1e9:.2f} ns")
     latency = measure.edges(wave["time"], wave["ref"], vdd / 2)[0] - trial
 
     # place the reference 1/8 of a period after that edge
@@ -236,6 +247,7 @@ def main():
     tuned = sim.cpu_seconds()
 
     enable, wave = closed_loop(env, folder, vdd, band, vctrl, length)
+    locked = sim.cpu_seconds()
     ref_edges = measure.edges(wave["time"], wave["ref"], vdd / 2)
     fb_edges = measure.edges(wave["time"], wave["fb"], vdd / 2)
     ref_edges = ref_edges[ref_edges > enable]
@@ -261,7 +273,8 @@ def main():
     sim.figure("count_ok", int(len(counts) >= SETTLED_CYCLES - 1 and all(count == N for count in counts)))
 
     # the model from the same preset and step, fitted at this corner
-    fit = model.fit_corner(env, FREF)
+    # the model's band and filter alone: its supply and temperature stay at the corner's
+    fit = model.fit_corner(env, FREF, bands=[band], drift=False)
     model_edges, model_offsets = model.step_response(fit, band, vctrl, FREF, folder, cycles=len(offsets) + 2,
                                                      header=env["header"])
     if model_offsets.size < offsets.size:
@@ -278,6 +291,8 @@ def main():
     sim.figure("kvco_ghz_per_v", slope / 1e9)
     sim.figure("run_ns", (wave["time"][-1] - enable) * 1e9)
     sim.figure("cpu_tune_s", tuned - start)
+    sim.figure("cpu_lock_s", locked - tuned)
+    sim.figure("cpu_model_s", sim.cpu_seconds() - locked)
     sim.figure("cpu_s", sim.cpu_seconds() - start)
 
 

@@ -81,3 +81,32 @@ def settle_time(time, offset, tolerance):
     if outside.size and outside[-1] == time.size - 1:
         raise ValueError(f"the offset is still outside {tolerance:.3g} at the end")
     return float(time[outside[-1] + 1]) if outside.size else float(time[0])
+
+
+def band_search(read, limit, bands=8):
+    """The fastest band (lowest code) whose frequency is at most limit, by bisection as the
+    controller's band search takes it: band 3 first, band 7 read only to check that it qualifies.
+
+    read(band) gives a band's frequency; returns the band and {band: frequency} of those read.
+    """
+    limit = _number("limit", limit)
+    if bands < 2 or bands & (bands - 1):
+        raise ValueError(f"the band count {bands} is not a power of two")
+    low, high, tried, found = 0, bands - 1, False, {}
+
+    def reading(band):
+        value = _number(f"band {band}'s frequency", read(band))
+        if value <= 0:
+            raise ValueError(f"band {band} reads {value:.4g} Hz")
+        found[band] = value
+        return value
+
+    while low < high:
+        band = (low + high) // 2
+        if reading(band) <= limit:
+            high, tried = band, True
+        else:
+            low = band + 1
+    if not tried and reading(high) > limit:
+        raise ValueError(f"no band runs at or under {limit:.6g} Hz: band {high} reads {found[high]:.6g} Hz")
+    return high, found

@@ -92,8 +92,13 @@ class Fit:
     fit_error: float = 0.0           # worst |f_fit / f - 1| over the points
     extra: dict = field(default_factory=dict)
 
+    def coefficients(self, band):
+        if self.bands[band] is None:
+            raise ValueError(f"band {band} was not fitted")
+        return self.bands[band]
+
     def frequency(self, band, vctrl, vdd=None, temp=None):
-        f0, f1, f2 = self.bands[band]
+        f0, f1, f2 = self.coefficients(band)
         dv = np.asarray(vctrl, dtype=float) - self.vmid
         freq = f0 + f1 * dv + f2 * dv * dv
         if vdd is not None:
@@ -103,7 +108,7 @@ class Fit:
         return freq
 
     def kvco(self, band, vctrl):
-        _, f1, f2 = self.bands[band]
+        _, f1, f2 = self.coefficients(band)
         return f1 + 2 * f2 * (vctrl - self.vmid)
 
     @property
@@ -114,7 +119,9 @@ class Fit:
         """Global .param values for model/pll.spice."""
         values = {"vmid": self.vmid, "kpush": self.kpush, "ktemp": self.ktemp, "icp_a": self.icp,
                   "r1": self.r1, "c1": self.c1, "c2": self.c2, "tau_ld": LD_WINDOW}
-        for band, (f0, f1, f2) in enumerate(self.bands):
+        # a band not fitted runs at zero, and the model never selects it
+        for band, coefficients in enumerate(self.bands):
+            f0, f1, f2 = coefficients or (0.0, 0.0, 0.0)
             values.update({f"f0_{band}": f0, f"f1_{band}": f1, f"f2_{band}": f2})
         return values
 
@@ -311,7 +318,7 @@ def run_model(name, fit, folder, stop, body, columns, header=None, osdi=None, un
 
 def anchored(fit, band, vctrl, target):
     """A copy of fit whose band runs at target at vctrl, its slope and curvature kept."""
-    f0, f1, f2 = fit.bands[band]
+    f0, f1, f2 = fit.coefficients(band)
     bands = list(fit.bands)
     bands[band] = (f0 + target - float(fit.frequency(band, vctrl)), f1, f2)
     return replace(fit, bands=bands)
@@ -573,20 +580,28 @@ def pump_and_bias(env):
             "mismatch": float(np.max(np.abs(iup - idn) / ((iup + idn) / 2)))}
 
 
-def fit_corner(env, fref=312.5e6):
+def fit_corner(env, fref=312.5e6, bands=None, drift=True):
     """The model's parameters from transistor runs of the blocks at this corner; the pushing and
-    temperature runs sit at the lock point for fref."""
+    temperature runs sit at the lock point for fref.
+
+    bands names the bands to fit (all by default); drift=False leaves out the pushing and
+    temperature runs, and kpush and ktemp stay zero, for a caller that holds vdd and temp.
+    """
     vdd, temp = float(env["vdd"]), float(env["temp"])
     low, high = WINDOW_LOW, vdd - WINDOW_HEADROOM
     levels = list(np.linspace(low, high, OSC_POINTS))
     vmid = (low + high) / 2
+    chosen = sorted(set(range(BANDS) if bands is None else bands))
+    if not chosen or any(band not in range(BANDS) for band in chosen):
+        raise ValueError(f"bands {bands} are not a choice of 0 to {BANDS - 1}")
+    if drift and len(chosen) < BANDS:
+        raise ValueError("the drift runs sit on the band that the search picks, so they need every band")
 
-    # every band at four control voltages
-    found = oscillator_runs(env, [(band, vdd, temp) for band in range(BANDS)], "bands", levels)
-    bands, worst = [], 0.0
-    for band, freq in enumerate(found):
-        coefficients, error = fit_band(levels, freq, vmid)
-        bands.append(coefficients)
+    # each band at four control voltages
+    found = oscillator_runs(env, [(band, vdd, temp) for band in chosen], "bands", levels)
+    coefficients, worst = [None] * BANDS, 0.0
+    for band, freq in zip(chosen, found):
+        coefficients[band], error = fit_band(levels, freq, vmid)
         worst = max(worst, error)
         log(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in freq) + f" GHz, fit error {error * 100:.3f}%")
 
@@ -595,8 +610,11 @@ def fit_corner(env, fref=312.5e6):
     log(f"pump {pump['iup_mid'] * 1e6:.2f} uA up, {pump['idn_mid'] * 1e6:.2f} uA down, "
         f"vpreset {pump['vpreset']:.4f} V")
     values = filter_values(Path(env["netlist"]).read_text())
-    fit = Fit(vdd=vdd, temp=temp, vmid=vmid, bands=bands, icp=pump["icp"], vpreset=pump["vpreset"],
+    fit = Fit(vdd=vdd, temp=temp, vmid=vmid, bands=coefficients, icp=pump["icp"], vpreset=pump["vpreset"],
               rscale=sim.param("rscale"), cscale=sim.param("cscale"), fit_error=worst, **values)
+    if not drift:
+        fit.extra = {"pump_mismatch": pump["mismatch"]}
+        return fit
 
     # pushing and temperature at the lock point for fref
     target = N * fref

@@ -64,3 +64,51 @@ def test_phase_step_refuses_bad_values():
         loop.phase_step(0, 8e3, 6e-12, 0.3e-12, 3.9e9, 16, 312.5e6, 400e-12, 300e-9)
     with pytest.raises(ValueError):
         loop.phase_step(30e-6, 8e3, 6e-12, 0.3e-12, float("nan"), 16, 312.5e6, 400e-12, 300e-9)
+
+
+# band search by bisection
+
+BANDS = [5.6e9, 5.3e9, 5.0e9, 4.7e9, 4.4e9, 4.1e9, 3.8e9, 3.5e9]
+
+
+def reader(table):
+    order = []
+
+    def read(band):
+        order.append(band)
+        return table[band]
+    return read, order
+
+
+def test_band_search_takes_the_fastest_band_under_the_limit():
+    for limit, expected in ((4.96e9, 3), (5.31e9, 1), (6e9, 0), (3.6e9, 7), (4.75e9, 3), (4.65e9, 4)):
+        read, order = reader(BANDS)
+        band, found = loop.band_search(read, limit)
+        assert band == expected
+        assert order[0] == 3
+        assert len(order) <= 4
+        assert found == {k: BANDS[k] for k in order}
+
+
+def test_band_search_reads_band_seven_only_when_it_must():
+    read, order = reader(BANDS)
+    assert loop.band_search(read, 3.9e9)[0] == 6
+    assert order == [3, 5, 6]
+    read, order = reader(BANDS)
+    assert loop.band_search(read, 3.7e9)[0] == 7
+    assert order == [3, 5, 6, 7]
+
+
+def test_band_search_fails_where_no_band_is_slow_enough():
+    read, _ = reader(BANDS)
+    with pytest.raises(ValueError, match="no band"):
+        loop.band_search(read, 3.4e9)
+
+
+def test_band_search_refuses_a_garbled_reading():
+    with pytest.raises(ValueError):
+        loop.band_search(lambda band: float("nan"), 5e9)
+    with pytest.raises(ValueError):
+        loop.band_search(lambda band: -1.0, 5e9)
+    with pytest.raises(ValueError):
+        loop.band_search(lambda band: 5e9, 5e9, bands=6)

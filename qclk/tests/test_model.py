@@ -250,6 +250,40 @@ def test_anchored_band_runs_at_the_target_and_keeps_its_slope():
     assert moved.bands[2] == fit.bands[2]
 
 
+def one_band_fit(band=3):
+    """straight_fit with only one band fitted, as the loop bench fits it."""
+    fit = straight_fit()
+    return model.Fit(**{**fit.__dict__, "bands": [fit.bands[k] if k == band else None for k in range(8)]})
+
+
+def test_a_band_not_fitted_is_refused_and_written_as_zero():
+    fit = one_band_fit(3)
+    assert fit.frequency(3, 0.35) / 1e9 == pytest.approx(5.0)
+    with pytest.raises(ValueError, match="band 2 was not fitted"):
+        fit.frequency(2, 0.35)
+    with pytest.raises(ValueError, match="band 4 was not fitted"):
+        fit.kvco(4, 0.35)
+    params = fit.params()
+    assert params["f0_3"] == pytest.approx(5.0e9)
+    assert params["f1_3"] == pytest.approx(3e9)
+    assert params["f0_2"] == 0 and params["f1_7"] == 0 and params["f2_0"] == 0
+
+
+def test_anchoring_a_band_not_fitted_fails():
+    fit = one_band_fit(3)
+    assert model.anchored(fit, 3, 0.30, 5.0e9).frequency(3, 0.30) / 1e9 == pytest.approx(5.0)
+    with pytest.raises(ValueError, match="not fitted"):
+        model.anchored(fit, 5, 0.30, 5.0e9)
+
+
+def test_fit_corner_refuses_a_bad_choice_of_bands_before_any_run(tmp_path):
+    env = {"vdd": "0.7", "temp": "25", "dir": str(tmp_path)}
+    for bands, drift in (([8], False), ([], False), ([-1], False), ([3], True)):
+        with pytest.raises(ValueError):
+            model.fit_corner(env, bands=bands, drift=drift)
+    assert not list(tmp_path.iterdir())
+
+
 def test_osdi_preloaded_reads_the_start_up_file(tmp_path, monkeypatch):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     assert not model.osdi_preloaded()
