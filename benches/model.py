@@ -17,7 +17,7 @@ RAMP_FIRST = 0.8e-6
 RAMP_SECOND = 1.6e-6
 RAMP_HOLD = 0.2e-6
 SWEEP_STOP = 2.6e-6
-COLUMNS = ["v(lock)", "v(vctrl)", "v(vdd)", "v(b0)", "v(b1)", "v(b2)", "v(cp_en)"]
+COLUMNS = ["v(lock)", "v(vctrl)", "v(vdd)", "v(b0)", "v(b1)", "v(b2)"]
 
 
 def controls(fit, fref, ramp):

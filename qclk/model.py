@@ -308,9 +308,11 @@ def run_model(name, fit, folder, stop, body, columns, header=None, osdi=None, un
     for path in OSDI:
         if not (ROOT / path).exists():
             raise sim.SimError(f"{ROOT / path} is missing: run make first")
+    # keep only what is written and what the stop condition reads
+    saved = list(dict.fromkeys(list(columns) + re.findall(r"v\([^()]*\)", until or "")))
     deck = "\n".join(header_lines(fit) + [
         f".param rscale={fit.rscale:.6g} cscale={fit.cscale:.6g} vdd={fit.vdd:.6g}",
-        body, control_block(stop, 1e-11, f"{name}.dat", columns, osdi, until)])
+        body, f".save {' '.join(saved)}", control_block(stop, 1e-11, f"{name}.dat", columns, osdi, until)])
     includes = (header,) if header else ()
     sim.run(name, deck, folder, 0.0 if until else stop, includes)
     return sim.read_wrdata(folder / f"{name}.dat", columns)

@@ -322,3 +322,21 @@ def test_run_settled_raises_other_errors_at_once(tmp_path, monkeypatch):
     monkeypatch.setattr(sim, "run", fake_run)
     with pytest.raises(sim.SimError, match="unknown subckt"):
         model.run_settled("bands", model.OSC_OPTIONS, tmp_path, 1.0, (), "bands_*.txt")
+
+
+def test_run_model_saves_only_its_columns_and_its_stop_condition(tmp_path, monkeypatch):
+    decks = []
+
+    def capture(name, body, folder, stop, includes=()):
+        decks.append(body)
+        raise sim.SimError("stopped by the test")
+
+    monkeypatch.setattr(sim, "run", capture)
+    with pytest.raises(sim.SimError, match="stopped by the test"):
+        model.run_model("case", straight_fit(), tmp_path, 1e-9, "* body", ["v(vctrl)", "v(b0)"],
+                        until="v(lock) > 0.5")
+    saves = [line for line in decks[0].splitlines() if line.startswith(".save")]
+    assert saves == [".save v(vctrl) v(b0) v(lock)"]
+    with pytest.raises(sim.SimError):
+        model.run_model("case", straight_fit(), tmp_path, 1e-9, "* body", ["v(vctrl)"])
+    assert [line for line in decks[1].splitlines() if line.startswith(".save")] == [".save v(vctrl)"]
