@@ -85,7 +85,9 @@ Cload_p270 out_p270 0 20f
 * Sparse, not KLU: under KLU the first band's operating point fails (gmin and
 * source stepping both, singular at device thermal nodes in the bias block and
 * its enable buffer), where Sparse converges by gmin stepping. abstol is
-* 100 pA from the project's [spice] options. Steps: 2.5 ps, 100 ps on the ramp.
+* 100 pA from the project's [spice] options. Steps: the frequency runs at 52
+* a cycle of the fastest the ring can run there (the post checks 50), start-up
+* at 2.5 ps, 100 ps on the ramp.
 * rshunt: 1 TOhm from every node to ground, 0.7 pA at vdd, under a
 * thousandth of the smallest leakage here; without it the operating point of
 * band 2 at vdd - 0.2 V failed (gmin and source stepping) once the redrawn
@@ -116,6 +118,10 @@ let vpre = 0
 let best = -1
 let vbest = 0
 let slow = 0
+* frequency-only runs: 52 steps a cycle of the fastest the ring can run there
+let per_cycle = 52
+let tstep = 2.5e-12
+let prev = 0
 
 * bands: each at both ends of the window
 foreach band 0 1 2 3 4 5 6 7
@@ -124,13 +130,22 @@ foreach band 0 1 2 3 4 5 6 7
   let b2 = floor($band/4)
   foreach side 0 1
     let vc = vlow*(1 - $side) + vhigh*$side
+    * band 0 is the fastest, at 2.5 ps; each other band at the step of the band above it
+    let tstep = 2.5e-12
+    if $band gt 0
+      let prev = $band - 1
+      let tstep = 1/(per_cycle*flow[prev])
+      if $side eq 1
+        let tstep = 1/(per_cycle*fhigh[prev])
+      end
+    end
     alterparam b0=$&b0
     alterparam b1=$&b1
     alterparam b2=$&b2
     alterparam vc=$&vc
     alterparam vsup=$&vnom
     reset
-    tran 2.5p 2.4n 0 2.5p
+    tran $&tstep 2.4n 0 $&tstep
     wrdata bands_{$band}_{$side}.txt v(p0) v(p180) v(p90) v(xvco.vring) i(vring_sup) i(vicp) i(vivco) v(vpreset)
     * frequency from the rising crossings of p0 - p180 after 0.7 ns
     let n = length(time)
@@ -153,7 +168,7 @@ foreach band 0 1 2 3 4 5 6 7
       let fhigh[$band] = f
     end
     let tend = time[n-1]
-    echo "band $band at vctrl $&vc V: $&f Hz, run to $&tend s"
+    echo "band $band at vctrl $&vc V: $&f Hz, run to $&tend s at a $&tstep s step"
   end
 end
 
@@ -191,6 +206,8 @@ if best ge 0
   let b0 = best - 2*floor(best/2)
   let b1 = floor(best/2) - 2*floor(best/4)
   let b2 = floor(best/4)
+  * 5 GHz, and 1% over for the supply step
+  let tstep = 1/(per_cycle*5.05e9)
   foreach dv 0 0.01 -0.01
     let vs = vnom + $dv
     alterparam b0=$&b0
@@ -199,7 +216,7 @@ if best ge 0
     alterparam vc=$&vbest
     alterparam vsup=$&vs
     reset
-    tran 2.5p 2.4n 0 2.5p
+    tran $&tstep 2.4n 0 $&tstep
     wrdata push_{$dv}.txt v(p0) v(p180) v(p90) v(xvco.vring) i(vring_sup) i(vicp) i(vivco) v(vpreset)
     let tend = time[length(time)-1]
     echo "push at vdd $&vs V: run to $&tend s"
@@ -221,6 +238,8 @@ if vpre ge vlow and vpre le vhigh
   let b0 = slow - 2*floor(slow/2)
   let b1 = floor(slow/2) - 2*floor(slow/4)
   let b2 = floor(slow/4)
+  * the band's own top, which is faster than vpreset gives it, supply and temperature steps included
+  let tstep = 1/(per_cycle*fhigh[slow])
   foreach dv 0 0.01 -0.01
     let vs = vnom + $dv
     alterparam b0=$&b0
@@ -229,7 +248,7 @@ if vpre ge vlow and vpre le vhigh
     alterparam vc=$&vpre
     alterparam vsup=$&vs
     reset
-    tran 2.5p 2.4n 0 2.5p
+    tran $&tstep 2.4n 0 $&tstep
     wrdata preset_vdd_{$dv}.txt v(p0) v(p180) v(p90) v(xvco.vring) i(vring_sup) i(vicp) i(vivco) v(vpreset)
     let tend = time[length(time)-1]
     echo "preset at vdd $&vs V: run to $&tend s"
@@ -240,7 +259,7 @@ if vpre ge vlow and vpre le vhigh
     reset
     * reset restores the corner's temperature, so the step follows it
     option temp=$&tc
-    tran 2.5p 2.4n 0 2.5p
+    tran $&tstep 2.4n 0 $&tstep
     wrdata preset_temp_{$dt}.txt v(p0) v(p180) v(p90) v(xvco.vring) i(vring_sup) i(vicp) i(vivco) v(vpreset)
     let tend = time[length(time)-1]
     echo "preset at $&tc C: run to $&tend s"

@@ -380,6 +380,10 @@ def step_response(fit, band, vctrl, fref, folder, cycles=40, sign=+1, header=Non
 # fitting runs on the transistor blocks at the corner
 
 OSC_STEP = 2.5e-12
+# frequency-only runs: 52 steps a cycle of the fastest the ring can run there, 50 checked
+STEPS_A_CYCLE = 52
+STEPS_CHECKED = 50
+DRIFT_HEADROOM = 1.05
 OSC_SETTLE = 0.6e-9
 OSC_HOLD = 1.6e-9
 OSC_SKIP = 0.45e-9
@@ -485,6 +489,9 @@ def crossing_frequency(time, volts):
     periods = same.size - 1
     if periods < 1:
         raise ValueError("no whole period in the window")
+    points = np.count_nonzero((time >= same[0]) & (time < same[-1]))
+    if points < STEPS_CHECKED * periods:
+        raise ValueError(f"{points / periods:.1f} time points a cycle, under the {STEPS_CHECKED} of a frequency reading")
     # count every crossing between the two ends, as half periods, for a check
     halves = np.count_nonzero((other > same[0]) & (other < same[-1])) + periods
     if halves != 2 * periods:
@@ -501,7 +508,7 @@ def plateau_frequencies(time, diff, count):
     return np.array(found)
 
 
-def oscillator_runs(env, cases, name, levels):
+def oscillator_runs(env, cases, name, levels, step=OSC_STEP):
     """One transient a case (band, vsup, temp) in one ngspice process, vctrl stepped over levels."""
     folder = Path(env["dir"])
     stop = OSC_SETTLE + len(levels) * OSC_HOLD
@@ -511,7 +518,7 @@ def oscillator_runs(env, cases, name, levels):
         # the temperature goes after reset, which restores the deck's own
         control += [f"alterparam b0={b[0]}", f"alterparam b1={b[1]}", f"alterparam b2={b[2]}",
                     f"alterparam vsup={vsup:.6g}", "reset", f"option temp={temp:.6g}",
-                    f"tran {OSC_STEP} {stop} 0 {OSC_STEP}", f"wrdata {name}_{k}.txt v(p0) v(p180)"]
+                    f"tran {step:.4g} {stop} 0 {step:.4g}", f"wrdata {name}_{k}.txt v(p0) v(p180)"]
     control += [sim.MARK_END, ".endc"]
     body = "\n".join([OSC_OPTIONS, f".param b0=0 b1=0 b2=0 vsup={float(env['vdd']):.6g}",
                       oscillator_bench("{vsup}"), plateau_source(levels),
@@ -599,10 +606,13 @@ def fit_corner(env, fref=312.5e6, bands=None, drift=True):
     if drift and len(chosen) < BANDS:
         raise ValueError("the drift runs sit on the band that the search picks, so they need every band")
 
-    # each band at four control voltages
-    found = oscillator_runs(env, [(band, vdd, temp) for band in chosen], "bands", levels)
-    coefficients, worst = [None] * BANDS, 0.0
-    for band, freq in zip(chosen, found):
+    # each band at four control voltages, one run a band: band 0, the fastest, at 2.5 ps and
+    # each other one at the step of the band above it where that was run
+    coefficients, worst, found = [None] * BANDS, 0.0, {}
+    for band in chosen:
+        above = found.get(band - 1)
+        step = 1 / (STEPS_A_CYCLE * float(np.max(above))) if above is not None else OSC_STEP
+        found[band] = freq = oscillator_runs(env, [(band, vdd, temp)], f"bands_{band}", levels, step)[0]
         coefficients[band], error = fit_band(levels, freq, vmid)
         worst = max(worst, error)
         log(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in freq) + f" GHz, fit error {error * 100:.3f}%")
@@ -625,7 +635,9 @@ def fit_corner(env, fref=312.5e6, bands=None, drift=True):
     vctrl = point[0] if point else vmid
     cases = [(band, SUPPLY_RANGE[0], temp), (band, SUPPLY_RANGE[1], temp),
              (band, vdd, TEMP_RANGE[0]), (band, vdd, TEMP_RANGE[1])]
-    edges = [freq[0] for freq in oscillator_runs(env, cases, "drift", [vctrl])]
+    # the fitted band there, and 5% over it for the supply and temperature steps
+    step = 1 / (STEPS_A_CYCLE * DRIFT_HEADROOM * float(fit.frequency(band, vctrl)))
+    edges = [freq[0] for freq in oscillator_runs(env, cases, "drift", [vctrl], step)]
     fit.kpush = float((edges[1] - edges[0]) / (SUPPLY_RANGE[1] - SUPPLY_RANGE[0]))
     fit.ktemp = float((edges[3] - edges[2]) / (TEMP_RANGE[1] - TEMP_RANGE[0]))
     fit.extra = {"drift_band": band, "drift_vctrl": vctrl, "pump_mismatch": pump["mismatch"]}

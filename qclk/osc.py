@@ -36,6 +36,8 @@ COLUMNS = ["v(p0)", "v(p180)", "v(p90)", "v(xvco.vring)", "i(Vring_sup)", "i(Vic
 POWER_UP = ["v(xbias.ng)", "i(Vicp)", "v(vpreset)"]
 # a case's vctrl as the deck passed it (six digits) against the one measured here
 CASE_TOLERANCE = 1e-6
+# the fewest time points a cycle for a frequency reading
+STEPS_A_CYCLE = 50
 
 
 def note(text):
@@ -57,6 +59,10 @@ def frequency(data, label):
     edges = measure.edges(data["time"][late], diff[late], 0.0)
     if len(edges) < 3 or np.ptp(diff[late]) < 0.1:
         raise sim.SimError(f"{label}: the ring does not oscillate")
+    points = np.count_nonzero((data["time"] >= edges[0]) & (data["time"] < edges[-1]))
+    if points < STEPS_A_CYCLE * (len(edges) - 1):
+        raise sim.SimError(f"{label}: {points / (len(edges) - 1):.1f} time points a cycle, "
+                           f"under the {STEPS_A_CYCLE} of a frequency reading")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 

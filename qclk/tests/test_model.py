@@ -340,3 +340,15 @@ def test_run_model_saves_only_its_columns_and_its_stop_condition(tmp_path, monke
     with pytest.raises(sim.SimError):
         model.run_model("case", straight_fit(), tmp_path, 1e-9, "* body", ["v(vctrl)"])
     assert [line for line in decks[1].splitlines() if line.startswith(".save")] == [".save v(vctrl)"]
+
+
+def test_crossing_frequency_needs_fifty_steps_a_cycle():
+    # 5 GHz over 1.2 ns: 52.6 points a cycle at 3.8 ps, 40 at 5 ps
+    for step, enough in ((3.8e-12, True), (5e-12, False)):
+        time = np.arange(0, 1.2e-9, step)
+        volts = np.sin(2 * np.pi * 5e9 * time + 0.3)
+        if enough:
+            assert model.crossing_frequency(time, volts) / 1e9 == pytest.approx(5.0, rel=2e-3)
+        else:
+            with pytest.raises(ValueError, match="time points a cycle"):
+                model.crossing_frequency(time, volts)

@@ -77,6 +77,17 @@ def test_frequency_counts_rising_crossings_after_the_settling_time():
     assert osc.frequency(data, "test") == pytest.approx(4.3e9, rel=1e-5)
 
 
+def test_frequency_needs_fifty_steps_a_cycle():
+    # 4.3 GHz: 51.7 points a cycle at 4.5 ps, 46.5 at 5 ps
+    time, columns = waves(4.3e9, step=4.5e-12)
+    data = dict(zip(["time"] + osc.COLUMNS, [time] + columns))
+    assert osc.frequency(data, "test") == pytest.approx(4.3e9, rel=1e-5)
+    time, columns = waves(4.3e9, step=5e-12)
+    data = dict(zip(["time"] + osc.COLUMNS, [time] + columns))
+    with pytest.raises(sim.SimError, match="time points a cycle"):
+        osc.frequency(data, "test")
+
+
 def test_frequency_refuses_a_ring_that_does_not_run():
     time, columns = waves(4.3e9, start=osc.STOP)
     data = dict(zip(["time"] + osc.COLUMNS, [time] + columns))
