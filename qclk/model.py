@@ -92,8 +92,13 @@ class Fit:
     fit_error: float = 0.0           # worst |f_fit / f - 1| over the points
     extra: dict = field(default_factory=dict)
 
+    def coefficients(self, band):
+        if self.bands[band] is None:
+            raise ValueError(f"band {band} was not fitted")
+        return self.bands[band]
+
     def frequency(self, band, vctrl, vdd=None, temp=None):
-        f0, f1, f2 = self.bands[band]
+        f0, f1, f2 = self.coefficients(band)
         dv = np.asarray(vctrl, dtype=float) - self.vmid
         freq = f0 + f1 * dv + f2 * dv * dv
         if vdd is not None:
@@ -103,7 +108,7 @@ class Fit:
         return freq
 
     def kvco(self, band, vctrl):
-        _, f1, f2 = self.bands[band]
+        _, f1, f2 = self.coefficients(band)
         return f1 + 2 * f2 * (vctrl - self.vmid)
 
     @property
@@ -114,7 +119,9 @@ class Fit:
         """Global .param values for model/pll.spice."""
         values = {"vmid": self.vmid, "kpush": self.kpush, "ktemp": self.ktemp, "icp_a": self.icp,
                   "r1": self.r1, "c1": self.c1, "c2": self.c2, "tau_ld": LD_WINDOW}
-        for band, (f0, f1, f2) in enumerate(self.bands):
+        # a band not fitted runs at zero, and the model never selects it
+        for band, coefficients in enumerate(self.bands):
+            f0, f1, f2 = coefficients or (0.0, 0.0, 0.0)
             values.update({f"f0_{band}": f0, f"f1_{band}": f1, f"f2_{band}": f2})
         return values
 
@@ -301,9 +308,11 @@ def run_model(name, fit, folder, stop, body, columns, header=None, osdi=None, un
     for path in OSDI:
         if not (ROOT / path).exists():
             raise sim.SimError(f"{ROOT / path} is missing: run make first")
+    # keep only what is written and what the stop condition reads
+    saved = list(dict.fromkeys(list(columns) + re.findall(r"v\([^()]*\)", until or "")))
     deck = "\n".join(header_lines(fit) + [
         f".param rscale={fit.rscale:.6g} cscale={fit.cscale:.6g} vdd={fit.vdd:.6g}",
-        body, control_block(stop, 1e-11, f"{name}.dat", columns, osdi, until)])
+        body, f".save {' '.join(saved)}", control_block(stop, 1e-11, f"{name}.dat", columns, osdi, until)])
     includes = (header,) if header else ()
     sim.run(name, deck, folder, 0.0 if until else stop, includes)
     return sim.read_wrdata(folder / f"{name}.dat", columns)
@@ -311,7 +320,7 @@ def run_model(name, fit, folder, stop, body, columns, header=None, osdi=None, un
 
 def anchored(fit, band, vctrl, target):
     """A copy of fit whose band runs at target at vctrl, its slope and curvature kept."""
-    f0, f1, f2 = fit.bands[band]
+    f0, f1, f2 = fit.coefficients(band)
     bands = list(fit.bands)
     bands[band] = (f0 + target - float(fit.frequency(band, vctrl)), f1, f2)
     return replace(fit, bands=bands)
@@ -371,6 +380,10 @@ def step_response(fit, band, vctrl, fref, folder, cycles=40, sign=+1, header=Non
 # fitting runs on the transistor blocks at the corner
 
 OSC_STEP = 2.5e-12
+# frequency-only runs: 52 steps a cycle of the fastest the ring can run there, 50 checked
+STEPS_A_CYCLE = 52
+STEPS_CHECKED = 50
+DRIFT_HEADROOM = 1.05
 OSC_SETTLE = 0.6e-9
 OSC_HOLD = 1.6e-9
 OSC_SKIP = 0.45e-9
@@ -476,6 +489,9 @@ def crossing_frequency(time, volts):
     periods = same.size - 1
     if periods < 1:
         raise ValueError("no whole period in the window")
+    points = np.count_nonzero((time >= same[0]) & (time < same[-1]))
+    if points < STEPS_CHECKED * periods:
+        raise ValueError(f"{points / periods:.1f} time points a cycle, under the {STEPS_CHECKED} of a frequency reading")
     # count every crossing between the two ends, as half periods, for a check
     halves = np.count_nonzero((other > same[0]) & (other < same[-1])) + periods
     if halves != 2 * periods:
@@ -492,7 +508,7 @@ def plateau_frequencies(time, diff, count):
     return np.array(found)
 
 
-def oscillator_runs(env, cases, name, levels):
+def oscillator_runs(env, cases, name, levels, step=OSC_STEP):
     """One transient a case (band, vsup, temp) in one ngspice process, vctrl stepped over levels."""
     folder = Path(env["dir"])
     stop = OSC_SETTLE + len(levels) * OSC_HOLD
@@ -502,7 +518,7 @@ def oscillator_runs(env, cases, name, levels):
         # the temperature goes after reset, which restores the deck's own
         control += [f"alterparam b0={b[0]}", f"alterparam b1={b[1]}", f"alterparam b2={b[2]}",
                     f"alterparam vsup={vsup:.6g}", "reset", f"option temp={temp:.6g}",
-                    f"tran {OSC_STEP} {stop} 0 {OSC_STEP}", f"wrdata {name}_{k}.txt v(p0) v(p180)"]
+                    f"tran {step:.4g} {stop} 0 {step:.4g}", f"wrdata {name}_{k}.txt v(p0) v(p180)"]
     control += [sim.MARK_END, ".endc"]
     body = "\n".join([OSC_OPTIONS, f".param b0=0 b1=0 b2=0 vsup={float(env['vdd']):.6g}",
                       oscillator_bench("{vsup}"), plateau_source(levels),
@@ -573,20 +589,31 @@ def pump_and_bias(env):
             "mismatch": float(np.max(np.abs(iup - idn) / ((iup + idn) / 2)))}
 
 
-def fit_corner(env, fref=312.5e6):
+def fit_corner(env, fref=312.5e6, bands=None, drift=True):
     """The model's parameters from transistor runs of the blocks at this corner; the pushing and
-    temperature runs sit at the lock point for fref."""
+    temperature runs sit at the lock point for fref.
+
+    bands names the bands to fit (all by default); drift=False leaves out the pushing and
+    temperature runs, and kpush and ktemp stay zero, for a caller that holds vdd and temp.
+    """
     vdd, temp = float(env["vdd"]), float(env["temp"])
     low, high = WINDOW_LOW, vdd - WINDOW_HEADROOM
     levels = list(np.linspace(low, high, OSC_POINTS))
     vmid = (low + high) / 2
+    chosen = sorted(set(range(BANDS) if bands is None else bands))
+    if not chosen or any(band not in range(BANDS) for band in chosen):
+        raise ValueError(f"bands {bands} are not a choice of 0 to {BANDS - 1}")
+    if drift and len(chosen) < BANDS:
+        raise ValueError("the drift runs sit on the band that the search picks, so they need every band")
 
-    # every band at four control voltages
-    found = oscillator_runs(env, [(band, vdd, temp) for band in range(BANDS)], "bands", levels)
-    bands, worst = [], 0.0
-    for band, freq in enumerate(found):
-        coefficients, error = fit_band(levels, freq, vmid)
-        bands.append(coefficients)
+    # each band at four control voltages, one run a band: band 0, the fastest, at 2.5 ps and
+    # each other one at the step of the band above it where that was run
+    coefficients, worst, found = [None] * BANDS, 0.0, {}
+    for band in chosen:
+        above = found.get(band - 1)
+        step = 1 / (STEPS_A_CYCLE * float(np.max(above))) if above is not None else OSC_STEP
+        found[band] = freq = oscillator_runs(env, [(band, vdd, temp)], f"bands_{band}", levels, step)[0]
+        coefficients[band], error = fit_band(levels, freq, vmid)
         worst = max(worst, error)
         log(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in freq) + f" GHz, fit error {error * 100:.3f}%")
 
@@ -595,8 +622,11 @@ def fit_corner(env, fref=312.5e6):
     log(f"pump {pump['iup_mid'] * 1e6:.2f} uA up, {pump['idn_mid'] * 1e6:.2f} uA down, "
         f"vpreset {pump['vpreset']:.4f} V")
     values = filter_values(Path(env["netlist"]).read_text())
-    fit = Fit(vdd=vdd, temp=temp, vmid=vmid, bands=bands, icp=pump["icp"], vpreset=pump["vpreset"],
+    fit = Fit(vdd=vdd, temp=temp, vmid=vmid, bands=coefficients, icp=pump["icp"], vpreset=pump["vpreset"],
               rscale=sim.param("rscale"), cscale=sim.param("cscale"), fit_error=worst, **values)
+    if not drift:
+        fit.extra = {"pump_mismatch": pump["mismatch"]}
+        return fit
 
     # pushing and temperature at the lock point for fref
     target = N * fref
@@ -605,7 +635,9 @@ def fit_corner(env, fref=312.5e6):
     vctrl = point[0] if point else vmid
     cases = [(band, SUPPLY_RANGE[0], temp), (band, SUPPLY_RANGE[1], temp),
              (band, vdd, TEMP_RANGE[0]), (band, vdd, TEMP_RANGE[1])]
-    edges = [freq[0] for freq in oscillator_runs(env, cases, "drift", [vctrl])]
+    # the fitted band there, and 5% over it for the supply and temperature steps
+    step = 1 / (STEPS_A_CYCLE * DRIFT_HEADROOM * float(fit.frequency(band, vctrl)))
+    edges = [freq[0] for freq in oscillator_runs(env, cases, "drift", [vctrl], step)]
     fit.kpush = float((edges[1] - edges[0]) / (SUPPLY_RANGE[1] - SUPPLY_RANGE[0]))
     fit.ktemp = float((edges[3] - edges[2]) / (TEMP_RANGE[1] - TEMP_RANGE[0]))
     fit.extra = {"drift_band": band, "drift_vctrl": vctrl, "pump_mismatch": pump["mismatch"]}

@@ -250,6 +250,40 @@ def test_anchored_band_runs_at_the_target_and_keeps_its_slope():
     assert moved.bands[2] == fit.bands[2]
 
 
+def one_band_fit(band=3):
+    """straight_fit with only one band fitted, as the loop bench fits it."""
+    fit = straight_fit()
+    return model.Fit(**{**fit.__dict__, "bands": [fit.bands[k] if k == band else None for k in range(8)]})
+
+
+def test_a_band_not_fitted_is_refused_and_written_as_zero():
+    fit = one_band_fit(3)
+    assert fit.frequency(3, 0.35) / 1e9 == pytest.approx(5.0)
+    with pytest.raises(ValueError, match="band 2 was not fitted"):
+        fit.frequency(2, 0.35)
+    with pytest.raises(ValueError, match="band 4 was not fitted"):
+        fit.kvco(4, 0.35)
+    params = fit.params()
+    assert params["f0_3"] == pytest.approx(5.0e9)
+    assert params["f1_3"] == pytest.approx(3e9)
+    assert params["f0_2"] == 0 and params["f1_7"] == 0 and params["f2_0"] == 0
+
+
+def test_anchoring_a_band_not_fitted_fails():
+    fit = one_band_fit(3)
+    assert model.anchored(fit, 3, 0.30, 5.0e9).frequency(3, 0.30) / 1e9 == pytest.approx(5.0)
+    with pytest.raises(ValueError, match="not fitted"):
+        model.anchored(fit, 5, 0.30, 5.0e9)
+
+
+def test_fit_corner_refuses_a_bad_choice_of_bands_before_any_run(tmp_path):
+    env = {"vdd": "0.7", "temp": "25", "dir": str(tmp_path)}
+    for bands, drift in (([8], False), ([], False), ([-1], False), ([3], True)):
+        with pytest.raises(ValueError):
+            model.fit_corner(env, bands=bands, drift=drift)
+    assert not list(tmp_path.iterdir())
+
+
 def test_osdi_preloaded_reads_the_start_up_file(tmp_path, monkeypatch):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     assert not model.osdi_preloaded()
@@ -288,3 +322,33 @@ def test_run_settled_raises_other_errors_at_once(tmp_path, monkeypatch):
     monkeypatch.setattr(sim, "run", fake_run)
     with pytest.raises(sim.SimError, match="unknown subckt"):
         model.run_settled("bands", model.OSC_OPTIONS, tmp_path, 1.0, (), "bands_*.txt")
+
+
+def test_run_model_saves_only_its_columns_and_its_stop_condition(tmp_path, monkeypatch):
+    decks = []
+
+    def capture(name, body, folder, stop, includes=()):
+        decks.append(body)
+        raise sim.SimError("stopped by the test")
+
+    monkeypatch.setattr(sim, "run", capture)
+    with pytest.raises(sim.SimError, match="stopped by the test"):
+        model.run_model("case", straight_fit(), tmp_path, 1e-9, "* body", ["v(vctrl)", "v(b0)"],
+                        until="v(lock) > 0.5")
+    saves = [line for line in decks[0].splitlines() if line.startswith(".save")]
+    assert saves == [".save v(vctrl) v(b0) v(lock)"]
+    with pytest.raises(sim.SimError):
+        model.run_model("case", straight_fit(), tmp_path, 1e-9, "* body", ["v(vctrl)"])
+    assert [line for line in decks[1].splitlines() if line.startswith(".save")] == [".save v(vctrl)"]
+
+
+def test_crossing_frequency_needs_fifty_steps_a_cycle():
+    # 5 GHz over 1.2 ns: 52.6 points a cycle at 3.8 ps, 40 at 5 ps
+    for step, enough in ((3.8e-12, True), (5e-12, False)):
+        time = np.arange(0, 1.2e-9, step)
+        volts = np.sin(2 * np.pi * 5e9 * time + 0.3)
+        if enough:
+            assert model.crossing_frequency(time, volts) / 1e9 == pytest.approx(5.0, rel=2e-3)
+        else:
+            with pytest.raises(ValueError, match="time points a cycle"):
+                model.crossing_frequency(time, volts)
