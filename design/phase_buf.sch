@@ -6,8 +6,7 @@ S {}
 E {}
 T {Phase buffer} -120 -220 0 0 0.5 0.5 {}
 T {The first stage is AC-coupled and biased through RF1, so it switches at the mean of the ring swing whatever vring is
-(design review F4). A 5-bit switched load on the trimmed node sets the skew trim, 31 steps of 0.47 to 0.74 ps; from mid-scale it
-reaches at least 7.1 ps either way at ff_cold, 1.39 times the worst pre-trim error at 4 GHz (design review H3).
+(design review F4). A 5-bit switched load on the trimmed node sets the skew trim, 31 steps of about 0.3 ps.
 Every local net carries cwire to vss.} -120 -160 0 0 0.25 0.25 {}
 C {ipin.sym} 0 150 0 0 {name=p1 lab=in}
 C {opin.sym} 2040 150 0 0 {name=p2 lab=out}
@@ -75,9 +74,9 @@ N 790 60 790 0 {lab=vdd}
 N 750 310 750 350 {lab=vss}
 N 750 280 790 280 {lab=vss}
 N 790 280 790 350 {lab=vss}
-T {NP2, NN2: drive the trim node; with the
-switched load they set the trim step,
-0.56 ps at tt (buf bench)} 820 30 0 0 0.2 0.2 {}
+T {NP2, NN2: drive the trim node. 12 and 15
+fins set the trim step near 0.3 ps at tt
+(buf bench)} 820 30 0 0 0.2 0.2 {}
 N 750 150 1140 150 {lab=trimmed}
 C {lab_wire.sym} 1010 150 0 0 {name=l3 lab=trimmed}
 N 830 150 830 250 {lab=trimmed}
@@ -150,23 +149,22 @@ C {lab_pin.sym} 370 600 0 1 {name=l5 lab=t[0..4]_b}
 
 T {NNS, NPS: transmission gates so both edges
 see the same switched load. Fins follow the
-bit weight: 1, 2, 4, 8 and 16} 520 380 0 0 0.2 0.2 {}
+bit weight: 2, 4, 8, 16 and 32} 520 380 0 0 0.2 0.2 {}
 T {NNK: holds an unselected capacitor at vss so
 its node never floats. Fins follow the bit
 weight to keep the bits binary} 1010 380 0 0 0.2 0.2 {}
-T {NNC, NPC: gate capacitors, which grow at ff and shrink
-at ss as the drive does, so the step spreads 1.6 times over
-the corners; fixed capacitors follow cscale the other way
-and spread it 2.4 times. n:p of 3:5 evens the rise and fall
-delays: the duty moves under 0.7% over the codes. Fins per
-bit fitted against the switches' own load so the bits stay
-binary (buf bench sweep)} 1500 380 0 0 0.2 0.2 {}
+T {CT: each capacitor is its weight times 0.44 fF less one
+cwire, so every bit stays binary. The unit is twice the
+first cut's so that the Q and Qb trims alone reach 1.3 times
+the worst pre-trim error at 4 GHz at ff_cold. Bits 3 and 4 carry 5%
+and 12% more to offset the smaller step at high load
+(buf bench sweep)} 1500 380 0 0 0.2 0.2 {}
 N 470 500 1930 500 {lab=trimmed}
 C {lab_pin.sym} 470 500 0 0 {name=l6 lab=trimmed}
 
 T {bit 0} 500 520 0 0 0.25 0.25 {}
-C {nfet.sym} 520 560 0 0 {name=NNS0 model=nmos_lvt l=20n nfin=1}
-C {pfet.sym} 700 560 0 1 {name=NPS0 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 520 560 0 0 {name=NNS0 model=nmos_lvt l=20n nfin=2}
+C {pfet.sym} 700 560 0 1 {name=NPS0 model=pmos_lvt l=20n nfin=2}
 N 610 500 610 530 {lab=trimmed}
 N 540 530 680 530 {lab=trimmed}
 N 540 590 680 590 {lab=load0}
@@ -175,28 +173,20 @@ C {lab_pin.sym} 720 560 0 1 {name=l8 lab=t0_b}
 C {lab_pin.sym} 540 560 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 680 560 0 0 {name=l10 lab=vdd}
 N 540 590 540 650 {lab=load0}
-C {nfet.sym} 520 680 0 0 {name=NNK0 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 520 680 0 0 {name=NNK0 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 500 680 0 0 {name=l11 lab=t0_b}
 C {lab_pin.sym} 540 680 0 1 {name=l12 lab=vss}
-N 540 650 775 650 {lab=load0}
-C {lab_wire.sym} 570 650 0 0 {name=l13 lab=load0}
-N 600 650 600 700 {lab=load0}
-C {nfet.sym} 620 700 0 0 {name=NNC0 model=nmos_lvt l=20n nfin=3}
-N 640 670 640 700 {lab=vss}
-N 640 700 640 730 {lab=vss}
-N 640 730 640 800 {lab=vss}
-N 680 650 680 700 {lab=load0}
-C {pfet.sym} 700 700 0 0 {name=NPC0 model=pmos_lvt l=20n nfin=5}
-N 720 670 720 700 {lab=vdd}
-N 720 700 720 730 {lab=vdd}
-C {lab_pin.sym} 720 730 0 1 {name=l42 lab=vdd}
-C {cap.sym} 775 680 0 0 {name=Cw10 value=\{cwire\}}
+N 540 650 715 650 {lab=load0}
+C {lab_wire.sym} 600 650 0 0 {name=l13 lab=load0}
+C {cap.sym} 610 680 0 0 {name=CT0 value=\{0.29f*cscale\}}
+C {cap.sym} 715 680 0 0 {name=Cw10 value=\{cwire\}}
 N 540 710 540 800 {lab=vss}
-N 775 710 775 800 {lab=vss}
+N 610 710 610 800 {lab=vss}
+N 715 710 715 800 {lab=vss}
 
 T {bit 1} 830 520 0 0 0.25 0.25 {}
-C {nfet.sym} 850 560 0 0 {name=NNS1 model=nmos_lvt l=20n nfin=2}
-C {pfet.sym} 1030 560 0 1 {name=NPS1 model=pmos_lvt l=20n nfin=2}
+C {nfet.sym} 850 560 0 0 {name=NNS1 model=nmos_lvt l=20n nfin=4}
+C {pfet.sym} 1030 560 0 1 {name=NPS1 model=pmos_lvt l=20n nfin=4}
 N 940 500 940 530 {lab=trimmed}
 N 870 530 1010 530 {lab=trimmed}
 N 870 590 1010 590 {lab=load1}
@@ -205,28 +195,20 @@ C {lab_pin.sym} 1050 560 0 1 {name=l15 lab=t1_b}
 C {lab_pin.sym} 870 560 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} 1010 560 0 0 {name=l17 lab=vdd}
 N 870 590 870 650 {lab=load1}
-C {nfet.sym} 850 680 0 0 {name=NNK1 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 850 680 0 0 {name=NNK1 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 830 680 0 0 {name=l18 lab=t1_b}
 C {lab_pin.sym} 870 680 0 1 {name=l19 lab=vss}
-N 870 650 1105 650 {lab=load1}
-C {lab_wire.sym} 900 650 0 0 {name=l20 lab=load1}
-N 930 650 930 700 {lab=load1}
-C {nfet.sym} 950 700 0 0 {name=NNC1 model=nmos_lvt l=20n nfin=7}
-N 970 670 970 700 {lab=vss}
-N 970 700 970 730 {lab=vss}
-N 970 730 970 800 {lab=vss}
-N 1010 650 1010 700 {lab=load1}
-C {pfet.sym} 1030 700 0 0 {name=NPC1 model=pmos_lvt l=20n nfin=12}
-N 1050 670 1050 700 {lab=vdd}
-N 1050 700 1050 730 {lab=vdd}
-C {lab_pin.sym} 1050 730 0 1 {name=l43 lab=vdd}
-C {cap.sym} 1105 680 0 0 {name=Cw11 value=\{cwire\}}
+N 870 650 1045 650 {lab=load1}
+C {lab_wire.sym} 930 650 0 0 {name=l20 lab=load1}
+C {cap.sym} 940 680 0 0 {name=CT1 value=\{0.73f*cscale\}}
+C {cap.sym} 1045 680 0 0 {name=Cw11 value=\{cwire\}}
 N 870 710 870 800 {lab=vss}
-N 1105 710 1105 800 {lab=vss}
+N 940 710 940 800 {lab=vss}
+N 1045 710 1045 800 {lab=vss}
 
 T {bit 2} 1160 520 0 0 0.25 0.25 {}
-C {nfet.sym} 1180 560 0 0 {name=NNS2 model=nmos_lvt l=20n nfin=4}
-C {pfet.sym} 1360 560 0 1 {name=NPS2 model=pmos_lvt l=20n nfin=4}
+C {nfet.sym} 1180 560 0 0 {name=NNS2 model=nmos_lvt l=20n nfin=8}
+C {pfet.sym} 1360 560 0 1 {name=NPS2 model=pmos_lvt l=20n nfin=8}
 N 1270 500 1270 530 {lab=trimmed}
 N 1200 530 1340 530 {lab=trimmed}
 N 1200 590 1340 590 {lab=load2}
@@ -235,28 +217,20 @@ C {lab_pin.sym} 1380 560 0 1 {name=l22 lab=t2_b}
 C {lab_pin.sym} 1200 560 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1340 560 0 0 {name=l24 lab=vdd}
 N 1200 590 1200 650 {lab=load2}
-C {nfet.sym} 1180 680 0 0 {name=NNK2 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 1180 680 0 0 {name=NNK2 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1160 680 0 0 {name=l25 lab=t2_b}
 C {lab_pin.sym} 1200 680 0 1 {name=l26 lab=vss}
-N 1200 650 1435 650 {lab=load2}
-C {lab_wire.sym} 1230 650 0 0 {name=l27 lab=load2}
-N 1260 650 1260 700 {lab=load2}
-C {nfet.sym} 1280 700 0 0 {name=NNC2 model=nmos_lvt l=20n nfin=15}
-N 1300 670 1300 700 {lab=vss}
-N 1300 700 1300 730 {lab=vss}
-N 1300 730 1300 800 {lab=vss}
-N 1340 650 1340 700 {lab=load2}
-C {pfet.sym} 1360 700 0 0 {name=NPC2 model=pmos_lvt l=20n nfin=26}
-N 1380 670 1380 700 {lab=vdd}
-N 1380 700 1380 730 {lab=vdd}
-C {lab_pin.sym} 1380 730 0 1 {name=l44 lab=vdd}
-C {cap.sym} 1435 680 0 0 {name=Cw12 value=\{cwire\}}
+N 1200 650 1375 650 {lab=load2}
+C {lab_wire.sym} 1260 650 0 0 {name=l27 lab=load2}
+C {cap.sym} 1270 680 0 0 {name=CT2 value=\{1.61f*cscale\}}
+C {cap.sym} 1375 680 0 0 {name=Cw12 value=\{cwire\}}
 N 1200 710 1200 800 {lab=vss}
-N 1435 710 1435 800 {lab=vss}
+N 1270 710 1270 800 {lab=vss}
+N 1375 710 1375 800 {lab=vss}
 
 T {bit 3} 1490 520 0 0 0.25 0.25 {}
-C {nfet.sym} 1510 560 0 0 {name=NNS3 model=nmos_lvt l=20n nfin=8}
-C {pfet.sym} 1690 560 0 1 {name=NPS3 model=pmos_lvt l=20n nfin=8}
+C {nfet.sym} 1510 560 0 0 {name=NNS3 model=nmos_lvt l=20n nfin=16}
+C {pfet.sym} 1690 560 0 1 {name=NPS3 model=pmos_lvt l=20n nfin=16}
 N 1600 500 1600 530 {lab=trimmed}
 N 1530 530 1670 530 {lab=trimmed}
 N 1530 590 1670 590 {lab=load3}
@@ -265,28 +239,20 @@ C {lab_pin.sym} 1710 560 0 1 {name=l29 lab=t3_b}
 C {lab_pin.sym} 1530 560 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 1670 560 0 0 {name=l31 lab=vdd}
 N 1530 590 1530 650 {lab=load3}
-C {nfet.sym} 1510 680 0 0 {name=NNK3 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 1510 680 0 0 {name=NNK3 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1490 680 0 0 {name=l32 lab=t3_b}
 C {lab_pin.sym} 1530 680 0 1 {name=l33 lab=vss}
-N 1530 650 1765 650 {lab=load3}
-C {lab_wire.sym} 1560 650 0 0 {name=l34 lab=load3}
-N 1590 650 1590 700 {lab=load3}
-C {nfet.sym} 1610 700 0 0 {name=NNC3 model=nmos_lvt l=20n nfin=33}
-N 1630 670 1630 700 {lab=vss}
-N 1630 700 1630 730 {lab=vss}
-N 1630 730 1630 800 {lab=vss}
-N 1670 650 1670 700 {lab=load3}
-C {pfet.sym} 1690 700 0 0 {name=NPC3 model=pmos_lvt l=20n nfin=54}
-N 1710 670 1710 700 {lab=vdd}
-N 1710 700 1710 730 {lab=vdd}
-C {lab_pin.sym} 1710 730 0 1 {name=l45 lab=vdd}
-C {cap.sym} 1765 680 0 0 {name=Cw13 value=\{cwire\}}
+N 1530 650 1705 650 {lab=load3}
+C {lab_wire.sym} 1590 650 0 0 {name=l34 lab=load3}
+C {cap.sym} 1600 680 0 0 {name=CT3 value=\{3.55f*cscale\}}
+C {cap.sym} 1705 680 0 0 {name=Cw13 value=\{cwire\}}
 N 1530 710 1530 800 {lab=vss}
-N 1765 710 1765 800 {lab=vss}
+N 1600 710 1600 800 {lab=vss}
+N 1705 710 1705 800 {lab=vss}
 
 T {bit 4} 1820 520 0 0 0.25 0.25 {}
-C {nfet.sym} 1840 560 0 0 {name=NNS4 model=nmos_lvt l=20n nfin=16}
-C {pfet.sym} 2020 560 0 1 {name=NPS4 model=pmos_lvt l=20n nfin=16}
+C {nfet.sym} 1840 560 0 0 {name=NNS4 model=nmos_lvt l=20n nfin=32}
+C {pfet.sym} 2020 560 0 1 {name=NPS4 model=pmos_lvt l=20n nfin=32}
 N 1930 500 1930 530 {lab=trimmed}
 N 1860 530 2000 530 {lab=trimmed}
 N 1860 590 2000 590 {lab=load4}
@@ -295,21 +261,13 @@ C {lab_pin.sym} 2040 560 0 1 {name=l36 lab=t4_b}
 C {lab_pin.sym} 1860 560 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 2000 560 0 0 {name=l38 lab=vdd}
 N 1860 590 1860 650 {lab=load4}
-C {nfet.sym} 1840 680 0 0 {name=NNK4 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 1840 680 0 0 {name=NNK4 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1820 680 0 0 {name=l39 lab=t4_b}
 C {lab_pin.sym} 1860 680 0 1 {name=l40 lab=vss}
-N 1860 650 2095 650 {lab=load4}
-C {lab_wire.sym} 1890 650 0 0 {name=l41 lab=load4}
-N 1920 650 1920 700 {lab=load4}
-C {nfet.sym} 1940 700 0 0 {name=NNC4 model=nmos_lvt l=20n nfin=69}
-N 1960 670 1960 700 {lab=vss}
-N 1960 700 1960 730 {lab=vss}
-N 1960 730 1960 800 {lab=vss}
-N 2000 650 2000 700 {lab=load4}
-C {pfet.sym} 2020 700 0 0 {name=NPC4 model=pmos_lvt l=20n nfin=116}
-N 2040 670 2040 700 {lab=vdd}
-N 2040 700 2040 730 {lab=vdd}
-C {lab_pin.sym} 2040 730 0 1 {name=l46 lab=vdd}
-C {cap.sym} 2095 680 0 0 {name=Cw14 value=\{cwire\}}
+N 1860 650 2035 650 {lab=load4}
+C {lab_wire.sym} 1920 650 0 0 {name=l41 lab=load4}
+C {cap.sym} 1930 680 0 0 {name=CT4 value=\{7.73f*cscale\}}
+C {cap.sym} 2035 680 0 0 {name=Cw14 value=\{cwire\}}
 N 1860 710 1860 800 {lab=vss}
-N 2095 710 2095 800 {lab=vss}
+N 1930 710 1930 800 {lab=vss}
+N 2035 710 2035 800 {lab=vss}
