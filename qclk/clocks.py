@@ -51,6 +51,35 @@ def spacing_deg(lead, lag, start, stop, period=None):
     return float(np.mean(delays) / period * 360)
 
 
+def pair_spacing(lead, lag, start, count):
+    """Spacing in degrees from the first count rising edges of lead at or after start, each to the
+    next rising edge of lag, over the period of those lead edges. Returns the spacing and the edges
+    used (lead, lag)."""
+    if isinstance(count, bool) or int(count) != count or count < 2:
+        raise ValueError(f"pair spacing: count must be a whole number of at least 2, got {count!r}")
+    count = int(count)
+    lead = np.asarray(lead, dtype=float)
+    lag = np.asarray(lag, dtype=float)
+    picked = lead[lead >= start][:count]
+    if picked.size < count:
+        raise ValueError(f"pair spacing: {picked.size} leading edges from {start:.4g} s, {count} are needed")
+    following = []
+    for edge in picked:
+        after = lag[lag > edge]
+        if after.size == 0:
+            raise ValueError(f"pair spacing: no lagging edge after {edge:.4g} s")
+        following.append(after[0])
+    following = np.array(following)
+    period = (picked[-1] - picked[0]) / (count - 1)
+    return float(np.mean(following - picked) / period * 360), picked, following
+
+
+def window_frequency(edges, start, stop):
+    """Rising edges a second between the first and last edge in [start, stop]."""
+    picked = _window("window frequency", edges, start, stop, 2)
+    return float((picked.size - 1) / (picked[-1] - picked[0]))
+
+
 def tie_pp(edges, start, stop):
     """Peak-to-peak time interval error of the edges in [start, stop] about their best
     straight line, and the mean period."""

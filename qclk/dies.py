@@ -1,14 +1,24 @@
-"""Runs of one plain bench deck on the nominal die and on drawn dies"""
+"""Runs of the dies bench's decks on the nominal die and on drawn dies"""
 
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from qclk import mismatch, ring, sim
+import numpy as np
+
+from qclk import bands, clocks, measure, mismatch, quadtrim, ring, sim
 
 # ngspice processes at once
 PARALLEL = 2
+# settling added before a die that must start from zero
+UIC_START = 2e-9
+# A deck's edge agrees with the waveform's to 0.01 ps, its error to 0.01 deg and its frequency
+# to 1e-5: meas and the written waveform differ by under a femtosecond.
+EDGE_TOLERANCE = 1e-14
+ERROR_TOLERANCE = 0.01
+FREQUENCY_TOLERANCE = 1e-5
 
 
 def deck_body(path):
@@ -20,24 +30,32 @@ def deck_body(path):
     return "\n".join(body)
 
 
-class Dies:
-    """The nominal die and the drawn dies of one corner, for one deck."""
+def number_text(value):
+    return f"{value:.10g}" if isinstance(value, float) else str(int(value))
 
-    def __init__(self, env, deck, extra_includes=()):
+
+class Dies:
+    """The nominal die and the drawn dies of one corner, for the bench's decks."""
+
+    def __init__(self, env, includes):
         self.env = env
         self.folder = Path(env["dir"])
-        self.body = deck_body(deck)
-        self.extra = [str(path) for path in extra_includes]
+        self.includes = [str(path) for path in includes]
         self.seeds = mismatch.seeds(sim.param("mismatch_seeds"))
         text, self.devices = mismatch.draw(Path(env["netlist"]).read_text())
         self.drawn = self.folder / "cells_drawn.spice"
         self.drawn.write_text(text)
         self._gate = None
-        # extra settling before a die that starts from zero, where the deck has no timed source
-        self.uic_start = 0.0
+        self._gate_lock = threading.Lock()
 
-    def run(self, name, params, stop, seed=None, output="out.txt", columns=()):
-        """Run the deck with params in its own folder; seed None is the nominal die."""
+    def run(self, name, deck, params, plan, seed=None, output="out.txt", columns=()):
+        """Run deck in its own folder; seed None is the nominal die.
+
+        params are the circuit's .param values; plan(start) gives more of them
+        and the control block's .csparam values, as two dicts, for a run whose
+        events start at start (0, or UIC_START where the die has no operating
+        point and starts from zero). Returns the waveform and the log.
+        """
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         includes = []
@@ -47,155 +65,231 @@ class Dies:
             (folder / "seed.sp").write_text(f".option seed={int(seed)}\n")
             includes.append(folder / "seed.sp")
             netlist = self.drawn
-        includes += [self.env["header"], netlist] + self.extra
+        includes += [self.env["header"], netlist] + self.includes
         gate = self.gate()
-        values = " ".join(f"{key}={value:.6g}" if isinstance(value, float) else f"{key}={value}"
-                          for key, value in params.items())
-        body = f".param {values}\n{ring.gate_ic('xvco.xtune.pg', gate, 0.0, uic=False)}\n{self.body}"
+        body = deck_body(deck)
+
+        def attempt(start, uic):
+            timed, controls = plan(start)
+            controls = dict(controls, uic=int(uic), tstart=float(start))
+            values = " ".join(f"{key}={number_text(value)}" for key, value in dict(params, **timed).items())
+            lines = [f".param {values}"]
+            lines += [f".csparam {key}={number_text(value)}" for key, value in controls.items()]
+            if uic:
+                vdd = float(self.env["vdd"])
+                lines += [ring.settled_ics("xvco.xtune", gate, vdd), f".ic v(ibias_vco)={gate:.5f}"]
+            else:
+                lines.append(ring.gate_ic("xvco.xtune.pg", gate, 0.0, uic=False))
+            log = sim.run(name, "\n".join(lines + [body]), folder, 0.0, includes=includes)
+            return sim.read_wrdata(folder / output, columns), log
+
         try:
-            sim.run(name, body, folder, stop, includes=includes)
+            return attempt(0.0, False)
         except sim.SimError:
             log_path = folder / f"{name}.log"
             if not log_path.exists() or "operating point could not be simulated" not in log_path.read_text():
                 raise
-            return self._from_zero(name, params, stop, folder, includes, gate, output, columns)
-        return sim.read_wrdata(folder / output, columns)
-
-    def _from_zero(self, name, params, stop, folder, includes, gate, output, columns):
-        """Newton misses the operating point of some dies at the kit cells' extracted nodes, and
-        a transient operating point leaves the ring's filtered gate far from its DC value, so
-        such a die starts from zero (uic) with that gate and the diode node set. Where the deck
-        holds no timed source, the run is longer by start and its time axis moved back by it."""
-        vdd = float(self.env["vdd"])
-        start = self.uic_start
-        log(f"{name}: no operating point, running it from zero" + (f", {start * 1e9:.1f} ns longer" if start else ""))
-        params = dict(params, stop=params["stop"] + start) if start else params
-        values = " ".join(f"{key}={value:.6g}" if isinstance(value, float) else f"{key}={value}"
-                          for key, value in params.items())
-        deck = re.sub(r"^(\.tran\s.*)$", r"\1 uic", self.body, count=1, flags=re.M)
-        body = "\n".join([f".param {values}", ring.settled_ics("xvco.xtune", gate, vdd),
-                          f".ic v(ibias_vco)={gate:.5f}", deck])
-        sim.run(name, body, folder, stop + start, includes=includes)
-        wave = sim.read_wrdata(folder / output, columns)
-        if start:
-            keep = wave["time"] >= start
-            wave = {key: value[keep] for key, value in wave.items()}
-            wave["time"] = wave["time"] - start
-        return wave
+        # Newton misses the operating point of some dies at the kit cells' extracted nodes, and
+        # a transient operating point leaves the ring's filtered gate far from its DC value, so
+        # such a die starts from zero with that gate and the diode node set, and its events later.
+        log(f"{name}: no operating point, running it from zero, {UIC_START * 1e9:.1f} ns longer")
+        return attempt(UIC_START, True)
 
     def gate(self):
         """The filtered gate's operating point on the nominal die. A drawn die keeps it, since a
         deck of other instances would draw other offsets, and its 8 us filter holds it through
         every run."""
-        if self._gate is None:
-            folder = self.folder / "gate"
-            folder.mkdir(parents=True, exist_ok=True)
-            self._gate = ring.filter_gate("gate", folder, float(self.env["vdd"]),
-                                          [self.env["header"], self.env["netlist"]])
-            log(f"ring filter gate at {self._gate:.4f} V")
+        with self._gate_lock:
+            if self._gate is None:
+                folder = self.folder / "gate"
+                folder.mkdir(parents=True, exist_ok=True)
+                self._gate = ring.filter_gate("gate", folder, float(self.env["vdd"]),
+                                              [self.env["header"], self.env["netlist"]])
+                log(f"ring filter gate at {self._gate:.4f} V")
         return self._gate
 
     def many(self, jobs):
-        """Run (name, params, stop, seed) jobs, PARALLEL at once; results in order."""
+        """Run jobs (keyword arguments of run), PARALLEL at once; results in order."""
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-            futures = [pool.submit(self._job, job) for job in jobs]
+            futures = [pool.submit(lambda job: self.run(**job), job) for job in jobs]
             return [future.result() for future in futures]
-
-    def _job(self, job):
-        return self.run(**job)
 
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-RING_DECK = Path(__file__).resolve().parent.parent / "benches/duty.sp"
-RING_COLUMNS = ["v(i)", "v(q)", "v(ib)", "v(qb)", "v(p0)", "v(p180)"]
-SCAN_STOP = 1.5e-9
-SCAN_FROM = 0.5e-9
-WINDOW_MARGIN = 0.2
-TARGETS = (4.0e9, 5.0e9)
+RECORD = re.compile(r"^(probe|search|tuned|decision|final) ((?:-?\d+ ?)+)$")
+VALUE = re.compile(r"^(?:\w+\.)?([a-z_]+) = (\S+)$")
 
 
-def band_params(band, vctrl, stop):
-    return {"vc": float(vctrl), "b0": band & 1, "b1": band >> 1 & 1, "b2": band >> 2 & 1, "stop": float(stop)}
+def records(text, kind):
+    """The records a deck printed: a line 'KIND N ...' and the 'name = value' lines under it.
 
-
-def operating_points(env, extra_includes=()):
-    """Band and vctrl for 4.0 and 5.0 GHz on the nominal die, from the ring deck.
-
-    Returns {target: (band, vctrl, f_at_guess)} and the scan table.
+    Returns a list of (labels, {name: value}). Raises SimError on a value that
+    does not parse.
     """
-    from qclk import bands, clocks
-
-    ring = Dies(env, RING_DECK, extra_includes)
-    vdd = float(env["vdd"])
-    v_low, v_high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
-
-    def evaluate(points):
-        jobs = [dict(name=f"scan_b{band}_{v * 1e3:.0f}mv", params=band_params(band, v, SCAN_STOP),
-                     stop=SCAN_STOP, output="duty.txt", columns=RING_COLUMNS) for band, v in points]
-        waves = ring.many(jobs)
-        found = []
-        for (band, v), wave in zip(points, waves):
-            f = clocks.frequency(wave["time"], wave["v(p0)"] - wave["v(p180)"], 0.0, SCAN_FROM, SCAN_STOP)
-            log(f"scan: band {band} at {v:.3f} V runs at {f / 1e9:.3f} GHz")
-            found.append(f)
-        return found
-
-    picks, table = bands.search(evaluate, v_low, v_high, *TARGETS)
-    guesses = [(target, band, v) for target, (band, v) in picks.items()]
-    checks = evaluate([(band, v) for _, band, v in guesses])
-    points = {}
-    for (target, band, v), f in zip(guesses, checks):
-        final = bands.refine(v_low, table[(band, v_low)], v_high, table[(band, v_high)], v, f, target)
-        final = min(max(final, v_low), v_high)
-        points[target] = (band, final)
-        log(f"band {band}: {target / 1e9:.1f} GHz at vctrl {final:.4f} V")
-    return points, table
-
-
-def retune(ring, jobs, table, points):
-    """Band and vctrl for each (seed, target) so that the drawn die runs near target.
-
-    One run a die and band at the nominal die's vctrl, then one secant step
-    with the nominal band's slope over the window. Where that step leaves the
-    window, the die takes the next band, as the band search would, with one
-    more run at the window's middle. jobs is a list of (seed, target); returns
-    {(seed, target): (band, vctrl, f_at_nominal_vctrl)}.
-    """
-    from qclk import clocks
-
-    vdd = float(ring.env["vdd"])
-    v_low, v_high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
-    v_mid = 0.5 * (v_low + v_high)
-
-    def frequencies(cases):
-        runs = [dict(name=f"tune_s{seed}_{target / 1e9:.0f}g_b{band}", params=band_params(band, v, SCAN_STOP),
-                     stop=SCAN_STOP, seed=seed, output="duty.txt", columns=RING_COLUMNS)
-                for seed, target, band, v in cases]
-        waves = ring.many(runs)
-        return [clocks.frequency(w["time"], w["v(p0)"] - w["v(p180)"], 0.0, SCAN_FROM, SCAN_STOP) for w in waves]
-
-    def slope(target):
-        band = points[target][0]
-        return (table[(band, v_high)] - table[(band, v_low)]) / (v_high - v_low)
-
-    first = [(seed, target, points[target][0], points[target][1]) for seed, target in jobs]
-    found, moved = {}, []
-    for (seed, target, band, v), f in zip(first, frequencies(first)):
-        tuned = v + (target - f) / slope(target)
-        if v_low <= tuned <= v_high:
-            found[(seed, target)] = (band, tuned, f)
-        else:
-            # too slow: a faster band (lower code); too fast: a slower one
-            step = -1 if tuned > v_high else 1
-            moved.append((seed, target, min(max(band + step, 0), 7), v_mid))
-            found[(seed, target)] = (band, min(max(tuned, v_low), v_high), f)
-    for (seed, target, band, v), f in zip(moved, frequencies(moved) if moved else []):
-        tuned = min(max(v + (target - f) / slope(target), v_low), v_high)
-        found[(seed, target)] = (band, tuned, found[(seed, target)][2])
-    for (seed, target), (band, tuned, f) in found.items():
-        log(f"seed {seed}: {f / 1e9:.3f} GHz at the nominal vctrl; band {band} at {tuned:.4f} V "
-            f"for {target / 1e9:.1f} GHz")
+    found = []
+    current = None
+    for line in text.splitlines():
+        line = line.strip()
+        head = RECORD.match(line)
+        if head:
+            current = None
+            if head.group(1) == kind:
+                current = {}
+                found.append(([int(label) for label in head.group(2).split()], current))
+            continue
+        value = VALUE.match(line)
+        if value and current is not None:
+            try:
+                number = float(value.group(2))
+            except ValueError:
+                raise sim.SimError(f"{kind} record: {line!r} does not parse") from None
+            if not np.isfinite(number):
+                raise sim.SimError(f"{kind} record: {line!r} is not finite")
+            current[value.group(1)] = number
+        elif current is not None and line and not line.startswith(("Doing", "Note", "Warning")):
+            current = None
     return found
+
+
+def need(record, names, kind):
+    missing = [name for name in names if name not in record]
+    if missing:
+        raise sim.SimError(f"{kind} record lacks {', '.join(missing)}")
+    return [record[name] for name in names]
+
+
+def tuning(log_text, wave, targets, step):
+    """Check the tune deck's probes against its waveform and the controller's band search.
+
+    Returns {target: dict(band, no_band, vctrl, f, vpreset, probes)}.
+    """
+    probes = [need(fields, ["band", "preset", "vc_read", "ts", "te", "f", "vpre", "edge_first", "edge_last"], "probe")
+              for _, fields in records(log_text, "probe")]
+    probes = [tuple(probe) for probe in probes]
+    if not probes:
+        raise sim.SimError("the tune deck printed no probe")
+    rising = measure.edges(wave["time"], wave["v(p0)"] - wave["v(p180)"], 0.0)
+    if wave["time"][-1] < probes[-1][4]:
+        raise sim.SimError(f"the tune run ended at {wave['time'][-1]:.4g} s, before its last probe")
+    at_preset = {}
+    order = []
+    for band, preset, vc, start, stop, f, _, first, last in probes:
+        # meas may pass over a crossing within a step of either end
+        if not (start - step <= first <= start + 2 * step + 1 / f and stop - 2 * step - 1 / f <= last <= stop + step):
+            raise sim.SimError(f"probe of band {band:.0f}: the deck's edges {first:.6g} and {last:.6g} s are not "
+                               f"the first and last in {start:.6g} to {stop:.6g} s")
+        ours = clocks.window_frequency(rising, first - EDGE_TOLERANCE, last + EDGE_TOLERANCE)
+        if abs(ours / f - 1) > FREQUENCY_TOLERANCE:
+            raise sim.SimError(f"probe of band {band:.0f} from {start:.4g} s: the deck read {f:.7g} Hz, "
+                               f"the waveform {ours:.7g} Hz")
+        if preset > 0:
+            if int(band) in at_preset:
+                raise sim.SimError(f"band {band:.0f} was counted twice at the preset")
+            at_preset[int(band)] = f
+            order.append(int(band))
+
+    # the controller's search for each target in turn, counting each band once
+    expected = []
+    picked = {}
+    for target in targets:
+        def frequency_of(band):
+            if band not in at_preset:
+                raise sim.SimError(f"the search counts band {band}, which the deck did not probe")
+            return at_preset[band]
+        visited, band, no_band = bands.search(frequency_of, bands.limit(target))
+        expected += [b for b in visited if b not in expected]
+        picked[target] = (band, no_band)
+    if order != expected:
+        raise sim.SimError(f"the deck counted bands {order}, the controller's search counts {expected}")
+    searches = [fields for _, fields in records(log_text, "search")]
+    tuned = [fields for _, fields in records(log_text, "tuned")]
+    if len(searches) != len(targets) or len(tuned) != len(targets):
+        raise sim.SimError(f"the tune deck printed {len(searches)} searches and {len(tuned)} tunings "
+                           f"for {len(targets)} targets")
+    vpreset = probes[-1][6]
+    out = {}
+    for target, search_fields, tuned_fields in zip(targets, searches, tuned):
+        band, no_band = picked[target]
+        deck_target, deck_band = need(search_fields, ["target", "search_band"], "search")
+        tuned_band, vctrl, f = need(tuned_fields, ["band", "tuned_v", "tuned_f"], "tuned")
+        if deck_target != target or int(deck_band) != band or int(tuned_band) != band:
+            raise sim.SimError(f"the deck chose band {deck_band:.0f} for {deck_target:.4g} Hz and tuned band "
+                               f"{tuned_band:.0f}; the controller's search keeps band {band} for {target:.4g} Hz")
+        # the tuned point is a probe of that band off the preset, or the preset itself
+        tuned_probes = [p for p in probes if int(p[0]) == band and p[2] == vctrl and p[5] == f]
+        if not tuned_probes:
+            raise sim.SimError(f"the tuned point {vctrl:.4f} V, {f:.6g} Hz of band {band} is no probe's")
+        out[target] = dict(band=band, no_band=no_band, vctrl=vctrl, f=f, vpreset=vpreset,
+                           probes=sum(1 for p in probes if int(p[0]) == band and p[1] == 0))
+    return out
+
+
+def deck_spacing(lead, lag, start, step, deck, label):
+    """The spacing of the edges a deck read from start, once they are checked against the waveform.
+
+    meas passes over a crossing less than a step after its start, so the deck's first
+    leading edge may be the second after start when the first lies within two steps of it.
+    """
+    lead = np.asarray(lead, dtype=float)
+    lag = np.asarray(lag, dtype=float)
+    e1, e2, l1, l2 = deck
+    index = int(np.argmin(np.abs(lead - e1))) if lead.size else -1
+    if index < 0 or abs(lead[index] - e1) > EDGE_TOLERANCE or index + 1 >= lead.size:
+        raise sim.SimError(f"{label}: the deck's leading edge {e1:.6g} s is not the waveform's")
+    skipped = lead[(lead >= start) & (lead < lead[index] - EDGE_TOLERANCE)]
+    if lead[index] < start - EDGE_TOLERANCE or np.any(skipped > start + 2 * step):
+        raise sim.SimError(f"{label}: the deck read from {e1:.6g} s, not the first edge after {start:.6g} s")
+    leading = [lead[index], lead[index + 1]]
+    expected = list(leading)
+    for edge in leading:
+        after = lag[lag > edge]
+        if after.size == 0:
+            raise sim.SimError(f"{label}: no lagging edge after {edge:.6g} s")
+        expected.append(after[0])
+    if np.max(np.abs(np.array(deck) - np.array(expected))) > EDGE_TOLERANCE:
+        raise sim.SimError(f"{label}: the deck's edges {list(deck)} are not the waveform's {expected}")
+    return clocks.pair_spacing(lead, lag, lead[index], 2)[0]
+
+
+def trim_decisions(log_text, wave, vdd, skip, first, window, period_hint, step):
+    """Check the measure deck's trim decisions against its waveform and the controller's search.
+
+    Returns [(final, fail, [(trial, error)])] for Q and Qb.
+    """
+    edges = {name: measure.edges(wave["time"], wave[f"v({name})"], vdd / 2) for name in ("i", "q", "ib", "qb")}
+    decisions = records(log_text, "decision")
+    finals = records(log_text, "final")
+    if len(decisions) != 2 * quadtrim.BITS or len(finals) != 2:
+        raise sim.SimError(f"the measure deck printed {len(decisions)} decisions and {len(finals)} results, "
+                           f"expected {2 * quadtrim.BITS} and 2")
+    out = []
+    for pair, (lead, lag) in enumerate((("i", "q"), ("ib", "qb"))):
+        readings = []
+        for k in range(quadtrim.BITS):
+            labels, fields = decisions[pair * quadtrim.BITS + k]
+            if labels != [pair, k]:
+                raise sim.SimError(f"decision {labels} printed where decision {[pair, k]} belongs")
+            trial, start, e1, e2, l1, l2, error = need(
+                fields, ["trial", "read_from", "lead_first", "lead_second", "lag_first", "lag_second", "error"],
+                "decision")
+            expected_start = first + (quadtrim.BITS * pair + k) * window + skip
+            if abs(start - expected_start) > EDGE_TOLERANCE:
+                raise sim.SimError(f"decision {pair} {k} read from {start:.6g} s, its window from "
+                                   f"{expected_start:.6g} s")
+            ours = deck_spacing(edges[lead], edges[lag], start, step, (e1, e2, l1, l2), f"decision {pair} {k}")
+            if abs((ours - 90.0) - error) > ERROR_TOLERANCE:
+                raise sim.SimError(f"decision {pair} {k}: the deck's error {error:.6f} deg, the waveform's "
+                                   f"{ours - 90:.6f} deg")
+            if not 0.5 * period_hint < e2 - e1 < 1.5 * period_hint:
+                raise sim.SimError(f"decision {pair} {k}: a period of {e2 - e1:.4g} s, far from {period_hint:.4g} s")
+            readings.append((int(trial), error))
+        final, fail = quadtrim.replay(readings)
+        labels, fields = finals[pair]
+        (deck_final,) = need(fields, ["final"], "final")
+        if labels != [pair] or int(deck_final) != final:
+            raise sim.SimError(f"the deck kept code {deck_final:.0f} for pair {pair}; the controller keeps {final}")
+        out.append((final, fail, readings))
+    return out

@@ -1,51 +1,75 @@
-"""The quadrature trim's successive approximation on a measured delay table
+"""The controller's quadrature trim search
 
-A larger trim code delays its output. Delaying Q widens the rising-edge
-spacing I to Q; delaying I narrows it.
+A larger code delays Q (or Qb), which widens the rising-edge spacing from I
+(or Ib). The error is the spacing less 90 degrees, above zero when Q is late.
 """
 
 import numpy as np
 
 BITS = 5
 CODES = 2 ** BITS
-TARGET_DEG = 90.0
+RESET = 16
+TOP = CODES - 1
 
 
-def table(points):
-    """Spacing against code, piecewise linear through measured (code, degrees) points."""
-    codes = sorted(points)
-    if len(codes) < 2 or codes[0] != 0 or codes[-1] != CODES - 1:
-        raise ValueError("the table needs points at code 0 and at the top code")
-    values = [float(points[c]) for c in codes]
-    if not np.all(np.isfinite(values)):
-        raise ValueError("the table holds a value that is not finite")
-    return lambda code: float(np.interp(code, codes, values))
+def search(error_of):
+    """The search of rtl/quad_trim.sv for one pair.
 
-
-def sar(spacing, widens=True, target=TARGET_DEG):
-    """5-bit successive approximation: keep a bit while the spacing stays on the near side of target.
-
-    widens says whether a larger code widens the spacing (Q) or narrows it (I).
+    error_of(code) gives the error measured with the pair at that code. Each
+    of five decisions clears the trial bit when the error is above zero, then
+    sets the next lower bit; the result is the closer of the last kept and
+    last cleared codes. Returns (trials, errors, final, fail), fail when the
+    result sits at either end of the range.
     """
-    code = 0
-    for bit in reversed(range(BITS)):
-        trial = code | 1 << bit
-        value = spacing(trial)
-        if (value <= target) if widens else (value >= target):
-            code = trial
-    return code
+    trial, mask = RESET, RESET
+    have_low = have_high = False
+    error_low = error_high = 0.0
+    trials, errors = [], []
+    for _ in range(BITS):
+        error = float(error_of(trial))
+        if not np.isfinite(error):
+            raise ValueError(f"trim: the error at code {trial} is not finite")
+        trials.append(trial)
+        errors.append(error)
+        following = trial
+        if error > 0:
+            following = trial - mask
+            error_high, have_high = error, True
+        else:
+            error_low, have_low = error, True
+        if mask > 1:
+            mask //= 2
+            trial = following + mask
+        else:
+            trial = following
+    final = trial
+    if not have_low:
+        final = 0
+    elif have_high and trial != TOP and abs(error_high) < abs(error_low):
+        final = trial + 1
+    return trials, errors, final, final in (0, TOP)
 
 
-def trim(q_table, i_shift=None, step_deg=None, target=TARGET_DEG):
-    """Codes (i, q) of one pair: Q first; I as well when Q ends at either end short of target.
+def replay(decisions):
+    """Check a list of (trial, error) readings against the search; return (final, fail).
 
-    q_table(code) is the spacing with I at mid-scale; i_shift(code) how far the
-    I code moves it from mid-scale.
+    Raises ValueError when a trial code differs from the one the search would
+    drive after the readings before it.
     """
-    q = sar(q_table, True, target)
-    i = CODES // 2
-    if i_shift is not None and step_deg is not None:
-        short = q_table(q) - target
-        if (q == CODES - 1 and short < -step_deg / 2) or (q == 0 and short > step_deg / 2):
-            i = sar(lambda code: q_table(q) + i_shift(code), False, target)
-    return i, q
+    readings = list(decisions)
+    if len(readings) != BITS:
+        raise ValueError(f"trim: {len(readings)} decisions, the search takes {BITS}")
+    errors = {}
+    order = []
+
+    def error_of(code):
+        index = len(order)
+        trial, error = readings[index]
+        if int(trial) != code:
+            raise ValueError(f"trim: decision {index + 1} drove code {int(trial)}, the search drives {code}")
+        order.append(code)
+        errors[code] = error
+        return error
+
+    _, _, final, fail = search(error_of)
+    return final, fail
