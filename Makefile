@@ -94,8 +94,8 @@ plots: deps
 	python3 benches/plot_model.py $(wildcard $(RUN)/spec/model/tt/lock_*.dat) --out doc/plots/model_lock.png \
 	  --label "$(LABEL), tt"
 	python3 benches/plot_mismatch.py --label "$(LABEL)" \
-	  --spacing $(foreach corner,tt ss_hot ff_cold,$(corner)=$(RUN)/spec/quad/$(corner)/quad.csv) \
-	  --tie nominal=$(RUN)/spec/supply/tt/nominal/supply.txt
+	  --spacing $(foreach corner,tt ss_hot ff_cold,$(corner)=$(RUN)/spec/dies/$(corner)/dies.csv) \
+	  --tie nominal=$(RUN)/spec/dies/tt/tie_nominal.csv
 	python3 benches/results.py $(RUN) --label "$(LABEL)"
 	python3 benches/wire_loads.py $(RUN) --label "$(LABEL)"
 

@@ -3,50 +3,41 @@ import pytest
 from qclk import bands
 
 
-def ring(band, vctrl):
-    """Band 0 fastest: 6.0 GHz at 0.2 V, each band 0.4 GHz slower, 3 GHz/V."""
-    return (6.0 - 0.4 * band + 3.0 * (vctrl - 0.2)) * 1e9
+def ring(step_hz, fastest=6.0e9):
+    """Band 0 fastest, each band step_hz slower."""
+    return lambda band: fastest - step_hz * band
 
 
-def evaluator(calls):
-    def evaluate(points):
-        calls.append(list(points))
-        return [ring(band, v) for band, v in points]
-    return evaluate
-
-
-def test_fastest_and_slowest_bands():
-    calls = []
-    picks, table = bands.search(evaluator(calls), 0.2, 0.5, 4.0e9, 5.0e9)
-    # 5 GHz: bottoms 6.0, 5.6, 5.2, 4.8: band 3 is the fastest holding it
-    band, v = picks[5.0e9]
-    assert band == 3
-    assert ring(band, v) == pytest.approx(5.0e9)
-    # 4 GHz: tops 6.9 - 0.4 b, band 7 tops at 4.1: the slowest holding it
-    band, v = picks[4.0e9]
-    assert band == 7
-    assert ring(band, v) == pytest.approx(4.0e9)
-    # both searches run in step, two points a call
-    assert max(len(c) for c in calls) <= 4
-    assert len(table) <= 10
-
-
-def test_no_band_holds_the_target():
+def test_limit_is_127_of_128():
+    assert bands.limit(4.0e9) == pytest.approx(3.96875e9)
     with pytest.raises(ValueError):
-        bands.search(lambda pts: [1e9 * (3.0 + v) for _, v in pts], 0.2, 0.5, 4.0e9, 5.0e9)
+        bands.limit(float("nan"))
 
 
-def test_missing_frequency_fails():
+def test_search_keeps_the_fastest_band_under_the_limit():
+    visited, band, no_band = bands.search(ring(0.4e9), bands.limit(5.0e9))
+    # 4.8 GHz at band 3 is under 4.961 GHz, 5.2 at band 2 is over
+    assert visited == [3, 1, 2]
+    assert (band, no_band) == (3, False)
+
+
+def test_search_counts_a_band_at_the_limit_as_under():
+    visited, band, _ = bands.search(lambda band: 4.9609375e9 if band == 2 else ring(0.4e9)(band),
+                                    bands.limit(5.0e9))
+    assert band == 2
+
+
+def test_search_ends_on_band_7_or_band_0():
+    visited, band, no_band = bands.search(lambda band: 9e9, bands.limit(5.0e9))
+    assert visited == [3, 5, 6, 7]
+    assert (band, no_band) == (7, True)
+    visited, band, no_band = bands.search(lambda band: 1e9, bands.limit(5.0e9))
+    assert visited == [3, 1, 0]
+    assert (band, no_band) == (0, False)
+
+
+def test_search_fails_without_a_frequency():
     with pytest.raises(ValueError):
-        bands.search(lambda pts: [float("nan")] * len(pts), 0.2, 0.5, 4.0e9, 5.0e9)
-
-
-def test_refine_takes_the_side_of_the_target():
-    # curve bends: 4.0 at 0.2, 5.0 at 0.5 but 4.3 at the linear guess 0.35
-    assert bands.refine(0.2, 4.0, 0.5, 5.0, 0.35, 4.3, 4.5) == pytest.approx(0.35 + 0.2 / 0.7 * 0.15)
-    assert bands.refine(0.2, 4.0, 0.5, 5.0, 0.35, 4.6, 4.5) == pytest.approx(0.2 + 0.5 / 0.6 * 0.15)
-
-
-def test_interpolate_rejects_flat_line():
+        bands.search(lambda band: float("nan"), bands.limit(5.0e9))
     with pytest.raises(ValueError):
-        bands.interpolate(0.2, 4.0, 0.5, 4.0, 4.5)
+        bands.search(lambda band: -1.0, bands.limit(5.0e9))

@@ -107,3 +107,33 @@ def test_tie_tone_and_push():
 def test_tie_tone_needs_a_whole_period():
     with pytest.raises(ValueError):
         clocks.tie_tone(np.arange(20) * PERIOD, 0, 1, 100e6)
+
+
+def test_pair_spacing_known_values_both_ways():
+    time, i = square(0.5)
+    _, q = square(0.5, delay=PERIOD * 87 / 360)
+    ei = clocks.measure.edges(time, i, 0.5)
+    eq = clocks.measure.edges(time, q, 0.5)
+    spacing, lead, lag = clocks.pair_spacing(ei, eq, 0.41e-9, 2)
+    assert spacing == pytest.approx(87, abs=0.05)
+    assert lead[0] >= 0.41e-9 and lead.size == 2 and lag.size == 2
+    assert clocks.pair_spacing(eq, ei, 0.41e-9, 4)[0] == pytest.approx(273, abs=0.05)
+
+
+def test_pair_spacing_needs_edges():
+    time, i = square(0.5)
+    ei = clocks.measure.edges(time, i, 0.5)
+    with pytest.raises(ValueError):
+        clocks.pair_spacing(ei, ei[:2], 2.0e-9, 2)
+    with pytest.raises(ValueError):
+        clocks.pair_spacing(ei, ei, 0.0, 1)
+    with pytest.raises(ValueError):
+        clocks.pair_spacing(ei, ei + 1e-12, ei[-1], 2)
+
+
+def test_window_frequency():
+    time, i = square(0.5)
+    edges = clocks.measure.edges(time, i, 0.5)
+    assert clocks.window_frequency(edges, 0.3e-9, 1.0e-9) == pytest.approx(1 / PERIOD, rel=1e-6)
+    with pytest.raises(ValueError):
+        clocks.window_frequency(edges, 0.31e-9, 0.39e-9)

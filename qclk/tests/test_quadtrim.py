@@ -3,52 +3,53 @@ import pytest
 from qclk import quadtrim
 
 
-def linear(at16, step):
-    return quadtrim.table({0: at16 - 16 * step, 16: at16, 31: at16 + 15 * step})
+def linear(at16, step=0.5):
+    """Error against code: at16 degrees at code 16, step degrees more a code."""
+    return lambda code: at16 + step * (code - 16)
 
 
-def test_sar_lands_within_a_step_under_target():
-    spacing = linear(87.0, 0.5)
-    code = quadtrim.sar(spacing)
-    assert code == 22
-    assert spacing(code) <= 90 < spacing(code + 1)
+def test_search_keeps_the_closer_lower_code():
+    trials, errors, final, fail = quadtrim.search(linear(1.3))
+    assert trials == [16, 8, 12, 14, 13]
+    assert errors == pytest.approx([1.3, -2.7, -0.7, 0.3, -0.2])
+    assert (final, fail) == (13, False)
 
 
-def test_sar_other_sign():
-    spacing = linear(93.0, 0.5)
-    assert quadtrim.sar(spacing) == 10
+def test_search_keeps_the_closer_cleared_code():
+    trials, _, final, fail = quadtrim.search(linear(1.1))
+    assert trials == [16, 8, 12, 14, 13]
+    assert (final, fail) == (14, False)
 
 
-def test_sar_narrowing_code():
-    # I delayed narrows the spacing
-    spacing = linear(93.0, -0.5)
-    code = quadtrim.sar(spacing, widens=False)
-    assert code == 22
-    assert spacing(code) >= 90 > spacing(code + 1)
+def test_search_q_early():
+    trials, _, final, _ = quadtrim.search(linear(-1.3))
+    assert trials == [16, 24, 20, 18, 19]
+    assert final == 19
 
 
-def test_sar_rails():
-    assert quadtrim.sar(linear(70.0, 0.5)) == 31
-    assert quadtrim.sar(linear(110.0, 0.5)) == 0
+def test_search_flags_both_ends():
+    trials, _, final, fail = quadtrim.search(linear(20.0))
+    assert trials == [16, 8, 4, 2, 1]
+    assert (final, fail) == (0, True)
+    trials, _, final, fail = quadtrim.search(linear(-20.0))
+    assert trials == [16, 24, 28, 30, 31]
+    assert (final, fail) == (31, True)
 
 
-def test_trim_takes_i_when_q_runs_out():
-    q_table = linear(80.0, 0.4)
-    i_shift = lambda code: -0.4 * (code - 16)
-    i, q = quadtrim.trim(q_table, i_shift, 0.4)
-    assert q == 31
-    assert i < 16
-    assert abs(q_table(q) + i_shift(i) - 90) <= 0.4
-
-
-def test_trim_keeps_i_when_q_reaches():
-    i, q = quadtrim.trim(linear(88.0, 0.4), lambda code: -0.4 * (code - 16), 0.4)
-    assert i == 16
-    assert q == 21
-
-
-def test_table_needs_both_ends():
+def test_search_fails_on_a_missing_reading():
     with pytest.raises(ValueError):
-        quadtrim.table({0: 80.0, 16: 90.0})
+        quadtrim.search(lambda code: float("nan"))
+
+
+def test_replay_follows_the_readings():
+    trials, errors, final, _ = quadtrim.search(linear(1.1))
+    assert quadtrim.replay(zip(trials, errors)) == (final, False)
+
+
+def test_replay_rejects_a_wrong_code_or_count():
+    trials, errors, _, _ = quadtrim.search(linear(1.1))
+    trials[2] = 11
     with pytest.raises(ValueError):
-        quadtrim.table({0: 80.0, 31: float("nan")})
+        quadtrim.replay(zip(trials, errors))
+    with pytest.raises(ValueError):
+        quadtrim.replay([(16, 1.0)] * 4)
