@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of the dies bench: TIE of I under supply ripple, I/Q spacing before trim"""
+"""Plots of the dies bench"""
 
 import argparse
 import sys

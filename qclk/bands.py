@@ -1,9 +1,4 @@
-"""The controller's band search, and the tuning of vctrl on the band it picks
-
-Band codes add capacitance, so frequency falls as the code rises. With vctrl
-at the preset, rtl/band_search.sv keeps the lowest code whose /4 count over
-32 reference cycles is at most 127, that is f <= 16 fref 127/128.
-"""
+"""The controller's band search"""
 
 import numpy as np
 
@@ -11,6 +6,11 @@ BANDS = 8
 FIRST = 3
 COUNT_LIMIT = 127
 COUNT_FULL = 128
+
+
+# Band codes add capacitance, so frequency falls as the code rises. With vctrl
+# at the preset, rtl/band_search.sv keeps the lowest code whose /4 count over
+# 32 reference cycles is at most 127, that is f <= 16 fref 127/128.
 
 
 def limit(target):

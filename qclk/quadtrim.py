@@ -1,8 +1,4 @@
-"""The controller's quadrature trim search
-
-A larger code delays Q (or Qb), which widens the rising-edge spacing from I
-(or Ib). The error is the spacing less 90 degrees, above zero when Q is late.
-"""
+"""The controller's quadrature trim search"""
 
 import numpy as np
 
@@ -10,6 +6,10 @@ BITS = 5
 CODES = 2 ** BITS
 RESET = 16
 TOP = CODES - 1
+
+
+# A larger code delays Q (or Qb), which widens the rising-edge spacing from I
+# (or Ib). The error is the spacing less 90 degrees, above zero when Q is late.
 
 
 def search(error_of):
