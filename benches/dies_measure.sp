@@ -1,4 +1,4 @@
-dies measure: duty and spacing at code 16, the controller's trim, reach and ripple
+dies measure: one die at one target
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-dies tune: band search at the preset, then vctrl for each target
+dies tune: band search and tuning
 
 .control
 set num_threads=1
