@@ -159,5 +159,4 @@ resume
 wrdata measure.txt v(i) v(q) v(ib) v(qb) v(p0) v(p180)
 let reached_end = time[length(time) - 1]
 print reached_end
-rusage totcputime
 .endc

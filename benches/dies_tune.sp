@@ -195,5 +195,4 @@ end
 wrdata tune.txt v(p0) v(p180) v(vpreset)
 let reached_end = time[length(time) - 1]
 print reached_end
-rusage totcputime
 .endc
