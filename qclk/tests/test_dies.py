@@ -176,5 +176,5 @@ def test_tuning_rejects_another_order_or_frequency():
     wave, text, _ = tune_case()
     first_f = text.split("\nf = ")[1].split("\n")[0]
     with pytest.raises(sim.SimError):
-        dies.tuning(text.replace(f"f = {first_f}", f"f = {float(first_f) * 1.001:.10e}", 1), wave,
+        dies.tuning(text.replace(f"f = {first_f}", f"f = {float(first_f) * 1.01:.10e}", 1), wave,
                     (4.0e9, 5.0e9), STEP)
