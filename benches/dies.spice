@@ -92,3 +92,8 @@ cw_vdet vdet 0 {cwire}
 
 * start the ring off its metastable point
 .ic v(p0)=0.3 v(p180)=0 v(p90)=0.15 v(p270)=0.15
+
+* With the trim's gate capacitors, Newton found no operating point for the
+* nominal die at tt unless every node has 1 GOhm to ground (1e10 and above
+* failed); that is 0.7 nA a node, under 1e-4 of any bias current here.
+.option method=trap rshunt=1e9
