@@ -98,7 +98,7 @@ def tag(seed):
     return "nominal" if seed is None else f"seed{seed}"
 
 
-def measure_die(wave, log_text, times, vdd, tuned_f):
+def measure_die(wave, log_text, times, vdd):
     """Every reading of one die at one target."""
     time = wave["time"]
     if time[-1] < times["stop"] - MEASURE_STEP:
@@ -170,7 +170,7 @@ def main():
     found = {}
     for case, (wave, log_text) in zip(cases, bench.many(jobs)):
         seed, target = case
-        found[case] = measure_die(wave, log_text, stores[case], vdd, tuned[seed][target]["f"])
+        found[case] = measure_die(wave, log_text, stores[case], vdd)
         reading = found[case]
         dies.log(f"{tag(seed)} {target / 1e9:.0f} GHz at {reading['f'] / 1e9:.4f} GHz: duty " +
                  " ".join(f"{name} {100 * value:.2f}%" for name, value in reading["duty"].items()) +

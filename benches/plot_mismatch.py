@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from qclk import clocks, sim  # noqa: E402
+from qclk import sim  # noqa: E402
 
 
 
