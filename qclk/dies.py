@@ -231,8 +231,9 @@ def tuning(log_text, wave, targets, step):
 def deck_spacing(lead, lag, start, step, deck, label):
     """The spacing of the edges a deck read from start, once they are checked against the waveform.
 
-    meas passes over a crossing less than a step after its start, so the deck's first
-    leading edge may be the second after start when the first lies within two steps of it.
+    meas may take a crossing that it interpolates up to a step before its start, or pass over
+    one less than a step after it, so the deck's first leading edge may lie up to two steps
+    before start, or be the second after start when the first lies within two steps of it.
     """
     lead = np.asarray(lead, dtype=float)
     lag = np.asarray(lag, dtype=float)
@@ -241,7 +242,7 @@ def deck_spacing(lead, lag, start, step, deck, label):
     if index < 0 or abs(lead[index] - e1) > EDGE_TOLERANCE or index + 1 >= lead.size:
         raise sim.SimError(f"{label}: the deck's leading edge {e1:.6g} s is not the waveform's")
     skipped = lead[(lead >= start) & (lead < lead[index] - EDGE_TOLERANCE)]
-    if lead[index] < start - EDGE_TOLERANCE or np.any(skipped > start + 2 * step):
+    if lead[index] < start - 2 * step or np.any(skipped > start + 2 * step):
         raise sim.SimError(f"{label}: the deck read from {e1:.6g} s, not the first edge after {start:.6g} s")
     leading = [lead[index], lead[index + 1]]
     expected = list(leading)

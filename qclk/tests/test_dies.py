@@ -105,6 +105,11 @@ def test_deck_spacing_takes_the_edge_meas_passes_over():
     # the first edge lies 1 ps after the start, within two steps: meas may take the second
     value = dies.deck_spacing(lead, lag, 0.999e-9, 2e-12, (1.2e-9, 1.4e-9, 1.25e-9, 1.45e-9), "test")
     assert value == pytest.approx(90.0)
+    # meas interpolates a crossing 1.2 ps before its start (tt, 0.30 fF, seed 5, 4 GHz)
+    value = dies.deck_spacing(lead, lag, 1.0012e-9, 2e-12, (1.0e-9, 1.2e-9, 1.05e-9, 1.25e-9), "test")
+    assert value == pytest.approx(90.0)
+    with pytest.raises(sim.SimError):
+        dies.deck_spacing(lead, lag, 1.005e-9, 2e-12, (1.0e-9, 1.2e-9, 1.05e-9, 1.25e-9), "test")
     # a first edge 10 ps after the start must not be passed over
     with pytest.raises(sim.SimError):
         dies.deck_spacing(lead, lag, 0.99e-9, 2e-12, (1.2e-9, 1.4e-9, 1.25e-9, 1.45e-9), "test")
