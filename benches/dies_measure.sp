@@ -50,15 +50,25 @@ while pair < 2
     stop when time > $&window_end
     resume
 
-    * two rising edges of the leading output, and the lagging edge after each
+    * Two rising edges of the leading output, and the lagging edge after each.
+    * meas misplaces a crossing within a step of its start, so such an edge is
+    * passed over.
     if pair eq 0
       meas tran lead_first when v(i)=vh rise=1 from=$&read_from
       meas tran lead_second when v(i)=vh rise=2 from=$&read_from
+      if lead_first < read_from + 2 * tstep
+        let lead_first = lead_second
+        meas tran lead_second when v(i)=vh rise=3 from=$&read_from
+      end
       meas tran lag_first when v(q)=vh rise=1 from=$&lead_first
       meas tran lag_second when v(q)=vh rise=2 from=$&lead_first
     else
       meas tran lead_first when v(ib)=vh rise=1 from=$&read_from
       meas tran lead_second when v(ib)=vh rise=2 from=$&read_from
+      if lead_first < read_from + 2 * tstep
+        let lead_first = lead_second
+        meas tran lead_second when v(ib)=vh rise=3 from=$&read_from
+      end
       meas tran lag_first when v(qb)=vh rise=1 from=$&lead_first
       meas tran lag_second when v(qb)=vh rise=2 from=$&lead_first
     end
