@@ -6,6 +6,8 @@ module monitor (
   input  logic        rst_n,
   input  logic        clear,
   input  logic        start,
+  input  logic        quick,
+  input  logic        pair,
   input  logic [3:0]  window,
   output logic        count_start,
   output logic [3:0]  count_window,
@@ -64,11 +66,27 @@ module monitor (
   endfunction
 
   logic [2:0] reading;
+  logic       quick_run;
+
+  // qerr alone: the pair's two duties and its XOR, no frequency count
+  function automatic logic [2:0] first(input logic fast, input logic ibqb);
+    return fast && ibqb ? 3'd2 : 3'd0;
+  endfunction
+
+  function automatic logic last(input logic [2:0] n, input logic fast);
+    return n == 3'd5 || (fast && n == 3'd4);
+  endfunction
+
+  function automatic logic [2:0] next(input logic [2:0] n, input logic fast);
+    if (fast && n[0]) return n == 3'd1 ? 3'd4 : 3'd5;
+    return n + 3'd1;
+  endfunction
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state         <= IDLE;
       reading       <= '0;
+      quick_run     <= 1'b0;
       count_start   <= 1'b0;
       search_start  <= 1'b0;
       search_select <= '0;
@@ -87,9 +105,17 @@ module monitor (
       done         <= 1'b0;
       case (state)
         IDLE: if (start) begin
-          finished    <= 1'b0;
-          count_start <= 1'b1;
-          state       <= FREQ;
+          finished  <= 1'b0;
+          quick_run <= quick;
+          if (quick) begin
+            reading       <= first(1'b1, pair);
+            search_select <= selection(first(1'b1, pair));
+            search_start  <= 1'b1;
+            state         <= SEARCH;
+          end else begin
+            count_start <= 1'b1;
+            state       <= FREQ;
+          end
         end
 
         // divider count over 2^window reference cycles
@@ -104,13 +130,13 @@ module monitor (
         // four duties, then the two XOR phases
         SEARCH: if (search_done) begin
           sums[reading] <= search_sum;
-          if (reading == 3'd5) begin
+          if (last(reading, quick_run)) begin
             done     <= 1'b1;
             finished <= 1'b1;
             state <= IDLE;
           end else begin
-            reading       <= reading + 3'd1;
-            search_select <= selection(reading + 3'd1);
+            reading       <= next(reading, quick_run);
+            search_select <= selection(next(reading, quick_run));
             search_start  <= 1'b1;
           end
         end

@@ -35,6 +35,7 @@ module qclk_ctrl (
 
   // registers
   logic        enable, restart, force_band, force_trim, start_monitor, start_bist;
+  logic        start_qerr, qerr_pair;
   logic [2:0]  band_reg;
   logic [4:0]  trim_q_reg, trim_qb_reg;
   logic [3:0]  window;
@@ -51,6 +52,7 @@ module qclk_ctrl (
     .clk(clk_ref), .rst_n(rst_ref_n),
     .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
     .enable, .restart, .force_band, .force_trim, .start_monitor, .start_bist,
+    .start_qerr, .qerr_pair,
     .band(band_reg), .icp, .trim_q(trim_q_reg), .trim_qb(trim_qb_reg), .window,
     .lim_freq, .lim_duty, .lim_qerr,
     .band_write, .band_found, .trim_q_write, .trim_qb_write, .trim_found(trim_code),
@@ -146,12 +148,19 @@ module qclk_ctrl (
 
   // the monitor runs only while the sequencer rests, and a request made
   // meanwhile waits for it
-  logic monitor_pending, monitor_start, monitor_done, monitor_finished;
+  logic monitor_pending, monitor_quick, monitor_start, monitor_done, monitor_finished;
 
+  // a whole reading wins over a qerr-alone request made with it
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
-    if (!rst_ref_n)         monitor_pending <= 1'b0;
-    else if (start_monitor) monitor_pending <= 1'b1;
-    else if (monitor_start) monitor_pending <= 1'b0;
+    if (!rst_ref_n) begin
+      monitor_pending <= 1'b0;
+      monitor_quick   <= 1'b0;
+    end else if (start_monitor || start_qerr) begin
+      monitor_pending <= 1'b1;
+      monitor_quick   <= !start_monitor && (monitor_quick || !monitor_pending);
+    end else if (monitor_start) begin
+      monitor_pending <= 1'b0;
+    end
   end
 
   assign monitor_start = monitor_pending && settled && !monitor_busy && !clear;
@@ -159,6 +168,7 @@ module qclk_ctrl (
 
   monitor u_monitor (
     .clk(clk_ref), .rst_n(rst_ref_n), .clear(monitor_clear), .start(monitor_start),
+    .quick(monitor_quick), .pair(qerr_pair),
     .window, .count_start(monitor_count_start), .count_window(monitor_count_window),
     .count_done, .count,
     .search_start(monitor_search_start), .search_select(monitor_search_select),

@@ -9,6 +9,9 @@
 //                  3     0      rw      force trim
 //                  4     0      w1      start monitor (self-clearing, reads 0)
 //                  5     0      w1      start BIST (self-clearing, reads 0)
+//                  6     0      w1      start qerr alone: the duties and XOR
+//                                       of the pair that window bit 6 selects
+//                                       (self-clearing, reads 0)
 //  0x1   band      2:0   0      rw      chosen band, or the forced band
 //                  5:4   0      rw      Icp code (0..3: 30, 45, 60, 90 uA)
 //  0x2   status    0     0      ro      lock
@@ -50,6 +53,8 @@ module regs (
   output logic        force_trim,
   output logic        start_monitor,
   output logic        start_bist,
+  output logic        start_qerr,
+  output logic        qerr_pair,
   output logic [2:0]  band,
   output logic [1:0]  icp,
   output logic [4:0]  trim_q,
@@ -81,6 +86,7 @@ module regs (
       force_trim    <= 1'b0;
       start_monitor <= 1'b0;
       start_bist    <= 1'b0;
+      start_qerr    <= 1'b0;
       band          <= '0;
       icp           <= '0;
       trim_q        <= 5'd16;
@@ -95,6 +101,7 @@ module regs (
       restart       <= 1'b0;
       start_monitor <= 1'b0;
       start_bist    <= 1'b0;
+      start_qerr    <= 1'b0;
 
       // results of the calibration
       if (band_write)    band    <= band_found;
@@ -110,6 +117,7 @@ module regs (
             force_trim    <= wdata[3];
             start_monitor <= wdata[4];
             start_bist    <= wdata[5];
+            start_qerr    <= wdata[6];
           end
           4'h1: begin
             band <= wdata[2:0];
@@ -130,6 +138,8 @@ module regs (
       end
     end
   end
+
+  assign qerr_pair = qerr_source;
 
   // readings split into bytes
   logic [7:0] freq_lo, freq_hi, duty_read, qerr_read;

@@ -548,6 +548,51 @@ module tb_qclk_ctrl;
             abs_real(0.5 * $signed(value) - quad.error_ibqb()) <= 1.0,
             $sformatf("read %.1f, true %.2f deg", 0.5 * $signed(value), quad.error_ibqb()));
     end
+    // qerr alone (ctrl bit 6): the pair's duties and XOR, no frequency count
+    begin
+      int whole, alone;
+      logic [7:0] freq_before, freq_after;
+      write_reg(TRIM_Q, 8'd27);
+      write_reg(TRIM_QB, 8'd5);
+      write_reg(WINDOW, 8'h05);
+      write_reg(CTRL, 8'h19);
+      cycles(2);
+      wait_monitor(2000, whole);
+      read_reg(FREQ_LO, freq_before);
+      write_reg(TRIM_Q, 8'd5);
+      write_reg(TRIM_QB, 8'd27);
+      write_reg(CTRL, 8'h49);
+      cycles(2);
+      wait_monitor(2000, alone);
+      read_reg(QERR, value);
+      check("qerr alone of I/Q at trim 5", abs_real(0.5 * $signed(value) - quad.error_iq()) <= 1.0,
+            $sformatf("read %.1f, true %.2f deg", 0.5 * $signed(value), quad.error_iq()));
+      check("qerr alone takes about half a whole reading", alone + 2 < whole / 2 + 10 && alone > whole / 3,
+            $sformatf("%0d against %0d cycles", alone, whole));
+      read_reg(FREQ_LO, freq_after);
+      check("qerr alone leaves the count", freq_after == freq_before, $sformatf("0x%02x, 0x%02x", freq_before, freq_after));
+      write_reg(WINDOW, 8'h45);
+      write_reg(CTRL, 8'h49);
+      cycles(2);
+      wait_monitor(2000, alone);
+      read_reg(QERR, value);
+      check("qerr alone of Ib/Qb at trim 27", abs_real(0.5 * $signed(value) - quad.error_ibqb()) <= 1.0,
+            $sformatf("read %.1f, true %.2f deg", 0.5 * $signed(value), quad.error_ibqb()));
+      write_reg(WINDOW, 8'h05);
+      read_reg(QERR, value);
+      check("qerr alone of Ib/Qb keeps I/Q", abs_real(0.5 * $signed(value) - quad.error_iq()) <= 1.0,
+            $sformatf("read %.1f, true %.2f deg", 0.5 * $signed(value), quad.error_iq()));
+      write_reg(CTRL, 8'h59);
+      cycles(2);
+      wait_monitor(2000, alone);
+      check("a whole reading asked with qerr alone wins", alone + 2 > whole - 10,
+            $sformatf("%0d against %0d cycles", alone + 2, whole));
+      write_reg(TRIM_Q, 8'd27);
+      write_reg(TRIM_QB, 8'd5);
+      write_reg(CTRL, 8'h19);
+      cycles(2);
+      wait_monitor(2000, taken);
+    end
     write_reg(WINDOW, 8'h15);
     read_reg(DUTY, value);
     check("duty of Q", abs_real(0.2778 * $signed(value) - 100.0 * (quad.duty_q - 0.5)) <= 0.5,
