@@ -67,13 +67,13 @@ check: netlists deps model
 loop: netlists deps
 	signoff sim signoff/qclk.toml loop --corner tt
 
-# monitor accuracy outside CI: six dies at three skews, about 105 CPU minutes a run
+# monitor accuracy at tt, as CI runs it
 monitor: netlists deps logic-compile
-	signoff sim benches/monitor.toml monitor --corner tt
+	signoff sim signoff/qclk.toml monitor --corner tt
 
-# one die at -6 and +6 deg of skew, two runs side by side
+# the nominal die alone at its three skews
 monitor-one: netlists deps logic-compile
-	QCLK_MONITOR_SEEDS=1 QCLK_MONITOR_SKEWS=-6,6 signoff sim benches/monitor.toml monitor --corner tt
+	QCLK_MONITOR_SEEDS=0 signoff sim signoff/qclk.toml monitor --corner tt
 
 # the same loop with a 250 MHz reference (4 GHz), outside CI
 loop-250: netlists deps

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Monitor accuracy under mismatch, the controller co-simulated"""
+"""Monitor accuracy under mismatch"""
 
 import os
 import re
@@ -9,63 +9,95 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from qclk import mismatch, monitor, sim  # noqa: E402
 
+DETECTOR_DECK = ROOT / "benches/monitor_detector.sp"
 DECK = ROOT / "benches/monitor.sp"
-BUS = ROOT / "benches/monitor_bus.txt"
-LEVELS = [ROOT / "design/monitor.spice"]
 IMAGE = "build/logic/qclk_ctrl_cosim.vvp"
-SKEWS = [float(x) for x in os.environ.get("QCLK_MONITOR_SKEWS", "-6,0,6").split(",")]
 PARALLEL = 2
+# Q and Qb trim codes of the injected skews: -6, 0 and +6 deg at 5 GHz
+SKEW_CODES = {-6: 0, 0: 16, 6: 31}
+PERIOD = 200e-12
+# detector run: buffers' start, then each state skips one period and reads three
+START = 1.2e-9
+SKIP = PERIOD
+READ = 3 * PERIOD
+STATES = [(4, 0), (4, 1), (5, 0), (5, 1), (0, 0), (0, 1)]
+# controller run: reference, first bus write, cycles of a qerr-alone reading
+TREF = 3.2e-9
+BUS_START = 20e-9
+QUICK_CYCLES = 172
+GRID_SPAN = 120e-12
+GRID_STEP = 4e-12
 # ngspice ends a line at a $ after a blank: the kit's $x= $y= would hide the draw
 KIT_COMMENT = re.compile(r"\s\$.*$", re.M)
 
 
-def stop_time(deck):
-    """The deck's end time, from its tref and tstop parameters."""
-    tref = re.search(r"\btref=([\d.]+)n\b", deck)
-    stop = re.search(r"\btstop=\{(\d+)\*tref\}", deck)
-    if not tref or not stop:
-        raise sim.SimError("the monitor deck gives no tref and tstop")
-    return float(tref.group(1)) * 1e-9 * int(stop.group(1))
-
-
 def image():
-    """The controller's Icarus image, built by the Makefile."""
     done = subprocess.run(["make", "-s", IMAGE], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise sim.SimError(f"make {IMAGE} failed: {done.stdout}{done.stderr}")
     return ROOT / IMAGE
 
 
-def prepare(folder, name, seed, skew, header, cells, vvp):
-    """A run folder with the deck, its bus, the image and its parameters."""
-    run = folder / name
-    run.mkdir(exist_ok=True)
-    for stale in ("monitor.raw", "monitor.log"):
-        (run / stale).unlink(missing_ok=True)
-    shutil.copyfile(DECK, run / "monitor.sp")
-    shutil.copyfile(BUS, run / "monitor_bus.txt")
-    shutil.copyfile(vvp, run / "qclk_ctrl_cosim.vvp")
+def windows():
+    """Detector run: {(skew, sel, pol): (start, stop)} of each state's reading, and the end."""
+    found, time = {}, START
+    for skew in SKEW_CODES:
+        for state in STATES:
+            found[(skew, *state)] = (time + SKIP, time + SKIP + READ)
+            time += SKIP + READ
+    return found, time
+
+
+def pwl(name, level_of, vdd):
+    """A source stepping with the states: level_of(skew, sel, pol) is 0 or 1."""
+    points, previous = [], None
+    time = START
+    for k, skew in enumerate(SKEW_CODES):
+        for sel, pol in STATES:
+            value = vdd * level_of(skew, sel, pol)
+            if previous is None:
+                points.append((0, value))
+            elif value != previous:
+                points += [(time - 10e-12, previous), (time + 10e-12, value)]
+            previous = value
+            time += SKIP + READ
+    return f"v{name} {name} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def code_bit(skew, n):
+    return SKEW_CODES[skew] >> n & 1
+
+
+def prepare_detector(run, seed, header, cells, vdd):
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "monitor_detector.dat").unlink(missing_ok=True)
+    shutil.copyfile(DETECTOR_DECK, run / "monitor_detector.sp")
+    _, stop = windows()
     # the first .option seed holds, so the die's comes ahead of the header's
-    lines = [f"* {name}", f".option seed={seed}" if seed else "* nominal die",
-             f'.include "{header}"', f'.include "{cells}"']
-    lines += [f'.include "{level}"' for level in LEVELS]
-    lines += [f".param skew_deg={skew:g}", ""]
-    (run / "monitor_run.spice").write_text("\n".join(lines))
-    return run
+    lines = [f"* {run.name}", f".option seed={seed}" if seed else "* nominal die",
+             f'.include "{header}"', f'.include "{cells}"', f".param tstep=4p tstop={stop:.6g}"]
+    lines += [pwl("sel0", lambda skew, sel, pol: sel & 1, vdd), pwl("sel1", lambda skew, sel, pol: sel >> 1 & 1, vdd),
+              pwl("sel2", lambda skew, sel, pol: sel >> 2 & 1, vdd), pwl("pol", lambda skew, sel, pol: pol, vdd)]
+    # codes as levels through 1.2 kOhm in the deck
+    for n in range(5):
+        lines.append(pwl(f"code_q{n}", lambda skew, sel, pol, n=n: code_bit(skew, n), vdd))
+    (run / "monitor_detector_run.spice").write_text("\n".join(lines) + "\n")
+    return stop
 
 
-def simulate(run, stop):
-    """Run the deck; the log must show no error and the end time reached."""
-    done = subprocess.run(["ngspice", "-b", "monitor.sp"], cwd=run, capture_output=True, text=True)
+def ngspice(run, deck, stop):
+    done = subprocess.run(["ngspice", "-b", deck], cwd=run, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (run / "monitor.log").write_text(log)
+    (run / (Path(deck).stem + ".log")).write_text(log)
     if bad := sim.ERROR.search(log):
-        raise sim.SimError(f"{run.name}: ngspice: {bad.group(0).strip()} (see {run / 'monitor.log'})")
+        raise sim.SimError(f"{run.name}: ngspice: {bad.group(0).strip()} (see {run / deck})")
     reached = re.findall(r"^reached_end = (\S+)", log, re.M)
     if not reached:
         raise sim.SimError(f"{run.name}: the run printed no end time; it may have aborted")
@@ -75,12 +107,52 @@ def simulate(run, stop):
     return float(cpu[-1]) if cpu else float("nan")
 
 
-def judge(run, stop, vdd):
-    wave = monitor.read_raw(run / "monitor.raw")
-    result = monitor.judge(wave, BUS.read_text(), stop, vdd)
-    # the waveform is large and is read once
-    (run / "monitor.raw").unlink()
-    return result
+def detector(run, seed, header, cells, vdd):
+    """Held levels {(skew, sel, pol): volts}, measured errors {skew: deg} and the run's seconds."""
+    stop = prepare_detector(run, seed, header, cells, vdd)
+    seconds = ngspice(run, "monitor_detector.sp", stop)
+    names = ["i", "q", "ib", "qb", "x", "f1", "vdet"]
+    data = sim.read_wrdata(run / "monitor_detector.dat", names)
+    spans, _ = windows()
+    levels, slope = monitor.held_levels(data["time"], data["x"], data["f1"], spans, PERIOD)
+    measured = {}
+    for skew in SKEW_CODES:
+        # the selection moves the buffers' load, so the truth is read where the XOR is
+        start, _ = spans[(skew, 0, 0)]
+        _, stop_ = spans[(skew, 0, 1)]
+        measured[skew] = monitor.rising_error_deg(data["time"], data["i"], data["q"], vdd, start, stop_)
+    return levels, slope, measured, seconds
+
+
+def grid(stop):
+    """Breakpoints every GRID_STEP for GRID_SPAN after each reference edge."""
+    points, edge = [], 1e-9 - 10e-12
+    while edge < stop:
+        for k in range(int(round(GRID_SPAN / GRID_STEP)) + 1):
+            points.append((edge + k * GRID_STEP, 1e-3 * (k % 2)))
+        edge += TREF
+    return "vgrid grid 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def controller(run, seed, header, cells, vvp, levels, skew):
+    """One qerr-alone reading of I/Q against the held levels of a die and skew."""
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "monitor.raw").unlink(missing_ok=True)
+    shutil.copyfile(DECK, run / "monitor.sp")
+    shutil.copyfile(vvp, run / "qclk_ctrl_cosim.vvp")
+    bus, stop = monitor.quick_bus(BUS_START, TREF, QUICK_CYCLES)
+    (run / "monitor_bus.txt").write_text(bus)
+    lines = [f"* {run.name}", f".option seed={seed}" if seed else "* nominal die",
+             f'.include "{header}"', f'.include "{cells}"', f".param tstop={stop:.6g} tstep=4p tmax=200p"]
+    for sel in (0, 2, 4, 5, 6, 7):
+        for pol in (0, 1):
+            # unread states hold 0 V, which no reading could take for a level
+            value = levels.get((skew, sel, pol), 0.0)
+            lines.append(f".param level_{sel}_{pol}={value:.9g}")
+    lines.append(grid(stop))
+    (run / "monitor_run.spice").write_text("\n".join(lines) + "\n")
+    seconds = ngspice(run, "monitor.sp", stop)
+    return bus, stop, seconds
 
 
 def main():
@@ -88,59 +160,73 @@ def main():
     vdd = float(env["vdd"])
     folder = Path(env["dir"])
     start = sim.cpu_seconds()
-    stop = stop_time(DECK.read_text())
     vvp = image()
 
     text = KIT_COMMENT.sub("", Path(env["netlist"]).read_text())
     drawn, devices = mismatch.draw(text)
     cells = folder / "cells_drawn.spice"
     cells.write_text(drawn)
-    seeds = mismatch.seeds(sim.param("mismatch_seeds"))
+    dies = [0] + mismatch.seeds(sim.param("mismatch_seeds"))
     if "QCLK_MONITOR_SEEDS" in os.environ:
-        seeds = [int(x) for x in os.environ["QCLK_MONITOR_SEEDS"].split(",")]
-    print(f"monitor: corner {env['corner']}, {devices} transistors drawn, seeds {seeds}, skews {SKEWS}",
+        dies = [int(x) for x in os.environ["QCLK_MONITOR_SEEDS"].split(",")]
+    print(f"monitor: corner {env['corner']}, {devices} transistors drawn, dies {dies}, skews {list(SKEW_CODES)}",
           file=sys.stderr, flush=True)
 
-    jobs = [(seed, skew) for seed in seeds for skew in SKEWS]
-    runs = {job: prepare(folder, f"seed{job[0]}_skew{job[1]:+g}", *job, env["header"], cells, vvp) for job in jobs}
+    def die_detector(seed):
+        return detector(folder / f"die{seed}" / "detector", seed, env["header"], cells, vdd)
+
     with ThreadPoolExecutor(PARALLEL) as pool:
-        seconds = dict(zip(jobs, pool.map(lambda job: simulate(runs[job], stop), jobs)))
+        found = dict(zip(dies, pool.map(die_detector, dies)))
+    for seed, (levels, slope, measured, seconds) in found.items():
+        print(f"monitor: die {seed}: droop slope {slope:.3f}, measured I/Q "
+              + ", ".join(f"{measured[s]:+.3f}" for s in SKEW_CODES) + f" deg; {seconds:.0f} s",
+              file=sys.stderr, flush=True)
 
-    errors, rows = {}, ["seed,skew_deg,measured_iq_deg,qerr_iq_deg,error_iq_deg,measured_ibqb_deg,"
-                        "qerr_ibqb_deg,error_ibqb_deg,duty_i,duty_q,duty_ib,duty_qb,analysis_s"]
-    for job in jobs:
-        found = judge(runs[job], stop, vdd)
+    jobs = [(seed, skew) for seed in dies for skew in SKEW_CODES]
+
+    def job_controller(job):
         seed, skew = job
-        rows.append(f"{seed},{skew:g}," + ",".join(f"{found[key]:.4f}" for key in (
-            "measured_iq_deg", "qerr_iq_deg", "error_iq_deg", "measured_ibqb_deg", "qerr_ibqb_deg",
-            "error_ibqb_deg", "duty_i", "duty_q", "duty_ib", "duty_qb")) + f",{seconds[job]:.1f}")
-        print(f"monitor: seed {seed} skew {skew:+g} deg: I/Q reads {found['qerr_iq_deg']:+.1f} deg against "
-              f"{found['measured_iq_deg']:+.3f} measured ({found['error_iq_deg']:+.3f}); Ib/Qb reads "
-              f"{found['qerr_ibqb_deg']:+.1f} against {found['measured_ibqb_deg']:+.3f} "
-              f"({found['error_ibqb_deg']:+.3f}); duties " +
-              " ".join(f"{found[k] * 100:.2f}%" for k in ("duty_i", "duty_q", "duty_ib", "duty_qb")) +
-              f"; {seconds[job]:.0f} s", file=sys.stderr, flush=True)
-        errors[job] = found["error_iq_deg"]
-        errors_ibqb = found["error_ibqb_deg"]
-        errors[(seed, skew, "ibqb")] = errors_ibqb
-    (folder / "monitor.csv").write_text("\n".join(rows) + "\n")
+        run = folder / f"die{seed}" / f"skew{skew:+d}"
+        bus, stop, seconds = controller(run, seed, env["header"], cells, vvp, found[seed][0], skew)
+        wave = monitor.read_raw(run / "monitor.raw")
+        result = monitor.judge_quick(wave, bus, stop, vdd, found[seed][2][skew])
+        (run / "monitor.raw").unlink()
+        return result, seconds
 
-    iq = {key: value for key, value in errors.items() if len(key) == 2}
-    (seed, skew), error = monitor.worst(iq)
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        results = dict(zip(jobs, pool.map(job_controller, jobs)))
+
+    rows = ["die,skew_deg,code,measured_iq_deg,qerr_iq_deg,error_iq_deg,duty_i,duty_q,detector_s,controller_s"]
+    errors = {}
+    for (seed, skew), (found_, seconds) in results.items():
+        rows.append(f"{seed},{skew},{SKEW_CODES[skew]},{found_['measured_iq_deg']:.4f},{found_['qerr_iq_deg']:.1f},"
+                    f"{found_['error_iq_deg']:.4f},{found_['duty_i']:.5f},{found_['duty_q']:.5f},"
+                    f"{found[seed][3]:.1f},{seconds:.1f}")
+        print(f"monitor: die {seed} skew {skew:+d} deg: I/Q reads {found_['qerr_iq_deg']:+.1f} deg against "
+              f"{found_['measured_iq_deg']:+.3f} measured ({found_['error_iq_deg']:+.3f}); duties "
+              f"{found_['duty_i'] * 100:.2f}%, {found_['duty_q'] * 100:.2f}%; {seconds:.0f} s",
+              file=sys.stderr, flush=True)
+        errors[(seed, skew)] = found_["error_iq_deg"]
+    (folder / "monitor.csv").write_text("\n".join(rows) + "\n")
+    levels_rows = ["die,skew_deg,sel,pol,level_v"]
+    for seed in dies:
+        for (skew, sel, pol), value in found[seed][0].items():
+            levels_rows.append(f"{seed},{skew},{sel:03b},{pol},{value:.6f}")
+    (folder / "levels.csv").write_text("\n".join(levels_rows) + "\n")
+
+    (seed, skew), error = monitor.worst(errors)
     sim.figure("error_deg", abs(error))
     sim.figure("signed_error_deg", error)
     sim.figure("worst_seed", seed)
     sim.figure("worst_skew_deg", skew)
-    key, error_both = monitor.worst(errors)
-    sim.figure("error_both_pairs_deg", abs(error_both))
     sim.figure("devices", devices)
-    sim.figure("runs", len(jobs))
+    sim.figure("runs", len(dies) + len(jobs))
     sim.figure("cpu_s", sim.cpu_seconds() - start)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimError, monitor.MonitorError, ValueError) as error:
+    except (sim.SimError, monitor.MonitorError, ValueError, OSError) as error:
         print(f"monitor: {error}", file=sys.stderr)
         sys.exit(1)

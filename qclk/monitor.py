@@ -208,6 +208,95 @@ def worst(errors):
     return key, float(errors[key])
 
 
+def period_means(time, wave, start, stop, period):
+    """Means of a wave over each whole period from start to stop."""
+    time = measure._increasing("time", time, 2)
+    wave = measure._samples("wave", wave, 2)
+    if wave.size != time.size:
+        raise MonitorError(f"time holds {time.size} samples but the wave {wave.size}")
+    if start < time[0] or stop > time[-1] + 1e-15:
+        raise MonitorError(f"the span {start:.4g} to {stop:.4g} s lies outside the run")
+    means = []
+    begin = start
+    while begin + period <= stop * (1 + 1e-12):
+        grid = np.linspace(begin, begin + period, 201)
+        means.append(float(np.trapezoid(np.interp(grid, time, wave), grid) / period))
+        begin += period
+    if len(means) < 2:
+        raise MonitorError(f"fewer than two whole periods from {start:.4g} to {stop:.4g} s")
+    return np.array(means)
+
+
+def held_levels(time, x, f1, windows, period):
+    """Settled filter level of each window, from one run through all of them.
+
+    The mean of the detector's XOR output over a period falls linearly with the
+    filter's level (its driver droops into R1): mean(x) = a_k + b f1, with one
+    slope b for the run and one offset a_k a window. The level settles where
+    mean(x) = f1, at a_k / (1 - b). windows is {key: (start, stop)}; returns
+    ({key: level}, b).
+    """
+    if len(windows) < 2:
+        raise MonitorError("the fit needs at least two windows")
+    keys = list(windows)
+    rows, values = [], []
+    for k, key in enumerate(keys):
+        start, stop = windows[key]
+        xs = period_means(time, x, start, stop, period)
+        fs = period_means(time, f1, start, stop, period)
+        for x_mean, f_mean in zip(xs, fs):
+            row = np.zeros(len(keys) + 1)
+            row[k] = 1
+            row[-1] = f_mean
+            rows.append(row)
+            values.append(x_mean)
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
+    slope = float(solution[-1])
+    if not 0 <= slope < 0.9:
+        raise MonitorError(f"the XOR output's droop slope {slope:.3f} is outside 0 to 0.9")
+    return {key: float(solution[k] / (1 - slope)) for k, key in enumerate(keys)}, slope
+
+
+def quick_bus(start_time, tref, cycles):
+    """Register bus of one qerr-alone reading of I/Q, its reads after cycles reference cycles.
+
+    Each change lands half a reference period ahead of the edge that takes it
+    (edges at 1 ns + k tref). Returns the d_source text and the run's end.
+    """
+    def at(k):
+        return 1e-9 + k * tref - tref / 2
+
+    def row(time, wdata, addr, we, rst=1):
+        bits = [wdata >> n & 1 for n in range(7, -1, -1)] + [addr >> n & 1 for n in range(3, -1, -1)]
+        return f"{time:.6e} " + " ".join(f"{b}s" for b in bits + [we, rst])
+
+    lines = ["* monitor bench: register bus of qclk_ctrl, qerr alone of I/Q",
+             row(0, 0, 0, 0, 0), row(at(2), 0, 0, 0)]
+    first = int(round((start_time - 1e-9) / tref))
+    lines += [row(at(first), 0x00, 0x7, 1), row(at(first + 1), 0x40, 0x0, 1), row(at(first + 2), 0, 0x2, 0)]
+    end = first + 2 + cycles
+    lines += [row(at(end), 0, 0x9, 0), row(at(end + 1), 0x00, 0x7, 1), row(at(end + 2), 0, 0x8, 0),
+              row(at(end + 3), 0x10, 0x7, 1), row(at(end + 4), 0, 0x8, 0), row(at(end + 5), 0, 0x2, 0)]
+    return "\n".join(lines) + "\n", 1e-9 + (end + 7) * tref
+
+
+def judge_quick(wave, bus_text, stop, vdd, measured_deg):
+    """qerr of I/Q and the duties of I and Q of a qerr-alone run, against the measured error."""
+    time = measure._increasing("time", wave["time"], 2)
+    bits = [wave[f"v(r{k})"] for k in range(8)]
+    values = registers(time, bits, reads(bus_events(bus_text), stop), vdd)
+    for name in ("status", "qerr_iq", "duty_i", "duty_q"):
+        if name not in values:
+            raise MonitorError(f"the bus reads no {name}")
+    if not values["status"] >> 4 & 1:
+        raise MonitorError(f"status reads 0x{values['status']:02x}: the monitor has not finished")
+    read = signed(values["qerr_iq"]) * QERR_DEG
+    return {"status": values["status"], "qerr_iq_deg": read, "measured_iq_deg": measured_deg,
+            "error_iq_deg": read - measured_deg,
+            "duty_i": 0.5 + signed(values["duty_i"]) * DUTY_STEP,
+            "duty_q": 0.5 + signed(values["duty_q"]) * DUTY_STEP}
+
+
 def judge(wave, bus_text, stop, vdd):
     """Readings of one monitor run against the rising-edge errors at its inputs.
 

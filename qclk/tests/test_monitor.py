@@ -135,3 +135,96 @@ def test_read_raw_round_trip_and_garbled(tmp_path):
         monitor.read_raw(path)
     with pytest.raises(monitor.MonitorError):
         monitor.read_raw(tmp_path / "missing.raw")
+
+
+# held levels, the qerr-alone bus and its judge
+
+def _detector_wave(levels, slope, period=200e-12, per_window=4):
+    """x and f1 of windows whose settled levels are known, f1 drifting inside each."""
+    times, xs, fs, spans = [], [], [], {}
+    t0 = 0.0
+    for key, level in levels.items():
+        spans[key] = (t0, t0 + per_window * period)
+        offset = level * (1 - slope)
+        for k in range(per_window):
+            f1 = level + 0.02 * (1 - k / per_window) * (1 if len(spans) % 2 else -1)
+            grid = np.linspace(t0 + k * period, t0 + (k + 1) * period, 401)[:-1]
+            # a sine about offset + slope f1
+            mean = offset + slope * f1
+            x = mean + 0.3 * np.sin(2 * np.pi * (grid - grid[0]) / period)
+            times.append(grid)
+            xs.append(x)
+            fs.append(np.full(grid.size, f1))
+        t0 += per_window * period
+    times.append([t0])
+    xs.append([xs[-1][0]])
+    fs.append([fs[-1][-1]])
+    time = np.concatenate(times)
+    return time, np.concatenate(xs), np.concatenate(fs), spans
+
+
+def test_held_levels_known_answer():
+    levels = {"a": 0.33, "b": 0.38, "c": 0.35}
+    time, x, f1, spans = _detector_wave(levels, 0.25)
+    found, slope = monitor.held_levels(time, x, f1, spans, 200e-12)
+    assert slope == pytest.approx(0.25, abs=0.02)
+    for key, level in levels.items():
+        assert found[key] == pytest.approx(level, abs=2e-3)
+
+
+def test_held_levels_needs_two_windows_and_a_sane_slope():
+    time, x, f1, spans = _detector_wave({"a": 0.33, "b": 0.38}, 0.25)
+    with pytest.raises(monitor.MonitorError):
+        monitor.held_levels(time, x, f1, {"a": spans["a"]}, 200e-12)
+    with pytest.raises(monitor.MonitorError):
+        monitor.held_levels(time, x, f1, {"a": spans["a"], "b": (1e-6, 2e-6)}, 200e-12)
+
+
+def test_period_means_of_a_ramp():
+    time = np.linspace(0, 1e-9, 1001)
+    means = monitor.period_means(time, time / 1e-9, 0, 1e-9, 250e-12)
+    assert means == pytest.approx([0.125, 0.375, 0.625, 0.875], abs=1e-6)
+    with pytest.raises(monitor.MonitorError):
+        monitor.period_means(time, time, 0, 0.3e-9, 250e-12)
+
+
+def test_quick_bus_reads_qerr_and_both_duties():
+    text, stop = monitor.quick_bus(20e-9, 3.2e-9, 172)
+    names = [name for _, _, name in monitor.reads(monitor.bus_events(text), stop)]
+    assert names == ["status", "qerr_iq", "duty_i", "duty_q", "status"]
+    rows = monitor.bus_events(text)
+    # ctrl gets 0x40, qerr alone with enable low
+    assert any(addr == 0x0 and we and wdata == 0x40 for _, wdata, addr, we, _ in rows)
+    assert stop > rows[-1][0]
+
+
+def _register_wave(text, stop, values, vdd=0.7):
+    """r0..r7 holding each read's byte over its stretch."""
+    found = monitor.reads(monitor.bus_events(text), stop)
+    time = np.linspace(0, stop, 20001)
+    bits = np.zeros((8, time.size))
+    for start, end, name in found:
+        inside = (time >= start) & (time < end)
+        for k in range(8):
+            bits[k, inside] = vdd * (values[name] >> k & 1)
+    wave = {"time": time}
+    wave.update({f"v(r{k})": bits[k] for k in range(8)})
+    return wave
+
+
+def test_judge_quick_signs_and_duties():
+    text, stop = monitor.quick_bus(20e-9, 3.2e-9, 172)
+    # qerr -8 steps (-4 deg), duty I +3 steps, duty Q -2 steps, monitor done
+    wave = _register_wave(text, stop, {"status": 0x10, "qerr_iq": 256 - 8, "duty_i": 3, "duty_q": 254})
+    found = monitor.judge_quick(wave, text, stop, 0.7, -3.0)
+    assert found["qerr_iq_deg"] == -4.0
+    assert found["error_iq_deg"] == pytest.approx(-1.0)
+    assert found["duty_i"] == pytest.approx(0.5 + 3 / 360)
+    assert found["duty_q"] == pytest.approx(0.5 - 2 / 360)
+
+
+def test_judge_quick_fails_when_the_monitor_did_not_finish():
+    text, stop = monitor.quick_bus(20e-9, 3.2e-9, 172)
+    wave = _register_wave(text, stop, {"status": 0x00, "qerr_iq": 0, "duty_i": 0, "duty_q": 0})
+    with pytest.raises(monitor.MonitorError):
+        monitor.judge_quick(wave, text, stop, 0.7, 0.0)

@@ -136,6 +136,13 @@ rounded to whole steps. Register 0x8 shows the duty of the output chosen by
 bits 5:4 of register 0x7, and register 0x9 the rising-edge error of the pair
 chosen by bit 6. A restart of the sequencer abandons the monitor.
 
+ctrl.start qerr (bit 6) reads qerr alone: the duties of the two outputs of the
+pair that bit 6 of register 0x7 selects when it starts, and that pair's XOR,
+with no frequency count: 3 of the 6 ladder readings, about 168 reference
+cycles against 373. It writes the same registers as a whole reading and
+leaves the others as they were. A whole reading asked in the same cycle, or
+while a qerr reading waits, wins.
+
 ## Registers
 
 | Addr | Name | Bits | Reset | Contents |
@@ -146,6 +153,7 @@ chosen by bit 6. A restart of the sequencer abandons the monitor.
 | | | 3 | 0 | force trim |
 | | | 4 | 0 | start monitor, self-clearing |
 | | | 5 | 0 | start BIST, self-clearing (reserved) |
+| | | 6 | 0 | start qerr alone, self-clearing |
 | 0x1 | band | 2:0 | 0 | chosen or forced band |
 | | | 5:4 | 0 | Icp code: 30, 45, 60, 90 uA |
 | 0x2 | status | 0 to 6 | 0 | lock, band fail, trim done, trim fail, monitor done, BIST fail (0), watchdog |
