@@ -20,8 +20,11 @@ DETECTOR_DECK = ROOT / "benches/monitor_detector.sp"
 DECK = ROOT / "benches/monitor.sp"
 IMAGE = "build/logic/qclk_ctrl_cosim.vvp"
 PARALLEL = 2
-# Q and Qb trim codes of the injected skews: -6, 0 and +6 deg at 5 GHz
+# Q and Qb trim codes of the injected skews: the nominal die is read at
+# codes 0, 16 and 31 first, and the codes nearest -6, 0 and +6 deg on it
+# replace these for every die
 SKEW_CODES = {-6: 0, 0: 16, 6: 31}
+SKEWS = [-6, 0, 6]
 PERIOD = 200e-12
 # detector run: buffers' start, then each state skips one period and reads three
 START = 1.2e-9
@@ -32,8 +35,10 @@ STATES = [(4, 0), (4, 1), (5, 0), (5, 1), (0, 0), (0, 1)]
 TREF = 3.2e-9
 BUS_START = 20e-9
 QUICK_CYCLES = 172
-GRID_SPAN = 120e-12
+GRID_SPAN = 60e-12
 GRID_STEP = 4e-12
+CLOCK_HIGH = 40e-12
+TMAX = "500p"
 # ngspice ends a line at a $ after a blank: the kit's $x= $y= would hide the draw
 KIT_COMMENT = re.compile(r"\s\$.*$", re.M)
 
@@ -125,13 +130,30 @@ def detector(run, seed, header, cells, vdd):
 
 
 def grid(stop):
-    """Breakpoints every GRID_STEP for GRID_SPAN after each reference edge."""
-    points, edge = [], 1e-9 - 10e-12
+    """Breakpoints every GRID_STEP over the start and for GRID_SPAN after each reference edge."""
+    points = [(k * GRID_STEP, 1e-3 * (k % 2)) for k in range(int(0.9e-9 / GRID_STEP))]
+    edge = 1e-9 - 10e-12
     while edge < stop:
         for k in range(int(round(GRID_SPAN / GRID_STEP)) + 1):
             points.append((edge + k * GRID_STEP, 1e-3 * (k % 2)))
         edge += TREF
     return "vgrid grid 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def clocks(stop):
+    """d_source rows of the reference, rising at 1 ns + k TREF, and of the divided clock.
+
+    Every digital event is an analog time point, so both clocks rise and fall
+    on the same times, high for CLOCK_HIGH: the logic uses rising edges alone,
+    a qerr-alone reading uses no divider count, and the watchdog is unarmed
+    while the sequencer rests in OFF.
+    """
+    rows = ["* reference and divided clock", "0 0s 0s"]
+    edge = 1e-9
+    while edge < stop:
+        rows += [f"{edge:.6e} 1s 1s", f"{edge + CLOCK_HIGH:.6e} 0s 0s"]
+        edge += TREF
+    return "\n".join(rows) + "\n"
 
 
 def controller(run, seed, header, cells, vvp, levels, skew):
@@ -142,8 +164,9 @@ def controller(run, seed, header, cells, vvp, levels, skew):
     shutil.copyfile(vvp, run / "qclk_ctrl_cosim.vvp")
     bus, stop = monitor.quick_bus(BUS_START, TREF, QUICK_CYCLES)
     (run / "monitor_bus.txt").write_text(bus)
+    (run / "monitor_clocks.txt").write_text(clocks(stop))
     lines = [f"* {run.name}", f".option seed={seed}" if seed else "* nominal die",
-             f'.include "{header}"', f'.include "{cells}"', f".param tstop={stop:.6g} tstep=4p tmax=200p"]
+             f'.include "{header}"', f'.include "{cells}"', f".param tstop={stop:.6g} tstep=4p tmax={TMAX}"]
     for sel in (0, 2, 4, 5, 6, 7):
         for pol in (0, 1):
             # unread states hold 0 V, which no reading could take for a level
@@ -171,6 +194,12 @@ def main():
         dies = [int(x) for x in os.environ["QCLK_MONITOR_SEEDS"].split(",")]
     print(f"monitor: corner {env['corner']}, {devices} transistors drawn, dies {dies}, skews {list(SKEW_CODES)}",
           file=sys.stderr, flush=True)
+
+    calibration = detector(folder / "calibration", 0, env["header"], cells, vdd)
+    line = {SKEW_CODES[skew]: calibration[2][skew] for skew in SKEWS}
+    SKEW_CODES.update(monitor.skew_codes(line, SKEWS))
+    print(f"monitor: nominal die at codes " + ", ".join(f"{c}: {e:+.3f}" for c, e in line.items())
+          + f" deg; skew codes {SKEW_CODES}", file=sys.stderr, flush=True)
 
     def die_detector(seed):
         return detector(folder / f"die{seed}" / "detector", seed, env["header"], cells, vdd)
@@ -220,8 +249,12 @@ def main():
     sim.figure("worst_seed", seed)
     sim.figure("worst_skew_deg", skew)
     sim.figure("devices", devices)
-    sim.figure("runs", len(dies) + len(jobs))
+    for skew in SKEWS:
+        sim.figure(f"code_skew_{'minus' if skew < 0 else 'plus' if skew > 0 else 'zero'}", SKEW_CODES[skew])
+    sim.figure("runs", 1 + len(dies) + len(jobs))
     sim.figure("cpu_s", sim.cpu_seconds() - start)
+    sim.figure("detector_s", calibration[3] + sum(found[seed][3] for seed in dies))
+    sim.figure("controller_s", sum(seconds for _, seconds in results.values()))
 
 
 if __name__ == "__main__":

@@ -34,28 +34,42 @@ cw_vref vref 0 {cwire}
 * at the first decision
 rgrid grid 0 1k
 
-* monitor bits through kit buffers as in the top level
-xb_sel0 0 vdd sel0 mon_sel0 BUFx2_ASAP7_75t_R
-xb_sel1 0 vdd sel1 mon_sel1 BUFx2_ASAP7_75t_R
-xb_sel2 0 vdd sel2 mon_sel2 BUFx2_ASAP7_75t_R
-xb_pol 0 vdd pol mon_pol BUFx2_ASAP7_75t_R
-xb_swap 0 vdd swap mon_swap BUFx2_ASAP7_75t_R
-xb_clk 0 vdd cmp_clk mon_clk BUFx2_ASAP7_75t_R
-xb_c0 0 vdd c0 ladder0 BUFx2_ASAP7_75t_R
-xb_c1 0 vdd c1 ladder1 BUFx2_ASAP7_75t_R
-xb_c2 0 vdd c2 ladder2 BUFx2_ASAP7_75t_R
-xb_c3 0 vdd c3 ladder3 BUFx2_ASAP7_75t_R
-xb_c4 0 vdd c4 ladder4 BUFx2_ASAP7_75t_R
-xb_c5 0 vdd c5 ladder5 BUFx2_ASAP7_75t_R
+* monitor bits: the bridges' 20 ps edges through 1.2 kOhm, the kit buffer's
+* output resistance, stand in for the top level's kit buffers
+rb_sel0 sel0 mon_sel0 1.2k
+cb_sel0 mon_sel0 0 {cwire}
+rb_sel1 sel1 mon_sel1 1.2k
+cb_sel1 mon_sel1 0 {cwire}
+rb_sel2 sel2 mon_sel2 1.2k
+cb_sel2 mon_sel2 0 {cwire}
+rb_pol pol mon_pol 1.2k
+cb_pol mon_pol 0 {cwire}
+rb_swap swap mon_swap 1.2k
+cb_swap mon_swap 0 {cwire}
+rb_clk cmp_clk mon_clk 1.2k
+cb_clk mon_clk 0 {cwire}
+rb_c0 c0 ladder0 1.2k
+cb_c0 ladder0 0 {cwire}
+rb_c1 c1 ladder1 1.2k
+cb_c1 ladder1 0 {cwire}
+rb_c2 c2 ladder2 1.2k
+cb_c2 ladder2 0 {cwire}
+rb_c3 c3 ladder3 1.2k
+cb_c3 ladder3 0 {cwire}
+rb_c4 c4 ladder4 1.2k
+cb_c4 ladder4 0 {cwire}
+rb_c5 c5 ladder5 1.2k
+cb_c5 ladder5 0 {cwire}
 cw_cmp_out cmp_out 0 {cwire}
 
-* clocks: reference rising at 1 ns + k tref, divided clock at 1.25 GHz
-vref clk_ref 0 pulse(0 {vdd} {1n - 10p} 20p 20p {tref/2 - 20p} {tref})
-vdiv clk_div4 0 pulse(0 {vdd} 0.2n 20p 20p 0.38n 0.8n)
+* clocks as digital events alone: the reference rising at 1 ns + k tref and
+* the divided clock at 1.25 GHz, from monitor_clocks.txt
+aclocks [d_clk d_div4] clocks
+.model clocks d_source input_file="monitor_clocks.txt"
 vlow low 0 0
 
-* controller: clocks and the comparator through adc_bridges, the bus from monitor_bus.txt
-aclk [clk_ref clk_div4 low cmp_out] [d_clk d_div4 d_ld d_cmp] a2d
+* controller: ld and the comparator through adc_bridges, the bus from monitor_bus.txt
+aclk [low cmp_out] [d_ld d_cmp] a2d
 .model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 abus [d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0 d_a3 d_a2 d_a1 d_a0 d_we d_rst] bus
 .model bus d_source input_file="monitor_bus.txt"
@@ -74,7 +88,7 @@ aread [q32 q33 q34 q35 q36 q37 q38 q39] [r0 r1 r2 r3 r4 r5 r6 r7] d2a
 
 .option method=trap klu
 .save v(held) v(sel1) v(sel2) v(pol) v(cmp_clk) v(cmp_out) v(vdet) v(vref)
-+ v(sel0) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(clk_ref)
++ v(sel0) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
 .tran {tstep} {tstop} 0 {tmax} uic
 .control
 set num_threads=1

@@ -257,6 +257,21 @@ def held_levels(time, x, f1, windows, period):
     return {key: float(solution[k] / (1 - slope)) for k, key in enumerate(keys)}, slope
 
 
+def skew_codes(measured, targets, top=31):
+    """Trim codes nearest each target error, from a line through {code: measured error}.
+
+    Fails when the line does not rise with the code (a larger code delays Q).
+    """
+    if len(measured) < 2:
+        raise MonitorError("the skew line needs at least two codes")
+    codes = np.array(sorted(measured), dtype=float)
+    errors = np.array([measured[int(c)] for c in codes], dtype=float)
+    slope, offset = np.polyfit(codes, errors, 1)
+    if not slope > 0:
+        raise MonitorError(f"the measured error falls with the trim code ({slope:.3f} deg a code)")
+    return {target: int(np.clip(round((target - offset) / slope), 0, top)) for target in targets}
+
+
 def quick_bus(start_time, tref, cycles):
     """Register bus of one qerr-alone reading of I/Q, its reads after cycles reference cycles.
 

@@ -228,3 +228,14 @@ def test_judge_quick_fails_when_the_monitor_did_not_finish():
     wave = _register_wave(text, stop, {"status": 0x00, "qerr_iq": 0, "duty_i": 0, "duty_q": 0})
     with pytest.raises(monitor.MonitorError):
         monitor.judge_quick(wave, text, stop, 0.7, 0.0)
+
+
+def test_skew_codes_from_a_line():
+    # 0.5 deg a code, +2.8 deg at code 16
+    measured = {0: -5.2, 16: 2.8, 31: 10.3}
+    assert monitor.skew_codes(measured, [-6, 0, 6]) == {-6: 0, 0: 10, 6: 22}
+    # a falling line is a wiring fault
+    with pytest.raises(monitor.MonitorError):
+        monitor.skew_codes({0: 5.0, 31: -5.0}, [0])
+    with pytest.raises(monitor.MonitorError):
+        monitor.skew_codes({16: 1.0}, [0])
