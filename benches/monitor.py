@@ -30,14 +30,20 @@ PERIOD = 200e-12
 START = 1.2e-9
 SKIP = PERIOD
 READ = 3 * PERIOD
+READ_PERIODS = 3
 STATES = [(4, 0), (4, 1), (5, 0), (5, 1), (0, 0), (0, 1)]
+# check of the fitted levels: the nominal die's XNOR at 0 deg, farthest from
+# the filter's start at vdd/2, held for 14 ns
+SETTLED_STATE = (0, 0, 1)
+SETTLED_PERIODS = 70
 # controller run: reference, first bus write, cycles of a qerr-alone reading
 TREF = 3.2e-9
 BUS_START = 20e-9
 QUICK_CYCLES = 172
-GRID_SPAN = 60e-12
-GRID_STEP = 4e-12
 CLOCK_HIGH = 40e-12
+# a longer step at a decision stopped the run (timestep too small)
+GRID_SPAN = 120e-12
+GRID_STEP = 4e-12
 TMAX = "500p"
 # ngspice ends a line at a $ after a blank: the kit's $x= $y= would hide the draw
 KIT_COMMENT = re.compile(r"\s\$.*$", re.M)
@@ -50,29 +56,32 @@ def image():
     return ROOT / IMAGE
 
 
-def windows():
+def standard_plan():
+    """Each skew's states, one period skipped and three read."""
+    return [(skew, sel, pol, READ_PERIODS) for skew in SKEWS for sel, pol in STATES]
+
+
+def windows(plan):
     """Detector run: {(skew, sel, pol): (start, stop)} of each state's reading, and the end."""
     found, time = {}, START
-    for skew in SKEW_CODES:
-        for state in STATES:
-            found[(skew, *state)] = (time + SKIP, time + SKIP + READ)
-            time += SKIP + READ
+    for skew, sel, pol, periods in plan:
+        found[(skew, sel, pol)] = (time + SKIP, time + SKIP + periods * PERIOD)
+        time += SKIP + periods * PERIOD
     return found, time
 
 
-def pwl(name, level_of, vdd):
-    """A source stepping with the states: level_of(skew, sel, pol) is 0 or 1."""
+def pwl(name, plan, level_of, vdd):
+    """A source stepping with the plan's states: level_of(skew, sel, pol) is 0 or 1."""
     points, previous = [], None
     time = START
-    for k, skew in enumerate(SKEW_CODES):
-        for sel, pol in STATES:
-            value = vdd * level_of(skew, sel, pol)
-            if previous is None:
-                points.append((0, value))
-            elif value != previous:
-                points += [(time - 10e-12, previous), (time + 10e-12, value)]
-            previous = value
-            time += SKIP + READ
+    for skew, sel, pol, periods in plan:
+        value = vdd * level_of(skew, sel, pol)
+        if previous is None:
+            points.append((0, value))
+        elif value != previous:
+            points += [(time - 10e-12, previous), (time + 10e-12, value)]
+        previous = value
+        time += SKIP + periods * PERIOD
     return f"v{name} {name} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
@@ -80,19 +89,21 @@ def code_bit(skew, n):
     return SKEW_CODES[skew] >> n & 1
 
 
-def prepare_detector(run, seed, header, cells, vdd):
+def prepare_detector(run, seed, header, cells, vdd, plan):
     run.mkdir(parents=True, exist_ok=True)
     (run / "monitor_detector.dat").unlink(missing_ok=True)
     shutil.copyfile(DETECTOR_DECK, run / "monitor_detector.sp")
-    _, stop = windows()
+    _, stop = windows(plan)
     # the first .option seed holds, so the die's comes ahead of the header's
     lines = [f"* {run.name}", f".option seed={seed}" if seed else "* nominal die",
              f'.include "{header}"', f'.include "{cells}"', f".param tstep=4p tstop={stop:.6g}"]
-    lines += [pwl("sel0", lambda skew, sel, pol: sel & 1, vdd), pwl("sel1", lambda skew, sel, pol: sel >> 1 & 1, vdd),
-              pwl("sel2", lambda skew, sel, pol: sel >> 2 & 1, vdd), pwl("pol", lambda skew, sel, pol: pol, vdd)]
+    lines += [pwl("sel0", plan, lambda skew, sel, pol: sel & 1, vdd),
+              pwl("sel1", plan, lambda skew, sel, pol: sel >> 1 & 1, vdd),
+              pwl("sel2", plan, lambda skew, sel, pol: sel >> 2 & 1, vdd),
+              pwl("pol", plan, lambda skew, sel, pol: pol, vdd)]
     # codes as levels through 1.2 kOhm in the deck
     for n in range(5):
-        lines.append(pwl(f"code_q{n}", lambda skew, sel, pol, n=n: code_bit(skew, n), vdd))
+        lines.append(pwl(f"code_q{n}", plan, lambda skew, sel, pol, n=n: code_bit(skew, n), vdd))
     (run / "monitor_detector_run.spice").write_text("\n".join(lines) + "\n")
     return stop
 
@@ -114,19 +125,32 @@ def ngspice(run, deck, stop):
 
 def detector(run, seed, header, cells, vdd):
     """Held levels {(skew, sel, pol): volts}, measured errors {skew: deg} and the run's seconds."""
-    stop = prepare_detector(run, seed, header, cells, vdd)
+    plan = standard_plan()
+    stop = prepare_detector(run, seed, header, cells, vdd, plan)
     seconds = ngspice(run, "monitor_detector.sp", stop)
     names = ["i", "q", "ib", "qb", "x", "f1", "vdet"]
     data = sim.read_wrdata(run / "monitor_detector.dat", names)
-    spans, _ = windows()
+    spans, _ = windows(plan)
     levels, slope = monitor.held_levels(data["time"], data["x"], data["f1"], spans, PERIOD)
     measured = {}
-    for skew in SKEW_CODES:
+    for skew in SKEWS:
         # the selection moves the buffers' load, so the truth is read where the XOR is
         start, _ = spans[(skew, 0, 0)]
         _, stop_ = spans[(skew, 0, 1)]
         measured[skew] = monitor.rising_error_deg(data["time"], data["i"], data["q"], vdd, start, stop_)
     return levels, slope, measured, seconds
+
+
+def settled(run, header, cells, vdd):
+    """vdet of the nominal die held in one state until settled: (state, level, drift, seconds)."""
+    plan = [SETTLED_STATE + (SETTLED_PERIODS,)]
+    stop = prepare_detector(run, 0, header, cells, vdd, plan)
+    seconds = ngspice(run, "monitor_detector.sp", stop)
+    data = sim.read_wrdata(run / "monitor_detector.dat", ["i", "q", "ib", "qb", "x", "f1", "vdet"])
+    last = monitor.period_means(data["time"], data["vdet"], stop - 10 * PERIOD, stop, PERIOD)
+    level = float(np.mean(last[5:]))
+    drift = float(np.mean(last[5:]) - np.mean(last[:5]))
+    return SETTLED_STATE, level, drift, seconds
 
 
 def grid(stop):
@@ -189,23 +213,38 @@ def main():
     drawn, devices = mismatch.draw(text)
     cells = folder / "cells_drawn.spice"
     cells.write_text(drawn)
+    nominal = folder / "cells_nominal.spice"
+    nominal.write_text(text)
+
+    def cells_of(seed):
+        return nominal if seed == 0 else cells
     dies = [0] + mismatch.seeds(sim.param("mismatch_seeds"))
     if "QCLK_MONITOR_SEEDS" in os.environ:
         dies = [int(x) for x in os.environ["QCLK_MONITOR_SEEDS"].split(",")]
     print(f"monitor: corner {env['corner']}, {devices} transistors drawn, dies {dies}, skews {list(SKEW_CODES)}",
           file=sys.stderr, flush=True)
 
-    calibration = detector(folder / "calibration", 0, env["header"], cells, vdd)
+    calibration = detector(folder / "calibration", 0, env["header"], nominal, vdd)
     line = {SKEW_CODES[skew]: calibration[2][skew] for skew in SKEWS}
     SKEW_CODES.update(monitor.skew_codes(line, SKEWS))
     print(f"monitor: nominal die at codes " + ", ".join(f"{c}: {e:+.3f}" for c, e in line.items())
           + f" deg; skew codes {SKEW_CODES}", file=sys.stderr, flush=True)
 
     def die_detector(seed):
-        return detector(folder / f"die{seed}" / "detector", seed, env["header"], cells, vdd)
+        if seed == "settled":
+            return settled(folder / "settled", env["header"], nominal, vdd)
+        return detector(folder / f"die{seed}" / "detector", seed, env["header"], cells_of(seed), vdd)
 
     with ThreadPoolExecutor(PARALLEL) as pool:
-        found = dict(zip(dies, pool.map(die_detector, dies)))
+        found = dict(zip(dies + ["settled"], pool.map(die_detector, dies + ["settled"])))
+    state, level, drift, settled_seconds = found.pop("settled")
+    if 0 not in found:
+        raise sim.SimError("the held levels are checked on the nominal die, which this run leaves out")
+    step_deg = vdd / 180
+    held_error = (found[0][0][state] - level) / step_deg
+    print(f"monitor: nominal die, state {state}: fitted {found[0][0][state]:.5f} V, settled {level:.5f} V "
+          f"({held_error:+.3f} deg, drift over the last 2 ns {drift / step_deg:+.4f} deg); {settled_seconds:.0f} s",
+          file=sys.stderr, flush=True)
     for seed, (levels, slope, measured, seconds) in found.items():
         print(f"monitor: die {seed}: droop slope {slope:.3f}, measured I/Q "
               + ", ".join(f"{measured[s]:+.3f}" for s in SKEW_CODES) + f" deg; {seconds:.0f} s",
@@ -216,7 +255,7 @@ def main():
     def job_controller(job):
         seed, skew = job
         run = folder / f"die{seed}" / f"skew{skew:+d}"
-        bus, stop, seconds = controller(run, seed, env["header"], cells, vvp, found[seed][0], skew)
+        bus, stop, seconds = controller(run, seed, env["header"], cells_of(seed), vvp, found[seed][0], skew)
         wave = monitor.read_raw(run / "monitor.raw")
         result = monitor.judge_quick(wave, bus, stop, vdd, found[seed][2][skew])
         (run / "monitor.raw").unlink()
@@ -253,7 +292,9 @@ def main():
         sim.figure(f"code_skew_{'minus' if skew < 0 else 'plus' if skew > 0 else 'zero'}", SKEW_CODES[skew])
     sim.figure("runs", 1 + len(dies) + len(jobs))
     sim.figure("cpu_s", sim.cpu_seconds() - start)
-    sim.figure("detector_s", calibration[3] + sum(found[seed][3] for seed in dies))
+    sim.figure("held_level_error_deg", abs(held_error))
+    sim.figure("held_level_drift_deg", abs(drift / step_deg))
+    sim.figure("detector_s", calibration[3] + settled_seconds + sum(found[seed][3] for seed in dies))
     sim.figure("controller_s", sum(seconds for _, seconds in results.values()))
 
 

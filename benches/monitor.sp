@@ -29,10 +29,21 @@ xcmp vdet vref mon_swap mon_clk cmp_out vdd 0 chop_cmp
 cw_vdet vdet 0 {cwire}
 cw_vref vref 0 {cwire}
 
-* the step held to 4 ps for 120 ps after each reference edge, where the
-* comparator decides: a longer step there stopped the run (timestep too small)
-* at the first decision
+* the step held to 4 ps for 120 ps after each reference edge (breakpoints
+* of vgrid from monitor_run.spice): a longer step at a decision stopped the
+* run (timestep too small)
 rgrid grid 0 1k
+
+* the logic's input flop stand-in: cmp_out sampled 50 ps before each
+* reference edge, where the controller reads it. An adc_bridge on cmp_out
+* itself stopped the run (timestep too small) wherever the comparator's output
+* crossed vdd/2 inside a long step, since the co-simulated logic cannot step
+* back in time
+ecopy cmp_copy 0 cmp_out 0 1
+ssample cmp_copy cmp_sampled sample 0 sampler
+.model sampler sw vt={vdd/2} vh=0 ron=100 roff=1e12
+csample cmp_sampled 0 10f
+vsample sample 0 pulse(0 {vdd} {1n - 60p} 5p 5p 10p {tref})
 
 * monitor bits: the bridges' 20 ps edges through 1.2 kOhm, the kit buffer's
 * output resistance, stand in for the top level's kit buffers
@@ -69,7 +80,7 @@ aclocks [d_clk d_div4] clocks
 vlow low 0 0
 
 * controller: ld and the comparator through adc_bridges, the bus from monitor_bus.txt
-aclk [low cmp_out] [d_ld d_cmp] a2d
+aclk [low cmp_sampled] [d_ld d_cmp] a2d
 .model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 abus [d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0 d_a3 d_a2 d_a1 d_a0 d_we d_rst] bus
 .model bus d_source input_file="monitor_bus.txt"
@@ -87,7 +98,7 @@ aread [q32 q33 q34 q35 q36 q37 q38 q39] [r0 r1 r2 r3 r4 r5 r6 r7] d2a
 + t_rise=20e-12 t_fall=20e-12
 
 .option method=trap klu
-.save v(held) v(sel1) v(sel2) v(pol) v(cmp_clk) v(cmp_out) v(vdet) v(vref)
+.save v(held) v(cmp_sampled) v(sel1) v(sel2) v(pol) v(cmp_clk) v(cmp_out) v(vdet) v(vref)
 + v(sel0) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
 .tran {tstep} {tstop} 0 {tmax} uic
 .control
