@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from qclk import measure, mismatch, monitor, sim  # noqa: E402
+from qclk import mismatch, monitor, sim  # noqa: E402
 
 DETECTOR_DECK = ROOT / "benches/monitor_detector.sp"
 DECK = ROOT / "benches/monitor.sp"
@@ -153,26 +153,15 @@ def settled(run, header, cells, vdd):
     return SETTLED_STATE, level, drift, seconds
 
 
-def grid(stop, cycles=None):
-    """Breakpoints every GRID_STEP over the start and for GRID_SPAN after the reference edges.
-
-    cycles lists the reference cycles whose edge gets them; None gives every one.
-    """
+def grid(stop):
+    """Breakpoints every GRID_STEP over the start and for GRID_SPAN after each reference edge."""
     points = [(k * GRID_STEP, 1e-3 * (k % 2)) for k in range(int(0.9e-9 / GRID_STEP))]
     count = int((stop - 1e-9) / TREF) + 1
-    for cycle in range(count) if cycles is None else sorted(cycles):
+    for cycle in range(count):
         edge = 1e-9 + cycle * TREF - 10e-12
         for k in range(int(round(GRID_SPAN / GRID_STEP)) + 1):
             points.append((edge + k * GRID_STEP, 1e-3 * (k % 2)))
     return "vgrid grid 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
-
-
-def decision_cycles(wave, vdd):
-    """Reference cycles at whose edge the comparator clock rises."""
-    rising = measure.edges(wave["time"], wave["v(cmp_clk)"], vdd / 2)
-    if rising.size == 0:
-        raise sim.SimError("the comparator was never clocked")
-    return sorted({int(round((t - 1e-9) / TREF)) for t in rising})
 
 
 def clocks(stop):
@@ -191,7 +180,7 @@ def clocks(stop):
     return "\n".join(rows) + "\n"
 
 
-def controller(run, seed, header, cells, vvp, levels, skew, cycles=None):
+def controller(run, seed, header, cells, vvp, levels, skew):
     """One qerr-alone reading of I/Q against the held levels of a die and skew."""
     run.mkdir(parents=True, exist_ok=True)
     (run / "monitor.raw").unlink(missing_ok=True)
@@ -207,7 +196,7 @@ def controller(run, seed, header, cells, vvp, levels, skew, cycles=None):
             # unread states hold 0 V, which no reading could take for a level
             value = levels.get((skew, sel, pol), 0.0)
             lines.append(f".param level_{sel}_{pol}={value:.9g}")
-    lines.append(grid(stop, cycles))
+    lines.append(grid(stop))
     (run / "monitor_run.spice").write_text("\n".join(lines) + "\n")
     seconds = ngspice(run, "monitor.sp", stop)
     return bus, stop, seconds
@@ -263,28 +252,17 @@ def main():
 
     jobs = [(seed, skew) for seed in dies for skew in SKEW_CODES]
 
-    # the first run has breakpoints after every edge; the others only after
-    # the edges where its comparator clock rose, since the schedule does not
-    # hang on the decisions, and each checks that its own clock kept to it
-    schedule = {}
-
     def job_controller(job):
         seed, skew = job
         run = folder / f"die{seed}" / f"skew{skew:+d}"
-        bus, stop, seconds = controller(run, seed, env["header"], cells_of(seed), vvp, found[seed][0], skew,
-                                        schedule.get("cycles"))
+        bus, stop, seconds = controller(run, seed, env["header"], cells_of(seed), vvp, found[seed][0], skew)
         wave = monitor.read_raw(run / "monitor.raw")
-        cycles = decision_cycles(wave, vdd)
-        if "cycles" in schedule and cycles != schedule["cycles"]:
-            raise sim.SimError(f"{run.name}: the comparator was clocked off the first run's schedule")
-        schedule.setdefault("cycles", cycles)
         result = monitor.judge_quick(wave, bus, stop, vdd, found[seed][2][skew])
         (run / "monitor.raw").unlink()
         return result, seconds
 
-    results = {jobs[0]: job_controller(jobs[0])}
     with ThreadPoolExecutor(PARALLEL) as pool:
-        results.update(zip(jobs[1:], pool.map(job_controller, jobs[1:])))
+        results = dict(zip(jobs, pool.map(job_controller, jobs)))
 
     rows = ["die,skew_deg,code,measured_iq_deg,qerr_iq_deg,error_iq_deg,duty_i,duty_q,detector_s,controller_s"]
     errors = {}

@@ -46,14 +46,14 @@ and every held level.
 
 ## Time step
 
-The controller run keeps its step under 4 ps for 120 ps after each reference
-edge where the comparator clock rises (breakpoints of a dummy source): with a
-longer step there, every run stopped with "timestep too small" at the
-comparator's first decision, with trap or gear, KLU or not, and with a
-constant source in place of the held level. The first run takes the
-breakpoints after every edge; the others take them after the edges where the
-first run's comparator clock rose, and check that their own clock kept to it.
-About 180 points a reference cycle at a decision, against 10 to 20 elsewhere.
+The controller run keeps its step under 4 ps for 120 ps after every reference
+edge (breakpoints of a dummy source). With a longer step there, every run
+stopped with "timestep too small" (a step of 1e-22 s) 10 to 70 ps after an
+edge where a monitor bit changes: at the comparator's first decision, with
+trap or gear, KLU or not, and with a constant source in place of the held
+level; at a pol change and at a comparator reset where the breakpoints were
+at the decisions alone; at 60 to 70 ps where they spanned 60 ps. The cause is
+not found. The breakpoints cost about 180 points a reference cycle.
 
 ## Cost
 
