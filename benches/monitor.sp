@@ -16,11 +16,11 @@ vdd vdd 0 {vdd}
 bheld held 0 v={pick(on(v(mon_pol)),
 + state(on(v(mon_sel0)), on(v(mon_sel1)), on(v(mon_sel2)), level_0_0, level_2_0, level_4_0, level_5_0, level_6_0, level_7_0),
 + state(on(v(mon_sel0)), on(v(mon_sel1)), on(v(mon_sel2)), level_0_1, level_2_1, level_4_1, level_5_1, level_6_1, level_7_1))}
-rheld_1 held held_f1 {3.5k*rscale}
-cheld_1 held_f1 0 {200f*cscale}
+rheld_1 held held_f1 {14k*rscale}
+cheld_1 held_f1 0 {50f*cscale}
 cw_held_f1 held_f1 0 {cwire}
-rheld_2 held_f1 vdet {40k*rscale}
-cheld_2 vdet 0 {27.5f*cscale}
+rheld_2 held_f1 vdet {80k*rscale}
+cheld_2 vdet 0 {13.75f*cscale}
 .ic v(held_f1)={vdd/2} v(vdet)={vdd/2}
 
 * ladder and comparator, as in the monitor

@@ -239,3 +239,22 @@ def test_skew_codes_from_a_line():
         monitor.skew_codes({0: 5.0, 31: -5.0}, [0])
     with pytest.raises(monitor.MonitorError):
         monitor.skew_codes({16: 1.0}, [0])
+
+
+def test_stand_in_copies_the_detector_filter():
+    """The monitor deck's detector stand-in holds quad_det's own filter passives."""
+    from pathlib import Path
+    import re
+    root = Path(__file__).resolve().parents[2]
+    schematic = (root / "design/quad_det.sch").read_text()
+    deck = (root / "benches/monitor.sp").read_text()
+    found = {}
+    for name in ("R1", "C1", "R2", "C2"):
+        match = re.search(rf"name={name} value=\\{{([^\\}}]+)\\}}", schematic)
+        assert match, f"quad_det has no {name}"
+        found[name] = match.group(1)
+    copies = {"R1": "rheld_1", "C1": "cheld_1", "R2": "rheld_2", "C2": "cheld_2"}
+    for name, copy in copies.items():
+        line = re.search(rf"^{copy} \S+ \S+ \{{([^}}]+)\}}", deck, re.M)
+        assert line, f"the deck has no {copy}"
+        assert line.group(1) == found[name], f"{copy} is {line.group(1)}, quad_det's {name} is {found[name]}"
