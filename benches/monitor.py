@@ -31,6 +31,8 @@ START = 1.2e-9
 SKIP = PERIOD
 READ = 3 * PERIOD
 READ_PERIODS = 3
+# fixed steps tried in turn where a detector run stops with "timestep too small"
+DETECTOR_STEPS = ["4p", "2p"]
 STATES = [(4, 0), (4, 1), (5, 0), (5, 1), (0, 0), (0, 1)]
 # check of the fitted levels: the nominal die's XNOR at 0 deg, farthest from
 # the filter's start at vdd/2, held for 14 ns
@@ -89,14 +91,14 @@ def code_bit(skew, n):
     return SKEW_CODES[skew] >> n & 1
 
 
-def prepare_detector(run, seed, header, cells, vdd, plan):
+def prepare_detector(run, seed, header, cells, vdd, plan, step=DETECTOR_STEPS[0]):
     run.mkdir(parents=True, exist_ok=True)
     (run / "monitor_detector.dat").unlink(missing_ok=True)
     shutil.copyfile(DETECTOR_DECK, run / "monitor_detector.sp")
     _, stop = windows(plan)
     # the first .option seed holds, so the die's comes ahead of the header's
     lines = [f"* {run.name}", f".option seed={seed}" if seed else "* nominal die",
-             f'.include "{header}"', f'.include "{cells}"', f".param tstep=4p tstop={stop:.6g}"]
+             f'.include "{header}"', f'.include "{cells}"', f".param tstep={step} tstop={stop:.6g}"]
     lines += [pwl("sel0", plan, lambda skew, sel, pol: sel & 1, vdd),
               pwl("sel1", plan, lambda skew, sel, pol: sel >> 1 & 1, vdd),
               pwl("sel2", plan, lambda skew, sel, pol: sel >> 2 & 1, vdd),
@@ -123,11 +125,27 @@ def ngspice(run, deck, stop):
     return float(cpu[-1]) if cpu else float("nan")
 
 
+def detector_run(run, seed, header, cells, vdd, plan):
+    """The detector deck at the first step of DETECTOR_STEPS that reaches its end; its seconds summed."""
+    seconds = 0.0
+    for step in DETECTOR_STEPS:
+        stop = prepare_detector(run, seed, header, cells, vdd, plan, step)
+        try:
+            return stop, seconds + ngspice(run, "monitor_detector.sp", stop)
+        except sim.SimError as error:
+            if "Timestep too small" not in str(error) or step == DETECTOR_STEPS[-1]:
+                raise
+            print(f"monitor: {run.parent.name}/{run.name}: timestep too small at a {step} step, "
+                  f"run again at the next", file=sys.stderr, flush=True)
+            log = (run / "monitor_detector.log").read_text()
+            cpu = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
+            seconds += float(cpu[-1]) if cpu else 0.0
+
+
 def detector(run, seed, header, cells, vdd):
     """Held levels {(skew, sel, pol): volts}, measured errors {skew: deg} and the run's seconds."""
     plan = standard_plan()
-    stop = prepare_detector(run, seed, header, cells, vdd, plan)
-    seconds = ngspice(run, "monitor_detector.sp", stop)
+    stop, seconds = detector_run(run, seed, header, cells, vdd, plan)
     names = ["i", "q", "ib", "qb", "x", "f1", "vdet"]
     data = sim.read_wrdata(run / "monitor_detector.dat", names)
     spans, _ = windows(plan)
@@ -144,8 +162,7 @@ def detector(run, seed, header, cells, vdd):
 def settled(run, header, cells, vdd):
     """vdet of the nominal die held in one state until settled: (state, level, drift, seconds)."""
     plan = [SETTLED_STATE + (SETTLED_PERIODS,)]
-    stop = prepare_detector(run, 0, header, cells, vdd, plan)
-    seconds = ngspice(run, "monitor_detector.sp", stop)
+    stop, seconds = detector_run(run, 0, header, cells, vdd, plan)
     data = sim.read_wrdata(run / "monitor_detector.dat", ["i", "q", "ib", "qb", "x", "f1", "vdet"])
     last = monitor.period_means(data["time"], data["vdet"], stop - 10 * PERIOD, stop, PERIOD)
     level = float(np.mean(last[5:]))
