@@ -73,3 +73,31 @@ What would bring it in, largest first:
   decisions).
 - A qerr-alone reading of Ib/Qb is a second run a die and skew; the bench
   reads I/Q, the pair of the row.
+
+## Figures
+
+Monitor bench at tt, schematic, 22 Dec 2026, commit 0b0c9f1 (the symmetric
+quad_det of main 7a36c91), cwire 0.15 fF, the nominal die and six drawn dies
+at the skew codes 3, 14 and 26 (-6, 0 and +6 deg on the nominal die):
+
+| Figure | tt |
+|---|---|
+| error_deg (row monitor_accuracy, at most 1 deg) | 1.30 (die 2 at -6 deg: reads -5.5 against -6.80 measured) |
+| signed_error_deg | +1.30 |
+| nominal die's worst error | 0.39 deg (at +6 deg) |
+| held_level_error_deg (row monitor_held_levels, at most 0.25) | 0.066 |
+| held_level_drift_deg | 0.038 |
+| cpu_s | 2591 (detector runs 352, controller runs 2280, 21 of 100 to 123 s) |
+
+Split of the error, from levels.csv and monitor.csv of that run: the qerr
+that the held levels give with an ideal ladder and comparator (the chopped
+XOR less 180 deg times the chopped duty difference) departs from the measured
+rising-edge error by up to 1.25 deg (die 4 at +6 deg), and the controller's
+reading departs from that by at most 0.33 deg (the register's 0.5 deg step).
+The detector under mismatch, with the duty correction that it reads itself,
+carries the error; on the nominal die it is at most 0.29 deg. On several dies
+the error moves with the skew code by up to 1 deg over 12 deg of skew, so it
+is not an offset alone.
+
+Before (main's design, the whole transistor run, die 1 at tt, 22 Dec 2026):
+1.42 deg at -6 deg and 0.99 deg at +6 deg, about 105 CPU minutes a run.
