@@ -76,7 +76,7 @@ What would bring it in, largest first:
 
 ## Figures
 
-Monitor bench at tt, schematic, 22 Dec 2026, commit 0b0c9f1 (the symmetric
+Monitor bench at tt, schematic, 22 Dec 2026, commit 9177c71 (the symmetric
 quad_det of main 7a36c91), cwire 0.15 fF, the nominal die and six drawn dies
 at the skew codes 3, 14 and 26 (-6, 0 and +6 deg on the nominal die):
 
