@@ -34,10 +34,11 @@ READ_PERIODS = 3
 # fixed steps tried in turn where a detector run stops with "timestep too small"
 DETECTOR_STEPS = ["4p", "2p"]
 STATES = [(4, 0), (4, 1), (5, 0), (5, 1), (0, 0), (0, 1)]
-# check of the fitted levels: the nominal die's XNOR at 0 deg, farthest from
-# the filter's start at vdd/2, held for 14 ns
+# check of the fitted levels: the nominal die's XNOR at 0 deg held for 30 ns;
+# at ss_hot vdet still moved 0.15 deg a ns after 14 ns, since the filter dips
+# while the buffers start and its slow pole there is near 3 ns
 SETTLED_STATE = (0, 0, 1)
-SETTLED_PERIODS = 70
+SETTLED_PERIODS = 150
 # controller run: reference, first bus write, cycles of a qerr-alone reading
 TREF = 3.2e-9
 BUS_START = 20e-9

@@ -25,7 +25,7 @@ The skews are set by the Q and Qb trim codes. The nominal die is read first at
 codes 0, 16 and 31 (the calibration run), and the codes nearest -6, 0 and +6
 deg on the line through those three readings serve every die. A run of the
 nominal die held in one state (the XNOR at 0 deg, farthest from the filter's
-start at vdd/2) for 14 ns checks the fitted levels against a settled detector:
+start at vdd/2) for 30 ns checks the fitted levels against a settled detector:
 figures held_level_error_deg and held_level_drift_deg.
 
 The comparator's draw in the controller run comes from the die's seed in that
