@@ -89,7 +89,7 @@ at the skew codes 3, 14 and 26 (-6, 0 and +6 deg on the nominal die):
 | held_level_drift_deg | 0.038 |
 | cpu_s | 2591 (detector runs 352, controller runs 2280, 21 of 100 to 123 s) |
 
-ss_hot, the same bench (the run at 508c1af's parent, 9cd458a's settled check
+ss_hot, the same bench and commit as tt (9177c71: its settled check was
 still 14 ns long), skew codes 9, 16 and 23: error_deg 1.88 (die 2 at +6 deg:
 reads +8.0 against +6.12 measured), nominal die at most 0.23 deg,
 held_level_error_deg 0.35 (row monitor_held_levels missed, but its 14 ns
