@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Monitor accuracy under mismatch, the controller co-simulated"""
+"""Monitor accuracy under mismatch"""
 
 import os
 import re
@@ -9,63 +9,114 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from qclk import mismatch, monitor, sim  # noqa: E402
 
+DETECTOR_DECK = ROOT / "benches/monitor_detector.sp"
 DECK = ROOT / "benches/monitor.sp"
-BUS = ROOT / "benches/monitor_bus.txt"
-LEVELS = [ROOT / "design/monitor.spice"]
 IMAGE = "build/logic/qclk_ctrl_cosim.vvp"
-SKEWS = [float(x) for x in os.environ.get("QCLK_MONITOR_SKEWS", "-6,0,6").split(",")]
 PARALLEL = 2
+# Q and Qb trim codes of the injected skews: the nominal die is read at
+# codes 0, 16 and 31 first, and the codes nearest -6, 0 and +6 deg on it
+# replace these for every die
+SKEW_CODES = {-6: 0, 0: 16, 6: 31}
+SKEWS = [-6, 0, 6]
+PERIOD = 200e-12
+# detector run: buffers' start, then each state skips one period and reads three
+START = 1.2e-9
+SKIP = PERIOD
+READ = 3 * PERIOD
+READ_PERIODS = 3
+# fixed steps tried in turn where a detector run stops with "timestep too small"
+DETECTOR_STEPS = ["4p", "2p"]
+STATES = [(4, 0), (4, 1), (5, 0), (5, 1), (0, 0), (0, 1)]
+# check of the fitted levels: the nominal die's XNOR at 0 deg held for 30 ns;
+# at ss_hot vdet still moved 0.15 deg a ns after 14 ns, since the filter dips
+# while the buffers start and its slow pole there is near 3 ns
+SETTLED_STATE = (0, 0, 1)
+SETTLED_PERIODS = 150
+# controller run: reference, first bus write, cycles of a qerr-alone reading
+TREF = 3.2e-9
+BUS_START = 20e-9
+QUICK_CYCLES = 172
+CLOCK_HIGH = 40e-12
+# a longer step at a decision stopped the run (timestep too small)
+GRID_SPAN = 120e-12
+GRID_STEP = 4e-12
+TMAX = "500p"
 # ngspice ends a line at a $ after a blank: the kit's $x= $y= would hide the draw
 KIT_COMMENT = re.compile(r"\s\$.*$", re.M)
 
 
-def stop_time(deck):
-    """The deck's end time, from its tref and tstop parameters."""
-    tref = re.search(r"\btref=([\d.]+)n\b", deck)
-    stop = re.search(r"\btstop=\{(\d+)\*tref\}", deck)
-    if not tref or not stop:
-        raise sim.SimError("the monitor deck gives no tref and tstop")
-    return float(tref.group(1)) * 1e-9 * int(stop.group(1))
-
-
 def image():
-    """The controller's Icarus image, built by the Makefile."""
     done = subprocess.run(["make", "-s", IMAGE], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise sim.SimError(f"make {IMAGE} failed: {done.stdout}{done.stderr}")
     return ROOT / IMAGE
 
 
-def prepare(folder, name, seed, skew, header, cells, vvp):
-    """A run folder with the deck, its bus, the image and its parameters."""
-    run = folder / name
-    run.mkdir(exist_ok=True)
-    for stale in ("monitor.raw", "monitor.log"):
-        (run / stale).unlink(missing_ok=True)
-    shutil.copyfile(DECK, run / "monitor.sp")
-    shutil.copyfile(BUS, run / "monitor_bus.txt")
-    shutil.copyfile(vvp, run / "qclk_ctrl_cosim.vvp")
+def standard_plan():
+    """Each skew's states, one period skipped and three read."""
+    return [(skew, sel, pol, READ_PERIODS) for skew in SKEWS for sel, pol in STATES]
+
+
+def windows(plan):
+    """Detector run: {(skew, sel, pol): (start, stop)} of each state's reading, and the end."""
+    found, time = {}, START
+    for skew, sel, pol, periods in plan:
+        found[(skew, sel, pol)] = (time + SKIP, time + SKIP + periods * PERIOD)
+        time += SKIP + periods * PERIOD
+    return found, time
+
+
+def pwl(name, plan, level_of, vdd):
+    """A source stepping with the plan's states: level_of(skew, sel, pol) is 0 or 1."""
+    points, previous = [], None
+    time = START
+    for skew, sel, pol, periods in plan:
+        value = vdd * level_of(skew, sel, pol)
+        if previous is None:
+            points.append((0, value))
+        elif value != previous:
+            points += [(time - 10e-12, previous), (time + 10e-12, value)]
+        previous = value
+        time += SKIP + periods * PERIOD
+    return f"v{name} {name} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def code_bit(skew, n):
+    return SKEW_CODES[skew] >> n & 1
+
+
+def prepare_detector(run, seed, header, cells, vdd, plan, step=DETECTOR_STEPS[0]):
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "monitor_detector.dat").unlink(missing_ok=True)
+    shutil.copyfile(DETECTOR_DECK, run / "monitor_detector.sp")
+    _, stop = windows(plan)
     # the first .option seed holds, so the die's comes ahead of the header's
-    lines = [f"* {name}", f".option seed={seed}" if seed else "* nominal die",
-             f'.include "{header}"', f'.include "{cells}"']
-    lines += [f'.include "{level}"' for level in LEVELS]
-    lines += [f".param skew_deg={skew:g}", ""]
-    (run / "monitor_run.spice").write_text("\n".join(lines))
-    return run
+    lines = [f"* {run.name}", f".option seed={seed}" if seed else "* nominal die",
+             f'.include "{header}"', f'.include "{cells}"', f".param tstep={step} tstop={stop:.6g}"]
+    lines += [pwl("sel0", plan, lambda skew, sel, pol: sel & 1, vdd),
+              pwl("sel1", plan, lambda skew, sel, pol: sel >> 1 & 1, vdd),
+              pwl("sel2", plan, lambda skew, sel, pol: sel >> 2 & 1, vdd),
+              pwl("pol", plan, lambda skew, sel, pol: pol, vdd)]
+    # codes as levels through 1.2 kOhm in the deck
+    for n in range(5):
+        lines.append(pwl(f"code_q{n}", plan, lambda skew, sel, pol, n=n: code_bit(skew, n), vdd))
+    (run / "monitor_detector_run.spice").write_text("\n".join(lines) + "\n")
+    return stop
 
 
-def simulate(run, stop):
-    """Run the deck; the log must show no error and the end time reached."""
-    done = subprocess.run(["ngspice", "-b", "monitor.sp"], cwd=run, capture_output=True, text=True)
+def ngspice(run, deck, stop):
+    done = subprocess.run(["ngspice", "-b", deck], cwd=run, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (run / "monitor.log").write_text(log)
+    (run / (Path(deck).stem + ".log")).write_text(log)
     if bad := sim.ERROR.search(log):
-        raise sim.SimError(f"{run.name}: ngspice: {bad.group(0).strip()} (see {run / 'monitor.log'})")
+        raise sim.SimError(f"{run.name}: ngspice: {bad.group(0).strip()} (see {run / deck})")
     reached = re.findall(r"^reached_end = (\S+)", log, re.M)
     if not reached:
         raise sim.SimError(f"{run.name}: the run printed no end time; it may have aborted")
@@ -75,12 +126,98 @@ def simulate(run, stop):
     return float(cpu[-1]) if cpu else float("nan")
 
 
-def judge(run, stop, vdd):
-    wave = monitor.read_raw(run / "monitor.raw")
-    result = monitor.judge(wave, BUS.read_text(), stop, vdd)
-    # the waveform is large and is read once
-    (run / "monitor.raw").unlink()
-    return result
+def detector_run(run, seed, header, cells, vdd, plan):
+    """The detector deck at the first step of DETECTOR_STEPS that reaches its end; its seconds summed."""
+    seconds = 0.0
+    for step in DETECTOR_STEPS:
+        stop = prepare_detector(run, seed, header, cells, vdd, plan, step)
+        try:
+            return stop, seconds + ngspice(run, "monitor_detector.sp", stop)
+        except sim.SimError as error:
+            if "Timestep too small" not in str(error) or step == DETECTOR_STEPS[-1]:
+                raise
+            print(f"monitor: {run.parent.name}/{run.name}: timestep too small at a {step} step, "
+                  f"run again at the next", file=sys.stderr, flush=True)
+            log = (run / "monitor_detector.log").read_text()
+            cpu = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
+            seconds += float(cpu[-1]) if cpu else 0.0
+
+
+def detector(run, seed, header, cells, vdd):
+    """Held levels {(skew, sel, pol): volts}, measured errors {skew: deg} and the run's seconds."""
+    plan = standard_plan()
+    stop, seconds = detector_run(run, seed, header, cells, vdd, plan)
+    names = ["i", "q", "ib", "qb", "x", "f1", "vdet"]
+    data = sim.read_wrdata(run / "monitor_detector.dat", names)
+    spans, _ = windows(plan)
+    levels, slope = monitor.held_levels(data["time"], data["x"], data["f1"], spans, PERIOD)
+    measured = {}
+    for skew in SKEWS:
+        # the selection moves the buffers' load, so the truth is read where the XOR is
+        start, _ = spans[(skew, 0, 0)]
+        _, stop_ = spans[(skew, 0, 1)]
+        measured[skew] = monitor.rising_error_deg(data["time"], data["i"], data["q"], vdd, start, stop_)
+    return levels, slope, measured, seconds
+
+
+def settled(run, header, cells, vdd):
+    """vdet of the nominal die held in one state until settled: (state, level, drift, seconds)."""
+    plan = [SETTLED_STATE + (SETTLED_PERIODS,)]
+    stop, seconds = detector_run(run, 0, header, cells, vdd, plan)
+    data = sim.read_wrdata(run / "monitor_detector.dat", ["i", "q", "ib", "qb", "x", "f1", "vdet"])
+    last = monitor.period_means(data["time"], data["vdet"], stop - 10 * PERIOD, stop, PERIOD)
+    level = float(np.mean(last[5:]))
+    drift = float(np.mean(last[5:]) - np.mean(last[:5]))
+    return SETTLED_STATE, level, drift, seconds
+
+
+def grid(stop):
+    """Breakpoints every GRID_STEP over the start and for GRID_SPAN after each reference edge."""
+    points = [(k * GRID_STEP, 1e-3 * (k % 2)) for k in range(int(0.9e-9 / GRID_STEP))]
+    count = int((stop - 1e-9) / TREF) + 1
+    for cycle in range(count):
+        edge = 1e-9 + cycle * TREF - 10e-12
+        for k in range(int(round(GRID_SPAN / GRID_STEP)) + 1):
+            points.append((edge + k * GRID_STEP, 1e-3 * (k % 2)))
+    return "vgrid grid 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def clocks(stop):
+    """d_source rows of the reference, rising at 1 ns + k TREF, and of the divided clock.
+
+    Every digital event is an analog time point, so both clocks rise and fall
+    on the same times, high for CLOCK_HIGH: the logic uses rising edges alone,
+    a qerr-alone reading uses no divider count, and the watchdog is unarmed
+    while the sequencer rests in OFF.
+    """
+    rows = ["* reference and divided clock", "0 0s 0s"]
+    edge = 1e-9
+    while edge < stop:
+        rows += [f"{edge:.6e} 1s 1s", f"{edge + CLOCK_HIGH:.6e} 0s 0s"]
+        edge += TREF
+    return "\n".join(rows) + "\n"
+
+
+def controller(run, seed, header, cells, vvp, levels, skew):
+    """One qerr-alone reading of I/Q against the held levels of a die and skew."""
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "monitor.raw").unlink(missing_ok=True)
+    shutil.copyfile(DECK, run / "monitor.sp")
+    shutil.copyfile(vvp, run / "qclk_ctrl_cosim.vvp")
+    bus, stop = monitor.quick_bus(BUS_START, TREF, QUICK_CYCLES)
+    (run / "monitor_bus.txt").write_text(bus)
+    (run / "monitor_clocks.txt").write_text(clocks(stop))
+    lines = [f"* {run.name}", f".option seed={seed}" if seed else "* nominal die",
+             f'.include "{header}"', f'.include "{cells}"', f".param tstop={stop:.6g} tstep=4p tmax={TMAX}"]
+    for sel in (0, 2, 4, 5, 6, 7):
+        for pol in (0, 1):
+            # unread states hold 0 V, which no reading could take for a level
+            value = levels.get((skew, sel, pol), 0.0)
+            lines.append(f".param level_{sel}_{pol}={value:.9g}")
+    lines.append(grid(stop))
+    (run / "monitor_run.spice").write_text("\n".join(lines) + "\n")
+    seconds = ngspice(run, "monitor.sp", stop)
+    return bus, stop, seconds
 
 
 def main():
@@ -88,59 +225,100 @@ def main():
     vdd = float(env["vdd"])
     folder = Path(env["dir"])
     start = sim.cpu_seconds()
-    stop = stop_time(DECK.read_text())
     vvp = image()
 
     text = KIT_COMMENT.sub("", Path(env["netlist"]).read_text())
     drawn, devices = mismatch.draw(text)
     cells = folder / "cells_drawn.spice"
     cells.write_text(drawn)
-    seeds = mismatch.seeds(sim.param("mismatch_seeds"))
+    nominal = folder / "cells_nominal.spice"
+    nominal.write_text(text)
+
+    def cells_of(seed):
+        return nominal if seed == 0 else cells
+    dies = [0] + mismatch.seeds(sim.param("mismatch_seeds"))
     if "QCLK_MONITOR_SEEDS" in os.environ:
-        seeds = [int(x) for x in os.environ["QCLK_MONITOR_SEEDS"].split(",")]
-    print(f"monitor: corner {env['corner']}, {devices} transistors drawn, seeds {seeds}, skews {SKEWS}",
+        dies = [int(x) for x in os.environ["QCLK_MONITOR_SEEDS"].split(",")]
+    print(f"monitor: corner {env['corner']}, {devices} transistors drawn, dies {dies}, skews {list(SKEW_CODES)}",
           file=sys.stderr, flush=True)
 
-    jobs = [(seed, skew) for seed in seeds for skew in SKEWS]
-    runs = {job: prepare(folder, f"seed{job[0]}_skew{job[1]:+g}", *job, env["header"], cells, vvp) for job in jobs}
+    calibration = detector(folder / "calibration", 0, env["header"], nominal, vdd)
+    line = {SKEW_CODES[skew]: calibration[2][skew] for skew in SKEWS}
+    SKEW_CODES.update(monitor.skew_codes(line, SKEWS))
+    print(f"monitor: nominal die at codes " + ", ".join(f"{c}: {e:+.3f}" for c, e in line.items())
+          + f" deg; skew codes {SKEW_CODES}", file=sys.stderr, flush=True)
+
+    def die_detector(seed):
+        if seed == "settled":
+            return settled(folder / "settled", env["header"], nominal, vdd)
+        return detector(folder / f"die{seed}" / "detector", seed, env["header"], cells_of(seed), vdd)
+
     with ThreadPoolExecutor(PARALLEL) as pool:
-        seconds = dict(zip(jobs, pool.map(lambda job: simulate(runs[job], stop), jobs)))
+        found = dict(zip(dies + ["settled"], pool.map(die_detector, dies + ["settled"])))
+    state, level, drift, settled_seconds = found.pop("settled")
+    if 0 not in found:
+        raise sim.SimError("the held levels are checked on the nominal die, which this run leaves out")
+    step_deg = vdd / 180
+    held_error = (found[0][0][state] - level) / step_deg
+    print(f"monitor: nominal die, state {state}: fitted {found[0][0][state]:.5f} V, settled {level:.5f} V "
+          f"({held_error:+.3f} deg, drift over the last 2 ns {drift / step_deg:+.4f} deg); {settled_seconds:.0f} s",
+          file=sys.stderr, flush=True)
+    for seed, (levels, slope, measured, seconds) in found.items():
+        print(f"monitor: die {seed}: droop slope {slope:.3f}, measured I/Q "
+              + ", ".join(f"{measured[s]:+.3f}" for s in SKEW_CODES) + f" deg; {seconds:.0f} s",
+              file=sys.stderr, flush=True)
 
-    errors, rows = {}, ["seed,skew_deg,measured_iq_deg,qerr_iq_deg,error_iq_deg,measured_ibqb_deg,"
-                        "qerr_ibqb_deg,error_ibqb_deg,duty_i,duty_q,duty_ib,duty_qb,analysis_s"]
-    for job in jobs:
-        found = judge(runs[job], stop, vdd)
+    jobs = [(seed, skew) for seed in dies for skew in SKEW_CODES]
+
+    def job_controller(job):
         seed, skew = job
-        rows.append(f"{seed},{skew:g}," + ",".join(f"{found[key]:.4f}" for key in (
-            "measured_iq_deg", "qerr_iq_deg", "error_iq_deg", "measured_ibqb_deg", "qerr_ibqb_deg",
-            "error_ibqb_deg", "duty_i", "duty_q", "duty_ib", "duty_qb")) + f",{seconds[job]:.1f}")
-        print(f"monitor: seed {seed} skew {skew:+g} deg: I/Q reads {found['qerr_iq_deg']:+.1f} deg against "
-              f"{found['measured_iq_deg']:+.3f} measured ({found['error_iq_deg']:+.3f}); Ib/Qb reads "
-              f"{found['qerr_ibqb_deg']:+.1f} against {found['measured_ibqb_deg']:+.3f} "
-              f"({found['error_ibqb_deg']:+.3f}); duties " +
-              " ".join(f"{found[k] * 100:.2f}%" for k in ("duty_i", "duty_q", "duty_ib", "duty_qb")) +
-              f"; {seconds[job]:.0f} s", file=sys.stderr, flush=True)
-        errors[job] = found["error_iq_deg"]
-        errors_ibqb = found["error_ibqb_deg"]
-        errors[(seed, skew, "ibqb")] = errors_ibqb
-    (folder / "monitor.csv").write_text("\n".join(rows) + "\n")
+        run = folder / f"die{seed}" / f"skew{skew:+d}"
+        bus, stop, seconds = controller(run, seed, env["header"], cells_of(seed), vvp, found[seed][0], skew)
+        wave = monitor.read_raw(run / "monitor.raw")
+        result = monitor.judge_quick(wave, bus, stop, vdd, found[seed][2][skew])
+        (run / "monitor.raw").unlink()
+        return result, seconds
 
-    iq = {key: value for key, value in errors.items() if len(key) == 2}
-    (seed, skew), error = monitor.worst(iq)
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        results = dict(zip(jobs, pool.map(job_controller, jobs)))
+
+    rows = ["die,skew_deg,code,measured_iq_deg,qerr_iq_deg,error_iq_deg,duty_i,duty_q,detector_s,controller_s"]
+    errors = {}
+    for (seed, skew), (found_, seconds) in results.items():
+        rows.append(f"{seed},{skew},{SKEW_CODES[skew]},{found_['measured_iq_deg']:.4f},{found_['qerr_iq_deg']:.1f},"
+                    f"{found_['error_iq_deg']:.4f},{found_['duty_i']:.5f},{found_['duty_q']:.5f},"
+                    f"{found[seed][3]:.1f},{seconds:.1f}")
+        print(f"monitor: die {seed} skew {skew:+d} deg: I/Q reads {found_['qerr_iq_deg']:+.1f} deg against "
+              f"{found_['measured_iq_deg']:+.3f} measured ({found_['error_iq_deg']:+.3f}); duties "
+              f"{found_['duty_i'] * 100:.2f}%, {found_['duty_q'] * 100:.2f}%; {seconds:.0f} s",
+              file=sys.stderr, flush=True)
+        errors[(seed, skew)] = found_["error_iq_deg"]
+    (folder / "monitor.csv").write_text("\n".join(rows) + "\n")
+    levels_rows = ["die,skew_deg,sel,pol,level_v"]
+    for seed in dies:
+        for (skew, sel, pol), value in found[seed][0].items():
+            levels_rows.append(f"{seed},{skew},{sel:03b},{pol},{value:.6f}")
+    (folder / "levels.csv").write_text("\n".join(levels_rows) + "\n")
+
+    (seed, skew), error = monitor.worst(errors)
     sim.figure("error_deg", abs(error))
     sim.figure("signed_error_deg", error)
     sim.figure("worst_seed", seed)
     sim.figure("worst_skew_deg", skew)
-    key, error_both = monitor.worst(errors)
-    sim.figure("error_both_pairs_deg", abs(error_both))
     sim.figure("devices", devices)
-    sim.figure("runs", len(jobs))
+    for skew in SKEWS:
+        sim.figure(f"code_skew_{'minus' if skew < 0 else 'plus' if skew > 0 else 'zero'}", SKEW_CODES[skew])
+    sim.figure("runs", 1 + len(dies) + len(jobs))
     sim.figure("cpu_s", sim.cpu_seconds() - start)
+    sim.figure("held_level_error_deg", abs(held_error))
+    sim.figure("held_level_drift_deg", abs(drift / step_deg))
+    sim.figure("detector_s", calibration[3] + settled_seconds + sum(found[seed][3] for seed in dies))
+    sim.figure("controller_s", sum(seconds for _, seconds in results.values()))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimError, monitor.MonitorError, ValueError) as error:
+    except (sim.SimError, monitor.MonitorError, ValueError, OSError) as error:
         print(f"monitor: {error}", file=sys.stderr)
         sys.exit(1)
