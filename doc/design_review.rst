@@ -4,8 +4,8 @@ Design review
 The plan was read by reviewers who had no part in it, with only the
 specification and the plan in hand. Each finding below held for the plan and
 changed it. F1 to F12 come from the first review and R1 to R4 from a second
-reading of the plan, and G1 to G8 from the review of the first loop on
-transistors. A finding whose part is not built yet names what it waits for, and stands on the list of open items (``signoff/pending``).
+reading of the plan, G1 to G8 from the review of the first loop on
+transistors, and H1 to H7 from the review of the corners. A finding whose part is not built yet names what it waits for, and stands on the list of open items (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +242,80 @@ transistors. A finding whose part is not built yet names what it waits for, and 
        (device for device, net for net; every leaf matched, README "Drawn
        leaves"). osc, noise, buf, div, cmp, ladder, cpump, pfd_window, qdet and
        cp_transfer are plain decks with post scripts, each run before and
-       after at the three corners (README "Benches as plain decks"). loop,
-       model and quad stay command benches as the plan allows; duty, supply
-       and cp_mismatch draw mismatch into the netlist a seed at a time and
-       are open in signoff/pending.
+       after at the three corners (README "Benches as plain decks"). loop
+       and model stay command benches as the plan allows; dies and
+       cp_mismatch stay command benches because ASAP7 has no mismatch models,
+       so each writes delvtrand into every transistor of the netlist, kit
+       cells included, a die at a time, which a deck whose cells signoff
+       supplies cannot do (README "Benches").
+   * - H1
+     - The pump's charge slope near lock is 0.54 to 1.80 of Icp at ff_cold and
+       -0.33 to 2.72 at ss_hot, while the model takes Icp from DC currents.
+     - High
+     - Not made yet: the buffered-flop pfd, and the model's pump gain from the
+       charge slope near zero.
+     - cp_transfer bench (rows cp_zero, cp_gain_low, cp_gain_high, in the open
+       items); the model's own short run is not built (review_h1_pump_gain in
+       the open items).
+   * - H2
+     - model_agreement divides by the 400 ps step, so it cannot see the loop
+       near lock; the model's preset switch is 1 kOhm against 4.4 to 7.3 kOhm.
+     - High
+     - Not made yet: an own row over the response inside +/-50 ps, and the
+       switch fitted from the transistors.
+     - Not covered yet (review_h2_agreement_near_lock in the open items).
+   * - H3
+     - The Q and Qb trims (+/-3.2 ps) ran out on 9 of 24 pairs at ff_cold, so
+       the quad bench trimmed I and Ib, which the top level holds at
+       mid-scale.
+     - Medium to high
+     - The Q and Qb trims at twice the first cut's weight (fixed capacitors,
+       switches and keepers doubled), 5.4 to 6.0 ps either way at ff_cold; the
+       controller and the top level are unchanged. The dies bench steps only
+       the Q and Qb codes, in the controller's order from code 16.
+     - dies bench (row quad_trim_range, dies.trim_margin_pct at least 30%;
+       rows quad_error and quad_pre_trim), whose decks take the controller's
+       decisions and whose post script replays them against the RTL's rules
+       (qclk/tests/test_quadtrim.py, test_dies.py); buf bench (row
+       trim_monotonic, trim_early_ps and trim_late_ps).
+   * - H4
+     - The detector's polarity states were not mirror images; the reading was
+       1.47 deg low at -6 deg and 0.04 deg low at +6 deg.
+     - High
+     - quad_det redrawn: true and complement two stages deep for both inputs,
+       pol swapping them, a buffer before the output stage and a larger R1.
+       The sweep showed that the fault was mostly the reading's slope (1.13 at
+       tt, 1.26 at ss_hot), now 1.04 / 1.06 / 1.00. The monitor bench was split
+       into short detector runs and controller runs under d_cosim, with a
+       qerr-alone reading (168 reference cycles against 373).
+     - qdet bench (rows detector_linearity, detector_gain, detector_settling);
+       the logic bench's qerr-alone cases; the monitor bench (``make
+       monitor``, rows monitor_accuracy and its twin, own row
+       monitor_held_levels), which takes 42 CPU minutes a corner and stays
+       outside CI (monitor_accuracy, monitor_ci in the open items).
+   * - H5
+     - vpreset follows the passives and the temperature, so at a crossing of
+       the ranges band search finds no band.
+     - High
+     - Not made yet.
+     - Not covered yet (crossings and review_h5_preset_crossings in the open
+       items).
+   * - H6
+     - CI took 6045 s of its 120-minute limit; duty, supply and quad searched
+       and tuned the same die again and again.
+     - High
+     - One Monte Carlo bench, dies, tunes each die once on its own band
+       search and measures duty, spacing, the controller's trim and supply
+       jitter on it; frequency-only runs at 50 steps a cycle; the loop's band
+       search by bisection and shorter preset windows; the model fitted on the
+       picked band inside the loop bench.
+     - The CI run's time by bench in the README (CPU table) and the loop's CPU
+       by stage (cpu_tune_s, cpu_lock_s, cpu_model_s); the frequency readers
+       refuse fewer than 50 points a cycle (qclk/tests/test_osc.py,
+       test_model.py); ci_time in the open items.
+   * - H7
+     - No bench reads design/qclk.spice, and nothing keeps the loop deck equal
+       to it.
+     - Medium
+     - Not made yet.
+     - Not covered yet (review_h7_top_level in the open items).

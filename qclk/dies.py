@@ -14,6 +14,8 @@ from qclk import bands, clocks, measure, mismatch, quadtrim, ring, sim
 PARALLEL = 2
 # settling added before a die that must start from zero
 UIC_START = 2e-9
+# step of a run made again after it stalled, as a share of its own
+FINER = 0.625
 # A deck's edge agrees with the waveform's to 1 ps, its error to 0.5 deg and its frequency to
 # 1e-3. meas and the written waveform mostly differ by under a femtosecond, but by 0.18 ps at
 # one edge of one run (seed 6, 4 GHz, tt); a wrong edge or cycle is off by a quarter period.
@@ -70,9 +72,10 @@ class Dies:
         gate = self.gate()
         body = deck_body(deck)
 
-        def attempt(start, uic):
+        def attempt(start, uic, finer=1.0):
             timed, controls = plan(start)
             controls = dict(controls, uic=int(uic), tstart=float(start))
+            controls["tstep"] = controls["tstep"] * finer
             values = " ".join(f"{key}={number_text(value)}" for key, value in dict(params, **timed).items())
             lines = [f".param {values}"]
             lines += [f".csparam {key}={number_text(value)}" for key, value in controls.items()]
@@ -84,17 +87,32 @@ class Dies:
             log = sim.run(name, "\n".join(lines + [body]), folder, 0.0, includes=includes)
             return sim.read_wrdata(folder / output, columns), log
 
+        log_path = folder / f"{name}.log"
+
+        def stalled():
+            return log_path.exists() and "Timestep too small" in log_path.read_text()
+
+        def either_step(start, uic):
+            try:
+                return attempt(start, uic)
+            except sim.SimError:
+                if not stalled():
+                    raise
+            # The kit buffers' extracted nodes stop some runs at the step limit within a
+            # nanosecond of a change, so such a run is made again at a finer step.
+            log(f"{name}: timestep too small, running it again at {FINER:g} of the step")
+            return attempt(start, uic, FINER)
+
         try:
-            return attempt(0.0, False)
+            return either_step(0.0, False)
         except sim.SimError:
-            log_path = folder / f"{name}.log"
             if not log_path.exists() or "operating point could not be simulated" not in log_path.read_text():
                 raise
         # Newton misses the operating point of some dies at the kit cells' extracted nodes, and
         # a transient operating point leaves the ring's filtered gate far from its DC value, so
         # such a die starts from zero with that gate and the diode node set, and its events later.
         log(f"{name}: no operating point, running it from zero, {UIC_START * 1e9:.1f} ns longer")
-        return attempt(UIC_START, True)
+        return either_step(UIC_START, True)
 
     def gate(self):
         """The filtered gate's operating point on the nominal die. A drawn die keeps it, since a

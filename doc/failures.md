@@ -43,6 +43,35 @@ and 12% more capacitance. The steps at tt are now 0.24 to 0.34 ps.
 a 2.5 fF coupling capacitor the buf bench gives 49.5 to 50.3% over the three
 corners.
 
+**The trim ran out at ff_cold.** The Q and Qb trims reached about +/-3.2 ps at
+ff_cold (about +/-4.6 deg at 4 GHz, buf bench 3.41 ps early and 3.02 ps late)
+against a worst pre-trim error of 4.2 ps there, so the old quad bench trimmed I
+and Ib as well, which the IP cannot do (design review H3). Cause: the fixed
+capacitors follow cscale (0.8 at ff_cold) while the trim node's driver is
+strongest there, so the step was smallest exactly where the mismatch error was
+largest, 2.4 times smaller than at ss_hot.
+
+**Gate capacitors as the trim load lost the operating point.** The first fix
+replaced each bit's capacitor by an n-type and a p-type gate capacitor (3:5 in
+fins, drain, source and bulk on their rail), whose capacitance follows the
+corner's drive: the step's spread over the corners fell from 2.4 to 1.6 times
+and the reach at ff_cold grew to 7.1 ps (buf bench, branch of the trim work,
+22 Dec 2026). Equal n and p fins had first moved the output duty 1.25% from
+code 0 to 31 at ff_cold, which the 3:5 split brought to 0.5%. But in the decks
+that hold the ring, the buffers and the kit's enable buffers, every operating
+point then needed gmin stepping, with ngspice warning of a singular matrix at
+the capacitors' internal drain and thermal nodes, and the osc deck (tt and
+ff_cold) and the dies deck (tt and ff_cold) found none, or stopped at once with
+"timestep too small" at the enable buffers (osc, schematic, 22 Dec 2026, commit
+c222c8b). A lone gate capacitor driven through a resistor or held by a keeper
+simulated without a warning, so the cause was not isolated. Fix: the trim went
+back to fixed capacitors, with every bit's switch, keeper and capacitor at
+twice the first cut's weight (unit 0.44 fF less one wire load). The buf bench
+gives 6.04 ps early and 5.43 ps late at ff_cold, 9.27 and 8.43 ps at tt and
+15.6 and 13.0 ps at ss_hot, steps of 0.18 to 1.35 ps over the corners (0.6 to
+2.4 deg at 5 GHz), and a duty of 49.3 to 50.4% at code 16 (buf, schematic,
+22 Dec 2026, commit 2a8e6c1). The larger step at ss_hot is the cost.
+
 ## PFD, charge pump and filter
 
 **Pump mismatch.** The first cut used 8 fins per PMOS mirror device and 8-fin
@@ -265,6 +294,12 @@ noise, and so carried that noise as 1/f into 1 to 100 MHz (1.93 ps against
 1.52 ps read from the table at tt). The tune source is now read from its .noise
 table at each offset; the bench prints the fitted figure beside it.
 
+**Frequency reads at 50 steps a cycle read slow by up to 0.07%.** Moving the
+osc deck's slow bands from 2.5 ps (90 to 170 steps a cycle) to 52 steps a cycle
+lowered f_min and f_preset_slow by 0.05 to 0.07%, the phase lag of trapezoidal
+integration (osc, schematic, 22 Dec 2026). Every margin is far larger, and the
+post scripts refuse a reading under 50 steps a cycle.
+
 ## ISF bench
 
 **Biased c0.** The free-running period drifts slowly after start-up (0.03 ps over
@@ -305,6 +340,30 @@ to 0.57 V and the reading was 6.5 deg low. 6/9 fins fixed it.
 **Readings back to back in one deck.** When the filter started far from the new
 value, readings were off by up to 2 deg. The qdet bench now runs one deck a
 reading, with the filter started at vdd/2.
+
+**Reading grew faster than the phase (design review H4).** The detector read
+1.47 deg low at -6 deg of skew and 0.04 deg low at +6 deg (monitor deck, tt),
+which design review H4 put down to the polarity switch taking its edges one
+inverter apart. A sweep from 84 to 96 deg in both pol states (qdet, 22 Dec
+2026) showed the reading straight within 0.02 deg but with a slope of 1.13 at
+tt, 1.26 at ss_hot and 1.09 at ff_cold, alike in both pol states. Cause: the
+output stage. Its 9/6-fin driver had a resistance, varying along the swing, of
+about a third of R1 (3.5 kOhm), and the XOR's node, loaded by the driver's 15
+fins, swung too slowly for 10 GHz pulses. Fix: true and complement two stages
+deep for both inputs, pol swapping them so that the two states are mirror
+images, an inverter (4/3 fins) between the XOR node and the driver, R1 14 kOhm
+with C1 50 fF and R2 80 kOhm with C2 13.75 fF: slope 1.037 / 1.057 / 1.000 at
+tt / ss_hot / ff_cold (qdet, schematic, 22 Dec 2026, commit 707a14f). A larger
+driver (15/10) or R1 from 20 to 56 kOhm took ss_hot to about 1.045, but a
+smaller C2 broke the settling through ripple (13.75 ns at ss_hot with R1 28k,
+R2 160k, C2 6.9 fF). Unmet at tt and ss_hot against 0.97 to 1.03
+(detector_gain, in the open items).
+
+**Splitter on the switch node.** True and complement were first split straight
+from the switch node (inverter half and pass-gate half, latched): the chopped
+duty reading was 1.2% low at ss_hot, because the two halves met the slow edge
+of the pass-switch node at two thresholds. A 3/3-fin buffer ahead of the split
+fixed it.
 
 ## Closed loop
 
@@ -416,6 +475,15 @@ from 0 V also takes 220 to 530 ns. Fix: the controller holds the preset from
 bias enable, waits 80 cycles in RING, and waits PRESET_CYCLES (64) in BAND
 before the first count; lock time from reset rose from 0.72 to 1.06 us to 1.17
 to 1.64 us in the model (tt and ff_cold).
+
+**The loop deck at ff_cold stops at a 4 ps step.** Every transient of the loop
+deck at ff_cold stops with "timestep too small" at bias_en or ring_en 0.2 to
+0.75 ns after its start, and the bench runs it again at 2.5 ps, so the ff_cold
+lock run costs about 1.5 times a 4 ps run and is CI's longest. Initial
+conditions on the static nets, wire loads on them, a 1 Ohm drive, ramped
+enables, xmu 0.49, rshunt and the sparse solver all stopped too, and steps of
+3.0 and 3.5 ps passed the first 1.2 ns where 3.2 ps did not (loop, schematic,
+22 Dec 2026). Cause not found; the figure comes from the finer step.
 
 ## Ring supply and the ISF's DC term
 
@@ -577,7 +645,7 @@ control voltage over a 0.95 ns window by rising edges alone; band 6 at ss_hot
 gave two, and the bench stopped. The windows are now 1.15 ns and the frequency
 is read over whole periods from the first crossing of either direction.
 
-## Mismatch benches (duty, supply, quad)
+## Mismatch benches (dies, and before it duty, supply and quad)
 
 **Draw lost on the kit cells.** The first draw appended delvtrand after the kit
 netlist's `$x= $y=` comments, which ngspice drops, so no kit device was drawn
@@ -645,6 +713,62 @@ gate and the diode node set; the duty and supply decks, which hold no timed
 source, run 2 ns longer and drop the first 2 ns. On the nominal die at 5 GHz
 the duties from zero agree with the operating-point run within 0.03% after
 1.5 ns.
+
+**A stop that stays set.** In a `.control` loop of the dies decks,
+`stop when time > T` stays active after it fires, so each `resume` paused again
+at once and the run crept forward by one step a resume. The decks clear every
+stop with `delete all` before they set the next one.
+
+**meas and the written waveform disagree at some edges.** At tt (seed 6,
+4 GHz, dies, commit 358fb67) the deck's meas put one rising edge of I 0.18 ps
+earlier than the waveform that wrdata wrote, while every other edge agreed to
+under a femtosecond, and the check of the deck's readings, set at 0.01 ps,
+failed the corner. The check now allows 1 ps on an edge, 0.5 deg on a reading
+and 1e-3 on a frequency (a wrong edge or cycle is a quarter period off), and the
+controller's decisions are replayed on the deck's own readings. meas may also
+pass over a crossing less than a step after its window opens, or take one that
+it interpolates up to a step before; the check accepts either within two steps.
+
+**Duty: the buffers, not the ring, set most of the spread.** A sensitivity run
+(10 mV on one device at a time, nominal die, 5 GHz, duty deck, 22 Dec 2026)
+moved I's duty 0.40 points for either device of the AC-coupled first buffer
+stage, 0.2 for the second stage, 0.15 for the third, and at most 0.33 for any
+ring device (the main inverter's N at ff_cold). In quadrature the ring gives
+0.46 / 0.59 points sigma at tt / ff_cold and I's buffer 0.68 / 0.60, of which
+the first stage 0.57 / 0.52. The first stage's self-bias centres its input but
+not its output, whose edge is slow, so an offset moves its output's mean
+against the second stage's trip point. The note above, that the ring gives
+most of it, held for one die only. The nominal die's +0.8 to +1.0% is not
+mismatch: p0 spends 51.8% of the cycle above its mean while the ring's
+differential duty is 49.99%, since the ring's rise and fall are unequal by
+design (the ISF's c0), and a single-ended buffer reads that as high duty.
+
+**Duty, attempt 2: the ring's devices as fingers.** Each ring device drawn as a
+layout's fingers, one instance and one draw each (main P 108 fins as nine of
+12, main N five of 10, latch P three of 10, latch N twelve of 10): 1.79 / 1.45 /
+1.64% at tt / ss_hot / ff_cold (duty bench, branch of the duty work, commit
+074441a; 2.20 / 1.57 / 2.39% before), 1.70% at tt at the doubled wire load;
+f_max at ss_hot 5.418 GHz, f_min at ff_cold 3.636 GHz, c0/c1 0.087 at tt. The
+nominal die stays at +0.9 to +1.1%. The cells netlist grows from 197 to 297
+transistor lines and the duty bench's CPU from 394 to 680 s at tt.
+
+**Duty, attempt 3: the buffer's fingers.** On the gate-capacitor trim, the
+second and output stages as 3-fin fingers and the first stage in two fingers
+with 5 fF gave 2.64% at tt: the spread fell, but the sharper first stage follows
+the ring's single-ended waveform more closely and raised the nominal die from
++0.95 to +1.43%. With the first stage back at one finger and the other fingers
+kept, the row read 2.18 / 1.70 / 2.11% (duty bench, commit 6237632 of that
+branch). Buffer ratios tried as a correction of the nominal die's +1% (the
+third stage's P at 3 fins, the output P at 12 or 14 fins) moved the duty in
+steps of 0.15 to 1.9 points that differed between the buf bench's trapezoid and
+the ring's waveform, so none was kept. Attempts 2 and 3 did not make the row,
+and the fingers raised the CPU of every deck that holds the ring by 1.5 to 1.9
+times, which CI's time cannot carry yet, so neither is in the design. Cause
+left: the single-ended buffers read the ring's asymmetric waveform and their
+first stage's offsets. Fix proposed, not built: weak cross-coupling of the I/Ib
+and Q/Qb buffers after their first stage, which cancels a pair's common part and
+halves a buffer's own (0.96 to 1.35% estimated from the measured duties, not
+simulated).
 
 ## Monitor bench
 
@@ -723,3 +847,29 @@ band bank spans 2.84 to 6.53 GHz at tt, so the two ends leave little beyond
 3%. Fix not made: a margin of a quarter of the limit asks for 3.0 to 6.25 GHz
 at every corner, a faster ring at ss_hot and a wider band bank. Open in the
 list of open items (wire_margin_range).
+
+**The controller run stopped at a comparator decision.** In the split monitor
+bench (detector runs, then controller runs against the held levels), every
+controller run with the step free to grow (tmax from 20 to 500 ps) stopped with
+"timestep too small" (a step of 1e-22 s) 10 to 70 ps after a reference edge
+where a monitor bit changes. It did so with trap and gear, KLU and the sparse
+solver, kit buffers and bridges on the bits, analog and digital clocks, a
+constant source in place of the held level, and cmp_out sampled before the
+edge. Cause not found. Fix for now: breakpoints every 4 ps for 120 ps after
+every reference edge, about 180 points a cycle, which are most of the bench's
+42 CPU minutes a corner against the plan's 15. The bench stays outside CI.
+
+**Nominal die drawn by mistake.** In the split bench's first run, die 0 took the
+drawn netlist under the header's own seed, so its readings equalled die 1's.
+The nominal die now includes the undrawn netlist.
+
+**Monitor misreads under mismatch.** With the symmetric detector, qerr of I/Q
+was 1.30 deg off at tt and 1.88 deg at ss_hot over the nominal and six drawn
+dies (monitor bench, schematic, 22 Dec 2026, commit 9177c71, before the wider
+trim), 0.39 and 0.23 deg on the nominal die. The ladder, comparator and
+controller add at most 0.33 / 0.50 deg; the rest is the detector's held levels
+with the duty correction. The XOR compares I through one input path of
+quad_det and Q through the other, so a delay difference between the paths
+under mismatch is in the reading, and neither pol nor the comparator swap
+cancels it. Next attempt, not made: read the exchanged XOR (sel 001) as well
+and average the two.
