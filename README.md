@@ -52,7 +52,7 @@ the top level alike.
 | chop_cmp | inp inn swap clk out vdd vss |
 
 The supplies are ports of every leaf (vdd, then vss), after the signal ports,
-so that the supply bench can put ripple on the rail that a block sees.
+so that the dies bench can put ripple on the rail that a block sees.
 
 ## The controller
 
@@ -123,27 +123,30 @@ same bench at the doubled wire load of 0.30 fF, which feeds the rows ending in
 |---|---|---|---|---|---|
 | osc | deck, post qclk.osc | every band at vctrl 0.2 V and vdd - 0.2 V; the band that holds 5 GHz nearest the window's centre at vdd and vdd +/- 10 mV; the slowest band at vpreset at vdd +/- 10 mV and the corner's temperature +/- 5 K; vdd ramped from zero over 100 ns with the ring held off; the ring enabled with every node at vss | f_min_ghz, f_max_ghz, overlap_pct, vpreset_v, f_preset_slow_ghz, startup_ok; also each band's Kvco, the 5 GHz point and its pushing, the preset's margins and cover, the bias and ring currents, power, swing and start-up time | range_low, range_high, band_overlap and their twins, preset_window, preset_reach, ring_start | 2.8 to 3.5, twin 2.8 to 3.5 |
 | noise | deck, post qclk.noise_post | the ring tuned to 5 GHz; Kvco from 20 mV either side; 48 kicks of 0.2 fC on p0 in one transient for the ISF; .noise of the ring held at 48 phases; .noise of the tune source with its bias and of the pump with up and dn on | rj_ps, c0_ratio, rj_ring_ps, rj_tune_ps, rj_pump_ps, rj_r1_ps, pn_total_1mhz_dbc, pn_total_10mhz_dbc; also gamma_rms, Kvco and each source's phase noise | random_jitter, isf_dc and their twins, rj_ring, rj_tune, rj_pump, rj_r1, phase_noise_1mhz, phase_noise_10mhz | 2.8 to 4.7, twin 3.0 to 3.9 |
-| buf | deck, post qclk.buf | one phase buffer fed a 5 GHz ring-like clock, at code 16 and then every code from 0 to 31; the clock's swing at 0.50 and 0.60 V | duty_pct; also the delay at codes 0, 16 and 31, the trim's range and steps, the duty at codes 0 and 31 and at each swing, power and input capacitance | buffer_duty | 0.3 to 0.4 |
+| buf | deck, post qclk.buf | one phase buffer fed a 5 GHz ring-like clock, at code 16 and then every code from 0 to 31; the clock's swing at 0.50 and 0.60 V | duty_pct, step_min_ps; also trim_early_ps and trim_late_ps (the reach from code 16 to 0 and to 31), the delay at codes 0, 16 and 31, the range and mean and largest step, the duty at codes 0 and 31 and at each swing, power and input capacitance | buffer_duty, trim_monotonic | 0.3 to 0.4 |
 | div | deck, post qclk.div | the divider level clocked at 4, 5 and 6 GHz for 42 input cycles each | div_ok, f_max_ok_6ghz; also the clk to fb delay and its spread at 5 GHz, power and the last stage's droop at 4 GHz | divider_ratio, divider_speed | 0.6 to 0.7 |
 | pfd_window | deck, post qclk.pfd_window | the pfd with the pump as its load at 312.5 MHz, fb late and then early by 20 to 200 ps, two cycles at each offset | inlock_ld, overlap_ps, width_skew_ps; also the lock window's edges and how far the switch gates miss their rails | pfd_in_lock, pfd_overlap, pfd_skew | 3.6 to 4.2 |
 | cpump | deck, post qclk.cpump | vctrl swept from 0.2 V to vdd - 0.2 V with up or dn on, with en high and low, at Icp codes 0 and 2 | mismatch_pct; also the up and down currents at vdd/2 and the leakage, and the same at code 2 | pump_match | 0.1 |
 | cp_transfer | deck, post qclk.cp_transfer | pfd, pump and bias with vctrl held at 0.2 V, mid-window and vdd - 0.2 V, fb late by 0, +/-2, +/-5, +/-10, +/-20, +/-50 and +/-100 ps | zero_ps, gain_ratio_min, gain_ratio_max; also the charge offset, Icp and the settling charge | cp_zero, cp_gain_low, cp_gain_high | 15.4 to 15.7 |
 | cp_mismatch | command, benches/cp_mismatch.py | the circuit of cp_transfer with every transistor drawn, six seeds, vctrl at vdd/2, fb late by 0, +/-10 and +/-50 ps | zero_ps, worst_seed | cp_zero_mismatch | 15.2 at ff_cold, no record at tt and ss_hot |
-| qdet | deck, post qclk.qdet | the detector at 90 deg with sel 000, 001 and 100 and pol 0 and 1; at 96 deg with pol stepped, 12.8 ns of settling and one comparator decision | settle_ns; also the XOR and duty ratios, the slope, ripple, chopped error, pol step and the comparator's kick | detector_settling | 0.7 to 0.9 |
+| qdet | deck, post qclk.qdet | the detector with chop_cmp as its load: six 0.8 ns readings at 90 deg (sel 000 and 001 in both pol states, sel 100 in both); eight 0.8 ns readings at 84, 87, 93 and 96 deg in both pol states; one pol step at 96 deg with 12.8 ns of settling, then one comparator decision | settle_ns, linearity_deg, linearity_slope; also the offset, the true and complement skew, the chopped error, the XOR and duty ratios, ripple, pol step, the comparator's kick, power | detector_settling, detector_linearity, detector_gain | 1.2 to 1.5 |
 | ladder | deck, post qclk.ladder | codes 0, 63 and 0 held 4 ns each for the full-scale settling, then 11 codes read at the comparator's decisions | inl_lsb; also the mean step, the mid-scale ratio, the settling time and power | ladder_linearity | 1.7 to 1.8 |
 | cmp | deck, post qclk.cmp | 94 decisions at 312.5 MHz in each swap state: warm-up, differences of +/-0.5, 1, 2, 5 and 10 mV, and the switching point in 0.25 mV steps | resolution_mv, swap_ok; also each swap state's switching point, the clock to output delay and power | comparator_resolution, comparator_swap | 1.2 to 1.4 |
-| loop | command, benches/loop.py | the loop on transistors from its own preset after a 400 ps phase step at 312.5 MHz, then the model fitted at the corner from the same preset and step | lock_ps, drift_ps_per_cycle, model_error_pct; also the band, preset, Kvco, settling and run times | lock_typical (tt), lock_corners, lock_drift, model_agreement, lock_typical_wires (tt) | 36.0 to 54.8, twin 30.2 at tt |
+| loop | command, benches/loop.py | the preset found as the controller does (band search by bisection at vpreset, then vctrl refined in two passes, the second over windows of about 20 periods); the loop on transistors from that preset after a 400 ps phase step at 312.5 MHz until settled and 10 cycles more; then the model fitted on the picked band at the corner, from the same preset and step | lock_ps, drift_ps_per_cycle, model_error_pct; also the band, preset, Kvco, settling and run times, and the CPU of the search, the lock run and the model (cpu_tune_s, cpu_lock_s, cpu_model_s) | lock_typical (tt), lock_corners, lock_drift, model_agreement, lock_typical_wires (tt) | 26.1 to 44.3 (runs of 22 Dec 2026 after the search was cut) |
 | model | command, benches/model.py | the model fitted from transistor runs of the blocks; lock from reset at five references from 250 to 312.5 MHz; the supply and temperature ramps after lock; bandwidth and margin at every band the search picks | lock_time_us, bw_mhz, pm_deg, ramp_lock; also the fit's error, Icp, vpreset, the supply and temperature coefficients and the ramp's margin | lock_time, loop_bandwidth, loop_margin, drift_lock | 5.2 to 6.1 |
 | logic | command, benches/logic.py | tb_qclk_ctrl (96 checks) and tb_reset in Icarus, once, without corners | failures, unknown_outputs | logic_bench, logic_reset | no record |
-| duty (to be replaced by dies) | command, benches/duty.py | the nominal die and six seeds at the bands that carry 4.0 and 5.0 GHz, every trim at mid-scale | error_pct; also the signed error, the worst die, output and frequency, and the nominal die's error | duty_cycle and its twin | 6.4 to 11.4, twin 5.2 to 10.5 |
-| supply (to be replaced by dies) | command, benches/supply.py | the nominal die and six seeds at the band that carries 5.0 GHz, with 5 mV peak of 100 MHz ripple on vdd | jitter_pp_ps; also the nominal die's jitter, and the frequency and pushing over the dies | supply_jitter, supply_jitter_stretch and its twin | 15.8 to 21.3, twin 15.1 to 19.1 |
-| quad (to be replaced by dies) | command, benches/quad.py | the nominal die and six seeds at 4.0 and 5.0 GHz, the trim codes stepped in five windows, the controller's 5-bit search on that table and a run at the chosen codes | error_deg, pre_trim_deg; also the signed error, the worst die and frequency, the I trims' use and the largest trim step | quad_error, quad_error_stretch, quad_pre_trim and the twins of quad_error and quad_pre_trim | 20.6 to 27.9, twin 21.9 to 28.0 |
-| monitor (outside CI, to move into it) | command, benches/monitor.py | the transistor monitor behind four phase buffers, read by the controller through d_cosim, six seeds at skews of -6, 0 and +6 deg | error_deg; also each pair's error, the worst die and skew | monitor_accuracy and its twin | not in the CI run (about 105 a run of one die at one skew, 18 runs a corner) |
+| dies | command, benches/dies.py with benches/dies.spice, dies_tune.sp and dies_measure.sp | the nominal die and six seeds; on each, the controller's band search at the die's vpreset and vctrl tuned to 4.0 and 5.0 GHz (one run a die at 50 steps a cycle); at each target (one run at 2 ps) the duty and spacings at code 16, the controller's Q then Qb trim search from code 16 (five decisions each, taken in the run), the error at the final codes; at 4.0 GHz Q and Qb forced to 0 and 31; at 5.0 GHz 5 mV peak of 100 MHz ripple on vdd for 21.5 ns | duty_error_pct, quad_pre_trim_deg, quad_error_deg, supply_jitter_pp_ps, trim_margin_pct; also each worst's sign, die, target and output or pair, the nominal die's duty and jitter, the codes' extremes and trim failures, the least reach, Kpush, the frequency reached, the band and vctrl chosen | duty_cycle, quad_error, quad_error_stretch, quad_pre_trim, supply_jitter, supply_jitter_stretch, quad_trim_range and the twins of duty_cycle, quad_error, quad_pre_trim and supply_jitter | 27.0 at tt, 28.7 at ss_hot (runs of 22 Dec 2026) |
+| monitor (outside CI, `make monitor`) | command, benches/monitor.py with monitor_detector.sp and monitor.sp, configured in benches/monitor.toml | the nominal die and six seeds. A detector run a die: four phase_buf, the divider and dummy loads, quad_det and chop_cmp (held in reset as a load) on transistors, fed by a bench stand-in for the ring (ring-like 5 GHz waves through 1 kOhm) and a stand-in for the ladder (two resistors at mid-scale), stepped through the six detector states of an I/Q reading at three skew codes, each state's settled level fitted from its per-period means. A controller run a die and skew: ref_ladder and chop_cmp of that die on transistors, qclk_ctrl under d_cosim reading qerr alone (ctrl bit 6), with a bench stand-in for the detector (a source at the held level of the selected state behind copies of quad_det's filter passives), the monitor bits through bridges and 1.2 kOhm in place of the kit buffers, and cmp_out sampled 50 ps before each reference edge. Skew codes from the nominal die's readings at codes 0, 16 and 31. A 30 ns run of the nominal die held in one state checks the fitted levels | error_deg; also the signed error, the worst die and skew, the skew codes, held_level_error_deg, the detector's and controller's CPU | monitor_accuracy and its twin, monitor_held_levels (in benches/monitor.toml) | 42 to 43 (tt and ss_hot, 22 Dec 2026), so it stays outside CI |
 
-The rows given for duty, supply and quad are those that the three benches fed
-in that run. The locked rows now read dies.duty_error_pct, dies.quad_error_deg,
-dies.quad_pre_trim_deg and dies.supply_jitter_pp_ps, from the bench dies that
-replaces the three. The rows power, power_wires, bist_flags, flow_setup,
+dies and cp_mismatch are command benches because ASAP7 has no mismatch models.
+Each writes delvtrand into every transistor line of the netlist, kit cells
+included, once a die, which a deck cannot do, since signoff supplies a deck's
+cells; this is the method the tool notes give. dies also takes the controller's
+band search, tuning and trim decisions inside its own decks (stop, meas, alter
+and resume), and its post script checks each decision against the waveform and
+replays it against the controller's rules. The monitor bench's 42 CPU minutes a
+corner would take CI past its limit, so it runs with `make monitor` and its
+rows are in the open items. The rows power, power_wires, bist_flags, flow_setup,
 flow_hold and flow_violations have no bench yet and are in the open items.
 
 ## Results
@@ -242,8 +245,10 @@ detector as the buffers' load. The static control bits come from sources
 through the kit buffer's output resistance (1.2 kOhm). The monitor's ladder and
 comparator and the dummy dividers on Q, Ib and Qb, which do not reach the loop,
 are left out. The bench first finds its own preset as the controller does: it
-reads every band with vctrl held at vpreset, takes the fastest band at or under
-16 fref x 127/128, and refines vctrl on that band over windows of 23 periods.
+reads bands with vctrl held at vpreset by bisection (band 3 first, band 7 only
+to check that it qualifies), keeps the fastest band at or under 16 fref x
+127/128, and refines vctrl on that band in two passes of +/-20 mV and +/-4 mV,
+the second over windows of about 20 periods.
 Then it starts the loop from that preset with the reference 1/8 of a period
 after the divider's first edge (fb early by 400 ps at 312.5 MHz), enables the
 pump once the first pair has reset the PFD, and runs until the linear loop's
@@ -252,7 +257,11 @@ response has settled within 5 ps, 15% longer, and 10 more reference cycles.
 last 10 cycles, and `loop.drift_ps_per_cycle` the slope over them. The same
 bench then fits the model at the corner, runs it from the same preset and
 step, and prints the largest per-cycle difference as a share of the step
-(`loop.model_error_pct`), each response read from its first correction.
+(`loop.model_error_pct`), each response read from its first correction. The
+model is fitted on the picked band alone, at the corner's supply and
+temperature, since its step response holds both. At ff_cold every transient of
+the loop deck stops at a 4 ps step (the failure notes), so the bench runs it
+again at 2.5 ps and the ff_cold figures come from the finer step.
 
 <!-- loop table: written by benches/results.py from a run's loop logs -->
 
@@ -295,6 +304,96 @@ CPU minutes of each bench in the CI run of 22 Dec 2026 (commit 1f71afc, schemati
 | all |  |  |  |  |  |  | 615.6 |
 
 <!-- end of cpu table -->
+
+## Figures before and after the Monte Carlo bench and the trim
+
+This section records every figure that the changes of 22 Dec 2026 moved, each
+from runs of one bench at tt, ss_hot and ff_cold on the schematic at cwire
+0.15 fF. "Before" is the CI run of 22 Dec 2026 (commit 1f71afc) unless a run is
+named. The results table above comes from the later CI run and supersedes
+these figures where the two differ.
+
+### dies against duty, supply and quad
+
+dies draws the same instances in the same order as the old duty and supply
+decks, so on the old circuit its seeds are their dies; the old quad deck held
+the whole monitor, so its seeds were other dies. The old benches ran every die
+at the nominal die's band and vctrl (duty did not retune at all), while dies
+runs each die on its own band search and within 0.1% of each target, and its
+worst includes the nominal die. The new quad_det and the doubled trim change
+the buffers' devices, so every seed is another die after them.
+
+| Figure (row) | tt before | tt, old circuit (dies, commit 234fb49) | ss_hot before | ss_hot, new detector, gate-capacitor trim (dies, commit 7f69943) | ff_cold before | DIES_AFTER_HEADER |
+|---|---|---|---|---|---|---|
+| dies.duty_error_pct (duty_cycle) | 2.198 | 2.408 | 1.574 | 2.504 | 2.386 | DIES_AFTER_DUTY |
+| dies.quad_pre_trim_deg (quad_pre_trim) | 4.448 | 4.935 | 4.516 | 7.843 | 6.075 | DIES_AFTER_PRE |
+| dies.quad_error_deg (quad_error) | 0.4765 | 0.307 | 0.8092 | 0.675 | 0.3611 | DIES_AFTER_ERR |
+| dies.supply_jitter_pp_ps (supply_jitter) | 5.894 | 5.639 | 6.952 | 6.400 | 6.3 | DIES_AFTER_SUP |
+| dies.trim_margin_pct (quad_trim_range) | none | 22.2 | none | 117.0 | none | DIES_AFTER_MARGIN |
+| CPU minutes (duty + supply + quad before) | 53.1 | 27.0 | 42.8 | 28.7 | 60.6 | DIES_AFTER_CPU |
+
+Duty rose on its own band search (seed 6's Q at 4 GHz reads 2.41% where the
+nominal die's band gave 2.20%), and the pre-trim error with it. quad_error fell
+because the controller's final-code rule keeps the closer of the two codes about
+zero, read over four cycles at the final codes. The supply jitter fell on the
+tuned dies. At ss_hot the new detector's load and other draws moved every
+figure.
+
+### The phase buffer's trim (buf bench)
+
+Before: commit f758a62. After: commit 2a8e6c1, every trim bit's switch, keeper
+and capacitor at twice the first cut's weight (buf, 22 Dec 2026). The reach and
+steps doubled with the load; the code-16 delay grew by the sixteen units of
+load now on the trimmed node; the duty at code 16 moved by under 0.25 points.
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| trim_early_ps | 4.99 | 9.27 | 8.11 | 15.60 | 3.41 | 6.04 |
+| trim_late_ps | 4.55 | 8.43 | 7.17 | 13.02 | 3.02 | 5.43 |
+| step_min_ps (trim_monotonic) | 0.241 | 0.446 | 0.408 | 0.612 | 0.070 | 0.177 |
+| step_max_ps | 0.340 | 0.631 | 0.674 | 1.348 | 0.257 | 0.458 |
+| duty_pct (buffer_duty) | 50.10 | 50.26 | 49.53 | 49.28 | 50.29 | 50.43 |
+| delay_code16_ps | 41.58 | 46.80 | 56.73 | 65.35 | 31.04 | 34.41 |
+| power_uw | 82.1 | 96.9 | 73.6 | 88.0 | 92.4 | 107.6 |
+
+### The quadrature detector (qdet bench)
+
+Before: main's detector on the new bench. After: commit 707a14f (qdet, 22 Dec
+2026). The slope fell with the buffer ahead of the output stage and the larger
+R1, and the settling grew with R1's larger share of the filter.
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| linearity_deg (detector_linearity) | 0.017 | 0.080 | 0.015 | 0.089 | 0.002 | 0.036 |
+| linearity_slope (detector_gain) | 1.127 | 1.037 | 1.259 | 1.057 | 1.088 | 1.000 |
+| reading error at -6 / +6 deg | -0.88 / +0.66 | -0.27 / +0.25 | -1.99 / +1.12 | -0.31 / +0.29 | -0.57 / +0.49 | +0.02 / -0.01 |
+| settle_ns (detector_settling) | 9.68 | 11.48 | 11.69 | 12.51 | 7.46 | 8.87 |
+| true and complement skew (ps) | -7.59 | +1.66 | -9.92 | +1.93 | -6.07 | +1.51 |
+| power_uw | 46.8 | 41.0 | 36.0 | 34.1 | 62.5 | 51.8 |
+
+### The loop, osc and model benches
+
+The loop's figures moved by the refinement's first pass on shorter windows,
+which centres the second pass a fraction of a millivolt elsewhere (loop,
+commit d9de0f5 at ss_hot and ff_cold, c7baedf at tt, 22 Dec 2026). osc and the
+model's fit read their slow bands at about 52 steps a cycle where they had 90
+to 170, which reads a ring up to 0.07% slow (osc and model, commit c7baedf).
+cp_transfer keeps its 87 cycles and 3 ps step: the 48 cycles that it does not
+read are the settling of the 39 it reads (each point's two cycles differ by up
+to 0.036 fC), and a 4 ps step moved the gain ratios by up to 40%.
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| loop.lock_ps | 10.99 | 10.992 | 9.745 | 9.7505 | 7.697 | 7.6968 |
+| loop.model_error_pct | 1.58 | 1.536 | 5.509 | 5.541 | 7.417 | 7.394 |
+| loop CPU minutes | 36.0 | 26.1 | 41.4 | 32.6 | 54.8 | 44.3 |
+| osc.f_min_ghz | 2.844 | 2.8426 | 2.323 | 2.3214 | 3.621 | 3.6196 |
+| osc.overlap_pct | 66.34 | 66.23 | 45.31 | 45.13 | 78.69 | 78.65 |
+| osc.f_preset_slow_ghz | 3.001 | 2.9995 | 2.439 | 2.4377 | 3.837 | 3.8358 |
+| osc CPU s | 168 | 128 | 174 | 99 | 210 | 149 |
+| model.pm_deg, least | 55.705 | 55.701 | 58.79 | 58.789 | 49.66 | 49.654 |
+| model.lock_time_us, most | 1.489 | 1.489 | 1.461 | 1.453 | 1.641 | 1.641 |
+| model CPU s | 351 | 269 | 312 | 277 | 342 | 298 |
 
 ## The one layout step: doubled wire loads, drawn leaves, plain decks
 
@@ -374,9 +473,9 @@ count, then the deck's):
 | cp_transfer | deck | a deck before this step | |
 | noise | deck | rj_ps 2.898 equal, rj by source equal, pn at 1 and 10 MHz equal to 0.001 dB; c0_ratio 0.09002 to 0.09012 and gamma_rms 0.5129 to 0.5125 (kicks now at their exact times, where the script rounded them to 7 digits) | 138, 134 |
 | loop, model | command | run the fitted model beside the transistors (kept by the plan) | |
-| quad | command | the trim search across runs (kept by the plan) | |
-| duty, supply | command | a band search and each die's tuning across runs, as the controller's band search does, and a mismatch draw written into every transistor, kit cells included | |
-| cp_mismatch | command | a mismatch draw written into every transistor, kit cells included, for each seed: a deck that signoff supplies with the cells cannot draw it (open in `signoff/pending`) | |
+| dies | command | the controller's band search, tuning and trim decided inside its decks and checked in Python, and a mismatch draw written into every transistor, kit cells included | |
+| monitor | command, outside CI | a mismatch draw into every transistor, detector runs and controller runs under d_cosim | |
+| cp_mismatch | command | a mismatch draw written into every transistor, kit cells included, for each seed: a deck that signoff supplies with the cells cannot draw it | |
 | logic | command | the controller's Icarus benches (no corners) | |
 
 Three decks keep ngspice's default sparse solver, where KLU found no operating
@@ -412,7 +511,7 @@ A single bench runs at one corner with
 | `make logic-bench` | the controller's two Icarus benches |
 | `make logic-synth` | Yosys on the controller (read_slang), with a check for latches |
 | `make cosim-smoke` | the controller through d_cosim in a small ngspice deck |
-| `make monitor`, `make monitor-one` | the monitor bench (benches/monitor.toml), all dies and skews or one die at +/-6 deg; about 105 CPU minutes a run |
+| `make monitor`, `make monitor-one` | the monitor bench (benches/monitor.toml) at tt, all dies or the nominal die alone, at skews of -6, 0 and +6 deg; about 42 CPU minutes for all dies |
 | `make plots RUN=folder LABEL=text` | every plot in `doc/plots/`, the results, loop and CPU tables above and `doc/wire_loads.md`, from a sign-off run's folder |
 | `make views` | a PNG of each leaf schematic in `build/views/` (needs rsvg-convert, Debian's librsvg2-bin) |
 

@@ -9,7 +9,8 @@ the rising-edge error that the bench measures at the monitor's inputs.
 
 ## Bench
 
-`benches/monitor.py` (a command bench in signoff/qclk.toml, since ASAP7 has no
+`benches/monitor.py` (a command bench in benches/monitor.toml, run by `make monitor`
+outside CI for its CPU time, and a command bench since ASAP7 has no
 mismatch models and the bench draws delvtrand into every transistor, kit cells
 included) takes the nominal die and the corner's mismatch_seeds drawn dies. A
 qerr of I/Q needs three ladder readings (the duties of I and Q and the I/Q
@@ -59,8 +60,10 @@ not found. The breakpoints cost about 180 points a reference cycle.
 
 At tt on this shared machine: a detector run about 45 CPU s a die (1.6 to 2.9
 CPU s a simulated ns, two runs side by side), a controller run 110 to 150 CPU
-s (600 ns, about 34 000 points with breakpoints after every edge). See the
-figures below for the corner totals.
+s (600 ns, about 34 000 points with breakpoints after every edge), 42 to 43
+CPU minutes a corner against the plan's 15. Six such runs (three corners and
+their doubled-load twins) would take CI past its 120-minute limit, so the bench
+runs outside CI. See the figures below for the corner totals.
 
 What would bring it in, largest first:
 
