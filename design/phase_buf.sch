@@ -8,7 +8,8 @@ T {Phase buffer} -120 -220 0 0 0.5 0.5 {}
 T {The first stage is AC-coupled and biased through RF1, so it switches at the mean of the ring swing whatever vring is
 (design review F4). A 5-bit switched load on the trimmed node sets the skew trim, 31 steps of 0.47 to 0.74 ps; from mid-scale it
 reaches at least 7.1 ps either way at ff_cold, 1.39 times the worst pre-trim error at 4 GHz (design review H3).
-Every local net carries cwire to vss.} -120 -160 0 0 0.25 0.25 {}
+Every local net carries cwire to vss. Vectored names (NP2[5:1]) are a layout's fingers of 3 fins, as the kit's cells draw
+them, one instance each, so that each finger draws its own offset in the mismatch benches.} -120 -160 0 0 0.25 0.25 {}
 C {ipin.sym} 0 150 0 0 {name=p1 lab=in}
 C {opin.sym} 2040 150 0 0 {name=p2 lab=out}
 C {ipin.sym} 0 600 0 0 {name=p3 lab=t[0..4]}
@@ -21,19 +22,20 @@ N 200 350 2120 350 {lab=vss}
 N 2120 350 2120 800 {lab=vss}
 N -120 800 2120 800 {lab=vss}
 
-T {CC1: 2.5 fF passes about 3/4 of the
-ring swing and loads the ring node
-with 0.6 to 0.75 fF (buf bench)} -100 200 0 0 0.2 0.2 {}
+T {CC1: 5 fF passes about 3/4 of the ring
+swing into the two-finger first stage and
+loads the ring node with 1.28 fF at tt
+(buf bench)} -100 200 0 0 0.2 0.2 {}
 N 0 150 50 150 {lab=in}
-C {cap.sym} 80 150 3 0 {name=CC1 value=\{2.5f*cscale\}}
+C {cap.sym} 80 150 3 0 {name=CC1 value=\{5f*cscale\}}
 N 110 150 240 150 {lab=coupled}
 C {lab_wire.sym} 170 150 0 0 {name=l1 lab=coupled}
 N 200 150 200 250 {lab=coupled}
 C {cap.sym} 200 280 0 0 {name=Cw1 value=\{cwire\}}
 N 200 310 200 350 {lab=vss}
 
-C {pfet.sym} 280 60 2 1 {name=NP1 model=pmos_lvt l=20n nfin=4}
-C {nfet.sym} 280 280 0 0 {name=NN1 model=nmos_lvt l=20n nfin=3}
+C {pfet.sym} 280 60 2 1 {name=NP1[2:1] model=pmos_lvt l=20n nfin=4}
+C {nfet.sym} 280 280 0 0 {name=NN1[2:1] model=nmos_lvt l=20n nfin=3}
 N 260 60 240 60 {lab=coupled}
 N 240 60 240 150 {lab=coupled}
 N 240 150 240 280 {lab=coupled}
@@ -46,13 +48,16 @@ N 340 60 340 0 {lab=vdd}
 N 300 310 300 350 {lab=vss}
 N 300 280 340 280 {lab=vss}
 N 340 280 340 350 {lab=vss}
-C {res.sym} 270 150 1 0 {name=RF1 value=\{200k*rscale\}}
+C {res.sym} 270 150 1 0 {name=RF1 value=\{100k*rscale\}}
 T {NP1, NN1: p:n of 4:3 puts the trip point
-near vdd/2 at every corner, duty 49.5
-to 50.3% (buf bench)} 370 30 0 0 0.2 0.2 {}
+near vdd/2 at every corner (buf bench).
+Two fingers each: the first stage's offset
+moves the duty most, 0.4% for 10 mV on one
+device with one finger (duty sensitivity
+run, tt)} 370 30 0 0 0.2 0.2 {}
 T {RF1: ideal resistor rather than an off
 device, so the bias corner follows rscale
-alone. 200 kohm gives a bias time constant
+alone. 100 kohm gives a bias time constant
 near 0.35 ns, so the coupling corner sits
 near 0.5 GHz, well under 4 GHz} 450 180 0 0 0.2 0.2 {}
 N 300 150 690 150 {lab=stage1}
@@ -61,8 +66,8 @@ N 380 150 380 250 {lab=stage1}
 C {cap.sym} 380 280 0 0 {name=Cw2 value=\{cwire\}}
 N 380 310 380 350 {lab=vss}
 
-C {pfet.sym} 730 60 2 1 {name=NP2 model=pmos_lvt l=20n nfin=15}
-C {nfet.sym} 730 280 0 0 {name=NN2 model=nmos_lvt l=20n nfin=12}
+C {pfet.sym} 730 60 2 1 {name=NP2[5:1] model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 730 280 0 0 {name=NN2[4:1] model=nmos_lvt l=20n nfin=3}
 N 710 60 690 60 {lab=stage1}
 N 690 60 690 150 {lab=stage1}
 N 690 150 690 280 {lab=stage1}
@@ -77,7 +82,8 @@ N 750 280 790 280 {lab=vss}
 N 790 280 790 350 {lab=vss}
 T {NP2, NN2: drive the trim node; with the
 switched load they set the trim step,
-0.56 ps at tt (buf bench)} 820 30 0 0 0.2 0.2 {}
+0.56 ps at tt (buf bench); five and four
+fingers of 3} 820 30 0 0 0.2 0.2 {}
 N 750 150 1140 150 {lab=trimmed}
 C {lab_wire.sym} 1010 150 0 0 {name=l3 lab=trimmed}
 N 830 150 830 250 {lab=trimmed}
@@ -106,8 +112,8 @@ N 1280 150 1280 250 {lab=stage3}
 C {cap.sym} 1280 280 0 0 {name=Cw4 value=\{cwire\}}
 N 1280 310 1280 350 {lab=vss}
 
-C {pfet.sym} 1630 60 2 1 {name=NP4 model=pmos_lvt l=20n nfin=15}
-C {nfet.sym} 1630 280 0 0 {name=NN4 model=nmos_lvt l=20n nfin=12}
+C {pfet.sym} 1630 60 2 1 {name=NP4[5:1] model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 1630 280 0 0 {name=NN4[4:1] model=nmos_lvt l=20n nfin=3}
 N 1610 60 1590 60 {lab=stage3}
 N 1590 60 1590 150 {lab=stage3}
 N 1590 150 1590 280 {lab=stage3}
@@ -121,7 +127,8 @@ N 1650 310 1650 350 {lab=vss}
 N 1650 280 1690 280 {lab=vss}
 N 1690 280 1690 350 {lab=vss}
 T {NP4, NN4: drive 20 fF plus
-the divider clock input} 1720 30 0 0 0.2 0.2 {}
+the divider clock input; five and four
+fingers of 3} 1720 30 0 0 0.2 0.2 {}
 N 1650 150 2040 150 {lab=out}
 
 N -120 460 280 460 {lab=vdd}
