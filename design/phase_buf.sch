@@ -22,20 +22,19 @@ N 200 350 2120 350 {lab=vss}
 N 2120 350 2120 800 {lab=vss}
 N -120 800 2120 800 {lab=vss}
 
-T {CC1: 5 fF passes about 3/4 of the ring
-swing into the two-finger first stage and
-loads the ring node with 1.28 fF at tt
-(buf bench)} -100 200 0 0 0.2 0.2 {}
+T {CC1: 2.5 fF passes about 3/4 of the
+ring swing and loads the ring node
+with 0.6 to 0.75 fF (buf bench)} -100 200 0 0 0.2 0.2 {}
 N 0 150 50 150 {lab=in}
-C {cap.sym} 80 150 3 0 {name=CC1 value=\{5f*cscale\}}
+C {cap.sym} 80 150 3 0 {name=CC1 value=\{2.5f*cscale\}}
 N 110 150 240 150 {lab=coupled}
 C {lab_wire.sym} 170 150 0 0 {name=l1 lab=coupled}
 N 200 150 200 250 {lab=coupled}
 C {cap.sym} 200 280 0 0 {name=Cw1 value=\{cwire\}}
 N 200 310 200 350 {lab=vss}
 
-C {pfet.sym} 280 60 2 1 {name=NP1[2:1] model=pmos_lvt l=20n nfin=4}
-C {nfet.sym} 280 280 0 0 {name=NN1[2:1] model=nmos_lvt l=20n nfin=3}
+C {pfet.sym} 280 60 2 1 {name=NP1 model=pmos_lvt l=20n nfin=4}
+C {nfet.sym} 280 280 0 0 {name=NN1 model=nmos_lvt l=20n nfin=3}
 N 260 60 240 60 {lab=coupled}
 N 240 60 240 150 {lab=coupled}
 N 240 150 240 280 {lab=coupled}
@@ -48,16 +47,17 @@ N 340 60 340 0 {lab=vdd}
 N 300 310 300 350 {lab=vss}
 N 300 280 340 280 {lab=vss}
 N 340 280 340 350 {lab=vss}
-C {res.sym} 270 150 1 0 {name=RF1 value=\{100k*rscale\}}
+C {res.sym} 270 150 1 0 {name=RF1 value=\{200k*rscale\}}
 T {NP1, NN1: p:n of 4:3 puts the trip point
-near vdd/2 at every corner (buf bench).
-Two fingers each: the first stage's offset
-moves the duty most, 0.4% for 10 mV on one
-device with one finger (duty sensitivity
-run, tt)} 370 30 0 0 0.2 0.2 {}
+near vdd/2 at every corner, duty 49.5
+to 50.3% (buf bench). Their offsets move
+the duty most; a second finger and 5 fF
+raised the nominal die's duty 0.45 points
+at tt, more than it took off the spread
+(duty bench), so one finger each} 370 30 0 0 0.2 0.2 {}
 T {RF1: ideal resistor rather than an off
 device, so the bias corner follows rscale
-alone. 100 kohm gives a bias time constant
+alone. 200 kohm gives a bias time constant
 near 0.35 ns, so the coupling corner sits
 near 0.5 GHz, well under 4 GHz} 450 180 0 0 0.2 0.2 {}
 N 300 150 690 150 {lab=stage1}
