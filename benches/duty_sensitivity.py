@@ -14,7 +14,9 @@ FROM = 1.4e-9
 OUTPUTS = ("i", "q", "ib", "qb")
 COLUMNS = ["v(i)", "v(q)", "v(ib)", "v(qb)", "v(p0)", "v(p180)"]
 # ring stage xa drives p0 and p180; xbuf_i buffers p0
-PROBES = {"ring_stage": ("xa", "design/vco.spice"), "phase_buf": ("xbuf_i", None)}
+PROBES = {"ring_stage": "xa", "phase_buf": "xbuf_i"}
+# the phase buffer's signal path; its trim devices stay at zero
+BUFFER_DEVICES = re.compile(r"N[PN][1-4](\[\d+\])?$")
 
 
 def split_deck(path):
@@ -52,13 +54,13 @@ def main():
     cells_text = Path(cells).read_text()
     vco_text = Path(vco).read_text()
 
-    jobs = []
-    for subckt, (instance, _) in PROBES.items():
+    # reference: the copy with no offset
+    first = offsets.devices(cells_text, "ring_stage")[0]
+    jobs = [("xa_none", offsets.probe(cells_text, "ring_stage", first, 0.0, "ring_stage_probe"), "ring_stage", "xa")]
+    for subckt, instance in PROBES.items():
         copy = f"{subckt}_probe"
-        base = offsets.probe(cells_text, subckt, offsets.devices(cells_text, subckt)[0], 0.0, copy)
-        jobs.append((f"{instance}_none", base, subckt, instance)) if subckt == "ring_stage" else None
         for device in offsets.devices(cells_text, subckt):
-            if subckt == "phase_buf" and not re.match(r"N[PN][1-4]$", device):
+            if subckt == "phase_buf" and not BUFFER_DEVICES.match(device):
                 continue
             jobs.append((f"{instance}_{device}", offsets.probe(cells_text, subckt, device, args.offset, copy),
                          subckt, instance))
