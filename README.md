@@ -323,21 +323,24 @@ runs each die on its own band search and within 0.1% of each target, and its
 worst includes the nominal die. The new quad_det and the doubled trim change
 the buffers' devices, so every seed is another die after them.
 
-| Figure (row) | tt before | tt, old circuit (dies, commit 234fb49) | ss_hot before | ss_hot, new detector, gate-capacitor trim (dies, commit 7f69943) | ff_cold before | DIES_AFTER_HEADER |
+| Figure (row) | tt before | tt, old circuit (dies, commit 234fb49) | ss_hot before | ss_hot, new detector, gate-capacitor trim (dies, commit 7f69943) | ff_cold before | tt / ff_cold, this design (dies, commit f34fa1f) |
 |---|---|---|---|---|---|---|
-| dies.duty_error_pct (duty_cycle) | 2.198 | 2.408 | 1.574 | 2.504 | 2.386 | DIES_AFTER_DUTY |
-| dies.quad_pre_trim_deg (quad_pre_trim) | 4.448 | 4.935 | 4.516 | 7.843 | 6.075 | DIES_AFTER_PRE |
-| dies.quad_error_deg (quad_error) | 0.4765 | 0.307 | 0.8092 | 0.675 | 0.3611 | DIES_AFTER_ERR |
-| dies.supply_jitter_pp_ps (supply_jitter) | 5.894 | 5.639 | 6.952 | 6.400 | 6.3 | DIES_AFTER_SUP |
-| dies.trim_margin_pct (quad_trim_range) | none | 22.2 | none | 117.0 | none | DIES_AFTER_MARGIN |
-| CPU minutes (duty + supply + quad before) | 53.1 | 27.0 | 42.8 | 28.7 | 60.6 | DIES_AFTER_CPU |
+| dies.duty_error_pct (duty_cycle) | 2.198 | 2.408 | 1.574 | 2.504 | 2.386 | 2.566 / 2.396 |
+| dies.quad_pre_trim_deg (quad_pre_trim) | 4.448 | 4.935 | 4.516 | 7.843 | 6.075 | 5.820 / 6.651 |
+| dies.quad_error_deg (quad_error) | 0.4765 | 0.307 | 0.8092 | 0.675 | 0.3611 | 0.643 / 0.369 |
+| dies.supply_jitter_pp_ps (supply_jitter) | 5.894 | 5.639 | 6.952 | 6.400 | 6.3 | 5.609 / 5.982 |
+| dies.trim_margin_pct (quad_trim_range) | none | 22.2 | none | 117.0 | none | 102.3 / 5.6 |
+| CPU minutes (duty + supply + quad before) | 53.1 | 27.0 | 42.8 | 28.7 | 60.6 | 26.8 / 34.1 |
 
 Duty rose on its own band search (seed 6's Q at 4 GHz reads 2.41% where the
 nominal die's band gave 2.20%), and the pre-trim error with it. quad_error fell
 because the controller's final-code rule keeps the closer of the two codes about
 zero, read over four cycles at the final codes. The supply jitter fell on the
 tuned dies. At ss_hot the new detector's load and other draws moved every
-figure.
+figure. In this design (the new detector and the doubled fixed-capacitor trim)
+the nominal die alone reads +1.31% of duty at tt, and at ff_cold the trim's
+reach at 4 GHz (7.02 deg on the weakest die) covers the worst pre-trim error
+(6.65 deg) with 5.6% of margin, under the 30% that quad_trim_range asks.
 
 ### The phase buffer's trim (buf bench)
 
