@@ -323,7 +323,7 @@ runs each die on its own band search and within 0.1% of each target, and its
 worst includes the nominal die. The new quad_det and the doubled trim change
 the buffers' devices, so every seed is another die after them.
 
-| Figure (row) | tt before | tt, old circuit (dies, commit 234fb49) | ss_hot before | ss_hot, new detector, gate-capacitor trim (dies, commit 7f69943) | ff_cold before | tt / ff_cold, this design (dies, commit f34fa1f) |
+| Figure (row) | tt before | tt, old circuit (dies, commit 234fb49) | ss_hot before | ss_hot, new detector, gate-capacitor trim (dies, commit 7f69943) | ff_cold before | tt / ff_cold, this design (dies, commit f77baeb) |
 |---|---|---|---|---|---|---|
 | dies.duty_error_pct (duty_cycle) | 2.198 | 2.408 | 1.574 | 2.504 | 2.386 | 2.566 / 2.396 |
 | dies.quad_pre_trim_deg (quad_pre_trim) | 4.448 | 4.935 | 4.516 | 7.843 | 6.075 | 5.820 / 6.651 |
