@@ -1,21 +1,4 @@
 buf: phase buffer delay, duty and trim
-* One phase_buf on transistors, fed a ring-like 5 GHz clock through 1 kOhm
-* and loaded by 20 fF and a kit INVx2, with its five trim bits from kit
-* buffers. Feeds the row buffer_duty (buf.duty_pct, the output duty at
-* mid-scale trim); also prints the delay at codes 0, 16 and 31, the trim
-* range and steps, the duty at codes 0 and 31 and at a 0.50 and 0.60 V swing,
-* the supply power and the input capacitance.
-* Three runs:
-* - buf_trim: 6 cycles at code 16, then the code counts 0 to 31, one code
-*   each two cycles, moving half a cycle into each window (between output
-*   edges). The delay and duty of a code are read on its second cycle; the
-*   duty at mid-scale, the power and the input charge on the settling cycles.
-* - buf_swing_low, buf_swing_high: the clock's swing (and so its mean) at 0.50
-*   and 0.60 V, at code 16. Each ends at tcount (1.3 ns), where the count
-*   would begin, so that it sees code 16 only.
-* The post script (python3 -m qclk.buf) reads buf_trim.dat,
-* buf_swing_low.dat and buf_swing_high.dat (time, v(ring), v(out), i(vring),
-* i(vdut)) and writes buf_trim.csv, one row a code.
 
 .param period=200p edge=25p high=0.55
 .param window={2*period} tcount={6*period + period/2}

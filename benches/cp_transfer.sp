@@ -1,11 +1,4 @@
 cp_transfer: charge pump transfer
-* Net charge into vctrl over one settled reference cycle against fb lateness,
-* with pfd, cpump and bias on transistors and vctrl held at 0.2 V, mid-window
-* and vdd - 0.2 V. Feeds the rows cp_zero, cp_gain_low and cp_gain_high.
-* Each level is a block of 29 cycles: 3 to settle at zero, then the 13 phase
-* errors 0, +-2, +-5, +-10, +-20, +-50, +-100 ps, two cycles each; the second
-* cycle of each pair is measured. The post script reads the edges at the pfd
-* pins and the current of vctl from cp_transfer.txt.
 
 .param per=3.2n edge=25p block={29*per}
 .csparam stop={3*block}

@@ -1,14 +1,10 @@
 * qclk loop with its real loads
-* The top level's loop, buffers, divider and detector, as design/qclk.spice
-* connects them. Static control bits come from sources through the output
-* resistance of the kit buffer that drives them in the top level (1.0 kOhm
-* low, 1.4 kOhm high at tt), since the buffers cost a fifth to a third of the
-* run and stalled one at a 4 ps step. The bench drives the pump enable, the
-* preset and the band bits. The monitor's ladder and comparator are left out;
-* the detector stays as the buffers' load, and the I buffer drives the divider.
 .subckt loop_core ref en_cp preset b0 b1 b2 vctrl i q ib qb fb div4 ld vdd vss
 
 * static control bits
+* Sources through the kit buffer's output resistance (1.0 kOhm low, 1.4 kOhm high
+* at tt) stand in for the buffers, which cost a fifth to a third of the run and
+* stalled one at a 4 ps step.
 Ven_bias bias_en_s vss {vdd}
 Rbias_en bias_en_s bias_en 1.2k
 Ven_ring ring_en_s vss {vdd}

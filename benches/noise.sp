@@ -1,22 +1,4 @@
 noise: ring ISF and noise budget
-* Tunes the transistor ring to 5 GHz (band by bisection at mid-window, then a
-* secant on vctrl), reads Kvco from 20 mV either side, kicks p0 with 0.2 fC at
-* 48 phases in one transient for the ISF, holds the ring at 48 phases of its
-* last free cycle for .noise, and runs .noise of the tune source with its bias
-* and of the pump with up and dn on. The post script (qclk.noise_post) builds
-* the ISF and the noise budget through the loop. Feeds random_jitter
-* (noise.rj_ps), isf_dc (noise.c0_ratio), rj_ring, rj_tune, rj_pump, rj_r1,
-* phase_noise_1mhz and phase_noise_10mhz.
-*
-* The deck holds four circuits and loads one at a time (alterparam circuit,
-* reset): the free-running ring, the ring held at one phase, the tune source
-* with its bias, and the pump with the loop filter. Each is the circuit the
-* earlier command bench simulated on its own.
-*
-* Files for the post script: kicked.dat (the kicked transient), held.txt (the
-* held node voltages), ring_p0_K.dat for K = 0 to 47, tune.dat and pump.dat
-* (output noise through the 1 Ohm holders), and noise_values.txt (the tuning,
-* the kicks and the operating-point currents).
 
 .include $ROOT/design/vco.spice
 

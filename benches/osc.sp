@@ -1,22 +1,4 @@
 osc: oscillator bands, pushing, preset and start-up
-* The oscillator (ring_tune, two ring_stage, four band_cap) with the bias
-* block, loaded by the four phase buffers at mid-scale trim and 20 fF each,
-* its control bits and enables through kit buffers and vctrl through 10 kOhm.
-* One case a transient, set by alterparam and reset in the .control block:
-* - bands: every band at vctrl 0.2 V and vdd - 0.2 V, 2.4 ns each. Feeds
-*   range_low (f_min_ghz), range_high (f_max_ghz), band_overlap
-*   (overlap_pct) and preset_window (vpreset_v, the bias block's vpreset).
-* - push: the band that holds 5 GHz nearest the window's centre, at the
-*   vctrl that gives 5 GHz on its straight line, at vdd and vdd +- 10 mV.
-* - preset: the slowest band at vctrl = vpreset, at vdd, vdd +- 10 mV and
-*   the corner's temperature +- 5 K. Feeds preset_reach (f_preset_slow_ghz).
-* - power_up: vdd ramped from zero over 100 ns, bias on, ring held off.
-* - startup: the ring's enable raised at 0.3 ns with every ring node at vss,
-*   the bias running. Feeds ring_start (startup_ok).
-* The deck reads each band's frequency from the p0 - p180 rising crossings
-* after 0.7 ns, to choose the push and preset cases; the post script
-* (python3 -m qclk.osc) measures every figure from the files that wrdata
-* writes and checks that each run reached its end.
 
 .include $ROOT/design/vco.spice
 
