@@ -152,7 +152,10 @@ flow_hold and flow_violations have no bench yet and are in the open items.
 ## Results
 
 Unless a figure names another run, it comes from the sign-off run of the CI
-script on a fresh clone (CI run of 22 Dec 2026 on commit 1f71afc: 6045 s of wall time on 8 cores and 616 CPU minutes; it ended SIGNOFF FAIL only because one row, duty_cycle_wires, was missing from the open items, which the next commit lists). All are from the schematic netlists with
+script on a fresh clone with an empty HOME (CI run of 23 Dec 2026 on commit
+3bf05a2: 4174 s of wall time on 8 cores and 486 CPU minutes, ending SIGNOFF
+OPEN with every failed row in the open items). Later commits change comments,
+documents and the open items' wording only. All are from the schematic netlists with
 the kit's device models, the kit cells' extracted parasitics and estimated wire
 loads (cwire 0.15 fF on every net); none is from an extracted layout of the IP.
 The corners are tt (0.70 V, 25 C), ss_hot (0.665 V, 105 C, passives +20%) and
@@ -163,35 +166,47 @@ that run's folder.
 
 <!-- results table: written by benches/results.py from a run's spec/values.csv -->
 
-Figures of the CI run of 22 Dec 2026 (commit 1f71afc, schematic). Several figures in one cell are the values that the bench printed under that row (one a reference, band or seed group); a row ending in _wires is at cwire 0.30 fF.
+Figures of the CI run of 23 Dec 2026 (commit 3bf05a2, schematic). Several figures in one cell are the values that the bench printed under that row (one a reference, band or seed group); a row ending in _wires is at cwire 0.30 fF.
 
 | Row | Limit | tt | ss_hot | ff_cold | Figure |
 |---|---|---|---|---|---|
-| range_low | at most 4.0 GHz | 2.844 | 2.323 | 3.621 | osc.f_min_ghz |
-| range_high | at least 5.0 GHz | 6.528 | 5.399 | 7.798 | osc.f_max_ghz |
-| band_overlap | at least 30 % | 66.34 | 45.31 | 78.69 | osc.overlap_pct |
-| lock_time | at most 2.0 us | 1.489, 1.175, 1.397 ... | 1.461, 1.155, 1.439 ... | 1.641, 1.136, 1.367 ... | model.lock_time_us |
-| loop_bandwidth | 10 to 20 MHz | 14.08, 16.6, 15.41 | 13.12, 14.75 | 15.73, 18.74, 17.74 | model.bw_mhz |
+| range_low | at most 4.0 GHz | 2.842 | 2.321 | 3.619 | osc.f_min_ghz |
+| range_high | at least 5.0 GHz | 6.527 | 5.398 | 7.798 | osc.f_max_ghz |
+| band_overlap | at least 30 % | 66.24 | 45.17 | 78.65 | osc.overlap_pct |
+| lock_time | at most 2.0 us | 1.489, 1.168, 1.394 ... | 1.441, 1.146, 1.435 ... | 1.645, 1.136, 1.371 ... | model.lock_time_us |
+| loop_bandwidth | 10 to 20 MHz | 14.07, 16.59, 15.4 | 13.11, 14.74 | 15.72, 18.74, 17.74 | model.bw_mhz |
 | random_jitter | at most 5.0 ps | 2.898 | 3.212 | 2.77 | noise.rj_ps |
 | isf_dc | stated, stretch | 0.09012 | 0.03343 | 0.15 | noise.c0_ratio |
-| quad_error | at most 2.0 deg | 0.4765 | 0.8092 | 0.3611 | quad.error_deg |
-| quad_error_stretch | at most 1.0 deg, stretch | 0.4765 | 0.8092 | 0.3611 | quad.error_deg |
-| quad_pre_trim | stated, stretch | 4.448 | 4.516 | 6.075 | quad.pre_trim_deg |
-| duty_cycle | at most 2.0 % | 2.198 | 1.574 | 2.386 | duty.error_pct |
-| supply_jitter | at most 12 ps | 5.894 | 6.952 | 6.3 | supply.jitter_pp_ps |
-| supply_jitter_stretch | at most 6 ps, stretch | 5.894 | 6.952 | 6.3 | supply.jitter_pp_ps |
+| quad_error | at most 2.0 deg | 0.6429 | 0.7888 | 0.3686 | dies.quad_error_deg |
+| quad_error_stretch | at most 1.0 deg, stretch | 0.6429 | 0.7888 | 0.3686 | dies.quad_error_deg |
+| quad_pre_trim | stated, stretch | 5.819 | 6.009 | 6.651 | dies.quad_pre_trim_deg |
+| duty_cycle | at most 2.0 % | 2.566 | 1.91 | 2.396 | dies.duty_error_pct |
+| supply_jitter | at most 12 ps | 5.609 | 6.466 | 5.982 | dies.supply_jitter_pp_ps |
+| supply_jitter_stretch | at most 6 ps, stretch | 5.609 | 6.466 | 5.982 | dies.supply_jitter_pp_ps |
 | monitor_accuracy | at most 1.0 deg | no figure |  |  | monitor.error_deg |
 | bist_flags | at most 0 | no figure |  |  | monitor.bist_misflags |
 | power | at most 16 mW | no figure |  |  | power.total_mw |
-| lock_typical | at most 20 ps | 10.99 |  |  | loop.lock_ps |
-| lock_corners | at most 20 ps | 10.99 | 9.745 | 7.697 | loop.lock_ps |
-| model_agreement | at most 20 % | 1.58 | 5.509 | 7.417 | loop.model_error_pct |
+| lock_typical | at most 20 ps | 10.4 |  |  | loop.lock_ps |
+| lock_corners | at most 20 ps | 10.4 | 9.74 | 7.632 | loop.lock_ps |
+| model_agreement | at most 20 % | 1.612 | 5.515 | 7.318 | loop.model_error_pct |
 | logic_bench | at most 0 | 0 (configured) |  |  | logic.failures |
 | logic_reset | at most 0 | 0 (configured) |  |  | logic.unknown_outputs |
 | flow_setup | at least 0 ns | no figure |  |  | flow.setup_slack_ns |
 | flow_hold | at least 0 ns | no figure |  |  | flow.hold_slack_ns |
 | flow_violations | at most 0 | no figure |  |  | flow.violations |
-| lock_drift | at most 0.5 ps | 0.1875 | 0.1101 | 0.1124 | loop.drift_ps_per_cycle |
+| range_low_wires | at most 4.0 GHz | 2.83 | 2.312 | 3.602 | osc.f_min_ghz |
+| range_high_wires | at least 5.0 GHz | 6.336 | 5.238 | 7.593 | osc.f_max_ghz |
+| band_overlap_wires | at least 30 % | 68.74 | 48.56 | 80.49 | osc.overlap_pct |
+| isf_dc_wires | stated, stretch | 0.09286 | 0.02782 | 0.1546 | noise.c0_ratio |
+| random_jitter_wires | at most 5.0 ps | 2.982 | 3.16 | 2.825 | noise.rj_ps |
+| quad_error_wires | at most 2.0 deg | 0.5596 | 0.902 | 0.4855 | dies.quad_error_deg |
+| quad_pre_trim_wires | stated, stretch | 5.983 | 6.15 | 6.486 | dies.quad_pre_trim_deg |
+| duty_cycle_wires | at most 2.0 % | 2.394 | 2.164 | 2.335 | dies.duty_error_pct |
+| supply_jitter_wires | at most 12 ps | 5.826 | 7.599 | 6.319 | dies.supply_jitter_pp_ps |
+| monitor_accuracy_wires | at most 1.0 deg | no figure |  |  | monitor.error_deg |
+| power_wires | at most 16 mW | no figure |  |  | power.total_mw |
+| lock_typical_wires | at most 20 ps | 9.135 |  |  | loop.lock_ps |
+| lock_drift | at most 0.5 ps | 0.1096 | 0.1138 | 0.09861 | loop.drift_ps_per_cycle |
 | ring_start | at least 1 | 1 | 1 | 1 | osc.startup_ok |
 | pfd_in_lock | at most 0 | 0 | 0 | 0 | pfd_window.inlock_ld |
 | pfd_overlap | at most 80 ps | 53.04 | 75.83 | 38.51 | pfd_window.overlap_ps |
@@ -202,15 +217,17 @@ Figures of the CI run of 22 Dec 2026 (commit 1f71afc, schematic). Several figure
 | cp_gain_high | at most 1.2 | 1.296 | 2.725 | 1.799 | cp_transfer.gain_ratio_max |
 | divider_ratio | at least 1 | 1 | 1 | 1 | div.div_ok |
 | divider_speed | at least 1 | 1 | 1 | 1 | div.f_max_ok_6ghz |
-| buffer_duty | 48 to 52 % | 50.1 | 49.53 | 50.29 | buf.duty_pct |
-| detector_settling | at most 12.8 ns | 9.677 | 11.69 | 7.464 | qdet.settle_ns |
+| buffer_duty | 48 to 52 % | 50.26 | 49.28 | 50.43 | buf.duty_pct |
+| detector_settling | at most 12.8 ns | 11.48 | 12.51 | 8.873 | qdet.settle_ns |
+| detector_linearity | at most 0.3 deg | 0.07967 | 0.089 | 0.03599 | qdet.linearity_deg |
+| detector_gain | 0.97 to 1.03 | 1.037 | 1.057 | 1 | qdet.linearity_slope |
 | ladder_linearity | at most 0.5 | 0.01996 | 0.07629 | 0.006995 | ladder.inl_lsb |
 | comparator_resolution | at most 1 mV | 0.5 | 0.5 | 0.5 | cmp.resolution_mv |
 | comparator_swap | at least 1 | 1 | 1 | 1 | cmp.swap_ok |
-| loop_margin | at least 45 deg | 55.71, 57.78, 57.54 | 58.79, 59.92 | 49.66, 53.05, 52.59 | model.pm_deg |
+| loop_margin | at least 45 deg | 55.7, 57.78, 57.54 | 58.79, 59.92 | 49.66, 53.05, 52.58 | model.pm_deg |
 | drift_lock | at least 1 | 1 | 1 | 1 | model.ramp_lock |
 | preset_window | 0.24 to 0.275 V | 0.2546 | 0.2609 | 0.2532 | osc.vpreset_v |
-| preset_reach | at most 3.95 GHz | 3.001 | 2.439 | 3.837 | osc.f_preset_slow_ghz |
+| preset_reach | at most 3.95 GHz | 2.999 | 2.438 | 3.836 | osc.f_preset_slow_ghz |
 | rj_ring | stated, stretch | 2.187 | 2.651 | 1.972 | noise.rj_ring_ps |
 | rj_tune | stated, stretch | 1.52 | 1.469 | 1.542 | noise.rj_tune_ps |
 | rj_pump | stated, stretch | 0.9432 | 0.8516 | 1.002 | noise.rj_pump_ps |
@@ -218,18 +235,8 @@ Figures of the CI run of 22 Dec 2026 (commit 1f71afc, schematic). Several figure
 | phase_noise_1mhz | stated, stretch | -104 | -101.8 | -105.1 | noise.pn_total_1mhz_dbc |
 | phase_noise_10mhz | stated, stretch | -96.81 | -96.16 | -96.52 | noise.pn_total_10mhz_dbc |
 | cp_zero_mismatch | at most 5 ps | no figure |  |  | cp_mismatch.zero_ps |
-| range_low_wires | at most 4.0 GHz | 2.832 | 2.314 | 3.603 | osc.f_min_ghz |
-| range_high_wires | at least 5.0 GHz | 6.337 | 5.239 | 7.594 | osc.f_max_ghz |
-| band_overlap_wires | at least 30 % | 68.84 | 48.71 | 80.49 | osc.overlap_pct |
-| isf_dc_wires | stated, stretch | 0.09286 | 0.02782 | 0.1546 | noise.c0_ratio |
-| random_jitter_wires | at most 5.0 ps | 2.982 | 3.16 | 2.825 | noise.rj_ps |
-| duty_cycle_wires | at most 2.0 % | 2.15 | 1.557 | 2.391 | duty.error_pct |
-| quad_error_wires | at most 2.0 deg | 0.9152 | 1.054 | 0.812 | quad.error_deg |
-| quad_pre_trim_wires | stated, stretch | 4.923 | 4.762 | 5.918 | quad.pre_trim_deg |
-| supply_jitter_wires | at most 12 ps | 6.376 | 6.74 | 6.5 | supply.jitter_pp_ps |
-| monitor_accuracy_wires | at most 1.0 deg | no figure |  |  | monitor.error_deg |
-| power_wires | at most 16 mW | no figure |  |  | power.total_mw |
-| lock_typical_wires | at most 20 ps | 9.125 |  |  | loop.lock_ps |
+| quad_trim_range | at least 30 % | 102.3 | 239.2 | 5.618 | dies.trim_margin_pct |
+| trim_monotonic | at least 0.1 ps | 0.4464 | 0.612 | 0.1774 | buf.step_min_ps |
 
 <!-- end of results table -->
 
@@ -265,14 +272,14 @@ again at 2.5 ps and the ff_cold figures come from the finer step.
 
 <!-- loop table: written by benches/results.py from a run's loop logs -->
 
-The loop bench in the CI run of 22 Dec 2026 (commit 1f71afc, schematic), from the figures it printed:
+The loop bench in the CI run of 23 Dec 2026 (commit 3bf05a2, schematic), from the figures it printed:
 
 | Corner | lock (ps) | drift (ps a cycle) | model error (%) | step (ps) | settled (ns) | count /16 | band | preset vctrl (V) | Kvco (GHz/V) | run (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_cold | 7.697 | 0.1124 | 7.417 | 395.5 | 99.2 | 1 | 4 | 0.3099 | 5.077 | 214.4 | 3287 |
-| ss_hot | 9.745 | 0.1101 | 5.509 | 393.5 | 160 | 1 | 0 | 0.3486 | 3.312 | 265.6 | 2482 |
-| tt | 10.99 | 0.1875 | 1.58 | 394.5 | 131.2 | 1 | 1 | 0.2762 | 4.506 | 201.6 | 2160 |
-| tt_cwire_3e-16 | 9.125 | 0.1957 | 3.053 | 393.9 | 128 | 1 | 1 | 0.3089 | 4.396 | 201.6 | 1813 |
+| ff_cold | 7.632 | 0.09861 | 7.318 | 395.7 | 99.2 | 1 | 4 | 0.31 | 5.076 | 214.4 | 2843 |
+| ss_hot | 9.74 | 0.1138 | 5.515 | 393.4 | 160 | 1 | 0 | 0.3489 | 3.318 | 265.6 | 2136 |
+| tt | 10.4 | 0.1096 | 1.612 | 397.6 | 131.2 | 1 | 1 | 0.2758 | 4.485 | 201.6 | 2650 |
+| tt_cwire_3e-16 | 9.135 | 0.1996 | 3.002 | 393.9 | 128 | 1 | 1 | 0.309 | 4.402 | 201.6 | 1766 |
 
 <!-- end of loop table -->
 
@@ -280,30 +287,35 @@ The loop bench in the CI run of 22 Dec 2026 (commit 1f71afc, schematic), from th
 
 <!-- cpu table: written by benches/results.py from a run's logs -->
 
-CPU minutes of each bench in the CI run of 22 Dec 2026 (commit 1f71afc, schematic), from each run's own record (a command bench's cpu_s, a deck's ngspice rusage):
+CPU minutes of each bench in the CI run of 23 Dec 2026 (commit 3bf05a2, schematic), from each run's own record (a command bench's cpu_s, a deck's ngspice rusage):
 
 | Bench | tt | tt_cwire_3e-16 | ss_hot | ss_hot_cwire_3e-16 | ff_cold | ff_cold_cwire_3e-16 | Sum |
 |---|---|---|---|---|---|---|---|
-| loop | 36.0 | 30.2 | 41.4 |  | 54.8 |  | 162.3 |
-| div | 0.6 |  | 0.7 |  | 0.6 |  | 1.9 |
-| buf | 0.4 |  | 0.3 |  | 0.3 |  | 1.1 |
-| qdet | 0.8 |  | 0.7 |  | 0.9 |  | 2.4 |
-| pfd_window | 4.2 |  | 3.7 |  | 3.6 |  | 11.5 |
-| cpump | 0.1 |  | 0.1 |  | 0.1 |  | 0.3 |
-| cp_transfer | 15.7 |  | 15.5 |  | 15.4 |  | 46.6 |
-| noise | 2.8 | 3.1 | 3.1 | 3.0 | 4.7 | 3.9 | 20.7 |
-| osc | 2.8 | 2.9 | 2.9 | 2.8 | 3.5 | 3.5 | 18.5 |
-| ladder | 1.8 |  | 1.8 |  | 1.7 |  | 5.2 |
-| cmp | 1.2 |  | 1.4 |  | 1.4 |  | 4.0 |
-| model | 6.1 |  | 5.2 |  | 5.7 |  | 17.1 |
+| loop | 44.2 | 29.4 | 35.6 |  | 47.4 |  | 156.6 |
+| div | 0.5 |  | 0.5 |  | 0.5 |  | 1.6 |
+| buf | 0.3 |  | 0.3 |  | 0.3 |  | 0.9 |
+| qdet | 1.3 |  | 1.2 |  | 1.3 |  | 3.9 |
+| pfd_window | 5.8 |  | 4.7 |  | 4.3 |  | 14.8 |
+| cpump | 0.1 |  | 0.1 |  | 0.1 |  | 0.4 |
+| cp_transfer | 14.8 |  | 15.2 |  | 14.4 |  | 44.3 |
+| noise | 2.8 | 4.2 | 2.9 | 3.7 | 3.7 | 4.3 | 21.6 |
+| osc | 2.1 | 2.7 | 2.0 | 2.1 | 2.7 | 3.6 | 15.2 |
+| ladder | 1.4 |  | 1.5 |  | 1.4 |  | 4.4 |
+| cmp | 1.2 |  | 1.2 |  | 1.3 |  | 3.7 |
+| model | 4.9 |  | 4.4 |  | 5.0 |  | 14.3 |
 | logic | no record |  |  |  |  |  | 0.0 |
-| cp_mismatch | no record |  | no record |  | 15.2 |  | 15.2 |
-| duty | 7.6 | 7.4 | 6.4 | 5.2 | 11.4 | 10.5 | 48.4 |
-| supply | 19.4 | 18.6 | 15.8 | 15.1 | 21.3 | 19.1 | 109.4 |
-| quad | 26.1 | 26.3 | 20.6 | 21.9 | 27.9 | 28.0 | 150.8 |
-| all |  |  |  |  |  |  | 615.6 |
+| cp_mismatch | no record |  | no record |  | 11.8 |  | 11.8 |
+| dies | 29.7 | 30.4 | 26.4 | 28.8 | 37.9 | 39.4 | 192.6 |
+| all |  |  |  |  |  |  | 485.9 |
 
 <!-- end of cpu table -->
+
+CI took 4174 s of wall time in that run. Its longest single run is the loop at
+ff_cold (47.4 CPU minutes), which runs its lock at a 2.5 ps step because every
+run there stalls at 4 ps; it started first and ended last, about 70 minutes of
+wall time beside the other runs. The CPU minutes of a run grow when the machine
+is full: the loop at tt took 26.1 CPU minutes alone and 44.2 in CI. The monitor
+bench is not in this run (42 to 43 CPU minutes a corner, six runs).
 
 ## Figures before and after the Monte Carlo bench and the trim
 
