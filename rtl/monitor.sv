@@ -8,6 +8,7 @@ module monitor (
   input  logic        start,
   input  logic        quick,
   input  logic        pair,
+  input  logic        keep,
   input  logic [3:0]  window,
   output logic        count_start,
   output logic [3:0]  count_window,
@@ -68,8 +69,10 @@ module monitor (
   logic [2:0] reading;
   logic       quick_run;
 
-  // qerr alone: the pair's two duties and its XOR, no frequency count
-  function automatic logic [2:0] first(input logic fast, input logic ibqb);
+  // qerr alone: the pair's two duties and its XOR, no frequency count;
+  // with keep, the XOR alone against the pair's last duty readings
+  function automatic logic [2:0] first(input logic fast, input logic ibqb, input logic xor_only);
+    if (fast && xor_only) return ibqb ? 3'd5 : 3'd4;
     return fast && ibqb ? 3'd2 : 3'd0;
   endfunction
 
@@ -108,8 +111,8 @@ module monitor (
           finished  <= 1'b0;
           quick_run <= quick;
           if (quick) begin
-            reading       <= first(1'b1, pair);
-            search_select <= selection(first(1'b1, pair));
+            reading       <= first(1'b1, pair, keep);
+            search_select <= selection(first(1'b1, pair, keep));
             search_start  <= 1'b1;
             state         <= SEARCH;
           end else begin

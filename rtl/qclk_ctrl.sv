@@ -35,7 +35,7 @@ module qclk_ctrl (
 
   // registers
   logic        enable, restart, force_band, force_trim, start_monitor, start_bist;
-  logic        start_qerr, qerr_pair;
+  logic        start_qerr, qerr_pair, qerr_keep;
   logic [2:0]  band_reg;
   logic [4:0]  trim_q_reg, trim_qb_reg;
   logic [3:0]  window;
@@ -52,7 +52,7 @@ module qclk_ctrl (
     .clk(clk_ref), .rst_n(rst_ref_n),
     .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
     .enable, .restart, .force_band, .force_trim, .start_monitor, .start_bist,
-    .start_qerr, .qerr_pair,
+    .start_qerr, .qerr_pair, .qerr_keep,
     .band(band_reg), .icp, .trim_q(trim_q_reg), .trim_qb(trim_qb_reg), .window,
     .lim_freq, .lim_duty, .lim_qerr,
     .band_write, .band_found, .trim_q_write, .trim_qb_write, .trim_found(trim_code),
@@ -168,7 +168,7 @@ module qclk_ctrl (
 
   monitor u_monitor (
     .clk(clk_ref), .rst_n(rst_ref_n), .clear(monitor_clear), .start(monitor_start),
-    .quick(monitor_quick), .pair(qerr_pair),
+    .quick(monitor_quick), .pair(qerr_pair), .keep(qerr_keep),
     .window, .count_start(monitor_count_start), .count_window(monitor_count_window),
     .count_done, .count,
     .search_start(monitor_search_start), .search_select(monitor_search_select),

@@ -28,6 +28,9 @@
 //  0x7   window    3:0   5      rw      window 2^k reference cycles
 //                  5:4   0      rw      duty register source: I, Q, Ib, Qb
 //                  6     0      rw      qerr register source: I/Q, Ib/Qb
+//                  7     0      rw      qerr alone keeps the duties: the XOR
+//                                       alone, against the pair's last duty
+//                                       readings
 //  0x8   duty      7:0   0      ro      duty - 50%, signed, 0.278% a step
 //  0x9   qerr      7:0   0      ro      rising-edge error from 90 deg,
 //                                       signed, 0.5 deg a step
@@ -55,6 +58,7 @@ module regs (
   output logic        start_bist,
   output logic        start_qerr,
   output logic        qerr_pair,
+  output logic        qerr_keep,
   output logic [2:0]  band,
   output logic [1:0]  icp,
   output logic [4:0]  trim_q,
@@ -77,6 +81,7 @@ module regs (
 
   logic [1:0] duty_source;
   logic       qerr_source;
+  logic       keep_duties;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -94,6 +99,7 @@ module regs (
       window        <= 4'd5;
       duty_source   <= '0;
       qerr_source   <= 1'b0;
+      keep_duties   <= 1'b0;
       lim_freq      <= 8'd2;
       lim_duty      <= 8'd7;
       lim_qerr      <= 8'd4;
@@ -129,6 +135,7 @@ module regs (
             window      <= wdata[3:0];
             duty_source <= wdata[5:4];
             qerr_source <= wdata[6];
+            keep_duties <= wdata[7];
           end
           4'ha: lim_freq <= wdata;
           4'hb: lim_duty <= wdata;
@@ -140,6 +147,7 @@ module regs (
   end
 
   assign qerr_pair = qerr_source;
+  assign qerr_keep = keep_duties;
 
   // readings split into bytes
   logic [7:0] freq_lo, freq_hi, duty_read, qerr_read;
@@ -157,7 +165,7 @@ module regs (
       4'h4:    rdata = {3'b0, trim_qb};
       4'h5:    rdata = freq_lo;
       4'h6:    rdata = freq_hi;
-      4'h7:    rdata = {1'b0, qerr_source, duty_source, window};
+      4'h7:    rdata = {keep_duties, qerr_source, duty_source, window};
       4'h8:    rdata = duty_read;
       4'h9:    rdata = qerr_read;
       4'ha:    rdata = lim_freq;

@@ -582,6 +582,24 @@ module tb_qclk_ctrl;
       read_reg(QERR, value);
       check("qerr alone of Ib/Qb keeps I/Q", abs_real(0.5 * $signed(value) - quad.error_iq()) <= 1.0,
             $sformatf("read %.1f, true %.2f deg", 0.5 * $signed(value), quad.error_iq()));
+      // window bit 7: the XOR alone, against the pair's last duty readings
+      begin
+        int kept;
+        write_reg(TRIM_Q, 8'd9);
+        write_reg(WINDOW, 8'h85);
+        read_reg(WINDOW, value);
+        check("window bit 7 write/read", value == 8'h85, $sformatf("0x%02x", value));
+        write_reg(CTRL, 8'h49);
+        cycles(2);
+        wait_monitor(2000, kept);
+        read_reg(QERR, value);
+        check("qerr keeping the duties of I/Q at trim 9", abs_real(0.5 * $signed(value) - quad.error_iq()) <= 1.0,
+              $sformatf("read %.1f, true %.2f deg", 0.5 * $signed(value), quad.error_iq()));
+        check("qerr keeping the duties takes about a third of qerr alone", kept + 2 < alone / 3 + 10 && kept > alone / 4,
+              $sformatf("%0d against %0d cycles", kept, alone));
+        write_reg(TRIM_Q, 8'd5);
+        write_reg(WINDOW, 8'h05);
+      end
       write_reg(CTRL, 8'h59);
       cycles(2);
       wait_monitor(2000, alone);
