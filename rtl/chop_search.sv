@@ -39,6 +39,9 @@ module chop_search #(
   // and sum the codes. A code read with pol = 1 is mirrored as 64 - k: the
   // sum is then four times the reading, the comparator and detector
   // offsets cancel, and so does the half step that each search truncates.
+  // An XOR reading (sel2 = 0) exchanges its two inputs with the swap (sel0),
+  // so that a delay difference between the detector's input paths cancels
+  // too; the detector then settles again at each chop state.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state       <= IDLE;
@@ -99,10 +102,11 @@ module chop_search #(
               phase       <= phase + 2'd1;
               swap        <= ~swap;
               pol         <= pol ^ phase[0];
+              sel[0]      <= sel[0] ^ ~sel[2];
               code        <= '0;
               step        <= 3'd5;
               ladder      <= 6'd32;
-              wait_cycles <= phase[0] ? 3'(SEL_SETTLE - 1) : 3'(LADDER_SETTLE - 1);
+              wait_cycles <= (phase[0] || !sel[2]) ? 3'(SEL_SETTLE - 1) : 3'(LADDER_SETTLE - 1);
               state       <= SETTLE;
             end
           end

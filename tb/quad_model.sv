@@ -20,6 +20,9 @@ module quad_model (
   // comparator offset and detector offset, as fractions of vdd
   real offset_cmp = 0.0;
   real offset_det = 0.0;
+  // delay difference between the detector's input paths: the XOR reads it
+  // with one sign, and with the other when its inputs are exchanged
+  real offset_paths = 0.0;
 
   // settling demanded before a decision
   real ref_period = 4000.0;
@@ -42,8 +45,10 @@ module quad_model (
   // mean of the XOR: rising spacing / 180 plus the duty difference
   function automatic real reading();
     case (sel)
-      3'b000, 3'b001: return (90.0 + error_iq()) / 180.0 + duty_q - duty_i;
-      3'b010, 3'b011: return (90.0 + error_ibqb()) / 180.0 + duty_qb - duty_ib;
+      3'b000:         return (90.0 + error_iq()) / 180.0 + duty_q - duty_i - offset_paths;
+      3'b001:         return (90.0 + error_iq()) / 180.0 + duty_q - duty_i + offset_paths;
+      3'b010:         return (90.0 + error_ibqb()) / 180.0 + duty_qb - duty_ib - offset_paths;
+      3'b011:         return (90.0 + error_ibqb()) / 180.0 + duty_qb - duty_ib + offset_paths;
       3'b100:         return duty_i;
       3'b101:         return duty_q;
       3'b110:         return duty_ib;

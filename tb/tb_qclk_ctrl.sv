@@ -127,6 +127,7 @@ module tb_qclk_ctrl;
     quad.skew_qb = 0.0;
     quad.offset_cmp = 0.0;
     quad.offset_det = 0.0;
+    quad.offset_paths = 0.0;
   endtask
 
   task automatic restart_chip();
@@ -516,15 +517,16 @@ module tb_qclk_ctrl;
     nominal();
     quad.offset_cmp = 6.0 / 180.0;
     quad.offset_det = 0.01;
+    quad.offset_paths = 3.0 / 180.0;
     quad.skew_q  = -5.0;
     quad.skew_qb = 5.0;
     quad.duty_q  = 0.51;
     restart_chip();
     wait_lock(3000, taken);
     wait_trim(4000, taken);
-    check("I/Q with a 6 deg comparator offset", abs_real(quad.error_iq()) <= 0.8,
+    check("I/Q with comparator, detector and input path offsets", abs_real(quad.error_iq()) <= 0.8,
           $sformatf("%.2f deg", quad.error_iq()));
-    check("Ib/Qb with a 6 deg comparator offset", abs_real(quad.error_ibqb()) <= 0.8,
+    check("Ib/Qb with comparator, detector and input path offsets", abs_real(quad.error_ibqb()) <= 0.8,
           $sformatf("%.2f deg", quad.error_ibqb()));
 
     // monitor across +/-6 deg with the offsets in place

@@ -105,9 +105,12 @@ runs one 6-bit successive approximation of the ladder code in each of the four
 states (swap, pol) = 00, 10, 01, 11, and returns the sum of the four codes, a
 code k read with pol = 1 counting as 64 - k. The sum is four times the reading
 in ladder steps about 128, with the comparator's and the detector's offsets
-cancelled. The selection and polarity settle 4 cycles, the ladder and swap 1
-cycle; cmp_clk is then high for one cycle, and cmp_out is sampled on the edge
-that ends it. A search takes 55 cycles.
+cancelled. An XOR reading exchanges the detector's two inputs with the swap
+(sel 000 and 001, or 010 and 011), so that a delay difference between its two
+input paths cancels as well. The selection and polarity settle 4 cycles, the
+ladder and swap 1 cycle; cmp_clk is then high for one cycle, and cmp_out is
+sampled on the edge that ends it. A duty search takes 55 cycles, an XOR
+search 61, since the detector settles again at each chop state.
 
 One ladder step is vdd/360, so 0.5 deg of XOR phase or 0.278% of duty. The
 XOR's mean reads the mean of the rising and falling spacings, which differs
@@ -162,6 +165,7 @@ while a qerr reading waits, wins.
 | 0x7 | window | 3:0 | 5 | window, 2^k reference cycles |
 | | | 5:4 | 0 | duty source: I, Q, Ib, Qb |
 | | | 6 | 0 | qerr source: I/Q, Ib/Qb |
+| | | 7 | 0 | qerr alone keeps the duties: it reads the XOR alone, against the pair's last duty readings (56 reference cycles against 168) |
 | 0x8 | duty | 7:0 | 0 | duty minus 50%, signed, 0.278% a step |
 | 0x9 | qerr | 7:0 | 0 | rising-edge spacing minus 90 deg, signed, 0.5 deg a step |
 | 0xa to 0xc | lim_freq, lim_duty, lim_qerr | 7:0 | 2, 7, 4 | BIST limits |
