@@ -67,13 +67,13 @@ check: netlists deps model
 loop: netlists deps
 	signoff sim signoff/qclk.toml loop --corner tt
 
-# monitor accuracy at tt, outside CI (about 42 CPU minutes a corner)
+# the monitor bench alone at tt and its twin
 monitor: netlists deps logic-compile
-	signoff sim benches/monitor.toml monitor --corner tt
+	signoff sim signoff/qclk.toml monitor --corner tt
 
 # the nominal die alone at its three skews
 monitor-one: netlists deps logic-compile
-	QCLK_MONITOR_SEEDS=0 signoff sim benches/monitor.toml monitor --corner tt
+	QCLK_MONITOR_SEEDS=0 signoff sim signoff/qclk.toml monitor --corner tt
 
 # the same loop with a 250 MHz reference (4 GHz), outside CI
 loop-250: netlists deps

@@ -25,6 +25,9 @@ PARALLEL = 2
 # replace these for every die
 SKEW_CODES = {-6: 0, 0: 16, 6: 31}
 SKEWS = [-6, 0, 6]
+# the controller reads the skews in this order: the first with the duties of
+# I and Q, the others keeping them (window bit 7)
+READ_ORDER = [0, -6, 6]
 PERIOD = 200e-12
 # detector run: buffers' start, then each state skips one period and reads three
 START = 1.2e-9
@@ -33,7 +36,10 @@ READ = 3 * PERIOD
 READ_PERIODS = 3
 # fixed steps tried in turn where a detector run stops with "timestep too small"
 DETECTOR_STEPS = ["4p", "2p"]
-STATES = [(4, 0), (4, 1), (5, 0), (5, 1), (0, 0), (0, 1)]
+# (sel, pol): the duties of I and Q, then the XOR of I/Q and of Q/I (inputs
+# exchanged), each in both pol states
+XOR_STATES = [(0, 0), (0, 1), (1, 0), (1, 1)]
+STATES = [(4, 0), (4, 1), (5, 0), (5, 1)] + XOR_STATES
 # check of the fitted levels: the nominal die's XNOR at 0 deg held for 30 ns;
 # at ss_hot vdet still moved 0.15 deg a ns after 14 ns, since the filter dips
 # while the buffers start and its slow pole there is near 3 ns
@@ -42,11 +48,14 @@ SETTLED_PERIODS = 150
 # controller run: reference, first bus write, cycles of a qerr-alone reading
 TREF = 3.2e-9
 BUS_START = 20e-9
-QUICK_CYCLES = 172
+QUICK_CYCLES = 178
+KEEP_CYCLES = 66
 CLOCK_HIGH = 40e-12
-# a longer step at a decision stopped the run (timestep too small)
-GRID_SPAN = 120e-12
-GRID_STEP = 4e-12
+# grids tried in turn where a controller run stops with "timestep too small"
+# (step, span): a breakpoint every step for span after each reference edge;
+# 16 ps, or 12 ps over 60 ps, stopped at a comparator clock edge, and 12 ps
+# over 84 ps at the doubled wire load
+GRIDS = [(12e-12, 120e-12), (8e-12, 120e-12)]
 TMAX = "500p"
 # ngspice ends a line at a $ after a blank: the kit's $x= $y= would hide the draw
 KIT_COMMENT = re.compile(r"\s\$.*$", re.M)
@@ -60,8 +69,15 @@ def image():
 
 
 def standard_plan():
-    """Each skew's states, one period skipped and three read."""
-    return [(skew, sel, pol, READ_PERIODS) for skew in SKEWS for sel, pol in STATES]
+    """The states that the controller reads, one period skipped and three read:
+    all eight at the first skew of READ_ORDER, the XOR's four at the others."""
+    return [(skew, sel, pol, READ_PERIODS) for skew in SKEWS
+            for sel, pol in (STATES if skew == READ_ORDER[0] else XOR_STATES)]
+
+
+def calibration_plan():
+    """The XOR's four states at each skew code, for the I to Q spacing alone."""
+    return [(skew, sel, pol, READ_PERIODS) for skew in SKEWS for sel, pol in XOR_STATES]
 
 
 def windows(plan):
@@ -126,15 +142,15 @@ def ngspice(run, deck, stop):
     return float(cpu[-1]) if cpu else float("nan")
 
 
-def detector_run(run, seed, header, cells, vdd, plan):
-    """The detector deck at the first step of DETECTOR_STEPS that reaches its end; its seconds summed."""
+def detector_run(run, seed, header, cells, vdd, plan, steps=DETECTOR_STEPS):
+    """The detector deck at the first of steps that reaches its end: its end, seconds summed and step."""
     seconds = 0.0
-    for step in DETECTOR_STEPS:
+    for step in steps:
         stop = prepare_detector(run, seed, header, cells, vdd, plan, step)
         try:
-            return stop, seconds + ngspice(run, "monitor_detector.sp", stop)
+            return stop, seconds + ngspice(run, "monitor_detector.sp", stop), step
         except sim.SimError as error:
-            if "Timestep too small" not in str(error) or step == DETECTOR_STEPS[-1]:
+            if "Timestep too small" not in str(error) or step == steps[-1]:
                 raise
             print(f"monitor: {run.parent.name}/{run.name}: timestep too small at a {step} step, "
                   f"run again at the next", file=sys.stderr, flush=True)
@@ -143,10 +159,10 @@ def detector_run(run, seed, header, cells, vdd, plan):
             seconds += float(cpu[-1]) if cpu else 0.0
 
 
-def detector(run, seed, header, cells, vdd):
-    """Held levels {(skew, sel, pol): volts}, measured errors {skew: deg} and the run's seconds."""
-    plan = standard_plan()
-    stop, seconds = detector_run(run, seed, header, cells, vdd, plan)
+def detector(run, seed, header, cells, vdd, plan=None):
+    """Held levels {(skew, sel, pol): volts}, measured errors {skew: deg}, the run's seconds and step."""
+    plan = plan or standard_plan()
+    stop, seconds, step = detector_run(run, seed, header, cells, vdd, plan)
     names = ["i", "q", "ib", "qb", "x", "f1", "vdet"]
     data = sim.read_wrdata(run / "monitor_detector.dat", names)
     spans, _ = windows(plan)
@@ -155,15 +171,16 @@ def detector(run, seed, header, cells, vdd):
     for skew in SKEWS:
         # the selection moves the buffers' load, so the truth is read where the XOR is
         start, _ = spans[(skew, 0, 0)]
-        _, stop_ = spans[(skew, 0, 1)]
+        _, stop_ = spans[(skew, 1, 1)]
         measured[skew] = monitor.rising_error_deg(data["time"], data["i"], data["q"], vdd, start, stop_)
-    return levels, slope, measured, seconds
+    return levels, slope, measured, seconds, step
 
 
-def settled(run, header, cells, vdd):
-    """vdet of the nominal die held in one state until settled: (state, level, drift, seconds)."""
+def settled(run, header, cells, vdd, step):
+    """vdet of the nominal die held in one state until settled, at the step of its fitted levels:
+    (state, level, drift, seconds)."""
     plan = [SETTLED_STATE + (SETTLED_PERIODS,)]
-    stop, seconds = detector_run(run, 0, header, cells, vdd, plan)
+    stop, seconds, _ = detector_run(run, 0, header, cells, vdd, plan, [step])
     data = sim.read_wrdata(run / "monitor_detector.dat", ["i", "q", "ib", "qb", "x", "f1", "vdet"])
     last = monitor.period_means(data["time"], data["vdet"], stop - 10 * PERIOD, stop, PERIOD)
     level = float(np.mean(last[5:]))
@@ -171,14 +188,14 @@ def settled(run, header, cells, vdd):
     return SETTLED_STATE, level, drift, seconds
 
 
-def grid(stop):
-    """Breakpoints every GRID_STEP over the start and for GRID_SPAN after each reference edge."""
-    points = [(k * GRID_STEP, 1e-3 * (k % 2)) for k in range(int(0.9e-9 / GRID_STEP))]
+def grid(stop, step, span):
+    """Breakpoints every step over the start and for span after each reference edge."""
+    points = [(k * step, 1e-3 * (k % 2)) for k in range(int(0.9e-9 / step))]
     count = int((stop - 1e-9) / TREF) + 1
     for cycle in range(count):
         edge = 1e-9 + cycle * TREF - 10e-12
-        for k in range(int(round(GRID_SPAN / GRID_STEP)) + 1):
-            points.append((edge + k * GRID_STEP, 1e-3 * (k % 2)))
+        for k in range(int(round(span / step)) + 1):
+            points.append((edge + k * step, 1e-3 * (k % 2)))
     return "vgrid grid 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
@@ -198,26 +215,45 @@ def clocks(stop):
     return "\n".join(rows) + "\n"
 
 
-def controller(run, seed, header, cells, vvp, levels, skew):
-    """One qerr-alone reading of I/Q against the held levels of a die and skew."""
+def step_source(name, times, vdd):
+    """A source at 0 V that rises to vdd at the first time of times, 20 ps edges."""
+    if not times:
+        return f"v{name} {name} 0 0"
+    return f"v{name} {name} 0 pwl(0 0 {times[0]:.6e} 0 {times[0] + 20e-12:.6e} {vdd:g})"
+
+
+def controller(run, seed, header, cells, vvp, levels, vdd):
+    """I/Q readings at the skews of READ_ORDER against the held levels of a die."""
     run.mkdir(parents=True, exist_ok=True)
     (run / "monitor.raw").unlink(missing_ok=True)
     shutil.copyfile(DECK, run / "monitor.sp")
     shutil.copyfile(vvp, run / "qclk_ctrl_cosim.vvp")
-    bus, stop = monitor.quick_bus(BUS_START, TREF, QUICK_CYCLES)
+    bus, stop, switches = monitor.skew_bus(BUS_START, TREF, QUICK_CYCLES, KEEP_CYCLES, len(READ_ORDER))
     (run / "monitor_bus.txt").write_text(bus)
     (run / "monitor_clocks.txt").write_text(clocks(stop))
     lines = [f"* {run.name}", f".option seed={seed}" if seed else "* nominal die",
              f'.include "{header}"', f'.include "{cells}"', f".param tstop={stop:.6g} tstep=4p tmax={TMAX}"]
-    for sel in (0, 2, 4, 5, 6, 7):
-        for pol in (0, 1):
-            # unread states hold 0 V, which no reading could take for a level
-            value = levels.get((skew, sel, pol), 0.0)
-            lines.append(f".param level_{sel}_{pol}={value:.9g}")
-    lines.append(grid(stop))
-    (run / "monitor_run.spice").write_text("\n".join(lines) + "\n")
-    seconds = ngspice(run, "monitor.sp", stop)
-    return bus, stop, seconds
+    for index, skew in enumerate(READ_ORDER):
+        for sel in range(8):
+            for pol in (0, 1):
+                # unread states hold 0 V, which no reading could take for a level
+                value = levels.get((skew, sel, pol), 0.0)
+                lines.append(f".param level_{index}_{sel}_{pol}={value:.9g}")
+    # sk1 and sk2 step the held levels to the second and third skew
+    lines += [step_source("sk1", switches[:1], vdd), step_source("sk2", switches[1:2], vdd)]
+    seconds = 0.0
+    for step, span in GRIDS:
+        (run / "monitor_run.spice").write_text("\n".join(lines + [grid(stop, step, span)]) + "\n")
+        try:
+            return bus, stop, seconds + ngspice(run, "monitor.sp", stop)
+        except sim.SimError as error:
+            if "Timestep too small" not in str(error) or (step, span) == GRIDS[-1]:
+                raise
+            print(f"monitor: {run.parent.name}/{run.name}: timestep too small on a {step * 1e12:.0f} ps grid "
+                  f"over {span * 1e12:.0f} ps, run again on the next", file=sys.stderr, flush=True)
+            log = (run / "monitor.log").read_text()
+            cpu = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
+            seconds += float(cpu[-1]) if cpu else 0.0
 
 
 def main():
@@ -242,57 +278,55 @@ def main():
     print(f"monitor: corner {env['corner']}, {devices} transistors drawn, dies {dies}, skews {list(SKEW_CODES)}",
           file=sys.stderr, flush=True)
 
-    calibration = detector(folder / "calibration", 0, env["header"], nominal, vdd)
+    calibration = detector(folder / "calibration", 0, env["header"], nominal, vdd, calibration_plan())
     line = {SKEW_CODES[skew]: calibration[2][skew] for skew in SKEWS}
     SKEW_CODES.update(monitor.skew_codes(line, SKEWS))
     print(f"monitor: nominal die at codes " + ", ".join(f"{c}: {e:+.3f}" for c, e in line.items())
           + f" deg; skew codes {SKEW_CODES}", file=sys.stderr, flush=True)
 
     def die_detector(seed):
-        if seed == "settled":
-            return settled(folder / "settled", env["header"], nominal, vdd)
         return detector(folder / f"die{seed}" / "detector", seed, env["header"], cells_of(seed), vdd)
 
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        found = dict(zip(dies + ["settled"], pool.map(die_detector, dies + ["settled"])))
-    state, level, drift, settled_seconds = found.pop("settled")
-    if 0 not in found:
+    if 0 not in dies:
         raise sim.SimError("the held levels are checked on the nominal die, which this run leaves out")
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        found = dict(zip(dies, pool.map(die_detector, dies)))
+    state, level, drift, settled_seconds = settled(folder / "settled", env["header"], nominal, vdd, found[0][4])
     step_deg = vdd / 180
     held_error = (found[0][0][state] - level) / step_deg
     print(f"monitor: nominal die, state {state}: fitted {found[0][0][state]:.5f} V, settled {level:.5f} V "
           f"({held_error:+.3f} deg, drift over the last 2 ns {drift / step_deg:+.4f} deg); {settled_seconds:.0f} s",
           file=sys.stderr, flush=True)
-    for seed, (levels, slope, measured, seconds) in found.items():
+    for seed, (levels, slope, measured, seconds, step) in found.items():
         print(f"monitor: die {seed}: droop slope {slope:.3f}, measured I/Q "
-              + ", ".join(f"{measured[s]:+.3f}" for s in SKEW_CODES) + f" deg; {seconds:.0f} s",
+              + ", ".join(f"{measured[s]:+.3f}" for s in SKEW_CODES) + f" deg; {seconds:.0f} s at a {step} step",
               file=sys.stderr, flush=True)
 
-    jobs = [(seed, skew) for seed in dies for skew in SKEW_CODES]
-
-    def job_controller(job):
-        seed, skew = job
-        run = folder / f"die{seed}" / f"skew{skew:+d}"
-        bus, stop, seconds = controller(run, seed, env["header"], cells_of(seed), vvp, found[seed][0], skew)
+    def job_controller(seed):
+        run = folder / f"die{seed}" / "controller"
+        bus, stop, seconds = controller(run, seed, env["header"], cells_of(seed), vvp, found[seed][0], vdd)
         wave = monitor.read_raw(run / "monitor.raw")
-        result = monitor.judge_quick(wave, bus, stop, vdd, found[seed][2][skew])
+        readings, duties = monitor.judge_skews(wave, bus, stop, vdd, [found[seed][2][skew] for skew in READ_ORDER])
         (run / "monitor.raw").unlink()
-        return result, seconds
+        return readings, duties, seconds
 
     with ThreadPoolExecutor(PARALLEL) as pool:
-        results = dict(zip(jobs, pool.map(job_controller, jobs)))
+        results = dict(zip(dies, pool.map(job_controller, dies)))
 
-    rows = ["die,skew_deg,code,measured_iq_deg,qerr_iq_deg,error_iq_deg,duty_i,duty_q,detector_s,controller_s"]
+    rows = ["die,skew_deg,code,duties,measured_iq_deg,qerr_iq_deg,error_iq_deg,duty_i,duty_q,detector_s,controller_s"]
     errors = {}
-    for (seed, skew), (found_, seconds) in results.items():
-        rows.append(f"{seed},{skew},{SKEW_CODES[skew]},{found_['measured_iq_deg']:.4f},{found_['qerr_iq_deg']:.1f},"
-                    f"{found_['error_iq_deg']:.4f},{found_['duty_i']:.5f},{found_['duty_q']:.5f},"
-                    f"{found[seed][3]:.1f},{seconds:.1f}")
-        print(f"monitor: die {seed} skew {skew:+d} deg: I/Q reads {found_['qerr_iq_deg']:+.1f} deg against "
-              f"{found_['measured_iq_deg']:+.3f} measured ({found_['error_iq_deg']:+.3f}); duties "
-              f"{found_['duty_i'] * 100:.2f}%, {found_['duty_q'] * 100:.2f}%; {seconds:.0f} s",
-              file=sys.stderr, flush=True)
-        errors[(seed, skew)] = found_["error_iq_deg"]
+    for seed, (readings, duties, seconds) in results.items():
+        for index, (skew, found_) in enumerate(zip(READ_ORDER, readings)):
+            how = "read" if index == 0 else "kept"
+            rows.append(f"{seed},{skew},{SKEW_CODES[skew]},{how},{found_['measured_iq_deg']:.4f},"
+                        f"{found_['qerr_iq_deg']:.1f},{found_['error_iq_deg']:.4f},{duties['duty_i']:.5f},"
+                        f"{duties['duty_q']:.5f},{found[seed][3]:.1f},{seconds:.1f}")
+            print(f"monitor: die {seed} skew {skew:+d} deg: I/Q reads {found_['qerr_iq_deg']:+.1f} deg against "
+                  f"{found_['measured_iq_deg']:+.3f} measured ({found_['error_iq_deg']:+.3f}), duties {how}",
+                  file=sys.stderr, flush=True)
+            errors[(seed, skew)] = found_["error_iq_deg"]
+        print(f"monitor: die {seed}: duties {duties['duty_i'] * 100:.2f}%, {duties['duty_q'] * 100:.2f}%; "
+              f"controller run {seconds:.0f} s", file=sys.stderr, flush=True)
     (folder / "monitor.csv").write_text("\n".join(rows) + "\n")
     levels_rows = ["die,skew_deg,sel,pol,level_v"]
     for seed in dies:
@@ -308,12 +342,12 @@ def main():
     sim.figure("devices", devices)
     for skew in SKEWS:
         sim.figure(f"code_skew_{'minus' if skew < 0 else 'plus' if skew > 0 else 'zero'}", SKEW_CODES[skew])
-    sim.figure("runs", 1 + len(dies) + len(jobs))
+    sim.figure("runs", 2 + 2 * len(dies))
     sim.figure("cpu_s", sim.cpu_seconds() - start)
     sim.figure("held_level_error_deg", abs(held_error))
     sim.figure("held_level_drift_deg", abs(drift / step_deg))
     sim.figure("detector_s", calibration[3] + settled_seconds + sum(found[seed][3] for seed in dies))
-    sim.figure("controller_s", sum(seconds for _, seconds in results.values()))
+    sim.figure("controller_s", sum(seconds for _, _, seconds in results.values()))
 
 
 if __name__ == "__main__":

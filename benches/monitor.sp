@@ -6,16 +6,23 @@ monitor: controller, ladder and comparator against held detector levels
 
 vdd vdd 0 {vdd}
 
-* detector stand-in: the held level of the selection and polarity,
-* behind copies of quad_det's filter passives
+* detector stand-in: the held level of the skew that sk1 and sk2 set and of
+* the selection and polarity, behind copies of quad_det's filter passives
 * a smooth step of a bit, so that Newton sees no jump
 .func on(node) {0.5*(1 + tanh((node - vdd/2)/20m))}
 .func pick(a, l0, l1) {(1 - a)*l0 + a*l1}
-.func state(a, b, c, l0, l2, l4, l5, l6, l7) {pick(c, pick(b, pick(a, l0, 0), pick(a, l2, 0)),
+.func state(a, b, c, l0, l1, l2, l3, l4, l5, l6, l7) {pick(c, pick(b, pick(a, l0, l1), pick(a, l2, l3)),
 + pick(b, pick(a, l4, l5), pick(a, l6, l7)))}
+.func skew(k1, k2, x0, x1, x2) {pick(k1, x0, pick(k2, x1, x2))}
 bheld held 0 v={pick(on(v(mon_pol)),
-+ state(on(v(mon_sel0)), on(v(mon_sel1)), on(v(mon_sel2)), level_0_0, level_2_0, level_4_0, level_5_0, level_6_0, level_7_0),
-+ state(on(v(mon_sel0)), on(v(mon_sel1)), on(v(mon_sel2)), level_0_1, level_2_1, level_4_1, level_5_1, level_6_1, level_7_1))}
++ skew(on(v(sk1)), on(v(sk2)),
++  state(on(v(mon_sel0)), on(v(mon_sel1)), on(v(mon_sel2)), level_0_0_0, level_0_1_0, level_0_2_0, level_0_3_0, level_0_4_0, level_0_5_0, level_0_6_0, level_0_7_0),
++  state(on(v(mon_sel0)), on(v(mon_sel1)), on(v(mon_sel2)), level_1_0_0, level_1_1_0, level_1_2_0, level_1_3_0, level_1_4_0, level_1_5_0, level_1_6_0, level_1_7_0),
++  state(on(v(mon_sel0)), on(v(mon_sel1)), on(v(mon_sel2)), level_2_0_0, level_2_1_0, level_2_2_0, level_2_3_0, level_2_4_0, level_2_5_0, level_2_6_0, level_2_7_0)),
++ skew(on(v(sk1)), on(v(sk2)),
++  state(on(v(mon_sel0)), on(v(mon_sel1)), on(v(mon_sel2)), level_0_0_1, level_0_1_1, level_0_2_1, level_0_3_1, level_0_4_1, level_0_5_1, level_0_6_1, level_0_7_1),
++  state(on(v(mon_sel0)), on(v(mon_sel1)), on(v(mon_sel2)), level_1_0_1, level_1_1_1, level_1_2_1, level_1_3_1, level_1_4_1, level_1_5_1, level_1_6_1, level_1_7_1),
++  state(on(v(mon_sel0)), on(v(mon_sel1)), on(v(mon_sel2)), level_2_0_1, level_2_1_1, level_2_2_1, level_2_3_1, level_2_4_1, level_2_5_1, level_2_6_1, level_2_7_1)))}
 rheld_1 held held_f1 {14k*rscale}
 cheld_1 held_f1 0 {50f*cscale}
 cw_held_f1 held_f1 0 {cwire}
@@ -29,10 +36,12 @@ xcmp vdet vref mon_swap mon_clk cmp_out vdd 0 chop_cmp
 cw_vdet vdet 0 {cwire}
 cw_vref vref 0 {cwire}
 
-* the step held to 4 ps for 120 ps after each reference edge (breakpoints
-* of vgrid from monitor_run.spice): a longer step at a decision stopped the
-* run (timestep too small)
+* the step held under 5 ps after each reference edge by the breakpoints of
+* vgrid from monitor_run.spice: a longer step at a comparator clock edge
+* stopped the run (timestep too small)
 rgrid grid 0 1k
+rsk1 sk1 0 1k
+rsk2 sk2 0 1k
 
 * the logic's input flop stand-in: cmp_out sampled 50 ps before each
 * reference edge, where the controller reads it. An adc_bridge on cmp_out
@@ -98,7 +107,7 @@ aread [q32 q33 q34 q35 q36 q37 q38 q39] [r0 r1 r2 r3 r4 r5 r6 r7] d2a
 + t_rise=20e-12 t_fall=20e-12
 
 .option method=trap klu
-.save v(held) v(cmp_sampled) v(sel1) v(sel2) v(pol) v(cmp_clk) v(cmp_out) v(vdet) v(vref)
+.save v(held) v(sk1) v(sk2) v(cmp_sampled) v(sel1) v(sel2) v(pol) v(cmp_clk) v(cmp_out) v(vdet) v(vref)
 + v(sel0) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
 .tran {tstep} {tstop} 0 {tmax} uic
 .control

@@ -13,10 +13,6 @@ QERR_DEG = 0.5
 DUTY_STEP = 1 / 360
 # a logic level read from a bridge must lie outside this share of vdd
 UNDEFINED = (0.2, 0.8)
-# monitor selections (sel2 sel1 sel0)
-SEL_DUTY_I = 0b100
-SEL_XOR_IQ = 0b000
-SEL_XOR_IBQB = 0b010
 
 
 class MonitorError(RuntimeError):
@@ -135,42 +131,19 @@ def signed(value):
     return int(value) - 256 if value >= 128 else int(value)
 
 
-def registers(time, bits, found, vdd, margin=0.8e-9):
-    """The byte of each read, sampled margin before the read ends."""
-    values = {}
+def register_list(time, bits, found, vdd, margin=0.8e-9):
+    """(name, byte) of each read in its order, sampled margin before the read ends."""
+    values = []
     for start, end, name in found:
         if end - margin <= start or end > time[-1] + 1e-15:
             raise MonitorError(f"the read of {name} from {start:.6g} to {end:.6g} s lies outside the run")
-        values[name] = byte(time, bits, end - margin, vdd)
+        values.append((name, byte(time, bits, end - margin, vdd)))
     return values
 
 
-def selection(time, sel, at, vdd):
-    """The monitor's selection code (sel2 sel1 sel0) at each time of at."""
-    return np.array([sum(level(time, sel[k], t, vdd) << k for k in range(3)) for t in at])
-
-
-def decision_window(time, sel, clk, code, vdd):
-    """First and last comparator clock of the reading of one selection.
-
-    Clocks before the first duty reading are skipped, since sel also rests at
-    000 there. Fails when the reading has fewer than 24 clocks (four chop
-    states of six decisions).
-    """
-    clocks = measure.edges(time, clk, vdd / 2)
-    if clocks.size == 0:
-        raise MonitorError("the comparator was never clocked")
-    codes = selection(time, sel, clocks, vdd)
-    started = np.flatnonzero(codes == SEL_DUTY_I)
-    if started.size == 0:
-        raise MonitorError("the monitor never read the duty of I")
-    picked = np.flatnonzero(codes == code)
-    picked = picked[picked > started[0]]
-    if picked.size < 24:
-        raise MonitorError(f"selection {code:03b} had {picked.size} comparator clocks, expected 24")
-    if np.any(np.diff(picked) != 1):
-        raise MonitorError(f"the reading of selection {code:03b} is not one run of clocks")
-    return float(clocks[picked[0]]), float(clocks[picked[-1]])
+def registers(time, bits, found, vdd, margin=0.8e-9):
+    """The byte of each read by name, the last read of a name winning."""
+    return dict(register_list(time, bits, found, vdd, margin))
 
 
 def rising_error_deg(time, a, b, vdd, start, stop):
@@ -272,12 +245,20 @@ def skew_codes(measured, targets, top=31):
     return {target: int(np.clip(round((target - offset) / slope), 0, top)) for target in targets}
 
 
-def quick_bus(start_time, tref, cycles):
-    """Register bus of one qerr-alone reading of I/Q, its reads after cycles reference cycles.
+def skew_bus(start_time, tref, quick_cycles, keep_cycles, count):
+    """Register bus of I/Q readings at count skews, one after another.
 
-    Each change lands half a reference period ahead of the edge that takes it
-    (edges at 1 ns + k tref). Returns the d_source text and the run's end.
+    The first is a qerr-alone reading (the duties of I and Q and the XOR),
+    after which the bus reads qerr, both duties and status; each further one
+    keeps those duties (window bit 7) and reads the XOR alone, then qerr and
+    status. Each change lands half a reference period ahead of the edge that
+    takes it (edges at 1 ns + k tref). Returns the d_source text, the run's end
+    and the times at which the skews after the first are set, each two cycles
+    before its reading starts.
     """
+    if count < 1:
+        raise MonitorError("the bus needs at least one skew")
+
     def at(k):
         return 1e-9 + k * tref - tref / 2
 
@@ -285,58 +266,54 @@ def quick_bus(start_time, tref, cycles):
         bits = [wdata >> n & 1 for n in range(7, -1, -1)] + [addr >> n & 1 for n in range(3, -1, -1)]
         return f"{time:.6e} " + " ".join(f"{b}s" for b in bits + [we, rst])
 
-    lines = ["* monitor bench: register bus of qclk_ctrl, qerr alone of I/Q",
+    lines = ["* monitor bench: register bus of qclk_ctrl, I/Q readings at several skews",
              row(0, 0, 0, 0, 0), row(at(2), 0, 0, 0)]
-    first = int(round((start_time - 1e-9) / tref))
-    lines += [row(at(first), 0x00, 0x7, 1), row(at(first + 1), 0x40, 0x0, 1), row(at(first + 2), 0, 0x2, 0)]
-    end = first + 2 + cycles
-    lines += [row(at(end), 0, 0x9, 0), row(at(end + 1), 0x00, 0x7, 1), row(at(end + 2), 0, 0x8, 0),
-              row(at(end + 3), 0x10, 0x7, 1), row(at(end + 4), 0, 0x8, 0), row(at(end + 5), 0, 0x2, 0)]
-    return "\n".join(lines) + "\n", 1e-9 + (end + 7) * tref
+    k = int(round((start_time - 1e-9) / tref))
+    lines += [row(at(k), 0x00, 0x7, 1), row(at(k + 1), 0x40, 0x0, 1), row(at(k + 2), 0, 0x2, 0)]
+    k += 2 + quick_cycles
+    lines += [row(at(k), 0, 0x9, 0), row(at(k + 1), 0x00, 0x7, 1), row(at(k + 2), 0, 0x8, 0),
+              row(at(k + 3), 0x10, 0x7, 1), row(at(k + 4), 0, 0x8, 0), row(at(k + 5), 0, 0x2, 0)]
+    k += 5
+    switches = []
+    for _ in range(count - 1):
+        switches.append(at(k + 1))
+        k += 3
+        lines += [row(at(k), 0x80, 0x7, 1), row(at(k + 1), 0x40, 0x0, 1), row(at(k + 2), 0, 0x2, 0)]
+        k += 2 + keep_cycles
+        lines += [row(at(k), 0, 0x9, 0), row(at(k + 1), 0, 0x2, 0)]
+        k += 1
+    return "\n".join(lines) + "\n", 1e-9 + (k + 2) * tref, switches
 
 
-def judge_quick(wave, bus_text, stop, vdd, measured_deg):
-    """qerr of I/Q and the duties of I and Q of a qerr-alone run, against the measured error."""
-    time = measure._increasing("time", wave["time"], 2)
-    bits = [wave[f"v(r{k})"] for k in range(8)]
-    values = registers(time, bits, reads(bus_events(bus_text), stop), vdd)
-    for name in ("status", "qerr_iq", "duty_i", "duty_q"):
-        if name not in values:
-            raise MonitorError(f"the bus reads no {name}")
-    if not values["status"] >> 4 & 1:
-        raise MonitorError(f"status reads 0x{values['status']:02x}: the monitor has not finished")
-    read = signed(values["qerr_iq"]) * QERR_DEG
-    return {"status": values["status"], "qerr_iq_deg": read, "measured_iq_deg": measured_deg,
-            "error_iq_deg": read - measured_deg,
-            "duty_i": 0.5 + signed(values["duty_i"]) * DUTY_STEP,
-            "duty_q": 0.5 + signed(values["duty_q"]) * DUTY_STEP}
+def judge_skews(wave, bus_text, stop, vdd, measured_deg):
+    """qerr of I/Q at each skew of a skew_bus run, against the measured errors in the same order.
 
-
-def judge(wave, bus_text, stop, vdd):
-    """Readings of one monitor run against the rising-edge errors at its inputs.
-
-    Returns a dict: the registers (qerr in degrees, duties as fractions), the
-    measured rising-edge errors of both pairs over their readings, and the
-    errors (read minus measured) of both pairs.
+    Returns a list of dicts (status, qerr, measured, error) and the duties of
+    I and Q that the first reading took and the others kept.
     """
     time = measure._increasing("time", wave["time"], 2)
     bits = [wave[f"v(r{k})"] for k in range(8)]
-    values = registers(time, bits, reads(bus_events(bus_text), stop), vdd)
-    for name in ("status", "qerr_iq", "qerr_ibqb", "duty_i", "duty_q", "duty_ib", "duty_qb"):
-        if name not in values:
-            raise MonitorError(f"the bus reads no {name}")
-    if not values["status"] >> 4 & 1:
-        raise MonitorError(f"status reads 0x{values['status']:02x}: the monitor has not finished")
-
-    sel = [wave[f"v(sel{k})"] for k in range(3)]
-    result = {"status": values["status"]}
-    for name in ("duty_i", "duty_q", "duty_ib", "duty_qb"):
-        result[name] = 0.5 + signed(values[name]) * DUTY_STEP
-    for pair, code, a, b in (("iq", SEL_XOR_IQ, "v(i)", "v(q)"), ("ibqb", SEL_XOR_IBQB, "v(ib)", "v(qb)")):
-        start, stop_ = decision_window(time, sel, wave["v(cmp_clk)"], code, vdd)
-        measured = rising_error_deg(time, wave[a], wave[b], vdd, start, stop_)
-        read = signed(values[f"qerr_{pair}"]) * QERR_DEG
-        result[f"qerr_{pair}_deg"] = read
-        result[f"measured_{pair}_deg"] = measured
-        result[f"error_{pair}_deg"] = read - measured
-    return result
+    values = register_list(time, bits, reads(bus_events(bus_text), stop), vdd)
+    qerrs = [value for name, value in values if name == "qerr_iq"]
+    duties = dict((name, value) for name, value in values if name.startswith("duty_"))
+    if len(qerrs) != len(measured_deg):
+        raise MonitorError(f"the bus reads qerr {len(qerrs)} times for {len(measured_deg)} skews")
+    if "duty_i" not in duties or "duty_q" not in duties:
+        raise MonitorError("the bus reads no duty of I or Q")
+    # each reading's status is the first one read after its qerr
+    done = []
+    for k, (name, _) in enumerate(values):
+        if name == "qerr_iq":
+            after = [value for later, value in values[k + 1:] if later == "status"]
+            if not after:
+                raise MonitorError("the bus reads no status after a qerr")
+            done.append(after[0])
+    results = []
+    for value, status, measured in zip(qerrs, done, measured_deg):
+        if not status >> 4 & 1:
+            raise MonitorError(f"status reads 0x{status:02x}: the monitor has not finished")
+        read = signed(value) * QERR_DEG
+        results.append({"status": status, "qerr_iq_deg": read, "measured_iq_deg": measured,
+                        "error_iq_deg": read - measured})
+    return results, {"duty_i": 0.5 + signed(duties["duty_i"]) * DUTY_STEP,
+                     "duty_q": 0.5 + signed(duties["duty_q"]) * DUTY_STEP}

@@ -105,22 +105,6 @@ def test_registers_read_each_byte_and_refuse_a_middle_level():
         monitor.registers(time, wave, found, VDD, margin=0.2e-9)
 
 
-def test_decision_window_finds_the_reading_after_the_duties():
-    # clocks every ns; sel 000 at rest, then 100 for 24 clocks, 000 for 24, 010 after
-    time = np.arange(0, 60e-9, 0.05e-9)
-    clk = VDD * ((np.mod(time, 1e-9) > 0.5e-9) & (np.mod(time, 1e-9) < 0.7e-9))
-    sel2 = VDD * ((time > 5e-9) & (time < 29.2e-9))
-    sel1 = VDD * (time > 53.2e-9)
-    zero = np.zeros_like(time)
-    start, stop = monitor.decision_window(time, [zero, sel1, sel2], clk, monitor.SEL_XOR_IQ, VDD)
-    assert start == pytest.approx(29.5e-9, abs=0.06e-9)
-    assert stop == pytest.approx(52.5e-9, abs=0.06e-9)
-    # too short a reading fails
-    with pytest.raises(monitor.MonitorError):
-        monitor.decision_window(time[time < 40e-9], [zero[time < 40e-9]] * 2 + [sel2[time < 40e-9]],
-                                clk[time < 40e-9], monitor.SEL_XOR_IQ, VDD)
-
-
 def test_read_raw_round_trip_and_garbled(tmp_path):
     header = ("Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\n"
               "No. Points: 4\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\tv(b)\tvoltage\nBinary:\n")
@@ -188,46 +172,57 @@ def test_period_means_of_a_ramp():
         monitor.period_means(time, time, 0, 0.3e-9, 250e-12)
 
 
-def test_quick_bus_reads_qerr_and_both_duties():
-    text, stop = monitor.quick_bus(20e-9, 3.2e-9, 172)
+def test_skew_bus_reads_each_skew_in_turn():
+    text, stop, switches = monitor.skew_bus(20e-9, 3.2e-9, 172, 60, 3)
     names = [name for _, _, name in monitor.reads(monitor.bus_events(text), stop)]
-    assert names == ["status", "qerr_iq", "duty_i", "duty_q", "status"]
+    assert names == ["status", "qerr_iq", "duty_i", "duty_q", "status",
+                     "status", "qerr_iq", "status", "status", "qerr_iq", "status"]
     rows = monitor.bus_events(text)
-    # ctrl gets 0x40, qerr alone with enable low
-    assert any(addr == 0x0 and we and wdata == 0x40 for _, wdata, addr, we, _ in rows)
-    assert stop > rows[-1][0]
+    # ctrl gets 0x40 (qerr alone, enable low) three times; window 0x80 keeps the duties twice
+    assert sum(addr == 0x0 and we and wdata == 0x40 for _, wdata, addr, we, _ in rows) == 3
+    assert sum(addr == 0x7 and we and wdata == 0x80 for _, wdata, addr, we, _ in rows) == 2
+    assert len(switches) == 2 and stop > rows[-1][0]
+    # each skew is set while the monitor rests, before its reading starts
+    starts = [time for time, wdata, addr, we, _ in rows if addr == 0x0 and we and wdata == 0x40]
+    reads_qerr = [start for start, _, name in monitor.reads(rows, stop) if name == "qerr_iq"]
+    for switch, start, before in zip(switches, starts[1:], reads_qerr):
+        assert before < switch < start
 
 
 def _register_wave(text, stop, values, vdd=0.7):
-    """r0..r7 holding each read's byte over its stretch."""
+    """r0..r7 holding each read's byte over its stretch, values given in the reads' order."""
     found = monitor.reads(monitor.bus_events(text), stop)
-    time = np.linspace(0, stop, 20001)
+    assert len(found) == len(values)
+    time = np.linspace(0, stop, 40001)
     bits = np.zeros((8, time.size))
-    for start, end, name in found:
+    for (start, end, _), value in zip(found, values):
         inside = (time >= start) & (time < end)
         for k in range(8):
-            bits[k, inside] = vdd * (values[name] >> k & 1)
+            bits[k, inside] = vdd * (value >> k & 1)
     wave = {"time": time}
     wave.update({f"v(r{k})": bits[k] for k in range(8)})
     return wave
 
 
-def test_judge_quick_signs_and_duties():
-    text, stop = monitor.quick_bus(20e-9, 3.2e-9, 172)
-    # qerr -8 steps (-4 deg), duty I +3 steps, duty Q -2 steps, monitor done
-    wave = _register_wave(text, stop, {"status": 0x10, "qerr_iq": 256 - 8, "duty_i": 3, "duty_q": 254})
-    found = monitor.judge_quick(wave, text, stop, 0.7, -3.0)
-    assert found["qerr_iq_deg"] == -4.0
-    assert found["error_iq_deg"] == pytest.approx(-1.0)
-    assert found["duty_i"] == pytest.approx(0.5 + 3 / 360)
-    assert found["duty_q"] == pytest.approx(0.5 - 2 / 360)
+def test_judge_skews_signs_and_duties():
+    text, stop, _ = monitor.skew_bus(20e-9, 3.2e-9, 172, 60, 3)
+    # qerr -8, 0 and +5 steps; duty I +3 steps, duty Q -2 steps; done after each reading
+    wave = _register_wave(text, stop, [0, 256 - 8, 3, 254, 0x10, 0, 0, 0x10, 0, 5, 0x10])
+    found, duties = monitor.judge_skews(wave, text, stop, 0.7, [-3.0, 0.2, 2.0])
+    assert [f["qerr_iq_deg"] for f in found] == [-4.0, 0.0, 2.5]
+    assert [f["error_iq_deg"] for f in found] == pytest.approx([-1.0, -0.2, 0.5])
+    assert duties["duty_i"] == pytest.approx(0.5 + 3 / 360)
+    assert duties["duty_q"] == pytest.approx(0.5 - 2 / 360)
 
 
-def test_judge_quick_fails_when_the_monitor_did_not_finish():
-    text, stop = monitor.quick_bus(20e-9, 3.2e-9, 172)
-    wave = _register_wave(text, stop, {"status": 0x00, "qerr_iq": 0, "duty_i": 0, "duty_q": 0})
+def test_judge_skews_fails_when_a_reading_did_not_finish():
+    text, stop, _ = monitor.skew_bus(20e-9, 3.2e-9, 172, 60, 3)
+    wave = _register_wave(text, stop, [0, 0, 0, 0, 0x10, 0, 0, 0x00, 0, 0, 0x10])
     with pytest.raises(monitor.MonitorError):
-        monitor.judge_quick(wave, text, stop, 0.7, 0.0)
+        monitor.judge_skews(wave, text, stop, 0.7, [0.0, 0.0, 0.0])
+    # a skew without its reading is a fault of the bench
+    with pytest.raises(monitor.MonitorError):
+        monitor.judge_skews(wave, text, stop, 0.7, [0.0, 0.0])
 
 
 def test_skew_codes_from_a_line():

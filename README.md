@@ -136,7 +136,7 @@ same bench at the doubled wire load of 0.30 fF, which feeds the rows ending in
 | model | command, benches/model.py | the model fitted from transistor runs of the blocks; lock from reset at five references from 250 to 312.5 MHz; the supply and temperature ramps after lock; bandwidth and margin at every band the search picks | lock_time_us, bw_mhz, pm_deg, ramp_lock; also the fit's error, Icp, vpreset, the supply and temperature coefficients and the ramp's margin | lock_time, loop_bandwidth, loop_margin, drift_lock | 5.2 to 6.1 |
 | logic | command, benches/logic.py | tb_qclk_ctrl (96 checks) and tb_reset in Icarus, once, without corners | failures, unknown_outputs | logic_bench, logic_reset | no record |
 | dies | command, benches/dies.py with benches/dies.spice, dies_tune.sp and dies_measure.sp | the nominal die and six seeds; on each, the controller's band search at the die's vpreset and vctrl tuned to 4.0 and 5.0 GHz (one run a die at 50 steps a cycle); at each target (one run at 2 ps) the duty and spacings at code 16, the controller's Q then Qb trim search from code 16 (five decisions each, taken in the run), the error at the final codes; at 4.0 GHz Q and Qb forced to 0 and 31; at 5.0 GHz 5 mV peak of 100 MHz ripple on vdd for 21.5 ns | duty_error_pct, quad_pre_trim_deg, quad_error_deg, supply_jitter_pp_ps, trim_margin_pct; also each worst's sign, die, target and output or pair, the nominal die's duty and jitter, the codes' extremes and trim failures, the least reach, Kpush, the frequency reached, the band and vctrl chosen | duty_cycle, quad_error, quad_error_stretch, quad_pre_trim, supply_jitter, supply_jitter_stretch, quad_trim_range and the twins of duty_cycle, quad_error, quad_pre_trim and supply_jitter | 27.0 at tt, 28.7 at ss_hot (runs of 22 Dec 2026) |
-| monitor (outside CI, `make monitor`) | command, benches/monitor.py with monitor_detector.sp and monitor.sp, configured in benches/monitor.toml | the nominal die and six seeds. A detector run a die: four phase_buf, the divider and dummy loads, quad_det and chop_cmp (held in reset as a load) on transistors, fed by a bench stand-in for the ring (ring-like 5 GHz waves through 1 kOhm) and a stand-in for the ladder (two resistors at mid-scale), stepped through the six detector states of an I/Q reading at three skew codes, each state's settled level fitted from its per-period means. A controller run a die and skew: ref_ladder and chop_cmp of that die on transistors, qclk_ctrl under d_cosim reading qerr alone (ctrl bit 6), with a bench stand-in for the detector (a source at the held level of the selected state behind copies of quad_det's filter passives), the monitor bits through bridges and 1.2 kOhm in place of the kit buffers, and cmp_out sampled 50 ps before each reference edge. Skew codes from the nominal die's readings at codes 0, 16 and 31. A 30 ns run of the nominal die held in one state checks the fitted levels | error_deg; also the signed error, the worst die and skew, the skew codes, held_level_error_deg, the detector's and controller's CPU | monitor_accuracy and its twin, monitor_held_levels (in benches/monitor.toml) | 42 to 43 (tt and ss_hot, 22 Dec 2026), so it stays outside CI |
+| monitor | command, benches/monitor.py with monitor_detector.sp and monitor.sp | the nominal die and six seeds. A detector run a die: four phase_buf, the divider and dummy loads, quad_det and chop_cmp (held in reset as a load) on transistors, fed by a bench stand-in for the ring (ring-like 5 GHz waves through 1 kOhm) and a stand-in for the ladder (two resistors at mid-scale), stepped through the detector states that the controller reads (eight at 0 deg, the XOR's four at -6 and +6 deg), each state's settled level fitted from its per-period means. A controller run a die: ref_ladder and chop_cmp of that die on transistors, qclk_ctrl under d_cosim reading I/Q at the three skews (qerr alone at 0 deg, then the XOR alone keeping those duties, window bit 7), with a bench stand-in for the detector (a source at the held level of the selected skew and state behind copies of quad_det's filter passives), the monitor bits through bridges and 1.2 kOhm in place of the kit buffers, and cmp_out sampled 50 ps before each reference edge. Skew codes from the nominal die's readings at codes 0, 16 and 31. A 30 ns run of the nominal die held in one state checks the fitted levels | error_deg; also the signed error, the worst die and skew, the skew codes, held_level_error_deg, the detector's and controller's CPU | monitor_accuracy and its twin, monitor_held_levels | 19.5 at tt, 16.5 at its twin (alone, 23 Dec 2026) |
 
 dies and cp_mismatch are command benches because ASAP7 has no mismatch models.
 Each writes delvtrand into every transistor line of the netlist, kit cells
@@ -144,10 +144,11 @@ included, once a die, which a deck cannot do, since signoff supplies a deck's
 cells; this is the method the tool notes give. dies also takes the controller's
 band search, tuning and trim decisions inside its own decks (stop, meas, alter
 and resume), and its post script checks each decision against the waveform and
-replays it against the controller's rules. The monitor bench's 42 CPU minutes a
-corner would take CI past its limit, so it runs with `make monitor` and its
-rows are in the open items. The rows power, power_wires, bist_flags, flow_setup,
-flow_hold and flow_violations have no bench yet and are in the open items.
+replays it against the controller's rules. The monitor bench is a command
+bench for the same reason, and because it runs the controller under d_cosim
+against detector levels that its own transistor runs give. The rows power,
+power_wires, flow_setup, flow_hold and flow_violations have no bench yet, and
+bist_flags no case in the monitor bench; they are in the open items.
 
 ## Results
 
@@ -489,7 +490,7 @@ count, then the deck's):
 | noise | deck | rj_ps 2.898 equal, rj by source equal, pn at 1 and 10 MHz equal to 0.001 dB; c0_ratio 0.09002 to 0.09012 and gamma_rms 0.5129 to 0.5125 (kicks now at their exact times, where the script rounded them to 7 digits) | 138, 134 |
 | loop, model | command | run the fitted model beside the transistors (kept by the plan) | |
 | dies | command | the controller's band search, tuning and trim decided inside its decks and checked in Python, and a mismatch draw written into every transistor, kit cells included | |
-| monitor | command, outside CI | a mismatch draw into every transistor, detector runs and controller runs under d_cosim | |
+| monitor | command | a mismatch draw into every transistor, detector runs and controller runs under d_cosim | |
 | cp_mismatch | command | a mismatch draw written into every transistor, kit cells included, for each seed: a deck that signoff supplies with the cells cannot draw it | |
 | logic | command | the controller's Icarus benches (no corners) | |
 
@@ -526,7 +527,7 @@ A single bench runs at one corner with
 | `make logic-bench` | the controller's two Icarus benches |
 | `make logic-synth` | Yosys on the controller (read_slang), with a check for latches |
 | `make cosim-smoke` | the controller through d_cosim in a small ngspice deck |
-| `make monitor`, `make monitor-one` | the monitor bench (benches/monitor.toml) at tt, all dies or the nominal die alone, at skews of -6, 0 and +6 deg; about 42 CPU minutes for all dies |
+| `make monitor`, `make monitor-one` | the monitor bench alone at tt and its twin, all dies or the nominal die alone, at skews of -6, 0 and +6 deg; about 20 CPU minutes a corner for all dies |
 | `make plots RUN=folder LABEL=text` | every plot in `doc/plots/`, the results, loop and CPU tables above and `doc/wire_loads.md`, from a sign-off run's folder |
 | `make views` | a PNG of each leaf schematic in `build/views/` (needs rsvg-convert, Debian's librsvg2-bin) |
 

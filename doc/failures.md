@@ -873,3 +873,29 @@ quad_det and Q through the other, so a delay difference between the paths
 under mismatch is in the reading, and neither pol nor the comparator swap
 cancels it. Next attempt, not made: read the exchanged XOR (sel 001) as well
 and average the two.
+
+**The controller run's stop, narrowed to the comparator's core.** chop_cmp
+alone, its clock a PULSE through 1.2 kOhm and its inputs from sources, stops
+with "timestep too small" at its first clock edge at any step limit over 8 ps;
+so does its StrongARM core alone (eleven transistors: no output latch, no chop
+switches, no kit cell), 6 ps into the clock's rising ramp. Three of them (the
+tail, one input device and one precharge device) stop on a falling ramp, which
+1 fF on their inner nodes, an 0.1 fF shunt on every node or gear integration
+cure there, but none of these cures the core. Looser tolerances (reltol 0.05,
+abstol 1 uA, vntol 1 mV), itl4 500, trtol 1000, gmin 1e-9, a 1 GOhm shunt,
+shunts of 10 aF to 0.1 fF and the models without gate current (igcmod and
+igbmod 0) all stopped at the same point, while limits of 4 to 8 ps passed
+(bench decks run by hand at tt, 23 Dec 2026). Newton fails there at every step
+down to 1e-11 of the limit, so it is no truncation error; the cause, in the
+device model or in the solver, is not found. The loop's stall at ff_cold looks
+the same: a 2 ps breakpoint grid over the first 1.2 ns moved its stop to just
+after the grid, so that was not kept. Fix in the monitor bench: breakpoints
+every 12 ps for 120 ps after each reference edge (a step of at most about
+5 ps there), and every 8 ps where that still stops, about 80 points a cycle
+against the 180 of the 4 ps grid.
+
+**The held-level check compared two steps.** The check of the fitted levels
+read 0.53 deg at tt (0.07 deg at the doubled load), because the nominal die's
+detector run had stalled at 4 ps and run at 2 ps while the 30 ns reference ran
+at 4 ps. The reference now runs at the step of the nominal die's run: 0.05 deg
+(monitor bench, tt, schematic, 23 Dec 2026).

@@ -9,25 +9,32 @@ the rising-edge error that the bench measures at the monitor's inputs.
 
 ## Bench
 
-`benches/monitor.py` (a command bench in benches/monitor.toml, run by `make monitor`
-outside CI for its CPU time, and a command bench since ASAP7 has no
-mismatch models and the bench draws delvtrand into every transistor, kit cells
-included) takes the nominal die and the corner's mismatch_seeds drawn dies. A
-qerr of I/Q needs three ladder readings (the duties of I and Q and the I/Q
-XOR), each in two detector states (pol 0 and 1), so the bench splits the work
-into two kinds of run:
+`benches/monitor.py` (a command bench of signoff/qclk.toml, run in CI at every
+corner and its doubled-load twin, and alone by `make monitor`; a command bench
+since ASAP7 has no mismatch models and the bench draws delvtrand into every
+transistor, kit cells included) takes the nominal die and the corner's
+mismatch_seeds drawn dies. A qerr of I/Q needs three ladder readings (the
+duties of I and Q and the I/Q XOR), each in four chop states: the comparator
+swap and the detector's pol, and for the XOR the exchange of its two inputs
+(sel 000 and 001) that rides with the swap. The bench splits the work into two
+kinds of run:
 
 | Run | On transistors | Stand-ins | Reads |
 |---|---|---|---|
-| Detector, `benches/monitor_detector.sp`, one a die | four phase_buf, I loaded by the divider's first tspc_div2 and Q, Ib, Qb by a dummy one, quad_det, chop_cmp held in reset as its load, sel and pol through kit BUFx2, cwire on every net as in the top level | ring: ring-like 5 GHz waves (0 to 0.55 V, 25 ps edges) in quadrature through 1 kOhm, their swing growing from the mean over 100 ps; ladder at mid-scale: two resistors of its output; trim bits: sources through 1.2 kOhm | the six detector states of I/Q at each of the three skew codes, one period skipped and three read a state (15.6 ns); each state's settled level from the line that the per-period means of the XOR output x and the filter node f1 follow (mean(x) = a + b f1, one slope b a run, level = a / (1 - b)); the rising-edge I to Q error over the XOR states of each skew (the truth) |
-| Controller, `benches/monitor.sp`, one a die and skew | ref_ladder and chop_cmp of the die | detector: a behavioural source at the held level of the state that the buffered sel and pol bits select, behind copies of quad_det's filter passives (3.5 kOhm, 200 fF, 40 kOhm, 27.5 fF at rscale and cscale, cwire); monitor bits: dac_bridges with 20 ps edges through 1.2 kOhm, the kit buffer's output resistance; the logic's input flop: cmp_out copied and sampled 50 ps before each reference edge | qclk_ctrl under d_cosim (Icarus) runs one qerr-alone reading (ctrl bit 6) of I/Q with enable low; the bus then reads qerr, the duties of I and Q and status |
+| Detector, `benches/monitor_detector.sp`, one a die | four phase_buf, I loaded by the divider's first tspc_div2 and Q, Ib, Qb by a dummy one, quad_det, chop_cmp held in reset as its load, sel and pol through kit BUFx2, cwire on every net as in the top level | ring: ring-like 5 GHz waves (0 to 0.55 V, 25 ps edges) in quadrature through 1 kOhm, their swing growing from the mean over 100 ps; ladder at mid-scale: two resistors of its output; trim bits: sources through 1.2 kOhm | at the skew read first (0 deg) the eight states of its reading (duties of I and Q, XOR of I/Q and of Q/I, each in both pol states), at -6 and +6 deg the XOR's four; one period skipped and three read a state (14 ns); each state's settled level from the line that the per-period means of the XOR output x and the filter node f1 follow (mean(x) = a + b f1, one slope b a run, level = a / (1 - b)); the rising-edge I to Q error over the XOR states of each skew (the truth) |
+| Controller, `benches/monitor.sp`, one a die | ref_ladder and chop_cmp of the die | detector: a behavioural source at the held level of the skew and state that the buffered sel and pol bits select, behind copies of quad_det's filter passives (R1, C1, R2, C2 at rscale and cscale, cwire); the skew steps with two bench sources while the monitor rests; monitor bits: dac_bridges with 20 ps edges through 1.2 kOhm, the kit buffer's output resistance; the logic's input flop: cmp_out copied and sampled 50 ps before each reference edge | qclk_ctrl under d_cosim (Icarus) reads I/Q three times with enable low: a qerr-alone reading (ctrl bit 6) at 0 deg, after which the bus reads qerr, the duties of I and Q and status, then at -6 and +6 deg a reading that keeps those duties (window bit 7) and reads the XOR alone, then qerr and status |
 
 The skews are set by the Q and Qb trim codes. The nominal die is read first at
-codes 0, 16 and 31 (the calibration run), and the codes nearest -6, 0 and +6
-deg on the line through those three readings serve every die. A run of the
-nominal die held in one state (the XNOR at 0 deg, farthest from the filter's
-start at vdd/2) for 30 ns checks the fitted levels against a settled detector:
-figures held_level_error_deg and held_level_drift_deg.
+codes 0, 16 and 31 (the calibration run, the XOR's four states a code), and the
+codes nearest -6, 0 and +6 deg on the line through those three readings serve
+every die. A run of the nominal die held in one state (the XNOR at 0 deg,
+farthest from the filter's start at vdd/2) for 30 ns, at the step of that die's
+detector run, checks the fitted levels against a settled detector: figures
+held_level_error_deg (row monitor_held_levels) and held_level_drift_deg.
+
+The readings at -6 and +6 deg keep the duties read at 0 deg, as the
+controller's trim does between its trial codes; the error that this leaves
+(the trim code moves the duty of Q a little) is in the figure.
 
 The comparator's draw in the controller run comes from the die's seed in that
 run's own device order, so it differs from the comparator that loads the
@@ -35,9 +42,9 @@ detector run; there the comparator is only a load, held in reset.
 
 The bench fails when a run stops early or its log holds an error, when the
 fit's slope lies outside 0 to 0.9, when a register bit reads between 20% and
-80% of vdd, when status does not show the monitor finished, when the nominal
-die is left out, and when a controller run clocks its comparator off the first
-run's schedule.
+80% of vdd, when status does not show a reading finished, when the bus reads
+qerr a number of times other than the skews, and when the nominal die is left
+out.
 
 Figures: error_deg (worst |qerr - measured| of the I/Q pair over dies and
 skews), signed_error_deg, worst_seed, worst_skew_deg, the three skew codes,
@@ -47,37 +54,45 @@ and every held level.
 
 ## Time step
 
-The controller run keeps its step under 4 ps for 120 ps after every reference
-edge (breakpoints of a dummy source). With a longer step there, every run
-stopped with "timestep too small" (a step of 1e-22 s) 10 to 70 ps after an
-edge where a monitor bit changes: at the comparator's first decision, with
-trap or gear, KLU or not, and with a constant source in place of the held
-level; at a pol change and at a comparator reset where the breakpoints were
-at the decisions alone; at 60 to 70 ps where they spanned 60 ps. The cause is
-not found. The breakpoints cost about 180 points a reference cycle.
+The controller run places a breakpoint every 12 ps for 120 ps after every
+reference edge (a dummy source), which holds the step under about 5 ps there,
+and runs again on an 8 ps grid where that still stops. Without it every run
+stopped with "timestep too small" at a comparator clock edge; the stop was
+narrowed to the comparator's StrongARM core (see the failure notes). A detector
+run that stops at a 4 ps step runs again at 2 ps. About 80 points a reference
+cycle.
 
 ## Cost
 
-At tt on this shared machine: a detector run about 45 CPU s a die (1.6 to 2.9
-CPU s a simulated ns, two runs side by side), a controller run 110 to 150 CPU
-s (600 ns, about 34 000 points with breakpoints after every edge), 42 to 43
-CPU minutes a corner against the plan's 15. Six such runs (three corners and
-their doubled-load twins) would take CI past its 120-minute limit, so the bench
-runs outside CI. See the figures below for the corner totals.
-
-What would bring it in, largest first:
-
-- The step at the comparator's decision: without the breakpoints a controller
-  run takes about 11 points a cycle, some 10 times fewer. The cause of the stop
-  at the decision is not found.
-- A decision each reference cycle: the comparator clocked on the reference's
-  falling edge through a clock gate, the ladder settling in the high half.
-  This halves the reading in silicon as well (about 48 of its 56 cycles are
-  decisions).
-- A qerr-alone reading of Ib/Qb is a second run a die and skew; the bench
-  reads I/Q, the pair of the row.
+At tt, alone on the machine, two runs side by side (monitor bench, schematic,
+23 Dec 2026): a detector run 25 to 30 CPU s a die at 4 ps and about 55 at
+2 ps, the 30 ns check 95 s at 2 ps, a controller run 97 to 117 s (1.04 us,
+three readings); 19.5 CPU minutes at tt and 16.5 at its twin, against the
+plan's 15. The one controller run a die in place of three (the readings that
+keep the duties take 66 cycles against 178) and the coarser grid cut the
+controller's share from 38 to 12.6 CPU minutes a corner.
 
 ## Figures
+
+Monitor bench at tt, schematic, 23 Dec 2026 (this design: the detector's
+inputs exchanged with the swap, one controller run a die), the nominal die and
+six drawn dies at the skew codes 10, 15 and 21 (-6, 0 and +6 deg on the
+nominal die):
+
+| Figure | tt | tt, cwire 0.30 fF |
+|---|---|---|
+| error_deg (rows monitor_accuracy and its twin, at most 1 deg) | 1.66 (die 2 at +6 deg: reads +7.5 against +5.84 measured) | 1.63 (die 6 at -6 deg: reads -7.5 against -5.87) |
+| nominal die's worst error | 0.53 deg (at +6 deg) | 0.95 deg (at -6 deg) |
+| held_level_error_deg (row monitor_held_levels, at most 0.25) | 0.051 | 0.078 |
+| cpu_s | 1172 (detector runs 427, controller runs 754) | 988 (239, 759) |
+
+The same dies before the exchange (one controller run a die, keeping the
+duties), tt: 2.70 deg (die 2 at +6 deg, +2.24 at 0 deg); after it die 2 reads
++1.20 at 0 deg and +1.66 at +6 deg. The errors at 0 deg, where the duties are
+read fresh, reach 1.59 deg (die 4), so the kept duties are not the main part.
+
+### Earlier runs
+
 
 Monitor bench at tt, schematic, 22 Dec 2026, commit 9177c71 (the symmetric
 quad_det of main 7a36c91), cwire 0.15 fF, the nominal die and six drawn dies
