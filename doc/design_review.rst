@@ -287,12 +287,17 @@ transistors, and H1 to H7 from the review of the corners. A finding whose part i
        The sweep showed that the fault was mostly the reading's slope (1.13 at
        tt, 1.26 at ss_hot), now 1.04 / 1.06 / 1.00. The monitor bench was split
        into short detector runs and controller runs under d_cosim, with a
-       qerr-alone reading (168 reference cycles against 373).
+       qerr-alone reading (168 reference cycles against 373), and then one
+       controller run a die: a reading that keeps the pair's duties (window
+       bit 7, 62 cycles) for the second and third skew. An XOR reading now
+       exchanges the detector's inputs with the comparator swap, so that a
+       delay difference between its input paths cancels.
      - qdet bench (rows detector_linearity, detector_gain, detector_settling);
-       the logic bench's qerr-alone cases; the monitor bench (``make
-       monitor``, rows monitor_accuracy and its twin, own row
-       monitor_held_levels), which takes 42 CPU minutes a corner and stays
-       outside CI (monitor_accuracy, monitor_ci in the open items).
+       the logic bench's cases for qerr alone, for the kept duties and for a
+       path offset; the monitor bench in CI at every corner and twin (rows
+       monitor_accuracy and its twin, own row monitor_held_levels), about 20
+       CPU minutes a corner against the plan's 15 (monitor_accuracy and
+       ci_time in the open items).
    * - H5
      - vpreset follows the passives and the temperature, so at a crossing of
        the ranges band search finds no band.

@@ -411,6 +411,30 @@ to 0.036 fC), and a 4 ps step moved the gain ratios by up to 40%.
 | model.lock_time_us, most | 1.489 | 1.489 | 1.461 | 1.453 | 1.641 | 1.641 |
 | model CPU s | 351 | 269 | 312 | 277 | 342 | 298 |
 
+### The monitor bench (23 Dec 2026)
+
+The monitor bench came into CI with three changes, each in doc/monitor.md and
+the failure notes: one controller run a die reads the three skews, the second
+and third keeping the duties (window bit 7, 62 reference cycles against 174);
+the detector runs read only the states that the controller reads; and every
+XOR reading exchanges the detector's inputs with the comparator swap. The
+controller's breakpoint grid went from 4 ps to 12 ps, and the held-level check
+runs at the nominal die's step. Runs of the monitor bench alone at tt,
+schematic; "before" is the run of 22 Dec 2026 (commit 9177c71, before the wider
+trim, so its dies were other draws):
+
+| Figure (row) | tt before | tt, one controller run a die (same dies as after) | tt after | tt_cwire_3e-16 after |
+|---|---|---|---|---|
+| monitor.error_deg (monitor_accuracy, twin) | 1.30 | 2.70 | 1.66 | 1.63 |
+| monitor.held_level_error_deg (monitor_held_levels) | 0.066 | 0.050 | 0.051 | 0.078 |
+| CPU minutes | 43.2 | 17.8 | 19.5 | 16.5 |
+
+The error fell where the exchange cancels the delay difference of the
+detector's input paths (die 2 at 0 deg from +2.24 to +1.20 deg); what is left
+is the detector under mismatch (monitor_accuracy in the open items). The
+held-level check fell from 0.53 deg where its reference had run at another step
+than the fitted levels.
+
 ## The one layout step: doubled wire loads, drawn leaves, plain decks
 
 On ASAP7 nothing analog is drawn, so the layout step doubles the wire loads

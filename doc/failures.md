@@ -894,6 +894,20 @@ every 12 ps for 120 ps after each reference edge (a step of at most about
 5 ps there), and every 8 ps where that still stops, about 80 points a cycle
 against the 180 of the 4 ps grid.
 
+**Monitor misreads under mismatch, with the inputs exchanged.** The controller
+now exchanges the XOR's inputs with the comparator swap (sel 000 and 001), so
+that a delay difference between quad_det's input paths cancels in the chopped
+sum. On the same dies at tt the worst error fell from 2.70 to 1.66 deg (die 2
+at +6 deg; at 0 deg from +2.24 to +1.20), and the doubled-load twin reads
+1.63 deg (monitor bench, schematic, 23 Dec 2026). The errors at 0 deg, where
+the duties are read fresh, reach 1.59 deg (die 4), and on several dies the
+error moves with the skew code, so a part of it is the detector's gain under
+mismatch rather than an offset; the nominal die reads within 0.53 deg (0.95 at
+the doubled load). This is the third attempt at monitor_accuracy (the first,
+the whole transistor run; the second, the symmetric detector). Not made: a
+duty reading through each input path, and a detector whose XOR core's edges
+are matched under mismatch (larger devices in the XOR core).
+
 **The held-level check compared two steps.** The check of the fitted levels
 read 0.53 deg at tt (0.07 deg at the doubled load), because the nominal die's
 detector run had stalled at 4 ps and run at 2 ps while the 30 ns reference ran

@@ -90,6 +90,14 @@ The same dies before the exchange (one controller run a die, keeping the
 duties), tt: 2.70 deg (die 2 at +6 deg, +2.24 at 0 deg); after it die 2 reads
 +1.20 at 0 deg and +1.66 at +6 deg. The errors at 0 deg, where the duties are
 read fresh, reach 1.59 deg (die 4), so the kept duties are not the main part.
+Split from levels.csv and monitor.csv of that run: the reading that the held
+levels give with an ideal ladder and comparator (the chopped XOR less 180 deg
+times the chopped duty difference) departs from the measured error by up to
+1.48 deg (1.69 at the doubled load), and the register departs from that by at
+most 0.37 deg (0.43), the register's 0.5 deg step included.
+
+The nominal die alone at ss_hot (the same bench and day): 0.43 deg, 0.60 at
+the doubled load, held_level_error_deg 0.027 and 0.037.
 
 ### Earlier runs
 
