@@ -138,25 +138,41 @@ def ngspice(run, deck, stop):
         raise sim.SimError(f"{run.name}: the run printed no end time; it may have aborted")
     if float(reached[-1]) < stop * (1 - 1e-6):
         raise sim.SimError(f"{run.name}: the run stopped at {float(reached[-1]):.4g} s, before {stop:.4g} s")
+    return logged_seconds(run, deck)
+
+
+def logged_seconds(run, deck):
+    """The analysis seconds that a run's log records (rusage, printed after a stop too)."""
+    log = (run / (Path(deck).stem + ".log")).read_text()
     cpu = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
-    return float(cpu[-1]) if cpu else float("nan")
+    if not cpu:
+        raise sim.SimError(f"{run.name}: the log of {deck} records no analysis time")
+    return float(cpu[-1])
+
+
+def finer(run, deck, stop, settings, prepare, describe):
+    """The deck after prepare(setting), for each setting in turn until a run gets past
+    "timestep too small": the setting that served and the seconds of every run."""
+    seconds = 0.0
+    for setting in settings:
+        prepare(setting)
+        try:
+            return setting, seconds + ngspice(run, deck, stop)
+        except sim.SimError as error:
+            if "Timestep too small" not in str(error) or setting == settings[-1]:
+                raise
+            print(f"monitor: {run.parent.name}/{run.name}: timestep too small {describe(setting)}, "
+                  f"run again on the next", file=sys.stderr, flush=True)
+            seconds += logged_seconds(run, deck)
 
 
 def detector_run(run, seed, header, cells, vdd, plan, steps=DETECTOR_STEPS):
     """The detector deck at the first of steps that reaches its end: its end, seconds summed and step."""
-    seconds = 0.0
-    for step in steps:
-        stop = prepare_detector(run, seed, header, cells, vdd, plan, step)
-        try:
-            return stop, seconds + ngspice(run, "monitor_detector.sp", stop), step
-        except sim.SimError as error:
-            if "Timestep too small" not in str(error) or step == steps[-1]:
-                raise
-            print(f"monitor: {run.parent.name}/{run.name}: timestep too small at a {step} step, "
-                  f"run again at the next", file=sys.stderr, flush=True)
-            log = (run / "monitor_detector.log").read_text()
-            cpu = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
-            seconds += float(cpu[-1]) if cpu else 0.0
+    _, stop = windows(plan)
+    step, seconds = finer(run, "monitor_detector.sp", stop, steps,
+                          lambda step: prepare_detector(run, seed, header, cells, vdd, plan, step),
+                          lambda step: f"at a {step} step")
+    return stop, seconds, step
 
 
 def detector(run, seed, header, cells, vdd, plan=None):
@@ -241,19 +257,10 @@ def controller(run, seed, header, cells, vvp, levels, vdd):
                 lines.append(f".param level_{index}_{sel}_{pol}={value:.9g}")
     # sk1 and sk2 step the held levels to the second and third skew
     lines += [step_source("sk1", switches[:1], vdd), step_source("sk2", switches[1:2], vdd)]
-    seconds = 0.0
-    for step, span in GRIDS:
-        (run / "monitor_run.spice").write_text("\n".join(lines + [grid(stop, step, span)]) + "\n")
-        try:
-            return bus, stop, seconds + ngspice(run, "monitor.sp", stop)
-        except sim.SimError as error:
-            if "Timestep too small" not in str(error) or (step, span) == GRIDS[-1]:
-                raise
-            print(f"monitor: {run.parent.name}/{run.name}: timestep too small on a {step * 1e12:.0f} ps grid "
-                  f"over {span * 1e12:.0f} ps, run again on the next", file=sys.stderr, flush=True)
-            log = (run / "monitor.log").read_text()
-            cpu = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
-            seconds += float(cpu[-1]) if cpu else 0.0
+    _, seconds = finer(run, "monitor.sp", stop, GRIDS,
+                       lambda grid_: (run / "monitor_run.spice").write_text("\n".join(lines + [grid(stop, *grid_)]) + "\n"),
+                       lambda grid_: f"on a {grid_[0] * 1e12:.0f} ps grid over {grid_[1] * 1e12:.0f} ps")
+    return bus, stop, seconds
 
 
 def main():

@@ -154,9 +154,10 @@ bist_flags no case in the monitor bench; they are in the open items.
 
 Unless a figure names another run, it comes from the sign-off run of the CI
 script on a fresh clone with an empty HOME (CI run of 23 Dec 2026 on commit
-3bf05a2: 4174 s of wall time on 8 cores and 486 CPU minutes, ending SIGNOFF
-OPEN with every failed row in the open items). Later commits change comments,
-documents and the open items' wording only. All are from the schematic netlists with
+1b30787: 5370 s of wall time on 8 cores and 648 CPU minutes, ending SIGNOFF
+OPEN with every failed row in the open items). Later commits change documents,
+the open items' wording and the monitor bench's retry code, not a circuit or a
+run's settings. All are from the schematic netlists with
 the kit's device models, the kit cells' extracted parasitics and estimated wire
 loads (cwire 0.15 fF on every net); none is from an extracted layout of the IP.
 The corners are tt (0.70 V, 25 C), ss_hot (0.665 V, 105 C, passives +20%) and
@@ -167,7 +168,7 @@ that run's folder.
 
 <!-- results table: written by benches/results.py from a run's spec/values.csv -->
 
-Figures of the CI run of 23 Dec 2026 (commit 3bf05a2, schematic). Several figures in one cell are the values that the bench printed under that row (one a reference, band or seed group); a row ending in _wires is at cwire 0.30 fF.
+Figures of the CI run of 23 Dec 2026 (commit 1b30787, schematic). Several figures in one cell are the values that the bench printed under that row (one a reference, band or seed group); a row ending in _wires is at cwire 0.30 fF.
 
 | Row | Limit | tt | ss_hot | ff_cold | Figure |
 |---|---|---|---|---|---|
@@ -184,7 +185,7 @@ Figures of the CI run of 23 Dec 2026 (commit 3bf05a2, schematic). Several figure
 | duty_cycle | at most 2.0 % | 2.566 | 1.91 | 2.396 | dies.duty_error_pct |
 | supply_jitter | at most 12 ps | 5.609 | 6.466 | 5.982 | dies.supply_jitter_pp_ps |
 | supply_jitter_stretch | at most 6 ps, stretch | 5.609 | 6.466 | 5.982 | dies.supply_jitter_pp_ps |
-| monitor_accuracy | at most 1.0 deg | no figure |  |  | monitor.error_deg |
+| monitor_accuracy | at most 1.0 deg | 1.657 | 0.9364 | 0.688 | monitor.error_deg |
 | bist_flags | at most 0 | no figure |  |  | monitor.bist_misflags |
 | power | at most 16 mW | no figure |  |  | power.total_mw |
 | lock_typical | at most 20 ps | 10.4 |  |  | loop.lock_ps |
@@ -204,7 +205,7 @@ Figures of the CI run of 23 Dec 2026 (commit 3bf05a2, schematic). Several figure
 | quad_pre_trim_wires | stated, stretch | 5.983 | 6.15 | 6.486 | dies.quad_pre_trim_deg |
 | duty_cycle_wires | at most 2.0 % | 2.394 | 2.164 | 2.335 | dies.duty_error_pct |
 | supply_jitter_wires | at most 12 ps | 5.826 | 7.599 | 6.319 | dies.supply_jitter_pp_ps |
-| monitor_accuracy_wires | at most 1.0 deg | no figure |  |  | monitor.error_deg |
+| monitor_accuracy_wires | at most 1.0 deg | 1.626 | 1.352 | 0.9727 | monitor.error_deg |
 | power_wires | at most 16 mW | no figure |  |  | power.total_mw |
 | lock_typical_wires | at most 20 ps | 9.135 |  |  | loop.lock_ps |
 | lock_drift | at most 0.5 ps | 0.1096 | 0.1138 | 0.09861 | loop.drift_ps_per_cycle |
@@ -236,6 +237,7 @@ Figures of the CI run of 23 Dec 2026 (commit 3bf05a2, schematic). Several figure
 | phase_noise_1mhz | stated, stretch | -104 | -101.8 | -105.1 | noise.pn_total_1mhz_dbc |
 | phase_noise_10mhz | stated, stretch | -96.81 | -96.16 | -96.52 | noise.pn_total_10mhz_dbc |
 | cp_zero_mismatch | at most 5 ps | no figure |  |  | cp_mismatch.zero_ps |
+| monitor_held_levels | at most 0.25 deg | 0.05112 | 0.02665 | 0.02205 | monitor.held_level_error_deg |
 | quad_trim_range | at least 30 % | 102.3 | 239.2 | 5.618 | dies.trim_margin_pct |
 | trim_monotonic | at least 0.1 ps | 0.4464 | 0.612 | 0.1774 | buf.step_min_ps |
 
@@ -273,14 +275,14 @@ again at 2.5 ps and the ff_cold figures come from the finer step.
 
 <!-- loop table: written by benches/results.py from a run's loop logs -->
 
-The loop bench in the CI run of 23 Dec 2026 (commit 3bf05a2, schematic), from the figures it printed:
+The loop bench in the CI run of 23 Dec 2026 (commit 1b30787, schematic), from the figures it printed:
 
 | Corner | lock (ps) | drift (ps a cycle) | model error (%) | step (ps) | settled (ns) | count /16 | band | preset vctrl (V) | Kvco (GHz/V) | run (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_cold | 7.632 | 0.09861 | 7.318 | 395.7 | 99.2 | 1 | 4 | 0.31 | 5.076 | 214.4 | 2843 |
-| ss_hot | 9.74 | 0.1138 | 5.515 | 393.4 | 160 | 1 | 0 | 0.3489 | 3.318 | 265.6 | 2136 |
-| tt | 10.4 | 0.1096 | 1.612 | 397.6 | 131.2 | 1 | 1 | 0.2758 | 4.485 | 201.6 | 2650 |
-| tt_cwire_3e-16 | 9.135 | 0.1996 | 3.002 | 393.9 | 128 | 1 | 1 | 0.309 | 4.402 | 201.6 | 1766 |
+| ff_cold | 7.632 | 0.09861 | 7.318 | 395.7 | 99.2 | 1 | 4 | 0.31 | 5.076 | 214.4 | 2959 |
+| ss_hot | 9.74 | 0.1138 | 5.515 | 393.4 | 160 | 1 | 0 | 0.3489 | 3.318 | 265.6 | 2200 |
+| tt | 10.4 | 0.1096 | 1.612 | 397.6 | 131.2 | 1 | 1 | 0.2758 | 4.485 | 201.6 | 2832 |
+| tt_cwire_3e-16 | 9.135 | 0.1996 | 3.002 | 393.9 | 128 | 1 | 1 | 0.309 | 4.402 | 201.6 | 1632 |
 
 <!-- end of loop table -->
 
@@ -288,35 +290,39 @@ The loop bench in the CI run of 23 Dec 2026 (commit 3bf05a2, schematic), from th
 
 <!-- cpu table: written by benches/results.py from a run's logs -->
 
-CPU minutes of each bench in the CI run of 23 Dec 2026 (commit 3bf05a2, schematic), from each run's own record (a command bench's cpu_s, a deck's ngspice rusage):
+CPU minutes of each bench in the CI run of 23 Dec 2026 (commit 1b30787, schematic), from each run's own record (a command bench's cpu_s, a deck's ngspice rusage):
 
 | Bench | tt | tt_cwire_3e-16 | ss_hot | ss_hot_cwire_3e-16 | ff_cold | ff_cold_cwire_3e-16 | Sum |
 |---|---|---|---|---|---|---|---|
-| loop | 44.2 | 29.4 | 35.6 |  | 47.4 |  | 156.6 |
-| div | 0.5 |  | 0.5 |  | 0.5 |  | 1.6 |
-| buf | 0.3 |  | 0.3 |  | 0.3 |  | 0.9 |
-| qdet | 1.3 |  | 1.2 |  | 1.3 |  | 3.9 |
-| pfd_window | 5.8 |  | 4.7 |  | 4.3 |  | 14.8 |
+| loop | 47.2 | 27.2 | 36.7 |  | 49.3 |  | 160.4 |
+| div | 0.6 |  | 0.6 |  | 0.7 |  | 1.9 |
+| buf | 0.4 |  | 0.3 |  | 0.3 |  | 1.0 |
+| qdet | 1.5 |  | 1.4 |  | 1.3 |  | 4.1 |
+| pfd_window | 3.7 |  | 3.8 |  | 4.0 |  | 11.4 |
 | cpump | 0.1 |  | 0.1 |  | 0.1 |  | 0.4 |
-| cp_transfer | 14.8 |  | 15.2 |  | 14.4 |  | 44.3 |
-| noise | 2.8 | 4.2 | 2.9 | 3.7 | 3.7 | 4.3 | 21.6 |
-| osc | 2.1 | 2.7 | 2.0 | 2.1 | 2.7 | 3.6 | 15.2 |
-| ladder | 1.4 |  | 1.5 |  | 1.4 |  | 4.4 |
-| cmp | 1.2 |  | 1.2 |  | 1.3 |  | 3.7 |
-| model | 4.9 |  | 4.4 |  | 5.0 |  | 14.3 |
+| cp_transfer | 14.4 |  | 14.2 |  | 13.9 |  | 42.6 |
+| noise | 2.8 | 4.0 | 2.8 | 4.0 | 4.2 | 4.8 | 22.5 |
+| osc | 2.2 | 3.6 | 1.9 | 2.5 | 2.8 | 3.9 | 16.9 |
+| ladder | 1.3 |  | 1.3 |  | 1.3 |  | 4.0 |
+| cmp | 1.2 |  | 1.2 |  | 1.2 |  | 3.5 |
+| model | 5.0 |  | 4.4 |  | 5.3 |  | 14.6 |
 | logic | no record |  |  |  |  |  | 0.0 |
-| cp_mismatch | no record |  | no record |  | 11.8 |  | 11.8 |
-| dies | 29.7 | 30.4 | 26.4 | 28.8 | 37.9 | 39.4 | 192.6 |
-| all |  |  |  |  |  |  | 485.9 |
+| cp_mismatch | no record |  | no record |  | 12.1 |  | 12.1 |
+| monitor | 23.2 | 20.7 | 20.0 | 22.6 | 29.4 | 21.9 | 137.9 |
+| dies | 34.6 | 33.2 | 30.7 | 31.0 | 44.3 | 41.3 | 215.0 |
+| all |  |  |  |  |  |  | 648.4 |
 
 <!-- end of cpu table -->
 
-CI took 4174 s of wall time in that run. Its longest single run is the loop at
-ff_cold (47.4 CPU minutes), which runs its lock at a 2.5 ps step because every
-run there stalls at 4 ps; it started first and ended last, about 70 minutes of
-wall time beside the other runs. The CPU minutes of a run grow when the machine
-is full: the loop at tt took 26.1 CPU minutes alone and 44.2 in CI. The monitor
-bench is not in this run (42 to 43 CPU minutes a corner, six runs).
+CI took 5370 s of wall time in that run, 89.5 minutes against the 80 that
+issue 13 asks and under the 100 that the later issues allow (ci_time in the
+open items). The monitor bench added 138 CPU minutes (20 to 29 a corner in CI,
+16.5 to 19.5 alone). The longest single run is the loop at ff_cold (49.3 CPU
+minutes, its lock at a 2.5 ps step because every run there stalls at 4 ps): it
+started first and ended 85 minutes in, with the loop's doubled-load twin at tt,
+and cp_mismatch at ff_cold, which started 77 minutes in, ended CI (file times of
+that run's folder). The CPU minutes of a run grow when the machine is full: the
+loop at tt took 26.1 CPU minutes alone and 47.2 in CI.
 
 ## Figures before and after the Monte Carlo bench and the trim
 

@@ -74,6 +74,20 @@ controller's share from 38 to 12.6 CPU minutes a corner.
 
 ## Figures
 
+CI run of 23 Dec 2026 (commit 1b30787, schematic), the nominal die and six
+drawn dies a corner:
+
+| Corner | error_deg (worst die, skew) | held_level_error_deg | cpu_s | runs again finer (controller, detector) |
+|---|---|---|---|---|
+| tt | 1.657 (die 2, +6 deg) | 0.051 | 1393 | 0, 5 |
+| ss_hot | 0.936 (die 6, 0 deg) | 0.027 | 1200 | 0, 0 |
+| ff_cold | 0.688 (die 6, +6 deg) | 0.022 | 1765 | 3, 8 |
+| tt, cwire 0.30 fF | 1.626 (die 6, -6 deg) | 0.078 | 1243 | 0, 0 |
+| ss_hot, cwire 0.30 fF | 1.352 (die 6, -6 deg) | 0.037 | 1358 | 1, 0 |
+| ff_cold, cwire 0.30 fF | 0.973 (die 5, -6 deg) | 0.162 | 1316 | 0, 8 |
+
+The runs below are of the bench alone.
+
 Monitor bench at tt, schematic, 23 Dec 2026 (this design: the detector's
 inputs exchanged with the swap, one controller run a die), the nominal die and
 six drawn dies at the skew codes 10, 15 and 21 (-6, 0 and +6 deg on the

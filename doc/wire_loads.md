@@ -1,6 +1,6 @@
 # Wire loads: how each margin moves when cwire doubles
 
-Written by benches/wire_loads.py from spec/values.csv of the CI run of 23 Dec 2026 (commit 3bf05a2, schematic); not edited by hand.
+Written by benches/wire_loads.py from spec/values.csv of the CI run of 23 Dec 2026 (commit 1b30787, schematic); not edited by hand.
 Every local net carries cwire to vss: 0.15 fF at every corner, 0.30 fF in a row ending in _wires
 (the plan, "Views and the one layout step"). All figures are from the schematic netlists; random
 jitter and the ISF are estimates from the ISF and .noise. A margin is the distance from the worst
@@ -35,10 +35,10 @@ figure to the nearest bound, positive when met; the share is the margin over the
 | supply_jitter_wires | tt | at most 12 ps | 5.609 | 5.826 | 6.391 | 6.174 | -0.2176 | 51% |  |
 | supply_jitter_wires | ss_hot | at most 12 ps | 6.466 | 7.599 | 5.534 | 4.401 | -1.132 | 37% |  |
 | supply_jitter_wires | ff_cold | at most 12 ps | 5.982 | 6.319 | 6.018 | 5.681 | -0.3372 | 47% |  |
-| monitor_accuracy_wires | tt | at most 1.0 deg | no figure | no figure | - | - | - | - | pending |
-| monitor_accuracy_wires | ss_hot | at most 1.0 deg | no figure | no figure | - | - | - | - | pending |
-| monitor_accuracy_wires | ff_cold | at most 1.0 deg | no figure | no figure | - | - | - | - | pending |
+| monitor_accuracy_wires | tt | at most 1.0 deg | 1.657 | 1.626 | -0.6565 | -0.6257 | 0.03087 | -63% | unmet |
+| monitor_accuracy_wires | ss_hot | at most 1.0 deg | 0.9364 | 1.352 | 0.06356 | -0.3517 | -0.4152 | -35% | unmet |
+| monitor_accuracy_wires | ff_cold | at most 1.0 deg | 0.688 | 0.9727 | 0.312 | 0.0273 | -0.2847 | 3% | under a quarter of its limit |
 | power_wires | tt | at most 16 mW | no figure | no figure | - | - | - | - | pending |
 | lock_typical_wires | tt | at most 20 ps | 10.4 | 9.135 | 9.599 | 10.86 | 1.266 | 54% |  |
 
-Margins under a quarter of their limit at the doubled load: range_low_wires at ff_cold, range_high_wires at ss_hot.
+Margins under a quarter of their limit at the doubled load: range_low_wires at ff_cold, range_high_wires at ss_hot, monitor_accuracy_wires at ff_cold.
