@@ -857,7 +857,7 @@ solver, kit buffers and bridges on the bits, analog and digital clocks, a
 constant source in place of the held level, and cmp_out sampled before the
 edge. Cause not found. Fix for now: breakpoints every 4 ps for 120 ps after
 every reference edge, about 180 points a cycle, which are most of the bench's
-42 CPU minutes a corner against the plan's 15. The bench stays outside CI.
+42 CPU minutes a corner against the plan's 15. The bench stayed outside CI; the grid was later coarsened (below).
 
 **Nominal die drawn by mistake.** In the split bench's first run, die 0 took the
 drawn netlist under the header's own seed, so its readings equalled die 1's.
