@@ -287,7 +287,7 @@ transistors, and H1 to H7 from the review of the corners. A finding whose part i
        The sweep showed that the fault was mostly the reading's slope (1.13 at
        tt, 1.26 at ss_hot), now 1.04 / 1.06 / 1.00. The monitor bench was split
        into short detector runs and controller runs under d_cosim, with a
-       qerr-alone reading (168 reference cycles against 373), and then one
+       qerr-alone reading (174 reference cycles against 385), and then one
        controller run a die: a reading that keeps the pair's duties (window
        bit 7, 62 cycles) for the second and third skew. An XOR reading now
        exchanges the detector's inputs with the comparator swap, so that a

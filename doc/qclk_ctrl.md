@@ -141,10 +141,12 @@ chosen by bit 6. A restart of the sequencer abandons the monitor.
 
 ctrl.start qerr (bit 6) reads qerr alone: the duties of the two outputs of the
 pair that bit 6 of register 0x7 selects when it starts, and that pair's XOR,
-with no frequency count: 3 of the 6 ladder readings, about 168 reference
-cycles against 373. It writes the same registers as a whole reading and
-leaves the others as they were. A whole reading asked in the same cycle, or
-while a qerr reading waits, wins.
+with no frequency count: 3 of the 6 ladder readings, about 174 reference
+cycles against 385 (logic bench). It writes the same registers as a whole
+reading and leaves the others as they were. A whole reading asked in the same
+cycle, or while a qerr reading waits, wins. With bit 7 of register 0x7 set, it
+reads the XOR alone against the pair's last duty readings, about 62 cycles, as
+the trim does between its trial codes.
 
 ## Registers
 
@@ -165,7 +167,7 @@ while a qerr reading waits, wins.
 | 0x7 | window | 3:0 | 5 | window, 2^k reference cycles |
 | | | 5:4 | 0 | duty source: I, Q, Ib, Qb |
 | | | 6 | 0 | qerr source: I/Q, Ib/Qb |
-| | | 7 | 0 | qerr alone keeps the duties: it reads the XOR alone, against the pair's last duty readings (56 reference cycles against 168) |
+| | | 7 | 0 | qerr alone keeps the duties: it reads the XOR alone, against the pair's last duty readings (62 reference cycles against 174) |
 | 0x8 | duty | 7:0 | 0 | duty minus 50%, signed, 0.278% a step |
 | 0x9 | qerr | 7:0 | 0 | rising-edge spacing minus 90 deg, signed, 0.5 deg a step |
 | 0xa to 0xc | lim_freq, lim_duty, lim_qerr | 7:0 | 2, 7, 4 | BIST limits |
