@@ -314,9 +314,9 @@ CPU minutes of each bench in the CI run of 23 Dec 2026 (commit 1b30787, schemati
 
 <!-- end of cpu table -->
 
-CI took 5370 s of wall time in that run, 89.5 minutes against the 80 that
-issue 13 asks and under the 100 that the later issues allow (ci_time in the
-open items). The monitor bench added 138 CPU minutes (20 to 29 a corner in CI,
+CI took 5370 s of wall time in that run, 89.5 minutes against CI's budget of
+80 minutes with the monitor bench, and under the 100 that the budget allows
+once the flow, power and faults come in (ci_time in the open items). The monitor bench added 138 CPU minutes (20 to 29 a corner in CI,
 16.5 to 19.5 alone). The longest single run is the loop at ff_cold (49.3 CPU
 minutes, its lock at a 2.5 ps step because every run there stalls at 4 ps): it
 started first and ended 85 minutes in, with the loop's doubled-load twin at tt,

@@ -885,7 +885,7 @@ cure there, but none of these cures the core. Looser tolerances (reltol 0.05,
 abstol 1 uA, vntol 1 mV), itl4 500, trtol 1000, gmin 1e-9, a 1 GOhm shunt,
 shunts of 10 aF to 0.1 fF and the models without gate current (igcmod and
 igbmod 0) all stopped at the same point, while limits of 4 to 8 ps passed
-(bench decks run by hand at tt, 23 Dec 2026). Newton fails there at every step
+(bench decks on the schematic run by hand at tt, 23 Dec 2026). Newton fails there at every step
 down to 1e-11 of the limit, so it is no truncation error; the cause, in the
 device model or in the solver, is not found. The loop's stall at ff_cold looks
 the same: a 2 ps breakpoint grid over the first 1.2 ns moved its stop to just

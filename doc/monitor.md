@@ -110,7 +110,7 @@ times the chopped duty difference) departs from the measured error by up to
 1.48 deg (1.69 at the doubled load), and the register departs from that by at
 most 0.37 deg (0.43), the register's 0.5 deg step included.
 
-The nominal die alone at ss_hot (the same bench and day): 0.43 deg, 0.60 at
+The nominal die alone at ss_hot (monitor bench alone, schematic, 23 Dec 2026): 0.43 deg, 0.60 at
 the doubled load, held_level_error_deg 0.027 and 0.037.
 
 ### Earlier runs

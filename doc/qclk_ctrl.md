@@ -142,7 +142,7 @@ chosen by bit 6. A restart of the sequencer abandons the monitor.
 ctrl.start qerr (bit 6) reads qerr alone: the duties of the two outputs of the
 pair that bit 6 of register 0x7 selects when it starts, and that pair's XOR,
 with no frequency count: 3 of the 6 ladder readings, about 174 reference
-cycles against 385 (logic bench). It writes the same registers as a whole
+cycles against 385 (logic bench, RTL). It writes the same registers as a whole
 reading and leaves the others as they were. A whole reading asked in the same
 cycle, or while a qerr reading waits, wins. With bit 7 of register 0x7 set, it
 reads the XOR alone against the pair's last duty readings, about 62 cycles, as
