@@ -19,7 +19,8 @@ from qclk import mismatch, monitor, sim  # noqa: E402
 DETECTOR_DECK = ROOT / "benches/monitor_detector.sp"
 DECK = ROOT / "benches/monitor.sp"
 IMAGE = "build/logic/qclk_ctrl_cosim.vvp"
-PARALLEL = 2
+# ngspice processes at once, one as signoff gives a command bench one core
+PARALLEL = int(os.environ.get("QCLK_PARALLEL", "1"))
 # Q and Qb trim codes of the injected skews: the nominal die is read at
 # codes 0, 16 and 31 first, and the codes nearest -6, 0 and +6 deg on it
 # replace these for every die
@@ -142,7 +143,8 @@ def ngspice(run, deck, stop):
 
 
 def logged_seconds(run, deck):
-    """The analysis seconds that a run's log records (rusage, printed after a stop too)."""
+    """The analysis seconds that a run's log records (rusage, printed after a stop too): elapsed time,
+    which counts waiting for a core."""
     log = (run / (Path(deck).stem + ".log")).read_text()
     cpu = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
     if not cpu:

@@ -1,5 +1,6 @@
 """Runs of the dies bench's decks on the nominal die and on drawn dies"""
 
+import os
 import re
 import sys
 import threading
@@ -10,8 +11,9 @@ import numpy as np
 
 from qclk import bands, clocks, measure, mismatch, quadtrim, ring, sim
 
-# ngspice processes at once
-PARALLEL = 2
+# ngspice processes at once: signoff gives a command bench one core and runs
+# eight at once, so two here put more processes than cores on CI's machine
+PARALLEL = int(os.environ.get("QCLK_PARALLEL", "1"))
 # settling added before a die that must start from zero
 UIC_START = 2e-9
 # step of a run made again after it stalled, as a share of its own
