@@ -19,6 +19,8 @@ TARGET = N * FREF
 # band search keeps the fastest band whose /4 count over 32 reference cycles is at most 127 of 128
 SEARCH_LIMIT = TARGET * 127 / 128
 LOCK_TOLERANCE = 20e-12
+# model agreement near lock: the part of the response inside +/-50 ps
+NEAR_LOCK_BAND = 50e-12
 SETTLED_CYCLES = 10
 # the run lasts until the linear loop's offset stays within 5 ps, 15% longer, and 10 more cycles
 SETTLE_TOLERANCE = 5e-12
@@ -284,6 +286,11 @@ def main():
     print("loop: model offsets (ps) " + " ".join(f"{value * 1e12:.1f}" for value in model_offsets[:offsets.size]),
           file=sys.stderr)
     sim.figure("model_error_pct", measure.response_error_pct(offsets, model_offsets, period / 8, offsets.size - 3))
+    try:
+        sim.figure("model_error_near_lock_pct", measure.near_lock_error_pct(
+            offsets, model_offsets, period / 8, NEAR_LOCK_BAND, offsets.size - 3))
+    except ValueError as error:
+        print(f"loop: no agreement near lock: {error}", file=sys.stderr)
     sim.figure("preset_vctrl", vctrl)
     sim.figure("band", band)
     sim.figure("vpreset_v", vpreset)

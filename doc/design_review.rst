@@ -322,5 +322,15 @@ transistors, and H1 to H7 from the review of the corners. A finding whose part i
      - No bench reads design/qclk.spice, and nothing keeps the loop deck equal
        to it.
      - Medium
-     - Not made yet.
-     - Not covered yet (review_h7_top_level in the open items).
+     - A test compares the loop deck's blocks with the top level's, instance
+       for instance and net for net (qclk.netcmp, with the monitor inlined),
+       and lists the differences that the plan allows: the kit buffers and tie
+       cells replaced by sources through 1.2 kOhm, the Q and Qb trims and the
+       detector's selection on two static nets, and the dummy dividers, ladder
+       and comparator left out. The power bench, which is to run the top level
+       itself, is not built.
+     - qclk/tests/test_loop_deck.py (the two decks as they are, and planted
+       differences: the pump's inputs swapped, a wire load missing, a block
+       added to the top level, a changed value, a dummy load put back, two
+       nets tied, a stand-in resistor of the wrong value); the power bench
+       is in the open items (review_h7_top_level, power).

@@ -42,7 +42,7 @@ Cvctrl_probe zero vss 1f
 Rup up vss 1meg
 Rdn dn vss 1meg
 
-.model qclk_lpf_model qclk_lpf r1={r1} c1={c1} c2={c2} rscale={rscale} cscale={cscale} vth=0.5
+.model qclk_lpf_model qclk_lpf r1={r1} c1={c1} c2={c2} rscale={rscale} cscale={cscale} ron={ron} vth=0.5
 .model qclk_osc_model qclk_osc vmid={vmid} vnom={vdd} kpush={kpush} ktemp={ktemp} vth=0.5
 + f0_0={f0_0} f1_0={f1_0} f2_0={f2_0} f0_1={f0_1} f1_1={f1_1} f2_1={f2_1}
 + f0_2={f0_2} f1_2={f1_2} f2_2={f2_2} f0_3={f0_3} f1_3={f1_3} f2_3={f2_3}

@@ -174,6 +174,31 @@ def response_error_pct(reference, candidate, step, cycles=None):
     return float(np.max(np.abs(candidate[:length] - reference[:length])) / step * 100)
 
 
+
+def near_lock_error_pct(reference, candidate, step, band, cycles=None):
+    """Largest per-cycle difference of two step responses over the part of reference that
+    stays inside +/-band, as a percentage of band.
+
+    The responses are aligned as in response_error_pct; the part starts at the first
+    cycle from which reference stays inside the band to the common end.
+    """
+    band = abs(_number("band", band))
+    if band == 0:
+        raise ValueError("the band must not be zero")
+    step = abs(_number("step", step))
+    reference = _samples("reference", reference, 2)
+    candidate = _samples("candidate", candidate, 2)
+    reference = reference[response_start(reference, step):]
+    candidate = candidate[response_start(candidate, step):]
+    length = min(reference.size, candidate.size)
+    if cycles is not None and length < cycles:
+        raise ValueError(f"the responses share {length} cycles, {cycles} are needed")
+    reference, candidate = reference[:length], candidate[:length]
+    if abs(reference[-1]) > band:
+        raise ValueError(f"the response ends {abs(reference[-1]) * 1e12:.1f} ps off, outside +/-{band * 1e12:g} ps")
+    inside = settled_index(reference, band)
+    return float(np.max(np.abs(candidate[inside:] - reference[inside:])) / band * 100)
+
 def settled_index(offsets, tolerance):
     """First index from which every |offset| stays within tolerance."""
     values = _samples("offsets", offsets, 1)

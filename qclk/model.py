@@ -85,6 +85,7 @@ class Fit:
     r1: float
     c1: float
     c2: float
+    ron: float = 1e3                 # ohm, the preset switch at vctrl = vpreset
     rscale: float = 1.0
     cscale: float = 1.0
     kpush: float = 0.0               # Hz/V
@@ -118,7 +119,7 @@ class Fit:
     def params(self):
         """Global .param values for model/pll.spice."""
         values = {"vmid": self.vmid, "kpush": self.kpush, "ktemp": self.ktemp, "icp_a": self.icp,
-                  "r1": self.r1, "c1": self.c1, "c2": self.c2, "tau_ld": LD_WINDOW}
+                  "r1": self.r1, "c1": self.c1, "c2": self.c2, "ron": self.ron, "tau_ld": LD_WINDOW}
         # a band not fitted runs at zero, and the model never selects it
         for band, coefficients in enumerate(self.bands):
             f0, f1, f2 = coefficients or (0.0, 0.0, 0.0)
@@ -379,6 +380,10 @@ def step_response(fit, band, vctrl, fref, folder, cycles=40, sign=+1, header=Non
 
 # fitting runs on the transistor blocks at the corner
 
+# the preset switch's resistance: its slope over 20 mV either side of vpreset,
+# where the preset's last approach runs
+PRESET_SPAN = 0.02
+
 OSC_STEP = 2.5e-12
 # frequency-only runs: 52 steps a cycle of the fastest the ring can run there, 50 checked
 STEPS_A_CYCLE = 52
@@ -589,6 +594,34 @@ def pump_and_bias(env):
             "mismatch": float(np.max(np.abs(iup - idn) / ((iup + idn) / 2)))}
 
 
+def preset_switch(env, vpreset):
+    """The lpf's preset switch on transistors, preset high through a kit buffer: its
+    resistance from vctrl to vpreset, the slope over vpreset +/- PRESET_SPAN."""
+    folder = Path(env["dir"])
+    vdd = float(env["vdd"])
+    body = "\n".join([
+        OSC_OPTIONS,
+        f"Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", "Vpreset_src preset_src 0 {vdd}",
+        "xbuf_preset 0 vbench preset_src preset BUFx2_ASAP7_75t_R",
+        f"Vvpreset vpreset 0 {vpreset:.5f}",
+        "xlpf vctrl vpreset preset vdd 0 lpf",
+        f"Vctrl vctrl 0 {vpreset:.5f}",
+        ".control", "set num_threads=1",
+        f"dc Vctrl {vpreset - PRESET_SPAN:.5f} {vpreset + PRESET_SPAN + 1e-6:.5f} {PRESET_SPAN:.5f}",
+        "wrdata preset_switch.txt i(Vctrl)",
+        "let time = v(vctrl)", sim.MARK_END, ".endc"])
+    run_settled("preset_switch", body, folder, vpreset + PRESET_SPAN, (env["header"], env["netlist"]),
+                "preset_switch.txt")
+    data = sim.read_wrdata(folder / "preset_switch.txt", ["i"])
+    volts, amps = data["time"], -data["i"]
+    if volts.size < 3:
+        raise sim.SimError(f"the preset switch run gave {volts.size} points")
+    slope = (amps[-1] - amps[0]) / (volts[-1] - volts[0])
+    if slope <= 0:
+        raise sim.SimError("the preset switch does not conduct from vctrl to vpreset")
+    return float(1 / slope)
+
+
 def fit_corner(env, fref=312.5e6, bands=None, drift=True):
     """The model's parameters from transistor runs of the blocks at this corner; the pushing and
     temperature runs sit at the lock point for fref.
@@ -622,8 +655,10 @@ def fit_corner(env, fref=312.5e6, bands=None, drift=True):
     log(f"pump {pump['iup_mid'] * 1e6:.2f} uA up, {pump['idn_mid'] * 1e6:.2f} uA down, "
         f"vpreset {pump['vpreset']:.4f} V")
     values = filter_values(Path(env["netlist"]).read_text())
+    ron = preset_switch(env, pump["vpreset"])
+    log(f"preset switch {ron / 1e3:.2f} kOhm at vpreset")
     fit = Fit(vdd=vdd, temp=temp, vmid=vmid, bands=coefficients, icp=pump["icp"], vpreset=pump["vpreset"],
-              rscale=sim.param("rscale"), cscale=sim.param("cscale"), fit_error=worst, **values)
+              ron=ron, rscale=sim.param("rscale"), cscale=sim.param("cscale"), fit_error=worst, **values)
     if not drift:
         fit.extra = {"pump_mismatch": pump["mismatch"]}
         return fit

@@ -103,6 +103,69 @@ def compare(old_text, new_text, renames=()):
     return problems, len(old), len(forward), renamed
 
 
+def inline(devices, instance, text):
+    """devices with the x instance replaced by its subcircuit's devices (from text), each
+    named instance.device, its ports on the instance's nets and its inner nets named instance.net."""
+    kind, nodes, model, _ = devices[instance]
+    if kind != "x":
+        raise ValueError(f"{instance} is not a subcircuit instance")
+    _, ports, inner = parse(text, model)
+    if len(ports) != len(nodes):
+        raise ValueError(f"{instance}: {len(nodes)} nets against {model}'s {len(ports)} ports")
+    outer = dict(zip(ports, nodes))
+    found = {name: value for name, value in devices.items() if name != instance}
+    for name, (kind2, nodes2, model2, params2) in inner.items():
+        found[f"{instance}.{name}"] = (kind2, [outer.get(net, f"{instance}.{net}") for net in nodes2], model2, params2)
+    return found
+
+
+def compare_parts(whole, part, renames=(), left_out=(), stand_ins=(), merged=()):
+    """Differences between the devices of a whole netlist and of a part built from it.
+
+    Every device of whole that is not in left_out must be in part (after renames) with its
+    kind, model and parameters, and its nets must map to part's nets one for one, except
+    that each net of merged in part may stand for several nets of whole. Every device of
+    part must be matched or be in stand_ins, and every device of left_out must be absent
+    from part.
+    """
+    rename = {a.lower(): b.lower() for a, b in renames}
+    left_out, stand_ins, merged = set(left_out), set(stand_ins), set(merged)
+    problems = []
+    forward, backward, matched = {}, {}, set()
+    for device, (kind, nodes, model, params) in sorted(whole.items()):
+        other = rename.get(device, device)
+        if device in left_out:
+            if other in part:
+                problems.append(f"{device}: left out of the part by the list, but the part holds it")
+            continue
+        if other not in part:
+            problems.append(f"{device}: missing from the part")
+            continue
+        matched.add(other)
+        kind2, nodes2, model2, params2 = part[other]
+        if (kind, model.lower()) != (kind2, model2.lower()):
+            problems.append(f"{device}: {kind} {model} against {kind2} {model2}")
+        if params != params2:
+            problems.append(f"{device}: parameters {params} against {params2}")
+        if len(nodes) != len(nodes2):
+            problems.append(f"{device}: {len(nodes)} terminals against {len(nodes2)}")
+            continue
+        for a, b in zip(nodes, nodes2):
+            mapped_to = forward.setdefault(a, b)
+            sources = backward.setdefault(b, set())
+            sources.add(a)
+            if mapped_to != b:
+                problems.append(f"{device}: net {a} maps to {mapped_to} and to {b}")
+            elif len(sources) > 1 and b not in merged:
+                problems.append(f"{device}: net {b} of the part stands for {', '.join(sorted(sources))}")
+    for device in sorted(set(part) - matched):
+        if device not in stand_ins:
+            problems.append(f"{device}: only in the part")
+    for device in sorted(stand_ins - set(part)):
+        problems.append(f"{device}: listed as a stand-in, but the part has no such device")
+    return problems, forward
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=(
         "Compare two netlists of one subcircuit, device for device and net for net. Devices are matched by "

@@ -460,6 +460,30 @@ def test_response_error_aligns_a_cycle_of_latency():
     assert measure.response_start(model, 400e-12) == 0
 
 
+
+def test_near_lock_error_reads_only_the_tail_inside_the_band():
+    # the transistors enter +/-50 ps at the third cycle and stay; the model's
+    # 60 ps miss before that is outside the part, its 8 ps miss after is in it
+    transistors = np.array([-400e-12, -200e-12, 40e-12, 10e-12, 5e-12, 4e-12])
+    model = np.array([-400e-12, -260e-12, 45e-12, 18e-12, 5e-12, 4e-12])
+    assert measure.near_lock_error_pct(transistors, model, 400e-12, 50e-12) == pytest.approx(16.0)
+    # the same misses over the 400 ps step read 15% and 2%
+    assert measure.response_error_pct(transistors, model, 400e-12) == pytest.approx(15.0)
+
+
+def test_near_lock_error_starts_where_the_response_stays_inside():
+    # a pass through the band that leaves it again is not the tail
+    transistors = np.array([-400e-12, 20e-12, 70e-12, 30e-12, 10e-12])
+    model = np.array([-400e-12, 60e-12, 70e-12, 30e-12, 12e-12])
+    assert measure.near_lock_error_pct(transistors, model, 400e-12, 50e-12) == pytest.approx(4.0)
+
+
+def test_near_lock_error_refuses_a_response_that_ends_outside():
+    with pytest.raises(ValueError):
+        measure.near_lock_error_pct([-400e-12, -200e-12, -90e-12], [-400e-12, -200e-12, -90e-12], 400e-12, 50e-12)
+    with pytest.raises(ValueError):
+        measure.near_lock_error_pct([-400e-12, 0.0, 1e-12], [-400e-12, 0.0, 1e-12], 400e-12, 0.0)
+
 def test_response_error_refuses_short_flat_or_garbled_input():
     with pytest.raises(ValueError):
         measure.response_error_pct([-4e-10, 0.0, 1e-12], [-4e-10, 0.0, 1e-12], 400e-12, cycles=5)

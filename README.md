@@ -33,8 +33,11 @@ supply noise.
 Every leaf is an xschem schematic in `design/`. The SPICE levels above them
 (`design/vco.spice`, `design/divider.spice`, `design/monitor.spice` and the top
 level `design/qclk.spice`) instantiate leaves only. Every control bit of an
-analog block comes through a kit buffer (BUFx2_ASAP7_75t_R), in benches and in
-the top level alike.
+analog block comes through a kit buffer (BUFx2_ASAP7_75t_R) in the top level.
+The benches that hold those blocks drive their static bits from sources through
+the buffer's output resistance (1.2 kOhm) or through the kit buffer itself,
+each as its bench table below says; the loop bench's deck is kept equal to the
+top level, block for block and net for net, by a test (qclk/tests/test_loop_deck.py).
 
 | Leaf | Ports |
 |---|---|
@@ -132,8 +135,8 @@ same bench at the doubled wire load of 0.30 fF, which feeds the rows ending in
 | qdet | deck, post qclk.qdet | the detector with chop_cmp as its load: six 0.8 ns readings at 90 deg (sel 000 and 001 in both pol states, sel 100 in both); eight 0.8 ns readings at 84, 87, 93 and 96 deg in both pol states; one pol step at 96 deg with 12.8 ns of settling, then one comparator decision | settle_ns, linearity_deg, linearity_slope; also the offset, the true and complement skew, the chopped error, the XOR and duty ratios, ripple, pol step, the comparator's kick, power | detector_settling, detector_linearity, detector_gain | 1.2 to 1.5 |
 | ladder | deck, post qclk.ladder | codes 0, 63 and 0 held 4 ns each for the full-scale settling, then 11 codes read at the comparator's decisions | inl_lsb; also the mean step, the mid-scale ratio, the settling time and power | ladder_linearity | 1.7 to 1.8 |
 | cmp | deck, post qclk.cmp | 94 decisions at 312.5 MHz in each swap state: warm-up, differences of +/-0.5, 1, 2, 5 and 10 mV, and the switching point in 0.25 mV steps | resolution_mv, swap_ok; also each swap state's switching point, the clock to output delay and power | comparator_resolution, comparator_swap | 1.2 to 1.4 |
-| loop | command, benches/loop.py | the preset found as the controller does (band search by bisection at vpreset, then vctrl refined in two passes, the second over windows of about 20 periods); the loop on transistors from that preset after a 400 ps phase step at 312.5 MHz until settled and 10 cycles more; then the model fitted on the picked band at the corner, from the same preset and step | lock_ps, drift_ps_per_cycle, model_error_pct; also the band, preset, Kvco, settling and run times, and the CPU of the search, the lock run and the model (cpu_tune_s, cpu_lock_s, cpu_model_s) | lock_typical (tt), lock_corners, lock_drift, model_agreement, lock_typical_wires (tt) | 26.1 to 44.3 (runs of 22 Dec 2026 after the search was cut) |
-| model | command, benches/model.py | the model fitted from transistor runs of the blocks; lock from reset at five references from 250 to 312.5 MHz; the supply and temperature ramps after lock; bandwidth and margin at every band the search picks | lock_time_us, bw_mhz, pm_deg, ramp_lock; also the fit's error, Icp, vpreset, the supply and temperature coefficients and the ramp's margin | lock_time, loop_bandwidth, loop_margin, drift_lock | 5.2 to 6.1 |
+| loop | command, benches/loop.py | the preset found as the controller does (band search by bisection at vpreset, then vctrl refined in two passes, the second over windows of about 20 periods); the loop on transistors from that preset after a 400 ps phase step at 312.5 MHz until settled and 10 cycles more; then the model fitted on the picked band at the corner, from the same preset and step | lock_ps, drift_ps_per_cycle, model_error_pct, model_error_near_lock_pct; also the band, preset, Kvco, settling and run times, and the CPU of the search, the lock run and the model (cpu_tune_s, cpu_lock_s, cpu_model_s) | lock_typical (tt), lock_corners, lock_drift, model_agreement, model_agreement_near_lock, lock_typical_wires (tt) | 26.1 to 44.3 (runs of 22 Dec 2026 after the search was cut) |
+| model | command, benches/model.py | the model fitted from transistor runs of the blocks (the preset switch's resistance from a DC run of lpf at vpreset +/- 20 mV); lock from reset at five references from 250 to 312.5 MHz; the supply and temperature ramps after lock; bandwidth and margin at every band the search picks | lock_time_us, bw_mhz, pm_deg, ramp_lock; also the fit's error, Icp, vpreset, the supply and temperature coefficients and the ramp's margin | lock_time, loop_bandwidth, loop_margin, drift_lock | 5.2 to 6.1 |
 | logic | command, benches/logic.py | tb_qclk_ctrl (96 checks) and tb_reset in Icarus, once, without corners | failures, unknown_outputs | logic_bench, logic_reset | no record |
 | dies | command, benches/dies.py with benches/dies.spice, dies_tune.sp and dies_measure.sp | the nominal die and six seeds; on each, the controller's band search at the die's vpreset and vctrl tuned to 4.0 and 5.0 GHz (one run a die at 50 steps a cycle); at each target (one run at 2 ps) the duty and spacings at code 16, the controller's Q then Qb trim search from code 16 (five decisions each, taken in the run), the error at the final codes; at 4.0 GHz Q and Qb forced to 0 and 31; at 5.0 GHz 5 mV peak of 100 MHz ripple on vdd for 21.5 ns | duty_error_pct, quad_pre_trim_deg, quad_error_deg, supply_jitter_pp_ps, trim_margin_pct; also each worst's sign, die, target and output or pair, the nominal die's duty and jitter, the codes' extremes and trim failures, the least reach, Kpush, the frequency reached, the band and vctrl chosen | duty_cycle, quad_error, quad_error_stretch, quad_pre_trim, supply_jitter, supply_jitter_stretch, quad_trim_range and the twins of duty_cycle, quad_error, quad_pre_trim and supply_jitter | 27.0 at tt, 28.7 at ss_hot (runs of 22 Dec 2026) |
 | monitor | command, benches/monitor.py with monitor_detector.sp and monitor.sp | the nominal die and six seeds. A detector run a die: four phase_buf, the divider and dummy loads, quad_det and chop_cmp (held in reset as a load) on transistors, fed by a bench stand-in for the ring (ring-like 5 GHz waves through 1 kOhm) and a stand-in for the ladder (two resistors at mid-scale), stepped through the detector states that the controller reads (eight at 0 deg, the XOR's four at -6 and +6 deg), each state's settled level fitted from its per-period means. A controller run a die: ref_ladder and chop_cmp of that die on transistors, qclk_ctrl under d_cosim reading I/Q at the three skews (qerr alone at 0 deg, then the XOR alone keeping those duties, window bit 7), with a bench stand-in for the detector (a source at the held level of the selected skew and state behind copies of quad_det's filter passives), the monitor bits through bridges and 1.2 kOhm in place of the kit buffers, and cmp_out sampled 50 ps before each reference edge. Skew codes from the nominal die's readings at codes 0, 16 and 31. A 30 ns run of the nominal die held in one state checks the fitted levels | error_deg; also the signed error, the worst die and skew, the skew codes, held_level_error_deg, the detector's and controller's CPU | monitor_accuracy and its twin, monitor_held_levels | 19.5 at tt, 16.5 at its twin (alone, 23 Dec 2026) |
@@ -264,7 +267,19 @@ after the divider's first edge (fb early by 400 ps at 312.5 MHz), enables the
 pump once the first pair has reset the PFD, and runs until the linear loop's
 response has settled within 5 ps, 15% longer, and 10 more reference cycles.
 `loop.lock_ps` is the worst reference-to-feedback offset at the pins over the
-last 10 cycles, and `loop.drift_ps_per_cycle` the slope over them. The same
+last 10 cycles, and `loop.drift_ps_per_cycle` the slope over them. The run ends
+when the linear model has settled within 5 ps, not when the transistors reach
+their static offset: in the CI run of commit 1b30787 (schematic) the offset was
+still moving by 0.10 to 0.11 ps a cycle over the last 10 cycles at every corner,
+while the static offset that it settles to is set mainly by the pump's zero
+crossing (cp_zero, 6.1 to 8.5 ps in cp_transfer). So
+`loop.lock_ps` reads the static offset plus what is left of the step response
+at the run's end; it is not the static offset itself, and it bounds the offset
+in lock only while that remainder keeps shrinking, which `loop.drift_ps_per_cycle`
+(row lock_drift) watches. `loop.model_error_near_lock_pct` (own row
+model_agreement_near_lock) compares the model with the transistors over the part
+of the response that stays inside +/-50 ps, as a share of 50 ps, from the same
+runs, since the 20% of `loop.model_error_pct` is 80 ps of the 400 ps step. The same
 bench then fits the model at the corner, runs it from the same preset and
 step, and prints the largest per-cycle difference as a share of the step
 (`loop.model_error_pct`), each response read from its first correction. The

@@ -423,8 +423,9 @@ settling run used a fitted oscillator and divider, and its ten-cycle run started
 in lock. The loop bench now runs the whole loop on transistors, from its own
 preset and a step of 1/8 of a reference period, for 48 reference cycles, and
 prints the worst offset and the drift over the last 10. Its deck
-(`benches/loop_core.spice`) holds the top level's loop, buffers, divider, dummy
-loads and the detector, with the static control bits as sources through the kit
+(`benches/loop_core.spice`) holds the top level's loop, buffers, divider and
+the detector (the dummy dividers on Q, Ib and Qb are left out, since they do
+not reach the loop), with the static control bits as sources through the kit
 buffer's output resistance and the ladder and comparator left out, and runs at
 about 5.6 CPU seconds a simulated ns at a 4 ps step with KLU. With the first
 pump and PFD the loop bench at tt (2026-12-22, 2.5 ps step) overshot to 67 ps,
