@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS := $(patsubst design/%.sch,build/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc
 
-.PHONY: all netlists symbols deps test check clean loop loop-250 plots model monitor monitor-one views
+.PHONY: all netlists symbols deps test check clean loop loop-250 plots model monitor monitor-one views crossings
 all: netlists model
 
 # behavioural loop: Verilog-A under OpenVAF, the controller's co-simulation image under Icarus
@@ -78,6 +78,10 @@ monitor-one: netlists deps logic-compile
 # the same loop with a 250 MHz reference (4 GHz), outside CI
 loop-250: netlists deps
 	QCLK_FREF=250e6 signoff sim signoff/qclk.toml loop --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
+crossings: netlists deps model
+	python3 benches/crossings.py
 
 # every plot and the README's results table, from a sign-off run's folder
 RUN ?= build/signoff/qclk

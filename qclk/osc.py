@@ -139,9 +139,10 @@ def preset_drift(folder, vpreset, low, high, window, ratio_5g):
     sim.figure("preset_kvco_ghz_per_v", kvco_slow / 1e9)
     sim.figure("preset_kpush_ghz_per_v", kpush / 1e9)
     sim.figure("preset_tempco_mhz_per_k", tempco / 1e6)
-    if kpush <= 0 or tempco <= 0:
-        raise sim.SimError(f"the preset band's drift has an unexpected sign: Kpush {kpush:.4g} Hz/V, "
-                           f"{tempco:.4g} Hz/K")
+    if kpush <= 0:
+        raise sim.SimError(f"the preset band's supply drift has an unexpected sign: Kpush {kpush:.4g} Hz/V")
+    if tempco == 0:
+        raise sim.SimError("the preset band's frequency does not move with temperature")
 
     # highest locked vctrl for a 4 to 5 GHz target
     bands = sorted(low)
@@ -156,13 +157,15 @@ def preset_drift(folder, vpreset, low, high, window, ratio_5g):
 
     # A rise in f takes the locked vctrl down into the bottom margin, a fall up into the top
     # one. Supply: Kvco over Kpush, the lesser of the preset band's and the 5 GHz band's.
-    # Temperature: the preset band's, the steepest measured.
+    # Temperature: the preset band's, the steepest measured, of either sign; the low
+    # side's cover is in kelvin of heating where f rises with temperature and of
+    # cooling where it falls, and the high side's the other way round.
     volts_per_volt = min([kvco_slow / kpush] + ([ratio_5g] if ratio_5g else []))
     kvco_top = (high[band] - low[band]) / window
     sim.figure("preset_cover_supply_low_mv", margin_low * volts_per_volt * 1e3)
-    sim.figure("preset_cover_temp_low_k", margin_low * kvco_slow / tempco)
+    sim.figure("preset_cover_temp_low_k", margin_low * kvco_slow / abs(tempco))
     sim.figure("preset_cover_supply_high_mv", margin_high * volts_per_volt * 1e3)
-    sim.figure("preset_cover_temp_high_k", margin_high * kvco_top / tempco)
+    sim.figure("preset_cover_temp_high_k", margin_high * kvco_top / abs(tempco))
 
 
 def power_up(folder):

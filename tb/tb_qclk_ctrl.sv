@@ -463,6 +463,17 @@ module tb_qclk_ctrl;
     check("no band qualifies: band fail, band 7", value[BAND_FAIL] && band == 3'd7,
           $sformatf("status 0x%02x, band %0d", value, band));
 
+    // the worst crossing of the ranges (ff, 0.665 V, 105 C, passives -20%): the
+    // slowest band runs at 4.06 GHz at vpreset (design review H5), over the
+    // 3.969 GHz that a 4.0 GHz target at 250 MHz asks
+    nominal();
+    loop.f_scale = 4.06e9 / (loop.f_top * (loop.band_ratio ** 7) * (1.0 + loop.span * loop.x_preset));
+    restart_chip();
+    wait (cp_en || !rst_n);
+    read_reg(STATUS, value);
+    check("worst crossing, slowest band 4.06 GHz at vpreset: band fail, band 7",
+          value[BAND_FAIL] && band == 3'd7, $sformatf("status 0x%02x, band %0d", value, band));
+
     nominal();
     loop.dead = 1;
     restart_chip();

@@ -29,7 +29,7 @@ def write(folder, name, time, columns):
     np.savetxt(folder / name, np.column_stack([part for column in columns for part in (time, column)]))
 
 
-def deck_folder(folder, low=LOW, high=HIGH, push_band=None, preset=True, log_case=None):
+def deck_folder(folder, low=LOW, high=HIGH, push_band=None, preset=True, log_case=None, tempco=2e6):
     """The files and log of one deck run at VDD, with frequencies that step linearly with vctrl."""
     for band in range(8):
         write(folder, f"bands_{band}_0.txt", *waves(low[band]))
@@ -50,8 +50,8 @@ def deck_folder(folder, low=LOW, high=HIGH, push_band=None, preset=True, log_cas
         f_preset = low[slow] + (high[slow] - low[slow]) * 0.05 / window
         for dv, name in osc.STEPS.items():
             write(folder, f"preset_vdd_{name}.txt", *waves(f_preset * (1 + 0.2 * dv)))
-        write(folder, "preset_temp_5.txt", *waves(f_preset + 5 * 2e6))
-        write(folder, "preset_temp_-5.txt", *waves(f_preset - 5 * 2e6))
+        write(folder, "preset_temp_5.txt", *waves(f_preset + 5 * tempco))
+        write(folder, "preset_temp_-5.txt", *waves(f_preset - 5 * tempco))
     time = np.arange(0, osc.RAMP_STOP + 1e-12, 100e-12)
     write(folder, "power_up.txt", time, [np.full_like(time, 0.34), np.full_like(time, 10.4e-6), np.full_like(time, 0.25)])
     write(folder, "startup.txt", *waves(5e9, stop=osc.START_STOP, start=osc.START_EN + 0.5e-9))
@@ -150,6 +150,19 @@ def test_post_prints_every_figure_and_writes_the_plot_files(tmp_path, monkeypatc
     assert bands.shape == (8, 5)
     assert (tmp_path / "bands.csv").read_text().startswith("band,vctrl_low_v,vctrl_high_v,f_low_hz,f_high_hz")
     assert (tmp_path / "preset.csv").exists()
+
+
+def test_post_reads_a_preset_band_that_slows_when_hot(tmp_path, monkeypatch, capsys):
+    # the crossing of ss, 0.665 V, 105 C and passives -20% gave the preset band a
+    # negative temperature slope; the covers then read its size
+    deck_folder(tmp_path, tempco=-2e6)
+    found = run_post(tmp_path, monkeypatch, capsys)
+    assert found["preset_tempco_mhz_per_k"] == pytest.approx(-2.0, rel=1e-3)
+    deck_folder(tmp_path)
+    rising = run_post(tmp_path, monkeypatch, capsys)
+    for name in ("preset_cover_temp_low_k", "preset_cover_temp_high_k"):
+        assert found[name] == pytest.approx(rising[name])
+        assert found[name] > 0
 
 
 def test_post_refuses_a_push_case_at_another_band(tmp_path, monkeypatch, capsys):
