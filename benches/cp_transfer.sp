@@ -1,20 +1,22 @@
 cp_transfer: charge pump transfer
 
-.param per=3.2n edge=25p block={29*per}
+.param per=3.2n edge=25p block={33*per}
 .csparam stop={3*block}
 
 vdd vdd 0 pwl(0 0 300p {vdd})
 vss vss 0 0
 
-* fb lateness in ps, stepped a quarter period after a reference edge
+* fb lateness in ps, stepped a quarter period after a reference edge; zero
+* lateness for eight cycles from each level's start, so that Q(0) comes from a
+* settled cycle (two cycles of a point differed by 0.24 fC at ss_hot after four)
 vdt dt 0 pwl(0 0
-+ {4.25*per} 0 {4.26*per} 2 {6.25*per} 2 {6.26*per} -2
-+ {8.25*per} -2 {8.26*per} 5 {10.25*per} 5 {10.26*per} -5
-+ {12.25*per} -5 {12.26*per} 10 {14.25*per} 10 {14.26*per} -10
-+ {16.25*per} -10 {16.26*per} 20 {18.25*per} 20 {18.26*per} -20
-+ {20.25*per} -20 {20.26*per} 50 {22.25*per} 50 {22.26*per} -50
-+ {24.25*per} -50 {24.26*per} 100 {26.25*per} 100 {26.26*per} -100
-+ {28.25*per} -100 {28.26*per} 0 {block} 0) r=0
++ {8.25*per} 0 {8.26*per} 2 {10.25*per} 2 {10.26*per} -2
++ {12.25*per} -2 {12.26*per} 5 {14.25*per} 5 {14.26*per} -5
++ {16.25*per} -5 {16.26*per} 10 {18.25*per} 10 {18.26*per} -10
++ {20.25*per} -10 {20.26*per} 20 {22.25*per} 20 {22.26*per} -20
++ {24.25*per} -20 {24.26*per} 50 {26.25*per} 50 {26.26*per} -50
++ {28.25*per} -50 {28.26*per} 100 {30.25*per} 100 {30.26*per} -100
++ {32.25*per} -100 {32.26*per} 0 {block} 0) r=0
 
 * circuit
 * ref and fb sources: low from each edge for half a period, 25 ps ramps

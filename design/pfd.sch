@@ -8,19 +8,19 @@ T {Phase-frequency detector} 20 -300 0 0 0.5 0.5 {}
 T {Every local net carries cwire to vss} 20 -240 0 0 0.25 0.25 {}
 C {ipin.sym} 20 0 0 0 {name=p1 lab=ref}
 C {ipin.sym} 20 600 0 0 {name=p2 lab=fb}
-C {opin.sym} 1620 140 0 0 {name=p3 lab=up}
-C {opin.sym} 1620 0 0 0 {name=p4 lab=upb}
-C {opin.sym} 1620 740 0 0 {name=p5 lab=dn}
-C {opin.sym} 1620 600 0 0 {name=p6 lab=dnb}
+C {opin.sym} 2040 140 0 0 {name=p3 lab=up}
+C {opin.sym} 2040 0 0 0 {name=p4 lab=upb}
+C {opin.sym} 2040 740 0 0 {name=p5 lab=dn}
+C {opin.sym} 2040 600 0 0 {name=p6 lab=dnb}
 C {opin.sym} 1620 1150 0 0 {name=p7 lab=ld}
 C {iopin.sym} 20 -180 0 0 {name=p8 lab=vdd}
 C {iopin.sym} 20 1680 0 0 {name=p9 lab=vss}
 T {Kit inverter pair, the same on ref and fb} 40 -120 0 0 0.25 0.25 {}
 T {DFFASRHQNx1: QN low while up is on} 330 -160 0 0 0.25 0.25 {}
 T {OR with mask ends each pulse one overlap
-after both are on, before the flops clear} 1000 -160 0 0 0.25 0.25 {}
+after both are on, before the flops clear} 1420 -160 0 0 0.25 0.25 {}
 T {x13, x15, x16, x18, INVx4: twice the pump's switch gates reach
-the rails; INVx3 left 1.9 ps of width skew there} 1380 -110 0 0 0.25 0.25 {}
+the rails; INVx3 left 1.9 ps of width skew there} 1800 -110 0 0 0.25 0.25 {}
 
 N 20 0 60 0 {lab=ref}
 C {INVx1_ASAP7_75t_R.sym} 100 0 0 0 {name=x1}
@@ -50,95 +50,148 @@ N 440 0 470 0 {lab=upq}
 N 470 0 470 300 {lab=upq}
 N 470 300 520 300 {lab=upq}
 N 470 0 700 0 {lab=upq}
-N 700 0 1060 0 {lab=upq}
+N 700 0 760 0 {lab=upq}
 N 700 0 700 30 {lab=upq}
 C {cap.sym} 700 60 0 0 {name=Cw3 value=\{cwire\}}
 C {lab_pin.sym} 700 90 0 0 {name=l13 lab=vss}
-C {OR2x2_ASAP7_75t_R.sym} 1100 0 0 0 {name=x11}
-C {lab_pin.sym} 1100 -40 0 0 {name=l14 lab=vdd}
-C {lab_pin.sym} 1100 100 0 0 {name=l15 lab=vss}
-N 1140 0 1180 0 {lab=upan}
-N 1180 0 1230 0 {lab=upan}
-N 1180 0 1180 200 {lab=upan}
-N 1180 200 1240 200 {lab=upan}
-N 1240 200 1280 200 {lab=upan}
-N 1280 200 1380 200 {lab=upan}
-N 1280 200 1280 230 {lab=upan}
-C {cap.sym} 1280 260 0 0 {name=Cw4 value=\{cwire\}}
-C {lab_pin.sym} 1280 290 0 0 {name=l16 lab=vss}
-C {nfet.sym} 1220 170 0 0 {name=NNup model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1200 170 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 1240 170 2 0 {name=l18 lab=vss}
-C {pfet.sym} 1360 170 0 0 {name=NPup model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1340 170 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 1380 170 2 0 {name=l20 lab=vdd}
+C {INVx1_ASAP7_75t_R.sym} 800 0 0 0 {name=x36}
+C {lab_pin.sym} 800 -40 0 0 {name=l135 lab=vdd}
+C {lab_pin.sym} 800 100 0 0 {name=l136 lab=vss}
+N 840 0 870 0 {lab=upd}
+N 870 0 900 0 {lab=upd}
+N 870 0 870 30 {lab=upd}
+C {cap.sym} 870 60 0 0 {name=Cw33 value=\{cwire\}}
+C {lab_pin.sym} 870 90 0 0 {name=l137 lab=vss}
+C {INVx1_ASAP7_75t_R.sym} 940 0 0 0 {name=x37}
+C {lab_pin.sym} 940 -40 0 0 {name=l138 lab=vdd}
+C {lab_pin.sym} 940 100 0 0 {name=l139 lab=vss}
+N 980 0 1010 0 {lab=upp}
+N 1010 0 1480 0 {lab=upp}
+N 1010 0 1010 30 {lab=upp}
+C {cap.sym} 1010 60 0 0 {name=Cw34 value=\{cwire\}}
+C {lab_pin.sym} 1010 90 0 0 {name=l140 lab=vss}
+T {x36, x37: two INVx1 between QN and the pulse OR, and x40
+apart for the reset, so that no load slows QN's edge
+(cp_transfer's charge slope near zero, design review H1)} 700 -160 0 0 0.25 0.25 {}
+C {OR2x2_ASAP7_75t_R.sym} 1520 0 0 0 {name=x11}
+C {lab_pin.sym} 1520 -40 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 1520 100 0 0 {name=l15 lab=vss}
+N 1560 0 1600 0 {lab=upan}
+N 1600 0 1650 0 {lab=upan}
+N 1600 0 1600 200 {lab=upan}
+N 1600 200 1660 200 {lab=upan}
+N 1660 200 1700 200 {lab=upan}
+N 1700 200 1800 200 {lab=upan}
+N 1700 200 1700 230 {lab=upan}
+C {cap.sym} 1700 260 0 0 {name=Cw4 value=\{cwire\}}
+C {lab_pin.sym} 1700 290 0 0 {name=l16 lab=vss}
+C {nfet.sym} 1640 170 0 0 {name=NNup model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1620 170 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 1660 170 2 0 {name=l18 lab=vss}
+C {pfet.sym} 1780 170 0 0 {name=NPup model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1760 170 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 1800 170 2 0 {name=l20 lab=vdd}
 T {NNup, NPup: always-on TG, 2 fins, matches the INVx1 (x14)
-so up and upb cross together} 1140 310 0 0 0.25 0.25 {}
-N 1240 140 1380 140 {lab=upt}
-N 1380 140 1440 140 {lab=upt}
-N 1440 140 1480 140 {lab=upt}
-N 1440 140 1440 170 {lab=upt}
-C {cap.sym} 1440 200 0 0 {name=Cw5 value=\{cwire\}}
-C {lab_pin.sym} 1440 230 0 0 {name=l21 lab=vss}
-C {INVx4_ASAP7_75t_R.sym} 1520 140 0 0 {name=x13}
-C {lab_pin.sym} 1520 100 0 0 {name=l22 lab=vdd}
-C {lab_pin.sym} 1520 240 0 0 {name=l23 lab=vss}
-N 1560 140 1620 140 {lab=up}
-C {INVx1_ASAP7_75t_R.sym} 1270 0 0 0 {name=x14}
-C {lab_pin.sym} 1270 -40 0 0 {name=l24 lab=vdd}
-C {lab_pin.sym} 1270 100 0 0 {name=l25 lab=vss}
-N 1310 0 1340 0 {lab=upm}
-N 1340 0 1370 0 {lab=upm}
-N 1340 0 1340 30 {lab=upm}
-C {cap.sym} 1340 60 0 0 {name=Cw6 value=\{cwire\}}
-C {lab_pin.sym} 1340 90 0 0 {name=l26 lab=vss}
-C {INVx4_ASAP7_75t_R.sym} 1410 0 0 0 {name=x15}
-C {lab_pin.sym} 1410 -40 0 0 {name=l27 lab=vdd}
-C {lab_pin.sym} 1410 100 0 0 {name=l28 lab=vss}
-N 1450 0 1620 0 {lab=upb}
+so up and upb cross together} 1560 310 0 0 0.25 0.25 {}
+N 1660 140 1800 140 {lab=upt}
+N 1800 140 1860 140 {lab=upt}
+N 1860 140 1900 140 {lab=upt}
+N 1860 140 1860 170 {lab=upt}
+C {cap.sym} 1860 200 0 0 {name=Cw5 value=\{cwire\}}
+C {lab_pin.sym} 1860 230 0 0 {name=l21 lab=vss}
+C {INVx4_ASAP7_75t_R.sym} 1940 140 0 0 {name=x13}
+C {lab_pin.sym} 1940 100 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} 1940 240 0 0 {name=l23 lab=vss}
+N 1980 140 2040 140 {lab=up}
+C {INVx1_ASAP7_75t_R.sym} 1690 0 0 0 {name=x14}
+C {lab_pin.sym} 1690 -40 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 1690 100 0 0 {name=l25 lab=vss}
+N 1730 0 1760 0 {lab=upm}
+N 1760 0 1790 0 {lab=upm}
+N 1760 0 1760 30 {lab=upm}
+C {cap.sym} 1760 60 0 0 {name=Cw6 value=\{cwire\}}
+C {lab_pin.sym} 1760 90 0 0 {name=l26 lab=vss}
+C {INVx4_ASAP7_75t_R.sym} 1830 0 0 0 {name=x15}
+C {lab_pin.sym} 1830 -40 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 1830 100 0 0 {name=l28 lab=vss}
+N 1870 0 2040 0 {lab=upb}
 
-C {OR2x2_ASAP7_75t_R.sym} 560 300 0 0 {name=x7}
+C {INVx1_ASAP7_75t_R.sym} 560 300 0 0 {name=x40}
 C {lab_pin.sym} 560 260 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 560 400 0 0 {name=l30 lab=vss}
+N 600 300 620 300 {lab=upr}
+N 620 300 660 300 {lab=upr}
+N 620 300 620 330 {lab=upr}
+C {cap.sym} 620 360 0 0 {name=Cw35 value=\{cwire\}}
+C {lab_pin.sym} 620 390 0 0 {name=l141 lab=vss}
+C {INVx1_ASAP7_75t_R.sym} 560 470 0 0 {name=x41}
+C {lab_pin.sym} 560 430 0 0 {name=l142 lab=vdd}
+C {lab_pin.sym} 560 570 0 0 {name=l143 lab=vss}
+N 600 470 650 470 {lab=dnr}
+N 650 470 650 320 {lab=dnr}
+N 650 320 660 320 {lab=dnr}
+N 620 470 620 490 {lab=dnr}
+C {cap.sym} 620 520 0 0 {name=Cw36 value=\{cwire\}}
+C {lab_pin.sym} 620 550 0 0 {name=l144 lab=vss}
+C {NAND2xp5_ASAP7_75t_R.sym} 700 300 0 0 {name=x7}
+C {lab_pin.sym} 700 260 0 0 {name=l145 lab=vdd}
+C {lab_pin.sym} 700 400 0 0 {name=l146 lab=vss}
 T {rstn falls once up and dn are both on
-(AND reset) and clears both flops at once} 500 180 0 0 0.25 0.25 {}
-N 600 300 630 300 {lab=rstn}
-N 630 300 660 300 {lab=rstn}
-N 630 300 630 330 {lab=rstn}
-C {lab_wire.sym} 655 300 0 0 {name=l31 sig_type=std_logic lab=rstn}
-C {cap.sym} 630 360 0 0 {name=Cw7 value=\{cwire\}}
-C {lab_pin.sym} 630 390 0 0 {name=l32 lab=vss}
-C {INVx1_ASAP7_75t_R.sym} 700 300 0 0 {name=x8}
-C {lab_pin.sym} 700 260 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 700 400 0 0 {name=l34 lab=vss}
-N 740 300 770 300 {lab=m1}
-N 770 300 800 300 {lab=m1}
-N 770 300 770 330 {lab=m1}
-C {cap.sym} 770 360 0 0 {name=Cw8 value=\{cwire\}}
-C {lab_pin.sym} 770 390 0 0 {name=l35 lab=vss}
-C {INVx1_ASAP7_75t_R.sym} 840 300 0 0 {name=x9}
-C {lab_pin.sym} 840 260 0 0 {name=l36 lab=vdd}
-C {lab_pin.sym} 840 400 0 0 {name=l37 lab=vss}
-N 880 300 910 300 {lab=m2}
-N 910 300 940 300 {lab=m2}
-N 910 300 910 330 {lab=m2}
-C {cap.sym} 910 360 0 0 {name=Cw9 value=\{cwire\}}
-C {lab_pin.sym} 910 390 0 0 {name=l38 lab=vss}
-C {INVx1_ASAP7_75t_R.sym} 980 300 0 0 {name=x10}
-C {lab_pin.sym} 980 260 0 0 {name=l39 lab=vdd}
-C {lab_pin.sym} 980 400 0 0 {name=l40 lab=vss}
-T {Three INVx1 set the overlap: 53, 76 and 38 ps at
-tt, ss_hot and ff_cold; the flops' own reset path
-alone gave about 110, 155 and 80 ps} 600 430 0 0 0.25 0.25 {}
-N 1020 300 1030 300 {lab=mask}
-N 1030 300 1050 300 {lab=mask}
-N 1030 300 1030 330 {lab=mask}
-C {cap.sym} 1030 360 0 0 {name=Cw10 value=\{cwire\}}
-C {lab_pin.sym} 1030 390 0 0 {name=l41 lab=vss}
-N 1050 300 1050 20 {lab=mask}
-N 1050 20 1060 20 {lab=mask}
-N 1050 300 1050 620 {lab=mask}
-N 1050 620 1060 620 {lab=mask}
+(NAND of Q, from x40 and x41) and clears both flops} 500 180 0 0 0.25 0.25 {}
+N 740 300 770 300 {lab=rstn}
+N 770 300 800 300 {lab=rstn}
+N 770 300 770 330 {lab=rstn}
+C {lab_wire.sym} 795 300 0 0 {name=l31 sig_type=std_logic lab=rstn}
+C {cap.sym} 770 360 0 0 {name=Cw7 value=\{cwire\}}
+C {lab_pin.sym} 770 390 0 0 {name=l32 lab=vss}
+C {INVx1_ASAP7_75t_R.sym} 840 300 0 0 {name=x8}
+C {lab_pin.sym} 840 260 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 840 400 0 0 {name=l34 lab=vss}
+N 880 300 910 300 {lab=m1}
+N 910 300 940 300 {lab=m1}
+N 910 300 910 330 {lab=m1}
+C {cap.sym} 910 360 0 0 {name=Cw8 value=\{cwire\}}
+C {lab_pin.sym} 910 390 0 0 {name=l35 lab=vss}
+C {INVx1_ASAP7_75t_R.sym} 980 300 0 0 {name=x9}
+C {lab_pin.sym} 980 260 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} 980 400 0 0 {name=l37 lab=vss}
+N 1020 300 1050 300 {lab=m2}
+N 1050 300 1080 300 {lab=m2}
+N 1050 300 1050 330 {lab=m2}
+C {cap.sym} 1050 360 0 0 {name=Cw9 value=\{cwire\}}
+C {lab_pin.sym} 1050 390 0 0 {name=l38 lab=vss}
+C {INVx1_ASAP7_75t_R.sym} 1120 300 0 0 {name=x10}
+C {lab_pin.sym} 1120 260 0 0 {name=l39 lab=vdd}
+C {lab_pin.sym} 1120 400 0 0 {name=l40 lab=vss}
+N 1160 300 1190 300 {lab=m3}
+N 1190 300 1220 300 {lab=m3}
+N 1190 300 1190 330 {lab=m3}
+C {cap.sym} 1190 360 0 0 {name=Cw37 value=\{cwire\}}
+C {lab_pin.sym} 1190 390 0 0 {name=l147 lab=vss}
+C {INVx1_ASAP7_75t_R.sym} 1260 300 0 0 {name=x42}
+C {lab_pin.sym} 1260 260 0 0 {name=l148 lab=vdd}
+C {lab_pin.sym} 1260 400 0 0 {name=l149 lab=vss}
+N 1300 300 1330 300 {lab=m4}
+N 1330 300 1360 300 {lab=m4}
+N 1330 300 1330 330 {lab=m4}
+C {cap.sym} 1330 360 0 0 {name=Cw38 value=\{cwire\}}
+C {lab_pin.sym} 1330 390 0 0 {name=l150 lab=vss}
+C {INVx1_ASAP7_75t_R.sym} 1400 300 0 0 {name=x43}
+C {lab_pin.sym} 1400 260 0 0 {name=l151 lab=vdd}
+C {lab_pin.sym} 1400 400 0 0 {name=l152 lab=vss}
+T {Five INVx1 set the overlap, since x36 to x39 delay each
+pulse's start by two INVx1: 55.7, 78.1 and 40.9 ps at tt,
+ss_hot and ff_cold; the flops' own reset path alone gave
+about 110, 155 and 80 ps} 700 430 0 0 0.25 0.25 {}
+N 1440 300 1450 300 {lab=mask}
+N 1450 300 1470 300 {lab=mask}
+N 1450 300 1450 330 {lab=mask}
+C {cap.sym} 1450 360 0 0 {name=Cw10 value=\{cwire\}}
+C {lab_pin.sym} 1450 390 0 0 {name=l41 lab=vss}
+N 1470 300 1470 20 {lab=mask}
+N 1470 20 1480 20 {lab=mask}
+N 1470 300 1470 620 {lab=mask}
+N 1470 620 1480 620 {lab=mask}
 
 N 20 600 60 600 {lab=fb}
 C {INVx1_ASAP7_75t_R.sym} 100 600 0 0 {name=x3}
@@ -165,55 +218,71 @@ C {lab_pin.sym} 360 620 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 360 640 0 0 {name=l52 lab=rstn}
 C {lab_pin.sym} 360 660 0 0 {name=l53 lab=vdd}
 N 440 600 490 600 {lab=dnq}
-N 490 600 490 320 {lab=dnq}
-N 490 320 520 320 {lab=dnq}
+N 490 600 490 470 {lab=dnq}
+N 490 470 520 470 {lab=dnq}
 N 490 600 700 600 {lab=dnq}
-N 700 600 1060 600 {lab=dnq}
+N 700 600 760 600 {lab=dnq}
 N 700 600 700 630 {lab=dnq}
 C {cap.sym} 700 660 0 0 {name=Cw13 value=\{cwire\}}
 C {lab_pin.sym} 700 690 0 0 {name=l54 lab=vss}
-C {OR2x2_ASAP7_75t_R.sym} 1100 600 0 0 {name=x12}
-C {lab_pin.sym} 1100 560 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 1100 700 0 0 {name=l56 lab=vss}
-N 1140 600 1180 600 {lab=dnan}
-N 1180 600 1230 600 {lab=dnan}
-N 1180 600 1180 800 {lab=dnan}
-N 1180 800 1240 800 {lab=dnan}
-N 1240 800 1280 800 {lab=dnan}
-N 1280 800 1380 800 {lab=dnan}
-N 1280 800 1280 830 {lab=dnan}
-C {cap.sym} 1280 860 0 0 {name=Cw14 value=\{cwire\}}
-C {lab_pin.sym} 1280 890 0 0 {name=l57 lab=vss}
-C {nfet.sym} 1220 770 0 0 {name=NNdn model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1200 770 0 0 {name=l58 lab=vdd}
-C {lab_pin.sym} 1240 770 2 0 {name=l59 lab=vss}
-C {pfet.sym} 1360 770 0 0 {name=NPdn model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1340 770 0 0 {name=l60 lab=vss}
-C {lab_pin.sym} 1380 770 2 0 {name=l61 lab=vdd}
-N 1240 740 1380 740 {lab=dnt}
-N 1380 740 1440 740 {lab=dnt}
-N 1440 740 1480 740 {lab=dnt}
-N 1440 740 1440 770 {lab=dnt}
-C {cap.sym} 1440 800 0 0 {name=Cw15 value=\{cwire\}}
-C {lab_pin.sym} 1440 830 0 0 {name=l62 lab=vss}
+C {INVx1_ASAP7_75t_R.sym} 800 600 0 0 {name=x38}
+C {lab_pin.sym} 800 560 0 0 {name=l153 lab=vdd}
+C {lab_pin.sym} 800 700 0 0 {name=l154 lab=vss}
+N 840 600 870 600 {lab=dnd}
+N 870 600 900 600 {lab=dnd}
+N 870 600 870 630 {lab=dnd}
+C {cap.sym} 870 660 0 0 {name=Cw39 value=\{cwire\}}
+C {lab_pin.sym} 870 690 0 0 {name=l155 lab=vss}
+C {INVx1_ASAP7_75t_R.sym} 940 600 0 0 {name=x39}
+C {lab_pin.sym} 940 560 0 0 {name=l156 lab=vdd}
+C {lab_pin.sym} 940 700 0 0 {name=l157 lab=vss}
+N 980 600 1010 600 {lab=dnp}
+N 1010 600 1480 600 {lab=dnp}
+N 1010 600 1010 630 {lab=dnp}
+C {cap.sym} 1010 660 0 0 {name=Cw40 value=\{cwire\}}
+C {lab_pin.sym} 1010 690 0 0 {name=l158 lab=vss}
+C {OR2x2_ASAP7_75t_R.sym} 1520 600 0 0 {name=x12}
+C {lab_pin.sym} 1520 560 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 1520 700 0 0 {name=l56 lab=vss}
+N 1560 600 1600 600 {lab=dnan}
+N 1600 600 1650 600 {lab=dnan}
+N 1600 600 1600 800 {lab=dnan}
+N 1600 800 1660 800 {lab=dnan}
+N 1660 800 1700 800 {lab=dnan}
+N 1700 800 1800 800 {lab=dnan}
+N 1700 800 1700 830 {lab=dnan}
+C {cap.sym} 1700 860 0 0 {name=Cw14 value=\{cwire\}}
+C {lab_pin.sym} 1700 890 0 0 {name=l57 lab=vss}
+C {nfet.sym} 1640 770 0 0 {name=NNdn model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1620 770 0 0 {name=l58 lab=vdd}
+C {lab_pin.sym} 1660 770 2 0 {name=l59 lab=vss}
+C {pfet.sym} 1780 770 0 0 {name=NPdn model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1760 770 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 1800 770 2 0 {name=l61 lab=vdd}
+N 1660 740 1800 740 {lab=dnt}
+N 1800 740 1860 740 {lab=dnt}
+N 1860 740 1900 740 {lab=dnt}
+N 1860 740 1860 770 {lab=dnt}
+C {cap.sym} 1860 800 0 0 {name=Cw15 value=\{cwire\}}
+C {lab_pin.sym} 1860 830 0 0 {name=l62 lab=vss}
 T {NNdn, NPdn: the same TG, matches x17,
-so dn and dnb cross together} 1360 880 0 0 0.25 0.25 {}
-C {INVx4_ASAP7_75t_R.sym} 1520 740 0 0 {name=x16}
-C {lab_pin.sym} 1520 700 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 1520 840 0 0 {name=l64 lab=vss}
-N 1560 740 1620 740 {lab=dn}
-C {INVx1_ASAP7_75t_R.sym} 1270 600 0 0 {name=x17}
-C {lab_pin.sym} 1270 560 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 1270 700 0 0 {name=l66 lab=vss}
-N 1310 600 1340 600 {lab=dnm}
-N 1340 600 1370 600 {lab=dnm}
-N 1340 600 1340 630 {lab=dnm}
-C {cap.sym} 1340 660 0 0 {name=Cw16 value=\{cwire\}}
-C {lab_pin.sym} 1340 690 0 0 {name=l67 lab=vss}
-C {INVx4_ASAP7_75t_R.sym} 1410 600 0 0 {name=x18}
-C {lab_pin.sym} 1410 560 0 0 {name=l68 lab=vdd}
-C {lab_pin.sym} 1410 700 0 0 {name=l69 lab=vss}
-N 1450 600 1620 600 {lab=dnb}
+so dn and dnb cross together} 1780 880 0 0 0.25 0.25 {}
+C {INVx4_ASAP7_75t_R.sym} 1940 740 0 0 {name=x16}
+C {lab_pin.sym} 1940 700 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} 1940 840 0 0 {name=l64 lab=vss}
+N 1980 740 2040 740 {lab=dn}
+C {INVx1_ASAP7_75t_R.sym} 1690 600 0 0 {name=x17}
+C {lab_pin.sym} 1690 560 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 1690 700 0 0 {name=l66 lab=vss}
+N 1730 600 1760 600 {lab=dnm}
+N 1760 600 1790 600 {lab=dnm}
+N 1760 600 1760 630 {lab=dnm}
+C {cap.sym} 1760 660 0 0 {name=Cw16 value=\{cwire\}}
+C {lab_pin.sym} 1760 690 0 0 {name=l67 lab=vss}
+C {INVx4_ASAP7_75t_R.sym} 1830 600 0 0 {name=x18}
+C {lab_pin.sym} 1830 560 0 0 {name=l68 lab=vdd}
+C {lab_pin.sym} 1830 700 0 0 {name=l69 lab=vss}
+N 1870 600 2040 600 {lab=dnb}
 
 T {Lock window (design review F1). tau: four NOR2xp33 and two INVx1, about 60 ps at tt,
 above clock-to-output plus setup at every corner} 40 900 0 0 0.25 0.25 {}

@@ -177,7 +177,8 @@ transistors, and H1 to H7 from the review of the corners. A finding whose part i
      - The up/dn overlap is 183 ps at tt and 257 ps at ss_hot, so a few percent
        of pump mismatch is tens of ps of offset; dn is 2.7 ps wider than up.
      - Breaks lock_corners on most dice
-     - The pfd's pulses end on a mask three inverters after the reset, before
+     - The pfd's pulses end on a mask (three inverters, five since the
+       buffered flops of H1) after the reset, before
        the flops clear; a dummy flop clock pin on fb matches ref's load; a
        quarter-size replica servos Idn to Iup at vctrl.
      - pfd_window bench (rows pfd_overlap, pfd_skew), cpump bench (pump_match)
@@ -252,18 +253,31 @@ transistors, and H1 to H7 from the review of the corners. A finding whose part i
      - The pump's charge slope near lock is 0.54 to 1.80 of Icp at ff_cold and
        -0.33 to 2.72 at ss_hot, while the model takes Icp from DC currents.
      - High
-     - Not made yet: the buffered-flop pfd, and the model's pump gain from the
-       charge slope near zero.
-     - cp_transfer bench (rows cp_zero, cp_gain_low, cp_gain_high, in the open
-       items); the model's own short run is not built (review_h1_pump_gain in
-       the open items).
+     - The buffered-flop pfd: each flop's QN through two INVx1 to its pulse
+       OR and through a third to a NAND2 reset, and a mask of five inverters.
+       cp_transfer holds zero lateness for eight cycles a level, so that Q(0)
+       comes from a settled cycle. The model's pump gain is the charge slope
+       near zero from its own short run (pfd, pump and bias on transistors at
+       mid-window, fb 0, +/-10 and +/-20 ps late), not the DC current.
+     - cp_transfer bench (rows cp_zero, cp_gain_low, cp_gain_high; the gain is
+       met at ss_hot, and the three rows stay open at tt and ff_cold with three
+       attempts); pfd_window (pfd_overlap, pfd_skew); the model bench's
+       icp_ua, and loop_bandwidth and loop_margin read with it at every band
+       the search can pick, at 250 and 312.5 MHz.
    * - H2
      - model_agreement divides by the 400 ps step, so it cannot see the loop
        near lock; the model's preset switch is 1 kOhm against 4.4 to 7.3 kOhm.
      - High
-     - Not made yet: an own row over the response inside +/-50 ps, and the
-       switch fitted from the transistors.
-     - Not covered yet (review_h2_agreement_near_lock in the open items).
+     - An own row, model_agreement_near_lock: the largest per-cycle difference
+       over the part of the transistors' response that stays inside +/-50 ps,
+       as a share of 50 ps, from the same loop runs. The model's preset switch
+       is the lpf's switch on transistors, fitted at each corner from a DC run
+       at vpreset +/- 20 mV (5.0 kOhm at ss_hot). The README says what
+       loop.lock_ps reads while the static offset is not yet reached.
+     - loop bench (row model_agreement_near_lock, at every corner);
+       qclk/tests/test_measure.py (the part inside the band, a pass through
+       it that leaves again, a response that ends outside); the model bench
+       (the switch's resistance in its log, lock_time with it).
    * - H3
      - The Q and Qb trims (+/-3.2 ps) ran out on 9 of 24 pairs at ff_cold, so
        the quad bench trimmed I and Ib, which the top level holds at
@@ -302,8 +316,16 @@ transistors, and H1 to H7 from the review of the corners. A finding whose part i
      - vpreset follows the passives and the temperature, so at a crossing of
        the ranges band search finds no band.
      - High
-     - Not made yet.
-     - Not covered yet (crossings and review_h5_preset_crossings in the open
+     - Not made yet: a preset that holds its window and reach at the
+       crossings. Made: the osc post script reads a temperature slope of
+       either sign; each crossing is a pair of osc rows on the corner of its
+       process; ``make crossings`` runs each block's shortest bench at the
+       four crossings (doc/crossings.md); the logic bench holds a band search
+       at the worst crossing.
+     - osc rows preset_window_* and preset_reach_* at the four crossings (in
+       the open items where missed); qclk/tests/test_osc.py (a preset band
+       that slows when hot); the logic bench case "worst crossing"; ``make
+       crossings``, outside CI (review_h5_preset_crossings in the open
        items).
    * - H6
      - CI took 6045 s of its 120-minute limit; duty, supply and quad searched

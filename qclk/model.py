@@ -384,6 +384,17 @@ def step_response(fit, band, vctrl, fref, folder, cycles=40, sign=+1, header=Non
 # where the preset's last approach runs
 PRESET_SPAN = 0.02
 
+# The pump's gain near lock: the charge a reference cycle against fb lateness,
+# pfd, pump and bias on transistors at mid-window, on cp_transfer's circuit and
+# step. Zero lateness for eight cycles (cp_transfer's settling), then each point
+# for two cycles, each read from its last; the slope is the least-squares line
+# through them.
+SLOPE_POINTS_PS = (0, 10, -10, 20, -20)
+SLOPE_START = 8
+SLOPE_HOLD = 2
+SLOPE_PERIOD = 3.2e-9
+SLOPE_STEP = "3p"
+
 OSC_STEP = 2.5e-12
 # frequency-only runs: 52 steps a cycle of the fastest the ring can run there, 50 checked
 STEPS_A_CYCLE = 52
@@ -599,6 +610,9 @@ def preset_switch(env, vpreset):
     resistance from vctrl to vpreset, the slope over vpreset +/- PRESET_SPAN."""
     folder = Path(env["dir"])
     vdd = float(env["vdd"])
+    # the sweep's points as the deck writes them, so that its end is the run's stop
+    low = round(vpreset - PRESET_SPAN, 5)
+    high = round(low + 2 * PRESET_SPAN, 5)
     body = "\n".join([
         OSC_OPTIONS,
         f"Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", "Vpreset_src preset_src 0 {vdd}",
@@ -607,11 +621,10 @@ def preset_switch(env, vpreset):
         "xlpf vctrl vpreset preset vdd 0 lpf",
         f"Vctrl vctrl 0 {vpreset:.5f}",
         ".control", "set num_threads=1",
-        f"dc Vctrl {vpreset - PRESET_SPAN:.5f} {vpreset + PRESET_SPAN + 1e-6:.5f} {PRESET_SPAN:.5f}",
+        f"dc Vctrl {low:.5f} {high + 1e-6:.6f} {PRESET_SPAN:.5f}",
         "wrdata preset_switch.txt i(Vctrl)",
         "let time = v(vctrl)", sim.MARK_END, ".endc"])
-    run_settled("preset_switch", body, folder, vpreset + PRESET_SPAN, (env["header"], env["netlist"]),
-                "preset_switch.txt")
+    run_settled("preset_switch", body, folder, high, (env["header"], env["netlist"]), "preset_switch.txt")
     data = sim.read_wrdata(folder / "preset_switch.txt", ["i"])
     volts, amps = data["time"], -data["i"]
     if volts.size < 3:
@@ -620,6 +633,58 @@ def preset_switch(env, vpreset):
     if slope <= 0:
         raise sim.SimError("the preset switch does not conduct from vctrl to vpreset")
     return float(1 / slope)
+
+
+def pump_slope(env, vctrl):
+    """The pump's charge slope near zero lateness (A, charge over time), and the points
+    {lateness ps: (lateness s, charge C)} that it is fitted on."""
+    from . import cp_transfer
+    folder = Path(env["dir"])
+    vdd = float(env["vdd"])
+    per = SLOPE_PERIOD
+    # each step a quarter period after a reference edge, as cp_transfer's
+    times, values, start = ["0 0"], [], SLOPE_START
+    for k, point in enumerate(SLOPE_POINTS_PS[1:]):
+        edge = start + k * SLOPE_HOLD + 0.25
+        times.append(f"{edge * per:.6g} {SLOPE_POINTS_PS[k] if k else 0} {(edge + 0.01) * per:.6g} {point}")
+    stop = (start + (len(SLOPE_POINTS_PS) - 1) * SLOPE_HOLD + 0.75) * per
+    body = "\n".join([
+        f".param per={per:g} edge=25p",
+        f"vdd vdd 0 pwl(0 0 300p {vdd})", "vss vss 0 0",
+        "vdt dt 0 pwl(" + " ".join(times) + ")",
+        ".func sq(x) {vdd*(x < edge/per ? 1 - x*per/edge : x < 0.5 ? 0 : x < 0.5 + edge/per ? (x - 0.5)*per/edge : 1)}",
+        "bref refsrc 0 v = sq(time/per - floor(time/per))",
+        "bfb fbsrc 0 v = sq((time - v(dt)*1p)/per - floor((time - v(dt)*1p)/per))",
+        "rref refsrc refg 1k", "rfb fbsrc fbg 1k",
+        "xdrvref vss vdd refg ref INVx1_ASAP7_75t_R", "xdrvfb vss vdd fbg fb INVx1_ASAP7_75t_R",
+        "xpfd ref fb up upb dn dnb ld vdd vss pfd",
+        "xpump up upb dn dnb ibias_cp vctrl cp_en cp_icp0 cp_icp1 vdd vss cpump",
+        "xbias bias_en ibias_cp ibias_vco vpreset vdd vss bias",
+        "xben vss vdd vdd bias_en BUFx2_ASAP7_75t_R", "xcpen vss vdd vdd cp_en BUFx2_ASAP7_75t_R",
+        "xicp0 vss vdd vss cp_icp0 BUFx2_ASAP7_75t_R", "xicp1 vss vdd vss cp_icp1 BUFx2_ASAP7_75t_R",
+        "xld vss vdd ld ldb INVx1_ASAP7_75t_R",
+        "rmirror ibias_vco vdd 24k",
+        f"vctl vctrl 0 {vctrl:.5f}",
+        ".option method=trap klu",
+        ".save v(ref) v(fb) i(vctl) v(vctrl)",
+        f".tran {SLOPE_STEP} {stop:.6g} 0 {SLOPE_STEP} uic",
+        ".control", "set num_threads=1", "run", "wrdata pump_slope.txt v(ref) v(fb) i(vctl) v(vctrl)",
+        sim.MARK_END, ".endc"])
+    sim.run("pump_slope", body, folder, stop, (env["header"], env["netlist"]))
+    data = np.loadtxt(folder / "pump_slope.txt", ndmin=2)
+    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
+    data = data[keep]
+    rows = cp_transfer.cycle_charges(data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7], vdd)
+    table, _ = cp_transfer.settled_points(rows, SLOPE_POINTS_PS)
+    if len(table) != 1:
+        raise sim.SimError(f"the pump slope run held {len(table)} levels, expected 1")
+    points = next(iter(table.values()))
+    late = np.array([points[p][0] for p in SLOPE_POINTS_PS])
+    charge = np.array([points[p][1] for p in SLOPE_POINTS_PS])
+    slope = float(np.polyfit(late, charge, 1)[0])
+    if slope <= 0:
+        raise sim.SimError(f"the pump's charge falls with fb lateness near zero ({slope:.3g} A)")
+    return slope, points
 
 
 def fit_corner(env, fref=312.5e6, bands=None, drift=True):
@@ -657,10 +722,14 @@ def fit_corner(env, fref=312.5e6, bands=None, drift=True):
     values = filter_values(Path(env["netlist"]).read_text())
     ron = preset_switch(env, pump["vpreset"])
     log(f"preset switch {ron / 1e3:.2f} kOhm at vpreset")
-    fit = Fit(vdd=vdd, temp=temp, vmid=vmid, bands=coefficients, icp=pump["icp"], vpreset=pump["vpreset"],
+    # the pump's gain is its charge slope near lock, not its DC current
+    icp, points = pump_slope(env, vmid)
+    log(f"pump charge slope {icp * 1e6:.2f} uA near zero at {vmid:.3f} V, {icp / pump['icp']:.3f} of the DC "
+        f"current; charge " + ", ".join(f"{p:+g} ps {q * 1e15:+.3f} fC" for p, (_, q) in sorted(points.items())))
+    fit = Fit(vdd=vdd, temp=temp, vmid=vmid, bands=coefficients, icp=icp, vpreset=pump["vpreset"],
               ron=ron, rscale=sim.param("rscale"), cscale=sim.param("cscale"), fit_error=worst, **values)
     if not drift:
-        fit.extra = {"pump_mismatch": pump["mismatch"]}
+        fit.extra = {"pump_mismatch": pump["mismatch"], "icp_dc": pump["icp"]}
         return fit
 
     # pushing and temperature at the lock point for fref
@@ -675,7 +744,7 @@ def fit_corner(env, fref=312.5e6, bands=None, drift=True):
     edges = [freq[0] for freq in oscillator_runs(env, cases, "drift", [vctrl], step)]
     fit.kpush = float((edges[1] - edges[0]) / (SUPPLY_RANGE[1] - SUPPLY_RANGE[0]))
     fit.ktemp = float((edges[3] - edges[2]) / (TEMP_RANGE[1] - TEMP_RANGE[0]))
-    fit.extra = {"drift_band": band, "drift_vctrl": vctrl, "pump_mismatch": pump["mismatch"]}
+    fit.extra = {"drift_band": band, "drift_vctrl": vctrl, "pump_mismatch": pump["mismatch"], "icp_dc": pump["icp"]}
     log(f"band {band} at {vctrl:.4f} V: Kpush {fit.kpush / 1e9:.3f} GHz/V, "
         f"{fit.ktemp / 1e6:.3f} MHz/K")
     return fit

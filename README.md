@@ -87,8 +87,12 @@ Verilog-A limit-cycle oscillator and a Verilog-A filter compiled by OpenVAF,
 XSPICE PFD, pump and dividers, and the controller's own SystemVerilog
 co-simulated under Icarus through d_cosim. At each corner the `model` bench
 fits the oscillator's tuning curve in every band, its supply and temperature
-sensitivity, Icp and vpreset from transistor runs of the blocks, and reads R1,
-C1 and C2 from the filter's netlist. It then locks from reset at five
+sensitivity, vpreset and the preset switch's resistance from transistor runs of
+the blocks, and reads R1, C1 and C2 from the filter's netlist. The pump's gain
+is its charge slope near lock, from a short run of the pfd, pump and bias on
+transistors at mid-window with fb 0, +/-10 and +/-20 ps late, not its DC
+current: the two differ wherever the pfd's pulses do not grow one for one with
+the lateness (cp_transfer, design review H1). It then locks from reset at five
 references from 250 to 312.5 MHz (lock_time), ramps the supply over 0.665 to
 0.735 V and the temperature over -20 to 105 C after lock (drift_lock), and
 gives the closed-loop bandwidth and the phase margin with the PFD's sampling
@@ -130,13 +134,13 @@ same bench at the doubled wire load of 0.30 fF, which feeds the rows ending in
 | div | deck, post qclk.div | the divider level clocked at 4, 5 and 6 GHz for 42 input cycles each | div_ok, f_max_ok_6ghz; also the clk to fb delay and its spread at 5 GHz, power and the last stage's droop at 4 GHz | divider_ratio, divider_speed | 0.6 to 0.7 |
 | pfd_window | deck, post qclk.pfd_window | the pfd with the pump as its load at 312.5 MHz, fb late and then early by 20 to 200 ps, two cycles at each offset | inlock_ld, overlap_ps, width_skew_ps; also the lock window's edges and how far the switch gates miss their rails | pfd_in_lock, pfd_overlap, pfd_skew | 3.6 to 4.2 |
 | cpump | deck, post qclk.cpump | vctrl swept from 0.2 V to vdd - 0.2 V with up or dn on, with en high and low, at Icp codes 0 and 2 | mismatch_pct; also the up and down currents at vdd/2 and the leakage, and the same at code 2 | pump_match | 0.1 |
-| cp_transfer | deck, post qclk.cp_transfer | pfd, pump and bias with vctrl held at 0.2 V, mid-window and vdd - 0.2 V, fb late by 0, +/-2, +/-5, +/-10, +/-20, +/-50 and +/-100 ps | zero_ps, gain_ratio_min, gain_ratio_max; also the charge offset, Icp and the settling charge | cp_zero, cp_gain_low, cp_gain_high | 15.4 to 15.7 |
+| cp_transfer | deck, post qclk.cp_transfer | pfd, pump and bias with vctrl held at 0.2 V, mid-window and vdd - 0.2 V, fb late by 0 for eight cycles a level (Q(0) from a settled cycle), then +/-2, +/-5, +/-10, +/-20, +/-50 and +/-100 ps for two cycles each | zero_ps, gain_ratio_min, gain_ratio_max; also the charge offset, Icp and the settling charge | cp_zero, cp_gain_low, cp_gain_high | 15.4 to 15.7 |
 | cp_mismatch | command, benches/cp_mismatch.py | the circuit of cp_transfer with every transistor drawn, six seeds, vctrl at vdd/2, fb late by 0, +/-10 and +/-50 ps | zero_ps, worst_seed | cp_zero_mismatch | 15.2 at ff_cold, no record at tt and ss_hot |
 | qdet | deck, post qclk.qdet | the detector with chop_cmp as its load: six 0.8 ns readings at 90 deg (sel 000 and 001 in both pol states, sel 100 in both); eight 0.8 ns readings at 84, 87, 93 and 96 deg in both pol states; one pol step at 96 deg with 12.8 ns of settling, then one comparator decision | settle_ns, linearity_deg, linearity_slope; also the offset, the true and complement skew, the chopped error, the XOR and duty ratios, ripple, pol step, the comparator's kick, power | detector_settling, detector_linearity, detector_gain | 1.2 to 1.5 |
 | ladder | deck, post qclk.ladder | codes 0, 63 and 0 held 4 ns each for the full-scale settling, then 11 codes read at the comparator's decisions | inl_lsb; also the mean step, the mid-scale ratio, the settling time and power | ladder_linearity | 1.7 to 1.8 |
 | cmp | deck, post qclk.cmp | 94 decisions at 312.5 MHz in each swap state: warm-up, differences of +/-0.5, 1, 2, 5 and 10 mV, and the switching point in 0.25 mV steps | resolution_mv, swap_ok; also each swap state's switching point, the clock to output delay and power | comparator_resolution, comparator_swap | 1.2 to 1.4 |
 | loop | command, benches/loop.py | the preset found as the controller does (band search by bisection at vpreset, then vctrl refined in two passes, the second over windows of about 20 periods); the loop on transistors from that preset after a 400 ps phase step at 312.5 MHz until settled and 10 cycles more; then the model fitted on the picked band at the corner, from the same preset and step | lock_ps, drift_ps_per_cycle, model_error_pct, model_error_near_lock_pct; also the band, preset, Kvco, settling and run times, and the CPU of the search, the lock run and the model (cpu_tune_s, cpu_lock_s, cpu_model_s) | lock_typical (tt), lock_corners, lock_drift, model_agreement, model_agreement_near_lock, lock_typical_wires (tt) | 26.1 to 44.3 (runs of 22 Dec 2026 after the search was cut) |
-| model | command, benches/model.py | the model fitted from transistor runs of the blocks (the preset switch's resistance from a DC run of lpf at vpreset +/- 20 mV); lock from reset at five references from 250 to 312.5 MHz; the supply and temperature ramps after lock; bandwidth and margin at every band the search picks | lock_time_us, bw_mhz, pm_deg, ramp_lock; also the fit's error, Icp, vpreset, the supply and temperature coefficients and the ramp's margin | lock_time, loop_bandwidth, loop_margin, drift_lock | 5.2 to 6.1 |
+| model | command, benches/model.py | the model fitted from transistor runs of the blocks: the pump's gain as its charge slope near lock (pfd, pump and bias on cp_transfer's circuit at mid-window, fb late by 0, +/-10 and +/-20 ps, a line through the five charges), and the preset switch's resistance from a DC run of lpf at vpreset +/- 20 mV; lock from reset at five references from 250 to 312.5 MHz; the supply and temperature ramps after lock; bandwidth and margin at every band the search picks | lock_time_us, bw_mhz, pm_deg, ramp_lock; also the fit's error, Icp, vpreset, the supply and temperature coefficients and the ramp's margin | lock_time, loop_bandwidth, loop_margin, drift_lock | 5.2 to 6.1 |
 | logic | command, benches/logic.py | tb_qclk_ctrl (96 checks) and tb_reset in Icarus, once, without corners | failures, unknown_outputs | logic_bench, logic_reset | no record |
 | dies | command, benches/dies.py with benches/dies.spice, dies_tune.sp and dies_measure.sp | the nominal die and six seeds; on each, the controller's band search at the die's vpreset and vctrl tuned to 4.0 and 5.0 GHz (one run a die at 50 steps a cycle); at each target (one run at 2 ps) the duty and spacings at code 16, the controller's Q then Qb trim search from code 16 (five decisions each, taken in the run), the error at the final codes; at 4.0 GHz Q and Qb forced to 0 and 31; at 5.0 GHz 5 mV peak of 100 MHz ripple on vdd for 21.5 ns | duty_error_pct, quad_pre_trim_deg, quad_error_deg, supply_jitter_pp_ps, trim_margin_pct; also each worst's sign, die, target and output or pair, the nominal die's duty and jitter, the codes' extremes and trim failures, the least reach, Kpush, the frequency reached, the band and vctrl chosen | duty_cycle, quad_error, quad_error_stretch, quad_pre_trim, supply_jitter, supply_jitter_stretch, quad_trim_range and the twins of duty_cycle, quad_error, quad_pre_trim and supply_jitter | 27.0 at tt, 28.7 at ss_hot (runs of 22 Dec 2026) |
 | monitor | command, benches/monitor.py with monitor_detector.sp and monitor.sp | the nominal die and six seeds. A detector run a die: four phase_buf, the divider and dummy loads, quad_det and chop_cmp (held in reset as a load) on transistors, fed by a bench stand-in for the ring (ring-like 5 GHz waves through 1 kOhm) and a stand-in for the ladder (two resistors at mid-scale), stepped through the detector states that the controller reads (eight at 0 deg, the XOR's four at -6 and +6 deg), each state's settled level fitted from its per-period means. A controller run a die: ref_ladder and chop_cmp of that die on transistors, qclk_ctrl under d_cosim reading I/Q at the three skews (qerr alone at 0 deg, then the XOR alone keeping those duties, window bit 7), with a bench stand-in for the detector (a source at the held level of the selected skew and state behind copies of quad_det's filter passives), the monitor bits through bridges and 1.2 kOhm in place of the kit buffers, and cmp_out sampled 50 ps before each reference edge. Skew codes from the nominal die's readings at codes 0, 16 and 31. A 30 ns run of the nominal die held in one state checks the fitted levels | error_deg; also the signed error, the worst die and skew, the skew codes, held_level_error_deg, the detector's and controller's CPU | monitor_accuracy and its twin, monitor_held_levels | 19.5 at tt, 16.5 at its twin (alone, 23 Dec 2026) |

@@ -214,15 +214,25 @@ offset whatever its fins). Still open: A1's offset must fall several times
 (input devices split into the fingers a layout draws, one input pair rather
 than two that fight), and the replica must match the main sources better.
 
-**Gain near zero, third attempt (not in this design).** Each pfd flop output
+**Gain near zero, third attempt (taken into the design on 23 Dec 2026).** Each pfd flop output
 was buffered by two INVx1 before its pulse OR2, a separate INVx1 fed a NAND2
 reset in place of the OR2, and the mask grew to five inverters; cp_transfer then
 took six settled cycles at zero lateness a level. The gain ratio reached 0.79
 to 1.22 at tt, 0.99 to 1.09 at ss_hot (met) and 0.56 to 1.52 at ff_cold, the
 zero crossing 7.2 / 9.3 / 6.6 ps, and the overlap at ss_hot 78.1 ps against its
 80 ps bound (branch runs, schematic, 22 Dec 2026). It came after the loop had
-been run at every corner with the present pfd, so it is not taken; the residue
-at tt and ff_cold is near what a 3 ps step resolves at +/-2 ps.
+been run at every corner with the present pfd, so it was not taken then; the residue
+at tt and ff_cold is near what a 3 ps step resolves at +/-2 ps. The design
+review of the corners (H1) asked for it, and it is now the design's pfd, drawn
+again in design/pfd.sch: pfd_window reads an overlap of 55.7 / 78.1 / 40.9 ps
+and a width skew of 0.19 / 0.22 / 0.35 ps at tt / ss_hot / ff_cold, and
+cp_transfer, now with eight cycles at zero lateness a level, a gain ratio of
+0.887 to 1.334 at tt, 0.993 to 1.085 at ss_hot (met) and 0.503 to 1.733 at
+ff_cold, the extremes at +/-2 ps, with 0.04 to 0.08 fC between a point's two
+cycles, and a zero crossing of 7.20 / 9.29 / 6.63 ps (schematic runs of one
+bench at a time, 23 Dec 2026). The model now takes the pump's gain from its own
+short run of the charge slope near zero, 1.03 / 1.04 / 1.02 times the DC current
+at tt / ss_hot / ff_cold (model bench, schematic, 23 Dec 2026).
 
 ## Oscillator
 

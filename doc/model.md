@@ -52,7 +52,9 @@ the transistors set none.
 |---|---|
 | f0, f1, f2 a band | vco with bias, phase buffers as load and bits through kit buffers; vctrl stepped over four points of the window (0.2 V to vdd - 0.2 V), 1.4 ns a point |
 | Kpush, Ktemp | The same deck at the 5 GHz lock point, at 0.665 and 0.735 V and at -20 and 105 C |
-| Icp, vpreset | DC sweep of vctrl over the window with the pump's up, then dn, on, bias and vco at the corner; Icp is the mean of the two at mid-window |
+| vpreset, pump mismatch | DC sweep of vctrl over the window with the pump's up, then dn, on, bias and vco at the corner; the DC current is the mean of the two at mid-window, printed for comparison only |
+| Icp | The pump's charge slope near lock: pfd, pump and bias on transistors (cp_transfer's circuit and 3 ps step) with vctrl held at mid-window, fb late by 0 for eight cycles, then by +10, -10, +20 and -20 ps for two cycles each; the charge of each point's last cycle, and the slope of the least-squares line through the five |
+| ron | The lpf's preset switch on transistors, preset high through a kit buffer: the DC slope of its current with vctrl at vpreset +/- 20 mV |
 | R1, C1, C2 | Read from the lpf netlist, scaled by the corner's rscale and cscale |
 
 The bench prints the worst departure of the quadratic from the measured
