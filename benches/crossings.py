@@ -26,27 +26,33 @@ CROSSINGS = [
 # corner's own deck again with the two parameters moved, then its post script
 PASSIVES = ("rscale", "cscale")
 ROW = re.compile(r"^row (\S+), (.*)$")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 HEADER = {"temp": re.compile(r"^\.temp\s+(\S+)", re.M), "vdd": re.compile(r"^\.param vdd=(\S+)", re.M),
           "rscale": re.compile(r"^\.param rscale=(\S+)", re.M), "cscale": re.compile(r"^\.param cscale=(\S+)", re.M)}
 
 
-def run(name, corner, conditions):
-    """signoff sim of every bench at one crossing: its row lines, its last line, and the header check."""
+def run(name, corner, conditions, reuse=False):
+    """signoff sim of every bench at one crossing: its row lines, its last line, and the header check.
+    With reuse, the log and folders of the last run are read again."""
     command = ["signoff", "sim", "signoff/qclk.toml", *BENCHES, "--corner", corner]
     command += [arg for key, value in conditions.items() for arg in ("--at", f"{key}={value}")]
-    print(f"crossings: {name}: {' '.join(command)}", file=sys.stderr, flush=True)
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (ROOT / "build" / f"crossings_{name}.log").write_text(done.stdout + done.stderr)
-    lines = (done.stdout + done.stderr).splitlines()
+    log = ROOT / "build" / f"crossings_{name}.log"
+    if not reuse:
+        print(f"crossings: {name}: {' '.join(command)}", file=sys.stderr, flush=True)
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        log.write_text(done.stdout + done.stderr)
+    lines = log.read_text().splitlines()
     rows = [(match.group(1), match.group(2)) for match in map(ROW.match, lines) if match]
     last = lines[-1] if lines else "no output"
     return rows, last, header_check(conditions)
 
 
-def passives(name, corner, conditions):
+def passives(name, corner, conditions, reuse=False):
     """Each bench's deck at the corner, run again with the passives moved, and its post script:
-    (bench, figures or the error) a bench, the last line of the corner run, and the header check."""
+    (bench, figures or the error) a bench, the last line of the corner run, and the header check.
+    With reuse, the runs of the last call are read again."""
+    if reuse:
+        return passives_read(name, conditions)
     command = ["signoff", "sim", "signoff/qclk.toml", *BENCHES, "--corner", corner]
     print(f"crossings: {name}: {' '.join(command)}, then each deck again", file=sys.stderr, flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -64,9 +70,10 @@ def passives(name, corner, conditions):
             shutil.copytree(source, run)
             deck = (run / "run.sp").read_text()
             for key, value in conditions.items():
+                # signoff writes the corner's parameters in the header and again before the deck
                 deck, found = re.subn(rf"^\.param {key}=\S+$", f".param {key}={value}", deck, flags=re.M)
-                if found != 1:
-                    raise RuntimeError(f"run.sp sets {key} {found} times")
+                if not found:
+                    raise RuntimeError(f"run.sp does not set {key}")
             (run / "run.sp").write_text(deck)
             for stale in run.glob("*.txt"):
                 stale.unlink()
@@ -88,6 +95,24 @@ def passives(name, corner, conditions):
                                    f"{(post.stderr.strip().splitlines() or ['no output'])[-1]}")
             results.append((bench, ", ".join(f"{key} = {value}" for key, value in figures.items())))
         except (OSError, RuntimeError, KeyError, AttributeError) as error:
+            results.append((bench, f"no figures: {error}"))
+    return results, last, (wrong, count)
+
+
+def passives_read(name, conditions):
+    """The figures of the last passives runs of a crossing, from their post logs."""
+    last = (ROOT / "build" / f"crossings_{name}_corner.log").read_text().splitlines()[-1]
+    results, wrong, count = [], [], 0
+    for bench in BENCHES:
+        run = ROOT / "build/crossings" / name / bench
+        try:
+            wrong += [f"{bench}: {w}" for w in header_text_check((run / "run.sp").read_text(), conditions)]
+            count += 1
+            figures = dict(FIGURE.findall((run / "post.log").read_text()))
+            if not figures:
+                raise RuntimeError("the post script printed no figure")
+            results.append((bench, ", ".join(f"{key} = {value}" for key, value in figures.items())))
+        except (OSError, RuntimeError) as error:
             results.append((bench, f"no figures: {error}"))
     return results, last, (wrong, count)
 
@@ -119,6 +144,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "doc/crossings.md"))
     parser.add_argument("--label", default="a run of `make crossings`")
+    parser.add_argument("--reuse", action="store_true", help="read the last run's logs again, running nothing")
     args = parser.parse_args()
     text = ["# The crossings of the ranges", "",
             "<!-- generated by benches/crossings.py (`make crossings`); edit the generator, not this file -->", "",
@@ -130,7 +156,7 @@ def main():
     failed = False
     for name, corner, conditions, words in CROSSINGS:
         moved = set(conditions) & set(PASSIVES)
-        rows, last, (wrong, count) = (passives if moved else run)(name, corner, conditions)
+        rows, last, (wrong, count) = (passives if moved else run)(name, corner, conditions, args.reuse)
         text += [f"## {words}", "",
                  f"On {corner} with " + ", ".join(f"{key} = {value}" for key, value in conditions.items())
                  + (". signoff refuses rscale and cscale in --at for these decks, so each deck of the corner's "

@@ -343,6 +343,17 @@ and cp_mismatch at ff_cold, which started 77 minutes in, ended CI (file times of
 that run's folder). The CPU minutes of a run grow when the machine is full: the
 loop at tt took 26.1 CPU minutes alone and 47.2 in CI.
 
+Since that run, the dies and monitor benches run one ngspice process at a time
+(`QCLK_PARALLEL`, default 1), since signoff gives a command bench one core and
+starts eight at once: with two each, the machine held up to twice as many
+processes as cores, and each run waited for a core (ngspice's analysis time,
+which the monitor's detector_s and controller_s read, is elapsed time). signoff
+starts the runs in the order of the rows, the specification's first, so the
+project's longest own benches (cp_mismatch, cp_transfer) now come first among
+its own. The loop at ff_cold is the longest run, and starts once the first of
+the dies, monitor and loop runs that the specification's rows start before it
+has ended.
+
 ## Figures before and after the Monte Carlo bench and the trim
 
 This section records every figure that the changes of 22 Dec 2026 moved, each
@@ -459,6 +470,51 @@ detector's input paths (die 2 at 0 deg from +2.24 to +1.20 deg); what is left
 is the detector under mismatch (monitor_accuracy in the open items). The
 held-level check fell from 0.53 deg where its reference had run at another step
 than the fitted levels.
+
+## The loop near lock and at the crossings (23 Dec 2026)
+
+The design review of the corners (H1, H2, H5, H7) changed these parts; each
+figure below comes from a run of one bench on the schematic, 23 Dec 2026, the
+"before" column from the CI run of commit 1b30787.
+
+- The pfd is the buffered-flop pfd: each flop's QN reaches its pulse OR through
+  two INVx1 and the reset NAND2 through a third, and the mask that ends the
+  pulses is five inverters long. cp_transfer holds zero lateness for eight
+  cycles a level, so that Q(0) is read from a settled cycle.
+- The model's pump gain is the pump's charge slope near lock, from the model
+  bench's own short run (`pump_slope`), and its preset switch is the lpf's
+  switch fitted from a DC run at each corner.
+- The loop bench prints the model's agreement over the part of the response
+  inside +/-50 ps (own row model_agreement_near_lock), and a test keeps the loop
+  deck equal to the top level (qclk/tests/test_loop_deck.py).
+- The osc bench has rows at the two crossings that signoff can set (ss at -20 C,
+  ff at 0.665 V and 105 C), and `make crossings` runs each block's shortest
+  bench at all four (doc/crossings.md).
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| pfd_window.overlap_ps (pfd_overlap) | 53.04 | 55.67 | 75.83 | 78.08 | 38.51 | 40.87 |
+| pfd_window.width_skew_ps (pfd_skew) | 0.0808 | 0.194 | 0.177 | 0.223 | 0.28 | 0.352 |
+| cp_transfer.zero_ps (cp_zero) | 6.703 | 7.199 | 8.521 | 9.293 | 6.142 | 6.631 |
+| cp_transfer.gain_ratio_min (cp_gain_low) | 0.7821 | 0.8870 | -0.3406 | 0.9928 | 0.5432 | 0.5035 |
+| cp_transfer.gain_ratio_max (cp_gain_high) | 1.296 | 1.334 | 2.725 | 1.085 | 1.799 | 1.733 |
+| model.icp_ua (DC current before, charge slope after) | 28.90 | 29.73 | 29.55 | 30.77 | 32.59 | 33.24 |
+| model.bw_mhz (loop_bandwidth) | 14.07 to 16.59 | 14.48 to 17.09 | 13.11 to 14.74 | 13.70 to 15.42 | 15.72 to 18.74 | 16.01 to 19.10 |
+| model.pm_deg (loop_margin) | 55.70 to 57.78 | 55.84 to 57.84 | 58.79 to 59.92 | 58.78 to 59.83 | 49.66 to 53.05 | 49.85 to 53.19 |
+| model.lock_time_us, most (lock_time) | 1.489 | 1.437 | 1.453 | 1.521 | 1.645 | 1.641 |
+
+The overlap grew by the two inverters of delay that the buffers put before each
+pulse's start, which the longer mask covers. At ss_hot the gain ratio is now
+met: the first pfd's flops drove their pulse OR and the reset OR from one
+output, and cp_transfer's Q(0) was read before the first cycles had settled
+(0.24 fC between a point's two cycles, 0.06 now). At tt and ff_cold the extreme
+ratios fall at +/-2 ps, where Q(dt) - Q(0) is 0.06 fC, about what two cycles of
+one point differ by (0.04 to 0.08 fC) at a 3 ps step; over +/-20 ps the charge
+slope is 1.03 / 1.04 / 1.02 times the DC current, so the model's bandwidth rose
+by 2 to 5% and its margin moved by under 0.2 deg. The zero crossing moved by 0.5
+to 0.8 ps, with the pulses' longer start. lock_time rose at ss_hot, where the
+fitted preset switch is 5.0 kOhm against the model's former 1 kOhm (3.5 kOhm at
+tt).
 
 ## The one layout step: doubled wire loads, drawn leaves, plain decks
 
@@ -577,6 +633,7 @@ A single bench runs at one corner with
 | `make logic-synth` | Yosys on the controller (read_slang), with a check for latches |
 | `make cosim-smoke` | the controller through d_cosim in a small ngspice deck |
 | `make monitor`, `make monitor-one` | the monitor bench alone at tt and its twin, all dies or the nominal die alone, at skews of -6, 0 and +6 deg; about 20 CPU minutes a corner for all dies |
+| `make crossings` | each block's shortest bench (pfd_window, cpump, osc, buf, div, qdet, ladder, cmp) at the four crossings of the ranges; writes doc/crossings.md (generated by benches/crossings.py); about 40 minutes on 8 cores |
 | `make plots RUN=folder LABEL=text` | every plot in `doc/plots/`, the results, loop and CPU tables above and `doc/wire_loads.md`, from a sign-off run's folder |
 | `make views` | a PNG of each leaf schematic in `build/views/` (needs rsvg-convert, Debian's librsvg2-bin) |
 
