@@ -154,13 +154,9 @@ def response_start(offsets, step, fraction=0.05):
     return int(max(moved[0] - 1, 0))
 
 
-def response_error_pct(reference, candidate, step, cycles=None):
-    """Largest per-cycle difference of two step responses, as a percentage of the step.
-
-    Each response is read from the last cycle before its first correction, so
-    that a cycle of latency at the pump's enable does not count as error; the
-    common length is compared, at least cycles if given.
-    """
+def aligned_responses(reference, candidate, step, cycles=None):
+    """Two step responses, each from the last cycle before its first correction, cut to their
+    common length, which must hold at least cycles if given."""
     step = abs(_number("step", step))
     if step == 0:
         raise ValueError("the step must not be zero")
@@ -171,8 +167,18 @@ def response_error_pct(reference, candidate, step, cycles=None):
     length = min(reference.size, candidate.size)
     if cycles is not None and length < cycles:
         raise ValueError(f"the responses share {length} cycles, {cycles} are needed")
-    return float(np.max(np.abs(candidate[:length] - reference[:length])) / step * 100)
+    return reference[:length], candidate[:length]
 
+
+def response_error_pct(reference, candidate, step, cycles=None):
+    """Largest per-cycle difference of two step responses, as a percentage of the step.
+
+    Each response is read from the last cycle before its first correction, so
+    that a cycle of latency at the pump's enable does not count as error; the
+    common length is compared, at least cycles if given.
+    """
+    reference, candidate = aligned_responses(reference, candidate, step, cycles)
+    return float(np.max(np.abs(candidate - reference)) / abs(step) * 100)
 
 
 def near_lock_error_pct(reference, candidate, step, band, cycles=None):
@@ -185,15 +191,7 @@ def near_lock_error_pct(reference, candidate, step, band, cycles=None):
     band = abs(_number("band", band))
     if band == 0:
         raise ValueError("the band must not be zero")
-    step = abs(_number("step", step))
-    reference = _samples("reference", reference, 2)
-    candidate = _samples("candidate", candidate, 2)
-    reference = reference[response_start(reference, step):]
-    candidate = candidate[response_start(candidate, step):]
-    length = min(reference.size, candidate.size)
-    if cycles is not None and length < cycles:
-        raise ValueError(f"the responses share {length} cycles, {cycles} are needed")
-    reference, candidate = reference[:length], candidate[:length]
+    reference, candidate = aligned_responses(reference, candidate, step, cycles)
     if abs(reference[-1]) > band:
         raise ValueError(f"the response ends {abs(reference[-1]) * 1e12:.1f} ps off, outside +/-{band * 1e12:g} ps")
     inside = settled_index(reference, band)

@@ -67,6 +67,19 @@ def parse(text, name=None):
     return subckt, ports, devices
 
 
+def _device_problems(device, one, other):
+    """Differences of kind, model, parameters and terminal count between two entries of parse()."""
+    (kind, nodes, model, params), (kind2, nodes2, model2, params2) = one, other
+    problems = []
+    if (kind, model.lower()) != (kind2, model2.lower()):
+        problems.append(f"{device}: {kind} {model} against {kind2} {model2}")
+    if params != params2:
+        problems.append(f"{device}: parameters {params} against {params2}")
+    if len(nodes) != len(nodes2):
+        problems.append(f"{device}: {len(nodes)} terminals against {len(nodes2)}")
+    return problems
+
+
 def compare(old_text, new_text, renames=()):
     """List the differences between two netlists of one subcircuit."""
     name_old, ports_old, old = parse(old_text)
@@ -84,13 +97,9 @@ def compare(old_text, new_text, renames=()):
             problems.append(f"{device}: missing from the new netlist")
             continue
         matched.add(other)
-        kind2, nodes2, model2, params2 = new[other]
-        if (kind, model.lower()) != (kind2, model2.lower()):
-            problems.append(f"{device}: {kind} {model} against {kind2} {model2}")
-        if params != params2:
-            problems.append(f"{device}: parameters {params} against {params2}")
+        nodes2 = new[other][1]
+        problems += _device_problems(device, old[device], new[other])
         if len(nodes) != len(nodes2):
-            problems.append(f"{device}: {len(nodes)} terminals against {len(nodes2)}")
             continue
         for a, b in zip(nodes, nodes2):
             # set both maps before judging, so that a clash on either side can be reported
@@ -142,13 +151,9 @@ def compare_parts(whole, part, renames=(), left_out=(), stand_ins=(), merged=())
             problems.append(f"{device}: missing from the part")
             continue
         matched.add(other)
-        kind2, nodes2, model2, params2 = part[other]
-        if (kind, model.lower()) != (kind2, model2.lower()):
-            problems.append(f"{device}: {kind} {model} against {kind2} {model2}")
-        if params != params2:
-            problems.append(f"{device}: parameters {params} against {params2}")
+        nodes2 = part[other][1]
+        problems += _device_problems(device, whole[device], part[other])
         if len(nodes) != len(nodes2):
-            problems.append(f"{device}: {len(nodes)} terminals against {len(nodes2)}")
             continue
         for a, b in zip(nodes, nodes2):
             mapped_to = forward.setdefault(a, b)

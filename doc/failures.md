@@ -340,6 +340,13 @@ switches, and as the polarity gate it left a 1.2% duty error that polarity
 chopping does not remove. A transistor XNOR with polarity swapping true and
 complement ahead of it replaced it.
 
+**No operating point at ss and -20 C.** At the crossing of ss, 0.665 V and
+-20 C the qdet deck stops at its start ("Transient op failed, timestep too
+small"), so the detector rows get no figure there (`make crossings`, the run of
+23 Dec 2026); at ss_hot and the other crossings it runs. Cause not found; the
+deck's start from its operating point, cold and slow, is the first suspect.
+Open in the list of open items (crossings).
+
 **Filter settled too slowly.** Equal RC sections with R2 = 2 R1 split the poles to
 about 0.5 and 2 ns, and the output stage's 2.4 kOhm added to R1. R2 more than 10
 times R1, a stronger output stage and R1 at 3.5 kOhm fixed it.
@@ -596,6 +603,22 @@ gave 11 mV of offset a sigma; four give about 6 mV. The fixed ring current's
 resistor went from 7.4k to 9k, which takes the slowest band at vpreset to 3.86
 GHz at ff_cold and raises the overlap at ss_hot from 34.4% to 41.8%; Kvco rises
 6 to 9% at the bands that carry 4 to 5 GHz.
+
+**The preset at the crossings of the ranges (design review H5).** At the
+crossings, which the corners do not hold, vpreset reads 0.3105 V at ss, 0.665 V
+and 105 C with passives -20% and 0.2290 V at ff, 0.735 V and -20 C with
+passives +20%, outside its 0.24 to 0.275 V window, and at ff, 0.665 V and 105 C
+with passives -20% the slowest band runs 4.059 GHz at vpreset, over the 3.95
+GHz that a 4.0 GHz target needs (`make crossings`, doc/crossings.md, the run of
+23 Dec 2026 on the design of commit 2f1e117). Cause: the diode's current comes
+from a resistor, so it follows the passives, and the diode's threshold follows
+the temperature; at the third crossing the same band runs 3.913 GHz even at
+vctrl 0.2 V, so no vpreset inside the window would do. At ss with passives -20%
+the preset band also slows when hot (-1.75 MHz/K), which stopped the osc post
+script until it read a slope of either sign. Fix not made: a vpreset that
+tracks the ring rather than the bias resistor, and a slowest band that runs
+lower at ff, low supply and hot; the failing cases are osc rows where signoff
+can set them and items of the open list where it cannot.
 
 ## Noise budget
 
