@@ -354,6 +354,18 @@ its own. The loop at ff_cold is the longest run, and starts once the first of
 the dies, monitor and loop runs that the specification's rows start before it
 has ended.
 
+The CI runs on fresh clones after those changes (23 Dec 2026, commits fb31b58
+and 78d3ccd, schematic; figures from their own records, read from the run's
+folder before it was removed) took 4109 s and 4088 s of wall time (68.5 and
+68.1 minutes, inside the 80 minutes of CI's budget with the monitor bench) and
+508 CPU minutes: dies 152, loop 128, monitor 101 (tt 17.4, its twin 14.3,
+ss_hot 14.7, its twin 15.9, ff_cold 21.1, its twin 17.8), cp_transfer 37,
+cp_mismatch 21, model 18, the other benches under 20 together. The longest
+single run was the loop at ff_cold, 39.5 CPU minutes. The table above is still
+that of commit 1b30787, since the folder of the later runs was not kept for
+`make plots`. The monitor bench is over the plan's 15 CPU minutes a corner at
+tt and ff_cold (ci_time in the open items).
+
 ## Figures before and after the Monte Carlo bench and the trim
 
 This section records every figure that the changes of 22 Dec 2026 moved, each
