@@ -102,6 +102,7 @@ plots: deps
 	  --tie nominal=$(RUN)/spec/dies/tt/tie_nominal.csv
 	python3 benches/results.py $(RUN) --label "$(LABEL)"
 	python3 benches/wire_loads.py $(RUN) --label "$(LABEL)"
+	python3 benches/datasheet.py $(RUN) --label "$(LABEL)"
 
 clean:
 	rm -rf build
