@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS := $(patsubst design/%.sch,build/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc
 
-.PHONY: all netlists symbols deps test check clean loop loop-250 plots model monitor monitor-one views crossings
+.PHONY: all netlists symbols deps test check clean loop loop-250 plots model monitor monitor-one views crossings seeds release
 all: netlists model
 
 # behavioural loop: Verilog-A under OpenVAF, the controller's co-simulation image under Icarus
@@ -82,6 +82,16 @@ loop-250: netlists deps
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: netlists deps model
 	python3 benches/crossings.py
+
+# the dies and monitor benches over 30 seeds at the three corners, outside CI; writes doc/seeds.md
+SEEDS_RUN := build/signoff/qclk.sim.dies+monitor
+seeds: netlists deps model logic-compile
+	signoff sim signoff/qclk.toml dies monitor --corner tt,ss_hot,ff_cold --at mismatch_seeds=30
+	python3 benches/seeds.py $(SEEDS_RUN) --label "$(or $(SEEDS_LABEL),run of make seeds in $(SEEDS_RUN))"
+
+# the release bars: nothing may be open
+release: netlists deps model
+	signoff run signoff/qclk.toml --release
 
 # every plot and the README's results table, from a sign-off run's folder
 RUN ?= build/signoff/qclk
