@@ -100,7 +100,7 @@ CORNERS := tt ss_hot ff_cold
 LABEL ?= sign-off run in $(RUN)
 plots: deps
 	python3 benches/plot_runs.py --label "$(LABEL)" \
-	  --osc $(foreach c,$(CORNERS),$(wildcard $(RUN)/spec/osc/$(c)/bands.csv)) \
+	  --tuning $(foreach c,$(CORNERS),$(wildcard $(RUN)/spec/model/$(c)/tuning.csv)) \
 	  --loop $(foreach c,$(CORNERS),$(wildcard $(RUN)/spec/loop/$(c)/closed_loop.csv))
 	python3 benches/plot_isf.py $(RUN)/spec/noise/tt/isf.csv
 	python3 benches/plot_noise.py $(RUN)/spec/noise/ss_hot/phase_noise.csv \

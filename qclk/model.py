@@ -714,6 +714,11 @@ def fit_corner(env, fref=312.5e6, bands=None, drift=True):
         coefficients[band], error = fit_band(levels, freq, vmid)
         worst = max(worst, error)
         log(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in freq) + f" GHz, fit error {error * 100:.3f}%")
+    # the measured points, for the tuning curves' plot
+    with open(Path(env["dir"]) / "tuning.csv", "w") as handle:
+        handle.write("band,vctrl_v,f_hz\n")
+        for band in chosen:
+            handle.writelines(f"{band},{volts:.5f},{hertz:.6g}\n" for volts, hertz in zip(levels, found[band]))
 
     # pump, bias and filter
     pump = pump_and_bias(env)
