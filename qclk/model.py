@@ -635,6 +635,19 @@ def preset_switch(env, vpreset):
     return float(1 / slope)
 
 
+def pump_path_circuit(deck=ROOT / "benches" / "cp_transfer.sp"):
+    """The circuit of the cp_transfer bench, between its "* circuit" and "* end of circuit" lines:
+    the ref and fb sources through 1 kOhm and kit inverters, pfd, pump, bias and their static bits."""
+    lines = Path(deck).read_text().splitlines()
+    try:
+        first, last = lines.index("* circuit"), lines.index("* end of circuit")
+    except ValueError:
+        raise sim.SimError(f"{deck} does not mark its circuit with '* circuit' and '* end of circuit'") from None
+    if last <= first + 1:
+        raise sim.SimError(f"{deck} holds no circuit between its marks")
+    return lines[first + 1:last]
+
+
 def pump_slope(env, vctrl):
     """The pump's charge slope near zero lateness (A, charge over time), and the points
     {lateness ps: (lateness s, charge C)} that it is fitted on."""
@@ -642,28 +655,17 @@ def pump_slope(env, vctrl):
     folder = Path(env["dir"])
     vdd = float(env["vdd"])
     per = SLOPE_PERIOD
-    # each step a quarter period after a reference edge, as cp_transfer's
-    times, values, start = ["0 0"], [], SLOPE_START
+    # each point held for SLOPE_HOLD cycles, stepped a quarter period after a reference edge
+    times, start = ["0 0"], SLOPE_START
     for k, point in enumerate(SLOPE_POINTS_PS[1:]):
         edge = start + k * SLOPE_HOLD + 0.25
-        times.append(f"{edge * per:.6g} {SLOPE_POINTS_PS[k] if k else 0} {(edge + 0.01) * per:.6g} {point}")
+        times.append(f"{edge * per:.6g} {SLOPE_POINTS_PS[k]} {(edge + 0.01) * per:.6g} {point}")
     stop = (start + (len(SLOPE_POINTS_PS) - 1) * SLOPE_HOLD + 0.75) * per
     body = "\n".join([
         f".param per={per:g} edge=25p",
         f"vdd vdd 0 pwl(0 0 300p {vdd})", "vss vss 0 0",
         "vdt dt 0 pwl(" + " ".join(times) + ")",
-        ".func sq(x) {vdd*(x < edge/per ? 1 - x*per/edge : x < 0.5 ? 0 : x < 0.5 + edge/per ? (x - 0.5)*per/edge : 1)}",
-        "bref refsrc 0 v = sq(time/per - floor(time/per))",
-        "bfb fbsrc 0 v = sq((time - v(dt)*1p)/per - floor((time - v(dt)*1p)/per))",
-        "rref refsrc refg 1k", "rfb fbsrc fbg 1k",
-        "xdrvref vss vdd refg ref INVx1_ASAP7_75t_R", "xdrvfb vss vdd fbg fb INVx1_ASAP7_75t_R",
-        "xpfd ref fb up upb dn dnb ld vdd vss pfd",
-        "xpump up upb dn dnb ibias_cp vctrl cp_en cp_icp0 cp_icp1 vdd vss cpump",
-        "xbias bias_en ibias_cp ibias_vco vpreset vdd vss bias",
-        "xben vss vdd vdd bias_en BUFx2_ASAP7_75t_R", "xcpen vss vdd vdd cp_en BUFx2_ASAP7_75t_R",
-        "xicp0 vss vdd vss cp_icp0 BUFx2_ASAP7_75t_R", "xicp1 vss vdd vss cp_icp1 BUFx2_ASAP7_75t_R",
-        "xld vss vdd ld ldb INVx1_ASAP7_75t_R",
-        "rmirror ibias_vco vdd 24k",
+        *pump_path_circuit(),
         f"vctl vctrl 0 {vctrl:.5f}",
         ".option method=trap klu",
         ".save v(ref) v(fb) i(vctl) v(vctrl)",

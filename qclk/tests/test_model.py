@@ -352,3 +352,14 @@ def test_crossing_frequency_needs_fifty_steps_a_cycle():
         else:
             with pytest.raises(ValueError, match="time points a cycle"):
                 model.crossing_frequency(time, volts)
+
+
+def test_pump_path_is_cp_transfer_circuit(tmp_path):
+    lines = model.pump_path_circuit()
+    assert any(line.startswith("xpfd ref fb up upb dn dnb") for line in lines)
+    assert any(line.startswith("xpump up upb dn dnb") for line in lines)
+    assert not any(line.startswith(("vctl", ".tran", "vdt")) for line in lines)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n* circuit\nxpfd ref fb up upb dn dnb ld vdd vss pfd\n")
+    with pytest.raises(sim.SimError, match="does not mark"):
+        model.pump_path_circuit(deck)
