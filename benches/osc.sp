@@ -13,6 +13,7 @@ osc: oscillator bands, pushing, preset and start-up
 * the corner's vdd, for the .control block
 .csparam vnom={vdd}
 
+* circuit: the start bench (benches/start.py) runs these lines, up to the end mark
 * enables, supplies and vctrl
 Vbias_in bias_in 0 pwl(0 {(1-ramp)*vsup} {tramp} {vsup})
 Vring_in ring_in 0 pwl(0 {ren0*vsup} {ten} {ren0*vsup} {ten+20p} {ren1*vsup})
@@ -75,6 +76,7 @@ Cload_p270 out_p270 0 20f
 * band 2 at vdd - 0.2 V failed (gmin and source stepping) once the redrawn
 * leaves listed their devices in another order (tt, 22 Dec 2026).
 .option method=trap rshunt=1e12
+* end of circuit
 .save v(p0) v(p180) v(p90) v(xvco.vring) i(vring_sup) i(vicp) i(vivco) v(vpreset) v(xbias.ng)
 
 .control

@@ -16,6 +16,8 @@ STOP = 2.4e-9
 RAMP_STOP = 110e-9
 START_EN = 0.3e-9
 START_STOP = 4.0e-9
+# start-up is judged on the run's last 1.5 ns
+START_TAIL = 1.5e-9
 # the window's bottom; its top is vdd - 0.2 V
 VCTRL_LOW = 0.2
 TARGET = 5.0e9
@@ -177,17 +179,35 @@ def power_up(folder):
     return current
 
 
+def started(time, diff, vring, enable, stop):
+    """(running, start in ns) of a ring enabled at enable with every node at vss, from its
+    p0 - p180 (diff) and supply (vring) up to stop: it runs where the last START_TAIL holds
+    three rising crossings of diff and a swing of diff over half the supply's peak there, and
+    it starts at the first time after enable that |diff| passes that half (nan where it does
+    not run). The start bench judges its mismatch dies by this too."""
+    time = np.asarray(time, dtype=float)
+    diff = np.asarray(diff, dtype=float)
+    vring = np.asarray(vring, dtype=float)
+    if not time.size or time.shape != diff.shape or time.shape != vring.shape:
+        raise sim.SimError("start-up: time, p0 - p180 and vring differ in length or are empty")
+    if not stop - START_TAIL > enable:
+        raise sim.SimError(f"start-up: a run to {stop:.4g} s leaves no {START_TAIL:.4g} s tail after enable")
+    if time[-1] < stop * (1 - 1e-6):
+        raise sim.SimError(f"start-up: the run stopped at {time[-1]:.4g} s, before {stop:.4g} s")
+    tail = time >= stop - START_TAIL
+    edges = measure.edges(time[tail], diff[tail], 0.0)
+    level = 0.5 * np.max(vring[tail])
+    running = len(edges) >= 3 and np.ptp(diff[tail]) > level
+    grown = np.nonzero((time > enable) & (np.abs(diff) > level))[0]
+    start_ns = (time[grown[0]] - enable) * 1e9 if running and len(grown) else np.nan
+    return bool(running), start_ns
+
+
 def startup(folder):
     """(running, start in ns) of the ring enabled with every ring node at vss."""
     data = read(folder, "startup.txt", COLUMNS, START_STOP)
-    time = data["time"]
-    diff = data["v(p0)"] - data["v(p180)"]
-    tail = time >= START_STOP - 1.5e-9
-    edges = measure.edges(time[tail], diff[tail], 0.0)
-    level = 0.5 * np.max(data["v(xvco.vring)"][tail])
-    running = len(edges) >= 3 and np.ptp(diff[tail]) > level
-    grown = np.nonzero((time > START_EN) & (np.abs(diff) > level))[0]
-    start_ns = (time[grown[0]] - START_EN) * 1e9 if running and len(grown) else np.nan
+    running, start_ns = started(data["time"], data["v(p0)"] - data["v(p180)"], data["v(xvco.vring)"],
+                                START_EN, START_STOP)
     note(f"startup: ring {'runs' if running else 'stuck'}")
     return running, start_ns
 
