@@ -45,7 +45,11 @@ transistors, and H1 to H7 from the review of the corners. A finding whose part i
      - The latch is sized in its window, with a common-mode restoring element
        where a corner closes it.
      - osc bench, start-up from every ring node at vss at each corner (row
-       ring_start). The start-up under the mismatch seeds is not run yet.
+       ring_start); start bench, the same case on the nominal die and six
+       drawn dies at band 7 with vctrl 0.2 V and band 0 with vctrl vdd - 0.2 V
+       (row ring_start_mismatch): every run starts at tt, ss_hot and ff_cold,
+       the latest 1.29 ns after enable, the nominal die at ss_hot (runs of the
+       bench alone, 23 Dec 2026, commit ef56c2c, schematic).
    * - F4
      - A vdd inverter after a ring that swings from vss to vring puts the duty
        at 40 to 46%.

@@ -136,6 +136,7 @@ same bench at the doubled wire load of 0.30 fF, which feeds the rows ending in
 | cpump | deck, post qclk.cpump | vctrl swept from 0.2 V to vdd - 0.2 V with up or dn on, with en high and low, at Icp codes 0 and 2 | mismatch_pct; also the up and down currents at vdd/2 and the leakage, and the same at code 2 | pump_match | 0.1 |
 | cp_transfer | deck, post qclk.cp_transfer | pfd, pump and bias with vctrl held at 0.2 V, mid-window and vdd - 0.2 V, fb late by 0 for eight cycles a level (Q(0) from a settled cycle), then +/-2, +/-5, +/-10, +/-20, +/-50 and +/-100 ps for two cycles each | zero_ps, gain_ratio_min, gain_ratio_max; also the charge offset, Icp and the settling charge | cp_zero, cp_gain_low, cp_gain_high | 15.4 to 15.7 |
 | cp_mismatch | command, benches/cp_mismatch.py | the circuit of cp_transfer with every transistor drawn, six seeds, vctrl at vdd/2, fb late by 0, +/-10 and +/-50 ps | zero_ps, worst_seed | cp_zero_mismatch | 15.2 at ff_cold, no record at tt and ss_hot |
+| start | command, benches/start.py with qclk/start.py | the osc deck's circuit (read between its circuit marks) in its startup case, the ring enabled at 0.3 ns with every ring node at vss, on the nominal die and six seeds with every transistor drawn: band 7 at vctrl 0.2 V run to 3.3 ns and band 0 at vdd - 0.2 V run to 2.55 ns, at 2.5 ps; each judged as the osc bench judges its startup case (three rising crossings of p0 - p180 and a swing over half of vring's peak in the last 1.5 ns) | failures, worst_start_ns; also runs, worst_seed (0 the nominal die), worst_band | ring_start_mismatch | 1.6 at tt, 1.3 at ss_hot, 1.7 at ff_cold (runs of the bench alone, 23 Dec 2026, commit ef56c2c) |
 | qdet | deck, post qclk.qdet | the detector with chop_cmp as its load: six 0.8 ns readings at 90 deg (sel 000 and 001 in both pol states, sel 100 in both); eight 0.8 ns readings at 84, 87, 93 and 96 deg in both pol states; one pol step at 96 deg with 12.8 ns of settling, then one comparator decision | settle_ns, linearity_deg, linearity_slope; also the offset, the true and complement skew, the chopped error, the XOR and duty ratios, ripple, pol step, the comparator's kick, power | detector_settling, detector_linearity, detector_gain | 1.2 to 1.5 |
 | ladder | deck, post qclk.ladder | codes 0, 63 and 0 held 4 ns each for the full-scale settling, then 11 codes read at the comparator's decisions | inl_lsb; also the mean step, the mid-scale ratio, the settling time and power | ladder_linearity | 1.7 to 1.8 |
 | cmp | deck, post qclk.cmp | 94 decisions at 312.5 MHz in each swap state: warm-up, differences of +/-0.5, 1, 2, 5 and 10 mV, and the switching point in 0.25 mV steps | resolution_mv, swap_ok; also each swap state's switching point, the clock to output delay and power | comparator_resolution, comparator_swap | 1.2 to 1.4 |
@@ -145,7 +146,7 @@ same bench at the doubled wire load of 0.30 fF, which feeds the rows ending in
 | dies | command, benches/dies.py with benches/dies.spice, dies_tune.sp and dies_measure.sp | the nominal die and six seeds; on each, the controller's band search at the die's vpreset and vctrl tuned to 4.0 and 5.0 GHz (one run a die at 50 steps a cycle); at each target (one run at 2 ps) the duty and spacings at code 16, the controller's Q then Qb trim search from code 16 (five decisions each, taken in the run), the error at the final codes; at 4.0 GHz Q and Qb forced to 0 and 31; at 5.0 GHz 5 mV peak of 100 MHz ripple on vdd for 21.5 ns | duty_error_pct, quad_pre_trim_deg, quad_error_deg, supply_jitter_pp_ps, trim_margin_pct; also each worst's sign, die, target and output or pair, the nominal die's duty and jitter, the codes' extremes and trim failures, the least reach, Kpush, the frequency reached, the band and vctrl chosen | duty_cycle, quad_error, quad_error_stretch, quad_pre_trim, supply_jitter, supply_jitter_stretch, quad_trim_range and the twins of duty_cycle, quad_error, quad_pre_trim and supply_jitter | 27.0 at tt, 28.7 at ss_hot (runs of 22 Dec 2026) |
 | monitor | command, benches/monitor.py with monitor_detector.sp and monitor.sp | the nominal die and six seeds. A detector run a die: four phase_buf, the divider and dummy loads, quad_det and chop_cmp (held in reset as a load) on transistors, fed by a bench stand-in for the ring (ring-like 5 GHz waves through 1 kOhm) and a stand-in for the ladder (two resistors at mid-scale), stepped through the detector states that the controller reads (eight at 0 deg, the XOR's four at -6 and +6 deg), each state's settled level fitted from its per-period means. A controller run a die: ref_ladder and chop_cmp of that die on transistors, qclk_ctrl under d_cosim reading I/Q at the three skews (qerr alone at 0 deg, then the XOR alone keeping those duties, window bit 7), with a bench stand-in for the detector (a source at the held level of the selected skew and state behind copies of quad_det's filter passives), the monitor bits through bridges and 1.2 kOhm in place of the kit buffers, and cmp_out sampled 50 ps before each reference edge. Skew codes from the nominal die's readings at codes 0, 16 and 31. A 30 ns run of the nominal die held in one state checks the fitted levels | error_deg; also the signed error, the worst die and skew, the skew codes, held_level_error_deg, the detector's and controller's CPU | monitor_accuracy and its twin, monitor_held_levels | 19.5 at tt, 16.5 at its twin (alone, 23 Dec 2026) |
 
-dies and cp_mismatch are command benches because ASAP7 has no mismatch models.
+dies, cp_mismatch and start are command benches because ASAP7 has no mismatch models.
 Each writes delvtrand into every transistor line of the netlist, kit cells
 included, once a die, which a deck cannot do, since signoff supplies a deck's
 cells; this is the method the tool notes give. dies also takes the controller's
@@ -156,6 +157,17 @@ bench for the same reason, and because it runs the controller under d_cosim
 against detector levels that its own transistor runs give. The rows power,
 power_wires, flow_setup, flow_hold and flow_violations have no bench yet, and
 bist_flags no case in the monitor bench; they are in the open items.
+
+The start bench runs the osc deck's own circuit lines, between the marks
+`* circuit` and `* end of circuit` there, and judges each run by the osc post
+script's own start-up function, so the two benches hold one circuit and one
+judgement. In its runs alone at tt, ss_hot and ff_cold (23 Dec 2026, commit
+ef56c2c, schematic) every one of the 14 runs a corner started (failures 0):
+the latest start after enable is the nominal die's at band 7, 0.961 / 1.286 /
+0.716 ns at tt / ss_hot / ff_cold, 0.431 / 0.514 / 0.341 ns at band 0. The
+nominal die starts last because it leaves its symmetric common-mode state
+through round-off alone; every drawn die starts within 0.43 ns at band 7 and
+0.19 ns at band 0 (seeds 2 and 5 at ss_hot the latest).
 
 ## Results
 
