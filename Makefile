@@ -112,11 +112,16 @@ IVERILOG := iverilog -g2012
 
 .PHONY: logic-compile logic-bench cosim-smoke logic-synth
 
-logic-compile: build/logic/qclk_ctrl_cosim.vvp
+logic-compile: build/logic/qclk_ctrl_cosim.vvp build/logic/bist_replay.vvp
 
 build/logic/qclk_ctrl_cosim.vvp: $(RTL) rtl/qclk_ctrl_cosim.sv
 	@mkdir -p build/logic
 	$(IVERILOG) -o $@ $(RTL) rtl/qclk_ctrl_cosim.sv
+
+# the BIST run on given readings, for the monitor bench
+build/logic/bist_replay.vvp: $(RTL) tb/tb_bist_replay.sv
+	@mkdir -p build/logic
+	$(IVERILOG) -Wall -Wno-timescale -o $@ $(RTL) tb/tb_bist_replay.sv
 
 # both Icarus benches, as signoff runs them
 logic-bench:

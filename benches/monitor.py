@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,11 +15,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from qclk import mismatch, monitor, sim  # noqa: E402
+from qclk import bist, mismatch, monitor, sim  # noqa: E402
 
 DETECTOR_DECK = ROOT / "benches/monitor_detector.sp"
 DECK = ROOT / "benches/monitor.sp"
 IMAGE = "build/logic/qclk_ctrl_cosim.vvp"
+# qclk_ctrl's BIST run in Icarus on given readings (tb/tb_bist_replay.sv)
+BIST_IMAGE = "build/logic/bist_replay.vvp"
 # ngspice processes at once, one as signoff gives a command bench one core
 PARALLEL = int(os.environ.get("QCLK_PARALLEL", "1"))
 # Q and Qb trim codes of the injected skews: the nominal die is read at
@@ -63,9 +66,9 @@ KIT_COMMENT = re.compile(r"\s\$.*$", re.M)
 
 
 def image():
-    done = subprocess.run(["make", "-s", IMAGE], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(["make", "-s", IMAGE, BIST_IMAGE], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
-        raise sim.SimError(f"make {IMAGE} failed: {done.stdout}{done.stderr}")
+        raise sim.SimError(f"make {IMAGE} {BIST_IMAGE} failed: {done.stdout}{done.stderr}")
     return ROOT / IMAGE
 
 
@@ -178,7 +181,8 @@ def detector_run(run, seed, header, cells, vdd, plan, steps=DETECTOR_STEPS):
 
 
 def detector(run, seed, header, cells, vdd, plan=None):
-    """Held levels {(skew, sel, pol): volts}, measured errors {skew: deg}, the run's seconds and step."""
+    """Held levels {(skew, sel, pol): volts}, measured errors {skew: deg}, the run's seconds and step,
+    and I's mean period after the buffers' start."""
     plan = plan or standard_plan()
     stop, seconds, step = detector_run(run, seed, header, cells, vdd, plan)
     names = ["i", "q", "ib", "qb", "x", "f1", "vdet"]
@@ -191,7 +195,8 @@ def detector(run, seed, header, cells, vdd, plan=None):
         start, _ = spans[(skew, 0, 0)]
         _, stop_ = spans[(skew, 1, 1)]
         measured[skew] = monitor.rising_error_deg(data["time"], data["i"], data["q"], vdd, start, stop_)
-    return levels, slope, measured, seconds, step
+    period = monitor.mean_period(data["time"], data["i"], vdd / 2, START, stop)
+    return levels, slope, measured, seconds, step, period
 
 
 def settled(run, header, cells, vdd, step):
@@ -265,6 +270,43 @@ def controller(run, seed, header, cells, vvp, levels, vdd):
     return bus, stop, seconds
 
 
+def bist_replay(folder, sets):
+    """qclk_ctrl's BIST in Icarus on each reading set [(label, period_ps, duties, qerrs)]:
+    a probe run a set at the widest limits reads the count, then the cases of
+    bist.CASES about it. Returns the misflagged labels, the cases judged, the
+    cases that no limit makes and the counts {label: count}."""
+    work = folder / "bist"
+    work.mkdir(parents=True, exist_ok=True)
+
+    def replay(name, lines):
+        (work / f"{name}.txt").write_text("\n".join(lines) + "\n")
+        done = subprocess.run(["vvp", "-n", str(ROOT / BIST_IMAGE), f"+cases={name}.txt"],
+                              cwd=work, capture_output=True, text=True)
+        (work / f"{name}.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise sim.SimError(f"the BIST replay {name} ended with code {done.returncode} (see {work / name}.log)")
+        return bist.parse(done.stdout)
+
+    widest = (bist.LIMIT_MAX,) * 3
+    probe_given = {bist.probe_label(label): (tuple(duties), tuple(qerrs), widest, None)
+                   for label, _, duties, qerrs in sets}
+    probes = replay("probe", [bist.case_line(bist.probe_label(label), period, duties, qerrs, widest)
+                              for label, period, duties, qerrs in sets])
+    wrong = bist.judge(probes, probe_given)
+    counts = {label: probes[bist.probe_label(label)]["count"] for label, *_ in sets}
+    given, lines, undefined = bist.build_cases(sets, counts)
+    runs = replay("cases", lines)
+    wrong += bist.judge(runs, given)
+    rows = ["label,done,fail,count,duty_i,duty_q,duty_ib,duty_qb,qerr_iq,qerr_ibqb,lim_freq,lim_duty,lim_qerr,"
+            "should_flag,cycles"]
+    for label, run in list(probes.items()) + list(runs.items()):
+        should = bist.outside(run["count"], run["duties"], run["qerrs"], run["limits"])
+        rows.append(",".join(str(x) for x in (label, run["done"], run["fail"], run["count"], *run["duties"],
+                                              *run["qerrs"], *run["limits"], int(should), run["cycles"])))
+    (folder / "bist.csv").write_text("\n".join(rows) + "\n")
+    return wrong, len(given) + len(probe_given), undefined, counts
+
+
 def main():
     env = sim.environment()
     vdd = float(env["vdd"])
@@ -306,7 +348,7 @@ def main():
     print(f"monitor: nominal die, state {state}: fitted {found[0][0][state]:.5f} V, settled {level:.5f} V "
           f"({held_error:+.3f} deg, drift over the last 2 ns {drift / step_deg:+.4f} deg); {settled_seconds:.0f} s",
           file=sys.stderr, flush=True)
-    for seed, (levels, slope, measured, seconds, step) in found.items():
+    for seed, (levels, slope, measured, seconds, step, _) in found.items():
         print(f"monitor: die {seed}: droop slope {slope:.3f}, measured I/Q "
               + ", ".join(f"{measured[s]:+.3f}" for s in SKEW_CODES) + f" deg; {seconds:.0f} s at a {step} step",
               file=sys.stderr, flush=True)
@@ -343,6 +385,22 @@ def main():
             levels_rows.append(f"{seed},{skew},{sel:03b},{pol},{value:.6f}")
     (folder / "levels.csv").write_text("\n".join(levels_rows) + "\n")
 
+    # the BIST on each die's readings at each skew; the /4 clock at a quarter
+    # of I's mean frequency on the die's detector run, rounded to the ps
+    sets = []
+    for seed, (readings, duties, _) in results.items():
+        period_ps = round(4 * found[seed][5] * 1e12)
+        for skew, reading in zip(READ_ORDER, readings):
+            set_duties, set_qerrs = bist.reading_set(duties["duty_i_code"], duties["duty_q_code"],
+                                                     reading["qerr_iq_code"])
+            sets.append((f"die{seed}_skew{skew:+d}", period_ps, set_duties, set_qerrs))
+    misflags, cases, undefined, counts = bist_replay(folder, sets)
+    kinds = Counter(name.split("_", 2)[2] for name in undefined)
+    print(f"monitor: BIST on {len(sets)} reading sets, {cases} runs judged, counts "
+          f"{sorted(set(counts.values()))}; misflagged: {', '.join(misflags) or 'none'}; cases that no limit makes: "
+          + (", ".join(f"{n} {kind}" for kind, n in sorted(kinds.items())) or "none"),
+          file=sys.stderr, flush=True)
+
     (seed, skew), error = monitor.worst(errors)
     sim.figure("error_deg", abs(error))
     sim.figure("signed_error_deg", error)
@@ -352,6 +410,11 @@ def main():
     for skew in SKEWS:
         sim.figure(f"code_skew_{'minus' if skew < 0 else 'plus' if skew > 0 else 'zero'}", SKEW_CODES[skew])
     sim.figure("runs", 2 + 2 * len(dies))
+    sim.figure("bist_misflags", len(misflags))
+    sim.figure("bist_cases", cases)
+    sim.figure("bist_undefined", len(undefined))
+    sim.figure("bist_count_min", min(counts.values()))
+    sim.figure("bist_count_max", max(counts.values()))
     sim.figure("cpu_s", sim.cpu_seconds() - start)
     sim.figure("held_level_error_deg", abs(held_error))
     sim.figure("held_level_drift_deg", abs(drift / step_deg))
@@ -362,6 +425,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimError, monitor.MonitorError, ValueError, OSError) as error:
+    except (sim.SimError, monitor.MonitorError, bist.BistError, ValueError, OSError) as error:
         print(f"monitor: {error}", file=sys.stderr)
         sys.exit(1)

@@ -167,6 +167,19 @@ def rising_error_deg(time, a, b, vdd, start, stop):
     return float(np.mean(spacing) / period * 360 - 90)
 
 
+def mean_period(time, wave, level, start, stop):
+    """Mean spacing of a wave's rising crossings of level between start and stop."""
+    found = measure.edges(time, wave, level)
+    found = found[(found >= start) & (found <= stop)]
+    if found.size < 3:
+        raise MonitorError(f"{found.size} rising edges from {start:.4g} to {stop:.4g} s, at least 3 are needed")
+    spacing = np.diff(found)
+    period = float(np.mean(spacing))
+    if np.any(np.abs(spacing - period) > 0.1 * period):
+        raise MonitorError("the rising edges are not periodic in the span")
+    return period
+
+
 def worst(errors):
     """Key and value of the largest magnitude in a dict of errors; the first one found wins a tie."""
     if not errors:
@@ -288,8 +301,9 @@ def skew_bus(start_time, tref, quick_cycles, keep_cycles, count):
 def judge_skews(wave, bus_text, stop, vdd, measured_deg):
     """qerr of I/Q at each skew of a skew_bus run, against the measured errors in the same order.
 
-    Returns a list of dicts (status, qerr, measured, error) and the duties of
-    I and Q that the first reading took and the others kept.
+    Returns a list of dicts (status, qerr in degrees and as its register code,
+    measured, error) and the duties of I and Q that the first reading took and
+    the others kept, as fractions and as register codes.
     """
     time = measure._increasing("time", wave["time"], 2)
     bits = [wave[f"v(r{k})"] for k in range(8)]
@@ -313,7 +327,8 @@ def judge_skews(wave, bus_text, stop, vdd, measured_deg):
         if not status >> 4 & 1:
             raise MonitorError(f"status reads 0x{status:02x}: the monitor has not finished")
         read = signed(value) * QERR_DEG
-        results.append({"status": status, "qerr_iq_deg": read, "measured_iq_deg": measured,
-                        "error_iq_deg": read - measured})
+        results.append({"status": status, "qerr_iq_deg": read, "qerr_iq_code": signed(value),
+                        "measured_iq_deg": measured, "error_iq_deg": read - measured})
     return results, {"duty_i": 0.5 + signed(duties["duty_i"]) * DUTY_STEP,
-                     "duty_q": 0.5 + signed(duties["duty_q"]) * DUTY_STEP}
+                     "duty_q": 0.5 + signed(duties["duty_q"]) * DUTY_STEP,
+                     "duty_i_code": signed(duties["duty_i"]), "duty_q_code": signed(duties["duty_q"])}

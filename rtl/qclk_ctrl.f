@@ -7,6 +7,7 @@ rtl/band_search.sv
 rtl/chop_search.sv
 rtl/quad_trim.sv
 rtl/monitor.sv
+rtl/bist.sv
 rtl/regs.sv
 rtl/startup.sv
 rtl/qclk_ctrl.sv

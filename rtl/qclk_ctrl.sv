@@ -40,7 +40,7 @@ module qclk_ctrl (
   logic [4:0]  trim_q_reg, trim_qb_reg;
   logic [3:0]  window;
   logic [7:0]  lim_freq, lim_duty, lim_qerr;
-  logic [6:0]  status;
+  logic [7:0]  status;
   logic [15:0] freq;
   logic [31:0] duty;
   logic [15:0] qerr;
@@ -147,8 +147,11 @@ module qclk_ctrl (
   assign trim_qb = trim_active_qb ? trim_code : trim_qb_reg;
 
   // the monitor runs only while the sequencer rests, and a request made
-  // meanwhile waits for it
+  // meanwhile waits for it; a waiting BIST goes first, and a request of the
+  // user's waits for its reading to end
   logic monitor_pending, monitor_quick, monitor_start, monitor_done, monitor_finished;
+  logic bist_request, bist_active, bist_done_flag, bist_fail_flag;
+  logic [3:0] bist_window;
 
   // a whole reading wins over a qerr-alone request made with it
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
@@ -158,18 +161,20 @@ module qclk_ctrl (
     end else if (start_monitor || start_qerr) begin
       monitor_pending <= 1'b1;
       monitor_quick   <= !start_monitor && (monitor_quick || !monitor_pending);
-    end else if (monitor_start) begin
+    end else if (monitor_start && !bist_request) begin
       monitor_pending <= 1'b0;
     end
   end
 
-  assign monitor_start = monitor_pending && settled && !monitor_busy && !clear;
+  assign monitor_start = (monitor_pending || bist_request) && settled && !monitor_busy && !clear;
   assign monitor_clear = !settled;
 
+  // the BIST's reading is a whole one, over its own window
   monitor u_monitor (
     .clk(clk_ref), .rst_n(rst_ref_n), .clear(monitor_clear), .start(monitor_start),
-    .quick(monitor_quick), .pair(qerr_pair), .keep(qerr_keep),
-    .window, .count_start(monitor_count_start), .count_window(monitor_count_window),
+    .quick(monitor_quick && !bist_request), .pair(qerr_pair), .keep(qerr_keep),
+    .window(bist_active ? bist_window : window),
+    .count_start(monitor_count_start), .count_window(monitor_count_window),
     .count_done, .count,
     .search_start(monitor_search_start), .search_select(monitor_search_select),
     .search_done, .search_sum,
@@ -177,8 +182,15 @@ module qclk_ctrl (
     .freq, .duty, .qerr
   );
 
-  // BIST fail stays 0 until the BIST exists
-  assign status = {watchdog_flag, 1'b0, monitor_finished, trim_fail_flag,
-                   trim_done_flag, band_fail_flag, lock};
+  bist u_bist (
+    .clk(clk_ref), .rst_n(rst_ref_n), .start(start_bist), .abandon(monitor_clear),
+    .granted(monitor_start && bist_request), .monitor_done,
+    .lim_freq, .lim_duty, .lim_qerr, .freq, .duty, .qerr,
+    .request(bist_request), .active(bist_active), .window(bist_window),
+    .done_flag(bist_done_flag), .fail_flag(bist_fail_flag)
+  );
+
+  assign status = {bist_done_flag, watchdog_flag, bist_fail_flag, monitor_finished,
+                   trim_fail_flag, trim_done_flag, band_fail_flag, lock};
 
 endmodule

@@ -21,6 +21,7 @@
 //                  4     0      ro      monitor done
 //                  5     0      ro      BIST fail
 //                  6     0      ro      watchdog fired (cleared by restart)
+//                  7     0      ro      BIST done
 //  0x3   trim_q    4:0   16     rw      Q trim, result or forced code
 //  0x4   trim_qb   4:0   16     rw      Qb trim, result or forced code
 //  0x5   freq_lo   7:0   0      ro      divider /4 count over the window
@@ -34,9 +35,9 @@
 //  0x8   duty      7:0   0      ro      duty - 50%, signed, 0.278% a step
 //  0x9   qerr      7:0   0      ro      rising-edge error from 90 deg,
 //                                       signed, 0.5 deg a step
-//  0xa   lim_freq  7:0   2      rw      BIST limits
-//  0xb   lim_duty  7:0   7      rw
-//  0xc   lim_qerr  7:0   4      rw
+//  0xa   lim_freq  7:0   2      rw      BIST limits, each the largest
+//  0xb   lim_duty  7:0   7      rw      magnitude that passes: |count - 128|
+//  0xc   lim_qerr  7:0   4      rw      over 32 cycles, |duty|, |qerr| codes
 //
 // Hardware writes (band, trim results) land in the same fields; a
 // register write in the same cycle wins.
@@ -73,7 +74,7 @@ module regs (
   input  logic        trim_q_write,
   input  logic        trim_qb_write,
   input  logic [4:0]  trim_found,
-  input  logic [6:0]  status,
+  input  logic [7:0]  status,
   input  logic [15:0] freq,
   input  logic [31:0] duty,
   input  logic [15:0] qerr
@@ -160,7 +161,7 @@ module regs (
     case (addr)
       4'h0:    rdata = {4'b0, force_trim, force_band, 1'b0, enable};
       4'h1:    rdata = {2'b0, icp, 1'b0, band};
-      4'h2:    rdata = {1'b0, status};
+      4'h2:    rdata = status;
       4'h3:    rdata = {3'b0, trim_q};
       4'h4:    rdata = {3'b0, trim_qb};
       4'h5:    rdata = freq_lo;

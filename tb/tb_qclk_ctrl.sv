@@ -31,7 +31,7 @@ module tb_qclk_ctrl;
                          DUTY = 4'h8, QERR = 4'h9, LIM_FREQ = 4'ha, LIM_DUTY = 4'hb,
                          LIM_QERR = 4'hc;
   localparam int LOCK = 0, BAND_FAIL = 1, TRIM_DONE = 2, TRIM_FAIL = 3,
-                 MONITOR_DONE = 4, BIST_FAIL = 5, WATCHDOG = 6;
+                 MONITOR_DONE = 4, BIST_FAIL = 5, WATCHDOG = 6, BIST_DONE = 7;
 
   int failures = 0;
   int checks   = 0;
@@ -101,6 +101,59 @@ module tb_qclk_ctrl;
       taken = taken + 1;
       status(s);
     end
+  endtask
+
+  // a BIST from ctrl bit 5, enable kept; status once it is done, or after
+  // limit cycles
+  task automatic run_bist(input int limit, output logic [7:0] s, output int taken);
+    write_reg(CTRL, 8'h21);
+    cycles(2);
+    taken = 0;
+    status(s);
+    while (!s[BIST_DONE] && taken < limit) begin
+      tick();
+      taken = taken + 1;
+      status(s);
+    end
+  endtask
+
+  function automatic string output_name(input int k);
+    string names[4] = '{"I", "Q", "Ib", "Qb"};
+    return names[k];
+  endfunction
+
+  function automatic string pair_name(input int k);
+    string names[2] = '{"I/Q", "Ib/Qb"};
+    return names[k];
+  endfunction
+
+  function automatic int magnitude(input logic [7:0] code);
+    return $signed(code) < 0 ? -$signed(code) : $signed(code);
+  endfunction
+
+  // the readings that the last monitor reading left: |freq - 128|, and the
+  // largest |duty| of the four outputs and |qerr| of the two pairs, in codes;
+  // the window register's duty and qerr sources are walked and set back to
+  // the given value
+  task automatic bist_readings(input logic [7:0] window_value, output int freq_dev,
+                               output int duty_max, output int qerr_max);
+    logic [7:0] lo, hi, code;
+    read_reg(FREQ_LO, lo);
+    read_reg(FREQ_HI, hi);
+    freq_dev = {hi, lo} > 128 ? {hi, lo} - 128 : 128 - {hi, lo};
+    duty_max = 0;
+    for (int k = 0; k < 4; k++) begin
+      write_reg(WINDOW, {2'b00, 2'(k), window_value[3:0]});
+      read_reg(DUTY, code);
+      if (magnitude(code) > duty_max) duty_max = magnitude(code);
+    end
+    qerr_max = 0;
+    for (int k = 0; k < 2; k++) begin
+      write_reg(WINDOW, {1'b0, 1'(k), 2'b00, window_value[3:0]});
+      read_reg(QERR, code);
+      if (magnitude(code) > qerr_max) qerr_max = magnitude(code);
+    end
+    write_reg(WINDOW, window_value);
   endtask
 
   // the models back to a nominal 4 GHz part at 250 MHz
@@ -281,7 +334,13 @@ module tb_qclk_ctrl;
     write_reg(CTRL, 8'h21);     read_reg(CTRL, value);
     check("restart, monitor and BIST bits read 0", value == 8'h01, $sformatf("0x%02x", value));
     cycles(2);
-    read_reg(STATUS, value);    check("BIST fail stays 0", !value[BIST_FAIL]);
+    read_reg(STATUS, value);
+    check("BIST started: done and fail cleared", !value[BIST_DONE] && !value[BIST_FAIL],
+          $sformatf("status 0x%02x", value));
+    taken = 0;
+    while (!value[BIST_DONE] && taken < 2000) begin tick(); taken = taken + 1; read_reg(STATUS, value); end
+    check("BIST in lock at the reset limits passes", value[BIST_DONE] && !value[BIST_FAIL],
+          $sformatf("status 0x%02x, %0d cycles", value, taken));
 
     // restart from loss of lock
     $display("case: loss of lock and restart");
@@ -687,6 +746,159 @@ module tb_qclk_ctrl;
     check("lock on the forced band", lock);
     cycles(50);
     check("forced trim codes", trim_q == 20 && trim_qb == 12, $sformatf("%0d, %0d", trim_q, trim_qb));
+
+    // BIST: a whole monitor reading over its own 32-cycle window against
+    // the limit registers; each reading driven past its limit in turn, and
+    // each limit set at the reading and one step under it
+    $display("case: BIST");
+    nominal();
+    restart_chip();
+    write_reg(WINDOW, 8'h08);
+    run_bist(6000, value, taken);
+    read_reg(STATUS, value2);
+    check("BIST asked during start-up runs once the sequencer rests", value[BIST_DONE] && value2[TRIM_DONE] && lock,
+          $sformatf("status 0x%02x, %0d cycles", value, taken));
+    check("BIST, every reading inside its reset limit: no flag", value[BIST_DONE] && !value[BIST_FAIL],
+          $sformatf("status 0x%02x", value));
+    check("BIST sets monitor done", value[MONITOR_DONE]);
+    read_reg(WINDOW, value);
+    check("BIST leaves the window register", value == 8'h08, $sformatf("0x%02x", value));
+    begin
+      int freq_dev, duty_max, qerr_max, freq_dev0, duty_max0, qerr_max0;
+      logic [7:0] lo, hi;
+      read_reg(FREQ_LO, lo); read_reg(FREQ_HI, hi);
+      check("BIST counts over 32 cycles, not the window register's 256", {hi, lo} >= 127 && {hi, lo} <= 129,
+            $sformatf("%0d", {hi, lo}));
+      bist_readings(8'h08, freq_dev0, duty_max0, qerr_max0);
+      check("BIST readings in lock", freq_dev0 <= 1 && duty_max0 <= 1 && qerr_max0 <= 2,
+            $sformatf("|freq - 128| %0d, |duty| %0d, |qerr| %0d codes", freq_dev0, duty_max0, qerr_max0));
+
+      // every limit at its reading: no flag
+      write_reg(LIM_FREQ, 8'(freq_dev0));
+      write_reg(LIM_DUTY, 8'(duty_max0));
+      write_reg(LIM_QERR, 8'(qerr_max0));
+      run_bist(2000, value, taken);
+      bist_readings(8'h08, freq_dev, duty_max, qerr_max);
+      check("BIST, every limit at its reading: no flag", value[BIST_DONE] && !value[BIST_FAIL]
+            && freq_dev == freq_dev0 && duty_max == duty_max0 && qerr_max == qerr_max0,
+            $sformatf("status 0x%02x, limits %0d, %0d, %0d", value, freq_dev0, duty_max0, qerr_max0));
+      write_reg(LIM_FREQ, 8'd2);
+      write_reg(LIM_DUTY, 8'd7);
+      write_reg(LIM_QERR, 8'd4);
+
+      // each output's duty in turn 2.58% off 50%, 9.3 steps, the sign alternating
+      for (int k = 0; k < 4; k++) begin
+        real off;
+        off = (k % 2 == 0 ? 1.0 : -1.0) * 9.3 / 360.0;
+        case (k)
+          0: quad.duty_i  = 0.5 + off;
+          1: quad.duty_q  = 0.5 + off;
+          2: quad.duty_ib = 0.5 + off;
+          3: quad.duty_qb = 0.5 + off;
+        endcase
+        run_bist(2000, value, taken);
+        write_reg(WINDOW, {2'b00, 2'(k), 4'h8});
+        read_reg(DUTY, value2);
+        bist_readings(8'h08, freq_dev, duty_max, qerr_max);
+        check($sformatf("BIST, duty of %s past lim_duty 7: flag", output_name(k)),
+              value[BIST_DONE] && value[BIST_FAIL] && magnitude(value2) > 7 && duty_max == magnitude(value2)
+              && freq_dev <= 2 && qerr_max <= 4,
+              $sformatf("status 0x%02x, duty %0d, |freq - 128| %0d, |qerr| %0d", value, $signed(value2), freq_dev, qerr_max));
+        if (k == 3) begin
+          // the limit at the reading, then one step under it
+          write_reg(LIM_DUTY, 8'(duty_max));
+          run_bist(2000, value, taken);
+          check("BIST, lim_duty at the duty's reading: no flag", value[BIST_DONE] && !value[BIST_FAIL],
+                $sformatf("status 0x%02x, limit %0d", value, duty_max));
+          write_reg(LIM_DUTY, 8'(duty_max - 1));
+          run_bist(2000, value, taken);
+          check("BIST, lim_duty one step under the reading: flag", value[BIST_DONE] && value[BIST_FAIL],
+                $sformatf("status 0x%02x, limit %0d", value, duty_max - 1));
+          write_reg(LIM_DUTY, 8'd7);
+        end
+        quad.duty_i  = 0.5;
+        quad.duty_q  = 0.5;
+        quad.duty_ib = 0.5;
+        quad.duty_qb = 0.5;
+      end
+
+      // each pair's skew in turn 3.3 deg past its trim, about 7 steps
+      for (int k = 0; k < 2; k++) begin
+        logic [7:0] code;
+        if (k == 0) quad.skew_q  = quad.skew_q + 3.3;
+        else        quad.skew_qb = quad.skew_qb - 3.3;
+        run_bist(2000, value, taken);
+        write_reg(WINDOW, {1'b0, 1'(k), 2'b00, 4'h8});
+        read_reg(QERR, code);
+        bist_readings(8'h08, freq_dev, duty_max, qerr_max);
+        check($sformatf("BIST, qerr of %s past lim_qerr 4: flag", pair_name(k)),
+              value[BIST_DONE] && value[BIST_FAIL] && magnitude(code) > 4 && qerr_max == magnitude(code)
+              && (k == 0 ? $signed(code) > 0 : $signed(code) < 0) && freq_dev <= 2 && duty_max <= 7,
+              $sformatf("status 0x%02x, qerr %0d, |freq - 128| %0d, |duty| %0d", value, $signed(code), freq_dev, duty_max));
+        write_reg(LIM_QERR, 8'(qerr_max));
+        run_bist(2000, value, taken);
+        check($sformatf("BIST, lim_qerr at the qerr of %s: no flag", pair_name(k)),
+              value[BIST_DONE] && !value[BIST_FAIL], $sformatf("status 0x%02x, limit %0d", value, qerr_max));
+        write_reg(LIM_QERR, 8'(qerr_max - 1));
+        run_bist(2000, value, taken);
+        check($sformatf("BIST, lim_qerr one step under the qerr of %s: flag", pair_name(k)),
+              value[BIST_DONE] && value[BIST_FAIL], $sformatf("status 0x%02x, limit %0d", value, qerr_max - 1));
+        write_reg(LIM_QERR, 8'd4);
+        if (k == 0) quad.skew_q  = quad.skew_q - 3.3;
+        else        quad.skew_qb = quad.skew_qb + 3.3;
+      end
+
+      // the loop opened in lock (no correction from the pump) and the
+      // oscillator 3% slow: ld held clean keeps the sequencer in DONE, and
+      // the /4 count falls to about 124
+      loop.ld_stuck0 = 1;
+      loop.ki = 0.0;
+      loop.beta = 0.0;
+      loop.shift = 0.0;
+      loop.f_scale = 0.97;
+      cycles(40);
+      run_bist(2000, value, taken);
+      bist_readings(8'h08, freq_dev, duty_max, qerr_max);
+      read_reg(FREQ_LO, lo); read_reg(FREQ_HI, hi);
+      check("BIST, loop open, oscillator 3% slow, count past lim_freq 2: flag",
+            value[BIST_DONE] && value[BIST_FAIL] && {hi, lo} < 128 && freq_dev > 2 && duty_max <= 7 && qerr_max <= 4,
+            $sformatf("status 0x%02x, count %0d, |duty| %0d, |qerr| %0d", value, {hi, lo}, duty_max, qerr_max));
+      write_reg(LIM_FREQ, 8'(freq_dev));
+      run_bist(2000, value, taken);
+      read_reg(FREQ_LO, lo); read_reg(FREQ_HI, hi);
+      check("BIST, lim_freq at the count's distance from 128: no flag",
+            value[BIST_DONE] && !value[BIST_FAIL] && 128 - {hi, lo} == freq_dev,
+            $sformatf("status 0x%02x, count %0d, limit %0d", value, {hi, lo}, freq_dev));
+      write_reg(LIM_FREQ, 8'(freq_dev - 1));
+      run_bist(2000, value, taken);
+      check("BIST, lim_freq one count under: flag", value[BIST_DONE] && value[BIST_FAIL],
+            $sformatf("status 0x%02x, limit %0d", value, freq_dev - 1));
+      write_reg(LIM_FREQ, 8'd2);
+      loop.ki = 5.0e-5;
+      loop.beta = 0.3;
+      loop.f_scale = 1.0;
+      loop.ld_stuck0 = 0;
+      read_reg(WINDOW, value);
+      check("window register kept through every BIST", value == 8'h08, $sformatf("0x%02x", value));
+      check("no decision before settling in the BIST cases", quad.early == 0, $sformatf("%0d early", quad.early));
+    end
+
+    // a restart cuts a BIST short: it waits and runs again once the sequencer rests
+    nominal();
+    restart_chip();
+    wait_lock(3000, taken);
+    wait_trim(4000, taken);
+    write_reg(CTRL, 8'h21);
+    cycles(100);
+    write_reg(CTRL, 8'h03);
+    cycles(2);
+    read_reg(STATUS, value);
+    check("BIST cut short by a restart is not done", !value[BIST_DONE], $sformatf("status 0x%02x", value));
+    taken = 0;
+    while (!value[BIST_DONE] && taken < 6000) begin tick(); taken = taken + 1; read_reg(STATUS, value); end
+    read_reg(STATUS, value2);
+    check("BIST runs again after the restart, in lock", value[BIST_DONE] && !value[BIST_FAIL] && value[TRIM_DONE],
+          $sformatf("status 0x%02x, %0d cycles", value, taken));
 
     $display("logic.checks = %0d", checks);
     $display("logic.failures = %0d", failures);

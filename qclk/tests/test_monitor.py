@@ -213,6 +213,18 @@ def test_judge_skews_signs_and_duties():
     assert [f["error_iq_deg"] for f in found] == pytest.approx([-1.0, -0.2, 0.5])
     assert duties["duty_i"] == pytest.approx(0.5 + 3 / 360)
     assert duties["duty_q"] == pytest.approx(0.5 - 2 / 360)
+    assert [f["qerr_iq_code"] for f in found] == [-8, 0, 5]
+    assert (duties["duty_i_code"], duties["duty_q_code"]) == (3, -2)
+
+
+def test_mean_period_of_a_clock():
+    time = np.linspace(0, 2e-9, 20001)
+    wave = 0.35 * (1 + np.sin(2 * np.pi * 5e9 * time))
+    assert monitor.mean_period(time, wave, 0.35, 0.1e-9, 1.9e-9) == pytest.approx(200e-12, rel=1e-4)
+    with pytest.raises(monitor.MonitorError):
+        monitor.mean_period(time, wave, 0.35, 0.1e-9, 0.4e-9)
+    with pytest.raises(monitor.MonitorError):
+        monitor.mean_period(time, np.zeros_like(time), 0.35, 0, 2e-9)
 
 
 def test_judge_skews_fails_when_a_reading_did_not_finish():

@@ -26,6 +26,7 @@ a free-running divider count.
 | chop_search | Ladder search of the detector in four chop states |
 | quad_trim | Duty correction and successive approximation of trim_q, then trim_qb |
 | monitor | Frequency, four duties and two XOR phases |
+| bist | A monitor reading over a 32-cycle window held against the limit registers |
 | regs | Register file |
 
 ## Ports
@@ -148,6 +149,37 @@ cycle, or while a qerr reading waits, wins. With bit 7 of register 0x7 set, it
 reads the XOR alone against the pair's last duty readings, about 62 cycles, as
 the trim does between its trial codes.
 
+**BIST.** ctrl.start BIST (bit 5) asks for one whole monitor reading with a
+32-cycle frequency window, held against the three limit registers when it ends.
+The BIST uses its own window: while it waits or runs, the monitor takes 2^5
+cycles in place of window bits 3:0, and the window register is neither read nor
+written, so it reads afterwards as the user left it. Like a monitor request, it
+waits until the sequencer rests (OFF, DONE or HALT), and it goes first when a
+monitor or qerr-alone request waits with it, which then runs after it. A restart
+that cuts its reading short sends it back to wait, and it runs again from the
+start once the sequencer rests. A start while a BIST waits or runs adds nothing.
+Its reading is a whole monitor reading, so it sets monitor done and leaves its
+readings in registers 0x5 to 0x9 (the count over 32 cycles), where the reading
+that failed can be found. At rest it takes 388 to 390 reference cycles from the
+write of ctrl to BIST done (tb/tb_bist_replay.sv in Icarus, RTL).
+
+The limits, each the largest magnitude that passes, so that a reading exactly
+at its limit passes and one step over it is flagged:
+
+| Limit | Flagged when | One step | Reset value |
+|---|---|---|---|
+| lim_freq | \|count - 128\| > lim_freq, count in /4 counts over the 32-cycle window (saturating at 65535) | 1/128 of the frequency, 0.78%, 39 MHz at 5 GHz | 2 (1.6%) |
+| lim_duty | \|duty code\| > lim_duty for any of I, Q, Ib and Qb (duty minus 50%, signed) | 0.278% of duty | 7 (1.94%) |
+| lim_qerr | \|qerr code\| > lim_qerr for either pair (rising-edge error from 90 deg, signed) | 0.5 deg | 4 (2.0 deg) |
+
+The expected count is 128 in lock whatever the reference: the loop holds
+f_vco = 16 f_ref, the /4 tap runs at f_vco/4 = 4 f_ref, and freq_count counts its
+edges over 32 reference cycles, as the band search does (freq_count.sv,
+band_search.sv). Its two-flop handshake reads 127 to 129 in lock (logic bench,
+"freq = 128 +/- 1"), which the reset limit of 2 covers. A code of -128 counts
+as 128. The reset values of lim_duty and lim_qerr sit at the duty_cycle and
+quad_error rows of the specification (2.0% and 2.0 deg).
+
 ## Registers
 
 | Addr | Name | Bits | Reset | Contents |
@@ -157,11 +189,11 @@ the trim does between its trial codes.
 | | | 2 | 0 | force band |
 | | | 3 | 0 | force trim |
 | | | 4 | 0 | start monitor, self-clearing |
-| | | 5 | 0 | start BIST, self-clearing (reserved) |
+| | | 5 | 0 | start BIST, self-clearing |
 | | | 6 | 0 | start qerr alone, self-clearing |
 | 0x1 | band | 2:0 | 0 | chosen or forced band |
 | | | 5:4 | 0 | Icp code: 30, 45, 60, 90 uA |
-| 0x2 | status | 0 to 6 | 0 | lock, band fail, trim done, trim fail, monitor done, BIST fail (0), watchdog |
+| 0x2 | status | 0 to 7 | 0 | lock, band fail, trim done, trim fail, monitor done, BIST fail, watchdog, BIST done |
 | 0x3, 0x4 | trim_q, trim_qb | 4:0 | 16 | result or forced trim code |
 | 0x5, 0x6 | freq_lo, freq_hi | 7:0 | 0 | /4 count over the window, saturating at 65535 |
 | 0x7 | window | 3:0 | 5 | window, 2^k reference cycles |
@@ -170,9 +202,13 @@ the trim does between its trial codes.
 | | | 7 | 0 | qerr alone keeps the duties: it reads the XOR alone, against the pair's last duty readings (62 reference cycles against 174) |
 | 0x8 | duty | 7:0 | 0 | duty minus 50%, signed, 0.278% a step |
 | 0x9 | qerr | 7:0 | 0 | rising-edge spacing minus 90 deg, signed, 0.5 deg a step |
-| 0xa to 0xc | lim_freq, lim_duty, lim_qerr | 7:0 | 2, 7, 4 | BIST limits |
+| 0xa | lim_freq | 7:0 | 2 | BIST: largest \|count - 128\| that passes, in /4 counts over 32 reference cycles |
+| 0xb | lim_duty | 7:0 | 7 | BIST: largest \|duty code\| that passes, over I, Q, Ib and Qb |
+| 0xc | lim_qerr | 7:0 | 4 | BIST: largest \|qerr code\| that passes, over I/Q and Ib/Qb |
 
-Status, freq, duty and qerr are read only, and unused addresses read 0. The
+Status, freq, duty and qerr are read only, and unused addresses read 0. BIST
+fail and BIST done clear when a BIST starts; BIST fail is set with BIST done
+when any reading lies outside its limit. The
 band search and the trim write their results into registers 0x1 and 0x3, 0x4;
 a register write in the same cycle wins.
 
@@ -219,15 +255,30 @@ and without clocks, and prints `logic.unknown_outputs`.
 | F5: duties 49.5/51.5% and 51/49% with skews of 4 and -3 deg | -0.40 and -0.25 deg after trim (3.6 deg uncorrected) |
 | F6: comparator offset 6 deg, detector offset 1% | -0.05 and 0.05 deg after trim |
 | Monitor over -6 to +6 deg with those offsets | qerr within 0.05 deg of the true rising-edge error |
+| BIST asked in lock, and during start-up | runs once the sequencer rests; every reading inside the reset limits (count 128, duty and qerr 0): no flag |
+| BIST, every limit at its reading (0, 0, 0) | no flag; the window register (256 cycles) kept, the count over 32 cycles |
+| BIST, duty of I, Q, Ib, Qb in turn 9.3 steps off 50%, alternate signs | reads +10, -9, +10, -9: flag at lim_duty 7; at lim_duty 9, no flag; at 8, flag |
+| BIST, skew of Q +3.3 deg, then of Qb -3.3 deg | qerr +7 and -6: flag at lim_qerr 4; at lim_qerr 7 and 6, no flag; at 6 and 5, flag |
+| BIST, loop opened in lock, oscillator 3% slow, ld held clean | count 124: flag at lim_freq 2; at 4, no flag; at 3, flag |
+| BIST cut short by a restart | not done; runs again after relock and trim, no flag |
 
-Both figures are 0 (bench logic, tt, 2026-12-22, RTL in Icarus). The run takes
-1.7 CPU s.
+Both figures are 0 (bench logic, 132 checks in tb_qclk_ctrl and 2 in
+tb_reset, RTL in Icarus, run of 23 Dec 2026 on the commit that adds the BIST).
+The run takes 3 CPU s.
+
+The monitor bench runs the BIST again on the readings that its own
+transistor and co-simulation runs produced (README, Benches): tb/tb_bist_replay.sv
+holds qclk_ctrl at rest in OFF, forces the monitor's duty and qerr outputs to
+the given codes, lets freq_count count a /4 clock of the given period, and reads
+back the status, the readings and the window register; qclk/bist.py judges
+each flag.
 
 ## Synthesis and timing
 
 `make logic-synth` reads the RTL with Yosys's read_slang and synthesises
-qclk_ctrl to generic cells; it fails on any latch. The result has 2202 cells,
-407 of them flip-flops. For timing, treat the two clocks as asynchronous. The
+qclk_ctrl to generic cells; it fails on any latch. The result has 2609 cells,
+417 of them flip-flops, with the BIST (2248 cells before it; make logic-synth,
+23 Dec 2026). For timing, treat the two clocks as asynchronous. The
 counter value (freq_count's div_count to count) is read only after the toggle
 handshake, so it needs a maximum delay of one reference period rather than a
 same-clock path, and the lock output's gating by the lost-reference flag is a
