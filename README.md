@@ -60,23 +60,25 @@ so that the dies bench can put ripple on the rail that a block sees.
 ## The controller
 
 `rtl/` holds the controller, qclk_ctrl, in synthesisable SystemVerilog, one
-module a file: startup, band_search, lock_detect, watchdog, regs, quad_trim and
-monitor, with their helpers. It runs on the reference after the pfd's input
+module a file: startup, band_search, lock_detect, watchdog, regs, quad_trim,
+monitor and bist, with their helpers. It runs on the reference after the pfd's input
 inverters and on the divider's /4 tap, which reaches the reference domain only
 through two-flop synchronisers. After reset it enables the bias and the ring
 with vctrl held at vpreset, waits for the ring's filtered current and the
 preset to settle, searches for the fastest band whose /4 count over 32
 reference cycles is at most 127, enables the pump, waits for 32 clean cycles of
 the pfd's two-sided lock window, and trims the Q and Qb skew on four-state
-chopped ladder searches with the duty correction. Its ports, states and
-registers are in `doc/qclk_ctrl.md`. The pump's current code (register 0x1,
+chopped ladder searches with the duty correction. On request its BIST (ctrl
+bit 5) takes a monitor reading over its own 32-cycle window and flags any
+reading outside its limit register (status bit 5, done in bit 7). Its ports,
+states and registers, and what each BIST limit means, are in `doc/qclk_ctrl.md`. The pump's current code (register 0x1,
 bits 5:4) resets to 0, 30 uA, the loop's design point.
 
 `tb/tb_qclk_ctrl.sv` closes the controller's loops around behavioural models of
 the oscillator, lock window, detector and comparator and names each check as it
-runs (96 checks: every review case of the controller, a calibration that cannot
+runs (132 checks: every review case of the controller, a calibration that cannot
 succeed, register writes and reads, a restart from loss of lock, a reference
-that moves from 250 to 312.5 MHz). `tb/tb_reset.sv` drives every input to X
+that moves from 250 to 312.5 MHz, and the BIST's cases). `tb/tb_reset.sv` drives every input to X
 through reset. The `logic` bench runs both in Icarus and prints
 `logic.failures` and `logic.unknown_outputs`.
 
@@ -141,9 +143,9 @@ same bench at the doubled wire load of 0.30 fF, which feeds the rows ending in
 | cmp | deck, post qclk.cmp | 94 decisions at 312.5 MHz in each swap state: warm-up, differences of +/-0.5, 1, 2, 5 and 10 mV, and the switching point in 0.25 mV steps | resolution_mv, swap_ok; also each swap state's switching point, the clock to output delay and power | comparator_resolution, comparator_swap | 1.2 to 1.4 |
 | loop | command, benches/loop.py | the preset found as the controller does (band search by bisection at vpreset, then vctrl refined in two passes, the second over windows of about 20 periods); the loop on transistors from that preset after a 400 ps phase step at 312.5 MHz until settled and 10 cycles more; then the model fitted on the picked band at the corner, from the same preset and step | lock_ps, drift_ps_per_cycle, model_error_pct, model_error_near_lock_pct; also the band, preset, Kvco, settling and run times, and the CPU of the search, the lock run and the model (cpu_tune_s, cpu_lock_s, cpu_model_s) | lock_typical (tt), lock_corners, lock_drift, model_agreement, model_agreement_near_lock, lock_typical_wires (tt) | 26.1 to 44.3 (runs of 22 Dec 2026 after the search was cut) |
 | model | command, benches/model.py | the model fitted from transistor runs of the blocks: the pump's gain as its charge slope near lock (pfd, pump and bias on cp_transfer's circuit at mid-window, fb late by 0, +/-10 and +/-20 ps, a line through the five charges), and the preset switch's resistance from a DC run of lpf at vpreset +/- 20 mV; lock from reset at five references from 250 to 312.5 MHz; the supply and temperature ramps after lock; bandwidth and margin at every band the search picks | lock_time_us, bw_mhz, pm_deg, ramp_lock; also the fit's error, Icp, vpreset, the supply and temperature coefficients and the ramp's margin | lock_time, loop_bandwidth, loop_margin, drift_lock | 5.2 to 6.1 |
-| logic | command, benches/logic.py | tb_qclk_ctrl (96 checks) and tb_reset in Icarus, once, without corners | failures, unknown_outputs | logic_bench, logic_reset | no record |
+| logic | command, benches/logic.py | tb_qclk_ctrl (132 checks) and tb_reset in Icarus, once, without corners; among the checks, the BIST in lock with every reading inside the reset limits (no flag), every limit at its reading (no flag), the duty of I, Q, Ib and Qb in turn 9.3 steps off 50% (flag), the skew of Q and of Qb 3.3 deg past the trim (flag), the loop opened in lock with the oscillator 3% slow, count 124 (flag), each limit at the reading (no flag) and one step under it (flag), the window register kept, a BIST cut short by a restart | failures, unknown_outputs | logic_bench, logic_reset | no record (3 CPU s alone) |
 | dies | command, benches/dies.py with benches/dies.spice, dies_tune.sp and dies_measure.sp | the nominal die and six seeds; on each, the controller's band search at the die's vpreset and vctrl tuned to 4.0 and 5.0 GHz (one run a die at 50 steps a cycle); at each target (one run at 2 ps) the duty and spacings at code 16, the controller's Q then Qb trim search from code 16 (five decisions each, taken in the run), the error at the final codes; at 4.0 GHz Q and Qb forced to 0 and 31; at 5.0 GHz 5 mV peak of 100 MHz ripple on vdd for 21.5 ns | duty_error_pct, quad_pre_trim_deg, quad_error_deg, supply_jitter_pp_ps, trim_margin_pct; also each worst's sign, die, target and output or pair, the nominal die's duty and jitter, the codes' extremes and trim failures, the least reach, Kpush, the frequency reached, the band and vctrl chosen | duty_cycle, quad_error, quad_error_stretch, quad_pre_trim, supply_jitter, supply_jitter_stretch, quad_trim_range and the twins of duty_cycle, quad_error, quad_pre_trim and supply_jitter | 27.0 at tt, 28.7 at ss_hot (runs of 22 Dec 2026) |
-| monitor | command, benches/monitor.py with monitor_detector.sp and monitor.sp | the nominal die and six seeds. A detector run a die: four phase_buf, the divider and dummy loads, quad_det and chop_cmp (held in reset as a load) on transistors, fed by a bench stand-in for the ring (ring-like 5 GHz waves through 1 kOhm) and a stand-in for the ladder (two resistors at mid-scale), stepped through the detector states that the controller reads (eight at 0 deg, the XOR's four at -6 and +6 deg), each state's settled level fitted from its per-period means. A controller run a die: ref_ladder and chop_cmp of that die on transistors, qclk_ctrl under d_cosim reading I/Q at the three skews (qerr alone at 0 deg, then the XOR alone keeping those duties, window bit 7), with a bench stand-in for the detector (a source at the held level of the selected skew and state behind copies of quad_det's filter passives), the monitor bits through bridges and 1.2 kOhm in place of the kit buffers, and cmp_out sampled 50 ps before each reference edge. Skew codes from the nominal die's readings at codes 0, 16 and 31. A 30 ns run of the nominal die held in one state checks the fitted levels | error_deg; also the signed error, the worst die and skew, the skew codes, held_level_error_deg, the detector's and controller's CPU | monitor_accuracy and its twin, monitor_held_levels | 19.5 at tt, 16.5 at its twin (alone, 23 Dec 2026) |
+| monitor | command, benches/monitor.py with monitor_detector.sp and monitor.sp | the nominal die and six seeds. A detector run a die: four phase_buf, the divider and dummy loads, quad_det and chop_cmp (held in reset as a load) on transistors, fed by a bench stand-in for the ring (ring-like 5 GHz waves through 1 kOhm) and a stand-in for the ladder (two resistors at mid-scale), stepped through the detector states that the controller reads (eight at 0 deg, the XOR's four at -6 and +6 deg), each state's settled level fitted from its per-period means. A controller run a die: ref_ladder and chop_cmp of that die on transistors, qclk_ctrl under d_cosim reading I/Q at the three skews (qerr alone at 0 deg, then the XOR alone keeping those duties, window bit 7), with a bench stand-in for the detector (a source at the held level of the selected skew and state behind copies of quad_det's filter passives), the monitor bits through bridges and 1.2 kOhm in place of the kit buffers, and cmp_out sampled 50 ps before each reference edge. Skew codes from the nominal die's readings at codes 0, 16 and 31. A 30 ns run of the nominal die held in one state checks the fitted levels. Then the BIST of qclk_ctrl in Icarus (tb/tb_bist_replay.sv) on each die's readings at each skew (the duties of I and Q, the qerr of I/Q at that skew, Ib and Qb taking I and Q's; the controller's own count over 32 cycles of a /4 clock at a quarter of I's measured frequency, 128 with the 5 GHz stand-in): a probe at limits 255, then limits one step over every reading, each of frequency, duty and qerr one step under its reading in turn, and every limit at its reading (doc/monitor.md, BIST cases) | error_deg, bist_misflags; also the signed error, the worst die and skew, the skew codes, held_level_error_deg, the detector's and controller's CPU, bist_cases, bist_undefined (cases that no limit value makes, as a count of 128 under any lim_freq), bist_count_min and _max | monitor_accuracy and its twin, monitor_held_levels, bist_flags | 19.5 at tt, 16.5 at its twin (alone, 23 Dec 2026); 24.8 at tt and 20.9 at its twin with the BIST cases, on a machine loaded by other work (23 Dec 2026, commit 07793d0), the BIST replay about 1 CPU s of it |
 
 dies and cp_mismatch are command benches because ASAP7 has no mismatch models.
 Each writes delvtrand into every transistor line of the netlist, kit cells
@@ -154,8 +156,12 @@ and resume), and its post script checks each decision against the waveform and
 replays it against the controller's rules. The monitor bench is a command
 bench for the same reason, and because it runs the controller under d_cosim
 against detector levels that its own transistor runs give. The rows power,
-power_wires, flow_setup, flow_hold and flow_violations have no bench yet, and
-bist_flags no case in the monitor bench; they are in the open items.
+power_wires, flow_setup, flow_hold and flow_violations have no bench yet; they
+are in the open items. The planted logic fault `tests/faults/band_search_first.patch`
+(a [[fault]] of signoff/qclk.toml: the band search keeps the first band that
+qualifies, not the fastest) must fail the logic_bench row; on a copy of the
+tree the logic bench reads 2 failures with it (band 4 counting 126.5 read as
+band 5, band 0 at the top edge as band 3; 23 Dec 2026).
 
 ## Results
 

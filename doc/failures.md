@@ -587,6 +587,30 @@ sums four full ladder searches of the XOR, one per chop state, and compares the
 sum with four times 32 plus the duty correction. Found by analysis of the bench
 case before the first trim run; the trim then ends within 0.05 deg in it.
 
+**The BIST's frequency case read 128 with the oscillator clamped.** The
+first logic bench case held the oscillator 3% under the lock frequency with the
+model's clamp (f_clamp) and ld held clean, and the BIST read 128: the model's
+proportional path (a phase kick of 0.3 of the error a cycle, up to 0.3 of a
+half-period a toggle) keeps fb on ref however slow the oscillator runs, so the
+count never fell. The case now opens the loop in lock (ki and beta at 0, as a
+pump that stopped) and runs the oscillator 3% slow: the count reads 124, and
+the BIST flags it at lim_freq 2 and 3 and passes it at 4 (logic bench, RTL,
+23 Dec 2026).
+
+**Icarus could not order the BIST's compares.** The first bist.sv held its
+seven compares in one always_comb loop over part-selects, which Icarus reads
+as sensitive to every bit ("constant selects in always_* processes are not
+fully supported"). Each compare is a continuous assignment now.
+
+**The BIST replay's count moved between runs.** A /4 clock whose period was
+not commensurate with the reference's (4000 ps against 3200 ps) drifted in
+phase against the count's gate from one BIST to the next, so the count read 26
+in one run and 25 in the next (tb/tb_bist_replay.sv, a first case file),
+and a case built on one run's count was not the same case in the next. The
+monitor bench's /4 clock is a quarter of I's mean frequency rounded to the ps,
+800 ps at 5 GHz, which divides the reference period, and qclk/bist.py fails a
+case whose count no longer gives the flag that its kind asks for.
+
 ## Bias and preset
 
 **The preset followed the supply (design review G5).** vpreset was vdd times

@@ -52,6 +52,51 @@ held_level_error_deg, held_level_drift_deg, devices, runs, cpu_s, detector_s,
 controller_s. monitor.csv and levels.csv in the run folder hold every reading
 and every held level.
 
+## BIST cases
+
+After the controller runs, the bench runs the BIST of qclk_ctrl in Icarus
+(`tb/tb_bist_replay.sv`, built by `make logic-compile`) on the readings that
+its own runs produced, and counts the runs whose BIST fail flag is wrong
+(figure bist_misflags, row bist_flags). A reading set is one die at one skew:
+
+| Reading | From |
+|---|---|
+| duty of I and Q | the controller run's duty registers of that die, read at 0 deg and kept for -6 and +6 deg |
+| qerr of I/Q | the controller run's qerr register at that skew |
+| duty of Ib and Qb, qerr of Ib/Qb | the I/Q pair's, since the bench reads that pair alone (monitor_ibqb in the open items) |
+| count | the controller's own freq_count over the BIST's 32-cycle window, counting a /4 clock at a quarter of I's mean frequency on the die's detector run, rounded to the ps, against the controller runs' 312.5 MHz reference |
+
+The count is the one thing the co-simulation does not read: its /4 clock is a
+stand-in with the reference's edges, and the ring is a 5 GHz stand-in, so I's
+measured frequency is 5 GHz within the run's resolution and the count is 128,
+a locked loop's by construction. It checks the BIST's own window and count in
+the RTL, not the ring or the divider on transistors.
+
+For each set, a probe run at limits 255 reads the count, then five runs set
+the limits about the set's distances f = |count - 128|, d = largest |duty| and
+q = largest |qerr|:
+
+| Case | lim_freq, lim_duty, lim_qerr | Flag |
+|---|---|---|
+| inside | f + 1, d + 1, q + 1 | no |
+| freq_outside | f - 1, d + 1, q + 1 | yes |
+| duty_outside | f + 1, d - 1, q + 1 | yes |
+| qerr_outside | f + 1, d + 1, q - 1 | yes |
+| at | f, d, q | no |
+
+A case whose limit would fall under 0 (a distance of 0) has no register value
+and is not run; the bench counts these in bist_undefined. Since every count is
+128, freq_outside is one of them on every set, as is qerr_outside where qerr
+reads 0; the logic bench holds the frequency's outside case (the loop opened,
+count 124). qclk/bist.py judges every run, the probes included, against its
+own reading of the rule (doc/qclk_ctrl.md, BIST): a run whose BIST is not done
+within 2000 reference cycles counts as misflagged, and the bench fails when
+the replay prints a garbled line or another count of runs, when the BIST read
+other duties, qerrs or limits than given, when the window register moved, or
+when a case's count no longer gives the flag its kind asks for. bist.csv in the
+run folder holds every run. Figures: bist_misflags, bist_cases (runs judged,
+probes included), bist_undefined, bist_count_min, bist_count_max.
+
 ## Time step
 
 The controller run places a breakpoint every 12 ps for 120 ps after every
@@ -112,6 +157,28 @@ most 0.37 deg (0.43), the register's 0.5 deg step included.
 
 The nominal die alone at ss_hot (monitor bench alone, schematic, 23 Dec 2026): 0.43 deg, 0.60 at
 the doubled load, held_level_error_deg 0.027 and 0.037.
+
+Monitor bench at tt and its twin, schematic, 23 Dec 2026, commit 07793d0 (the
+BIST cases added; the transistor runs are those above, the same dies at the
+same skew codes 10, 15 and 21), both corners side by side on a machine that
+other work loaded to 4 to 6 processes:
+
+| Figure | tt | tt, cwire 0.30 fF |
+|---|---|---|
+| error_deg (rows monitor_accuracy and its twin, at most 1 deg) | 1.657 (die 2 at +6 deg) | 1.626 (die 6 at -6 deg) |
+| bist_misflags (row bist_flags, at most 0) | 0 | 0 |
+| bist_cases (runs judged: 21 probes and the cases) | 104 | 103 |
+| bist_undefined | 22 (21 freq_outside, 1 qerr_outside) | 23 |
+| bist_count_min, bist_count_max | 128, 128 | 128, 128 |
+| held_level_error_deg | 0.051 | 0.078 |
+| cpu_s | 1487 (detector runs 560, controller runs 943) | 1253 (330, 940) |
+
+The readings that the BIST took at tt: duty codes of I and Q from -1 to +5
+(0.28% a step), qerr from -16 to +18 (0.5 deg a step), every BIST done 388
+reference cycles after its start. The BIST replay itself takes about 1 CPU s
+(0.23 s for the probes and 0.80 s for the cases, vvp run again on that run's
+case files); the rest of the rise over the earlier run (1172 s) is in the
+ngspice runs, which the BIST does not change, on the loaded machine.
 
 ### Earlier runs
 
