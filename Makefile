@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS := $(patsubst design/%.sch,build/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc
 
-.PHONY: all netlists symbols deps test check clean loop loop-250 plots model monitor monitor-one views crossings
+.PHONY: all netlists symbols deps test check clean loop loop-250 plots model monitor monitor-one views crossings power
 all: netlists model
 
 # behavioural loop: Verilog-A under OpenVAF, the controller's co-simulation image under Icarus
@@ -74,6 +74,11 @@ monitor: netlists deps logic-compile
 # the nominal die alone at its three skews
 monitor-one: netlists deps logic-compile
 	QCLK_MONITOR_SEEDS=0 signoff sim signoff/qclk.toml monitor --corner tt
+
+# the whole IP in lock at tt and its doubled-load twin (the top level on transistors, the logic
+# synthesised, simulated at gate level and read by OpenSTA)
+power: netlists deps
+	signoff sim signoff/qclk.toml power --corner tt
 
 # the same loop with a 250 MHz reference (4 GHz), outside CI
 loop-250: netlists deps

@@ -26,8 +26,11 @@ STAND_INS = ["ven_bias", "rbias_en", "ven_ring", "rring_en", "rpreset", "rband0"
              "vicp0", "ricp0", "vicp1", "ricp1", "vtrim_lo", "rtrim_lo", "vtrim_hi", "rtrim_hi", "rcp_en"]
 STAND_IN_OHMS = "1.2k"
 # The trims at mid-scale and the detector's selection (I against Q) are two
-# static nets, each standing for several bits of the top level.
-MERGED = ["trim_lo", "trim_hi"]
+# static nets, each standing for several bits of the top level; the loop
+# deck's one supply stands for the top level's supply pins of the blocks it
+# holds, and for nothing else (supply_faults).
+MERGED = ["trim_lo", "trim_hi", "vdd"]
+SUPPLIES = ["vdd_ring", "vdd_buf", "vdd_div", "vdd_loop", "vdd_mon"]
 # The detector sits in the monitor at the top level and alone in the loop deck.
 RENAMES = [("xmonitor.xdet", "xdet"), ("xmonitor.cw_vdet", "cw_vdet")]
 
@@ -59,14 +62,40 @@ def stand_in_faults(top, loop, forward):
     return faults
 
 
+def supply_faults(forward):
+    """Each net of the top level that the loop deck puts on its supply, other than the supply pins,
+    and each supply pin that it puts elsewhere."""
+    return ([f"{net}: on the loop deck's supply" for net, other in sorted(forward.items())
+             if other == "vdd" and net not in SUPPLIES] +
+            [f"{net}: on {forward[net]}, not on the supply" for net in SUPPLIES
+             if net in forward and forward[net] != "vdd"])
+
+
 def test_loop_deck_holds_the_top_level_blocks_net_for_net():
     problems, forward = compare()
     assert problems == []
     assert stand_in_faults(top_devices(), loop_devices(), forward) == []
+    assert supply_faults(forward) == []
+    assert sorted(net for net in forward if forward[net] == "vdd") == sorted(SUPPLIES)
     # every block of the loop is held, and the detector is the monitor's
     for block in ["xpfd", "xcpump", "xlpf", "xbias", "xvco", "xbuf_i", "xbuf_q", "xbuf_ib", "xbuf_qb", "xdivider"]:
         assert block in loop_devices()
     assert forward["xmonitor.vdet"] == "vdet"
+
+
+def test_signal_tied_to_the_supply_is_found():
+    # the pump's enable on the supply: a merge that only the supply pins may make
+    problems, forward = compare(loop=LOOP.read_text().replace("xcpump up upb dn dnb ibias_cp vctrl cp_en",
+                                                              "xcpump up upb dn dnb ibias_cp vctrl vdd"))
+    assert supply_faults(forward) == ["cp_en: on the loop deck's supply"]
+
+
+def test_block_on_the_wrong_supply_is_found():
+    # the ring's supply pin on a net of its own in the part
+    loop = LOOP.read_text().replace("xvco vctrl ibias_vco ring_en band0 band1 band2 p0 p90 p180 p270 vdd",
+                                    "xvco vctrl ibias_vco ring_en band0 band1 band2 p0 p90 p180 p270 vring_x")
+    _, forward = compare(loop=loop)
+    assert "vdd_ring: on vring_x, not on the supply" in supply_faults(forward)
 
 
 def test_swapped_pump_inputs_are_found():

@@ -947,3 +947,38 @@ read 0.53 deg at tt (0.07 deg at the doubled load), because the nominal die's
 detector run had stalled at 4 ps and run at 2 ps while the 30 ns reference ran
 at 4 ps. The reference now runs at the step of the nominal die's run: 0.05 deg
 (monitor bench, tt, schematic, 23 Dec 2026).
+
+## Power bench
+
+**The synthesised controller did not leave reset.** The first netlist, mapped
+by yosys's abc onto the five TT liberty files of the kit's cells given one by
+one, simulated at gate level with every output X or wrong through reset
+(bias_en and cp_en high while rst_n was low) and the band search failing,
+while the RTL locked in 4 us in the same bench. ABC's merged library of the
+five files held no inverter or buffer ("cannot detect the invertor gate"), and
+the mapped netlist dropped the inversions at the QN outputs of the
+DFFASRHQNx1 flops: the reset synchroniser's flops fed QN straight to the
+next flop. With the separate files abc also stopped in its default script
+("ABC failed with status B"). Fix: the bench merges the five files into one
+liberty (qclk.power.merge_liberty) and maps onto it; the gate-level run then
+follows the RTL cycle for cycle (lock and trim done at 3.99 us, the same
+levels in lock), and every power figure of the logic comes from a netlist
+that this run has checked.
+
+**A static supply read as taking in power.** The control bits' kit buffers hold
+their levels in lock, so their supply draws only leakage (6.6 nW in the
+doubled-load run); at tt its mean current over the window read -1.2 nW, within
+the solver's current tolerance of zero, and the check that a block never feeds
+its supply stopped the bench. The check now allows 1 uW either side of zero
+(qclk.power.FLOOR_MW), far under every block that switches and far over the
+solver's error; a swapped sign on any switching block still fails.
+
+**The top level stalled under trap.** At tt the top-level run stopped at 23.1 ns
+with "timestep too small" at xqclk.xbuf_en_bias.n_m0_s, a parasitic net of the
+static kit buffer of en_bias, at a 4 ps step, and ran again at 2.5 ps: 1014 CPU
+seconds for the two top-level runs against 525 at the doubled wire load, which
+did not stall (power bench, 23 Dec 2026, schematic). Trap damped with xmu = 0.4
+stalled at 33.2 ns on the en_ring buffer's net of the same place, with twice the
+Newton iterations a point; Gear-2 at 4 ps ran the same deck to its end in 439 s.
+The power bench runs the top level under Gear; the loop bench's decks, which
+hold sources through 1.2 kOhm in place of the kit buffers, keep trap.
