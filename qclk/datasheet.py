@@ -38,7 +38,10 @@ PINS = {
     "qb": "clock out, 270 deg",
     "fb": "feedback clock, output /16, to the pfd", "div4": "output /4, the controller's counting clock",
     "ld": "lock detect pulse of the pfd, to the controller", "cmp_out": "monitor comparator out, to the controller",
-    "vdd": "supply, 0.7 V +/- 5%", "vss": "ground",
+    "vdd_ring": "supply of the ring and its tune, 0.7 V +/- 5% (all vdd pins joined outside the IP)",
+    "vdd_buf": "supply of the phase buffers", "vdd_div": "supply of the divider and its dummy loads",
+    "vdd_loop": "supply of the pfd, pump, filter and bias", "vdd_mon": "supply of the monitor",
+    "vdd_ctl": "supply of the control bits' kit buffers", "vss": "ground",
 }
 
 
