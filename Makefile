@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS := $(patsubst design/%.sch,build/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc
 
-.PHONY: all netlists symbols deps test check clean loop loop-250 plots model monitor monitor-one views crossings
+.PHONY: all netlists symbols deps test check clean loop loop-250 plots model monitor monitor-one views crossings flow ctrl-layout
 all: netlists model
 
 # behavioural loop: Verilog-A under OpenVAF, the controller's co-simulation image under Icarus
@@ -102,9 +102,27 @@ plots: deps
 	  --tie nominal=$(RUN)/spec/dies/tt/tie_nominal.csv
 	python3 benches/results.py $(RUN) --label "$(LABEL)"
 	python3 benches/wire_loads.py $(RUN) --label "$(LABEL)"
+	$(MAKE) ctrl-layout LABEL="$(LABEL)"
 
 clean:
 	rm -rf build
+
+# Controller: the kit's stock ORFS flow (flow/config.mk), all under build/flow;
+# the flow bench (benches/flow.py) runs the same from an emptied build/flow
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_GDS := build/flow/results/asap7/qclk_ctrl/base/6_final.gds
+# the interpreter with the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python
+
+flow:
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/config.mk
+
+# the routed layout's drawing from the flow's final GDS
+ctrl-layout:
+	@test -f $(FLOW_GDS) || { echo "ctrl-layout: no $(FLOW_GDS); run make flow or the flow bench"; exit 1; }
+	@mkdir -p build/plots
+	$(PYTHON_EXE) benches/plot_layout.py render $(FLOW_GDS) build/plots/ctrl_layout_raw.png
+	python3 benches/plot_layout.py caption build/plots/ctrl_layout_raw.png doc/plots/ctrl_layout.png --label "$(LABEL)"
 
 # Controller: Icarus benches, the co-simulation image and a synthesis check
 RTL := $(shell cat rtl/qclk_ctrl.f)

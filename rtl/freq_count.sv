@@ -89,22 +89,47 @@ module freq_count #(
 
   assign busy = (state != IDLE);
 
-  // divider side: count while the synchronised gate is high
+  // divider side: count while the synchronised gate is high, saturating at
+  // 16'hffff. The count steps as four nibbles; the carry into nibble k
+  // (ones[k]: every bit under nibble k is 1) is registered with the count,
+  // from the count before the step, so that no path from one edge of the /4
+  // tap to the next is longer than one nibble's increment and one 16-bit
+  // compare (a plain 16-bit increment mapped as one ripple of carries missed
+  // the /4 tap's period at the slow corner; doc/failures.md)
   logic gate_div, gate_last, ready;
+  logic [3:1] ones;
+  logic       full;
 
   sync2 u_gate_sync (.clk(clk_div4), .rst_n(rst_div4_n), .d(gate), .q(gate_div));
+
+  // the bits under nibble k all 1 after a step: all 1 now but bit 0
+  logic [3:1] ones_next;
+  assign ones_next[1] = (div_count[3:0]  == 4'he);
+  assign ones_next[2] = (div_count[7:0]  == 8'hfe);
+  assign ones_next[3] = (div_count[11:0] == 12'hffe);
 
   always_ff @(posedge clk_div4 or negedge rst_div4_n) begin
     if (!rst_div4_n) begin
       gate_last <= 1'b0;
       ready     <= 1'b0;
       div_count <= '0;
+      ones      <= '0;
+      full      <= 1'b0;
     end else begin
       gate_last <= gate_div;
       if (gate_div && !gate_last) begin
         div_count <= 16'd1;
+        ones      <= '0;
+        full      <= 1'b0;
       end else if (gate_div) begin
-        if (div_count != 16'hffff) div_count <= div_count + 16'd1;
+        if (!full) begin
+          div_count[3:0]   <= div_count[3:0] + 4'd1;
+          if (ones[1]) div_count[7:4]   <= div_count[7:4] + 4'd1;
+          if (ones[2]) div_count[11:8]  <= div_count[11:8] + 4'd1;
+          if (ones[3]) div_count[15:12] <= div_count[15:12] + 4'd1;
+          ones <= ones_next;
+          full <= (div_count == 16'hfffe);
+        end
       end else if (gate_last) begin
         ready <= ~ready;
       end
