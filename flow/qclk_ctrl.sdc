@@ -33,7 +33,8 @@ set_clock_groups -asynchronous -name ref_div4_async \
   -group [get_clocks clk_ref] -group [get_clocks clk_div4]
 
 # After the tree is built (POST_CTS_TCL sets clock_tree_built), the clocks
-# are propagated, so that the ports' budgets below count from the tree
+# are propagated, so that the repair after the tree sees each register's own
+# clock arrival against the ports' budgets below
 if { [info exists ::clock_tree_built] && $::clock_tree_built } {
   set_propagated_clock [all_clocks]
 }

@@ -80,6 +80,44 @@ that moves from 250 to 312.5 MHz). `tb/tb_reset.sv` drives every input to X
 through reset. The `logic` bench runs both in Icarus and prints
 `logic.failures` and `logic.unknown_outputs`.
 
+## The controller's layout
+
+The flow bench (`benches/flow.py`, row flow_setup, flow_hold and
+flow_violations) runs the kit's stock OpenROAD flow scripts for asap7 on
+qclk_ctrl from source: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`
+in an emptied `build/flow` (`make flow` runs the same incrementally). Synthesis
+reads the files of `rtl/qclk_ctrl.f` with read_slang at the slow corner
+(CORNER = WC); floorplan, placement, the clock tree, repair and routing time
+the slow (0.63 V, 100 C) and fast (0.77 V, 25 C) Liberty corners together.
+The SDC (`flow/qclk_ctrl.sdc`, ps and fF) sets the reference at 3000 ps
+(333 MHz, 6.7% over 312.5 MHz) and the /4 tap at 488 ps, the ring's largest
+recorded frequency (osc.f_max_ghz 7.798 GHz at ff_cold, at the window's top,
+faster than any band at its bottom where the band search counts) plus 5% over
+four, at both corners; the two clocks are asynchronous, the ports take a fifth
+of the reference period outside, and every cell and net has a 5% derate. Hold
+is repaired to 20 ps, after the tree with the clocks propagated
+(`flow/post_cts.tcl`). The bench reads the final metrics
+(`6_report.json`), the router's DRC count (`5_2_route.json`) and each corner's
+worst slack and the final antenna check, which `flow/final_report.tcl` writes
+after the final report (`qclk/flow.py`).
+
+Flow bench alone on one core, 23 Dec 2026, commit 31e7e97 (routed layout with
+extracted parasitics):
+
+| Figure | Value |
+|---|---|
+| worst setup slack (slow; fast) | 23.7 ps (272.5 ps) |
+| worst hold slack (fast; slow) | 22.0 ps (62.8 ps) |
+| routing DRC errors, antenna nets | 0, 0 |
+| cells (taps, ties and buffers, no fill) | 3504 |
+| cell area, die area | 412.6 um^2, 1042.6 um^2 (32.3 x 32.3 um, 40% core utilisation) |
+| CPU | 551 s (9.2 minutes) alone; 716 s (11.9 minutes) under `signoff sim signoff/qclk.toml flow --corner tt` the same day, which gave the same figures; over the plan's 6 (flow_cpu in the open items) |
+
+To meet the /4 tap's period at the slow corner, freq_count counts in nibbles
+whose carries are registered (doc/failures.md, Controller flow).
+`doc/plots/ctrl_layout.png` is the routed layout of the run under signoff sim
+(23 Dec 2026, commit 31e7e97), drawn by `make ctrl-layout`.
+
 ## The loop model
 
 The model (`model/`, guide in `doc/model.md`) is the loop in ngspice with a
@@ -142,6 +180,7 @@ same bench at the doubled wire load of 0.30 fF, which feeds the rows ending in
 | loop | command, benches/loop.py | the preset found as the controller does (band search by bisection at vpreset, then vctrl refined in two passes, the second over windows of about 20 periods); the loop on transistors from that preset after a 400 ps phase step at 312.5 MHz until settled and 10 cycles more; then the model fitted on the picked band at the corner, from the same preset and step | lock_ps, drift_ps_per_cycle, model_error_pct, model_error_near_lock_pct; also the band, preset, Kvco, settling and run times, and the CPU of the search, the lock run and the model (cpu_tune_s, cpu_lock_s, cpu_model_s) | lock_typical (tt), lock_corners, lock_drift, model_agreement, model_agreement_near_lock, lock_typical_wires (tt) | 26.1 to 44.3 (runs of 22 Dec 2026 after the search was cut) |
 | model | command, benches/model.py | the model fitted from transistor runs of the blocks: the pump's gain as its charge slope near lock (pfd, pump and bias on cp_transfer's circuit at mid-window, fb late by 0, +/-10 and +/-20 ps, a line through the five charges), and the preset switch's resistance from a DC run of lpf at vpreset +/- 20 mV; lock from reset at five references from 250 to 312.5 MHz; the supply and temperature ramps after lock; bandwidth and margin at every band the search picks | lock_time_us, bw_mhz, pm_deg, ramp_lock; also the fit's error, Icp, vpreset, the supply and temperature coefficients and the ramp's margin | lock_time, loop_bandwidth, loop_margin, drift_lock | 5.2 to 6.1 |
 | logic | command, benches/logic.py | tb_qclk_ctrl (96 checks) and tb_reset in Icarus, once, without corners | failures, unknown_outputs | logic_bench, logic_reset | no record |
+| flow | command, benches/flow.py | qclk_ctrl from rtl/qclk_ctrl.f through the kit's stock ORFS flow for asap7 (flow/config.mk) in an emptied build/flow, once, without corners: synthesis at the slow corner, repair and timing at the slow and fast Liberty corners together with a 5% derate, routed | setup_slack_ns, hold_slack_ns, violations; also each corner's slack, the DRC errors and antenna nets, cells, cell and die area, cpu_s | flow_setup, flow_hold, flow_violations | 9.2 alone, 11.9 under signoff sim (one thread, 23 Dec 2026, commit 31e7e97) |
 | dies | command, benches/dies.py with benches/dies.spice, dies_tune.sp and dies_measure.sp | the nominal die and six seeds; on each, the controller's band search at the die's vpreset and vctrl tuned to 4.0 and 5.0 GHz (one run a die at 50 steps a cycle); at each target (one run at 2 ps) the duty and spacings at code 16, the controller's Q then Qb trim search from code 16 (five decisions each, taken in the run), the error at the final codes; at 4.0 GHz Q and Qb forced to 0 and 31; at 5.0 GHz 5 mV peak of 100 MHz ripple on vdd for 21.5 ns | duty_error_pct, quad_pre_trim_deg, quad_error_deg, supply_jitter_pp_ps, trim_margin_pct; also each worst's sign, die, target and output or pair, the nominal die's duty and jitter, the codes' extremes and trim failures, the least reach, Kpush, the frequency reached, the band and vctrl chosen | duty_cycle, quad_error, quad_error_stretch, quad_pre_trim, supply_jitter, supply_jitter_stretch, quad_trim_range and the twins of duty_cycle, quad_error, quad_pre_trim and supply_jitter | 27.0 at tt, 28.7 at ss_hot (runs of 22 Dec 2026) |
 | monitor | command, benches/monitor.py with monitor_detector.sp and monitor.sp | the nominal die and six seeds. A detector run a die: four phase_buf, the divider and dummy loads, quad_det and chop_cmp (held in reset as a load) on transistors, fed by a bench stand-in for the ring (ring-like 5 GHz waves through 1 kOhm) and a stand-in for the ladder (two resistors at mid-scale), stepped through the detector states that the controller reads (eight at 0 deg, the XOR's four at -6 and +6 deg), each state's settled level fitted from its per-period means. A controller run a die: ref_ladder and chop_cmp of that die on transistors, qclk_ctrl under d_cosim reading I/Q at the three skews (qerr alone at 0 deg, then the XOR alone keeping those duties, window bit 7), with a bench stand-in for the detector (a source at the held level of the selected skew and state behind copies of quad_det's filter passives), the monitor bits through bridges and 1.2 kOhm in place of the kit buffers, and cmp_out sampled 50 ps before each reference edge. Skew codes from the nominal die's readings at codes 0, 16 and 31. A 30 ns run of the nominal die held in one state checks the fitted levels | error_deg; also the signed error, the worst die and skew, the skew codes, held_level_error_deg, the detector's and controller's CPU | monitor_accuracy and its twin, monitor_held_levels | 19.5 at tt, 16.5 at its twin (alone, 23 Dec 2026) |
 
@@ -153,9 +192,9 @@ band search, tuning and trim decisions inside its own decks (stop, meas, alter
 and resume), and its post script checks each decision against the waveform and
 replays it against the controller's rules. The monitor bench is a command
 bench for the same reason, and because it runs the controller under d_cosim
-against detector levels that its own transistor runs give. The rows power,
-power_wires, flow_setup, flow_hold and flow_violations have no bench yet, and
-bist_flags no case in the monitor bench; they are in the open items.
+against detector levels that its own transistor runs give. The rows power and
+power_wires have no bench yet, and bist_flags no case in the monitor bench;
+they are in the open items.
 
 ## Results
 
@@ -598,6 +637,7 @@ count, then the deck's):
 | monitor | command | a mismatch draw into every transistor, detector runs and controller runs under d_cosim | |
 | cp_mismatch | command | a mismatch draw written into every transistor, kit cells included, for each seed: a deck that signoff supplies with the cells cannot draw it | |
 | logic | command | the controller's Icarus benches (no corners) | |
+| flow | command | the kit's stock ORFS flow on the controller (no corners), read from the flow's own reports | |
 
 Three decks keep ngspice's default sparse solver, where KLU found no operating
 point (buf and osc at the kit buffers' internal nodes, cpump's en-low sweeps
@@ -631,6 +671,8 @@ A single bench runs at one corner with
 | `make loop-250` | the loop bench at tt with a 250 MHz reference (4 GHz) |
 | `make logic-bench` | the controller's two Icarus benches |
 | `make logic-synth` | Yosys on the controller (read_slang), with a check for latches |
+| `make flow` | the controller through the kit's stock ORFS flow (flow/config.mk), into build/flow; the flow bench runs the same from an emptied build/flow |
+| `make ctrl-layout LABEL=text` | `doc/plots/ctrl_layout.png` from the flow's final GDS (klayout under `$PYTHON_EXE`); also a step of `make plots` |
 | `make cosim-smoke` | the controller through d_cosim in a small ngspice deck |
 | `make monitor`, `make monitor-one` | the monitor bench alone at tt and its twin, all dies or the nominal die alone, at skews of -6, 0 and +6 deg; about 20 CPU minutes a corner for all dies |
 | `make crossings` | each block's shortest bench (pfd_window, cpump, osc, buf, div, qdet, ladder, cmp) at the four crossings of the ranges; writes doc/crossings.md (generated by benches/crossings.py); about 40 minutes on 8 cores |
@@ -643,6 +685,7 @@ A single bench runs at one corner with
 |---|---|
 | design/ | the leaf schematics, drawn by hand, the SPICE levels above them, and the script that writes the kit cells' symbols into build/sym |
 | rtl/, tb/ | the controller in SystemVerilog, and its Icarus benches and co-simulation smoke deck |
+| flow/ | the controller's ORFS configuration, its SDC and the flow's two hooks (after the clock tree, after the final report) |
 | model/ | the loop model: Verilog-A oscillator and filter, behavioural PFD, pump and dividers, the controller's d_cosim element |
 | benches/ | the benches of the table under Benches, the decks that the command benches run, the loop's netlist, and the plot, table and report scripts |
 | qclk/ | the Python package (ngspice runs, measurements, fitting, mismatch draws, the noise budget) with its tests |

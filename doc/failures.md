@@ -947,3 +947,48 @@ read 0.53 deg at tt (0.07 deg at the doubled load), because the nominal die's
 detector run had stalled at 4 ps and run at 2 ps while the 30 ns reference ran
 at 4 ps. The reference now runs at the step of the nominal die's run: 0.05 deg
 (monitor bench, tt, schematic, 23 Dec 2026).
+
+## Controller flow
+
+**The /4 counter missed the tap's period at the slow corner.** The first routed
+run, with the /4 tap at 480 ps, left -313 ps of setup slack at the slow
+Liberty corner (0.63 V, 100 C) on freq_count's 16-bit saturating count: 740 ps
+through a ripple of OR gates (flow bench's make run by hand, 23 Dec 2026). The
+same counter alone, through the same yosys and ABC script, maps to a 410 ps
+path. Cause: ABC maps the whole controller against one delay, the deepest path
+of either clock, and the reference domain holds about 650 ps of logic at that
+corner within its 3000 ps; ABC then relaxed the counter's carries to that
+depth for area. Attempts in the flow: ABC_CLOCK_PERIOD_IN_PS (no change, the
+speed script's mapper takes no target), the adders without the kit's
+full-adder map, so yosys's prefix carries reach ABC (-93 ps at 700 ps, after
+synthesis), the hierarchy kept (-237 ps after synthesis). Fix: freq_count's
+divider side counts in four nibbles whose carries (every lower bit 1) are
+registered with the count, with a registered saturation flag; its worst /4
+path is 398 ps after synthesis, and the routed flow meets the 488 ps period at
+both corners (setup slack 23.7 ps at slow). A bench of freq_count alone
+against a model of the old count (windows 2^0 to 2^15, saturation at 65535
+included) reads the old count at every cycle, and the logic bench passes its
+96 checks (both run by hand, 23 Dec 2026).
+
+**A halved reference period is no fault of the flow.** With the reference at
+1500 ps in place of 3000 the flow bench still read +20.1 ps of setup slack
+(worst at the slow corner, on the /4 counter; flow bench on a patched copy,
+23 Dec 2026): the reference domain's paths, register port to read data
+included, take under half of 3000 ps, and the repair closed the one port path
+that the halved period broke (-29 ps before it). The flow's fault
+(tests/faults/flow_period_half.patch) halves the /4 tap's period instead,
+488 to 244 ps, as if the /2 tap had been taken for it: setup slack -154.7 ps
+at the slow corner (flow bench on a patched copy, 23 Dec 2026, on commit
+31e7e97).
+
+**The flow takes more CPU than the plan's 6 minutes.** The flow bench took
+551 CPU s on one core (9.2 minutes; 23 Dec 2026, commit 31e7e97; 716 s under
+signoff sim the same day, on one thread with the machine busier), of which
+the detailed router takes 372 s (its pin access 53 s, its first two passes
+136 and 134 s) and global routing 63 s (its pin access 50 s). With two
+threads the same flow took 726 CPU s (threads that wait count as CPU; an
+earlier run on eight threads, of the first counter, took 1129 CPU s). Tried, on one core each: one tie cell for all of the flops' unused
+set pins (SKIP_REPAIR_TIE_FANOUT, 935 CPU s: the router spent twice as long on
+the tie's long nets), a placement density of 0.45 (568 s), a core
+utilisation of 55% at a density of 0.70 (848 s). None is kept; the figure
+stands in the open items (flow_cpu).
