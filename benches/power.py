@@ -170,26 +170,22 @@ def top(vdd, pins, vctrl, extra):
         extra])
 
 
-# Gear-2 for the top level: under trap its static kit buffers' parasitic nets stalled
-# the tt run at 23 ns with a 4 ps step ("timestep too small" at
-# xqclk.xbuf_en_bias.n_m0_s), and trap with xmu = 0.4 stalled too, while Gear ran
-# it through at 4 ps in the same CPU time (doc/failures.md, Power bench)
-TRAP = ".option method=trap klu"
-GEAR = ".option method=gear klu"
+# The top level's steps: at 4 ps its static kit buffers' parasitic nets stall trap at
+# tt in every run (23.1 ns, "timestep too small" at xqclk.xbuf_en_bias.n_m0_s), so it
+# starts at the loop bench's second step; Gear ran through at 4 ps but ran the ring
+# 0.5% slower than the trap runs that tuned it (doc/failures.md, Power bench)
+STEPS = loop_bench.STEPS[1:]
 
 
 def simulate(name, deck, stop, folder, files, saves):
-    """The loop bench's transient of the top level, under Gear, with its finer steps if a run stalls."""
+    """The loop bench's transient of the top level, from its second step, finer if a run stalls."""
     columns = [save[2:-1].split(".")[-1] for save in saves]
-    for step in loop_bench.STEPS:
-        control = loop_bench.transient(stop, step, f"{name}.dat", saves)
-        if TRAP not in control:
-            raise sim.SimError("the loop bench's transient no longer sets trap, so Gear cannot replace it")
+    for step in STEPS:
         try:
-            sim.run(name, deck + "\n" + control.replace(TRAP, GEAR), folder, stop, files)
+            sim.run(name, deck + "\n" + loop_bench.transient(stop, step, f"{name}.dat", saves), folder, stop, files)
             return sim.read_wrdata(folder / f"{name}.dat", columns)
         except sim.SimError as error:
-            if "Timestep too small" not in str(error) or step == loop_bench.STEPS[-1]:
+            if "Timestep too small" not in str(error) or step == STEPS[-1]:
                 raise
             print(f"power: {name} stalled at a {step} step limit, running it again finer", file=sys.stderr)
 

@@ -975,10 +975,17 @@ solver's error; a swapped sign on any switching block still fails.
 
 **The top level stalled under trap.** At tt the top-level run stopped at 23.1 ns
 with "timestep too small" at xqclk.xbuf_en_bias.n_m0_s, a parasitic net of the
-static kit buffer of en_bias, at a 4 ps step, and ran again at 2.5 ps: 1014 CPU
-seconds for the two top-level runs against 525 at the doubled wire load, which
-did not stall (power bench, 23 Dec 2026, schematic). Trap damped with xmu = 0.4
-stalled at 33.2 ns on the en_ring buffer's net of the same place, with twice the
-Newton iterations a point; Gear-2 at 4 ps ran the same deck to its end in 439 s.
-The power bench runs the top level under Gear; the loop bench's decks, which
-hold sources through 1.2 kOhm in place of the kit buffers, keep trap.
+static kit buffer of en_bias, at a 4 ps step, in both runs made, and ran again
+at 2.5 ps: 1014 CPU seconds for the two top-level runs against 525 at the
+doubled wire load, which did not stall (power bench, 23 Dec 2026, schematic).
+Trap damped with xmu = 0.4 stalled at 33.2 ns on the en_ring buffer's net of the
+same place, with twice the Newton iterations a point. Gear-2 at 4 ps ran the
+deck to its end in 439 s, but ran the ring about 0.5% slower than trap at the
+same vctrl: in lock the loop held vctrl 6 mV higher (0.2814 against 0.2752 V),
+and from the preset that the trap runs of the loop bench tuned, the offset grew
+from 15 to 47 ps over the window (lock_ps 47.0 against 9.4 under trap). A
+correction of the preset from the top level's own free-running frequency was
+not kept (worked out from that run's data, not run): over the first-edge run
+vctrl falls 3.7 mV in its first nanosecond and the period wanders by 1%, so it
+asked for 11 mV where the loop settled 6 mV higher. The top-level runs therefore stay on
+trap, as the tuning is, and start at 2.5 ps.
