@@ -349,10 +349,13 @@ transistors, and H1 to H7 from the review of the corners. A finding whose part i
        and lists the differences that the plan allows: the kit buffers and tie
        cells replaced by sources through 1.2 kOhm, the Q and Qb trims and the
        detector's selection on two static nets, and the dummy dividers, ladder
-       and comparator left out. The power bench, which is to run the top level
-       itself, is not built.
+       and comparator left out. The power bench runs the top level itself
+       (design/qclk.spice) in lock at 5 GHz, every control bit through its kit
+       buffer, and reads each block's power at its own supply pin.
      - qclk/tests/test_loop_deck.py (the two decks as they are, and planted
        differences: the pump's inputs swapped, a wire load missing, a block
        added to the top level, a changed value, a dummy load put back, two
-       nets tied, a stand-in resistor of the wrong value); the power bench
-       is in the open items (review_h7_top_level, power).
+       nets tied, a stand-in resistor of the wrong value, a signal or a
+       supply pin on the wrong net); benches/power.py with its tests
+       (qclk/tests/test_power.py), rows power and power_wires; its CPU over
+       the plan's is in the open items (review_h7_top_level).

@@ -57,6 +57,16 @@ top level, block for block and net for net, by a test (qclk/tests/test_loop_deck
 The supplies are ports of every leaf (vdd, then vss), after the signal ports,
 so that the dies bench can put ripple on the rail that a block sees.
 
+The top level (`design/qclk.spice`) has one supply pin a block of the power
+budget, all at vdd and joined outside the IP: vdd_ring (the ring and its tune
+source, the pin that the planned ring regulator feeds), vdd_buf (the four phase
+buffers), vdd_div (the divider on I and the dummy dividers on Q, Ib and Qb),
+vdd_loop (pfd, pump, filter and bias), vdd_mon (detector, ladder and
+comparator) and vdd_ctl (the kit buffers and tie cells of the control bits),
+then vss. The power bench reads each block's power at its pin. The loop deck
+feeds its blocks from one source, which the loop deck test allows for those
+pins and for no other net.
+
 ## The controller
 
 `rtl/` holds the controller, qclk_ctrl, in synthesisable SystemVerilog, one
@@ -142,6 +152,7 @@ same bench at the doubled wire load of 0.30 fF, which feeds the rows ending in
 | loop | command, benches/loop.py | the preset found as the controller does (band search by bisection at vpreset, then vctrl refined in two passes, the second over windows of about 20 periods); the loop on transistors from that preset after a 400 ps phase step at 312.5 MHz until settled and 10 cycles more; then the model fitted on the picked band at the corner, from the same preset and step | lock_ps, drift_ps_per_cycle, model_error_pct, model_error_near_lock_pct; also the band, preset, Kvco, settling and run times, and the CPU of the search, the lock run and the model (cpu_tune_s, cpu_lock_s, cpu_model_s) | lock_typical (tt), lock_corners, lock_drift, model_agreement, model_agreement_near_lock, lock_typical_wires (tt) | 26.1 to 44.3 (runs of 22 Dec 2026 after the search was cut) |
 | model | command, benches/model.py | the model fitted from transistor runs of the blocks: the pump's gain as its charge slope near lock (pfd, pump and bias on cp_transfer's circuit at mid-window, fb late by 0, +/-10 and +/-20 ps, a line through the five charges), and the preset switch's resistance from a DC run of lpf at vpreset +/- 20 mV; lock from reset at five references from 250 to 312.5 MHz; the supply and temperature ramps after lock; bandwidth and margin at every band the search picks | lock_time_us, bw_mhz, pm_deg, ramp_lock; also the fit's error, Icp, vpreset, the supply and temperature coefficients and the ramp's margin | lock_time, loop_bandwidth, loop_margin, drift_lock | 5.2 to 6.1 |
 | logic | command, benches/logic.py | tb_qclk_ctrl (96 checks) and tb_reset in Icarus, once, without corners | failures, unknown_outputs | logic_bench, logic_reset | no record |
+| power | command, benches/power.py with tb/tb_power_activity.sv | the logic: rtl/ synthesised by yosys (read_slang, abc) onto the kit's TT RVT cells merged into one liberty, every input through a kit BUFx2, simulated at gate level in Icarus from reset through the band search, lock and trim in the logic bench's behavioural loop at 312.5 MHz, its VCD over 64 reference cycles in lock read by OpenSTA's report_power (clocks 312.5 MHz and 1.25 GHz, every pin annotated). The analog: the loop bench's band search and tuning on its deck, then design/qclk.spice's qclk itself on transistors, each supply pin from its own source, each control pin at the controller's level in lock (the band from the search), 20 fF on each output, the reference through 50 ohm and a pad with 30 ps edges, aligned on the divider's first edge of a first-edge run of the same deck, the pump enabled after the first pair, one reference cycle to settle and 10 read, on trap from a 2.5 ps step | total_mw (the six pins over the 10 cycles plus the logic), lock_ps (worst offset over every cycle after the enable), drift_ps_per_cycle; also ring_mw, buf_mw, div_mw, loop_mw, mon_mw, ctl_mw, logic_mw, analog_mw, cycle_spread_pct, count_ok, f_i_ghz, band, preset_vctrl and the CPU of the logic, the tuning and the top level | power, power_wires (tt) | 21.6 at tt, 20.9 at its twin (23 Dec 2026, the two run side by side) |
 | dies | command, benches/dies.py with benches/dies.spice, dies_tune.sp and dies_measure.sp | the nominal die and six seeds; on each, the controller's band search at the die's vpreset and vctrl tuned to 4.0 and 5.0 GHz (one run a die at 50 steps a cycle); at each target (one run at 2 ps) the duty and spacings at code 16, the controller's Q then Qb trim search from code 16 (five decisions each, taken in the run), the error at the final codes; at 4.0 GHz Q and Qb forced to 0 and 31; at 5.0 GHz 5 mV peak of 100 MHz ripple on vdd for 21.5 ns | duty_error_pct, quad_pre_trim_deg, quad_error_deg, supply_jitter_pp_ps, trim_margin_pct; also each worst's sign, die, target and output or pair, the nominal die's duty and jitter, the codes' extremes and trim failures, the least reach, Kpush, the frequency reached, the band and vctrl chosen | duty_cycle, quad_error, quad_error_stretch, quad_pre_trim, supply_jitter, supply_jitter_stretch, quad_trim_range and the twins of duty_cycle, quad_error, quad_pre_trim and supply_jitter | 27.0 at tt, 28.7 at ss_hot (runs of 22 Dec 2026) |
 | monitor | command, benches/monitor.py with monitor_detector.sp and monitor.sp | the nominal die and six seeds. A detector run a die: four phase_buf, the divider and dummy loads, quad_det and chop_cmp (held in reset as a load) on transistors, fed by a bench stand-in for the ring (ring-like 5 GHz waves through 1 kOhm) and a stand-in for the ladder (two resistors at mid-scale), stepped through the detector states that the controller reads (eight at 0 deg, the XOR's four at -6 and +6 deg), each state's settled level fitted from its per-period means. A controller run a die: ref_ladder and chop_cmp of that die on transistors, qclk_ctrl under d_cosim reading I/Q at the three skews (qerr alone at 0 deg, then the XOR alone keeping those duties, window bit 7), with a bench stand-in for the detector (a source at the held level of the selected skew and state behind copies of quad_det's filter passives), the monitor bits through bridges and 1.2 kOhm in place of the kit buffers, and cmp_out sampled 50 ps before each reference edge. Skew codes from the nominal die's readings at codes 0, 16 and 31. A 30 ns run of the nominal die held in one state checks the fitted levels | error_deg; also the signed error, the worst die and skew, the skew codes, held_level_error_deg, the detector's and controller's CPU | monitor_accuracy and its twin, monitor_held_levels | 19.5 at tt, 16.5 at its twin (alone, 23 Dec 2026) |
 
@@ -153,8 +164,10 @@ band search, tuning and trim decisions inside its own decks (stop, meas, alter
 and resume), and its post script checks each decision against the waveform and
 replays it against the controller's rules. The monitor bench is a command
 bench for the same reason, and because it runs the controller under d_cosim
-against detector levels that its own transistor runs give. The rows power,
-power_wires, flow_setup, flow_hold and flow_violations have no bench yet, and
+against detector levels that its own transistor runs give. The power bench is a
+command bench because it synthesises and simulates the logic and finds its own
+lock point before its run of the top level. The rows flow_setup, flow_hold and
+flow_violations have no bench yet, and
 bist_flags no case in the monitor bench; they are in the open items.
 
 ## Results
@@ -304,6 +317,44 @@ The loop bench in the CI run of 23 Dec 2026 (commit 1b30787, schematic), from th
 | tt_cwire_3e-16 | 9.135 | 0.1996 | 3.002 | 393.9 | 128 | 1 | 1 | 0.309 | 4.402 | 201.6 | 1632 |
 
 <!-- end of loop table -->
+
+### Power by block
+
+The power bench runs the top level itself in lock at 5 GHz (312.5 MHz, /16) and
+reads each block's power at its own supply pin over 10 reference cycles; the
+logic's power is OpenSTA's from its synthesised netlist, switched as its
+gate-level run in lock switched it. Run of 23 Dec 2026 on commit 23cd3bb
+(`signoff sim signoff/qclk.toml power --corner tt`, which runs tt and its
+doubled-load twin), schematic netlists, tt (0.70 V, 25 C), band 1, vctrl preset
+0.2763 V (0.3090 V at the doubled load); the logic from its netlist, not from a
+layout, with no clock tree and no wire capacitance beyond the pins':
+
+| Block (pin) | Budget (mW) | tt (mW) | tt, cwire 0.30 fF (mW) |
+|---|---|---|---|
+| ring and tune (vdd_ring) | 2.0 | 0.216 | 0.229 |
+| phase buffers, 20 fF each (vdd_buf) | 2.5 | 0.395 | 0.404 |
+| divider and the three dummy dividers (vdd_div) | 0.4 | 0.015 | 0.023 |
+| pfd, pump, filter and bias (vdd_loop) | 0.3 | 0.110 | 0.111 |
+| monitor, held in lock (vdd_mon) | 0.2 | 0.071 | 0.081 |
+| control bits' kit buffers and ties, static (vdd_ctl) | | 0.000003 | 0.000003 |
+| logic, 2387 cells of which 411 flops (OpenSTA) | 0.6 | 0.271 | 0.271 |
+| total (power.total_mw) | 16 (limit), near 6 planned | 1.080 | 1.119 |
+
+The total is 6.7% of the limit and under a fifth of the plan's estimate: the
+ring runs on 0.31 mA, the buffers' 20 fF loads take about half of theirs (20 fF at 5 GHz
+and 0.7 V is 49 uW a buffer), and the
+logic's power is the clock pins of its 411 flops (0.225 mW of sequential power)
+and its clock nets (0.039 mW), the rest static in lock. The analog power of each
+cycle stays within 0.26% of its mean over the 10 cycles. The
+reference-to-feedback offset starts at 4.2 ps, swings to -7.4 ps and ends at
++6.2 ps (1.45 ps a cycle over the 10 cycles, moving toward the pump's static
+offset as in the loop bench, whose lock_ps read 10.4 ps), so `power.lock_ps` is
+7.4 ps at tt and 10.5 ps at the doubled load, with 16 I edges in every divider
+period. The bench took 21.6 CPU minutes at tt (tuning 4.8, the top level 16.6,
+the logic 0.1) against the plan's 10: the top level holds about 1300
+transistors (the 31 kit buffers and the ladder among them), and it runs from a
+2.5 ps step because at 4 ps trap stalls on a kit buffer's parasitic net
+(doc/failures.md, Power bench); the overrun is in the open items.
 
 ### CPU time
 
@@ -629,6 +680,7 @@ A single bench runs at one corner with
 | Target | What it runs |
 |---|---|
 | `make loop-250` | the loop bench at tt with a 250 MHz reference (4 GHz) |
+| `make power` | the power bench at tt and its doubled-load twin: the logic synthesised and simulated at gate level, the top level in lock on transistors; about 21 CPU minutes each |
 | `make logic-bench` | the controller's two Icarus benches |
 | `make logic-synth` | Yosys on the controller (read_slang), with a check for latches |
 | `make cosim-smoke` | the controller through d_cosim in a small ngspice deck |
