@@ -472,6 +472,12 @@ that of commit 1b30787, since the folder of the later runs was not kept for
 `make plots`. The monitor bench is over the plan's 15 CPU minutes a corner at
 tt and ff_cold (ci_time in the open items).
 
+The CI run of commit 5de0c2d (23 Dec 2026), with the power, start and fault
+benches, took 8754 s and failed: work in other clones loaded the machine (load
+9 to 13 on 8 cores), its spec check took 7575 s, and the dies bench at tt and
+at ff_cold's doubled-load twin passed signoff's time-out of 40 wall minutes,
+now 60. Its faults check caught all three of its faults in 1162 s.
+
 ## Figures before and after the Monte Carlo bench and the trim
 
 This section records every figure that the changes of 22 Dec 2026 moved, each
@@ -773,6 +779,12 @@ must turn from passing to failing. Each was run once on a copy at tt with
 |---|---|---|---|
 | pump_half_sources.patch | the pump's output sources (NPU1-3, NNU1-3) drawn at half their fins against an unchanged replica | loop_bandwidth (model bench) | 7.82 to 8.98 MHz against 10 to 20 |
 | band_cap_c3_double.patch | the band bank's b2 leg capacitor at 25.2 fF, twice its value | band_overlap (osc bench) | -17.7% against at least 30 |
+| band_search_first.patch | the band search keeps the first band that qualifies, not the fastest | logic_bench | 2 failures |
+| flow_period_half.patch | the /4 tap's period halved in the flow's SDC (488 to 244 ps) | flow_setup | -154.7 ps of setup slack (flow bench on a patched copy, commit 31e7e97) |
+
+signoff's faults check caught the first three in the CI run of commit 5de0c2d
+(23 Dec 2026: 3 of 3 items passed, 1162 s); the flow's fault came in after
+that run.
 
 A switch of a band leg left open, the first choice, floats the leg's inner
 node: the osc deck then finds no operating point at tt, which signoff counts
