@@ -3,6 +3,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -205,6 +206,19 @@ def run_length(env, slope):
     return loop.settle_time(time, offset, SETTLE_TOLERANCE)
 
 
+def closed_cycles(length):
+    """Reference cycles of the closed-loop run after the pump's enable."""
+    return int(np.ceil(length / (1 / FREF))) + SETTLED_CYCLES + 1
+
+
+def model_response(env, folder, band, vctrl, cycles):
+    """The model fitted on the picked band at this corner, from the same preset and step: the
+    reference edges after its pump's enable and its offsets there. Its supply and temperature
+    stay at the corner's, so the pushing and temperature runs are left out."""
+    fit = model.fit_corner(env, FREF, bands=[band], drift=False)
+    return model.step_response(fit, band, vctrl, FREF, folder, cycles=cycles, header=env["header"])
+
+
 def closed_loop(env, folder, vdd, band, vctrl, length):
     """From the preset with fb early by 1/8 of a period, the pump enabled once the first pair has reset the PFD."""
     period = 1 / FREF
@@ -223,7 +237,7 @@ def closed_loop(env, folder, vdd, band, vctrl, length):
     # place the reference 1/8 of a period after that edge
     delay = edges[0] + period / 8 - latency
     enable = delay + latency + 0.25e-9
-    cycles = int(np.ceil(length / period)) + SETTLED_CYCLES + 1
+    cycles = closed_cycles(length)
     stop = enable + cycles * period
     print(f"loop: closed loop for {cycles} reference cycles ({stop * 1e9:.1f} ns)", file=sys.stderr)
     extra = "\n".join([reference(vdd, delay), preset(vctrl), static,
@@ -248,7 +262,14 @@ def main():
           f"{length / RUN_MARGIN * 1e9:.1f} ns", file=sys.stderr)
     tuned = sim.cpu_seconds()
 
-    enable, wave = closed_loop(env, folder, vdd, band, vctrl, length)
+    # The model's fit and step response need only the band and preset, so they run beside
+    # the closed loop, the bench's longest run, on a second process. The model runs three
+    # cycles past the transistors' run, which reads one cycle more or less than it plans, and
+    # the comparison cuts both to their common length.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        modelled = pool.submit(model_response, env, folder, band, vctrl, closed_cycles(length) + 3)
+        enable, wave = closed_loop(env, folder, vdd, band, vctrl, length)
+        model_edges, model_offsets = modelled.result()
     locked = sim.cpu_seconds()
     ref_edges = measure.edges(wave["time"], wave["ref"], vdd / 2)
     fb_edges = measure.edges(wave["time"], wave["fb"], vdd / 2)
@@ -274,11 +295,6 @@ def main():
         print(f"loop: not settled within {LOCK_TOLERANCE * 1e12:.0f} ps: {error}", file=sys.stderr)
     sim.figure("count_ok", int(len(counts) >= SETTLED_CYCLES - 1 and all(count == N for count in counts)))
 
-    # the model from the same preset and step, fitted at this corner
-    # the model's band and filter alone: its supply and temperature stay at the corner's
-    fit = model.fit_corner(env, FREF, bands=[band], drift=False)
-    model_edges, model_offsets = model.step_response(fit, band, vctrl, FREF, folder, cycles=len(offsets) + 2,
-                                                     header=env["header"])
     if model_offsets.size < offsets.size:
         raise sim.SimError(f"the model gave {model_offsets.size} cycles against the transistors' {offsets.size}")
     np.savetxt(folder / "model_step.csv", np.column_stack([model_edges, model_offsets]), delimiter=",",
@@ -298,8 +314,8 @@ def main():
     sim.figure("kvco_ghz_per_v", slope / 1e9)
     sim.figure("run_ns", (wave["time"][-1] - enable) * 1e9)
     sim.figure("cpu_tune_s", tuned - start)
-    sim.figure("cpu_lock_s", locked - tuned)
-    sim.figure("cpu_model_s", sim.cpu_seconds() - locked)
+    # the lock run and the model's, which run together
+    sim.figure("cpu_lock_model_s", locked - tuned)
     sim.figure("cpu_s", sim.cpu_seconds() - start)
 
 

@@ -1066,3 +1066,49 @@ not kept (worked out from that run's data, not run): over the first-edge run
 vctrl falls 3.7 mV in its first nanosecond and the period wanders by 1%, so it
 asked for 11 mV where the loop settled 6 mV higher. The top-level runs therefore stay on
 trap, as the tuning is, and start at 2.5 ps.
+
+## CI's time
+
+**CI passed its 120 minutes.** The CI run of commit fefa7df (23 Dec 2026) did
+not end within 7200 s: its spec check was still running 107 minutes in, with
+cp_transfer at ss_hot and ff_cold among the last runs, and its faults check
+(the flow fault's flow alone about 10 minutes on one thread) had not run.
+signoff starts the runs of a check in the order of its rows, the
+specification's first, one (bench, corner, condition) at a time on its eight
+cores, so the doubled-load twins start after every plain corner and the
+project's own rows start last. Read off the runs of 24 Dec 2026 (schematic,
+each bench alone at one corner; CPU minutes): the loop at ff_cold 46.2 (search
+4.4, the lock run 39.2 at a 2.5 ps step, the model 2.6), dies 23 at tt, monitor
+15.8, power 12.6, cp_transfer 12.4, cp_mismatch 15 at tt (five at ss_hot,
+where a seed holds no point for two cycles and the bench stops), the flow 10.3
+minutes of wall time on one thread. Eight copies of one ngspice deck at once
+ran 1.03 to 1.15 times their time alone on this machine (24 Dec 2026). An
+estimate from these figures with the fixes below, the runs started in row order
+on eight cores and each slowed by that factor, gives the spec check about 85
+minutes at 1.2 and about 107 at 1.5, the factor that the run of fefa7df showed (cp_transfer at 19
+CPU minutes against 12.4 alone); it is an estimate, not a run.
+
+Fixes: the loop bench fits its model beside the lock run, on a second process,
+since the fit needs only the band and preset (2.6 CPU minutes off each loop run,
+the longest runs of CI); the flow bench runs the flow's tools on four threads
+(4.7 minutes of wall time against 10.3, the same slack, cells and violations to
+the last digit, flow bench under signoff sim, 24 Dec 2026), since its fault is
+the longest run of the faults check and most cores are idle beside it.
+
+Tried and not kept, each on a copy of a run's deck (24 Dec 2026):
+- cp_transfer at a 10 or 20 ps step limit, under trap or Gear, with 2 fF on
+  the drivers' inputs, or with a breakpoint source on the reference's corners:
+  every run stopped with "timestep too small" at the reference driver's input
+  within 3.5 ns. The deck keeps its 3 ps.
+- The loop deck at ff_cold at a 4 ps step: it stops at 0.34 ns at the static
+  net bias_en (at 1.1 ns on ring_en at tt, whose doubled-load twin runs
+  through at 4 ps). 1 or 10 fF on that net, the static bits on 1 mOhm in place
+  of 1.2 kOhm, Gear, a trap damping of 0.45, rshunt, gmin, itl4 = 100, trtol =
+  50, chgtol = 1e-13, reltol = 2e-3, abstol = 1e-12, steps of 2.8 and 3.2 ps,
+  and a breakpoint grid of 2 or 2.5 ps over the first 2 or 4 ns (the run then
+  stopped just after the grid's end) all stopped within 4.1 ns. The runs at
+  ff_cold and tt stay at 2.5 ps.
+- The flow at a core utilisation of 30% and a placement density of 0.45: 688
+  CPU s against 616, with 15.7 ps of setup slack.
+- KLU in place of Sparse for a dies deck: 8% faster (40.4 against 43.6 s), not
+  taken up, since every deck would change its numerics for it.
