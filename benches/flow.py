@@ -27,9 +27,11 @@ CONFIG = "flow/config.mk"
 FLOW_HOME = "/opt/orfs/flow"
 # Threads of the flow's tools. signoff gives a command bench one core (OMP_NUM_THREADS=1,
 # which nproc, and so NUM_CORES in flow/config.mk, follows), but the flow's detailed
-# routing, two thirds of its 10 CPU minutes, runs on threads: in the faults check the
-# flow fault is the longest run and most cores are idle beside it, and in the spec
-# check it shares the machine for a few minutes.
+# routing, two thirds of its 10 CPU minutes, runs on threads: on four it takes 4.7
+# minutes of wall time in place of 10.3, with the same figures. In the faults check,
+# where signoff gives each of the four faults two cores, the flow fault then ends well
+# before the pump fault's model runs; in the spec check the flow shares the machine
+# for a few minutes.
 THREADS = min(4, os.cpu_count() or 1)
 
 

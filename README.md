@@ -486,8 +486,7 @@ cores, so the doubled-load twins follow every plain corner and the project's own
 rows come last; its faults check runs after the spec check, every fault at
 once. The longest runs are the loop's at ff_cold (46.2 CPU minutes alone: the
 search 4.4, the lock run 39.2, the model 2.6) and at tt, whose lock runs
-stop at a 4 ps step and run at 2.5 ps (doc/failures.md, CI's time), and the
-flow fault's flow (10.3 minutes on one thread). Two changes of 24 Dec 2026
+stop at a 4 ps step and run at 2.5 ps (doc/failures.md, CI's time). Two changes of 24 Dec 2026
 shorten CI without changing what a figure reads: the loop bench fits its model
 beside its lock run, and the flow bench gives the flow's tools four threads
 (4.7 minutes of wall time, the same slack, cells and violations). With the
@@ -495,10 +494,20 @@ model beside its lock run, the loop bench at tt's doubled-load twin read
 lock_ps 9.63 ps, as in the CI run of fb31b58, in 23.5 CPU minutes (run of the
 bench, 24 Dec 2026, schematic). Eight copies
 of one ngspice deck at once ran 1.03 to 1.15 times their time alone here; an
-estimate from the runs' CPU (not a run) puts the spec check at about 85 minutes
-with each run slowed 1.2 times and 107 at 1.5, and the faults check at about 7.
-CI's time is still to be shown inside the 100 minutes (ci_time in the open
-items).
+estimate from the runs' CPU (not a run) put the spec check at about 85 minutes
+with each run slowed 1.2 times and 107 at 1.5.
+
+The CI run of commit c4ad7b6 (24 Dec 2026, on a fresh clone with an empty HOME,
+a machine that nothing else loaded) took 6132 s (102.2 minutes) and ended
+SIGNOFF OPEN: its spec check 4953 s (51 of 62 items passed, every failed item
+in the open items), its faults check 1166 s (4 of 4 faults caught). The loop's
+runs took 43.6 CPU minutes at ff_cold, 39.1 at tt, 32.0 at ss_hot and 28.4 at
+tt's twin; the spec check ended with the project's cp_transfer runs, started 63
+to 68 minutes in. In the faults check signoff gives each of the four faults two
+cores, so the pump fault's model bench ran its three corners in two rounds of
+about 9 to 10 minutes, the check's longest run; the flow fault, on four
+threads, ended well before. CI is 2.2 minutes over its budget of 100 (ci_time
+in the open items).
 
 ## Figures before and after the Monte Carlo bench and the trim
 

@@ -1092,8 +1092,11 @@ Fixes: the loop bench fits its model beside the lock run, on a second process,
 since the fit needs only the band and preset (2.6 CPU minutes off each loop run,
 the longest runs of CI); the flow bench runs the flow's tools on four threads
 (4.7 minutes of wall time against 10.3, the same slack, cells and violations to
-the last digit, flow bench under signoff sim, 24 Dec 2026), since its fault is
-the longest run of the faults check and most cores are idle beside it.
+the last digit, flow bench under signoff sim, 24 Dec 2026). The faults check
+was not the flow fault's, though: signoff gives each of the four faults two
+cores, and the pump fault's model bench ran its three corners in two rounds of
+9 to 10 minutes (CI run of commit c4ad7b6, 24 Dec 2026: 6132 s in all, the
+faults check 1166 s, the spec check 4953 s).
 
 Tried and not kept, each on a copy of a run's deck (24 Dec 2026):
 - cp_transfer at a 10 or 20 ps step limit, under trap or Gear, with 2 fF on
