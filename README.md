@@ -497,7 +497,7 @@ of one ngspice deck at once ran 1.03 to 1.15 times their time alone here; an
 estimate from the runs' CPU (not a run) put the spec check at about 85 minutes
 with each run slowed 1.2 times and 107 at 1.5.
 
-The CI run of commit c4ad7b6 (24 Dec 2026, on a fresh clone with an empty HOME,
+The CI run of commit c4ad7b6 (24 Dec 2026, schematic, on a fresh clone with an empty HOME,
 a machine that nothing else loaded) took 6132 s (102.2 minutes) and ended
 SIGNOFF OPEN: its spec check 4953 s (51 of 62 items passed, every failed item
 in the open items), its faults check 1166 s (4 of 4 faults caught). The loop's
