@@ -44,6 +44,7 @@ def controls(fit, fref, ramp):
 
 def loop_from_reset(fit, fref, folder, ramp):
     """The model loop with the logic from reset; returns the waveforms and the planned end."""
+    spent = sim.cpu_seconds()
     lines, end = controls(fit, fref, ramp)
     stop = end if ramp else SWEEP_STOP
     body = "\n".join(lines + [
@@ -52,6 +53,7 @@ def loop_from_reset(fit, fref, folder, ramp):
         ".ic v(vctrl)=0 v(zero)=0 v(xpll.i)=1 v(xpll.q)=0"])
     name = f"lock_{fref / 1e6:.3f}".replace(".", "p")
     wave = model.run_model(name, fit, folder, stop, body, COLUMNS, until=None if ramp else "v(lock) > 0.5")
+    model.log(f"cpu {name} {sim.cpu_seconds() - spent:.1f} s")
     return wave, stop
 
 

@@ -712,7 +712,9 @@ def fit_corner(env, fref=312.5e6, bands=None, drift=True):
     for band in chosen:
         above = found.get(band - 1)
         step = 1 / (STEPS_A_CYCLE * float(np.max(above))) if above is not None else OSC_STEP
+        spent = sim.cpu_seconds()
         found[band] = freq = oscillator_runs(env, [(band, vdd, temp)], f"bands_{band}", levels, step)[0]
+        log(f"cpu band {band} {sim.cpu_seconds() - spent:.1f} s")
         coefficients[band], error = fit_band(levels, freq, vmid)
         worst = max(worst, error)
         log(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in freq) + f" GHz, fit error {error * 100:.3f}%")
@@ -723,14 +725,20 @@ def fit_corner(env, fref=312.5e6, bands=None, drift=True):
             handle.writelines(f"{band},{volts:.5f},{hertz:.6g}\n" for volts, hertz in zip(levels, found[band]))
 
     # pump, bias and filter
+    spent = sim.cpu_seconds()
     pump = pump_and_bias(env)
+    log(f"cpu pump_bias {sim.cpu_seconds() - spent:.1f} s")
     log(f"pump {pump['iup_mid'] * 1e6:.2f} uA up, {pump['idn_mid'] * 1e6:.2f} uA down, "
         f"vpreset {pump['vpreset']:.4f} V")
     values = filter_values(Path(env["netlist"]).read_text())
+    spent = sim.cpu_seconds()
     ron = preset_switch(env, pump["vpreset"])
+    log(f"cpu preset_switch {sim.cpu_seconds() - spent:.1f} s")
     log(f"preset switch {ron / 1e3:.2f} kOhm at vpreset")
     # the pump's gain is its charge slope near lock, not its DC current
+    spent = sim.cpu_seconds()
     icp, points = pump_slope(env, vmid)
+    log(f"cpu pump_slope {sim.cpu_seconds() - spent:.1f} s")
     log(f"pump charge slope {icp * 1e6:.2f} uA near zero at {vmid:.3f} V, {icp / pump['icp']:.3f} of the DC "
         f"current; charge " + ", ".join(f"{p:+g} ps {q * 1e15:+.3f} fC" for p, (_, q) in sorted(points.items())))
     fit = Fit(vdd=vdd, temp=temp, vmid=vmid, bands=coefficients, icp=icp, vpreset=pump["vpreset"],
@@ -748,7 +756,9 @@ def fit_corner(env, fref=312.5e6, bands=None, drift=True):
              (band, vdd, TEMP_RANGE[0]), (band, vdd, TEMP_RANGE[1])]
     # the fitted band there, and 5% over it for the supply and temperature steps
     step = 1 / (STEPS_A_CYCLE * DRIFT_HEADROOM * float(fit.frequency(band, vctrl)))
+    spent = sim.cpu_seconds()
     edges = [freq[0] for freq in oscillator_runs(env, cases, "drift", [vctrl], step)]
+    log(f"cpu drift {sim.cpu_seconds() - spent:.1f} s")
     fit.kpush = float((edges[1] - edges[0]) / (SUPPLY_RANGE[1] - SUPPLY_RANGE[0]))
     fit.ktemp = float((edges[3] - edges[2]) / (TEMP_RANGE[1] - TEMP_RANGE[0]))
     fit.extra = {"drift_band": band, "drift_vctrl": vctrl, "pump_mismatch": pump["mismatch"], "icp_dc": pump["icp"]}
