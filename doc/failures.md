@@ -1115,3 +1115,15 @@ Tried and not kept, each on a copy of a run's deck (24 Dec 2026):
   CPU s against 616, with 15.7 ps of setup slack.
 - KLU in place of Sparse for a dies deck: 8% faster (40.4 against 43.6 s), not
   taken up, since every deck would change its numerics for it.
+
+**The model bench's fit is most of its time.** The model bench at tt alone
+(schematic, 24 Dec 2026, commit 2e7404b, CPU seconds from its own log): the
+fit 852 (the eight band runs 278, 26 to 48 each, band 3 after a retry under
+the second solver settings; pump and bias DC 11; preset switch 0.1; the
+pump's charge slope 494; the drift runs 69), bandwidth and margin under 1,
+the two runs from reset with their ramps 148 (250 MHz) and 177 (312.5 MHz),
+the three runs to lock 61, 35 and 39; 1312 in all. The charge slope's run is
+16.75 reference cycles at a fixed 3 ps step; three cycles of its deck took
+106 s at those settings and 517 s at chgtol 1e-19, reltol 1e-4 and a 0.5 ps
+ceiling over the whole run (elapsed, two decks at once). Not yet changed:
+the split of the bench and the charge slope's settings.
