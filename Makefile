@@ -110,7 +110,7 @@ plots: deps
 	python3 benches/plot_isf.py $(RUN)/spec/noise/tt/isf.csv
 	python3 benches/plot_noise.py $(RUN)/spec/noise/ss_hot/phase_noise.csv \
 	  --wires $(RUN)/spec/noise/ss_hot_cwire_3e-16/phase_noise.csv
-	python3 benches/plot_model.py $(wildcard $(RUN)/spec/model/tt/lock_*.dat) --out doc/plots/model_lock.png \
+	python3 benches/plot_model.py $(wildcard $(RUN)/spec/model_ramp/tt/lock_*.dat) --out doc/plots/model_lock.png \
 	  --label "$(LABEL), tt"
 	python3 benches/plot_mismatch.py --label "$(LABEL)" \
 	  --spacing $(foreach corner,tt ss_hot ff_cold,$(corner)=$(RUN)/spec/dies/$(corner)/dies.csv) \

@@ -12,7 +12,7 @@ VALUES_HEAD = ["row", "where", "value", "unit", "netlist"]
 # ngspice's devices are silent in transient
 ESTIMATE_BENCHES = ("noise.",)
 # figures of the fitted loop model, not of the transistors
-MODEL_BENCHES = ("model.",)
+MODEL_BENCHES = ("model.", "model_ramp.")
 
 # the top level's pins, in the order of its .subckt line
 PINS = {

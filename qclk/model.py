@@ -261,6 +261,71 @@ def step_reference_edge(fb_edge, fref, sign=+1):
     return float(fb_edge + sign / (8 * _number("fref", fref)))
 
 
+# runs from reset
+
+RELEASE = 5e-9
+# the supply and temperature ramp: held to RAMP_START, then to the pair that
+# slows the ring most over RAMP_FIRST, to the pair that speeds it most over
+# RAMP_SECOND, held for RAMP_HOLD
+RAMP_START = 2.5e-6
+RAMP_FIRST = 0.8e-6
+RAMP_SECOND = 1.6e-6
+RAMP_HOLD = 0.2e-6
+# a run without the ramp ends at its lock, or here
+SWEEP_STOP = 2.6e-6
+RESET_COLUMNS = ["v(lock)", "v(vctrl)", "v(vdd)", "v(b0)", "v(b1)", "v(b2)"]
+
+
+def ramp_corners(fit):
+    """((vdd, temp) that slows the ring most, (vdd, temp) that speeds it most), from the fit's signs."""
+    slow = (SUPPLY_RANGE[0] if fit.kpush > 0 else SUPPLY_RANGE[1],
+            TEMP_RANGE[0] if fit.ktemp > 0 else TEMP_RANGE[1])
+    fast = (SUPPLY_RANGE[1] if fit.kpush > 0 else SUPPLY_RANGE[0],
+            TEMP_RANGE[1] if fit.ktemp > 0 else TEMP_RANGE[0])
+    return slow, fast
+
+
+def reset_controls(fit, fref, ramp):
+    """Supply, temperature, reference and reset for a run from reset, the ramp
+    after RAMP_START if asked; returns the lines and the ramp's end (None without)."""
+    lines = ["Vss vss 0 0", f"Vvpreset vpreset 0 {fit.vpreset:.6g}",
+             reference_source(fref, 1e-9, fit.vdd),
+             f"Vrst rst_n 0 PWL(0 0 {RELEASE:.6g} 0 {RELEASE + 20e-12:.6g} 1)"]
+    if not ramp:
+        return lines + [f"Vdd vdd 0 {fit.vdd:.6g}", "Vdtemp dtemp 0 0"], None
+    slow, fast = ramp_corners(fit)
+    times = [0, RAMP_START, RAMP_START + RAMP_FIRST, RAMP_START + RAMP_FIRST + RAMP_SECOND,
+             RAMP_START + RAMP_FIRST + RAMP_SECOND + RAMP_HOLD]
+    supply = [fit.vdd, fit.vdd, slow[0], fast[0], fast[0]]
+    kelvin = [0, 0, slow[1] - fit.temp, fast[1] - fit.temp, fast[1] - fit.temp]
+
+    def pwl(values, scale):
+        return " ".join(f"{t:.6g} {v * scale:.6g}" for t, v in zip(times, values))
+
+    lines += [f"Vdd vdd 0 PWL({pwl(supply, 1)})", f"Vdtemp dtemp 0 PWL({pwl(kelvin, 1 / KELVIN_PER_VOLT)})"]
+    return lines, times[-1]
+
+
+def loop_from_reset(fit, fref, folder, ramp):
+    """The model loop with the logic from reset: to the ramp's end with it, else
+    to the lock flag's rise (or SWEEP_STOP). Returns the waveforms and the planned end."""
+    spent = sim.cpu_seconds()
+    lines, end = reset_controls(fit, fref, ramp)
+    stop = end if ramp else SWEEP_STOP
+    body = "\n".join(lines + [
+        "xpll ref vctrl zero fb div4 ld cp_en preset vpreset b0 b1 b2 icp0 icp1 vdd dtemp vss qclk_pll",
+        "xlogic ref rst_n div4 ld bias_en ring_en preset cp_en b0 b1 b2 icp0 icp1 lock vdd vss qclk_logic",
+        ".ic v(vctrl)=0 v(zero)=0 v(xpll.i)=1 v(xpll.q)=0"])
+    name = f"lock_{fref / 1e6:.3f}".replace(".", "p")
+    wave = run_model(name, fit, folder, stop, body, RESET_COLUMNS, until=None if ramp else "v(lock) > 0.5")
+    log(f"cpu {name} {sim.cpu_seconds() - spent:.1f} s")
+    return wave, stop
+
+
+def final_band(wave):
+    return int(round(wave["v(b0)"][-1] + 2 * wave["v(b1)"][-1] + 4 * wave["v(b2)"][-1]))
+
+
 # decks
 
 def header_lines(fit):
@@ -386,22 +451,41 @@ PRESET_SPAN = 0.02
 
 # The pump's gain near lock: the charge a reference cycle against fb lateness,
 # pfd, pump and bias on transistors at mid-window, on cp_transfer's circuit and
-# step. Zero lateness for eight cycles (cp_transfer's settling), then each point
-# for two cycles, each read from its last; the slope is the least-squares line
-# through them.
+# at its resolving settings (design review J1: at chgtol 1e-14 and a fixed 3 ps
+# step the charge at 2 ps was off by up to 70%). Zero lateness for
+# SLOPE_OPENING cycles from the supply's ramp (Q(0) moved 1.90, 1.52, 0.17,
+# -0.055, -0.077 fC over cycles 0 to 4 at tt), then one cycle a point in rising
+# order, each reached from a neighbour, with three cycles at zero between -10
+# and +10 ps: Q(0) is read from the last of them and their spread is the run's
+# resolution. At tt a point's second cycle moved its charge by at most 0.002 fC
+# (a trial at two cycles a point, 24 Dec 2026). The slope is the least-squares
+# line through the five charges.
 SLOPE_POINTS_PS = (0, 10, -10, 20, -20)
-SLOPE_START = 8
-SLOPE_HOLD = 2
+SLOPE_OPENING = 5
+SLOPE_SWEEP_PS = (-20, -10, 0, 0, 0, 10, 20)
+SLOPE_ZEROS = 3
 SLOPE_PERIOD = 3.2e-9
-SLOPE_STEP = "3p"
+SLOPE_EDGE = 25e-12
+# a cycle's lateness at the pfd pins is taken as its scheduled point within this
+SLOPE_LATE_TOLERANCE_PS = 2.0
+# the solver: cp_transfer's resolving settings, the step free up to tmax
+# between the pulses and landing on every corner of ref and fb through the
+# mark sources; rshunt (1 TOhm a node, under 1 pA) as there
+SLOPE_OPTIONS = ".option method=trap klu reltol=1e-4 chgtol=1e-17 rshunt=1e12"
+SLOPE_TSTEP = 1e-12
+SLOPE_TMAX = 100e-12
 
 OSC_STEP = 2.5e-12
 # frequency-only runs: 52 steps a cycle of the fastest the ring can run there, 50 checked
 STEPS_A_CYCLE = 52
 STEPS_CHECKED = 50
 DRIFT_HEADROOM = 1.05
+# each control level held OSC_HOLD, read after OSC_SKIP: a window of 0.75 ns,
+# 1.5 periods (three crossings) down to 2.0 GHz; at tt a 0.55 ns window read
+# every band's frequency within 1.4e-4 of the 1.15 ns one it replaced, a tenth
+# of the quadratic's own fit error (model, tt, 24 Dec 2026)
 OSC_SETTLE = 0.6e-9
-OSC_HOLD = 1.6e-9
+OSC_HOLD = 1.2e-9
 OSC_SKIP = 0.45e-9
 OSC_POINTS = 4
 # The solver's settings of the fitting runs, tried in this order where an
@@ -648,28 +732,104 @@ def pump_path_circuit(deck=ROOT / "benches" / "cp_transfer.sp"):
     return lines[first + 1:last]
 
 
-def pump_slope(env, vctrl):
-    """The pump's charge slope near zero lateness (A, charge over time), and the points
-    {lateness ps: (lateness s, charge C)} that it is fitted on."""
+def slope_schedule(opening=SLOPE_OPENING, sweep=SLOPE_SWEEP_PS):
+    """fb lateness (ps) of each reference cycle of the charge-slope run."""
+    if opening < 2:
+        raise ValueError(f"an opening of {opening} cycles holds no whole cycle after the supply's ramp")
+    run = max((len(list(g)) for z, g in __import__("itertools").groupby(sweep) if z == 0), default=0)
+    if run < SLOPE_ZEROS:
+        raise ValueError(f"the sweep holds {run} cycles at zero in a row, {SLOPE_ZEROS} needed")
+    return [0.0] * opening + [float(p) for p in sweep]
+
+
+def _ps(seconds):
+    return f"{seconds * 1e12:.4f}".rstrip("0").rstrip(".") + "p"
+
+
+def slope_sources(cycles, period=SLOPE_PERIOD, edge=SLOPE_EDGE):
+    """The run's dt source (fb lateness, stepped a quarter period after the ref
+    edge before the cycle that takes it) and the mark sources refmark and
+    fbmark, PWL copies of ref's and fb's corners: ngspice sets no breakpoint
+    for a B-source, and these let the step grow between the pulses and still
+    land on every edge. Returns (lines, stop)."""
+    if not cycles:
+        raise ValueError("no cycles")
+    if any(abs(late) * 1e-12 >= period / 4 - edge for late in cycles):
+        raise ValueError("a lateness reaches the quarter period where it is stepped")
+    count = len(cycles)
+    dt = ["vdt dt 0 pwl(0 " + f"{cycles[0]:g}"]
+    for k in range(1, count):
+        if cycles[k] != cycles[k - 1]:
+            at = (k - 0.75) * period
+            dt.append(f"+ {_ps(at)} {cycles[k - 1]:g} {_ps(at + 0.01 * period)} {cycles[k]:g}")
+    dt[-1] += ")"
+
+    def marks(name, lateness):
+        lines, last = [f"v{name} {name} 0 pwl(0 1"], 0.0
+        for k in range(count):
+            start = k * period + lateness[k] * 1e-12
+            rise = k * period + period / 2 + lateness[min(k + 1, count - 1)] * 1e-12
+            kept = [(t, v) for t, v in [(start, 1), (start + edge, 0), (rise, 0), (rise + edge, 1)] if t > last]
+            if kept:
+                lines.append("+ " + " ".join(f"{_ps(t)} {v}" for t, v in kept))
+                last = kept[-1][0]
+        lines[-1] += ")"
+        return lines
+
+    stop = (count - 0.25) * period
+    return dt + marks("refmark", [0.0] * count) + marks("fbmark", list(cycles)), stop
+
+
+def slope_points(rows, cycles, period=SLOPE_PERIOD, zeros=SLOPE_ZEROS, opening=SLOPE_OPENING):
+    """Each cycle of the run taken as the schedule's cycle at its ref edge.
+
+    rows are cp_transfer's (ref edge, lateness, vctrl, charge); the first
+    `opening` cycles are left out. Returns (points, spread): points is
+    {lateness ps: (lateness s, charge C)} from the last cycle of each point;
+    spread the widest difference of charge over the last `zeros` cycles at zero.
+    """
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 4 or rows.shape[0] < 2:
+        raise ValueError("the cycle table must hold rows of edge, lateness, level and charge")
+    index = np.rint(rows[:, 0] / period).astype(int)
+    if np.any(np.abs(rows[:, 0] - index * period) > period / 8):
+        raise ValueError("a ref edge is more than an eighth of a period off its cycle")
+    if np.any(np.diff(index) != 1):
+        raise ValueError("the run's cycles are not one after another")
+    if index[0] < 0 or index[0] > opening or index[-1] != len(cycles) - 1:
+        raise ValueError(f"the run holds cycles {index[0]} to {index[-1]}, the schedule {opening} to {len(cycles) - 1}")
+    held = {}
+    for (_, late, _, charge), k in zip(rows, index):
+        point = float(cycles[k])
+        if abs(late * 1e12 - point) > SLOPE_LATE_TOLERANCE_PS:
+            raise ValueError(f"cycle {k} is late by {late * 1e12:+.2f} ps, its point {point:+g} ps")
+        if k >= opening:
+            held.setdefault(point, []).append((k, late, charge))
+    if len(held.get(0.0, [])) < zeros:
+        raise ValueError(f"{len(held.get(0.0, []))} cycles at zero lateness after the opening, {zeros} needed")
+    last = [charge for _, _, charge in held[0.0][-zeros:]]
+    points = {point: seen[-1][1:] for point, seen in held.items()}
+    return points, float(max(last) - min(last))
+
+
+def pump_slope(env, vctrl, cycles=None):
+    """The pump's charge slope near zero lateness (A, charge over time), the
+    points {lateness ps: (lateness s, charge C)} that it is fitted on, and the
+    spread of Q(0) over the run's zero cycles (C), its resolution."""
     from . import cp_transfer
     folder = Path(env["dir"])
     vdd = float(env["vdd"])
-    per = SLOPE_PERIOD
-    # each point held for SLOPE_HOLD cycles, stepped a quarter period after a reference edge
-    times, start = ["0 0"], SLOPE_START
-    for k, point in enumerate(SLOPE_POINTS_PS[1:]):
-        edge = start + k * SLOPE_HOLD + 0.25
-        times.append(f"{edge * per:.6g} {SLOPE_POINTS_PS[k]} {(edge + 0.01) * per:.6g} {point}")
-    stop = (start + (len(SLOPE_POINTS_PS) - 1) * SLOPE_HOLD + 0.75) * per
+    cycles = slope_schedule() if cycles is None else cycles
+    sources, stop = slope_sources(cycles)
     body = "\n".join([
-        f".param per={per:g} edge=25p",
+        f".param per={_ps(SLOPE_PERIOD)} edge={_ps(SLOPE_EDGE)}",
         f"vdd vdd 0 pwl(0 0 300p {vdd})", "vss vss 0 0",
-        "vdt dt 0 pwl(" + " ".join(times) + ")",
+        *sources,
         *pump_path_circuit(),
         f"vctl vctrl 0 {vctrl:.5f}",
-        ".option method=trap klu",
+        SLOPE_OPTIONS,
         ".save v(ref) v(fb) i(vctl) v(vctrl)",
-        f".tran {SLOPE_STEP} {stop:.6g} 0 {SLOPE_STEP} uic",
+        f".tran {SLOPE_TSTEP:.4g} {stop:.6g} 0 {SLOPE_TMAX:.4g} uic",
         ".control", "set num_threads=1", "run", "wrdata pump_slope.txt v(ref) v(fb) i(vctl) v(vctrl)",
         sim.MARK_END, ".endc"])
     sim.run("pump_slope", body, folder, stop, (env["header"], env["netlist"]))
@@ -677,16 +837,19 @@ def pump_slope(env, vctrl):
     keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
     data = data[keep]
     rows = cp_transfer.cycle_charges(data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7], vdd)
-    table, _ = cp_transfer.settled_points(rows, SLOPE_POINTS_PS)
-    if len(table) != 1:
-        raise sim.SimError(f"the pump slope run held {len(table)} levels, expected 1")
-    points = next(iter(table.values()))
+    try:
+        points, spread = slope_points(rows, cycles)
+    except ValueError as error:
+        raise sim.SimError(f"pump slope run: {error}") from error
+    missing = [p for p in SLOPE_POINTS_PS if p not in points]
+    if missing:
+        raise sim.SimError(f"the pump slope run has no cycle at {missing} ps")
     late = np.array([points[p][0] for p in SLOPE_POINTS_PS])
     charge = np.array([points[p][1] for p in SLOPE_POINTS_PS])
     slope = float(np.polyfit(late, charge, 1)[0])
     if slope <= 0:
         raise sim.SimError(f"the pump's charge falls with fb lateness near zero ({slope:.3g} A)")
-    return slope, points
+    return slope, {p: points[p] for p in SLOPE_POINTS_PS}, spread
 
 
 def fit_corner(env, fref=312.5e6, bands=None, drift=True):
@@ -737,14 +900,16 @@ def fit_corner(env, fref=312.5e6, bands=None, drift=True):
     log(f"preset switch {ron / 1e3:.2f} kOhm at vpreset")
     # the pump's gain is its charge slope near lock, not its DC current
     spent = sim.cpu_seconds()
-    icp, points = pump_slope(env, vmid)
+    icp, points, spread = pump_slope(env, vmid)
     log(f"cpu pump_slope {sim.cpu_seconds() - spent:.1f} s")
+    log(f"pump slope run: Q(0) spread {spread * 1e15:.4f} fC over {SLOPE_ZEROS} cycles ({spread / icp * 1e12:.3f} ps)")
     log(f"pump charge slope {icp * 1e6:.2f} uA near zero at {vmid:.3f} V, {icp / pump['icp']:.3f} of the DC "
         f"current; charge " + ", ".join(f"{p:+g} ps {q * 1e15:+.3f} fC" for p, (_, q) in sorted(points.items())))
     fit = Fit(vdd=vdd, temp=temp, vmid=vmid, bands=coefficients, icp=icp, vpreset=pump["vpreset"],
               ron=ron, rscale=sim.param("rscale"), cscale=sim.param("cscale"), fit_error=worst, **values)
+    fit.extra = {"pump_mismatch": pump["mismatch"], "icp_dc": pump["icp"],
+                 "slope_spread": spread}
     if not drift:
-        fit.extra = {"pump_mismatch": pump["mismatch"], "icp_dc": pump["icp"]}
         return fit
 
     # pushing and temperature at the lock point for fref
@@ -761,7 +926,7 @@ def fit_corner(env, fref=312.5e6, bands=None, drift=True):
     log(f"cpu drift {sim.cpu_seconds() - spent:.1f} s")
     fit.kpush = float((edges[1] - edges[0]) / (SUPPLY_RANGE[1] - SUPPLY_RANGE[0]))
     fit.ktemp = float((edges[3] - edges[2]) / (TEMP_RANGE[1] - TEMP_RANGE[0]))
-    fit.extra = {"drift_band": band, "drift_vctrl": vctrl, "pump_mismatch": pump["mismatch"], "icp_dc": pump["icp"]}
+    fit.extra.update({"drift_band": band, "drift_vctrl": vctrl})
     log(f"band {band} at {vctrl:.4f} V: Kpush {fit.kpush / 1e9:.3f} GHz/V, "
         f"{fit.ktemp / 1e6:.3f} MHz/K")
     return fit

@@ -363,3 +363,101 @@ def test_pump_path_is_cp_transfer_circuit(tmp_path):
     deck.write_text("title\n* circuit\nxpfd ref fb up upb dn dnb ld vdd vss pfd\n")
     with pytest.raises(sim.SimError, match="does not mark"):
         model.pump_path_circuit(deck)
+
+
+# the pump's charge-slope run
+
+def slope_rows(cycles, charge_of, period=model.SLOPE_PERIOD, first=1):
+    """cp_transfer rows (edge, lateness, vctrl, charge) for cycles first.. of a schedule."""
+    return [(k * period + 20e-12, cycles[k] * 1e-12, 0.35, charge_of(k, cycles[k]))
+            for k in range(first, len(cycles))]
+
+
+def test_slope_schedule_opens_at_zero_and_sweeps_in_rising_order():
+    cycles = model.slope_schedule()
+    assert cycles[:model.SLOPE_OPENING] == [0.0] * model.SLOPE_OPENING
+    assert cycles[model.SLOPE_OPENING:] == [-20.0, -10.0, 0.0, 0.0, 0.0, 10.0, 20.0]
+    with pytest.raises(ValueError):
+        model.slope_schedule(opening=1)
+    with pytest.raises(ValueError):
+        model.slope_schedule(sweep=(-20, 0, 0, 20, 0))
+
+
+def test_slope_sources_mark_every_corner_and_step_a_quarter_period_after_an_edge():
+    cycles = [0.0, 0.0, 10.0, 10.0]
+    lines, stop = model.slope_sources(cycles, period=3.2e-9, edge=25e-12)
+    assert stop == pytest.approx(3.75 * 3.2e-9)
+    assert lines[0] == "vdt dt 0 pwl(0 0"
+    assert lines[1] == "+ 4000p 0 4032p 10)"
+    fb = " ".join(line for line in lines if "fbmark" in line or line.startswith("+"))
+    ref = lines[lines.index(next(l for l in lines if l.startswith("vrefmark"))):]
+    ref = " ".join(ref[:ref.index(next(l for l in ref if l.startswith("vfbmark")))])
+    # ref falls at each period, rises half a period later; fb the same, late by the point
+    assert "3200p 1 3225p 0 4800p 0 4825p 1" in ref
+    assert "6410p 1 6435p 0" in fb
+    # the rise before a late cycle follows dt, which has stepped by then
+    assert "4810p 0 4835p 1" in fb
+    with pytest.raises(ValueError):
+        model.slope_sources([0.0, 800.0])
+    with pytest.raises(ValueError):
+        model.slope_sources([])
+
+
+def test_slope_points_read_the_last_cycle_and_the_spread():
+    cycles = model.slope_schedule()
+    slope = 30e-6
+    # the opening far off, which is left out; the zeros settle towards 0.01 fC
+    def charge(k, point):
+        if k < model.SLOPE_OPENING:
+            return 1e-15
+        return slope * point * 1e-12 + (1e-17 * (1 + (cycles.index(0.0, model.SLOPE_OPENING) + 2 - k))
+                                        if point == 0 else 0.0)
+    points, spread = model.slope_points(slope_rows(cycles, charge), cycles)
+    assert sorted(points) == [-20.0, -10.0, 0.0, 10.0, 20.0]
+    assert points[0.0][1] == pytest.approx(1e-17)
+    assert points[20.0][1] == pytest.approx(slope * 20e-12)
+    assert spread == pytest.approx(2e-17)
+
+
+def test_slope_points_spread_is_the_widest_in_either_order():
+    cycles = model.slope_schedule()
+    first = cycles.index(0.0, model.SLOPE_OPENING)
+    for values in ((3e-17, 1e-17, 0.0), (0.0, 1e-17, 3e-17)):
+        def charge(k, point):
+            return values[k - first] if point == 0 and k >= first else point * 1e-17
+        _, spread = model.slope_points(slope_rows(cycles, charge), cycles)
+        assert spread == pytest.approx(3e-17)
+
+
+def test_slope_points_fail_on_a_garbled_run():
+    cycles = model.slope_schedule()
+    rows = slope_rows(cycles, lambda k, p: p * 1e-17)
+    # a cycle missing in the middle, a cycle at the wrong lateness, the run cut short
+    with pytest.raises(ValueError, match="one after another"):
+        model.slope_points(rows[:5] + rows[6:], cycles)
+    bad = list(rows)
+    bad[6] = (bad[6][0], bad[6][1] + 5e-12, bad[6][2], bad[6][3])
+    with pytest.raises(ValueError, match="late by"):
+        model.slope_points(bad, cycles)
+    with pytest.raises(ValueError, match="the schedule"):
+        model.slope_points(rows[:-1], cycles)
+    with pytest.raises(ValueError):
+        model.slope_points(np.full((3, 4), np.nan)[:, :3], cycles)
+    # a schedule without three zeros after its opening
+    short = cycles[:model.SLOPE_OPENING] + [-20.0, 0.0, 20.0]
+    with pytest.raises(ValueError, match="zero lateness"):
+        model.slope_points(slope_rows(short, lambda k, p: p * 1e-17), short)
+
+
+def test_reset_controls_ramp_to_the_slow_corner_first():
+    fit = straight_fit()
+    fit.kpush, fit.ktemp = 2e9, -1e6
+    lines, end = model.reset_controls(fit, 312.5e6, ramp=True)
+    assert end == pytest.approx(model.RAMP_START + model.RAMP_FIRST + model.RAMP_SECOND + model.RAMP_HOLD)
+    vdd = next(line for line in lines if line.startswith("Vdd"))
+    # faster with vdd and slower with heat: first to 0.665 V and 105 C, then 0.735 V and -20 C
+    assert "3.3e-06 0.665" in vdd and "4.9e-06 0.735" in vdd
+    fit.kpush, fit.ktemp = -2e9, 1e6
+    assert model.ramp_corners(fit) == ((0.735, -20.0), (0.665, 105.0))
+    lines, end = model.reset_controls(fit, 250e6, ramp=False)
+    assert end is None and "Vdd vdd 0 0.7" in lines

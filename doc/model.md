@@ -6,7 +6,12 @@ the controller's own SystemVerilog co-simulated under Icarus through d_cosim.
 It gives the lock time from reset through band search, the loop's bandwidth
 and phase margin, and the loop's hold on lock while the supply and the
 temperature drift. Every parameter is fitted from transistor runs of the
-blocks at the same corner, in the same bench (`model`).
+blocks at the same corner, in the same bench. Two benches run it: `model`
+(the fit without the drift runs, bandwidth, margin and lock from reset at five
+references, each run ended at its lock) and `model_ramp` (its own fit with the
+drift runs, and the runs from reset at 250 and 312.5 MHz with the supply and
+temperature ramp after lock). The split keeps the rows that the pump's planted
+fault reruns (loop_bandwidth, loop_margin, lock_time) off the ramps.
 
 ## Building
 
@@ -50,10 +55,10 @@ the transistors set none.
 
 | Parameter | Run at the corner |
 |---|---|
-| f0, f1, f2 a band | vco with bias, phase buffers as load and bits through kit buffers; vctrl stepped over four points of the window (0.2 V to vdd - 0.2 V), 1.4 ns a point |
-| Kpush, Ktemp | The same deck at the 5 GHz lock point, at 0.665 and 0.735 V and at -20 and 105 C |
+| f0, f1, f2 a band | vco with bias, phase buffers as load and bits through kit buffers; vctrl stepped over four points of the window (0.2 V to vdd - 0.2 V), 1.2 ns a point, read over its last 0.75 ns |
+| Kpush, Ktemp | The same deck at the 5 GHz lock point, at 0.665 and 0.735 V and at -20 and 105 C (`model_ramp` only) |
 | vpreset, pump mismatch | DC sweep of vctrl over the window with the pump's up, then dn, on, bias and vco at the corner; the DC current is the mean of the two at mid-window, printed for comparison only |
-| Icp | The pump's charge slope near lock: pfd, pump and bias on transistors (cp_transfer's circuit and 3 ps step) with vctrl held at mid-window, fb late by 0 for eight cycles, then by +10, -10, +20 and -20 ps for two cycles each; the charge of each point's last cycle, and the slope of the least-squares line through the five |
+| Icp | The pump's charge slope near lock: pfd, pump and bias on transistors (cp_transfer's circuit) with vctrl held at mid-window, fb late by 0 for six cycles from the supply's ramp, then by -20, -10, +10 and +20 ps for two cycles each; the charge of each point's last cycle, and the slope of the least-squares line through the five. The solver is cp_transfer's resolving one (reltol 1e-4, chgtol 1e-17, rshunt 1 TOhm, 1 ps step free up to 100 ps between the pulses), with PWL copies of ref's and fb's corners as breakpoints, so that the step lands on every edge; the run prints the spread of Q(0) over the opening's last three cycles (`slope_spread_fc`, `slope_spread_ps`) and the change between each point's two cycles (`slope_settle_fc`) |
 | ron | The lpf's preset switch on transistors, preset high through a kit buffer: the DC slope of its current with vctrl at vpreset +/- 20 mV |
 | R1, C1, C2 | Read from the lpf netlist, scaled by the corner's rscale and cscale |
 
@@ -66,8 +71,10 @@ points as `fit_error_pct`.
 |---|---|
 | lock_time_us | Reset release to the lock flag, at 250 and 312.5 MHz and three references between |
 | bw_mhz, pm_deg | Closed-loop -3 dB bandwidth and phase margin with the PFD's half-period sampling delay, at the lock point of every band the search can pick at 250 and 312.5 MHz |
-| ramp_lock, ramp_margin_mv | After lock, vdd and the temperature ramp first to the pair that slows the ring most, then to the pair that speeds it most; 1 when lock holds and vctrl stays in the window, and the least distance to its edges |
-| icp_ua, vpreset_v, kpush_ghz_per_v, ktemp_mhz_per_k, fit_error_pct | The fit |
+| ramp_lock, ramp_margin_mv (`model_ramp`) | After lock, vdd and the temperature ramp first to the pair that slows the ring most, then to the pair that speeds it most; 1 when lock holds and vctrl stays in the window, and the least distance to its edges |
+| icp_ua, vpreset_v, fit_error_pct; kpush_ghz_per_v, ktemp_mhz_per_k (`model_ramp`) | The fit |
+| slope_spread_fc, slope_spread_ps, slope_settle_fc | The charge-slope run's resolution |
+| cpu_fit_s, cpu_s | The bench's CPU seconds for its fit and in all, from ngspice's children |
 
 The bands the search can pick are the fastest band whose count over 32
 reference cycles at vpreset is under 128, and its neighbour where a count lies
