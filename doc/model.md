@@ -58,7 +58,7 @@ the transistors set none.
 | f0, f1, f2 a band | vco with bias, phase buffers as load and bits through kit buffers; vctrl stepped over four points of the window (0.2 V to vdd - 0.2 V), 1.2 ns a point, read over its last 0.75 ns |
 | Kpush, Ktemp | The same deck at the 5 GHz lock point, at 0.665 and 0.735 V and at -20 and 105 C (`model_ramp` only) |
 | vpreset, pump mismatch | DC sweep of vctrl over the window with the pump's up, then dn, on, bias and vco at the corner; the DC current is the mean of the two at mid-window, printed for comparison only |
-| Icp | The pump's charge slope near lock: pfd, pump and bias on transistors (cp_transfer's circuit) with vctrl held at mid-window, fb late by 0 for six cycles from the supply's ramp, then by -20, -10, +10 and +20 ps for two cycles each; the charge of each point's last cycle, and the slope of the least-squares line through the five. The solver is cp_transfer's resolving one (reltol 1e-4, chgtol 1e-17, rshunt 1 TOhm, 1 ps step free up to 100 ps between the pulses), with PWL copies of ref's and fb's corners as breakpoints, so that the step lands on every edge; the run prints the spread of Q(0) over the opening's last three cycles (`slope_spread_fc`, `slope_spread_ps`) and the change between each point's two cycles (`slope_settle_fc`) |
+| Icp | The pump's charge slope near lock: pfd, pump and bias on transistors (cp_transfer's circuit) with vctrl held at mid-window, fb late by 0 for five cycles from the supply's ramp, then by -20, -10, 0, 0, 0, +10 and +20 ps, a cycle each; Q(0) from the last zero cycle, and the slope of the least-squares line through the five. The solver is cp_transfer's resolving one (reltol 1e-4, chgtol 1e-17, rshunt 1 TOhm, 1 ps step free up to 100 ps between the pulses), with PWL copies of ref's and fb's corners as breakpoints, so that the step lands on every edge; the run prints the spread of Q(0) over its three zero cycles as its resolution (`slope_spread_fc`, and in ps over Icp `slope_spread_ps`) |
 | ron | The lpf's preset switch on transistors, preset high through a kit buffer: the DC slope of its current with vctrl at vpreset +/- 20 mV |
 | R1, C1, C2 | Read from the lpf netlist, scaled by the corner's rscale and cscale |
 
@@ -73,7 +73,7 @@ points as `fit_error_pct`.
 | bw_mhz, pm_deg | Closed-loop -3 dB bandwidth and phase margin with the PFD's half-period sampling delay, at the lock point of every band the search can pick at 250 and 312.5 MHz |
 | ramp_lock, ramp_margin_mv (`model_ramp`) | After lock, vdd and the temperature ramp first to the pair that slows the ring most, then to the pair that speeds it most; 1 when lock holds and vctrl stays in the window, and the least distance to its edges |
 | icp_ua, vpreset_v, fit_error_pct; kpush_ghz_per_v, ktemp_mhz_per_k (`model_ramp`) | The fit |
-| slope_spread_fc, slope_spread_ps, slope_settle_fc | The charge-slope run's resolution |
+| slope_spread_fc, slope_spread_ps | The charge-slope run's resolution |
 | cpu_fit_s, cpu_s | The bench's CPU seconds for its fit and in all, from ngspice's children |
 
 The bands the search can pick are the fastest band whose count over 32
