@@ -1127,3 +1127,36 @@ the three runs to lock 61, 35 and 39; 1312 in all. The charge slope's run is
 106 s at those settings and 517 s at chgtol 1e-19, reltol 1e-4 and a 0.5 ps
 ceiling over the whole run (elapsed, two decks at once). Not yet changed:
 the split of the bench and the charge slope's settings.
+
+## Model bench CPU
+
+**The charge slope's run at a fixed 3 ps step did not resolve its charges.**
+At chgtol 1e-14 and a fixed 3 ps step the pump transfer's ratio at 2 ps was off
+by up to 70% (design review J1). Fix: the run takes cp_transfer's resolving
+settings (reltol 1e-4, chgtol 1e-17, rshunt 1 TOhm, a 1 ps step free up to
+100 ps between the pulses) with PWL copies of ref's and fb's corners as
+breakpoints. A first schedule, six cycles at zero and two cycles a point, took
+299 CPU s at tt (model, schematic, 24 Dec 2026, a run by hand on the deck of
+commit 0efa7aa's parent): the spread of Q(0) over the opening's last three
+cycles was 0.25 fC (8.4 ps), since Q(0) still moved from the supply's ramp
+(1.90, 1.52, 0.17, -0.055, -0.077 fC over cycles 0 to 4), while a point's two
+cycles differed by at most 0.002 fC. Fix: five opening cycles, then one cycle a
+point in rising order with three zero cycles between -10 and +10 ps, whose
+spread is printed: 0.0012 fC (0.04 ps) in 192 CPU s, slope 29.83 uA against
+29.73 at the old settings (+0.3%).
+
+**The model bench was 15 to 22 CPU minutes a corner against 5.** At tt
+(schematic, 24 Dec 2026, commit c4c46fa, CPU s from its own log) it took 905 s:
+the band runs 276, the charge slope 300, the drift runs 37, the two runs from
+reset with the ramps 89 and 97, the three to lock 40, 34 and 23; 1312 s on a
+more loaded machine earlier. The pump's planted fault reruns it at three
+corners. Fix (commit 0efa7aa): the ramps and the drift runs moved to a bench of
+their own, model_ramp, with its own fit; the model bench runs its five runs
+from reset to their lock; each band's plateau is 1.2 ns, read over 0.75 ns
+(at tt a 0.55 ns window read every band within 1.4e-4 of the 1.15 ns one, a
+tenth of the fit's 0.13% error); the charge slope as above. The model bench
+then took 527 s at tt (bands 155, charge slope 192, lock runs 175), with the
+same lock times and bandwidth and margin 0.4% and under 0.1 deg off. Still
+over 5 minutes: the charge slope's run, about 16 CPU s a cycle at these
+settings, of which five cycles settle the supply's ramp. Not tried: a start
+from the operating point at full supply in place of the ramp.
