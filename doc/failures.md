@@ -1136,8 +1136,8 @@ by up to 70% (design review J1). Fix: the run takes cp_transfer's resolving
 settings (reltol 1e-4, chgtol 1e-17, rshunt 1 TOhm, a 1 ps step free up to
 100 ps between the pulses) with PWL copies of ref's and fb's corners as
 breakpoints. A first schedule, six cycles at zero and two cycles a point, took
-299 CPU s at tt (model, schematic, 24 Dec 2026, a run by hand on the deck of
-commit 0efa7aa's parent): the spread of Q(0) over the opening's last three
+299 CPU s at tt (model's charge-slope deck run alone, schematic, 24 Dec 2026,
+not committed): the spread of Q(0) over the opening's last three
 cycles was 0.25 fC (8.4 ps), since Q(0) still moved from the supply's ramp
 (1.90, 1.52, 0.17, -0.055, -0.077 fC over cycles 0 to 4), while a point's two
 cycles differed by at most 0.002 fC. Fix: five opening cycles, then one cycle a
@@ -1156,7 +1156,10 @@ from reset to their lock; each band's plateau is 1.2 ns, read over 0.75 ns
 (at tt a 0.55 ns window read every band within 1.4e-4 of the 1.15 ns one, a
 tenth of the fit's 0.13% error); the charge slope as above. The model bench
 then took 527 s at tt (bands 155, charge slope 192, lock runs 175), with the
-same lock times and bandwidth and margin 0.4% and under 0.1 deg off. Still
+same lock times and bandwidth and margin 0.4% and under 0.1 deg off;
+model_ramp took 796 s on a more loaded machine (its charge slope 297 s on the
+deck that took 192 in the model bench, the ramp runs 107 and 124), with
+ramp_lock 1 and its margin 40.5 mV as before. Still
 over 5 minutes: the charge slope's run, about 16 CPU s a cycle at these
 settings, of which five cycles settle the supply's ramp. Not tried: a start
 from the operating point at full supply in place of the ramp.
