@@ -1161,7 +1161,8 @@ model_ramp took 796 s on a more loaded machine (its charge slope 297 s on the
 deck that took 192 in the model bench, the ramp runs 107 and 124), with
 ramp_lock 1 and its margin 40.5 mV as before. At ff_cold the model bench
 took 643 s (bands 216, charge slope 251, lock runs 168): Icp 33.63 uA against
-33.24, bandwidth 16.18 to 19.33 MHz against 16.01 to 19.10 (1.2% up, 0.67 MHz
+33.24, bandwidth 16.18 to 19.33 MHz against 16.01 to 19.10 (the README's ff_cold
+figures before the split; 1.2% up, 0.67 MHz
 under the 20 MHz limit), margin 49.96 deg least, lock 1.641 us most. Still
 over 5 minutes: the charge slope's run, about 16 CPU s a cycle at these
 settings, of which five cycles settle the supply's ramp. Not tried: a start
