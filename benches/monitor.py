@@ -211,15 +211,30 @@ def settled(run, header, cells, vdd, step):
     return SETTLED_STATE, level, drift, seconds
 
 
-def grid(stop, step, span):
-    """Breakpoints every step over the start and for span after each reference edge."""
+def grid(stop, step, span, edges=None):
+    """Breakpoints every step over the start and for span after each reference
+    edge, or after the edges of a schedule alone (indices k, edges at 1 ns + k TREF)."""
     points = [(k * step, 1e-3 * (k % 2)) for k in range(int(0.9e-9 / step))]
     count = int((stop - 1e-9) / TREF) + 1
-    for cycle in range(count):
+    for cycle in (range(count) if edges is None else [k for k in edges if k < count]):
         edge = 1e-9 + cycle * TREF - 10e-12
         for k in range(int(round(span / step)) + 1):
             points.append((edge + k * step, 1e-3 * (k % 2)))
     return "vgrid grid 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def sampler(vdd, edges=None):
+    """The sampling pulse of cmp_out, 60 to 40 ps before each reference edge or
+    before the edges of a schedule alone: its four corners are breakpoints, a
+    fifth of a run's points where it comes every edge."""
+    if edges is None:
+        return f"vsample sample 0 pulse(0 {vdd:g} {1e-9 - 60e-12:.6e} 5p 5p 10p {TREF:.6e})"
+    points = ["0 0"]
+    for k in edges:
+        edge = 1e-9 + k * TREF
+        points += [f"{edge - 60e-12:.6e} 0", f"{edge - 55e-12:.6e} {vdd:g}", f"{edge - 45e-12:.6e} {vdd:g}",
+                   f"{edge - 40e-12:.6e} 0"]
+    return "vsample sample 0 pwl(" + " ".join(points) + ")"
 
 
 def clocks(stop):
@@ -245,8 +260,12 @@ def step_source(name, times, vdd):
     return f"v{name} {name} 0 pwl(0 0 {times[0]:.6e} 0 {times[0] + 20e-12:.6e} {vdd:g})"
 
 
-def controller(run, seed, header, cells, vvp, levels, vdd):
-    """I/Q readings at the skews of READ_ORDER against the held levels of a die."""
+def controller(run, seed, header, cells, vvp, levels, vdd, plan=None):
+    """I/Q readings at the skews of READ_ORDER against the held levels of a die.
+    plan: the (grid, sample) edges of the nominal die's run, which hold the
+    small step and the sampling to the edges at which the monitor's bits move;
+    None for every edge. Where a run with a plan stops (timestep too small),
+    the grids run again at every edge."""
     run.mkdir(parents=True, exist_ok=True)
     (run / "monitor.raw").unlink(missing_ok=True)
     shutil.copyfile(DECK, run / "monitor.sp")
@@ -264,10 +283,17 @@ def controller(run, seed, header, cells, vvp, levels, vdd):
                 lines.append(f".param level_{index}_{sel}_{pol}={value:.9g}")
     # sk1 and sk2 step the held levels to the second and third skew
     lines += [step_source("sk1", switches[:1], vdd), step_source("sk2", switches[1:2], vdd)]
-    _, seconds = finer(run, "monitor.sp", stop, GRIDS,
-                       lambda grid_: (run / "monitor_run.spice").write_text("\n".join(lines + [grid(stop, *grid_)]) + "\n"),
-                       lambda grid_: f"on a {grid_[0] * 1e12:.0f} ps grid over {grid_[1] * 1e12:.0f} ps")
-    return bus, stop, seconds
+    settings = ([grid_ + (plan,) for grid_ in GRIDS[:1]] if plan else []) + [grid_ + (None,) for grid_ in GRIDS]
+
+    def write(setting):
+        step, span, plan_ = setting
+        body = lines + [grid(stop, step, span, plan_ and plan_[0]), sampler(vdd, plan_ and plan_[1])]
+        (run / "monitor_run.spice").write_text("\n".join(body) + "\n")
+
+    setting, seconds = finer(run, "monitor.sp", stop, settings, write,
+                             lambda s: f"on a {s[0] * 1e12:.0f} ps grid over {s[1] * 1e12:.0f} ps"
+                             + (" at the schedule's edges" if s[2] else " at every edge"))
+    return bus, stop, seconds, setting[2] is not None
 
 
 def bist_replay(folder, sets):
@@ -353,16 +379,36 @@ def main():
               + ", ".join(f"{measured[s]:+.3f}" for s in SKEW_CODES) + f" deg; {seconds:.0f} s at a {step} step",
               file=sys.stderr, flush=True)
 
-    def job_controller(seed):
+    def job_controller(seed, plan=None):
         run = folder / f"die{seed}" / "controller"
-        bus, stop, seconds = controller(run, seed, env["header"], cells_of(seed), vvp, found[seed][0], vdd)
+        bus, stop, seconds, planned = controller(run, seed, env["header"], cells_of(seed), vvp, found[seed][0],
+                                                 vdd, plan)
         wave = monitor.read_raw(run / "monitor.raw")
+        if planned:
+            grid_out, sample_out = monitor.outside_schedule(wave, vdd, 1e-9, TREF, plan)
+            if grid_out or sample_out:
+                # the bits moved at edges that the nominal die's did not: run at every edge
+                print(f"monitor: die {seed}: bits moved outside the schedule at edges {grid_out} {sample_out}, "
+                      f"run again at every edge", file=sys.stderr, flush=True)
+                (run / "monitor.raw").unlink()
+                *_, again, _ = controller(run, seed, env["header"], cells_of(seed), vvp, found[seed][0], vdd)
+                seconds += again
+                wave = monitor.read_raw(run / "monitor.raw")
         readings, duties = monitor.judge_skews(wave, bus, stop, vdd, [found[seed][2][skew] for skew in READ_ORDER])
+        # the nominal die's run, at every edge, gives the others their schedule
+        plan_ = monitor.schedule(wave, vdd, 1e-9, TREF) if seed == 0 else None
         (run / "monitor.raw").unlink()
-        return readings, duties, seconds
+        return readings, duties, seconds, plan_
 
+    results = {0: job_controller(0)}
+    plan = results[0][3]
+    edges = int((monitor.skew_bus(BUS_START, TREF, QUICK_CYCLES, KEEP_CYCLES, len(READ_ORDER))[1] - 1e-9) / TREF) + 1
+    print(f"monitor: nominal die's schedule: the small step after {len(plan[0])} of {edges} reference edges, "
+          f"cmp_out sampled before {len(plan[1])}", file=sys.stderr, flush=True)
+    others = [seed for seed in dies if seed != 0]
     with ThreadPoolExecutor(PARALLEL) as pool:
-        results = dict(zip(dies, pool.map(job_controller, dies)))
+        results.update(zip(others, pool.map(lambda seed: job_controller(seed, plan), others)))
+    results = {seed: results[seed][:3] for seed in dies}
 
     rows = ["die,skew_deg,code,duties,measured_iq_deg,qerr_iq_deg,error_iq_deg,duty_i,duty_q,detector_s,controller_s"]
     errors = {}

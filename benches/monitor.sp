@@ -38,7 +38,8 @@ cw_vref vref 0 {cwire}
 
 * the step held under 5 ps after each reference edge by the breakpoints of
 * vgrid from monitor_run.spice: a longer step at a comparator clock edge
-* stopped the run (timestep too small)
+* stopped the run (timestep too small). After the nominal die's run, only
+* the edges at which a monitor bit moves (the die's schedule)
 rgrid grid 0 1k
 rsk1 sk1 0 1k
 rsk2 sk2 0 1k
@@ -52,7 +53,8 @@ ecopy cmp_copy 0 cmp_out 0 1
 ssample cmp_copy cmp_sampled sample 0 sampler
 .model sampler sw vt={vdd/2} vh=0 ron=100 roff=1e12
 csample cmp_sampled 0 10f
-vsample sample 0 pulse(0 {vdd} {1n - 60p} 5p 5p 10p {tref})
+* vsample, in monitor_run.spice: a pulse before every reference edge, or before
+* the edges at which chop_search reads the comparator alone
 
 * monitor bits: the bridges' 20 ps edges through 1.2 kOhm, the kit buffer's
 * output resistance, stand in for the top level's kit buffers
@@ -109,6 +111,7 @@ aread [q32 q33 q34 q35 q36 q37 q38 q39] [r0 r1 r2 r3 r4 r5 r6 r7] d2a
 .option method=trap klu
 .save v(held) v(sk1) v(sk2) v(cmp_sampled) v(sel1) v(sel2) v(pol) v(cmp_clk) v(cmp_out) v(vdet) v(vref)
 + v(sel0) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
++ v(mon_swap) v(ladder0) v(ladder1) v(ladder2) v(ladder3) v(ladder4) v(ladder5)
 .tran {tstep} {tstop} 0 {tmax} uic
 .control
 set num_threads=1

@@ -332,3 +332,55 @@ def judge_skews(wave, bus_text, stop, vdd, measured_deg):
     return results, {"duty_i": 0.5 + signed(duties["duty_i"]) * DUTY_STEP,
                      "duty_q": 0.5 + signed(duties["duty_q"]) * DUTY_STEP,
                      "duty_i_code": signed(duties["duty_i"]), "duty_q_code": signed(duties["duty_q"])}
+
+
+# the monitor bits that a controller run saves, and chop_search's settling
+# wait: a search's first comparator clock comes SEL_SETTLE edges after its start
+SCHEDULE_BITS = ["v(cmp_clk)", "v(sel0)", "v(sel1)", "v(sel2)", "v(pol)", "v(mon_swap)",
+                 "v(ladder0)", "v(ladder1)", "v(ladder2)", "v(ladder3)", "v(ladder4)", "v(ladder5)"]
+SEL_SETTLE = 4
+
+
+def bit_edges(time, wave, vdd, first, tref):
+    """(k, rising) of each vdd/2 crossing of a bit, k the nearest reference
+    edge at first + k tref before it."""
+    time = measure._increasing("time", time, 2)
+    wave = measure._samples("wave", wave, 2)
+    if wave.size != time.size:
+        raise MonitorError(f"time holds {time.size} samples but the wave {wave.size}")
+    high = wave > vdd / 2
+    found = []
+    for j in np.nonzero(high[1:] != high[:-1])[0]:
+        found.append((int(round((time[j] - first) / tref)), bool(high[j + 1])))
+    return found
+
+
+def schedule(wave, vdd, first, tref):
+    """Reference edges at which a controller run moves the monitor's bits:
+    (grid, sample), sorted edge indices. grid: every edge at which a bit of
+    SCHEDULE_BITS moves, and the start of each search (SEL_SETTLE edges before
+    a comparator clock that follows a quiet edge), where the ladder is reset;
+    sample: the edges at which the comparator clock falls, where chop_search
+    reads cmp_out. chop_search's timing does not depend on its decisions, so a
+    die's edges are those of any other die run on the same bus."""
+    missing = [name for name in SCHEDULE_BITS if name not in wave]
+    if missing:
+        raise MonitorError(f"the run saved no {', '.join(missing)}")
+    grid, clock = set(), []
+    for name in SCHEDULE_BITS:
+        found = bit_edges(wave["time"], wave[name], vdd, first, tref)
+        grid.update(k for k, _ in found)
+        if name == "v(cmp_clk)":
+            clock = found
+    if not clock:
+        raise MonitorError("the comparator clock never moved")
+    moved = {k for k, _ in clock}
+    grid.update(k - SEL_SETTLE for k, rising in clock if rising and k - 1 not in moved)
+    return sorted(k for k in grid if k >= 0), sorted(k for k, rising in clock if not rising)
+
+
+def outside_schedule(wave, vdd, first, tref, given):
+    """The edges of a run's own schedule that given (grid, sample) leaves out:
+    (grid edges, sample edges); both empty where the run kept to it."""
+    grid, sample = schedule(wave, vdd, first, tref)
+    return sorted(set(grid) - set(given[0])), sorted(set(sample) - set(given[1]))

@@ -265,3 +265,46 @@ def test_stand_in_copies_the_detector_filter():
         line = re.search(rf"^{copy} \S+ \S+ \{{([^}}]+)\}}", deck, re.M)
         assert line, f"the deck has no {copy}"
         assert line.group(1) == found[name], f"{copy} is {line.group(1)}, quad_det's {name} is {found[name]}"
+
+
+def _bits_wave(clock_edges, sel_edges, n=40, tref=1.0):
+    """A run's saved bits on a grid of ten samples a reference period, each bit
+    toggling just after the given edges (edges at 1 + k tref)."""
+    time = np.arange(0, n * tref, tref / 10)
+    wave = {"time": time}
+    for name in monitor.SCHEDULE_BITS:
+        edges = clock_edges if name == "v(cmp_clk)" else sel_edges if name == "v(sel0)" else []
+        level = np.zeros_like(time)
+        for k in edges:
+            level = np.where(time > 1 + k * tref + 0.05, 1 - level, level)
+        wave[name] = level
+    return wave
+
+
+def test_schedule_known_answer():
+    # a search starting at 2: clock up at 6, down at 7, up at 8, down at 9
+    wave = _bits_wave([6, 7, 8, 9], [2])
+    grid, sample = monitor.schedule(wave, 1.0, 1.0, 1.0)
+    assert grid == [2, 6, 7, 8, 9]
+    assert sample == [7, 9]
+
+
+def test_schedule_adds_a_start_without_a_bit_change():
+    grid, _ = monitor.schedule(_bits_wave([10, 11], []), 1.0, 1.0, 1.0)
+    assert grid == [6, 10, 11]
+
+
+def test_outside_schedule_in_both_orders():
+    wide = monitor.schedule(_bits_wave([6, 7, 8, 9], [2]), 1.0, 1.0, 1.0)
+    narrow = monitor.schedule(_bits_wave([6, 7], [2]), 1.0, 1.0, 1.0)
+    assert monitor.outside_schedule(_bits_wave([6, 7], [2]), 1.0, 1.0, 1.0, wide) == ([], [])
+    assert monitor.outside_schedule(_bits_wave([6, 7, 8, 9], [2]), 1.0, 1.0, 1.0, narrow) == ([8, 9], [9])
+
+
+def test_schedule_fails_on_a_missing_bit_or_a_still_clock():
+    wave = _bits_wave([6, 7], [2])
+    del wave["v(mon_swap)"]
+    with pytest.raises(monitor.MonitorError):
+        monitor.schedule(wave, 1.0, 1.0, 1.0)
+    with pytest.raises(monitor.MonitorError):
+        monitor.schedule(_bits_wave([], [2]), 1.0, 1.0, 1.0)
