@@ -1115,3 +1115,25 @@ Tried and not kept, each on a copy of a run's deck (24 Dec 2026):
   CPU s against 616, with 15.7 ps of setup slack.
 - KLU in place of Sparse for a dies deck: 8% faster (40.4 against 43.6 s), not
   taken up, since every deck would change its numerics for it.
+
+## Monitor bench CPU
+
+**A step limit from a dummy capacitor in place of the grid stopped the run.**
+A sine of 285 ps on two dummy capacitors (in quadrature, switched on for
+130 ps after each reference edge) in place of the controller run's breakpoint
+grid held no step under 5 ps inside the window, and the run stopped with
+"timestep too small" at 45.8 ns; at a 60 ps sine it ran, with as many points as
+the grid (1975 against 1955 to 60 ns) and 395 rejected steps (controller deck
+of the nominal die, tt, schematic, run by hand, 24 Dec 2026). Cause: the
+truncation error of the dummy capacitors sets the step only where the sine's
+third derivative is large, and the window's edges add steps of their own. Not
+kept; the points were cut instead where no monitor bit moves (doc/monitor.md,
+Time step).
+
+**trtol restored under d_cosim did not shorten the controller run.** With any
+XSPICE device ngspice sets trtol to 1; `set xtrtol=7` on the nominal die's
+controller deck gave 29 754 points against 30 619 and the same registers
+(tt, by hand, 24 Dec 2026). Cause: the points come from breakpoints, not from
+the truncation error: the grid's eleven breakpoints a cycle each restart the
+step at a tenth of their spacing (about 55 points a cycle) and the sampling
+pulse's four corners (about 20). Not kept.

@@ -104,8 +104,21 @@ reference edge (a dummy source), which holds the step under about 5 ps there,
 and runs again on an 8 ps grid where that still stops. Without it every run
 stopped with "timestep too small" at a comparator clock edge; the stop was
 narrowed to the comparator's StrongARM core (see the failure notes). A detector
-run that stops at a 4 ps step runs again at 2 ps. About 80 points a reference
-cycle.
+run that stops at a 4 ps step runs again at 2 ps. About 90 points a reference
+cycle at every edge: the grid's eleven breakpoints take about 55 of them (each
+breakpoint restarts the step at a tenth of the grid's spacing) and the
+sampling pulse's four corners about 20.
+
+The nominal die's controller run places both at every reference edge. Its
+waveform gives the schedule of the others: the small step after the edges at
+which a monitor bit (the comparator clock, sel, pol, swap, the ladder code)
+moves and at each search's start, the sampling pulse before the edges at which
+the comparator clock falls, where chop_search reads cmp_out. chop_search's
+timing does not depend on its decisions, so every die run on the same bus
+moves its bits at the same edges (245 and 120 of 337 at tt). Each die's own
+waveform is checked against the schedule after its run; a die whose bits
+moved at another edge, or whose run stops (timestep too small), runs again at
+every edge.
 
 ## Cost
 
