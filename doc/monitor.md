@@ -115,7 +115,8 @@ which a monitor bit (the comparator clock, sel, pol, swap, the ladder code)
 moves and at each search's start, the sampling pulse before the edges at which
 the comparator clock falls, where chop_search reads cmp_out. chop_search's
 timing does not depend on its decisions, so every die run on the same bus
-moves its bits at the same edges (245 and 120 of 337 at tt). Each die's own
+moves its bits at the same edges (the small step after 246 of 338 and the
+sampling before 120 at tt). Each die's own
 waveform is checked against the schedule after its run; a die whose bits
 moved at another edge, or whose run stops (timestep too small), runs again at
 every edge.
@@ -129,6 +130,15 @@ three readings); 19.5 CPU minutes at tt and 16.5 at its twin, against the
 plan's 15. The one controller run a die in place of three (the readings that
 keep the duties take 66 cycles against 178) and the coarser grid cut the
 controller's share from 38 to 12.6 CPU minutes a corner.
+
+With the schedule (monitor bench at tt, schematic, 24 Dec 2026, on a machine
+loaded by other work, so the seconds are long against a run alone): the
+controller runs after the nominal die took 21 321 to 21 487 points and about
+53 000 iterations against 30 660 to 30 828 and 72 000 at every edge, the
+nominal die's 30 603; controller_s 1240 s against 1695, detector_s 1071
+against 1086, cpu_s 2287 against 2738 (-16%). Every register the controller
+runs read, every held level and every BIST case came out the same as at every
+edge; no die left the schedule, at tt or its twin.
 
 ## Figures
 
