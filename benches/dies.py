@@ -18,8 +18,9 @@ OUTPUTS = ("i", "q", "ib", "qb")
 PAIRS = (("i", "q"), ("ib", "qb"))
 MEASURE_COLUMNS = ["v(i)", "v(q)", "v(ib)", "v(qb)", "v(p0)", "v(p180)"]
 
-# frequency-only runs: 50 steps a cycle of the high target
-TUNE_STEP = 1 / HIGH / 50
+# frequency-only runs: 80 steps a cycle of the high target. At 50 (4 ps) the run stopped at
+# the step limit on five of the seven dies at tt and was made again at 2.5 ps from its start.
+TUNE_STEP = 1 / HIGH / 80
 # each probe: the ring's start or a band's change settles in two cycles (tt, nominal die)
 PROBE_FIRST = 0.4e-9
 PROBE_SETTLE = 0.25e-9
@@ -274,6 +275,11 @@ def report(env, seeds, tuned, found, bench):
         sim.figure(f"vctrl_{label}_min", min(point["vctrl"] for point in points))
         sim.figure(f"vctrl_{label}_max", max(point["vctrl"] for point in points))
     sim.figure("vpreset_v", tuned[None][LOW]["vpreset"])
+    # the steps that resolve the readings: every tune run's and every measure run's largest
+    tune_steps = [step for name, step in bench.steps.items() if name.endswith("_tune")]
+    measure_steps = [step for name, step in bench.steps.items() if not name.endswith("_tune")]
+    sim.figure("tune_step_ps", max(tune_steps) * 1e12)
+    sim.figure("measure_step_ps", max(measure_steps) * 1e12)
     sim.figure("dies", len(seeds))
     sim.figure("devices", bench.devices)
     sim.figure("cpu_s", sim.cpu_seconds())

@@ -52,6 +52,10 @@ class Dies:
         self.drawn.write_text(text)
         self._gate = None
         self._gate_lock = threading.Lock()
+        # dies (seed, None for the nominal) whose operating point failed in an earlier run
+        self.no_operating_point = set()
+        # the step of each run's last attempt, by run name
+        self.steps = {}
 
     def run(self, name, deck, params, plan, seed=None, output="out.txt", columns=()):
         """Run deck in its own folder; seed None is the nominal die.
@@ -78,6 +82,7 @@ class Dies:
             timed, controls = plan(start)
             controls = dict(controls, uic=int(uic), tstart=float(start))
             controls["tstep"] = controls["tstep"] * finer
+            self.steps[name] = controls["tstep"]
             values = " ".join(f"{key}={number_text(value)}" for key, value in dict(params, **timed).items())
             lines = [f".param {values}"]
             lines += [f".csparam {key}={number_text(value)}" for key, value in controls.items()]
@@ -91,25 +96,28 @@ class Dies:
 
         log_path = folder / f"{name}.log"
 
-        def stalled():
-            return log_path.exists() and "Timestep too small" in log_path.read_text()
-
         def either_step(start, uic):
             try:
                 return attempt(start, uic)
             except sim.SimError:
-                if not stalled():
+                if failure(log_path) != "stall":
                     raise
             # The kit buffers' extracted nodes stop some runs at the step limit within a
             # nanosecond of a change, so such a run is made again at a finer step.
             log(f"{name}: timestep too small, running it again at {FINER:g} of the step")
             return attempt(start, uic, FINER)
 
-        try:
-            return either_step(0.0, False)
-        except sim.SimError:
-            if not log_path.exists() or "operating point could not be simulated" not in log_path.read_text():
-                raise
+        # A die with no operating point in one run has none in the next: its devices set it, and
+        # a finer step or another code does not help (seed 6 at tt, dies of 24 Dec 2026: the
+        # tune run at 4 and 2.5 ps, the 5 GHz run at 2 and 1.25 ps, each 26 to 30 CPU s).
+        if seed not in self.no_operating_point:
+            try:
+                return either_step(0.0, False)
+            except sim.SimError:
+                if failure(log_path) != "operating point":
+                    raise
+            with self._gate_lock:
+                self.no_operating_point.add(seed)
         # Newton misses the operating point of some dies at the kit cells' extracted nodes, and
         # a transient operating point leaves the ring's filtered gate far from its DC value, so
         # such a die starts from zero with that gate and the diode node set, and its events later.
@@ -134,6 +142,21 @@ class Dies:
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
             futures = [pool.submit(lambda job: self.run(**job), job) for job in jobs]
             return [future.result() for future in futures]
+
+
+def failure(log_path):
+    """Why a run's log says it stopped: "operating point" where ngspice found none (its
+    transient operating point also reports a too small step), "stall" where the transient
+    stopped at the step limit, None otherwise or without a log."""
+    path = Path(log_path)
+    if not path.exists():
+        return None
+    text = path.read_text()
+    if "operating point could not be simulated" in text or "Transient op failed" in text:
+        return "operating point"
+    if "Timestep too small" in text:
+        return "stall"
+    return None
 
 
 def log(text):

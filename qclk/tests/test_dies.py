@@ -183,3 +183,19 @@ def test_tuning_rejects_another_order_or_frequency():
     with pytest.raises(sim.SimError):
         dies.tuning(text.replace(f"f = {first_f}", f"f = {float(first_f) * 1.01:.10e}", 1), wave,
                     (4.0e9, 5.0e9), STEP)
+
+
+def test_failure_tells_a_missing_operating_point_from_a_stall(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Warning: singular matrix\nError: Transient op failed, timestep too small\n"
+                   "Error: The operating point could not be simulated successfully.\n")
+    assert dies.failure(log) == "operating point"
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 5.2e-09, timestep = 1.25e-22\n")
+    assert dies.failure(log) == "stall"
+
+
+def test_failure_of_a_clean_or_missing_log_is_none(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("reached_end = 7.8e-09\n")
+    assert dies.failure(log) is None
+    assert dies.failure(tmp_path / "absent.log") is None
