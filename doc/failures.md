@@ -1115,3 +1115,35 @@ Tried and not kept, each on a copy of a run's deck (24 Dec 2026):
   CPU s against 616, with 15.7 ps of setup slack.
 - KLU in place of Sparse for a dies deck: 8% faster (40.4 against 43.6 s), not
   taken up, since every deck would change its numerics for it.
+
+## Dies bench CPU
+
+**Tune runs made twice.** At tt (dies, schematic, 24 Dec 2026, commit 2bcfadc)
+the tune run at 4 ps (50 steps a cycle) stopped with "Timestep too small" on
+the nominal die and seeds 3, 4 and 5, each after about 45 CPU s of a run of
+about 75, and was made again from its start at 2.5 ps (79 to 110 CPU s). At
+cwire 0.30 fF every drawn die but seed 6 ran through at 4 ps, and a tune run
+at 2.5 ps took 79 to 110 CPU s against 67 to 85 at 4 ps, so the finer step
+costs little: the run at 4 ps takes more Newton work a point. The stall's
+node and time were not read (the retry overwrote the log). Fix: the tune
+runs at 2.5 ps (80 steps a cycle) from the start, the step that the stalled
+dies already ran at, so their tuned points are unchanged.
+
+**A missing operating point taken for a stall.** Seed 6 has no operating
+point. At tt each of its runs first failed at its own step and again at 0.625
+of it before it ran from zero: 30 + 26 CPU s in the tune run, 26 + 26 in the
+5 GHz run. Fix: a log that says the operating point failed sends the run
+straight to its start from zero, and the die's later runs start from zero at
+once; the deck that then runs is the one that ran before.
+
+**The measure step is needed.** On the nominal die's 5 GHz run at tt (2 ps),
+crossings from every second sample (4 ps) moved the error after trim by up to
+0.66 deg, duty by 0.10% and the supply TIE by 0.30 ps, with linear or cubic
+interpolation alike, while linear and cubic crossings of the 2 ps samples
+agree within 0.04 deg, 0.011% and 0.007 ps. The 2 ps step stays; every window
+of the measure runs is read by a figure, and the duty still settles by 0.05%
+between 1.2 and 1.6 ns from the ring's start, so SETTLED stays too.
+
+**signoff's time-out at tt.** The bench at tt passed signoff's 60 wall
+minutes under a load of about 8 on 8 cores (signoff sim, 24 Dec 2026) and was
+stopped in its 13th of 14 measure runs.
