@@ -1141,8 +1141,9 @@ crossings from every second sample (4 ps) moved the error after trim by up to
 0.66 deg, duty by 0.10% and the supply TIE by 0.30 ps, with linear or cubic
 interpolation alike, while linear and cubic crossings of the 2 ps samples
 agree within 0.04 deg, 0.011% and 0.007 ps. The 2 ps step stays; every window
-of the measure runs is read by a figure, and the duty still settles by 0.05%
-between 1.2 and 1.6 ns from the ring's start, so SETTLED stays too.
+of the measure runs is read by a figure, and the duty is still settling at
+1.4 ns (a cycle's duty of I moves 0.06% from the cycle at 1.39 ns to that at
+1.59 ns), so SETTLED stays too.
 
 **signoff's time-out at tt.** The bench at tt passed signoff's 60 wall
 minutes under a load of about 8 on 8 cores (signoff sim, 24 Dec 2026) and was
