@@ -1148,3 +1148,12 @@ of the measure runs is read by a figure, and the duty is still settling at
 **signoff's time-out at tt.** The bench at tt passed signoff's 60 wall
 minutes under a load of about 8 on 8 cores (signoff sim, 24 Dec 2026) and was
 stopped in its 13th of 14 measure runs.
+
+With the tune at 2.5 ps on every die (dies bench's code on seeds 1 and 2, the
+other dies' runs being the same decks as before; tt, schematic, 24 Dec 2026,
+commit 2607266) duty_error_pct 2.566, quad_pre_trim_deg 5.819, quad_error_deg
+0.643, trim_margin_pct 102.3 and every trim code are unchanged, and
+supply_jitter_pp_ps reads 5.684 ps (seed 2) against 5.609 (seed 6): seed 2's
+5 GHz point moved from 5.0033 to 5.0011 GHz within the tune's 1e-3, and its
+TIE by 0.095 ps. The CPU saved is the retries alone, about 320 s a corner at
+tt (8%), not the 30% sought: the measure runs are 80% of the bench.
