@@ -1189,3 +1189,45 @@ controller deck gave 29 754 points against 30 619 and the same registers
 the truncation error: the grid's eleven breakpoints a cycle each restart the
 step at a tenth of their spacing (about 55 points a cycle) and the sampling
 pulse's four corners (about 20). Not kept.
+
+## Dies bench CPU
+
+**Tune runs made twice.** At tt (dies, schematic, 24 Dec 2026, commit 2bcfadc)
+the tune run at 4 ps (50 steps a cycle) stopped with "Timestep too small" on
+the nominal die and seeds 3, 4 and 5, each after about 45 CPU s of a run of
+about 75, and was made again from its start at 2.5 ps (79 to 110 CPU s). At
+cwire 0.30 fF every drawn die but seed 6 ran through at 4 ps, and a tune run
+at 2.5 ps took 79 to 110 CPU s against 67 to 85 at 4 ps, so the finer step
+costs little: the run at 4 ps takes more Newton work a point. The stall's
+node and time were not read (the retry overwrote the log). Fix: the tune
+runs at 2.5 ps (80 steps a cycle) from the start, the step that the stalled
+dies already ran at, so their tuned points are unchanged.
+
+**A missing operating point taken for a stall.** Seed 6 has no operating
+point. At tt each of its runs first failed at its own step and again at 0.625
+of it before it ran from zero: 30 + 26 CPU s in the tune run, 26 + 26 in the
+5 GHz run. Fix: a log that says the operating point failed sends the run
+straight to its start from zero, and the die's later runs start from zero at
+once; the deck that then runs is the one that ran before.
+
+**The measure step is needed.** On the nominal die's 5 GHz run at tt (2 ps),
+crossings from every second sample (4 ps) moved the error after trim by up to
+0.66 deg, duty by 0.10% and the supply TIE by 0.30 ps, with linear or cubic
+interpolation alike, while linear and cubic crossings of the 2 ps samples
+agree within 0.04 deg, 0.011% and 0.007 ps. The 2 ps step stays; every window
+of the measure runs is read by a figure, and the duty is still settling at
+1.4 ns (a cycle's duty of I moves 0.06% from the cycle at 1.39 ns to that at
+1.59 ns), so SETTLED stays too.
+
+**signoff's time-out at tt.** The bench at tt passed signoff's 60 wall
+minutes under a load of about 8 on 8 cores (signoff sim, 24 Dec 2026) and was
+stopped in its 13th of 14 measure runs.
+
+With the tune at 2.5 ps on every die (dies bench's code on seeds 1 and 2, the
+other dies' runs being the same decks as before; tt, schematic, 24 Dec 2026,
+commit 2607266) duty_error_pct 2.566, quad_pre_trim_deg 5.819, quad_error_deg
+0.643, trim_margin_pct 102.3 and every trim code are unchanged, and
+supply_jitter_pp_ps reads 5.684 ps (seed 2) against 5.609 (seed 6): seed 2's
+5 GHz point moved from 5.0033 to 5.0011 GHz within the tune's 1e-3, and its
+TIE by 0.095 ps. The CPU saved is the retries alone, about 320 s a corner at
+tt (8%), not the 30% sought: the measure runs are 80% of the bench.
