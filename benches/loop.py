@@ -80,20 +80,34 @@ def transient(stop, step, data, saves):
         "set num_threads=1",
         "run",
         sim.MARK_END,
+        # ngspice's own record of the run: CPU, points, Newton iterations
+        "rusage all",
         f"wrdata {data} {' '.join(saves)}",
         ".endc"])
 
 
-def simulate(name, deck, stop, folder, files, saves=SAVES):
-    """Run a transient, with a finer step limit where the kit cells' parasitic nets stall ngspice."""
+# the step limit each run ended at, by run name
+STEP_USED = {}
+
+
+def simulate(name, deck, stop, folder, files, saves=SAVES, steps=STEPS):
+    """Run a transient, with a finer step limit where trap stalls ngspice at a coarser one.
+
+    A stalled run's log is kept as NAME.stalled_STEP.log, so its CPU stays on record.
+    """
     columns = [save[2:-1].split(".")[-1] for save in saves]
-    for step in STEPS:
+    for step in steps:
         try:
             sim.run(name, deck + "\n" + transient(stop, step, f"{name}.dat", saves), folder, stop, files)
+            STEP_USED[name] = step
+            print(f"loop: {name} ran at a {step} step limit", file=sys.stderr)
             return sim.read_wrdata(folder / f"{name}.dat", columns)
         except sim.SimError as error:
-            if "Timestep too small" not in str(error) or step == STEPS[-1]:
+            if "Timestep too small" not in str(error) or step == steps[-1]:
                 raise
+            log = folder / f"{name}.log"
+            if log.exists():
+                log.rename(folder / f"{name}.stalled_{step}.log")
             print(f"loop: {name} stalled at a {step} step limit, running it again finer", file=sys.stderr)
 
 
@@ -242,7 +256,11 @@ def closed_loop(env, folder, vdd, band, vctrl, length):
     print(f"loop: closed loop for {cycles} reference cycles ({stop * 1e9:.1f} ns)", file=sys.stderr)
     extra = "\n".join([reference(vdd, delay), preset(vctrl), static,
                        f"Ven_cp en_cp 0 PWL(0 0 {enable:.6g} 0 {enable + 20e-12:.6g} {vdd})"])
-    wave = simulate("closed_loop", core(vdd, extra), stop, folder, includes(env))
+    # The lock run holds the first-edge run's circuit and bits, and stalls where that did
+    # (at a 4 ps limit at tt and ff_cold, 1.1 ns into the run at tt), so it starts at the
+    # step limit that the first-edge run ended at and spends no CPU on a run that stops.
+    steps = STEPS[STEPS.index(STEP_USED["first_edge"]):]
+    wave = simulate("closed_loop", core(vdd, extra), stop, folder, includes(env), steps=steps)
     return enable, wave
 
 
@@ -313,6 +331,8 @@ def main():
     sim.figure("band_f_preset_ghz", f_preset / 1e9)
     sim.figure("kvco_ghz_per_v", slope / 1e9)
     sim.figure("run_ns", (wave["time"][-1] - enable) * 1e9)
+    # the lock run's resolution: its step limit under trap
+    sim.figure("lock_step_ps", float(STEP_USED["closed_loop"][:-1]))
     sim.figure("cpu_tune_s", tuned - start)
     # the lock run and the model's, which run together
     sim.figure("cpu_lock_model_s", locked - tuned)
