@@ -1115,3 +1115,40 @@ Tried and not kept, each on a copy of a run's deck (24 Dec 2026):
   CPU s against 616, with 15.7 ps of setup slack.
 - KLU in place of Sparse for a dies deck: 8% faster (40.4 against 43.6 s), not
   taken up, since every deck would change its numerics for it.
+
+## Loop bench CPU
+
+**The 4 ps stall at tt is trap ringing on the detector's and buffers' outputs.**
+With every node saved up to the stall (the lock deck and band 3's scan deck of
+the loop bench at tt, run by hand, schematic, 24 Dec 2026), the step sits at its
+4 ps limit through every edge, since the default chgtol (10 fC) exceeds every
+charge in the deck and the truncation error never shortens it. Nets whose time
+constant is far under the step then ring from point to point under trap: most
+of all quad_det's x (the 9/6-fin inverter into cwire and R1), then the phase
+buffers' outputs (ib, qb) and the detector's input devices, 48 mV of second
+difference on x at 0.15 fF against 31 mV at 0.30 fF. Newton took 12.8
+iterations a point over the lock deck's first 1.1 ns at 4 ps against 3.8 at
+2.5 ps, and then failed at every step down to 5e-24 s at 1.10 ns (lock deck)
+and 1.31 ns (band scan, at an edge of x while qb still rang). The net that
+ngspice names (ring_en at tt, bias_en at ff_cold) is a static bit, whose source
+and resistor come first in loop_core.spice; it does not ring. At 0.30 fF the
+4 ps lock deck runs with 4.2 iterations a point and costs 0.60 of its 2.5 ps
+run (first 2 ns), which is the cut that a stall-free 4 ps would give at tt.
+
+Tried on the lock deck at tt, first 1.1 to 15 ns, and not kept:
+- a breakpoint grid every 100 ps (a PULSE source on its own node, one
+  first-order step after each corner): ran to 8.63 ns, then stalled; 9.7
+  iterations a point, 16.4 CPU s a simulated ns against 16.3 at 2.5 ps;
+- chgtol 1e-16 at 4 ps, so that the step follows the truncation error: 25 CPU s
+  a ns, stalled at 3.25 ns;
+- reltol 2e-3 at 2.5 ps: 2% fewer iterations;
+- Sparse in place of KLU at 2.5 ps: 34% more CPU (108.9 against 81.3 s for 5 ns);
+- a 3 ps step: 14% fewer iterations than 2.5 ps, and another resolution.
+Matrix loads (the BSIM-CMG evaluations) take 77% of a 2.5 ps run's CPU, so the
+CPU follows the Newton iterations, about four a point.
+
+**The stalled 4 ps lock run.** At tt the lock run's 4 ps attempt burned about
+28 CPU s (the process's CPU when it stopped, 24 Dec 2026) before its 2.5 ps run.
+Fix: the lock run starts at the step limit its first-edge run ended at, a
+stalled run's log is kept as NAME.stalled_STEP.log, and every log holds
+ngspice's rusage. The lock run, its step and its figures are unchanged.
