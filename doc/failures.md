@@ -1130,8 +1130,9 @@ difference on x at 0.15 fF against 31 mV at 0.30 fF. Newton took 12.8
 iterations a point over the lock deck's first 1.1 ns at 4 ps against 3.8 at
 2.5 ps, and then failed at every step down to 5e-24 s at 1.10 ns (lock deck)
 and 1.31 ns (band scan, at an edge of x while qb still rang). The net that
-ngspice names (ring_en at tt, bias_en at ff_cold) is a static bit, whose source
-and resistor come first in loop_core.spice; it does not ring. At 0.30 fF the
+ngspice names is a static bit, whose source and resistor come first in
+loop_core.spice, and it does not ring: the first-edge deck, the same circuit,
+stalled at the same 1.10447 ns naming bias_en where the lock deck named ring_en. At 0.30 fF the
 4 ps lock deck runs with 4.2 iterations a point and costs 0.60 of its 2.5 ps
 run (first 2 ns), which is the cut that a stall-free 4 ps would give at tt.
 
