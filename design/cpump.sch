@@ -24,13 +24,13 @@ N 0 0 3560 0 {lab=vdd}
 N 0 760 3560 760 {lab=vss}
 C {lab_pin.sym} 0 760 0 0 {name=l1 lab=vss}
 
-T {enable and input loads} 0 -240 0 0 0.3 0.3 {}
+T {enable and switch gates} 0 -240 0 0 0.3 0.3 {}
 T {x1: enb for the switches that hold
 or cut the pump while en is low.
-x4, x5: INVx1 loads on up and dnb, as
-x2 and x3 on upb and dn (with INVx4,
-or a MOS dummy with source and drain
-tied, ff_cold found no operating point).} 0 -190 0 0 0.2 0.2 {}
+x4: upsw = INVx1(up), gate of NPS1;
+x5: dnsw = INVx1(dnb), gate of NNS1.
+Their pair mates x2, x3 are INVx1 on
+upb and dn: each pin loads one INVx1.} 0 -190 0 0 0.2 0.2 {}
 N 0 120 100 120 {lab=en}
 C {INVx1_ASAP7_75t_R.sym} 140 120 0 0 {name=x1}
 N 140 0 140 80 {lab=vdd}
@@ -44,14 +44,18 @@ N 0 360 100 360 {lab=up}
 C {INVx1_ASAP7_75t_R.sym} 140 360 0 0 {name=x4}
 C {lab_pin.sym} 140 320 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 140 460 0 0 {name=l6 lab=vss}
-N 180 360 240 360 {}
+N 180 360 240 360 {lab=upsw}
+N 240 360 280 360 {lab=upsw}
+C {lab_pin.sym} 280 360 2 0 {name=l188 lab=upsw}
 C {cap.sym} 240 390 0 0 {name=Cw38 value=\{cwire\}}
 C {lab_pin.sym} 240 420 2 0 {name=l7 lab=vss}
 N 0 580 100 580 {lab=dnb}
 C {INVx1_ASAP7_75t_R.sym} 140 580 0 0 {name=x5}
 C {lab_pin.sym} 140 540 0 0 {name=l8 lab=vdd}
 N 140 680 140 760 {lab=vss}
-N 180 580 240 580 {}
+N 180 580 240 580 {lab=dnsw}
+N 240 580 280 580 {lab=dnsw}
+C {lab_pin.sym} 280 580 2 0 {name=l189 lab=dnsw}
 C {cap.sym} 240 610 0 0 {name=Cw39 value=\{cwire\}}
 N 240 640 240 760 {lab=vss}
 
@@ -269,9 +273,10 @@ T {NPU1-3: 96 fins, Icp = ibias x 96 / D, D the diode's fins; 3 in series for ou
 NPS1, NPS2: steering pair, 16 fins slvt keep Iup at vdd - 0.2 V (cpump bench).
 NNS1, NNS2: 16 fins slvt, as the PMOS pair, so that both sides switch alike (cp_transfer).
 NNU1-3: 48 fins, 6 x the diode's current; 3 in series.
-x2, x3: the dump-side gates are made here from upb and dn, one inverter late, so that each side
-steers make-before-break into vctrl whatever the skew between up and upb (cp_transfer at 0.5 V:
-offset 0.11 to -0.01 fC).
+x2, x3: upd = INVx1(upb) for NPS2 and dnd = INVx1(dn) for NNS2. Each pair's two gates come through
+equal INVx1 from the pfd's true and complement pins (x4, x5 for NPS1, NNS1), so they cross together
+at both edges of every pulse, near vdd/2, where both switches of the pair conduct: make-before-break
+at start and end, no source node floats (one INVx1 late on one side left a 6 ps gap at each end).
 Cdump: holds dump through a pulse; the gain error is about C(pa, nb) / Cdump (cp_transfer:
 under 5% at 200 fF). NNDC: holds dump at vss while en is low, so that no node floats (2 fins).} 1880 -190 0 0 0.2 0.2 {}
 N 1900 370 1960 370 {lab=dump}
@@ -293,6 +298,7 @@ C {lab_pin.sym} 2080 160 0 0 {name=l65 lab=upb}
 N 2120 0 2120 120 {lab=vdd}
 C {lab_pin.sym} 2120 260 0 0 {name=l66 lab=vss}
 N 2160 160 2220 160 {lab=upd}
+C {lab_wire.sym} 2190 160 0 0 {name=l192 sig_type=std_logic lab=upd}
 N 2220 160 2220 200 {lab=upd}
 N 2220 200 2220 310 {lab=upd}
 N 2220 200 2280 200 {lab=upd}
@@ -305,6 +311,7 @@ C {lab_pin.sym} 2120 520 0 0 {name=l69 lab=vdd}
 N 2120 660 2120 760 {lab=vss}
 N 2160 560 2180 560 {lab=dnd}
 N 2180 560 2220 560 {lab=dnd}
+C {lab_wire.sym} 2200 560 0 0 {name=l193 sig_type=std_logic lab=dnd}
 N 2220 560 2220 430 {lab=dnd}
 N 2220 430 2240 430 {lab=dnd}
 C {cap.sym} 2180 590 0 0 {name=Cw37 value=\{cwire\}}
@@ -318,11 +325,13 @@ C {nfet.sym} 2260 430 0 0 {name=NNS2 model=nmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 2280 430 2 0 {name=l72 lab=vss}
 N 2280 280 2340 280 {lab=pa}
 N 2340 280 2480 280 {lab=pa}
+C {lab_wire.sym} 2410 280 0 0 {name=l190 sig_type=std_logic lab=pa}
 C {cap.sym} 2340 310 0 0 {name=Cw7 value=\{cwire\}}
 C {lab_pin.sym} 2340 340 2 0 {name=l73 lab=vss}
 N 2280 460 2280 480 {lab=nb}
 N 2280 480 2340 480 {lab=nb}
 N 2340 480 2480 480 {lab=nb}
+C {lab_wire.sym} 2410 480 0 0 {name=l191 sig_type=std_logic lab=nb}
 C {cap.sym} 2340 510 0 0 {name=Cw9 value=\{cwire\}}
 C {lab_pin.sym} 2340 540 2 0 {name=l74 lab=vss}
 
@@ -349,13 +358,13 @@ C {lab_pin.sym} 2540 240 2 0 {name=l80 lab=vss}
 N 2480 250 2480 280 {lab=pa}
 C {pfet.sym} 2460 310 2 1 {name=NPS1 model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 2480 310 2 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 2440 310 0 0 {name=l82 lab=upb}
+C {lab_pin.sym} 2440 310 0 0 {name=l82 lab=upsw}
 N 2480 340 2480 370 {lab=vctrl}
 N 2480 370 2480 400 {lab=vctrl}
 N 2480 370 3560 370 {lab=vctrl}
 C {nfet.sym} 2460 430 0 0 {name=NNS1 model=nmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 2480 430 2 0 {name=l83 lab=vss}
-C {lab_pin.sym} 2440 430 0 0 {name=l84 lab=dn}
+C {lab_pin.sym} 2440 430 0 0 {name=l84 lab=dnsw}
 N 2480 460 2480 480 {lab=nb}
 N 2480 480 2480 490 {lab=nb}
 C {nfet.sym} 2460 520 0 0 {name=NNU3 model=nmos_lvt l=20n nfin=48}
