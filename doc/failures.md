@@ -1115,3 +1115,29 @@ Tried and not kept, each on a copy of a run's deck (24 Dec 2026):
   CPU s against 616, with 15.7 ps of setup slack.
 - KLU in place of Sparse for a dies deck: 8% faster (40.4 against 43.6 s), not
   taken up, since every deck would change its numerics for it.
+
+## Pump steering and matching (design review J2)
+
+**Break-before-make at each pulse's end.** NPS2 and NNS2 took INVx1(upb) and
+INVx1(dn) while NPS1 and NNS1 took upb and dn straight, so each pair broke one
+INVx1 delay before it made at a pulse's end (gaps of 5.8 and 6.05 ps). Fix:
+each switch through an equal INVx1 from the pfd's true and complement pins
+(x4 from up for NPS1, x2 from upb for NPS2, x5 from dnb for NNS1, x3 from dn
+for NNS2), so both switches of a pair cross together at both edges. A pump-alone
+deck at fine settings (chgtol 1e-19, reltol 1e-4, 0.5 ps step ceiling, code 0,
+tt, schematic, 24 Dec 2026; pulses from INVx4 stand-ins for the pfd's output
+stage, 60 ps overlap) gives Q(0) -0.004 fC (-0.16 ps) at vdd/2 and +0.023 fC
+(+0.84 ps) at 0.2 V, zero crossings +0.15 and -0.83 ps, gain ratios 0.999 to
+1.022 from 2 to 100 ps of either sign, settled to 0.02 fC between cycles; pump
+power 46 uW at zero lateness. Not run: vdd - 0.2 V, ss_hot, ff_cold.
+
+**pfd_skew read the wrong pins.** It compared up with dn, while the pump's
+vctrl switches are gated by INVx1(up) and INVx1(dnb); it now compares the
+on-times of the vctrl switch gates (xpump.upsw low, xpump.dnsw high). Not yet
+run on the new netlist.
+
+**Amplifier offsets under mismatch.** A1 and A2 input devices are now 16
+fingers of 1 fin each, every finger its own instance and draw: a pair's offset
+10 mV x sqrt(2/16) = 3.5 mV sigma at 10 mV a device (estimate, not a run).
+Their mirrors are single devices, and the output sources and replica draw one
+offset each. cp_mismatch not run on this netlist.
