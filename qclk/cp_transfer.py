@@ -40,7 +40,7 @@ ZERO_CYCLES = 3
 LATE_TOLERANCE_PS = 5.0
 # the solver's settings, between the deck's "* settings" marks; doc/failures.md
 # holds the convergence study that chose them
-SETTINGS = (".option method=trap klu reltol=1e-4 chgtol=1e-17 rshunt=1e12",
+SETTINGS = (".option method=trap klu reltol=5e-4 chgtol=5e-17 rshunt=1e12",
             ".param tstep=1p tmax=100p")
 
 
