@@ -1141,3 +1141,39 @@ fingers of 1 fin each, every finger its own instance and draw: a pair's offset
 10 mV x sqrt(2/16) = 3.5 mV sigma at 10 mV a device (estimate, not a run).
 Their mirrors are single devices, and the output sources and replica draw one
 offset each. cp_mismatch not run on this netlist.
+
+**The transfer bench's step made its gain figure (design review J1).** At a
+fixed 3 ps step and ngspice's default chgtol (1e-14 C) the charge of a cycle
+was read to about 0.05 fC, more than the 0.06 fC of 2 ps at 30 uA. Fix: trap
+with the step free up to 100 ps between the pulses, reltol 5e-4 and chgtol
+5e-17, ref a PULSE and fb's corners given as breakpoints (vfbmark), rshunt
+1e12; 56 cycles in place of 87: each level opens at -100 ps for four or five
+cycles, then each point a cycle, three at zero lateness, whose spread the bench
+prints (resolution_ps, row cp_resolution). The first cut, reltol 1e-4 and
+chgtol 1e-17, took 1516 CPU s at tt against the budget of 12 to 14 minutes.
+Runs of 24 Dec 2026 (schematic, tt, the pump as merged from the steering
+branch): at 1e-4 / 1e-17 zero 4.61 ps, ratios 0.986 to 1.117, spread 0.0085
+ps; at 5e-4 / 5e-17 (600 CPU s) zero 4.62 ps, ratios 0.977 to 1.253, spread
+0.034 ps. Still open: the two settings differ by up to 0.009 fC at a point
+(0.3 ps), which moves a ratio at +/-2 ps by up to 0.14 (1.253 at +2 ps,
+mid-window, against 1.091); the spread of Q(0) over like cycles does not see
+such an error, so cp_resolution holds the bench's repeatability, not its
+accuracy. Settings that read the ratio at 2 ps to 0.02 within the budget are
+not found yet (before the steering redraw, halving both tolerances took 580
+to 944 CPU s and moved the greatest ratio from 1.203 to 1.122).
+
+**Squeezed sources at the top of the window.** Each steering pair's gates
+cross near vdd/2. At vctrl = vdd - 0.2 V the NMOS pair passes Idn there only
+with its source node nb pulled from 0.405 to 0.052 V, and pa rises from 0.475
+to 0.544 V; both sources leave saturation at every edge, and through the
+overlap Idn exceeds Iup by 5 to 6 uA. cp_transfer at ss_hot (schematic, 24 Dec
+2026): Q(0) -0.292 fC at 0.465 V, zero +9.70 ps, greatest ratio 1.230; at tt
+-0.138 fC at 0.5 V, zero +4.62 ps. Attempts (the top level alone at ss_hot,
+scratch runs of the bench's deck): 1, steering pairs at 32 fins: +6.70 ps,
+greatest ratio 1.194; 2, 32 fins from INVx2 in place of the four INVx1: +4.33
+ps, 1.185. The second was drawn and withdrawn: with it cp_transfer at tt
+stopped in the supply's ramp (timestep too small at refg) and the cpump bench's
+sweeps found no operating point at tt (xbup, which drives up). Fix still
+needed: the pairs' gates crossing where both switches conduct at every level
+(the PMOS gates low, the NMOS gates high), or a source node that moves less
+at the crossing; and benches that converge with it.
