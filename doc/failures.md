@@ -1171,7 +1171,10 @@ overlap Idn exceeds Iup by 5 to 6 uA. cp_transfer at ss_hot (schematic, 24 Dec
 -0.138 fC at 0.5 V, zero +4.62 ps. Attempts (the top level alone at ss_hot,
 scratch runs of the bench's deck): 1, steering pairs at 32 fins: +6.70 ps,
 greatest ratio 1.194; 2, 32 fins from INVx2 in place of the four INVx1: +4.33
-ps, 1.185. The second was drawn and withdrawn: with it cp_transfer at tt
+ps, 1.185 there, but the whole bench at ss_hot read -11.54 / -5.66 / +4.33 ps
+at 0.2 V / mid-window / 0.465 V (Q(0) +0.350 to -0.136 fC, a wider spread over
+the window than the 16-fin pairs' +0.024 to -0.292 fC). It was drawn and
+withdrawn: with it cp_transfer at tt
 stopped in the supply's ramp (timestep too small at refg) and the cpump bench's
 sweeps found no operating point at tt (xbup, which drives up). Fix still
 needed: the pairs' gates crossing where both switches conduct at every level
