@@ -1180,3 +1180,24 @@ sweeps found no operating point at tt (xbup, which drives up). Fix still
 needed: the pairs' gates crossing where both switches conduct at every level
 (the PMOS gates low, the NMOS gates high), or a source node that moves less
 at the crossing; and benches that converge with it.
+
+**Pump offset under mismatch, with the amplifiers' inputs as fingers.** With
+A1's and A2's input devices as 16 one-fin fingers, each its own draw of 10 mV
+(the corners' vt_sigma; a pair's offset 10 mV x sqrt(2/16) = 3.5 mV sigma),
+cp_mismatch still reads 85.4 ps at tt (seed 5, extrapolated; reltol 1e-4,
+chgtol 1e-17) and 46.8 ps at ss_hot (seed 6; the bench's settings), against 5
+ps (schematic, 24 Dec 2026). Q(0) is -0.12 to -1.51 fC on five seeds of six,
+and four dies change their charge at -50 ps by 0.43 to 2.15 fC between the
+last two cycles, so they have not settled. Cause, by estimate: the output
+and replica stacks (NPU 96, NPQ 24, NNU 48, NNQ 12 fins, three in series,
+one draw a device) run near 0.3 uA a fin, in weak inversion, gm / I about
+30 /V; 10 mV a device is about 6 mV a stack, 8 mV between a main stack and
+its replica, 11 mV over both sides, some 30% of Icp, which the replica servo
+cannot see. Times the 55 to 76 ps overlap that is 0.5 fC, 15 to 20 ps. Such
+a die's idle mismatch, up to 9 uA, also exceeds A1's 5 uA tail, so A1 loses
+dump and the die does not settle. The amplifiers' fingers hold their own
+part (3.5 mV of dump offset, about 0.06 fC or 2 ps at 30 uA, from seed 1's
+60 mV and 1.0 fC of 22 Dec 2026); the sources' part is not built: about 64
+fingers a device (a main-to-replica offset under 1 mV), or a servo that
+balances the main sources themselves through dump, and a tail for A1 above
+the sources' mismatch.
