@@ -1175,8 +1175,7 @@ ps, 1.185 there, but the whole bench at ss_hot read -11.54 / -5.66 / +4.33 ps
 at 0.2 V / mid-window / 0.465 V (Q(0) +0.350 to -0.136 fC, a wider spread over
 the window than the 16-fin pairs' +0.024 to -0.292 fC). It was drawn and
 withdrawn: with it cp_transfer at tt
-stopped in the supply's ramp (timestep too small at refg) and the cpump bench's
-sweeps found no operating point at tt (xbup, which drives up). Fix still
+stopped in the supply's ramp (timestep too small at refg). Fix still
 needed: the pairs' gates crossing where both switches conduct at every level
 (the PMOS gates low, the NMOS gates high), or a source node that moves less
 at the crossing; and benches that converge with it.
@@ -1201,3 +1200,21 @@ part (3.5 mV of dump offset, about 0.06 fC or 2 ps at 30 uA, from seed 1's
 fingers a device (a main-to-replica offset under 1 mV), or a servo that
 balances the main sources themselves through dump, and a tail for A1 above
 the sources' mismatch.
+
+**Benches without a figure on the merged pump (24 Dec 2026, schematic).** The
+cpump bench at tt: both sweeps with en low (leak_up, leak_dn at codes 0 and 2)
+stop at vctrl = 0.21 V with no operating point (trouble at xbup, the buffer on
+up), so pump_match has no figure; its up and dn sweeps ran, and read a worst
+mismatch of 3.59% at code 0 (at 0.5 V, Iup 27.1 uA at mid-window) and 1.82% at
+code 2 (read from the sweeps' files, not by the bench). cp_mismatch at ff_cold:
+seed 1 stops at 130 ps, in the supply's ramp (timestep too small at refg), so
+the row has no figure there. Cause not found; the netlist's new order (the
+amplifiers' 120 finger devices, the switch drivers) is the likely one, as in
+the failures of operating point above. Not fixed.
+
+**pfd_skew on the pump's switch gates.** Read on the vctrl switch gates
+(upsw low, dnsw high), the width skew at tt is 4.42 ps against 1 ps
+(pfd_window, schematic, 24 Dec 2026; overlap 55.5 ps, met), where up against dn
+read 0.19 ps: the INVx1 on up and on dnb cross vdd/2 at unlike times for a
+rising and a falling input. Not fixed; cp_transfer at tt reads Q(0) -0.01 fC at
+mid-window, so the gates' skew is not the pump's charge skew.
