@@ -1204,11 +1204,14 @@ the sources' mismatch.
 **Benches without a figure on the merged pump (24 Dec 2026, schematic).** The
 cpump bench at tt: both sweeps with en low (leak_up, leak_dn at codes 0 and 2)
 stop at vctrl = 0.21 V with no operating point (trouble at xbup, the buffer on
-up), so pump_match has no figure; its up and dn sweeps ran, and read a worst
-mismatch of 3.59% at code 0 (at 0.5 V, Iup 27.1 uA at mid-window) and 1.82% at
-code 2 (read from the sweeps' files, not by the bench). cp_mismatch at ff_cold:
-seed 1 stops at 130 ps, in the supply's ramp (timestep too small at refg), so
-the row has no figure there. Cause not found; the netlist's new order (the
+up), so pump_match had no figure. With a 1 TOhm shunt on every node in place
+of 10 GOhm the bench reads 3.60% at tt and 3.45% at ss_hot (met; Iup 27.1 and
+27.0 uA at mid-window, leakage 20 and 128 nA), but at ff_cold the sweeps with
+en low stop at 0.2 to 0.26 V; not fixed. cp_mismatch at ff_cold:
+seed 1 stops at 130 ps, in the supply's ramp (timestep too small at refg), and
+at tt at the bench's settings seed 2 stops at 185 ps (at a pfd flop node), so
+the row has figures only at ss_hot (46.8 ps) and at tt at reltol 1e-4 and
+chgtol 1e-17 (85.4 ps). Cause not found; the netlist's new order (the
 amplifiers' 120 finger devices, the switch drivers) is the likely one, as in
 the failures of operating point above. Not fixed.
 
