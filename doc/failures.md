@@ -1269,3 +1269,109 @@ CPU follows the Newton iterations, about four a point.
 Fix: the lock run starts at the step limit its first-edge run ended at, a
 stalled run's log is kept as NAME.stalled_STEP.log, and every log holds
 ngspice's rusage. The lock run, its step and its figures are unchanged.
+
+## Pump steering and matching (design review J2)
+
+**Break-before-make at each pulse's end.** NPS2 and NNS2 took INVx1(upb) and
+INVx1(dn) while NPS1 and NNS1 took upb and dn straight, so each pair broke one
+INVx1 delay before it made at a pulse's end (gaps of 5.8 and 6.05 ps). Fix:
+each switch through an equal INVx1 from the pfd's true and complement pins
+(x4 from up for NPS1, x2 from upb for NPS2, x5 from dnb for NNS1, x3 from dn
+for NNS2), so both switches of a pair cross together at both edges. A pump-alone
+deck at fine settings (chgtol 1e-19, reltol 1e-4, 0.5 ps step ceiling, code 0,
+tt, schematic, 24 Dec 2026; pulses from INVx4 stand-ins for the pfd's output
+stage, 60 ps overlap) gives Q(0) -0.004 fC (-0.16 ps) at vdd/2 and +0.023 fC
+(+0.84 ps) at 0.2 V, zero crossings +0.15 and -0.83 ps, gain ratios 0.999 to
+1.022 from 2 to 100 ps of either sign, settled to 0.02 fC between cycles; pump
+power 46 uW at zero lateness. Not run: vdd - 0.2 V, ss_hot, ff_cold.
+
+**pfd_skew read the wrong pins.** It compared up with dn, while the pump's
+vctrl switches are gated by INVx1(up) and INVx1(dnb); it now compares the
+on-times of the vctrl switch gates (xpump.upsw low, xpump.dnsw high). Not yet
+run on the new netlist.
+
+**Amplifier offsets under mismatch.** A1 and A2 input devices are now 16
+fingers of 1 fin each, every finger its own instance and draw: a pair's offset
+10 mV x sqrt(2/16) = 3.5 mV sigma at 10 mV a device (estimate, not a run).
+Their mirrors are single devices, and the output sources and replica draw one
+offset each. cp_mismatch not run on this netlist.
+
+**The transfer bench's step made its gain figure (design review J1).** At a
+fixed 3 ps step and ngspice's default chgtol (1e-14 C) the charge of a cycle
+was read to about 0.05 fC, more than the 0.06 fC of 2 ps at 30 uA. Fix: trap
+with the step free up to 100 ps between the pulses, reltol 5e-4 and chgtol
+5e-17, ref a PULSE and fb's corners given as breakpoints (vfbmark), rshunt
+1e12; 56 cycles in place of 87: each level opens at -100 ps for four or five
+cycles, then each point a cycle, three at zero lateness, whose spread the bench
+prints (resolution_ps, row cp_resolution). The first cut, reltol 1e-4 and
+chgtol 1e-17, took 1516 CPU s at tt against the budget of 12 to 14 minutes.
+Runs of 24 Dec 2026 (schematic, tt, the pump as merged from the steering
+branch): at 1e-4 / 1e-17 zero 4.61 ps, ratios 0.986 to 1.117, spread 0.0085
+ps; at 5e-4 / 5e-17 (600 CPU s) zero 4.62 ps, ratios 0.977 to 1.253, spread
+0.034 ps. Still open: the two settings differ by up to 0.009 fC at a point
+(0.3 ps), which moves a ratio at +/-2 ps by up to 0.14 (1.253 at +2 ps,
+mid-window, against 1.091); the spread of Q(0) over like cycles does not see
+such an error, so cp_resolution holds the bench's repeatability, not its
+accuracy. Settings that read the ratio at 2 ps to 0.02 within the budget are
+not found yet (before the steering redraw, halving both tolerances took 580
+to 944 CPU s and moved the greatest ratio from 1.203 to 1.122).
+
+**Squeezed sources at the top of the window.** Each steering pair's gates
+cross near vdd/2. At vctrl = vdd - 0.2 V the NMOS pair passes Idn there only
+with its source node nb pulled from 0.405 to 0.052 V, and pa rises from 0.475
+to 0.544 V; both sources leave saturation at every edge, and through the
+overlap Idn exceeds Iup by 5 to 6 uA. cp_transfer at ss_hot (schematic, 24 Dec
+2026): Q(0) -0.292 fC at 0.465 V, zero +9.70 ps, greatest ratio 1.230; at tt
+-0.138 fC at 0.5 V, zero +4.62 ps. Attempts (the top level alone at ss_hot,
+scratch runs of the bench's deck): 1, steering pairs at 32 fins: +6.70 ps,
+greatest ratio 1.194; 2, 32 fins from INVx2 in place of the four INVx1: +4.33
+ps, 1.185 there, but the whole bench at ss_hot read -11.54 / -5.66 / +4.33 ps
+at 0.2 V / mid-window / 0.465 V (Q(0) +0.350 to -0.136 fC, a wider spread over
+the window than the 16-fin pairs' +0.024 to -0.292 fC). It was drawn and
+withdrawn: with it cp_transfer at tt
+stopped in the supply's ramp (timestep too small at refg). Fix still
+needed: the pairs' gates crossing where both switches conduct at every level
+(the PMOS gates low, the NMOS gates high), or a source node that moves less
+at the crossing; and benches that converge with it.
+
+**Pump offset under mismatch, with the amplifiers' inputs as fingers.** With
+A1's and A2's input devices as 16 one-fin fingers, each its own draw of 10 mV
+(the corners' vt_sigma; a pair's offset 10 mV x sqrt(2/16) = 3.5 mV sigma),
+cp_mismatch still reads 85.4 ps at tt (seed 5, extrapolated; reltol 1e-4,
+chgtol 1e-17) and 46.8 ps at ss_hot (seed 6; the bench's settings), against 5
+ps (schematic, 24 Dec 2026). Q(0) is -0.12 to -1.51 fC on five seeds of six,
+and four dies change their charge at -50 ps by 0.43 to 2.15 fC between the
+last two cycles, so they have not settled. Cause, by estimate: the output
+and replica stacks (NPU 96, NPQ 24, NNU 48, NNQ 12 fins, three in series,
+one draw a device) run near 0.3 uA a fin, in weak inversion, gm / I about
+30 /V; 10 mV a device is about 6 mV a stack, 8 mV between a main stack and
+its replica, 11 mV over both sides, some 30% of Icp, which the replica servo
+cannot see. Times the 55 to 76 ps overlap that is 0.5 fC, 15 to 20 ps. Such
+a die's idle mismatch, up to 9 uA, also exceeds A1's 5 uA tail, so A1 loses
+dump and the die does not settle. The amplifiers' fingers hold their own
+part (3.5 mV of dump offset, about 0.06 fC or 2 ps at 30 uA, from seed 1's
+60 mV and 1.0 fC of 22 Dec 2026); the sources' part is not built: about 64
+fingers a device (a main-to-replica offset under 1 mV), or a servo that
+balances the main sources themselves through dump, and a tail for A1 above
+the sources' mismatch.
+
+**Benches without a figure on the merged pump (24 Dec 2026, schematic).** The
+cpump bench at tt: both sweeps with en low (leak_up, leak_dn at codes 0 and 2)
+stop at vctrl = 0.21 V with no operating point (trouble at xbup, the buffer on
+up), so pump_match had no figure. With a 1 TOhm shunt on every node in place
+of 10 GOhm the bench reads 3.60% at tt and 3.45% at ss_hot (met; Iup 27.1 and
+27.0 uA at mid-window, leakage 20 and 128 nA), but at ff_cold the sweeps with
+en low stop at 0.2 to 0.26 V; not fixed. cp_mismatch at ff_cold:
+seed 1 stops at 130 ps, in the supply's ramp (timestep too small at refg), and
+at tt at the bench's settings seed 2 stops at 185 ps (at a pfd flop node), so
+the row has figures only at ss_hot (46.8 ps) and at tt at reltol 1e-4 and
+chgtol 1e-17 (85.4 ps). Cause not found; the netlist's new order (the
+amplifiers' 120 finger devices, the switch drivers) is the likely one, as in
+the failures of operating point above. Not fixed.
+
+**pfd_skew on the pump's switch gates.** Read on the vctrl switch gates
+(upsw low, dnsw high), the width skew at tt is 4.42 ps against 1 ps
+(pfd_window, schematic, 24 Dec 2026; overlap 55.5 ps, met), where up against dn
+read 0.19 ps: the INVx1 on up and on dnb cross vdd/2 at unlike times for a
+rising and a falling input. Not fixed; cp_transfer at tt reads Q(0) -0.01 fC at
+mid-window, so the gates' skew is not the pump's charge skew.
