@@ -2,6 +2,7 @@
 """Behavioural loop model at one corner: fit, bandwidth, margin and lock from reset"""
 
 import json
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -39,9 +40,12 @@ def main():
         sim.figure("pm_deg", case["pm"])
 
     # from reset over the reference range, each run ended at its lock
+    # two runs at a time, each an ngspice process of its own
     failed = []
-    for fref in sorted(REFS + SWEEP):
-        wave, _ = model.loop_from_reset(fit, fref, folder, ramp=False)
+    frefs = sorted(REFS + SWEEP)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        waves = list(pool.map(lambda fref: model.loop_from_reset(fit, fref, folder, ramp=False)[0], frefs))
+    for fref, wave in zip(frefs, waves):
         try:
             locked = model.lock_time(wave["time"], wave["v(lock)"], model.RELEASE)
         except ValueError as error:

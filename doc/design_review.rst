@@ -5,7 +5,8 @@ The plan was read by reviewers who had no part in it, with only the
 specification and the plan in hand. Each finding below held for the plan and
 changed it. F1 to F12 come from the first review and R1 to R4 from a second
 reading of the plan, G1 to G8 from the review of the first loop on
-transistors, and H1 to H7 from the review of the corners. A finding whose part is not built yet names what it waits for, and stands on the list of open items (``signoff/pending``).
+transistors, H1 to H7 from the review of the corners, and J1 to J8 from the
+review of the quadrature path, the flow and the power. A finding whose part is not built yet names what it waits for, and stands on the list of open items (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -363,3 +364,89 @@ transistors, and H1 to H7 from the review of the corners. A finding whose part i
        supply pin on the wrong net); benches/power.py with its tests
        (qclk/tests/test_power.py), rows power and power_wires; its CPU over
        the plan's is in the open items (review_h7_top_level).
+   * - J1
+     - The pump transfer bench ran at a fixed 3 ps step and ngspice's default
+       chgtol of 1e-14 C, about 800 times the charge that 20% of 2 ps at
+       30 uA is, so its gain ratios near zero lateness were the step's.
+     - High
+     - cp_transfer at reltol 5e-4 and chgtol 5e-17, a 1 ps step free up to
+       100 ps between the pulses and landing on every edge (a PWL copy of
+       fb's corners), every level, lateness and sign kept on 56 cycles; it
+       prints its resolution, the spread of Q(0) over its settled zero
+       cycles, held under 0.5 ps by the own row cp_resolution. cp_mismatch
+       takes the same settings, the model's charge-slope run the finer
+       reltol 1e-4 and chgtol 1e-17 with the same free step.
+     - cp_transfer and cp_mismatch at every corner in CI (rows cp_zero,
+       cp_gain_low, cp_gain_high, cp_resolution, cp_zero_mismatch);
+       qclk/tests/test_cp_transfer.py. At reltol 1e-4 and chgtol 1e-17 the
+       ratio at +/-2 ps moves by up to 0.14, so cp_gain_high is still read
+       within the bench's error (open items).
+   * - J2
+     - The dump switches took INVx1(upb) and INVx1(dn), so each pulse was
+       make-before-break at its start and break-before-make at its end; A1
+       and A2 under mismatch left the zero crossing 98 to 108 ps off.
+     - High
+     - Both steering pairs driven from equal INVx1 on up/upb and dn/dnb,
+       make-before-break at both edges; pfd_window's skew read on the pump's
+       vctrl switch gates; A1's and A2's input pairs as 16 one-fin fingers a
+       device, each its own draw (about 3.5 mV sigma a pair at 10 mV a fin,
+       an estimate).
+     - pfd_window (row pfd_skew, qclk/tests/test_pfd_window.py), cp_transfer
+       (cp_zero), cp_mismatch (cp_zero_mismatch), cpump (pump_match) at every
+       corner in CI; the planted fault pump_half_sources on the redrawn pump.
+       cp_zero at ss_hot, cp_zero_mismatch, pump_match at ff_cold and
+       pfd_skew stay open (open items).
+   * - J3
+     - The duty figure is set by phase_buf's single-ended first stage, which
+       switches at the ring node's mean.
+     - High
+     - Not built yet: the I/Ib and Q/Qb first stages cross-coupled, fingers
+       where a draw still dominates.
+     - Rows duty_cycle and duty_cycle_wires (dies bench), in the open items.
+   * - J4
+     - The dies bench trims each die on the spacing it measures, not on the
+       IP's own detector.
+     - High
+     - Not built yet: the trim where each die's transistor detector puts it,
+       the detector's matched devices as fingers, a duty reading through each
+       input path.
+     - Rows quad_error, monitor_accuracy and detector_gain, and the item
+       quad_trim_on_detector, in the open items.
+   * - J5
+     - vpreset follows the bias resistor and the temperature; under mismatch
+       band search fails at ff_cold on some dies.
+     - High
+     - Not built yet: a preset ratiometric to what sets the ring's frequency
+       and a row that counts the dies whose band search fails.
+     - The preset rows and items review_h5_preset_crossings in the open items.
+   * - J6
+     - The osc deck has no operating point at tt and -20 C, the qdet deck none
+       at ss, 0.665 V and -20 C.
+     - Medium
+     - Not built yet: each cause found, and every block bench at both ends of
+       the temperature range at every process corner, as a make target.
+     - The item crossings in the open items.
+   * - J7
+     - CI took 102.2 minutes on an idle machine and 136.5 on a loaded one.
+     - High
+     - The model bench runs without the supply and temperature ramps (the
+       own bench model_ramp, with its own fit), its pump runs beside its band
+       runs and its runs from reset two at a time, so that the pump fault's
+       rerun is short; the loop's and power's closed-loop decks hold trap's
+       4 ps step at chgtol 1e-16 and trtol 100 in place of a 2.5 ps step
+       after a stalled run; the dies bench tunes at 2.5 ps from the start
+       and starts a die with no operating point from zero at once; the
+       monitor's controller runs after the nominal die take their small
+       step only at the edges where its bits move; the own rows longest
+       bench first.
+     - The README's CI time by bench from the whole CI run; each bench's
+       CPU figures (cpu_s and its parts); qclk/tests/test_monitor.py (the
+       schedule of edges), test_dies.py (a missing operating point told from
+       a stall); ci_time in the open items while a whole run is over 80
+       minutes.
+   * - J8
+     - The README hides its results and open items; the datasheet is not
+       generated; nothing joins qclk and qclk_ctrl pin for pin.
+     - Medium
+     - Not built yet.
+     - The item datasheet in the open items.

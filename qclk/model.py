@@ -1,6 +1,7 @@
 """Behavioural loop model: fit at the corner, decks and measurements"""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 import re
 import shutil
 import sys
@@ -370,7 +371,11 @@ def run_model(name, fit, folder, stop, body, columns, header=None, osdi=None, un
     vvp = ROOT / VVP
     if not vvp.exists():
         raise sim.SimError(f"{vvp} is missing: run make first")
-    shutil.copy(vvp, folder / "qclk_ctrl.vvp")
+    # a copy under another name, renamed into place, so that a run beside this one that
+    # is reading the logic keeps its own whole file
+    staged = folder / f"qclk_ctrl.{name}.vvp"
+    shutil.copy(vvp, staged)
+    os.replace(staged, folder / "qclk_ctrl.vvp")
     for path in OSDI:
         if not (ROOT / path).exists():
             raise sim.SimError(f"{ROOT / path} is missing: run make first")
@@ -852,23 +857,8 @@ def pump_slope(env, vctrl, cycles=None):
     return slope, {p: points[p] for p in SLOPE_POINTS_PS}, spread
 
 
-def fit_corner(env, fref=312.5e6, bands=None, drift=True):
-    """The model's parameters from transistor runs of the blocks at this corner; the pushing and
-    temperature runs sit at the lock point for fref.
-
-    bands names the bands to fit (all by default); drift=False leaves out the pushing and
-    temperature runs, and kpush and ktemp stay zero, for a caller that holds vdd and temp.
-    """
-    vdd, temp = float(env["vdd"]), float(env["temp"])
-    low, high = WINDOW_LOW, vdd - WINDOW_HEADROOM
-    levels = list(np.linspace(low, high, OSC_POINTS))
-    vmid = (low + high) / 2
-    chosen = sorted(set(range(BANDS) if bands is None else bands))
-    if not chosen or any(band not in range(BANDS) for band in chosen):
-        raise ValueError(f"bands {bands} are not a choice of 0 to {BANDS - 1}")
-    if drift and len(chosen) < BANDS:
-        raise ValueError("the drift runs sit on the band that the search picks, so they need every band")
-
+def band_runs(env, chosen, levels, vmid, vdd, temp):
+    """Each chosen band at the control levels, its fitted curve and the worst fit error."""
     # each band at four control voltages, one run a band: band 0, the fastest, at 2.5 ps and
     # each other one at the step of the band above it where that was run
     coefficients, worst, found = [None] * BANDS, 0.0, {}
@@ -887,13 +877,17 @@ def fit_corner(env, fref=312.5e6, bands=None, drift=True):
         for band in chosen:
             handle.writelines(f"{band},{volts:.5f},{hertz:.6g}\n" for volts, hertz in zip(levels, found[band]))
 
+    return coefficients, worst, found
+
+
+def pump_parts(env, vmid):
+    """The pump's DC currents and vpreset, the preset switch and the pump's charge slope."""
     # pump, bias and filter
     spent = sim.cpu_seconds()
     pump = pump_and_bias(env)
     log(f"cpu pump_bias {sim.cpu_seconds() - spent:.1f} s")
     log(f"pump {pump['iup_mid'] * 1e6:.2f} uA up, {pump['idn_mid'] * 1e6:.2f} uA down, "
         f"vpreset {pump['vpreset']:.4f} V")
-    values = filter_values(Path(env["netlist"]).read_text())
     spent = sim.cpu_seconds()
     ron = preset_switch(env, pump["vpreset"])
     log(f"cpu preset_switch {sim.cpu_seconds() - spent:.1f} s")
@@ -905,6 +899,33 @@ def fit_corner(env, fref=312.5e6, bands=None, drift=True):
     log(f"pump slope run: Q(0) spread {spread * 1e15:.4f} fC over {SLOPE_ZEROS} cycles ({spread / icp * 1e12:.3f} ps)")
     log(f"pump charge slope {icp * 1e6:.2f} uA near zero at {vmid:.3f} V, {icp / pump['icp']:.3f} of the DC "
         f"current; charge " + ", ".join(f"{p:+g} ps {q * 1e15:+.3f} fC" for p, (_, q) in sorted(points.items())))
+    return pump, ron, (icp, points, spread)
+
+
+def fit_corner(env, fref=312.5e6, bands=None, drift=True):
+    """The model's parameters from transistor runs of the blocks at this corner; the pushing and
+    temperature runs sit at the lock point for fref.
+
+    bands names the bands to fit (all by default); drift=False leaves out the pushing and
+    temperature runs, and kpush and ktemp stay zero, for a caller that holds vdd and temp.
+    """
+    vdd, temp = float(env["vdd"]), float(env["temp"])
+    low, high = WINDOW_LOW, vdd - WINDOW_HEADROOM
+    levels = list(np.linspace(low, high, OSC_POINTS))
+    vmid = (low + high) / 2
+    chosen = sorted(set(range(BANDS) if bands is None else bands))
+    if not chosen or any(band not in range(BANDS) for band in chosen):
+        raise ValueError(f"bands {bands} are not a choice of 0 to {BANDS - 1}")
+    if drift and len(chosen) < BANDS:
+        raise ValueError("the drift runs sit on the band that the search picks, so they need every band")
+
+    # the pump, bias and filter runs need no band, so they run beside the band runs on a
+    # second process; each part's "cpu" line then counts every run that ended during it
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pumped = pool.submit(pump_parts, env, vmid)
+        coefficients, worst, found = band_runs(env, chosen, levels, vmid, vdd, temp)
+        pump, ron, (icp, points, spread) = pumped.result()
+    values = filter_values(Path(env["netlist"]).read_text())
     fit = Fit(vdd=vdd, temp=temp, vmid=vmid, bands=coefficients, icp=icp, vpreset=pump["vpreset"],
               ron=ron, rscale=sim.param("rscale"), cscale=sim.param("cscale"), fit_error=worst, **values)
     fit.extra = {"pump_mismatch": pump["mismatch"], "icp_dc": pump["icp"],
