@@ -2,6 +2,7 @@
 """Behavioural loop model at one corner: the supply and temperature ramp after lock"""
 
 import json
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -28,9 +29,11 @@ def main():
     sim.figure("ktemp_mhz_per_k", fit.ktemp / 1e6)
 
     # from reset, held to RAMP_START, then the ramp; lock must hold through it
+    # both runs at once, each an ngspice process of its own
     failed = []
-    for fref in REFS:
-        wave, _ = model.loop_from_reset(fit, fref, folder, ramp=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        waves = list(pool.map(lambda fref: model.loop_from_reset(fit, fref, folder, ramp=True)[0], REFS))
+    for fref, wave in zip(REFS, waves):
         time = wave["time"]
         try:
             locked = model.lock_time(time, wave["v(lock)"], model.RELEASE)
