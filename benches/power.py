@@ -170,21 +170,19 @@ def top(vdd, pins, vctrl, extra):
         extra])
 
 
-# The top level's steps and tolerances: the loop bench's closed-loop decks'. At the
-# default tolerances trap stalled at 4 ps in every tt run (23.1 ns, "timestep too
-# small", the step never shortened at a fast net's edge), so the runs started at
-# 2.5 ps; Gear ran through at 4 ps but ran the ring 0.5% slower than the trap runs
-# that tuned it (doc/failures.md, Power bench; Loop bench CPU)
-STEPS = loop_bench.STEPS
+# The top level's steps: at 4 ps its static kit buffers' parasitic nets stall trap at
+# tt in every run (23.1 ns, "timestep too small" at xqclk.xbuf_en_bias.n_m0_s), so it
+# starts at the loop bench's second step; Gear ran through at 4 ps but ran the ring
+# 0.5% slower than the trap runs that tuned it (doc/failures.md, Power bench)
+STEPS = loop_bench.STEPS[1:]
 
 
 def simulate(name, deck, stop, folder, files, saves):
-    """The loop bench's closed-loop transient of the top level, finer if a run stalls."""
+    """The loop bench's transient of the top level, from its second step, finer if a run stalls."""
     columns = [save[2:-1].split(".")[-1] for save in saves]
     for step in STEPS:
         try:
-            sim.run(name, deck + "\n" + loop_bench.transient(stop, step, f"{name}.dat", saves,
-                                                              loop_bench.CLOSED_OPTIONS), folder, stop, files)
+            sim.run(name, deck + "\n" + loop_bench.transient(stop, step, f"{name}.dat", saves), folder, stop, files)
             return sim.read_wrdata(folder / f"{name}.dat", columns)
         except sim.SimError as error:
             if "Timestep too small" not in str(error) or step == STEPS[-1]:
