@@ -69,14 +69,9 @@ def band_bits(vdd, band):
     return "\n".join(f"Vb{bit} b{bit} 0 {vdd * (band >> bit & 1)}" for bit in range(3))
 
 
-# The closed-loop decks' tolerances: chgtol under any edge's charge lets the
-# step shrink at an edge, and trtol 100 keeps trap from cutting it between them
-CLOSED_OPTIONS = "chgtol=1e-16 trtol=100"
-
-
-def transient(stop, step, data, saves, options=""):
+def transient(stop, step, data, saves):
     return "\n".join([
-        f".option method=trap klu {options}".rstrip(),
+        ".option method=trap klu",
         f".save {' '.join(saves)}",
         # start from zero with the given initial conditions, since the TSPC divider's
         # dynamic nodes give the operating point no unique solution
@@ -95,7 +90,7 @@ def transient(stop, step, data, saves, options=""):
 STEP_USED = {}
 
 
-def simulate(name, deck, stop, folder, files, saves=SAVES, steps=STEPS, options=""):
+def simulate(name, deck, stop, folder, files, saves=SAVES, steps=STEPS):
     """Run a transient, with a finer step limit where trap stalls ngspice at a coarser one.
 
     A stalled run's log is kept as NAME.stalled_STEP.log, so its CPU stays on record.
@@ -103,7 +98,7 @@ def simulate(name, deck, stop, folder, files, saves=SAVES, steps=STEPS, options=
     columns = [save[2:-1].split(".")[-1] for save in saves]
     for step in steps:
         try:
-            sim.run(name, deck + "\n" + transient(stop, step, f"{name}.dat", saves, options), folder, stop, files)
+            sim.run(name, deck + "\n" + transient(stop, step, f"{name}.dat", saves), folder, stop, files)
             STEP_USED[name] = step
             print(f"loop: {name} ran at a {step} step limit", file=sys.stderr)
             return sim.read_wrdata(folder / f"{name}.dat", columns)
@@ -246,7 +241,7 @@ def closed_loop(env, folder, vdd, band, vctrl, length):
     # the first divider edge of the free-running ring, and the reference's latency
     probe, trial = PROBE_SKIP + PROBE_PERIODS * N / TARGET, 1e-9
     extra = "\n".join([reference(vdd, trial), "Ven_cp en_cp 0 0", static, preset(vctrl)])
-    wave = simulate("first_edge", core(vdd, extra), probe, folder, includes(env), options=CLOSED_OPTIONS)
+    wave = simulate("first_edge", core(vdd, extra), probe, folder, includes(env))
     edges = measure.edges(wave["time"], wave["fb"], vdd / 2)
     edges = edges[edges > PROBE_SKIP]
     if not len(edges):
@@ -265,8 +260,7 @@ def closed_loop(env, folder, vdd, band, vctrl, length):
     # (at a 4 ps limit at tt and ff_cold, 1.1 ns into the run at tt), so it starts at the
     # step limit that the first-edge run ended at and spends no CPU on a run that stops.
     steps = STEPS[STEPS.index(STEP_USED["first_edge"]):]
-    wave = simulate("closed_loop", core(vdd, extra), stop, folder, includes(env), steps=steps,
-                    options=CLOSED_OPTIONS)
+    wave = simulate("closed_loop", core(vdd, extra), stop, folder, includes(env), steps=steps)
     return enable, wave
 
 
