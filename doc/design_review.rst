@@ -432,9 +432,8 @@ review of the quadrature path, the flow and the power. A finding whose part is n
      - The model bench runs without the supply and temperature ramps (the
        own bench model_ramp, with its own fit), its pump runs beside its band
        runs and its runs from reset two at a time, so that the pump fault's
-       rerun is short; the loop's and power's closed-loop decks hold trap's
-       4 ps step at chgtol 1e-16 and trtol 100 in place of a 2.5 ps step
-       after a stalled run; the dies bench tunes at 2.5 ps from the start
+       rerun is short; the loop's lock run starts at the step limit its
+       first-edge run ended at, with no stalled 4 ps attempt; the dies bench tunes at 2.5 ps from the start
        and starts a die with no operating point from zero at once; the
        monitor's controller runs after the nominal die take their small
        step only at the edges where its bits move; the own rows longest

@@ -1375,3 +1375,19 @@ the failures of operating point above. Not fixed.
 read 0.19 ps: the INVx1 on up and on dnb cross vdd/2 at unlike times for a
 rising and a falling input. Not fixed; cp_transfer at tt reads Q(0) -0.01 fC at
 mid-window, so the gates' skew is not the pump's charge skew.
+
+## Closed-loop tolerances for a 4 ps step (24 Dec 2026)
+
+**Trap at 4 ps with chgtol 1e-16 and trtol 100 still stalls.** On the loop's
+lock deck at tt (old pump, hand runs of the first 15 ns) these tolerances ran
+without a stall, with 27% fewer Newton iterations than 2.5 ps and the ring
+0.026% slow. In whole runs of the loop bench with the redrawn pump (signoff
+sim, schematic, 24 Dec 2026) the lock run at tt stalled at 22.3 ns ("timestep
+too small", trouble named at xloop.bias_en) after 262 CPU s, and the
+first-edge run at ff_cold stalled at 0.44 ns, so both fell back to 2.5 ps.
+Cause: the tolerances only move where the stall comes; the fast nets that ring
+under trap at 4 ps (Loop bench CPU) are still there. Fix: not kept, in the
+loop bench and in the power bench (which had taken the same tolerances from
+4 ps); both run at their former steps, and the lock run starts at the step
+limit of its first-edge run.
+
