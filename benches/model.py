@@ -2,7 +2,6 @@
 """Behavioural loop model at one corner: fit, bandwidth, margin and lock from reset"""
 
 import json
-from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -40,25 +39,8 @@ def main():
         sim.figure("pm_deg", case["pm"])
 
     # from reset over the reference range, each run ended at its lock
-    # two runs at a time, each an ngspice process of its own
-    failed = []
-    frefs = sorted(REFS + SWEEP)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        waves = list(pool.map(lambda fref: model.loop_from_reset(fit, fref, folder, ramp=False)[0], frefs))
-    for fref, wave in zip(frefs, waves):
-        try:
-            locked = model.lock_time(wave["time"], wave["v(lock)"], model.RELEASE)
-        except ValueError as error:
-            failed.append(f"{fref / 1e6:.3f} MHz: {error}")
-            continue
-        model.log(f"{fref / 1e6:.3f} MHz: lock {locked * 1e6:.3f} us in band {model.final_band(wave)}")
-        sim.figure("lock_time_us", locked * 1e6)
-
-    sim.figure("cpu_fit_s", fitted - start)
-    sim.figure("cpu_s", sim.cpu_seconds() - start)
-    if failed:
-        raise sim.SimError("no lock: " + "; ".join(failed))
-
+    _, failed = model.locks_from_reset(fit, sorted(REFS + SWEEP), folder, ramp=False)
+    model.bench_end(start, fitted, failed)
 
 if __name__ == "__main__":
     try:

@@ -2,7 +2,6 @@
 """Behavioural loop model at one corner: the supply and temperature ramp after lock"""
 
 import json
-from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -29,29 +28,14 @@ def main():
     sim.figure("ktemp_mhz_per_k", fit.ktemp / 1e6)
 
     # from reset, held to RAMP_START, then the ramp; lock must hold through it
-    # both runs at once, each an ngspice process of its own
-    failed = []
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        waves = list(pool.map(lambda fref: model.loop_from_reset(fit, fref, folder, ramp=True)[0], REFS))
-    for fref, wave in zip(REFS, waves):
+    locks, failed = model.locks_from_reset(fit, REFS, folder, ramp=True)
+    for _, wave, locked in locks:
         time = wave["time"]
-        try:
-            locked = model.lock_time(time, wave["v(lock)"], model.RELEASE)
-        except ValueError as error:
-            failed.append(f"{fref / 1e6:.1f} MHz: {error}")
-            continue
-        model.log(f"{fref / 1e6:.3f} MHz: lock {locked * 1e6:.3f} us in band {model.final_band(wave)}")
-        sim.figure("lock_time_us", locked * 1e6)
         held = locked + model.RELEASE < model.RAMP_START and model.lock_held(time, wave["v(lock)"], model.RAMP_START)
         margin = model.window_margin(time, wave["v(vctrl)"], wave["v(vdd)"], model.RAMP_START)
         sim.figure("ramp_lock", int(held and margin > 0))
         sim.figure("ramp_margin_mv", margin * 1e3)
-
-    sim.figure("cpu_fit_s", fitted - start)
-    sim.figure("cpu_s", sim.cpu_seconds() - start)
-    if failed:
-        raise sim.SimError("no lock: " + "; ".join(failed))
-
+    model.bench_end(start, fitted, failed)
 
 if __name__ == "__main__":
     try:

@@ -389,6 +389,32 @@ def run_model(name, fit, folder, stop, body, columns, header=None, osdi=None, un
     return sim.read_wrdata(folder / f"{name}.dat", columns)
 
 
+def locks_from_reset(fit, frefs, folder, ramp):
+    """Runs from reset at each reference, two at a time, each its own ngspice process:
+    the [(fref, wave, lock time)] of those that locked, and the others as text."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        waves = list(pool.map(lambda fref: loop_from_reset(fit, fref, folder, ramp)[0], frefs))
+    locks, failed = [], []
+    for fref, wave in zip(frefs, waves):
+        try:
+            locked = lock_time(wave["time"], wave["v(lock)"], RELEASE)
+        except ValueError as error:
+            failed.append(f"{fref / 1e6:.3f} MHz: {error}")
+            continue
+        log(f"{fref / 1e6:.3f} MHz: lock {locked * 1e6:.3f} us in band {final_band(wave)}")
+        sim.figure("lock_time_us", locked * 1e6)
+        locks.append((fref, wave, locked))
+    return locks, failed
+
+
+def bench_end(start, fitted, failed):
+    """A model bench's CPU figures; a run that did not lock fails the bench."""
+    sim.figure("cpu_fit_s", fitted - start)
+    sim.figure("cpu_s", sim.cpu_seconds() - start)
+    if failed:
+        raise sim.SimError("no lock: " + "; ".join(failed))
+
+
 def anchored(fit, band, vctrl, target):
     """A copy of fit whose band runs at target at vctrl, its slope and curvature kept."""
     f0, f1, f2 = fit.coefficients(band)
