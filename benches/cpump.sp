@@ -31,11 +31,9 @@ ibias ibias 0 10u
 * the swept control node; i(vctrl) is the current the pump pushes out of it
 vctrl vctrl 0 {vdd/2}
 
-* a 1 TOhm shunt on every node: with en low the operating point otherwise
-* fails or not by the order of the netlist (at 10 GOhm the sweeps with en low
-* stopped at 0.21 V at tt once the amplifiers' inputs were fingers); 0.7 pA at
-* most a node; at ff_cold the sweeps with en low still stop at 0.2 to 0.26 V
-.option rshunt=1e12
+* a 10 GOhm shunt on every node: with en low at ff_cold the operating point
+* otherwise fails or not by the order of the netlist (70 pA at most a node)
+.option rshunt=1e10
 * Sparse 1.3, not KLU: with KLU's ordering Newton finds no operating point
 * for the sweeps with en low at ff_cold, even with the shunt
 .option method=trap

@@ -66,8 +66,7 @@ xdrvfb vss vdd fbg fb INVx1_ASAP7_75t_R
 
 xdut ref fb up upb dn dnb ld vdd vss pfd
 
-* next stages: the pump on a held control node, and a flop input on ld; the
-* pump's vctrl switches take upsw and dnsw, its inverters of up and dnb
+* next stages: the pump on a held control node, and a flop input on ld
 xpump up upb dn dnb ibias vctrl en code0 code0 vdd vss cpump
 vctrl vctrl 0 {vdd/2}
 * stands in for the bias block, which sinks 10 uA from ibias
@@ -79,12 +78,12 @@ xload vss vdd ld ldb INVx1_ASAP7_75t_R
 
 * a 4 ps step limit: the kit cells' parasitic nets stall trap at 5 ps and more
 .option method=trap klu
-.save v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(ld) v(xpump.upsw) v(xpump.dnsw)
+.save v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(ld)
 .tran 4p {30*per} 0 4p uic
 .control
 set num_threads=1
 run
-wrdata pfd_window.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(ld) v(xpump.upsw) v(xpump.dnsw)
+wrdata pfd_window.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(ld)
 let reached_end = time[length(time) - 1]
 print reached_end
 print stop

@@ -6,8 +6,7 @@ S {}
 E {}
 T {Charge pump} 0 -480 0 0 0.5 0.5 {}
 T {Sources steer into vctrl or into dump; A1 holds dump at vctrl, A2 servos Idn to Iup through the replica. Two bands, each with vdd along
-its top and vss along its bottom: the pump itself above, the Icp code, enable gate and amplifiers below;
-a third, the amplifiers' input fingers, by name. pg, nd, ntb, ptb, dump, rep and
+its top and vss along its bottom: the pump itself above, the Icp code, enable gate and amplifiers below. pg, nd, ntb, ptb, dump, rep and
 enb cross the sheet by name. Every local net carries cwire to vss.} 0 -420 0 0 0.25 0.25 {}
 C {ipin.sym} 0 360 0 0 {name=p1 lab=up}
 C {ipin.sym} 0 440 0 0 {name=p2 lab=upb}
@@ -25,13 +24,13 @@ N 0 0 3560 0 {lab=vdd}
 N 0 760 3560 760 {lab=vss}
 C {lab_pin.sym} 0 760 0 0 {name=l1 lab=vss}
 
-T {enable and switch gates} 0 -240 0 0 0.3 0.3 {}
+T {enable and input loads} 0 -240 0 0 0.3 0.3 {}
 T {x1: enb for the switches that hold
 or cut the pump while en is low.
-x4: upsw = INVx1(up), gate of NPS1;
-x5: dnsw = INVx1(dnb), gate of NNS1.
-Their pair mates x2, x3 are INVx1 on
-upb and dn: each pin loads one INVx1.} 0 -190 0 0 0.2 0.2 {}
+x4, x5: INVx1 loads on up and dnb, as
+x2 and x3 on upb and dn (with INVx4,
+or a MOS dummy with source and drain
+tied, ff_cold found no operating point).} 0 -190 0 0 0.2 0.2 {}
 N 0 120 100 120 {lab=en}
 C {INVx1_ASAP7_75t_R.sym} 140 120 0 0 {name=x1}
 N 140 0 140 80 {lab=vdd}
@@ -45,18 +44,14 @@ N 0 360 100 360 {lab=up}
 C {INVx1_ASAP7_75t_R.sym} 140 360 0 0 {name=x4}
 C {lab_pin.sym} 140 320 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 140 460 0 0 {name=l6 lab=vss}
-N 180 360 240 360 {lab=upsw}
-N 240 360 280 360 {lab=upsw}
-C {lab_pin.sym} 280 360 2 0 {name=l188 lab=upsw}
+N 180 360 240 360 {}
 C {cap.sym} 240 390 0 0 {name=Cw38 value=\{cwire\}}
 C {lab_pin.sym} 240 420 2 0 {name=l7 lab=vss}
 N 0 580 100 580 {lab=dnb}
 C {INVx1_ASAP7_75t_R.sym} 140 580 0 0 {name=x5}
 C {lab_pin.sym} 140 540 0 0 {name=l8 lab=vdd}
 N 140 680 140 760 {lab=vss}
-N 180 580 240 580 {lab=dnsw}
-N 240 580 280 580 {lab=dnsw}
-C {lab_pin.sym} 280 580 2 0 {name=l189 lab=dnsw}
+N 180 580 240 580 {}
 C {cap.sym} 240 610 0 0 {name=Cw39 value=\{cwire\}}
 N 240 640 240 760 {lab=vss}
 
@@ -274,10 +269,9 @@ T {NPU1-3: 96 fins, Icp = ibias x 96 / D, D the diode's fins; 3 in series for ou
 NPS1, NPS2: steering pair, 16 fins slvt keep Iup at vdd - 0.2 V (cpump bench).
 NNS1, NNS2: 16 fins slvt, as the PMOS pair, so that both sides switch alike (cp_transfer).
 NNU1-3: 48 fins, 6 x the diode's current; 3 in series.
-x2, x3: upd = INVx1(upb) for NPS2 and dnd = INVx1(dn) for NNS2. Each pair's two gates come through
-equal INVx1 from the pfd's true and complement pins (x4, x5 for NPS1, NNS1), so they cross together
-at both edges of every pulse, near vdd/2, where both switches of the pair conduct: make-before-break
-at start and end, no source node floats (one INVx1 late on one side left a 6 ps gap at each end).
+x2, x3: the dump-side gates are made here from upb and dn, one inverter late, so that each side
+steers make-before-break into vctrl whatever the skew between up and upb (cp_transfer at 0.5 V:
+offset 0.11 to -0.01 fC).
 Cdump: holds dump through a pulse; the gain error is about C(pa, nb) / Cdump (cp_transfer:
 under 5% at 200 fF). NNDC: holds dump at vss while en is low, so that no node floats (2 fins).} 1880 -190 0 0 0.2 0.2 {}
 N 1900 370 1960 370 {lab=dump}
@@ -299,7 +293,6 @@ C {lab_pin.sym} 2080 160 0 0 {name=l65 lab=upb}
 N 2120 0 2120 120 {lab=vdd}
 C {lab_pin.sym} 2120 260 0 0 {name=l66 lab=vss}
 N 2160 160 2220 160 {lab=upd}
-C {lab_wire.sym} 2190 160 0 0 {name=l192 sig_type=std_logic lab=upd}
 N 2220 160 2220 200 {lab=upd}
 N 2220 200 2220 310 {lab=upd}
 N 2220 200 2280 200 {lab=upd}
@@ -312,7 +305,6 @@ C {lab_pin.sym} 2120 520 0 0 {name=l69 lab=vdd}
 N 2120 660 2120 760 {lab=vss}
 N 2160 560 2180 560 {lab=dnd}
 N 2180 560 2220 560 {lab=dnd}
-C {lab_wire.sym} 2200 560 0 0 {name=l193 sig_type=std_logic lab=dnd}
 N 2220 560 2220 430 {lab=dnd}
 N 2220 430 2240 430 {lab=dnd}
 C {cap.sym} 2180 590 0 0 {name=Cw37 value=\{cwire\}}
@@ -326,13 +318,11 @@ C {nfet.sym} 2260 430 0 0 {name=NNS2 model=nmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 2280 430 2 0 {name=l72 lab=vss}
 N 2280 280 2340 280 {lab=pa}
 N 2340 280 2480 280 {lab=pa}
-C {lab_wire.sym} 2410 280 0 0 {name=l190 sig_type=std_logic lab=pa}
 C {cap.sym} 2340 310 0 0 {name=Cw7 value=\{cwire\}}
 C {lab_pin.sym} 2340 340 2 0 {name=l73 lab=vss}
 N 2280 460 2280 480 {lab=nb}
 N 2280 480 2340 480 {lab=nb}
 N 2340 480 2480 480 {lab=nb}
-C {lab_wire.sym} 2410 480 0 0 {name=l191 sig_type=std_logic lab=nb}
 C {cap.sym} 2340 510 0 0 {name=Cw9 value=\{cwire\}}
 C {lab_pin.sym} 2340 540 2 0 {name=l74 lab=vss}
 
@@ -359,13 +349,13 @@ C {lab_pin.sym} 2540 240 2 0 {name=l80 lab=vss}
 N 2480 250 2480 280 {lab=pa}
 C {pfet.sym} 2460 310 2 1 {name=NPS1 model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 2480 310 2 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 2440 310 0 0 {name=l82 lab=upsw}
+C {lab_pin.sym} 2440 310 0 0 {name=l82 lab=upb}
 N 2480 340 2480 370 {lab=vctrl}
 N 2480 370 2480 400 {lab=vctrl}
 N 2480 370 3560 370 {lab=vctrl}
 C {nfet.sym} 2460 430 0 0 {name=NNS1 model=nmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 2480 430 2 0 {name=l83 lab=vss}
-C {lab_pin.sym} 2440 430 0 0 {name=l84 lab=dnsw}
+C {lab_pin.sym} 2440 430 0 0 {name=l84 lab=dn}
 N 2480 460 2480 480 {lab=nb}
 N 2480 480 2480 490 {lab=nb}
 C {nfet.sym} 2460 520 0 0 {name=NNU3 model=nmos_lvt l=20n nfin=48}
@@ -611,9 +601,9 @@ C {lab_pin.sym} 1940 1300 2 0 {name=l142 lab=vss}
 
 T {A1} 1960 800 0 0 0.3 0.3 {}
 T {A1 holds dump at vctrl. NMOS pair for the top of the window, PMOS pair for
-the bottom (0.2 to 0.465 V at ss_hot). Pairs slvt, each device 16 fingers
-of 1 fin (input fingers band), mirrors 2 fins, tails 4 fins (3 to 6 uA):
-dump within 11 mV of vctrl (dc sweep of the idle pump, 4-fin pairs).} 1960 840 0 0 0.2 0.2 {}
+the bottom (0.2 to 0.465 V at ss_hot). Pairs 4 fins slvt, mirrors 2 fins,
+tails 4 fins (3 to 6 uA): dump within 11 mV of vctrl (dc sweep of the idle
+pump).} 1960 840 0 0 0.2 0.2 {}
 C {pfet.sym} 2060 1060 2 0 {name=NA1PD model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2040 1060 0 0 {name=l143 lab=vdd}
 C {pfet.sym} 2200 1060 2 1 {name=NA1PO model=pmos_lvt l=20n nfin=2}
@@ -623,16 +613,15 @@ N 2220 1000 2220 1030 {lab=vdd}
 N 2080 1060 2120 1060 {}
 N 2120 1060 2180 1060 {}
 N 2120 1060 2120 1120 {}
-N 2040 1120 2120 1120{lab=a1nd}
-C {lab_wire.sym} 2080 1120 0 0 {name=l194 sig_type=std_logic lab=a1nd}
+N 2040 1120 2120 1120 {}
 N 2040 1090 2040 1120 {}
 N 2040 1120 2040 1150 {}
 C {cap.sym} 2120 1150 0 0 {name=Cw28 value=\{cwire\}}
 C {lab_pin.sym} 2120 1180 2 0 {name=l145 lab=vss}
-C {nfet.sym} 2020 1180 0 0 {name=NA1N1 model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 2020 1180 0 0 {name=NA1N1 model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 2040 1180 2 0 {name=l146 lab=vss}
 C {lab_pin.sym} 2000 1180 0 0 {name=l147 lab=vctrl}
-C {nfet.sym} 2240 1180 0 1 {name=NA1N2 model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 2240 1180 0 1 {name=NA1N2 model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 2220 1180 0 0 {name=l148 lab=vss}
 N 2220 1090 2220 1120 {lab=dump}
 N 2220 1120 2220 1150 {lab=dump}
@@ -642,8 +631,7 @@ N 2260 1120 2260 1180 {lab=dump}
 C {lab_pin.sym} 2300 1120 2 0 {name=l149 lab=dump}
 N 2040 1210 2040 1240 {}
 N 2220 1210 2220 1240 {}
-N 2040 1240 2130 1240{lab=a1nt}
-C {lab_wire.sym} 2085 1240 0 0 {name=l195 sig_type=std_logic lab=a1nt}
+N 2040 1240 2130 1240 {}
 N 2130 1240 2220 1240 {}
 N 2220 1240 2280 1240 {}
 C {nfet.sym} 2110 1270 0 0 {name=NA1NT model=nmos_lvt l=20n nfin=4}
@@ -658,23 +646,21 @@ C {lab_pin.sym} 2520 1060 2 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 2480 1060 0 0 {name=l154 lab=ptb}
 N 2520 1000 2520 1030 {lab=vdd}
 N 2520 1090 2520 1120 {}
-N 2440 1120 2520 1120{lab=a1pt}
-C {lab_wire.sym} 2480 1120 0 0 {name=l196 sig_type=std_logic lab=a1pt}
+N 2440 1120 2520 1120 {}
 N 2520 1120 2600 1120 {}
 N 2600 1120 2660 1120 {}
 C {cap.sym} 2660 1150 0 0 {name=Cw31 value=\{cwire\}}
 C {lab_pin.sym} 2660 1180 2 0 {name=l155 lab=vss}
-C {pfet.sym} 2420 1180 2 1 {name=NA1P1 model=pmos_slvt l=20n nfin=1}
+C {pfet.sym} 2420 1180 2 1 {name=NA1P1 model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 2440 1180 2 0 {name=l156 lab=vdd}
 C {lab_pin.sym} 2400 1180 0 0 {name=l157 lab=vctrl}
-C {pfet.sym} 2620 1180 2 0 {name=NA1P2 model=pmos_slvt l=20n nfin=1}
+C {pfet.sym} 2620 1180 2 0 {name=NA1P2 model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 2600 1180 0 0 {name=l158 lab=vdd}
 N 2440 1120 2440 1150 {}
 N 2600 1120 2600 1150 {}
 N 2440 1210 2440 1240 {}
 N 2440 1240 2440 1270 {}
-N 2380 1240 2440 1240{lab=a1pd}
-C {lab_wire.sym} 2410 1240 0 0 {name=l197 sig_type=std_logic lab=a1pd}
+N 2380 1240 2440 1240 {}
 N 2440 1240 2520 1240 {}
 N 2520 1240 2520 1300 {}
 C {cap.sym} 2380 1270 0 0 {name=Cw30 value=\{cwire\}}
@@ -696,9 +682,8 @@ N 2600 1330 2600 1760 {lab=vss}
 
 T {A2} 2760 800 0 0 0.3 0.3 {}
 T {A2 servos Idn to Iup at vctrl: rep against vctrl, output current into the
-down diode nd. Half of A1's tail and mirrors: its range, the tail current, is half the
-diode's at every code, enough for the mismatch over the window (cpump bench).
-Pairs slvt, each device 16 fingers of 1 fin (input fingers band).} 2760 840 0 0 0.2 0.2 {}
+down diode nd. Half of A1: its range, the tail current, is half the diode's
+at every code, enough for the mismatch over the window (cpump bench).} 2760 840 0 0 0.2 0.2 {}
 C {pfet.sym} 2860 1060 2 0 {name=NA2PD model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2840 1060 0 0 {name=l163 lab=vdd}
 C {pfet.sym} 3000 1060 2 1 {name=NA2PO model=pmos_lvt l=20n nfin=1}
@@ -708,16 +693,15 @@ N 3020 1000 3020 1030 {lab=vdd}
 N 2880 1060 2920 1060 {}
 N 2920 1060 2980 1060 {}
 N 2920 1060 2920 1120 {}
-N 2840 1120 2920 1120{lab=a2nd}
-C {lab_wire.sym} 2880 1120 0 0 {name=l198 sig_type=std_logic lab=a2nd}
+N 2840 1120 2920 1120 {}
 N 2840 1090 2840 1120 {}
 N 2840 1120 2840 1150 {}
 C {cap.sym} 2920 1150 0 0 {name=Cw32 value=\{cwire\}}
 C {lab_pin.sym} 2920 1180 2 0 {name=l165 lab=vss}
-C {nfet.sym} 2820 1180 0 0 {name=NA2N1 model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 2820 1180 0 0 {name=NA2N1 model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 2840 1180 2 0 {name=l166 lab=vss}
 C {lab_pin.sym} 2800 1180 0 0 {name=l167 lab=rep}
-C {nfet.sym} 3040 1180 0 1 {name=NA2N2 model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 3040 1180 0 1 {name=NA2N2 model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 3020 1180 0 0 {name=l168 lab=vss}
 C {lab_pin.sym} 3060 1180 2 0 {name=l169 lab=vctrl}
 N 3020 1090 3020 1120 {lab=nd}
@@ -726,8 +710,7 @@ N 3020 1120 3100 1120 {lab=nd}
 C {lab_pin.sym} 3100 1120 2 0 {name=l170 lab=nd}
 N 2840 1210 2840 1240 {}
 N 3020 1210 3020 1240 {}
-N 2840 1240 2930 1240{lab=a2nt}
-C {lab_wire.sym} 2885 1240 0 0 {name=l199 sig_type=std_logic lab=a2nt}
+N 2840 1240 2930 1240 {}
 N 2930 1240 3020 1240 {}
 N 3020 1240 3080 1240 {}
 C {nfet.sym} 2910 1270 0 0 {name=NA2NT model=nmos_lvt l=20n nfin=2}
@@ -742,24 +725,22 @@ C {lab_pin.sym} 3320 1060 2 0 {name=l174 lab=vdd}
 C {lab_pin.sym} 3280 1060 0 0 {name=l175 lab=ptb}
 N 3320 1000 3320 1030 {lab=vdd}
 N 3320 1090 3320 1120 {}
-N 3240 1120 3320 1120{lab=a2pt}
-C {lab_wire.sym} 3280 1120 0 0 {name=l200 sig_type=std_logic lab=a2pt}
+N 3240 1120 3320 1120 {}
 N 3320 1120 3400 1120 {}
 N 3400 1120 3520 1120 {}
 C {cap.sym} 3520 1150 0 0 {name=Cw35 value=\{cwire\}}
 C {lab_pin.sym} 3520 1180 2 0 {name=l176 lab=vss}
-C {pfet.sym} 3220 1180 2 1 {name=NA2P1 model=pmos_slvt l=20n nfin=1}
+C {pfet.sym} 3220 1180 2 1 {name=NA2P1 model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 3240 1180 2 0 {name=l177 lab=vdd}
 C {lab_pin.sym} 3200 1180 0 0 {name=l178 lab=rep}
-C {pfet.sym} 3420 1180 2 0 {name=NA2P2 model=pmos_slvt l=20n nfin=1}
+C {pfet.sym} 3420 1180 2 0 {name=NA2P2 model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 3400 1180 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 3440 1180 2 0 {name=l180 lab=vctrl}
 N 3240 1120 3240 1150 {}
 N 3400 1120 3400 1150 {}
 N 3240 1210 3240 1240 {}
 N 3240 1240 3240 1270 {}
-N 3180 1240 3240 1240{lab=a2pd}
-C {lab_wire.sym} 3210 1240 0 0 {name=l201 sig_type=std_logic lab=a2pd}
+N 3180 1240 3240 1240 {}
 N 3240 1240 3320 1240 {}
 N 3320 1240 3320 1300 {}
 C {cap.sym} 3180 1270 0 0 {name=Cw34 value=\{cwire\}}
@@ -776,609 +757,3 @@ N 3280 1300 3320 1300 {}
 N 3320 1300 3360 1300 {}
 N 3240 1330 3240 1760 {lab=vss}
 N 3400 1330 3400 1760 {lab=vss}
-
-T {input fingers} 1960 1800 0 0 0.3 0.3 {}
-T {A1's and A2's input pairs as a layout's fingers: each device 16 fingers of 1 fin, its first drawn in the amplifier above and
-fingers 2 to 16 here, a row each; every finger draws its own threshold, so a pair's offset is 10 mV x sqrt(2 / 16) = 3.5 mV
-sigma at 10 mV a device (the specification's mismatch), a quarter of one device's. 16 fins at A1's 3 to 6 uA tail keep
-the pair in weak inversion, where gm / I does not move with width.} 1960 1840 0 0 0.2 0.2 {}
-C {nfet.sym} 1980 2000 0 0 {name=NA1N1_2 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2000 1970 2 0 0 {name=l202 lab=a1nd}
-C {lab_pin.sym} 1960 2000 0 0 0 {name=l203 lab=vctrl}
-C {lab_pin.sym} 2000 2030 2 0 0 {name=l204 lab=a1nt}
-C {lab_pin.sym} 2000 2000 2 0 0 {name=l205 lab=vss}
-C {nfet.sym} 2080 2000 0 0 {name=NA1N1_3 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2100 1970 2 0 0 {name=l206 lab=a1nd}
-C {lab_pin.sym} 2060 2000 0 0 0 {name=l207 lab=vctrl}
-C {lab_pin.sym} 2100 2030 2 0 0 {name=l208 lab=a1nt}
-C {lab_pin.sym} 2100 2000 2 0 0 {name=l209 lab=vss}
-C {nfet.sym} 2180 2000 0 0 {name=NA1N1_4 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2200 1970 2 0 0 {name=l210 lab=a1nd}
-C {lab_pin.sym} 2160 2000 0 0 0 {name=l211 lab=vctrl}
-C {lab_pin.sym} 2200 2030 2 0 0 {name=l212 lab=a1nt}
-C {lab_pin.sym} 2200 2000 2 0 0 {name=l213 lab=vss}
-C {nfet.sym} 2280 2000 0 0 {name=NA1N1_5 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2300 1970 2 0 0 {name=l214 lab=a1nd}
-C {lab_pin.sym} 2260 2000 0 0 0 {name=l215 lab=vctrl}
-C {lab_pin.sym} 2300 2030 2 0 0 {name=l216 lab=a1nt}
-C {lab_pin.sym} 2300 2000 2 0 0 {name=l217 lab=vss}
-C {nfet.sym} 2380 2000 0 0 {name=NA1N1_6 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2400 1970 2 0 0 {name=l218 lab=a1nd}
-C {lab_pin.sym} 2360 2000 0 0 0 {name=l219 lab=vctrl}
-C {lab_pin.sym} 2400 2030 2 0 0 {name=l220 lab=a1nt}
-C {lab_pin.sym} 2400 2000 2 0 0 {name=l221 lab=vss}
-C {nfet.sym} 2480 2000 0 0 {name=NA1N1_7 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2500 1970 2 0 0 {name=l222 lab=a1nd}
-C {lab_pin.sym} 2460 2000 0 0 0 {name=l223 lab=vctrl}
-C {lab_pin.sym} 2500 2030 2 0 0 {name=l224 lab=a1nt}
-C {lab_pin.sym} 2500 2000 2 0 0 {name=l225 lab=vss}
-C {nfet.sym} 2580 2000 0 0 {name=NA1N1_8 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2600 1970 2 0 0 {name=l226 lab=a1nd}
-C {lab_pin.sym} 2560 2000 0 0 0 {name=l227 lab=vctrl}
-C {lab_pin.sym} 2600 2030 2 0 0 {name=l228 lab=a1nt}
-C {lab_pin.sym} 2600 2000 2 0 0 {name=l229 lab=vss}
-C {nfet.sym} 2680 2000 0 0 {name=NA1N1_9 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2700 1970 2 0 0 {name=l230 lab=a1nd}
-C {lab_pin.sym} 2660 2000 0 0 0 {name=l231 lab=vctrl}
-C {lab_pin.sym} 2700 2030 2 0 0 {name=l232 lab=a1nt}
-C {lab_pin.sym} 2700 2000 2 0 0 {name=l233 lab=vss}
-C {nfet.sym} 2780 2000 0 0 {name=NA1N1_10 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2800 1970 2 0 0 {name=l234 lab=a1nd}
-C {lab_pin.sym} 2760 2000 0 0 0 {name=l235 lab=vctrl}
-C {lab_pin.sym} 2800 2030 2 0 0 {name=l236 lab=a1nt}
-C {lab_pin.sym} 2800 2000 2 0 0 {name=l237 lab=vss}
-C {nfet.sym} 2880 2000 0 0 {name=NA1N1_11 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2900 1970 2 0 0 {name=l238 lab=a1nd}
-C {lab_pin.sym} 2860 2000 0 0 0 {name=l239 lab=vctrl}
-C {lab_pin.sym} 2900 2030 2 0 0 {name=l240 lab=a1nt}
-C {lab_pin.sym} 2900 2000 2 0 0 {name=l241 lab=vss}
-C {nfet.sym} 2980 2000 0 0 {name=NA1N1_12 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3000 1970 2 0 0 {name=l242 lab=a1nd}
-C {lab_pin.sym} 2960 2000 0 0 0 {name=l243 lab=vctrl}
-C {lab_pin.sym} 3000 2030 2 0 0 {name=l244 lab=a1nt}
-C {lab_pin.sym} 3000 2000 2 0 0 {name=l245 lab=vss}
-C {nfet.sym} 3080 2000 0 0 {name=NA1N1_13 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3100 1970 2 0 0 {name=l246 lab=a1nd}
-C {lab_pin.sym} 3060 2000 0 0 0 {name=l247 lab=vctrl}
-C {lab_pin.sym} 3100 2030 2 0 0 {name=l248 lab=a1nt}
-C {lab_pin.sym} 3100 2000 2 0 0 {name=l249 lab=vss}
-C {nfet.sym} 3180 2000 0 0 {name=NA1N1_14 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3200 1970 2 0 0 {name=l250 lab=a1nd}
-C {lab_pin.sym} 3160 2000 0 0 0 {name=l251 lab=vctrl}
-C {lab_pin.sym} 3200 2030 2 0 0 {name=l252 lab=a1nt}
-C {lab_pin.sym} 3200 2000 2 0 0 {name=l253 lab=vss}
-C {nfet.sym} 3280 2000 0 0 {name=NA1N1_15 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3300 1970 2 0 0 {name=l254 lab=a1nd}
-C {lab_pin.sym} 3260 2000 0 0 0 {name=l255 lab=vctrl}
-C {lab_pin.sym} 3300 2030 2 0 0 {name=l256 lab=a1nt}
-C {lab_pin.sym} 3300 2000 2 0 0 {name=l257 lab=vss}
-C {nfet.sym} 3380 2000 0 0 {name=NA1N1_16 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3400 1970 2 0 0 {name=l258 lab=a1nd}
-C {lab_pin.sym} 3360 2000 0 0 0 {name=l259 lab=vctrl}
-C {lab_pin.sym} 3400 2030 2 0 0 {name=l260 lab=a1nt}
-C {lab_pin.sym} 3400 2000 2 0 0 {name=l261 lab=vss}
-C {nfet.sym} 1980 2110 0 0 {name=NA1N2_2 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2000 2080 2 0 0 {name=l262 lab=dump}
-C {lab_pin.sym} 1960 2110 0 0 0 {name=l263 lab=dump}
-C {lab_pin.sym} 2000 2140 2 0 0 {name=l264 lab=a1nt}
-C {lab_pin.sym} 2000 2110 2 0 0 {name=l265 lab=vss}
-C {nfet.sym} 2080 2110 0 0 {name=NA1N2_3 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2100 2080 2 0 0 {name=l266 lab=dump}
-C {lab_pin.sym} 2060 2110 0 0 0 {name=l267 lab=dump}
-C {lab_pin.sym} 2100 2140 2 0 0 {name=l268 lab=a1nt}
-C {lab_pin.sym} 2100 2110 2 0 0 {name=l269 lab=vss}
-C {nfet.sym} 2180 2110 0 0 {name=NA1N2_4 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2200 2080 2 0 0 {name=l270 lab=dump}
-C {lab_pin.sym} 2160 2110 0 0 0 {name=l271 lab=dump}
-C {lab_pin.sym} 2200 2140 2 0 0 {name=l272 lab=a1nt}
-C {lab_pin.sym} 2200 2110 2 0 0 {name=l273 lab=vss}
-C {nfet.sym} 2280 2110 0 0 {name=NA1N2_5 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2300 2080 2 0 0 {name=l274 lab=dump}
-C {lab_pin.sym} 2260 2110 0 0 0 {name=l275 lab=dump}
-C {lab_pin.sym} 2300 2140 2 0 0 {name=l276 lab=a1nt}
-C {lab_pin.sym} 2300 2110 2 0 0 {name=l277 lab=vss}
-C {nfet.sym} 2380 2110 0 0 {name=NA1N2_6 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2400 2080 2 0 0 {name=l278 lab=dump}
-C {lab_pin.sym} 2360 2110 0 0 0 {name=l279 lab=dump}
-C {lab_pin.sym} 2400 2140 2 0 0 {name=l280 lab=a1nt}
-C {lab_pin.sym} 2400 2110 2 0 0 {name=l281 lab=vss}
-C {nfet.sym} 2480 2110 0 0 {name=NA1N2_7 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2500 2080 2 0 0 {name=l282 lab=dump}
-C {lab_pin.sym} 2460 2110 0 0 0 {name=l283 lab=dump}
-C {lab_pin.sym} 2500 2140 2 0 0 {name=l284 lab=a1nt}
-C {lab_pin.sym} 2500 2110 2 0 0 {name=l285 lab=vss}
-C {nfet.sym} 2580 2110 0 0 {name=NA1N2_8 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2600 2080 2 0 0 {name=l286 lab=dump}
-C {lab_pin.sym} 2560 2110 0 0 0 {name=l287 lab=dump}
-C {lab_pin.sym} 2600 2140 2 0 0 {name=l288 lab=a1nt}
-C {lab_pin.sym} 2600 2110 2 0 0 {name=l289 lab=vss}
-C {nfet.sym} 2680 2110 0 0 {name=NA1N2_9 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2700 2080 2 0 0 {name=l290 lab=dump}
-C {lab_pin.sym} 2660 2110 0 0 0 {name=l291 lab=dump}
-C {lab_pin.sym} 2700 2140 2 0 0 {name=l292 lab=a1nt}
-C {lab_pin.sym} 2700 2110 2 0 0 {name=l293 lab=vss}
-C {nfet.sym} 2780 2110 0 0 {name=NA1N2_10 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2800 2080 2 0 0 {name=l294 lab=dump}
-C {lab_pin.sym} 2760 2110 0 0 0 {name=l295 lab=dump}
-C {lab_pin.sym} 2800 2140 2 0 0 {name=l296 lab=a1nt}
-C {lab_pin.sym} 2800 2110 2 0 0 {name=l297 lab=vss}
-C {nfet.sym} 2880 2110 0 0 {name=NA1N2_11 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2900 2080 2 0 0 {name=l298 lab=dump}
-C {lab_pin.sym} 2860 2110 0 0 0 {name=l299 lab=dump}
-C {lab_pin.sym} 2900 2140 2 0 0 {name=l300 lab=a1nt}
-C {lab_pin.sym} 2900 2110 2 0 0 {name=l301 lab=vss}
-C {nfet.sym} 2980 2110 0 0 {name=NA1N2_12 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3000 2080 2 0 0 {name=l302 lab=dump}
-C {lab_pin.sym} 2960 2110 0 0 0 {name=l303 lab=dump}
-C {lab_pin.sym} 3000 2140 2 0 0 {name=l304 lab=a1nt}
-C {lab_pin.sym} 3000 2110 2 0 0 {name=l305 lab=vss}
-C {nfet.sym} 3080 2110 0 0 {name=NA1N2_13 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3100 2080 2 0 0 {name=l306 lab=dump}
-C {lab_pin.sym} 3060 2110 0 0 0 {name=l307 lab=dump}
-C {lab_pin.sym} 3100 2140 2 0 0 {name=l308 lab=a1nt}
-C {lab_pin.sym} 3100 2110 2 0 0 {name=l309 lab=vss}
-C {nfet.sym} 3180 2110 0 0 {name=NA1N2_14 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3200 2080 2 0 0 {name=l310 lab=dump}
-C {lab_pin.sym} 3160 2110 0 0 0 {name=l311 lab=dump}
-C {lab_pin.sym} 3200 2140 2 0 0 {name=l312 lab=a1nt}
-C {lab_pin.sym} 3200 2110 2 0 0 {name=l313 lab=vss}
-C {nfet.sym} 3280 2110 0 0 {name=NA1N2_15 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3300 2080 2 0 0 {name=l314 lab=dump}
-C {lab_pin.sym} 3260 2110 0 0 0 {name=l315 lab=dump}
-C {lab_pin.sym} 3300 2140 2 0 0 {name=l316 lab=a1nt}
-C {lab_pin.sym} 3300 2110 2 0 0 {name=l317 lab=vss}
-C {nfet.sym} 3380 2110 0 0 {name=NA1N2_16 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3400 2080 2 0 0 {name=l318 lab=dump}
-C {lab_pin.sym} 3360 2110 0 0 0 {name=l319 lab=dump}
-C {lab_pin.sym} 3400 2140 2 0 0 {name=l320 lab=a1nt}
-C {lab_pin.sym} 3400 2110 2 0 0 {name=l321 lab=vss}
-C {pfet.sym} 1980 2220 2 1 {name=NA1P1_2 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2000 2250 2 0 0 {name=l322 lab=a1pd}
-C {lab_pin.sym} 1960 2220 0 0 0 {name=l323 lab=vctrl}
-C {lab_pin.sym} 2000 2190 2 0 0 {name=l324 lab=a1pt}
-C {lab_pin.sym} 2000 2220 2 0 0 {name=l325 lab=vdd}
-C {pfet.sym} 2080 2220 2 1 {name=NA1P1_3 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2100 2250 2 0 0 {name=l326 lab=a1pd}
-C {lab_pin.sym} 2060 2220 0 0 0 {name=l327 lab=vctrl}
-C {lab_pin.sym} 2100 2190 2 0 0 {name=l328 lab=a1pt}
-C {lab_pin.sym} 2100 2220 2 0 0 {name=l329 lab=vdd}
-C {pfet.sym} 2180 2220 2 1 {name=NA1P1_4 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2200 2250 2 0 0 {name=l330 lab=a1pd}
-C {lab_pin.sym} 2160 2220 0 0 0 {name=l331 lab=vctrl}
-C {lab_pin.sym} 2200 2190 2 0 0 {name=l332 lab=a1pt}
-C {lab_pin.sym} 2200 2220 2 0 0 {name=l333 lab=vdd}
-C {pfet.sym} 2280 2220 2 1 {name=NA1P1_5 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2300 2250 2 0 0 {name=l334 lab=a1pd}
-C {lab_pin.sym} 2260 2220 0 0 0 {name=l335 lab=vctrl}
-C {lab_pin.sym} 2300 2190 2 0 0 {name=l336 lab=a1pt}
-C {lab_pin.sym} 2300 2220 2 0 0 {name=l337 lab=vdd}
-C {pfet.sym} 2380 2220 2 1 {name=NA1P1_6 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2400 2250 2 0 0 {name=l338 lab=a1pd}
-C {lab_pin.sym} 2360 2220 0 0 0 {name=l339 lab=vctrl}
-C {lab_pin.sym} 2400 2190 2 0 0 {name=l340 lab=a1pt}
-C {lab_pin.sym} 2400 2220 2 0 0 {name=l341 lab=vdd}
-C {pfet.sym} 2480 2220 2 1 {name=NA1P1_7 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2500 2250 2 0 0 {name=l342 lab=a1pd}
-C {lab_pin.sym} 2460 2220 0 0 0 {name=l343 lab=vctrl}
-C {lab_pin.sym} 2500 2190 2 0 0 {name=l344 lab=a1pt}
-C {lab_pin.sym} 2500 2220 2 0 0 {name=l345 lab=vdd}
-C {pfet.sym} 2580 2220 2 1 {name=NA1P1_8 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2600 2250 2 0 0 {name=l346 lab=a1pd}
-C {lab_pin.sym} 2560 2220 0 0 0 {name=l347 lab=vctrl}
-C {lab_pin.sym} 2600 2190 2 0 0 {name=l348 lab=a1pt}
-C {lab_pin.sym} 2600 2220 2 0 0 {name=l349 lab=vdd}
-C {pfet.sym} 2680 2220 2 1 {name=NA1P1_9 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2700 2250 2 0 0 {name=l350 lab=a1pd}
-C {lab_pin.sym} 2660 2220 0 0 0 {name=l351 lab=vctrl}
-C {lab_pin.sym} 2700 2190 2 0 0 {name=l352 lab=a1pt}
-C {lab_pin.sym} 2700 2220 2 0 0 {name=l353 lab=vdd}
-C {pfet.sym} 2780 2220 2 1 {name=NA1P1_10 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2800 2250 2 0 0 {name=l354 lab=a1pd}
-C {lab_pin.sym} 2760 2220 0 0 0 {name=l355 lab=vctrl}
-C {lab_pin.sym} 2800 2190 2 0 0 {name=l356 lab=a1pt}
-C {lab_pin.sym} 2800 2220 2 0 0 {name=l357 lab=vdd}
-C {pfet.sym} 2880 2220 2 1 {name=NA1P1_11 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2900 2250 2 0 0 {name=l358 lab=a1pd}
-C {lab_pin.sym} 2860 2220 0 0 0 {name=l359 lab=vctrl}
-C {lab_pin.sym} 2900 2190 2 0 0 {name=l360 lab=a1pt}
-C {lab_pin.sym} 2900 2220 2 0 0 {name=l361 lab=vdd}
-C {pfet.sym} 2980 2220 2 1 {name=NA1P1_12 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3000 2250 2 0 0 {name=l362 lab=a1pd}
-C {lab_pin.sym} 2960 2220 0 0 0 {name=l363 lab=vctrl}
-C {lab_pin.sym} 3000 2190 2 0 0 {name=l364 lab=a1pt}
-C {lab_pin.sym} 3000 2220 2 0 0 {name=l365 lab=vdd}
-C {pfet.sym} 3080 2220 2 1 {name=NA1P1_13 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3100 2250 2 0 0 {name=l366 lab=a1pd}
-C {lab_pin.sym} 3060 2220 0 0 0 {name=l367 lab=vctrl}
-C {lab_pin.sym} 3100 2190 2 0 0 {name=l368 lab=a1pt}
-C {lab_pin.sym} 3100 2220 2 0 0 {name=l369 lab=vdd}
-C {pfet.sym} 3180 2220 2 1 {name=NA1P1_14 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3200 2250 2 0 0 {name=l370 lab=a1pd}
-C {lab_pin.sym} 3160 2220 0 0 0 {name=l371 lab=vctrl}
-C {lab_pin.sym} 3200 2190 2 0 0 {name=l372 lab=a1pt}
-C {lab_pin.sym} 3200 2220 2 0 0 {name=l373 lab=vdd}
-C {pfet.sym} 3280 2220 2 1 {name=NA1P1_15 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3300 2250 2 0 0 {name=l374 lab=a1pd}
-C {lab_pin.sym} 3260 2220 0 0 0 {name=l375 lab=vctrl}
-C {lab_pin.sym} 3300 2190 2 0 0 {name=l376 lab=a1pt}
-C {lab_pin.sym} 3300 2220 2 0 0 {name=l377 lab=vdd}
-C {pfet.sym} 3380 2220 2 1 {name=NA1P1_16 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3400 2250 2 0 0 {name=l378 lab=a1pd}
-C {lab_pin.sym} 3360 2220 0 0 0 {name=l379 lab=vctrl}
-C {lab_pin.sym} 3400 2190 2 0 0 {name=l380 lab=a1pt}
-C {lab_pin.sym} 3400 2220 2 0 0 {name=l381 lab=vdd}
-C {pfet.sym} 1980 2330 2 1 {name=NA1P2_2 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2000 2360 2 0 0 {name=l382 lab=dump}
-C {lab_pin.sym} 1960 2330 0 0 0 {name=l383 lab=dump}
-C {lab_pin.sym} 2000 2300 2 0 0 {name=l384 lab=a1pt}
-C {lab_pin.sym} 2000 2330 2 0 0 {name=l385 lab=vdd}
-C {pfet.sym} 2080 2330 2 1 {name=NA1P2_3 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2100 2360 2 0 0 {name=l386 lab=dump}
-C {lab_pin.sym} 2060 2330 0 0 0 {name=l387 lab=dump}
-C {lab_pin.sym} 2100 2300 2 0 0 {name=l388 lab=a1pt}
-C {lab_pin.sym} 2100 2330 2 0 0 {name=l389 lab=vdd}
-C {pfet.sym} 2180 2330 2 1 {name=NA1P2_4 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2200 2360 2 0 0 {name=l390 lab=dump}
-C {lab_pin.sym} 2160 2330 0 0 0 {name=l391 lab=dump}
-C {lab_pin.sym} 2200 2300 2 0 0 {name=l392 lab=a1pt}
-C {lab_pin.sym} 2200 2330 2 0 0 {name=l393 lab=vdd}
-C {pfet.sym} 2280 2330 2 1 {name=NA1P2_5 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2300 2360 2 0 0 {name=l394 lab=dump}
-C {lab_pin.sym} 2260 2330 0 0 0 {name=l395 lab=dump}
-C {lab_pin.sym} 2300 2300 2 0 0 {name=l396 lab=a1pt}
-C {lab_pin.sym} 2300 2330 2 0 0 {name=l397 lab=vdd}
-C {pfet.sym} 2380 2330 2 1 {name=NA1P2_6 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2400 2360 2 0 0 {name=l398 lab=dump}
-C {lab_pin.sym} 2360 2330 0 0 0 {name=l399 lab=dump}
-C {lab_pin.sym} 2400 2300 2 0 0 {name=l400 lab=a1pt}
-C {lab_pin.sym} 2400 2330 2 0 0 {name=l401 lab=vdd}
-C {pfet.sym} 2480 2330 2 1 {name=NA1P2_7 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2500 2360 2 0 0 {name=l402 lab=dump}
-C {lab_pin.sym} 2460 2330 0 0 0 {name=l403 lab=dump}
-C {lab_pin.sym} 2500 2300 2 0 0 {name=l404 lab=a1pt}
-C {lab_pin.sym} 2500 2330 2 0 0 {name=l405 lab=vdd}
-C {pfet.sym} 2580 2330 2 1 {name=NA1P2_8 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2600 2360 2 0 0 {name=l406 lab=dump}
-C {lab_pin.sym} 2560 2330 0 0 0 {name=l407 lab=dump}
-C {lab_pin.sym} 2600 2300 2 0 0 {name=l408 lab=a1pt}
-C {lab_pin.sym} 2600 2330 2 0 0 {name=l409 lab=vdd}
-C {pfet.sym} 2680 2330 2 1 {name=NA1P2_9 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2700 2360 2 0 0 {name=l410 lab=dump}
-C {lab_pin.sym} 2660 2330 0 0 0 {name=l411 lab=dump}
-C {lab_pin.sym} 2700 2300 2 0 0 {name=l412 lab=a1pt}
-C {lab_pin.sym} 2700 2330 2 0 0 {name=l413 lab=vdd}
-C {pfet.sym} 2780 2330 2 1 {name=NA1P2_10 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2800 2360 2 0 0 {name=l414 lab=dump}
-C {lab_pin.sym} 2760 2330 0 0 0 {name=l415 lab=dump}
-C {lab_pin.sym} 2800 2300 2 0 0 {name=l416 lab=a1pt}
-C {lab_pin.sym} 2800 2330 2 0 0 {name=l417 lab=vdd}
-C {pfet.sym} 2880 2330 2 1 {name=NA1P2_11 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2900 2360 2 0 0 {name=l418 lab=dump}
-C {lab_pin.sym} 2860 2330 0 0 0 {name=l419 lab=dump}
-C {lab_pin.sym} 2900 2300 2 0 0 {name=l420 lab=a1pt}
-C {lab_pin.sym} 2900 2330 2 0 0 {name=l421 lab=vdd}
-C {pfet.sym} 2980 2330 2 1 {name=NA1P2_12 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3000 2360 2 0 0 {name=l422 lab=dump}
-C {lab_pin.sym} 2960 2330 0 0 0 {name=l423 lab=dump}
-C {lab_pin.sym} 3000 2300 2 0 0 {name=l424 lab=a1pt}
-C {lab_pin.sym} 3000 2330 2 0 0 {name=l425 lab=vdd}
-C {pfet.sym} 3080 2330 2 1 {name=NA1P2_13 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3100 2360 2 0 0 {name=l426 lab=dump}
-C {lab_pin.sym} 3060 2330 0 0 0 {name=l427 lab=dump}
-C {lab_pin.sym} 3100 2300 2 0 0 {name=l428 lab=a1pt}
-C {lab_pin.sym} 3100 2330 2 0 0 {name=l429 lab=vdd}
-C {pfet.sym} 3180 2330 2 1 {name=NA1P2_14 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3200 2360 2 0 0 {name=l430 lab=dump}
-C {lab_pin.sym} 3160 2330 0 0 0 {name=l431 lab=dump}
-C {lab_pin.sym} 3200 2300 2 0 0 {name=l432 lab=a1pt}
-C {lab_pin.sym} 3200 2330 2 0 0 {name=l433 lab=vdd}
-C {pfet.sym} 3280 2330 2 1 {name=NA1P2_15 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3300 2360 2 0 0 {name=l434 lab=dump}
-C {lab_pin.sym} 3260 2330 0 0 0 {name=l435 lab=dump}
-C {lab_pin.sym} 3300 2300 2 0 0 {name=l436 lab=a1pt}
-C {lab_pin.sym} 3300 2330 2 0 0 {name=l437 lab=vdd}
-C {pfet.sym} 3380 2330 2 1 {name=NA1P2_16 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3400 2360 2 0 0 {name=l438 lab=dump}
-C {lab_pin.sym} 3360 2330 0 0 0 {name=l439 lab=dump}
-C {lab_pin.sym} 3400 2300 2 0 0 {name=l440 lab=a1pt}
-C {lab_pin.sym} 3400 2330 2 0 0 {name=l441 lab=vdd}
-C {nfet.sym} 1980 2440 0 0 {name=NA2N1_2 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2000 2410 2 0 0 {name=l442 lab=a2nd}
-C {lab_pin.sym} 1960 2440 0 0 0 {name=l443 lab=rep}
-C {lab_pin.sym} 2000 2470 2 0 0 {name=l444 lab=a2nt}
-C {lab_pin.sym} 2000 2440 2 0 0 {name=l445 lab=vss}
-C {nfet.sym} 2080 2440 0 0 {name=NA2N1_3 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2100 2410 2 0 0 {name=l446 lab=a2nd}
-C {lab_pin.sym} 2060 2440 0 0 0 {name=l447 lab=rep}
-C {lab_pin.sym} 2100 2470 2 0 0 {name=l448 lab=a2nt}
-C {lab_pin.sym} 2100 2440 2 0 0 {name=l449 lab=vss}
-C {nfet.sym} 2180 2440 0 0 {name=NA2N1_4 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2200 2410 2 0 0 {name=l450 lab=a2nd}
-C {lab_pin.sym} 2160 2440 0 0 0 {name=l451 lab=rep}
-C {lab_pin.sym} 2200 2470 2 0 0 {name=l452 lab=a2nt}
-C {lab_pin.sym} 2200 2440 2 0 0 {name=l453 lab=vss}
-C {nfet.sym} 2280 2440 0 0 {name=NA2N1_5 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2300 2410 2 0 0 {name=l454 lab=a2nd}
-C {lab_pin.sym} 2260 2440 0 0 0 {name=l455 lab=rep}
-C {lab_pin.sym} 2300 2470 2 0 0 {name=l456 lab=a2nt}
-C {lab_pin.sym} 2300 2440 2 0 0 {name=l457 lab=vss}
-C {nfet.sym} 2380 2440 0 0 {name=NA2N1_6 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2400 2410 2 0 0 {name=l458 lab=a2nd}
-C {lab_pin.sym} 2360 2440 0 0 0 {name=l459 lab=rep}
-C {lab_pin.sym} 2400 2470 2 0 0 {name=l460 lab=a2nt}
-C {lab_pin.sym} 2400 2440 2 0 0 {name=l461 lab=vss}
-C {nfet.sym} 2480 2440 0 0 {name=NA2N1_7 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2500 2410 2 0 0 {name=l462 lab=a2nd}
-C {lab_pin.sym} 2460 2440 0 0 0 {name=l463 lab=rep}
-C {lab_pin.sym} 2500 2470 2 0 0 {name=l464 lab=a2nt}
-C {lab_pin.sym} 2500 2440 2 0 0 {name=l465 lab=vss}
-C {nfet.sym} 2580 2440 0 0 {name=NA2N1_8 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2600 2410 2 0 0 {name=l466 lab=a2nd}
-C {lab_pin.sym} 2560 2440 0 0 0 {name=l467 lab=rep}
-C {lab_pin.sym} 2600 2470 2 0 0 {name=l468 lab=a2nt}
-C {lab_pin.sym} 2600 2440 2 0 0 {name=l469 lab=vss}
-C {nfet.sym} 2680 2440 0 0 {name=NA2N1_9 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2700 2410 2 0 0 {name=l470 lab=a2nd}
-C {lab_pin.sym} 2660 2440 0 0 0 {name=l471 lab=rep}
-C {lab_pin.sym} 2700 2470 2 0 0 {name=l472 lab=a2nt}
-C {lab_pin.sym} 2700 2440 2 0 0 {name=l473 lab=vss}
-C {nfet.sym} 2780 2440 0 0 {name=NA2N1_10 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2800 2410 2 0 0 {name=l474 lab=a2nd}
-C {lab_pin.sym} 2760 2440 0 0 0 {name=l475 lab=rep}
-C {lab_pin.sym} 2800 2470 2 0 0 {name=l476 lab=a2nt}
-C {lab_pin.sym} 2800 2440 2 0 0 {name=l477 lab=vss}
-C {nfet.sym} 2880 2440 0 0 {name=NA2N1_11 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2900 2410 2 0 0 {name=l478 lab=a2nd}
-C {lab_pin.sym} 2860 2440 0 0 0 {name=l479 lab=rep}
-C {lab_pin.sym} 2900 2470 2 0 0 {name=l480 lab=a2nt}
-C {lab_pin.sym} 2900 2440 2 0 0 {name=l481 lab=vss}
-C {nfet.sym} 2980 2440 0 0 {name=NA2N1_12 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3000 2410 2 0 0 {name=l482 lab=a2nd}
-C {lab_pin.sym} 2960 2440 0 0 0 {name=l483 lab=rep}
-C {lab_pin.sym} 3000 2470 2 0 0 {name=l484 lab=a2nt}
-C {lab_pin.sym} 3000 2440 2 0 0 {name=l485 lab=vss}
-C {nfet.sym} 3080 2440 0 0 {name=NA2N1_13 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3100 2410 2 0 0 {name=l486 lab=a2nd}
-C {lab_pin.sym} 3060 2440 0 0 0 {name=l487 lab=rep}
-C {lab_pin.sym} 3100 2470 2 0 0 {name=l488 lab=a2nt}
-C {lab_pin.sym} 3100 2440 2 0 0 {name=l489 lab=vss}
-C {nfet.sym} 3180 2440 0 0 {name=NA2N1_14 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3200 2410 2 0 0 {name=l490 lab=a2nd}
-C {lab_pin.sym} 3160 2440 0 0 0 {name=l491 lab=rep}
-C {lab_pin.sym} 3200 2470 2 0 0 {name=l492 lab=a2nt}
-C {lab_pin.sym} 3200 2440 2 0 0 {name=l493 lab=vss}
-C {nfet.sym} 3280 2440 0 0 {name=NA2N1_15 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3300 2410 2 0 0 {name=l494 lab=a2nd}
-C {lab_pin.sym} 3260 2440 0 0 0 {name=l495 lab=rep}
-C {lab_pin.sym} 3300 2470 2 0 0 {name=l496 lab=a2nt}
-C {lab_pin.sym} 3300 2440 2 0 0 {name=l497 lab=vss}
-C {nfet.sym} 3380 2440 0 0 {name=NA2N1_16 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3400 2410 2 0 0 {name=l498 lab=a2nd}
-C {lab_pin.sym} 3360 2440 0 0 0 {name=l499 lab=rep}
-C {lab_pin.sym} 3400 2470 2 0 0 {name=l500 lab=a2nt}
-C {lab_pin.sym} 3400 2440 2 0 0 {name=l501 lab=vss}
-C {nfet.sym} 1980 2550 0 0 {name=NA2N2_2 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2000 2520 2 0 0 {name=l502 lab=nd}
-C {lab_pin.sym} 1960 2550 0 0 0 {name=l503 lab=vctrl}
-C {lab_pin.sym} 2000 2580 2 0 0 {name=l504 lab=a2nt}
-C {lab_pin.sym} 2000 2550 2 0 0 {name=l505 lab=vss}
-C {nfet.sym} 2080 2550 0 0 {name=NA2N2_3 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2100 2520 2 0 0 {name=l506 lab=nd}
-C {lab_pin.sym} 2060 2550 0 0 0 {name=l507 lab=vctrl}
-C {lab_pin.sym} 2100 2580 2 0 0 {name=l508 lab=a2nt}
-C {lab_pin.sym} 2100 2550 2 0 0 {name=l509 lab=vss}
-C {nfet.sym} 2180 2550 0 0 {name=NA2N2_4 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2200 2520 2 0 0 {name=l510 lab=nd}
-C {lab_pin.sym} 2160 2550 0 0 0 {name=l511 lab=vctrl}
-C {lab_pin.sym} 2200 2580 2 0 0 {name=l512 lab=a2nt}
-C {lab_pin.sym} 2200 2550 2 0 0 {name=l513 lab=vss}
-C {nfet.sym} 2280 2550 0 0 {name=NA2N2_5 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2300 2520 2 0 0 {name=l514 lab=nd}
-C {lab_pin.sym} 2260 2550 0 0 0 {name=l515 lab=vctrl}
-C {lab_pin.sym} 2300 2580 2 0 0 {name=l516 lab=a2nt}
-C {lab_pin.sym} 2300 2550 2 0 0 {name=l517 lab=vss}
-C {nfet.sym} 2380 2550 0 0 {name=NA2N2_6 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2400 2520 2 0 0 {name=l518 lab=nd}
-C {lab_pin.sym} 2360 2550 0 0 0 {name=l519 lab=vctrl}
-C {lab_pin.sym} 2400 2580 2 0 0 {name=l520 lab=a2nt}
-C {lab_pin.sym} 2400 2550 2 0 0 {name=l521 lab=vss}
-C {nfet.sym} 2480 2550 0 0 {name=NA2N2_7 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2500 2520 2 0 0 {name=l522 lab=nd}
-C {lab_pin.sym} 2460 2550 0 0 0 {name=l523 lab=vctrl}
-C {lab_pin.sym} 2500 2580 2 0 0 {name=l524 lab=a2nt}
-C {lab_pin.sym} 2500 2550 2 0 0 {name=l525 lab=vss}
-C {nfet.sym} 2580 2550 0 0 {name=NA2N2_8 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2600 2520 2 0 0 {name=l526 lab=nd}
-C {lab_pin.sym} 2560 2550 0 0 0 {name=l527 lab=vctrl}
-C {lab_pin.sym} 2600 2580 2 0 0 {name=l528 lab=a2nt}
-C {lab_pin.sym} 2600 2550 2 0 0 {name=l529 lab=vss}
-C {nfet.sym} 2680 2550 0 0 {name=NA2N2_9 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2700 2520 2 0 0 {name=l530 lab=nd}
-C {lab_pin.sym} 2660 2550 0 0 0 {name=l531 lab=vctrl}
-C {lab_pin.sym} 2700 2580 2 0 0 {name=l532 lab=a2nt}
-C {lab_pin.sym} 2700 2550 2 0 0 {name=l533 lab=vss}
-C {nfet.sym} 2780 2550 0 0 {name=NA2N2_10 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2800 2520 2 0 0 {name=l534 lab=nd}
-C {lab_pin.sym} 2760 2550 0 0 0 {name=l535 lab=vctrl}
-C {lab_pin.sym} 2800 2580 2 0 0 {name=l536 lab=a2nt}
-C {lab_pin.sym} 2800 2550 2 0 0 {name=l537 lab=vss}
-C {nfet.sym} 2880 2550 0 0 {name=NA2N2_11 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2900 2520 2 0 0 {name=l538 lab=nd}
-C {lab_pin.sym} 2860 2550 0 0 0 {name=l539 lab=vctrl}
-C {lab_pin.sym} 2900 2580 2 0 0 {name=l540 lab=a2nt}
-C {lab_pin.sym} 2900 2550 2 0 0 {name=l541 lab=vss}
-C {nfet.sym} 2980 2550 0 0 {name=NA2N2_12 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3000 2520 2 0 0 {name=l542 lab=nd}
-C {lab_pin.sym} 2960 2550 0 0 0 {name=l543 lab=vctrl}
-C {lab_pin.sym} 3000 2580 2 0 0 {name=l544 lab=a2nt}
-C {lab_pin.sym} 3000 2550 2 0 0 {name=l545 lab=vss}
-C {nfet.sym} 3080 2550 0 0 {name=NA2N2_13 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3100 2520 2 0 0 {name=l546 lab=nd}
-C {lab_pin.sym} 3060 2550 0 0 0 {name=l547 lab=vctrl}
-C {lab_pin.sym} 3100 2580 2 0 0 {name=l548 lab=a2nt}
-C {lab_pin.sym} 3100 2550 2 0 0 {name=l549 lab=vss}
-C {nfet.sym} 3180 2550 0 0 {name=NA2N2_14 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3200 2520 2 0 0 {name=l550 lab=nd}
-C {lab_pin.sym} 3160 2550 0 0 0 {name=l551 lab=vctrl}
-C {lab_pin.sym} 3200 2580 2 0 0 {name=l552 lab=a2nt}
-C {lab_pin.sym} 3200 2550 2 0 0 {name=l553 lab=vss}
-C {nfet.sym} 3280 2550 0 0 {name=NA2N2_15 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3300 2520 2 0 0 {name=l554 lab=nd}
-C {lab_pin.sym} 3260 2550 0 0 0 {name=l555 lab=vctrl}
-C {lab_pin.sym} 3300 2580 2 0 0 {name=l556 lab=a2nt}
-C {lab_pin.sym} 3300 2550 2 0 0 {name=l557 lab=vss}
-C {nfet.sym} 3380 2550 0 0 {name=NA2N2_16 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3400 2520 2 0 0 {name=l558 lab=nd}
-C {lab_pin.sym} 3360 2550 0 0 0 {name=l559 lab=vctrl}
-C {lab_pin.sym} 3400 2580 2 0 0 {name=l560 lab=a2nt}
-C {lab_pin.sym} 3400 2550 2 0 0 {name=l561 lab=vss}
-C {pfet.sym} 1980 2660 2 1 {name=NA2P1_2 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2000 2690 2 0 0 {name=l562 lab=a2pd}
-C {lab_pin.sym} 1960 2660 0 0 0 {name=l563 lab=rep}
-C {lab_pin.sym} 2000 2630 2 0 0 {name=l564 lab=a2pt}
-C {lab_pin.sym} 2000 2660 2 0 0 {name=l565 lab=vdd}
-C {pfet.sym} 2080 2660 2 1 {name=NA2P1_3 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2100 2690 2 0 0 {name=l566 lab=a2pd}
-C {lab_pin.sym} 2060 2660 0 0 0 {name=l567 lab=rep}
-C {lab_pin.sym} 2100 2630 2 0 0 {name=l568 lab=a2pt}
-C {lab_pin.sym} 2100 2660 2 0 0 {name=l569 lab=vdd}
-C {pfet.sym} 2180 2660 2 1 {name=NA2P1_4 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2200 2690 2 0 0 {name=l570 lab=a2pd}
-C {lab_pin.sym} 2160 2660 0 0 0 {name=l571 lab=rep}
-C {lab_pin.sym} 2200 2630 2 0 0 {name=l572 lab=a2pt}
-C {lab_pin.sym} 2200 2660 2 0 0 {name=l573 lab=vdd}
-C {pfet.sym} 2280 2660 2 1 {name=NA2P1_5 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2300 2690 2 0 0 {name=l574 lab=a2pd}
-C {lab_pin.sym} 2260 2660 0 0 0 {name=l575 lab=rep}
-C {lab_pin.sym} 2300 2630 2 0 0 {name=l576 lab=a2pt}
-C {lab_pin.sym} 2300 2660 2 0 0 {name=l577 lab=vdd}
-C {pfet.sym} 2380 2660 2 1 {name=NA2P1_6 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2400 2690 2 0 0 {name=l578 lab=a2pd}
-C {lab_pin.sym} 2360 2660 0 0 0 {name=l579 lab=rep}
-C {lab_pin.sym} 2400 2630 2 0 0 {name=l580 lab=a2pt}
-C {lab_pin.sym} 2400 2660 2 0 0 {name=l581 lab=vdd}
-C {pfet.sym} 2480 2660 2 1 {name=NA2P1_7 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2500 2690 2 0 0 {name=l582 lab=a2pd}
-C {lab_pin.sym} 2460 2660 0 0 0 {name=l583 lab=rep}
-C {lab_pin.sym} 2500 2630 2 0 0 {name=l584 lab=a2pt}
-C {lab_pin.sym} 2500 2660 2 0 0 {name=l585 lab=vdd}
-C {pfet.sym} 2580 2660 2 1 {name=NA2P1_8 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2600 2690 2 0 0 {name=l586 lab=a2pd}
-C {lab_pin.sym} 2560 2660 0 0 0 {name=l587 lab=rep}
-C {lab_pin.sym} 2600 2630 2 0 0 {name=l588 lab=a2pt}
-C {lab_pin.sym} 2600 2660 2 0 0 {name=l589 lab=vdd}
-C {pfet.sym} 2680 2660 2 1 {name=NA2P1_9 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2700 2690 2 0 0 {name=l590 lab=a2pd}
-C {lab_pin.sym} 2660 2660 0 0 0 {name=l591 lab=rep}
-C {lab_pin.sym} 2700 2630 2 0 0 {name=l592 lab=a2pt}
-C {lab_pin.sym} 2700 2660 2 0 0 {name=l593 lab=vdd}
-C {pfet.sym} 2780 2660 2 1 {name=NA2P1_10 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2800 2690 2 0 0 {name=l594 lab=a2pd}
-C {lab_pin.sym} 2760 2660 0 0 0 {name=l595 lab=rep}
-C {lab_pin.sym} 2800 2630 2 0 0 {name=l596 lab=a2pt}
-C {lab_pin.sym} 2800 2660 2 0 0 {name=l597 lab=vdd}
-C {pfet.sym} 2880 2660 2 1 {name=NA2P1_11 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2900 2690 2 0 0 {name=l598 lab=a2pd}
-C {lab_pin.sym} 2860 2660 0 0 0 {name=l599 lab=rep}
-C {lab_pin.sym} 2900 2630 2 0 0 {name=l600 lab=a2pt}
-C {lab_pin.sym} 2900 2660 2 0 0 {name=l601 lab=vdd}
-C {pfet.sym} 2980 2660 2 1 {name=NA2P1_12 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3000 2690 2 0 0 {name=l602 lab=a2pd}
-C {lab_pin.sym} 2960 2660 0 0 0 {name=l603 lab=rep}
-C {lab_pin.sym} 3000 2630 2 0 0 {name=l604 lab=a2pt}
-C {lab_pin.sym} 3000 2660 2 0 0 {name=l605 lab=vdd}
-C {pfet.sym} 3080 2660 2 1 {name=NA2P1_13 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3100 2690 2 0 0 {name=l606 lab=a2pd}
-C {lab_pin.sym} 3060 2660 0 0 0 {name=l607 lab=rep}
-C {lab_pin.sym} 3100 2630 2 0 0 {name=l608 lab=a2pt}
-C {lab_pin.sym} 3100 2660 2 0 0 {name=l609 lab=vdd}
-C {pfet.sym} 3180 2660 2 1 {name=NA2P1_14 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3200 2690 2 0 0 {name=l610 lab=a2pd}
-C {lab_pin.sym} 3160 2660 0 0 0 {name=l611 lab=rep}
-C {lab_pin.sym} 3200 2630 2 0 0 {name=l612 lab=a2pt}
-C {lab_pin.sym} 3200 2660 2 0 0 {name=l613 lab=vdd}
-C {pfet.sym} 3280 2660 2 1 {name=NA2P1_15 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3300 2690 2 0 0 {name=l614 lab=a2pd}
-C {lab_pin.sym} 3260 2660 0 0 0 {name=l615 lab=rep}
-C {lab_pin.sym} 3300 2630 2 0 0 {name=l616 lab=a2pt}
-C {lab_pin.sym} 3300 2660 2 0 0 {name=l617 lab=vdd}
-C {pfet.sym} 3380 2660 2 1 {name=NA2P1_16 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3400 2690 2 0 0 {name=l618 lab=a2pd}
-C {lab_pin.sym} 3360 2660 0 0 0 {name=l619 lab=rep}
-C {lab_pin.sym} 3400 2630 2 0 0 {name=l620 lab=a2pt}
-C {lab_pin.sym} 3400 2660 2 0 0 {name=l621 lab=vdd}
-C {pfet.sym} 1980 2770 2 1 {name=NA2P2_2 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2000 2800 2 0 0 {name=l622 lab=nd}
-C {lab_pin.sym} 1960 2770 0 0 0 {name=l623 lab=vctrl}
-C {lab_pin.sym} 2000 2740 2 0 0 {name=l624 lab=a2pt}
-C {lab_pin.sym} 2000 2770 2 0 0 {name=l625 lab=vdd}
-C {pfet.sym} 2080 2770 2 1 {name=NA2P2_3 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2100 2800 2 0 0 {name=l626 lab=nd}
-C {lab_pin.sym} 2060 2770 0 0 0 {name=l627 lab=vctrl}
-C {lab_pin.sym} 2100 2740 2 0 0 {name=l628 lab=a2pt}
-C {lab_pin.sym} 2100 2770 2 0 0 {name=l629 lab=vdd}
-C {pfet.sym} 2180 2770 2 1 {name=NA2P2_4 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2200 2800 2 0 0 {name=l630 lab=nd}
-C {lab_pin.sym} 2160 2770 0 0 0 {name=l631 lab=vctrl}
-C {lab_pin.sym} 2200 2740 2 0 0 {name=l632 lab=a2pt}
-C {lab_pin.sym} 2200 2770 2 0 0 {name=l633 lab=vdd}
-C {pfet.sym} 2280 2770 2 1 {name=NA2P2_5 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2300 2800 2 0 0 {name=l634 lab=nd}
-C {lab_pin.sym} 2260 2770 0 0 0 {name=l635 lab=vctrl}
-C {lab_pin.sym} 2300 2740 2 0 0 {name=l636 lab=a2pt}
-C {lab_pin.sym} 2300 2770 2 0 0 {name=l637 lab=vdd}
-C {pfet.sym} 2380 2770 2 1 {name=NA2P2_6 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2400 2800 2 0 0 {name=l638 lab=nd}
-C {lab_pin.sym} 2360 2770 0 0 0 {name=l639 lab=vctrl}
-C {lab_pin.sym} 2400 2740 2 0 0 {name=l640 lab=a2pt}
-C {lab_pin.sym} 2400 2770 2 0 0 {name=l641 lab=vdd}
-C {pfet.sym} 2480 2770 2 1 {name=NA2P2_7 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2500 2800 2 0 0 {name=l642 lab=nd}
-C {lab_pin.sym} 2460 2770 0 0 0 {name=l643 lab=vctrl}
-C {lab_pin.sym} 2500 2740 2 0 0 {name=l644 lab=a2pt}
-C {lab_pin.sym} 2500 2770 2 0 0 {name=l645 lab=vdd}
-C {pfet.sym} 2580 2770 2 1 {name=NA2P2_8 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2600 2800 2 0 0 {name=l646 lab=nd}
-C {lab_pin.sym} 2560 2770 0 0 0 {name=l647 lab=vctrl}
-C {lab_pin.sym} 2600 2740 2 0 0 {name=l648 lab=a2pt}
-C {lab_pin.sym} 2600 2770 2 0 0 {name=l649 lab=vdd}
-C {pfet.sym} 2680 2770 2 1 {name=NA2P2_9 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2700 2800 2 0 0 {name=l650 lab=nd}
-C {lab_pin.sym} 2660 2770 0 0 0 {name=l651 lab=vctrl}
-C {lab_pin.sym} 2700 2740 2 0 0 {name=l652 lab=a2pt}
-C {lab_pin.sym} 2700 2770 2 0 0 {name=l653 lab=vdd}
-C {pfet.sym} 2780 2770 2 1 {name=NA2P2_10 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2800 2800 2 0 0 {name=l654 lab=nd}
-C {lab_pin.sym} 2760 2770 0 0 0 {name=l655 lab=vctrl}
-C {lab_pin.sym} 2800 2740 2 0 0 {name=l656 lab=a2pt}
-C {lab_pin.sym} 2800 2770 2 0 0 {name=l657 lab=vdd}
-C {pfet.sym} 2880 2770 2 1 {name=NA2P2_11 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 2900 2800 2 0 0 {name=l658 lab=nd}
-C {lab_pin.sym} 2860 2770 0 0 0 {name=l659 lab=vctrl}
-C {lab_pin.sym} 2900 2740 2 0 0 {name=l660 lab=a2pt}
-C {lab_pin.sym} 2900 2770 2 0 0 {name=l661 lab=vdd}
-C {pfet.sym} 2980 2770 2 1 {name=NA2P2_12 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3000 2800 2 0 0 {name=l662 lab=nd}
-C {lab_pin.sym} 2960 2770 0 0 0 {name=l663 lab=vctrl}
-C {lab_pin.sym} 3000 2740 2 0 0 {name=l664 lab=a2pt}
-C {lab_pin.sym} 3000 2770 2 0 0 {name=l665 lab=vdd}
-C {pfet.sym} 3080 2770 2 1 {name=NA2P2_13 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3100 2800 2 0 0 {name=l666 lab=nd}
-C {lab_pin.sym} 3060 2770 0 0 0 {name=l667 lab=vctrl}
-C {lab_pin.sym} 3100 2740 2 0 0 {name=l668 lab=a2pt}
-C {lab_pin.sym} 3100 2770 2 0 0 {name=l669 lab=vdd}
-C {pfet.sym} 3180 2770 2 1 {name=NA2P2_14 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3200 2800 2 0 0 {name=l670 lab=nd}
-C {lab_pin.sym} 3160 2770 0 0 0 {name=l671 lab=vctrl}
-C {lab_pin.sym} 3200 2740 2 0 0 {name=l672 lab=a2pt}
-C {lab_pin.sym} 3200 2770 2 0 0 {name=l673 lab=vdd}
-C {pfet.sym} 3280 2770 2 1 {name=NA2P2_15 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3300 2800 2 0 0 {name=l674 lab=nd}
-C {lab_pin.sym} 3260 2770 0 0 0 {name=l675 lab=vctrl}
-C {lab_pin.sym} 3300 2740 2 0 0 {name=l676 lab=a2pt}
-C {lab_pin.sym} 3300 2770 2 0 0 {name=l677 lab=vdd}
-C {pfet.sym} 3380 2770 2 1 {name=NA2P2_16 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 3400 2800 2 0 0 {name=l678 lab=nd}
-C {lab_pin.sym} 3360 2770 0 0 0 {name=l679 lab=vctrl}
-C {lab_pin.sym} 3400 2740 2 0 0 {name=l680 lab=a2pt}
-C {lab_pin.sym} 3400 2770 2 0 0 {name=l681 lab=vdd}

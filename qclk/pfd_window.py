@@ -13,8 +13,7 @@ CYCLES_PER_OFFSET = 2
 WARMUP_CYCLES = 2
 # a lateness at the pins is taken as its scheduled value within this
 LATENESS_TOLERANCE_PS = 5.0
-# upsw and dnsw: the gates of the pump's vctrl switches (low and high while each is on)
-COLUMNS = ["ref", "fb", "up", "upb", "dn", "dnb", "ld", "upsw", "dnsw"]
+COLUMNS = ["ref", "fb", "up", "upb", "dn", "dnb", "ld"]
 
 
 def log(text):
@@ -79,52 +78,33 @@ def lock_window(time, ld, vdd):
     return asserted, window(+1), window(-1)
 
 
-def _window(time):
-    """The samples of the last zero-lateness cycle of the warm-up."""
-    start = WARMUP_CYCLES * PERIOD - PERIOD / 4
-    return (time > start) & (time < start + PERIOD / 2)
-
-
-def _width(t, wave, half, name):
-    """Width (s) of the first pulse above half in wave."""
-    above = wave > half
-    rises = np.flatnonzero(~above[:-1] & above[1:])
-    falls = np.flatnonzero(above[:-1] & ~above[1:])
-    if len(rises) == 0 or len(falls) == 0:
-        raise sim.SimError(f"no {name} pulse at zero offset")
-
-    def cross(index):
-        level0, level1 = wave[index], wave[index + 1]
-        return t[index] + (half - level0) * (t[index + 1] - t[index]) / (level1 - level0)
-    ends = falls[falls > rises[0]]
-    if len(ends) == 0:
-        raise sim.SimError(f"{name} pulse at zero offset has no end")
-    return cross(ends[0]) - cross(rises[0])
-
-
 def pulses(time, data, vdd):
     """up and dn widths (s) in the last zero-lateness cycle of the warm-up, and how far the
     switch gates stop short of their rails there (V, negative where they overshoot)."""
     half = vdd / 2
-    inside = _window(time)
-    t = time[inside]
-    widths = [_width(t, data[name][inside], half, name) for name in ("up", "dn")]
+    start = WARMUP_CYCLES * PERIOD - PERIOD / 4
+    inside = (time > start) & (time < start + PERIOD / 2)
+    widths = []
+    for name in ("up", "dn"):
+        wave, t = data[name][inside], time[inside]
+        above = wave > half
+        rises = np.flatnonzero(~above[:-1] & above[1:])
+        falls = np.flatnonzero(above[:-1] & ~above[1:])
+        if len(rises) == 0 or len(falls) == 0:
+            raise sim.SimError(f"no {name} pulse at zero offset")
+
+        def cross(index):
+            level0, level1 = wave[index], wave[index + 1]
+            return t[index] + (half - level0) * (t[index + 1] - t[index]) / (level1 - level0)
+        ends = falls[falls > rises[0]]
+        if len(ends) == 0:
+            raise sim.SimError(f"{name} pulse at zero offset has no end")
+        widths.append(cross(ends[0]) - cross(rises[0]))
 
     # the switch gates must reach their rails within the overlap (no dead zone)
     shortfall = max(vdd - data["up"][inside].max(), vdd - data["dn"][inside].max(),
                     data["upb"][inside].min(), data["dnb"][inside].min())
     return widths[0], widths[1], shortfall
-
-
-def switch_widths(time, data, vdd):
-    """How long the pump's up and dn vctrl switches are on (s) in the same cycle: upsw
-    low, dnsw high. These are the signals that switch the pump's charge into vctrl."""
-    half = vdd / 2
-    inside = _window(time)
-    t = time[inside]
-    up = _width(t, vdd - data["upsw"][inside], half, "upsw")
-    dn = _width(t, data["dnsw"][inside], half, "dnsw")
-    return up, dn
 
 
 def main():
@@ -145,15 +125,12 @@ def main():
     up_width, dn_width, shortfall = pulses(time, data, vdd)
     log(f"zero offset: up {up_width * 1e12:.2f} ps, dn {dn_width * 1e12:.2f} ps, "
         f"rails missed by {100 * shortfall / vdd:.1f}% of vdd at most")
-    up_on, dn_on = switch_widths(time, data, vdd)
-    log(f"zero offset: vctrl switches on for up {up_on * 1e12:.2f} ps, dn {dn_on * 1e12:.2f} ps")
 
     sim.figure("window_lag_ps", lag)
     sim.figure("window_lead_ps", lead)
     sim.figure("inlock_ld", float(asserted[0]))
     sim.figure("overlap_ps", max(up_width, dn_width) * 1e12, 4)
-    # the skew that the pump integrates: its vctrl switches' on-times
-    sim.figure("width_skew_ps", abs(dn_on - up_on) * 1e12, 3)
+    sim.figure("width_skew_ps", abs(dn_width - up_width) * 1e12, 3)
     sim.figure("rail_miss_pct", max(100 * shortfall / vdd, 0.0), 3)
     sim.figure("cpu_s", runlog.analysis_seconds(text), 3)
 

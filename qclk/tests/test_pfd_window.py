@@ -97,21 +97,3 @@ def test_main_fails_on_an_aborted_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     with pytest.raises(sim.SimError, match="stopped"):
         pfd_window.main()
-
-
-def test_switch_widths_read_the_pump_gates_not_the_pins():
-    edge = 2 * PERIOD
-
-    def pulse(width):
-        return VDD * (np.clip((TIME - edge) / 4e-12, 0, 1) - np.clip((TIME - edge - width) / 4e-12, 0, 1))
-    # the pins agree, the pump's vctrl switches are on 50 and 53 ps
-    data = {"up": pulse(50e-12), "dn": pulse(50e-12), "upsw": VDD - pulse(50e-12), "dnsw": pulse(53e-12)}
-    up, dn = pfd_window.switch_widths(TIME, data, VDD)
-    assert up == pytest.approx(50e-12, abs=0.01e-12)
-    assert dn - up == pytest.approx(3e-12, abs=0.01e-12)
-
-
-def test_switch_widths_fail_without_a_gate_pulse():
-    flat = np.zeros_like(TIME)
-    with pytest.raises(sim.SimError, match="no upsw pulse"):
-        pfd_window.switch_widths(TIME, {"upsw": flat + VDD, "dnsw": flat}, VDD)

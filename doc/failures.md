@@ -1391,3 +1391,20 @@ loop bench and in the power bench (which had taken the same tolerances from
 4 ps); both run at their former steps, and the lock run starts at the step
 limit of its first-edge run.
 
+## The redrawn pump at ff_cold, not merged (24 Dec 2026)
+
+**No operating point at ff_cold.** The pump with both steering pairs driven
+from equal INVx1 (make-before-break at both edges) and A1's and A2's inputs as
+16 one-fin fingers ran cp_transfer at every corner (zero crossing 4.62 / 9.70 /
+3.86 ps at tt / ss_hot / ff_cold, gain ratio 0.977 to 1.253, reltol 5e-4 and
+chgtol 5e-17), but at ff_cold its DC runs find no operating point: the cpump
+bench's sweeps with en low stop at vctrl 0.2 to 0.26 V, and the model's pump
+and bias sweep (en high) stops at vctrl 0.235 V ("timestep too small", trouble
+named at xbuf_up.n_m0_g) after gmin and source stepping fail, so the model,
+model_ramp and loop benches, which fit the pump at the corner, would give no
+figure there (signoff sim, schematic, 24 Dec 2026). pfd_window read on the
+pump's switch gates gives a skew of 4.42 / 9.36 / 2.77 ps at tt / ss_hot /
+ff_cold. Cause: not found. Fix: not made; the redrawn pump and the transfer
+bench at its new settings stay on their branch, and the design keeps the pump
+and the transfer bench that CI ran before.
+
