@@ -369,33 +369,29 @@ review of the quadrature path, the flow and the power. A finding whose part is n
        chgtol of 1e-14 C, about 800 times the charge that 20% of 2 ps at
        30 uA is, so its gain ratios near zero lateness were the step's.
      - High
-     - cp_transfer at reltol 5e-4 and chgtol 5e-17, a 1 ps step free up to
-       100 ps between the pulses and landing on every edge (a PWL copy of
-       fb's corners), every level, lateness and sign kept on 56 cycles; it
-       prints its resolution, the spread of Q(0) over its settled zero
-       cycles, held under 0.5 ps by the own row cp_resolution. cp_mismatch
-       takes the same settings, the model's charge-slope run the finer
-       reltol 1e-4 and chgtol 1e-17 with the same free step.
-     - cp_transfer and cp_mismatch at every corner in CI (rows cp_zero,
-       cp_gain_low, cp_gain_high, cp_resolution, cp_zero_mismatch);
-       qclk/tests/test_cp_transfer.py. At reltol 1e-4 and chgtol 1e-17 the
-       ratio at +/-2 ps moves by up to 0.14, so cp_gain_high is still read
-       within the bench's error (open items).
+     - Made in the model only: the model's charge-slope run at reltol 1e-4
+       and chgtol 1e-17, a 1 ps step free up to 100 ps between the pulses and
+       landing on every edge of ref and fb, five settling cycles and then fb
+       late by -20, -10, 0, 0, 0, +10 and +20 ps, printing the spread of Q(0)
+       over its three zero cycles as its resolution. Not merged: the transfer
+       bench at reltol 5e-4 and chgtol 5e-17 on 56 cycles with the own row
+       cp_resolution, run only with the redrawn pump of J2 (open items).
+     - The model bench's figures slope_spread_fc and slope_spread_ps at every
+       corner in CI (qclk/tests/test_model.py); the rows cp_zero, cp_gain_low,
+       cp_gain_high and cp_zero_mismatch in the open items, with the figures
+       of the bench at the new settings.
    * - J2
      - The dump switches took INVx1(upb) and INVx1(dn), so each pulse was
        make-before-break at its start and break-before-make at its end; A1
        and A2 under mismatch left the zero crossing 98 to 108 ps off.
      - High
-     - Both steering pairs driven from equal INVx1 on up/upb and dn/dnb,
-       make-before-break at both edges; pfd_window's skew read on the pump's
-       vctrl switch gates; A1's and A2's input pairs as 16 one-fin fingers a
-       device, each its own draw (about 3.5 mV sigma a pair at 10 mV a fin,
-       an estimate).
-     - pfd_window (row pfd_skew, qclk/tests/test_pfd_window.py), cp_transfer
-       (cp_zero), cp_mismatch (cp_zero_mismatch), cpump (pump_match) at every
-       corner in CI; the planted fault pump_half_sources on the redrawn pump.
-       cp_zero at ss_hot, cp_zero_mismatch, pump_match at ff_cold and
-       pfd_skew stay open (open items).
+     - Tried, not merged: both steering pairs from equal INVx1 on up/upb and
+       dn/dnb, make-before-break at both edges, pfd_window's skew read on the
+       pump's switch gates, A1's and A2's inputs as 16 one-fin fingers a
+       device. At ff_cold that pump's DC runs find no operating point, so the
+       benches that fit the pump there would give no figure.
+     - doc/failures.md (The redrawn pump at ff_cold, and the pump's steering
+       and matching); the rows cp_zero, cp_zero_mismatch in the open items.
    * - J3
      - The duty figure is set by phase_buf's single-ended first stage, which
        switches at the ring node's mean.
