@@ -510,6 +510,28 @@ about 9 to 10 minutes, the check's longest run; the flow fault, on four
 threads, ended well before. CI is 2.2 minutes over its budget of 100 (ci_time
 in the open items).
 
+The CI run of commit c299ca3 (24 Dec 2026, schematic, fresh clone, empty
+HOME) did not end within the session that started it. Eighty minutes in it had
+finished the six dies runs (3627 to 4288 CPU s each, 60 to 71 CPU minutes,
+against 25 to 44 in earlier CI runs) and the loop at ss_hot (4258 CPU s, its
+lock run at a 4 ps step) and at tt's doubled-load twin (3698 CPU s), the loop
+at tt and ff_cold were still in their lock runs, and the monitor runs had just
+started. Its figures so far match the earlier runs: dies duty_error_pct 2.566 /
+1.915 / 2.396% and quad_error_deg 0.643 / 0.779 / 0.369 at tt / ss_hot /
+ff_cold, loop lock_ps 10.27 ps at ss_hot and 9.63 ps at tt's twin. The same
+decks took two to two and a half times the CPU they take alone, so this run
+was on course for well over CI's 120 minutes (ci_time in the open items).
+Changes of 24 Dec 2026 for CI's time, each measured on its bench at tt: the
+monitor's controller runs after the nominal die take their small step only at
+the edges where its bits move (cpu_s 2287 against 2738, the figures identical;
+doc/monitor.md), the dies bench tunes at 2.5 ps from its start and starts a die
+with no operating point from zero at once (about 320 CPU s less of about 3950,
+the headline figures unchanged), the loop's lock run starts at the step of its
+first-edge run, and the model bench runs without the ramps (model_ramp), its
+pump runs beside its band runs and its runs from reset two at a time (622 CPU s
+at tt and 737 at ff_cold with the charge slope at reltol 1e-4 and chgtol
+1e-17, about 6 and 9 minutes of wall time).
+
 ## Figures before and after the Monte Carlo bench and the trim
 
 This section records every figure that the changes of 22 Dec 2026 moved, each
