@@ -528,9 +528,9 @@ doc/monitor.md), the dies bench tunes at 2.5 ps from its start and starts a die
 with no operating point from zero at once (about 320 CPU s less of about 3950,
 the headline figures unchanged), the loop's lock run starts at the step of its
 first-edge run, and the model bench runs without the ramps (model_ramp), its
-pump runs beside its band runs and its runs from reset two at a time (622 CPU s
-at tt and 737 at ff_cold with the charge slope at reltol 1e-4 and chgtol
-1e-17, about 6 and 9 minutes of wall time).
+pump runs beside its band runs and its runs from reset two at a time (544 CPU s
+at ss_hot and 737 at ff_cold with the charge slope at reltol 1e-4 and chgtol
+1e-17, about 6 and 9 minutes of wall time on a shared machine; runs of the bench, 24 Dec 2026).
 
 ## Figures before and after the Monte Carlo bench and the trim
 
