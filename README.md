@@ -515,7 +515,8 @@ HOME) did not end within the session that started it. Eighty minutes in it had
 finished the six dies runs (3627 to 4288 CPU s each, 60 to 71 CPU minutes,
 against 25 to 44 in earlier CI runs) and the loop at ss_hot (4258 CPU s, its
 lock run at a 4 ps step) and at tt's doubled-load twin (3698 CPU s), the loop
-at tt and ff_cold were still in their lock runs, and the monitor runs had just
+at tt ended 90 minutes in (5071 CPU s, lock_ps 11.13 ps), ff_cold's lock run
+was still running, and the monitor runs had just
 started. Its figures so far match the earlier runs: dies duty_error_pct 2.566 /
 1.915 / 2.396% and quad_error_deg 0.643 / 0.779 / 0.369 at tt / ss_hot /
 ff_cold, loop lock_ps 10.27 ps at ss_hot and 9.63 ps at tt's twin. The same
