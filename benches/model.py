@@ -42,6 +42,7 @@ def main():
     _, failed = model.locks_from_reset(fit, sorted(REFS + SWEEP), folder, ramp=False)
     model.bench_end(start, fitted, failed)
 
+
 if __name__ == "__main__":
     try:
         main()

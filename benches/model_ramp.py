@@ -37,6 +37,7 @@ def main():
         sim.figure("ramp_margin_mv", margin * 1e3)
     model.bench_end(start, fitted, failed)
 
+
 if __name__ == "__main__":
     try:
         main()
