@@ -71,7 +71,12 @@ def band_bits(vdd, band):
 
 def transient(stop, step, data, saves):
     return "\n".join([
-        ".option method=trap klu",
+        # Gear: trap rings on the detector's and buffers' fast nets and stalls at a 4 ps limit
+        # ("Timestep too small"); Gear runs there. The first-edge deck at tt ran the ring 0.37%
+        # slow at 4 ps against trap at 1.25 ps, as trap at 2.5 ps ran it 0.36% fast, in 55 CPU s
+        # against 122 (hand runs, schematic, 25 Dec 2026); the search, tuning and lock runs take
+        # the same method, so the tuned preset is that of the ring the lock run integrates
+        ".option method=gear klu",
         f".save {' '.join(saves)}",
         # start from zero with the given initial conditions, since the TSPC divider's
         # dynamic nodes give the operating point no unique solution

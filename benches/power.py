@@ -170,15 +170,16 @@ def top(vdd, pins, vctrl, extra):
         extra])
 
 
-# The top level's steps: at 4 ps its static kit buffers' parasitic nets stall trap at
-# tt in every run (23.1 ns, "timestep too small" at xqclk.xbuf_en_bias.n_m0_s), so it
-# starts at the loop bench's second step; Gear ran through at 4 ps but ran the ring
-# 0.5% slower than the trap runs that tuned it (doc/failures.md, Power bench)
-STEPS = loop_bench.STEPS[1:]
+# The top level's steps: the loop bench's, from 4 ps, under its Gear. At 4 ps the static
+# kit buffers' parasitic nets stalled trap at tt in every run (23.1 ns, "timestep too
+# small" at xqclk.xbuf_en_bias.n_m0_s); Gear ran through there, and since the search and
+# tuning now run under Gear too, the preset is that of the ring the top level integrates
+# (doc/failures.md, Power bench)
+STEPS = loop_bench.STEPS
 
 
 def simulate(name, deck, stop, folder, files, saves):
-    """The loop bench's transient of the top level, from its second step, finer if a run stalls."""
+    """The loop bench's transient of the top level, finer if a run stalls."""
     columns = [save[2:-1].split(".")[-1] for save in saves]
     for step in STEPS:
         try:

@@ -1004,8 +1004,9 @@ seconds for the two top-level runs against 525 at the doubled wire load, which
 did not stall (power bench, 23 Dec 2026, schematic). Trap damped with xmu = 0.4
 stalled at 33.2 ns on the en_ring buffer's net of the same place, with twice the
 Newton iterations a point; Gear-2 at 4 ps ran the same deck to its end in 439 s.
-The power bench runs the top level under Gear; the loop bench's decks, which
-hold sources through 1.2 kOhm in place of the kit buffers, keep trap.
+The power bench ran the top level under trap from 2.5 ps; since 25 Dec 2026 it
+and the loop bench run under Gear from 4 ps (The loop and power benches under
+Gear at 4 ps).
 
 ## Controller flow
 
@@ -1390,6 +1391,47 @@ under trap at 4 ps (Loop bench CPU) are still there. Fix: not kept, in the
 loop bench and in the power bench (which had taken the same tolerances from
 4 ps); both run at their former steps, and the lock run starts at the step
 limit of its first-edge run.
+
+## The loop and power benches under Gear at 4 ps (25 Dec 2026)
+
+**Trap damped with xmu 0.4 still stalls.** On the first-edge deck of the loop
+bench at tt (hand runs, schematic, 24 Dec 2026) trap with xmu 0.4 ran to its
+end at 4 ps; in the bench itself (signoff sim, 25 Dec 2026), whose search and
+tuning then ran under the same option and gave another preset (0.27199 V), the
+first-edge run stalled at 1.30 ns at 4 ps. Cause: damping moves where the
+fast nets' ringing stops the step (Loop bench CPU), it does not remove it.
+
+**The ring's frequency under each method.** On the first-edge deck of that run
+(6 ns, band 1 at 0.27199 V, hand runs, 25 Dec 2026) the ring ran 4.94927 GHz
+under trap at 1.25 ps (122 CPU s), 4.93120 under Gear at 4 ps (-0.37%, 55 CPU
+s), 4.98714 under trap with xmu 0.3 at 4 ps (+0.77%) and 5.00884 with xmu 0.2
+(+1.20%); trap at 2.5 ps had run it about 0.36% fast. Fix: the loop bench's
+search, tuning, first-edge and lock runs all take Gear at the 4 ps limit (the
+finer limits stay as the fallback), so that the tuned preset is that of the
+ring the lock run integrates; the power bench, which tunes through the loop
+bench, takes the same method from 4 ps. On the first 20 ns of the lock deck
+at tt, run side by side, Gear at 4 ps took 180 CPU s (5020 points, 4.8
+iterations a point) against 235 under trap at 2.5 ps (8020 points, 4.1).
+
+Figures before (trap, CI run of c299ca3 and runs of 24 Dec 2026) and after
+(Gear at 4 ps, signoff sim at tt, 25 Dec 2026, schematic, on a machine that
+helpers' runs loaded to about 9 runs on 8 cores):
+
+| Figure | tt before | tt after | tt cwire 0.30 fF before | after |
+|---|---|---|---|---|
+| loop lock_ps | 11.13 | 11.06 | 9.63 | 9.56 |
+| loop drift_ps_per_cycle | | 0.133 | | 0.205 |
+| loop model_error_pct | 3.79 | 2.86 | | 4.11 |
+| loop model_error_near_lock_pct | 11.80 | 13.73 | | 10.31 |
+| loop cpu_s | 5071 (CI, loaded) | 2149 | 3698 (CI, loaded) | 2046 |
+| power total_mw | 1.080 | 1.094 | 1.119 | 1.134 |
+| power lock_ps | 7.4 | 11.8 | 10.5 | 8.1 |
+| power cpu_s | 774 (alone) | 902 | 726 (alone) | 811 |
+
+The power bench's CPU did not fall: its tuning under Gear took 231 CPU s
+against about 160 under trap at 4 ps, and its top level 662 against about 606
+alone at 2.5 ps; it keeps Gear so that its preset and top level share one
+method.
 
 ## The redrawn pump at ff_cold, not merged (24 Dec 2026)
 
