@@ -11,36 +11,35 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from qclk import cp_transfer, mismatch, sim  # noqa: E402
 
-PERIOD = 3.2e-9
-# cycles at zero, the last of which is measured, then two at each other point;
-# the 50 ps points hold the crossing of a die whose offset passes 10 ps, and
-# give the line a crossing beyond them is extrapolated on
-SETTLE_CYCLES = 5
+# One cycle at zero lateness from the supply's ramp, then -50 ps until the
+# die has settled (the last of those four cycles is read), then -10, 0 (two
+# cycles, the last read), +10 and +50 ps, a cycle each, rising so that each
+# point is reached from a neighbour, as in cp_transfer's schedule. The 50 ps
+# points hold the crossing of a die whose offset passes 10 ps, and give the
+# line a crossing beyond them is extrapolated on. Each cycle is named by its
+# place in the schedule, its lateness measured at the pfd pins, which the
+# drawn driver inverters move by a picosecond or more.
 POINTS_PS = (0, 10, -10, 50, -50)
+OPENING = 4
+SWEEP = (-10, 0, 0, 10, 50)
+LEVEL = ("{vdd/2}",)
+
+
+def cycles():
+    """(level, lateness in ps) of each reference cycle."""
+    return [(0, 0.0)] + [(0, -50.0)] * OPENING + [(0, float(p)) for p in SWEEP]
 
 
 def log(text):
     print(f"cp_mismatch: {text}", file=sys.stderr, flush=True)
 
 
-def circuit():
-    """The transfer deck's circuit, between its circuit marks."""
-    text = (ROOT / "benches/cp_transfer.sp").read_text()
-    found = re.search(r"^\* circuit\n(.*?)^\* end of circuit\n", text, re.M | re.S)
-    if not found:
-        raise sim.SimError("the transfer deck has no circuit marks")
-    return found.group(1)
-
-
-def schedule():
-    """PWL of the fb lateness in ps, stepped a quarter period after a ref edge, and the stop time."""
-    points = [0.0] * SETTLE_CYCLES + [float(p) for p in POINTS_PS[1:] for _ in range(2)]
-    pwl = ["0 0"]
-    for k in range(1, len(points)):
-        if points[k] != points[k - 1]:
-            pwl += [f"{(k + 0.25) * PERIOD:.6e} {points[k - 1]:g}", f"{(k + 0.26) * PERIOD:.6e} {points[k]:g}"]
-    stop = (len(points) + 0.75) * PERIOD
-    return " ".join(pwl), stop
+def transfer_deck(name):
+    """The lines of the transfer deck between its "* NAME" marks (circuit, settings)."""
+    try:
+        return "\n".join(cp_transfer.marked((ROOT / "benches/cp_transfer.sp").read_text(), name))
+    except cp_transfer.TransferError as error:
+        raise sim.SimError(f"the transfer deck: {error}") from None
 
 
 def seeded(header, seed):
@@ -67,7 +66,9 @@ def main():
     netlist.write_text(drawn)
     log(f"{devices} transistors drawn, seeds 1 to {len(seeds)}, vctrl {vdd / 2:.3f} V")
 
-    pwl, stop = schedule()
+    schedule = cycles()
+    block = "\n".join(cp_transfer.schedule_block(schedule, LEVEL))
+    stop = (len(schedule) - 0.25) * cp_transfer.PERIOD
     header_text = Path(env["header"]).read_text()
     zeros = {}
     for seed in seeds:
@@ -75,14 +76,12 @@ def main():
         header = folder / f"header_{seed}.spice"
         header.write_text(seeded(header_text, seed))
         body = f"""
-.param per={PERIOD:g} edge=25p
+{block}
 vdd vdd 0 pwl(0 0 300p {{vdd}})
 vss vss 0 0
-vdt dt 0 pwl({pwl})
-{circuit()}
-vctl vctrl 0 {{vdd/2}}
-.option method=trap klu
-.tran 3p {stop:.6e} 0 3p uic
+{transfer_deck("circuit")}
+{transfer_deck("settings")}
+.tran {{tstep}} {{stop}} 0 {{tmax}} uic
 .control
 set num_threads=1
 save v(ref) v(fb) i(vctl) v(vctrl)
@@ -94,13 +93,17 @@ wrdata {name}.txt v(ref) v(fb) i(vctl) v(vctrl)
         sim.run(name, body, folder, stop, includes=(header, netlist))
         data = sim.read_wrdata(folder / f"{name}.txt", ["ref", "fb", "i", "vctrl"])
         rows = cp_transfer.cycle_charges(data["time"], data["ref"], data["fb"], data["i"], data["vctrl"], vdd)
-        table, settle = cp_transfer.settled_points(rows, POINTS_PS)
+        table, zero_cycles, settle = cp_transfer.read_schedule(rows, schedule, zero_cycles=2)
         if len(table) != 1:
             raise sim.SimError(f"seed {seed}: {len(table)} held levels, expected 1")
-        points = next(iter(table.values()))
+        level, points = next(iter(table.items()))
+        if sorted(points) != sorted(POINTS_PS):
+            raise sim.SimError(f"seed {seed}: points {sorted(points)}, expected {sorted(POINTS_PS)}")
         zeros[seed], outside = cp_transfer.zero_estimate(points)
+        spread = np.ptp(zero_cycles[level])
         log(f"seed {seed}: zero {zeros[seed]:+.2f} ps{' (extrapolated)' if outside else ''}, "
-            f"charge at 0 {points[0][1] * 1e15:+.3f} fC, settle {settle * 1e15:.3f} fC")
+            f"charge at 0 {points[0][1] * 1e15:+.4f} fC, fb late at its zero point {points[0][0] * 1e12:+.3f} ps, "
+            f"zero cycles' spread {spread * 1e15:.4f} fC, settle at -50 ps {settle * 1e15:.4f} fC")
 
     seed, worst = cp_transfer.worst_seed(zeros)
     sim.figure("zero_ps", abs(worst), 4)

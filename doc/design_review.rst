@@ -369,17 +369,23 @@ review of the quadrature path, the flow and the power. A finding whose part is n
        chgtol of 1e-14 C, about 800 times the charge that 20% of 2 ps at
        30 uA is, so its gain ratios near zero lateness were the step's.
      - High
-     - Made in the model only: the model's charge-slope run at reltol 1e-4
-       and chgtol 1e-17, a 1 ps step free up to 100 ps between the pulses and
-       landing on every edge of ref and fb, five settling cycles and then fb
-       late by -20, -10, 0, 0, 0, +10 and +20 ps, printing the spread of Q(0)
-       over its three zero cycles as its resolution. Not merged: the transfer
-       bench at reltol 5e-4 and chgtol 5e-17 on 56 cycles with the own row
-       cp_resolution, run only with the redrawn pump of J2 (open items).
+     - The model's charge-slope run at reltol 1e-4 and chgtol 1e-17, a 1 ps
+       step free up to 100 ps between the pulses and landing on every edge of
+       ref and fb, five settling cycles and then fb late by -20, -10, 0, 0, 0,
+       +10 and +20 ps, printing the spread of Q(0) over its three zero cycles
+       as its resolution. The transfer bench on the same plan at reltol 5e-4
+       and chgtol 1e-17, 56 cycles in place of 87, three zero cycles a level,
+       5.5 to 7.8 minutes a corner in place of 15.4 to 15.7; cp_mismatch at
+       its settings, 7.1 CPU minutes at tt and ss_hot (25 Dec 2026, on the
+       design's pump; chgtol 1e-17, not the branch's 5e-17, which stopped a
+       seed in the supply's ramp, doc/failures.md).
      - The model bench's figures slope_spread_fc and slope_spread_ps at every
-       corner in CI (qclk/tests/test_model.py); the rows cp_zero, cp_gain_low,
-       cp_gain_high and cp_zero_mismatch in the open items, with the figures
-       of the bench at the new settings.
+       corner in CI (qclk/tests/test_model.py); the own row cp_resolution
+       (0.056 / 0.038 / 0.068 ps at tt / ss_hot / ff_cold against 0.5) and
+       qclk/tests/test_cp_transfer.py; cp_gain_low and cp_gain_high met (0.980
+       to 1.144), cp_zero and cp_zero_mismatch in the open items. The spread
+       of Q(0) is the bench's repeatability: the ratio at +/-2 ps moved by up
+       to 0.11 between chgtol 5e-17 and 1e-17.
    * - J2
      - The dump switches took INVx1(upb) and INVx1(dn), so each pulse was
        make-before-break at its start and break-before-make at its end; A1

@@ -184,8 +184,8 @@ same bench at the doubled wire load of 0.30 fF, which feeds the rows ending in
 | div | deck, post qclk.div | the divider level clocked at 4, 5 and 6 GHz for 42 input cycles each | div_ok, f_max_ok_6ghz; also the clk to fb delay and its spread at 5 GHz, power and the last stage's droop at 4 GHz | divider_ratio, divider_speed | 0.6 to 0.7 |
 | pfd_window | deck, post qclk.pfd_window | the pfd with the pump as its load at 312.5 MHz, fb late and then early by 20 to 200 ps, two cycles at each offset | inlock_ld, overlap_ps, width_skew_ps; also the lock window's edges and how far the switch gates miss their rails | pfd_in_lock, pfd_overlap, pfd_skew | 3.6 to 4.2 |
 | cpump | deck, post qclk.cpump | vctrl swept from 0.2 V to vdd - 0.2 V with up or dn on, with en high and low, at Icp codes 0 and 2 | mismatch_pct; also the up and down currents at vdd/2 and the leakage, and the same at code 2 | pump_match | 0.1 |
-| cp_transfer | deck, post qclk.cp_transfer | pfd, pump and bias with vctrl held at 0.2 V, mid-window and vdd - 0.2 V, fb late by 0 for eight cycles a level (Q(0) from a settled cycle), then +/-2, +/-5, +/-10, +/-20, +/-50 and +/-100 ps for two cycles each | zero_ps, gain_ratio_min, gain_ratio_max; also the charge offset, Icp and the settling charge | cp_zero, cp_gain_low, cp_gain_high | 15.4 to 15.7 |
-| cp_mismatch | command, benches/cp_mismatch.py | the circuit of cp_transfer with every transistor drawn, six seeds, vctrl at vdd/2, fb late by 0, +/-10 and +/-50 ps | zero_ps, worst_seed | cp_zero_mismatch | 15.2 at ff_cold, no record at tt and ss_hot |
+| cp_transfer | deck, post qclk.cp_transfer | pfd, pump and bias with vctrl held at 0.2 V, mid-window and vdd - 0.2 V, a level after another; each level opens at -100 ps for four or five cycles, then -50, -20, -10, -5, -2, 0 (three cycles), +2, +5, +10, +20, +50 and +100 ps, a cycle each (56 cycles in all); trap, reltol 5e-4, chgtol 1e-17, a 1 ps step free up to 100 ps between the pulses, landing on every corner of ref (a PULSE) and fb (vfbmark), rshunt 1 TOhm | zero_ps, gain_ratio_min, gain_ratio_max, resolution_ps (the widest spread of Q(0) over a level's three zero cycles, over its Icp); also zero_spread_fc, the charge offset, Icp and the settling charge at -100 ps | cp_zero, cp_gain_low, cp_gain_high, cp_resolution | 6.4 / 5.5 / 7.8 at tt / ss_hot / ff_cold (ngspice's analysis time, runs of the bench alone on a machine loaded by other work, 25 Dec 2026; 15.4 to 15.7 at the 3 ps step it replaced) |
+| cp_mismatch | command, benches/cp_mismatch.py | the circuit and settings of cp_transfer (read between its marks) with every transistor drawn, six seeds, vctrl at vdd/2; one cycle at zero, fb late by -50 ps for four cycles, then -10, 0 (two cycles), +10 and +50 ps, a cycle each; a crossing past +/-50 ps extrapolated on the line through them | zero_ps, worst_seed | cp_zero_mismatch | 7.1 at tt, 7.1 at ss_hot, six seeds (user CPU of the ngspice runs, runs of the bench alone, 25 Dec 2026; 15.2 at ff_cold at the 3 ps step it replaced) |
 | start | command, benches/start.py with qclk/start.py | the osc deck's circuit (read between its circuit marks) in its startup case, the ring enabled at 0.3 ns with every ring node at vss, on the nominal die and six seeds with every transistor drawn: band 7 at vctrl 0.2 V run to 3.3 ns and band 0 at vdd - 0.2 V run to 2.55 ns, at 2.5 ps; each judged as the osc bench judges its startup case (three rising crossings of p0 - p180 and a swing over half of vring's peak in the last 1.5 ns) | failures, worst_start_ns; also runs, worst_seed (0 the nominal die), worst_band | ring_start_mismatch | 1.6 at tt, 1.3 at ss_hot, 1.7 at ff_cold (runs of the bench alone, 23 Dec 2026, commit ef56c2c) |
 | qdet | deck, post qclk.qdet | the detector with chop_cmp as its load: six 0.8 ns readings at 90 deg (sel 000 and 001 in both pol states, sel 100 in both); eight 0.8 ns readings at 84, 87, 93 and 96 deg in both pol states; one pol step at 96 deg with 12.8 ns of settling, then one comparator decision | settle_ns, linearity_deg, linearity_slope; also the offset, the true and complement skew, the chopped error, the XOR and duty ratios, ripple, pol step, the comparator's kick, power | detector_settling, detector_linearity, detector_gain | 1.2 to 1.5 |
 | ladder | deck, post qclk.ladder | codes 0, 63 and 0 held 4 ns each for the full-scale settling, then 11 codes read at the comparator's decisions | inl_lsb; also the mean step, the mid-scale ratio, the settling time and power | ladder_linearity | 1.7 to 1.8 |

@@ -1408,3 +1408,32 @@ ff_cold. Cause: not found. Fix: not made; the redrawn pump and the transfer
 bench at its new settings stay on their branch, and the design keeps the pump
 and the transfer bench that CI ran before.
 
+
+## The transfer bench on main's pump (25 Dec 2026)
+
+**cp_mismatch stopped in the supply's ramp at chgtol 5e-17.** The resolving
+transfer bench of the pump-bench branch (reltol 5e-4, chgtol 5e-17, a 1 ps
+step free up to 100 ps between the pulses, 56 cycles, own row cp_resolution)
+was brought onto main's pump, whose design is unchanged. cp_transfer ran at
+every corner, and cp_mismatch at ss_hot gave 67.76 ps, but at tt seed 6 stopped
+at 130 ps, in the supply's ramp ("timestep too small", trouble named at refg),
+as seed 1 had at ff_cold on the redrawn pump, so the cause is the settings and
+not the pump (signoff sim, schematic). Trials on seed 6's deck to 1 ns: chgtol
+1e-17, or reltol 1e-4, ran through; without rshunt, or with vntol 1e-7, it
+stopped at the same point. The whole seed 6 run took 77 CPU s at either and
+read +110.16 and +109.97 ps. Fix: chgtol 1e-17 in the transfer deck's
+settings, which cp_mismatch reads; cp_mismatch then ran at tt (110.2 ps) and
+ss_hot (67.28 ps), seeds 1 to 5 within 0.5 ps of their runs at 5e-17.
+
+**The gain ratio at +/-2 ps follows chgtol.** At chgtol 5e-17 cp_transfer read
+a greatest ratio of 1.203 at tt (+2 ps, mid-window), 1.182 at ss_hot and 1.154
+at ff_cold; at 1e-17, 1.129 / 1.122 / 1.144, while the zero crossing moved by
+0.05 ps or less (7.06 / 9.26 / 5.80 ps against 7.06 / 9.24 / 5.75). At +2 ps the
+charge moved by 0.007 fC (a ratio of 0.11) between the two, and the spread of
+Q(0) over a level's three zero cycles (0.02 to 0.16 ps at either) does not see
+it, so cp_resolution holds the bench's repeatability, not its accuracy, as on
+the redrawn pump (Pump steering and matching: the transfer bench's step). The
+ratios fall toward 1 as the tolerances tighten (1.00 at chgtol 1e-19 on the
+pump alone, design review J1), so by that trend the bench's error at 1e-17
+reads the greatest ratio high, not low. Not done: a run of this pump at
+reltol 1e-4 and chgtol 1e-17, which would bound the ratio at 2 ps closer.
