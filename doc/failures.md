@@ -1435,5 +1435,8 @@ it, so cp_resolution holds the bench's repeatability, not its accuracy, as on
 the redrawn pump (Pump steering and matching: the transfer bench's step). The
 ratios fall toward 1 as the tolerances tighten (1.00 at chgtol 1e-19 on the
 pump alone, design review J1), so by that trend the bench's error at 1e-17
-reads the greatest ratio high, not low. Not done: a run of this pump at
-reltol 1e-4 and chgtol 1e-17, which would bound the ratio at 2 ps closer.
+reads the greatest ratio high, not low. A hand run of the bench's tt deck at
+reltol 1e-4 and chgtol 1e-17 (670 CPU s, schematic, 25 Dec 2026) read zero
+7.07 ps and ratios 0.989 to 1.116 against the bench's 7.06 ps and 0.989 to
+1.129: at +/-2 ps the two differ by 0.031 in ratio at most (0.002 fC), so the
+bench at chgtol 1e-17 reads a ratio at 2 ps to about 0.03.
