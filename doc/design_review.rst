@@ -385,7 +385,8 @@ review of the quadrature path, the flow and the power. A finding whose part is n
        qclk/tests/test_cp_transfer.py; cp_gain_low and cp_gain_high met (0.980
        to 1.144), cp_zero and cp_zero_mismatch in the open items. The spread
        of Q(0) is the bench's repeatability: the ratio at +/-2 ps moved by up
-       to 0.11 between chgtol 5e-17 and 1e-17.
+       to 0.11 between chgtol 5e-17 and 1e-17, and by 0.031 at most between
+       the bench and reltol 1e-4 at tt (doc/failures.md).
    * - J2
      - The dump switches took INVx1(upb) and INVx1(dn), so each pulse was
        make-before-break at its start and break-before-make at its end; A1
