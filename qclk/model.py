@@ -502,11 +502,11 @@ SLOPE_LATE_TOLERANCE_PS = 2.0
 # the solver: cp_transfer's resolving settings, the step free up to tmax
 # between the pulses and landing on every corner of ref and fb through the
 # mark sources; rshunt (1 TOhm a node, under 1 pA) as there. At tt and
-# mid-window, reltol 5e-4 and chgtol 5e-17 read the slope 0.17% over reltol 1e-4
-# and chgtol 1e-17, Q(0)'s spread 0.0013 fC (0.04 ps), in 57 CPU s on a loaded
-# machine against 177 alone at the old settings (hand runs of this run's deck,
+# mid-window, reltol 5e-4 and chgtol 1e-17 read the slope 29.81 uA against 29.83
+# at reltol 1e-4, Q(0)'s spread 0.0016 fC (0.06 ps), in 70 CPU s on a loaded
+# machine against 177 alone at reltol 1e-4 (hand runs of this run's deck,
 # schematic, 24 and 25 Dec 2026)
-SLOPE_OPTIONS = ".option method=trap klu reltol=5e-4 chgtol=5e-17 rshunt=1e12"
+SLOPE_OPTIONS = ".option method=trap klu reltol=5e-4 chgtol=1e-17 rshunt=1e12"
 SLOPE_TSTEP = 1e-12
 SLOPE_TMAX = 100e-12
 

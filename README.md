@@ -191,7 +191,7 @@ same bench at the doubled wire load of 0.30 fF, which feeds the rows ending in
 | ladder | deck, post qclk.ladder | codes 0, 63 and 0 held 4 ns each for the full-scale settling, then 11 codes read at the comparator's decisions | inl_lsb; also the mean step, the mid-scale ratio, the settling time and power | ladder_linearity | 1.7 to 1.8 |
 | cmp | deck, post qclk.cmp | 94 decisions at 312.5 MHz in each swap state: warm-up, differences of +/-0.5, 1, 2, 5 and 10 mV, and the switching point in 0.25 mV steps | resolution_mv, swap_ok; also each swap state's switching point, the clock to output delay and power | comparator_resolution, comparator_swap | 1.2 to 1.4 |
 | loop | command, benches/loop.py | the preset found as the controller does (band search by bisection at vpreset, then vctrl refined in two passes, the second over windows of about 20 periods); the loop on transistors from that preset after a 400 ps phase step at 312.5 MHz until settled and 10 cycles more; and, beside the lock run on a second process, the model fitted on the picked band at the corner, from the same preset and step | lock_ps, drift_ps_per_cycle, model_error_pct, model_error_near_lock_pct; also the band, preset, Kvco, settling and run times, and the CPU of the search and of the lock and model runs together (cpu_tune_s, cpu_lock_model_s) | lock_typical (tt), lock_corners, lock_drift, model_agreement, model_agreement_near_lock, lock_typical_wires (tt) | 26.1 to 44.3 (runs of 22 Dec 2026 after the search was cut) |
-| model | command, benches/model.py | the model fitted from transistor runs of the blocks: each band at four control voltages, and beside them on a second process the pump's DC currents and vpreset, the preset switch's resistance from a DC run of lpf at vpreset +/- 20 mV, and the pump's gain as its charge slope near lock (pfd, pump and bias on cp_transfer's circuit at mid-window at reltol 5e-4 and chgtol 5e-17, a 1 ps step free up to 100 ps between the pulses, five settling cycles, then fb late by -20, -10, 0, 0, 0, +10 and +20 ps, a cycle each, a line through the charges and the spread of Q(0) over its three zero cycles printed as its resolution); lock from reset at five references from 250 to 312.5 MHz, two runs at a time, each ended at its lock; bandwidth and margin at every band the search picks | lock_time_us, bw_mhz, pm_deg; also the fit's error, Icp, vpreset, slope_spread_fc and slope_spread_ps | lock_time, loop_bandwidth, loop_margin | 8.8 at tt, 10.7 at ff_cold, parts in sequence (24 Dec 2026, before the pump ran beside the bands) |
+| model | command, benches/model.py | the model fitted from transistor runs of the blocks: each band at four control voltages, and beside them on a second process the pump's DC currents and vpreset, the preset switch's resistance from a DC run of lpf at vpreset +/- 20 mV, and the pump's gain as its charge slope near lock (pfd, pump and bias on cp_transfer's circuit at mid-window at reltol 5e-4 and chgtol 1e-17, a 1 ps step free up to 100 ps between the pulses, five settling cycles, then fb late by -20, -10, 0, 0, 0, +10 and +20 ps, a cycle each, a line through the charges and the spread of Q(0) over its three zero cycles printed as its resolution); lock from reset at five references from 250 to 312.5 MHz, two runs at a time, each ended at its lock; bandwidth and margin at every band the search picks | lock_time_us, bw_mhz, pm_deg; also the fit's error, Icp, vpreset, slope_spread_fc and slope_spread_ps | lock_time, loop_bandwidth, loop_margin | 8.8 at tt, 10.7 at ff_cold, parts in sequence (24 Dec 2026, before the pump ran beside the bands) |
 | model_ramp | command, benches/model_ramp.py | its own fit as the model bench's, with the supply and temperature runs at the 5 GHz lock point; from reset at 250 and 312.5 MHz at once, held to 2.5 us, then vdd and the temperature ramped to the corner that slows the ring most and then to the one that speeds it most | ramp_lock, ramp_margin_mv; also lock_time_us, Icp, Kpush, Ktemp | drift_lock | 13.3 at tt on a loaded machine (24 Dec 2026) |
 | logic | command, benches/logic.py | tb_qclk_ctrl (132 checks) and tb_reset in Icarus, once, without corners; among the checks, the BIST in lock with every reading inside the reset limits (no flag), every limit at its reading (no flag), the duty of I, Q, Ib and Qb in turn 9.3 steps off 50% (flag), the skew of Q and of Qb 3.3 deg past the trim (flag), the loop opened in lock with the oscillator 3% slow, count 124 (flag), each limit at the reading (no flag) and one step under it (flag), the window register kept, a BIST cut short by a restart | failures, unknown_outputs | logic_bench, logic_reset | no record (3 CPU s alone) |
 | flow | command, benches/flow.py | qclk_ctrl from rtl/qclk_ctrl.f through the kit's stock ORFS flow for asap7 (flow/config.mk) in an emptied build/flow, once, without corners: synthesis at the slow corner, repair and timing at the slow and fast Liberty corners together with a 5% derate, routed | setup_slack_ns, hold_slack_ns, violations; also each corner's slack, the DRC errors and antenna nets, cells, cell and die area, cpu_s | flow_setup, flow_hold, flow_violations | 9.2 alone, 11.9 under signoff sim (one thread, 23 Dec 2026, commit 31e7e97); on four threads 10.7 CPU minutes in 4.7 of wall time (24 Dec 2026) |

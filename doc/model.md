@@ -58,7 +58,7 @@ the transistors set none.
 | f0, f1, f2 a band | vco with bias, phase buffers as load and bits through kit buffers; vctrl stepped over four points of the window (0.2 V to vdd - 0.2 V), 1.2 ns a point, read over its last 0.75 ns |
 | Kpush, Ktemp | The same deck at the 5 GHz lock point, at 0.665 and 0.735 V and at -20 and 105 C (`model_ramp` only) |
 | vpreset, pump mismatch | DC sweep of vctrl over the window with the pump's up, then dn, on, bias and vco at the corner; the DC current is the mean of the two at mid-window, printed for comparison only |
-| Icp | The pump's charge slope near lock: pfd, pump and bias on transistors (cp_transfer's circuit) with vctrl held at mid-window, fb late by 0 for five cycles from the supply's ramp, then by -20, -10, 0, 0, 0, +10 and +20 ps, a cycle each; Q(0) from the last zero cycle, and the slope of the least-squares line through the five. The solver is cp_transfer's resolving one (reltol 5e-4, chgtol 5e-17, rshunt 1 TOhm, 1 ps step free up to 100 ps between the pulses), with PWL copies of ref's and fb's corners as breakpoints, so that the step lands on every edge; the run prints the spread of Q(0) over its three zero cycles as its resolution (`slope_spread_fc`, and in ps over Icp `slope_spread_ps`) |
+| Icp | The pump's charge slope near lock: pfd, pump and bias on transistors (cp_transfer's circuit) with vctrl held at mid-window, fb late by 0 for five cycles from the supply's ramp, then by -20, -10, 0, 0, 0, +10 and +20 ps, a cycle each; Q(0) from the last zero cycle, and the slope of the least-squares line through the five. The solver is cp_transfer's resolving one (reltol 5e-4, chgtol 1e-17, rshunt 1 TOhm, 1 ps step free up to 100 ps between the pulses), with PWL copies of ref's and fb's corners as breakpoints, so that the step lands on every edge; the run prints the spread of Q(0) over its three zero cycles as its resolution (`slope_spread_fc`, and in ps over Icp `slope_spread_ps`) |
 | ron | The lpf's preset switch on transistors, preset high through a kit buffer: the DC slope of its current with vctrl at vpreset +/- 20 mV |
 | R1, C1, C2 | Read from the lpf netlist, scaled by the corner's rscale and cscale |
 
