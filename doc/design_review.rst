@@ -369,7 +369,8 @@ review of the quadrature path, the flow and the power. A finding whose part is n
        chgtol of 1e-14 C, about 800 times the charge that 20% of 2 ps at
        30 uA is, so its gain ratios near zero lateness were the step's.
      - High
-     - The model's charge-slope run at reltol 1e-4 and chgtol 1e-17, a 1 ps
+     - The model's charge-slope run at the transfer bench's reltol 5e-4 and
+       chgtol 1e-17 (25 Dec 2026; reltol 1e-4 before), a 1 ps
        step free up to 100 ps between the pulses and landing on every edge of
        ref and fb, five settling cycles and then fb late by -20, -10, 0, 0, 0,
        +10 and +20 ps, printing the spread of Q(0) over its three zero cycles
