@@ -190,12 +190,12 @@ same bench at the doubled wire load of 0.30 fF, which feeds the rows ending in
 | qdet | deck, post qclk.qdet | the detector with chop_cmp as its load: six 0.8 ns readings at 90 deg (sel 000 and 001 in both pol states, sel 100 in both); eight 0.8 ns readings at 84, 87, 93 and 96 deg in both pol states; one pol step at 96 deg with 12.8 ns of settling, then one comparator decision | settle_ns, linearity_deg, linearity_slope; also the offset, the true and complement skew, the chopped error, the XOR and duty ratios, ripple, pol step, the comparator's kick, power | detector_settling, detector_linearity, detector_gain | 1.2 to 1.5 |
 | ladder | deck, post qclk.ladder | codes 0, 63 and 0 held 4 ns each for the full-scale settling, then 11 codes read at the comparator's decisions | inl_lsb; also the mean step, the mid-scale ratio, the settling time and power | ladder_linearity | 1.7 to 1.8 |
 | cmp | deck, post qclk.cmp | 94 decisions at 312.5 MHz in each swap state: warm-up, differences of +/-0.5, 1, 2, 5 and 10 mV, and the switching point in 0.25 mV steps | resolution_mv, swap_ok; also each swap state's switching point, the clock to output delay and power | comparator_resolution, comparator_swap | 1.2 to 1.4 |
-| loop | command, benches/loop.py | the preset found as the controller does (band search by bisection at vpreset, then vctrl refined in two passes, the second over windows of about 20 periods); the loop on transistors from that preset after a 400 ps phase step at 312.5 MHz until settled and 10 cycles more; and, beside the lock run on a second process, the model fitted on the picked band at the corner, from the same preset and step | lock_ps, drift_ps_per_cycle, model_error_pct, model_error_near_lock_pct; also the band, preset, Kvco, settling and run times, and the CPU of the search and of the lock and model runs together (cpu_tune_s, cpu_lock_model_s) | lock_typical (tt), lock_corners, lock_drift, model_agreement, model_agreement_near_lock, lock_typical_wires (tt) | 26.1 to 44.3 (runs of 22 Dec 2026 after the search was cut) |
+| loop | command, benches/loop.py | the preset found as the controller does (band search by bisection at vpreset, then vctrl refined in two passes, the second over windows of about 20 periods); the loop on transistors from that preset after a 400 ps phase step at 312.5 MHz until settled and 10 cycles more, every run under Gear with KLU from a 4 ps step limit, 2.5 ps where a run stalls (ff_cold); and, beside the lock run on a second process, the model fitted on the picked band at the corner, from the same preset and step | lock_ps, drift_ps_per_cycle, model_error_pct, model_error_near_lock_pct; also the band, preset, Kvco, settling and run times, and the CPU of the search and of the lock and model runs together (cpu_tune_s, cpu_lock_model_s) | lock_typical (tt), lock_corners, lock_drift, model_agreement, model_agreement_near_lock, lock_typical_wires (tt) | 26.1 to 44.3 (runs of 22 Dec 2026 after the search was cut) |
 | model | command, benches/model.py | the model fitted from transistor runs of the blocks: each band at four control voltages, and beside them on a second process the pump's DC currents and vpreset, the preset switch's resistance from a DC run of lpf at vpreset +/- 20 mV, and the pump's gain as its charge slope near lock (pfd, pump and bias on cp_transfer's circuit at mid-window at reltol 5e-4 and chgtol 1e-17, a 1 ps step free up to 100 ps between the pulses, five settling cycles, then fb late by -20, -10, 0, 0, 0, +10 and +20 ps, a cycle each, a line through the charges and the spread of Q(0) over its three zero cycles printed as its resolution); lock from reset at five references from 250 to 312.5 MHz, two runs at a time, each ended at its lock; bandwidth and margin at every band the search picks | lock_time_us, bw_mhz, pm_deg; also the fit's error, Icp, vpreset, slope_spread_fc and slope_spread_ps | lock_time, loop_bandwidth, loop_margin | 8.8 at tt, 10.7 at ff_cold, parts in sequence (24 Dec 2026, before the pump ran beside the bands) |
 | model_ramp | command, benches/model_ramp.py | its own fit as the model bench's, with the supply and temperature runs at the 5 GHz lock point; from reset at 250 and 312.5 MHz at once, held to 2.5 us, then vdd and the temperature ramped to the corner that slows the ring most and then to the one that speeds it most | ramp_lock, ramp_margin_mv; also lock_time_us, Icp, Kpush, Ktemp | drift_lock | 13.3 at tt on a loaded machine (24 Dec 2026) |
 | logic | command, benches/logic.py | tb_qclk_ctrl (132 checks) and tb_reset in Icarus, once, without corners; among the checks, the BIST in lock with every reading inside the reset limits (no flag), every limit at its reading (no flag), the duty of I, Q, Ib and Qb in turn 9.3 steps off 50% (flag), the skew of Q and of Qb 3.3 deg past the trim (flag), the loop opened in lock with the oscillator 3% slow, count 124 (flag), each limit at the reading (no flag) and one step under it (flag), the window register kept, a BIST cut short by a restart | failures, unknown_outputs | logic_bench, logic_reset | no record (3 CPU s alone) |
 | flow | command, benches/flow.py | qclk_ctrl from rtl/qclk_ctrl.f through the kit's stock ORFS flow for asap7 (flow/config.mk) in an emptied build/flow, once, without corners: synthesis at the slow corner, repair and timing at the slow and fast Liberty corners together with a 5% derate, routed | setup_slack_ns, hold_slack_ns, violations; also each corner's slack, the DRC errors and antenna nets, cells, cell and die area, cpu_s | flow_setup, flow_hold, flow_violations | 9.2 alone, 11.9 under signoff sim (one thread, 23 Dec 2026, commit 31e7e97); on four threads 10.7 CPU minutes in 4.7 of wall time (24 Dec 2026) |
-| power | command, benches/power.py with tb/tb_power_activity.sv | the logic: rtl/ synthesised by yosys (read_slang, abc) onto the kit's TT RVT cells merged into one liberty, every input through a kit BUFx2, simulated at gate level in Icarus from reset through the band search, lock and trim in the logic bench's behavioural loop at 312.5 MHz, its VCD over 64 reference cycles in lock read by OpenSTA's report_power (clocks 312.5 MHz and 1.25 GHz, every pin annotated). The analog: the loop bench's band search and tuning on its deck, then design/qclk.spice's qclk itself on transistors, each supply pin from its own source, each control pin at the controller's level in lock (the band from the search), 20 fF on each output, the reference through 50 ohm and a pad with 30 ps edges, aligned on the divider's first edge of a first-edge run of the same deck, the pump enabled after the first pair, one reference cycle to settle and 10 read, on trap from a 2.5 ps step | total_mw (the six pins over the 10 cycles plus the logic), lock_ps (worst offset over every cycle after the enable), drift_ps_per_cycle; also ring_mw, buf_mw, div_mw, loop_mw, mon_mw, ctl_mw, logic_mw, analog_mw, cycle_spread_pct, count_ok, f_i_ghz, band, preset_vctrl and the CPU of the logic, the tuning and the top level | power, power_wires (tt) | 21.6 at tt, 20.9 at its twin (23 Dec 2026, the two run side by side) |
+| power | command, benches/power.py with tb/tb_power_activity.sv | the logic: rtl/ synthesised by yosys (read_slang, abc) onto the kit's TT RVT cells merged into one liberty, every input through a kit BUFx2, simulated at gate level in Icarus from reset through the band search, lock and trim in the logic bench's behavioural loop at 312.5 MHz, its VCD over 64 reference cycles in lock read by OpenSTA's report_power (clocks 312.5 MHz and 1.25 GHz, every pin annotated). The analog: the loop bench's band search and tuning on its deck, then design/qclk.spice's qclk itself on transistors, each supply pin from its own source, each control pin at the controller's level in lock (the band from the search), 20 fF on each output, the reference through 50 ohm and a pad with 30 ps edges, aligned on the divider's first edge of a first-edge run of the same deck, the pump enabled after the first pair, one reference cycle to settle and 10 read, under Gear from a 4 ps step, as the loop bench's search and tuning (25 Dec 2026; trap from 2.5 ps before) | total_mw (the six pins over the 10 cycles plus the logic), lock_ps (worst offset over every cycle after the enable), drift_ps_per_cycle; also ring_mw, buf_mw, div_mw, loop_mw, mon_mw, ctl_mw, logic_mw, analog_mw, cycle_spread_pct, count_ok, f_i_ghz, band, preset_vctrl and the CPU of the logic, the tuning and the top level | power, power_wires (tt) | 21.6 at tt, 20.9 at its twin (23 Dec 2026, the two run side by side) |
 | dies | command, benches/dies.py with benches/dies.spice, dies_tune.sp and dies_measure.sp | the nominal die and six seeds; on each, the controller's band search at the die's vpreset and vctrl tuned to 4.0 and 5.0 GHz (one run a die at 80 steps a cycle, 2.5 ps, from its start; a die with no operating point starts its runs from zero); at each target (one run at 2 ps) the duty and spacings at code 16, the controller's Q then Qb trim search from code 16 (five decisions each, taken in the run), the error at the final codes; at 4.0 GHz Q and Qb forced to 0 and 31; at 5.0 GHz 5 mV peak of 100 MHz ripple on vdd for 21.5 ns | duty_error_pct, quad_pre_trim_deg, quad_error_deg, supply_jitter_pp_ps, trim_margin_pct; also each worst's sign, die, target and output or pair, the nominal die's duty and jitter, the codes' extremes and trim failures, the least reach, Kpush, the frequency reached, the band and vctrl chosen | duty_cycle, quad_error, quad_error_stretch, quad_pre_trim, supply_jitter, supply_jitter_stretch, quad_trim_range and the twins of duty_cycle, quad_error, quad_pre_trim and supply_jitter | 27.0 at tt, 28.7 at ss_hot (runs of 22 Dec 2026) |
 | monitor | command, benches/monitor.py with monitor_detector.sp and monitor.sp | the nominal die and six seeds. A detector run a die: four phase_buf, the divider and dummy loads, quad_det and chop_cmp (held in reset as a load) on transistors, fed by a bench stand-in for the ring (ring-like 5 GHz waves through 1 kOhm) and a stand-in for the ladder (two resistors at mid-scale), stepped through the detector states that the controller reads (eight at 0 deg, the XOR's four at -6 and +6 deg), each state's settled level fitted from its per-period means. A controller run a die: ref_ladder and chop_cmp of that die on transistors, qclk_ctrl under d_cosim reading I/Q at the three skews (qerr alone at 0 deg, then the XOR alone keeping those duties, window bit 7), with a bench stand-in for the detector (a source at the held level of the selected skew and state behind copies of quad_det's filter passives), the monitor bits through bridges and 1.2 kOhm in place of the kit buffers, and cmp_out sampled 50 ps before each reference edge. Skew codes from the nominal die's readings at codes 0, 16 and 31. A 30 ns run of the nominal die held in one state checks the fitted levels. Then the BIST of qclk_ctrl in Icarus (tb/tb_bist_replay.sv) on each die's readings at each skew (the duties of I and Q, the qerr of I/Q at that skew, Ib and Qb taking I and Q's; the controller's own count over 32 cycles of a /4 clock at a quarter of I's measured frequency, 128 with the 5 GHz stand-in): a probe at limits 255, then limits one step over every reading, each of frequency, duty and qerr one step under its reading in turn, and every limit at its reading (doc/monitor.md, BIST cases) | error_deg, bist_misflags; also the signed error, the worst die and skew, the skew codes, held_level_error_deg, the detector's and controller's CPU, bist_cases, bist_undefined (cases that no limit value makes, as a count of 128 under any lim_freq), bist_count_min and _max | monitor_accuracy and its twin, monitor_held_levels, bist_flags | 19.5 at tt, 16.5 at its twin (alone, 23 Dec 2026); 24.8 at tt and 20.9 at its twin with the BIST cases, on a machine loaded by other work (23 Dec 2026, commit 07793d0), the BIST replay about 1 CPU s of it |
 
@@ -410,7 +410,9 @@ period. The bench took 21.6 CPU minutes at tt (tuning 4.8, the top level 16.6,
 the logic 0.1) against the plan's 10: the top level holds about 1300
 transistors (the 31 kit buffers and the ladder among them), and it runs from a
 2.5 ps step because at 4 ps trap stalls on a kit buffer's parasitic net
-(doc/failures.md, Power bench); the overrun is in the open items.
+(doc/failures.md, Power bench); the overrun is in the open items. Since 25 Dec
+2026 it runs under Gear from 4 ps, as the loop bench does (doc/failures.md,
+The loop and power benches under Gear at 4 ps).
 
 ### CPU time
 
