@@ -167,6 +167,7 @@ delete all
 resume
 
 wrdata measure.txt v(i) v(q) v(ib) v(qb) v(p0) v(p180)
+rusage everything
 let reached_end = time[length(time) - 1]
 print reached_end
 .endc

@@ -193,6 +193,7 @@ while finished eq 0
 end
 
 wrdata tune.txt v(p0) v(p180) v(vpreset)
+rusage everything
 let reached_end = time[length(time) - 1]
 print reached_end
 .endc

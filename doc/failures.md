@@ -1232,6 +1232,68 @@ supply_jitter_pp_ps reads 5.684 ps (seed 2) against 5.609 (seed 6): seed 2's
 TIE by 0.095 ps. The CPU saved is the retries alone, about 320 s a corner at
 tt (8%), not the 30% sought: the measure runs are 80% of the bench.
 
+**Where the CPU goes (design review J7).** The bench alone at tt (signoff sim,
+25 Dec 2026, commit d661cb1, schematic, on a machine that other work loaded to
+about 8 on 8 cores) read cpu_s 1980.7 at tt and 1911.6 at its doubled-wire
+twin. By wall time of its runs at tt the tune runs took 409 s (18%), the 4 GHz
+measure runs 479 s (22%) and the 5 GHz measure runs 1339 s (60%). In Newton
+iterations, which do not follow the machine's load (the nominal die's decks
+run again by hand, 25 Dec 2026): tune 12977 (7.8 ns at 2.5 ps, nine probes),
+4 GHz 21683 (11.1 ns at 2 ps), 5 GHz 59937 (30 ns at 2 ps), of which the 21.5 ns
+of supply ripple take 42828, 45% of the die. The matrix loads (the BSIM-CMG
+evaluations) are 86% of a run's time, and every run takes about four
+iterations a point, so the CPU follows the simulated time over the step. The
+decks now end with `rusage everything`, so that each run's log holds its
+iterations and times; with it the bench's other figures read the same to the
+last digit.
+
+Tried for a cut of 35% with every figure held, and not kept (tt, 25 Dec 2026,
+schematic; scratch copies of the bench's decks unless said):
+- Trap damped with xmu 0.4, which ran the loop deck 3x faster at 4 ps than
+  plain trap at 2.5 ps: on the nominal die's tune deck it took 0.74 of the
+  iterations at 4 ps and the same at 2.5 ps, and it runs the ring fast, so
+  the tune lands 2.8 and 3.7 mV lower at 4 and 5 GHz (2.0 and 2.6 mV at 2.5
+  ps), about 0.3% of frequency that the 2 ps measure runs would not see. A
+  supply-ripple run at 4 ps under it stopped at 11.7 ns with "timestep too
+  small" at the en_bias buffer's net xben.n_m0_s, and plain trap at 4 ps at
+  1.7 ns (node s_ben). Gear at 2.5 ps tunes 0.7 to 1.2 mV higher; Gear at 4
+  ps runs the ring 0.36% slow and reads the nominal die's TIE 0.2 ps high.
+  KLU takes the same iterations and time as Sparse on the tune deck.
+- The 5 GHz measure run at 2.5 and 3 ps in place of 2 (0.84 and 0.73 of its
+  iterations): the codes held on the nominal die, but the spacing before
+  trim moved by up to 0.11 deg, after trim by up to 0.07 deg and the duty by
+  up to 0.04%, against the 0.04 deg and 0.011% that linear and cubic
+  crossings of the 2 ps samples differ by.
+- A shorter ripple window, read offline from the reference run's 2 ps
+  samples of the nominal die: the TIE's straight-line fit makes its
+  peak-to-peak follow the window's length and its phase in the ripple, so
+  one ripple period from the same start reads 4.69 ps against 5.50, and a
+  lead of 1.0, 0.5 or 0 ns in place of 1.5 reads 5.38, 5.30 and 5.11 ps.
+- The ripple in a run of its own at the final codes, from the ring's start
+  (the lead of 1.5 ns taken as its settling), at 3 ps, its TIE from the
+  cubic through four samples and the bench printing the change from linear
+  crossings as its resolution (the whole bench on that code, signoff sim):
+  cpu_s 1750.4 at tt and 1710.0 at the twin (-11.6% and -10.5%; the nominal
+  die's iterations 83035 against 94597), every other figure the same to the
+  last digit, but supply_jitter_pp_ps 5.590 ps against 5.684 at tt (seed 2
+  both times; 5.878 against 5.888 at the twin) with the resolution printed
+  as 0.073 ps. The dies started from an operating point moved by -0.01 to
+  +0.06 ps, seed 2 by -0.09 and seed 6 by -0.17. The same ripple runs of
+  seeds 2 and 6 at 2 ps (by hand, linear crossings) read 5.669 and 5.458 ps:
+  seed 6's move is the separate run, since the dies with no operating point
+  (seeds 2 and 6) start it from zero and a ring started from zero has not
+  settled for a 20 ns TIE 3.5 ns in, where the old run had run about 10 ns
+  before the ripple; seed 2's is mostly the 3 ps step (-0.08 ps, past its
+  own 0.054). A ripple run at 2.5 ps reads the nominal die within 0.02 ps
+  but saves 0.16 of the ripple's iterations (7% of the bench), at 3.5 ps its
+  cubic crossings read 0.06 ps high with a resolution of 0.07 ps, and a
+  ripple started after a settle long enough for the dies started from zero
+  gives back most of the saving.
+
+The 5 GHz ripple is 45% of the bench and the rest of its runs are read at 2 ps
+throughout, so no cut of 35% that holds the figures was found; the bench is
+unchanged but for its decks' rusage.
+
 ## Loop bench CPU
 
 **The 4 ps stall at tt is trap ringing on the detector's and buffers' outputs.**
