@@ -1246,6 +1246,12 @@ iterations a point, so the CPU follows the simulated time over the step. The
 decks now end with `rusage everything`, so that each run's log holds its
 iterations and times; with it the bench's other figures read the same to the
 last digit.
+At ff_cold (the same code with the rusage, signoff sim alone, 25 Dec 2026,
+commit f26d65d, schematic) cpu_s read 2026.0 and 1911.8 at the twin, its
+Newton iterations tune 15%, 4 GHz 24% and 5 GHz 61%, and duty_error_pct 2.396,
+quad_pre_trim_deg 6.651, quad_error_deg 0.3686, supply_jitter_pp_ps 5.982 and
+trim_margin_pct 5.618 (twin 2.335, 6.486, 0.4855, 6.319, 16.19), as in the
+README's results.
 
 Tried for a cut of 35% with every figure held, and not kept (tt, 25 Dec 2026,
 schematic; scratch copies of the bench's decks unless said):
