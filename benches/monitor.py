@@ -19,6 +19,9 @@ from qclk import bist, mismatch, monitor, sim  # noqa: E402
 
 DETECTOR_DECK = ROOT / "benches/monitor_detector.sp"
 DECK = ROOT / "benches/monitor.sp"
+# the controller's logic alone on the same bus and clocks: the edges at which
+# the monitor's bits move, the schedule of every die's controller run
+SCHEDULE_DECK = ROOT / "benches/monitor_schedule.sp"
 IMAGE = "build/logic/qclk_ctrl_cosim.vvp"
 # qclk_ctrl's BIST run in Icarus on given readings (tb/tb_bist_replay.sv)
 BIST_IMAGE = "build/logic/bist_replay.vvp"
@@ -60,6 +63,11 @@ CLOCK_HIGH = 40e-12
 # 16 ps, or 12 ps over 60 ps, stopped at a comparator clock edge, and 12 ps
 # over 84 ps at the doubled wire load
 GRIDS = [(12e-12, 120e-12), (8e-12, 120e-12)]
+# on a schedule, the grid's span after an edge at which the comparator clock
+# falls (the ladder code moves, the comparator resets; no decision): with no
+# grid there the run stopped 21 ps after such an edge, at the end of the
+# bridges' ramps; 48 ps ran with the same registers (Monitor: accuracy bench, Time step)
+FALL_SPAN = 48e-12
 TMAX = "500p"
 # ngspice ends a line at a $ after a blank: the kit's $x= $y= would hide the draw
 KIT_COMMENT = re.compile(r"\s\$.*$", re.M)
@@ -211,15 +219,20 @@ def settled(run, header, cells, vdd, step):
     return SETTLED_STATE, level, drift, seconds
 
 
-def grid(stop, step, span, edges=None):
+def grid(stop, step, span, edges=None, short=()):
     """Breakpoints every step over the start and for span after each reference
-    edge, or after the edges of a schedule alone (indices k, edges at 1 ns + k TREF)."""
+    edge, or after the edges of a schedule alone (indices k, edges at 1 ns + k TREF),
+    for FALL_SPAN alone after those of short."""
     points = [(k * step, 1e-3 * (k % 2)) for k in range(int(0.9e-9 / step))]
     count = int((stop - 1e-9) / TREF) + 1
+    every = [k * step for k in range(int(round(span / step)) + 1)]
+    fall = every[:int(round(FALL_SPAN / step)) + 1]
+    short = set(short)
     for cycle in (range(count) if edges is None else [k for k in edges if k < count]):
         edge = 1e-9 + cycle * TREF - 10e-12
-        for k in range(int(round(span / step)) + 1):
-            points.append((edge + k * step, 1e-3 * (k % 2)))
+        offsets = fall if edges is not None and cycle in short else every
+        for k, offset in enumerate(offsets):
+            points.append((edge + offset, 1e-3 * (k % 2)))
     return "vgrid grid 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
@@ -260,12 +273,30 @@ def step_source(name, times, vdd):
     return f"v{name} {name} 0 pwl(0 0 {times[0]:.6e} 0 {times[0] + 20e-12:.6e} {vdd:g})"
 
 
+def logic_schedule(run, vvp, vdd):
+    """The (grid, sample) edges at which qclk_ctrl moves the monitor's bits on the
+    controller runs' bus and clocks, from the logic alone (monitor_schedule.sp,
+    under a second of CPU), and the run's seconds."""
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "monitor_schedule.raw").unlink(missing_ok=True)
+    shutil.copyfile(SCHEDULE_DECK, run / "monitor_schedule.sp")
+    shutil.copyfile(vvp, run / "qclk_ctrl_cosim.vvp")
+    bus, stop, _ = monitor.skew_bus(BUS_START, TREF, QUICK_CYCLES, KEEP_CYCLES, len(READ_ORDER))
+    (run / "monitor_bus.txt").write_text(bus)
+    (run / "monitor_clocks.txt").write_text(clocks(stop))
+    (run / "monitor_schedule_run.spice").write_text(f"* {run.name}\n.param vdd={vdd:g} tstop={stop:.6g}\n")
+    seconds = ngspice(run, "monitor_schedule.sp", stop)
+    plan = monitor.schedule(monitor.read_raw(run / "monitor_schedule.raw"), vdd, 1e-9, TREF)
+    (run / "monitor_schedule.raw").unlink()
+    return plan, seconds
+
+
 def controller(run, seed, header, cells, vvp, levels, vdd, plan=None):
     """I/Q readings at the skews of READ_ORDER against the held levels of a die.
-    plan: the (grid, sample) edges of the nominal die's run, which hold the
+    plan: the (grid, sample) edges of the logic's schedule, which hold the
     small step and the sampling to the edges at which the monitor's bits move;
-    None for every edge. Where a run with a plan stops (timestep too small),
-    the grids run again at every edge."""
+    None for every edge. Where a run stops (timestep too small), it runs
+    again on the finer grid, on the schedule first and then at every edge."""
     run.mkdir(parents=True, exist_ok=True)
     (run / "monitor.raw").unlink(missing_ok=True)
     shutil.copyfile(DECK, run / "monitor.sp")
@@ -283,11 +314,16 @@ def controller(run, seed, header, cells, vvp, levels, vdd, plan=None):
                 lines.append(f".param level_{index}_{sel}_{pol}={value:.9g}")
     # sk1 and sk2 step the held levels to the second and third skew
     lines += [step_source("sk1", switches[:1], vdd), step_source("sk2", switches[1:2], vdd)]
-    settings = ([grid_ + (plan,) for grid_ in GRIDS[:1]] if plan else []) + [grid_ + (None,) for grid_ in GRIDS]
+    # on a schedule, its finer grid before every edge: at ff_cold three dies stopped on the 12 ps
+    # grid at the schedule's edges and at every edge alike, and ran at 8 ps at every edge
+    settings = ([grid_ + (plan,) for grid_ in GRIDS] + [GRIDS[-1] + (None,)] if plan
+                else [grid_ + (None,) for grid_ in GRIDS])
 
     def write(setting):
         step, span, plan_ = setting
-        body = lines + [grid(stop, step, span, plan_ and plan_[0]), sampler(vdd, plan_ and plan_[1])]
+        # the sampling edges are those at which the comparator clock falls
+        body = lines + [grid(stop, step, span, plan_ and plan_[0], plan_[1] if plan_ else ()),
+                        sampler(vdd, plan_ and plan_[1])]
         (run / "monitor_run.spice").write_text("\n".join(body) + "\n")
 
     setting, seconds = finer(run, "monitor.sp", stop, settings, write,
@@ -379,7 +415,7 @@ def main():
               + ", ".join(f"{measured[s]:+.3f}" for s in SKEW_CODES) + f" deg; {seconds:.0f} s at a {step} step",
               file=sys.stderr, flush=True)
 
-    def job_controller(seed, plan=None):
+    def job_controller(seed, plan):
         run = folder / f"die{seed}" / "controller"
         bus, stop, seconds, planned = controller(run, seed, env["header"], cells_of(seed), vvp, found[seed][0],
                                                  vdd, plan)
@@ -387,7 +423,7 @@ def main():
         if planned:
             grid_out, sample_out = monitor.outside_schedule(wave, vdd, 1e-9, TREF, plan)
             if grid_out or sample_out:
-                # the bits moved at edges that the nominal die's did not: run at every edge
+                # the bits moved at edges that the logic's schedule did not: run at every edge
                 print(f"monitor: die {seed}: bits moved outside the schedule at edges {grid_out} {sample_out}, "
                       f"run again at every edge", file=sys.stderr, flush=True)
                 (run / "monitor.raw").unlink()
@@ -395,20 +431,18 @@ def main():
                 seconds += again
                 wave = monitor.read_raw(run / "monitor.raw")
         readings, duties = monitor.judge_skews(wave, bus, stop, vdd, [found[seed][2][skew] for skew in READ_ORDER])
-        # the nominal die's run, at every edge, gives the others their schedule
-        plan_ = monitor.schedule(wave, vdd, 1e-9, TREF) if seed == 0 else None
         (run / "monitor.raw").unlink()
-        return readings, duties, seconds, plan_
+        return readings, duties, seconds
 
-    results = {0: job_controller(0)}
-    plan = results[0][3]
+    # every die, the nominal one included, runs on the logic's schedule and is
+    # checked against it after its run
+    plan, schedule_seconds = logic_schedule(folder / "schedule", vvp, vdd)
     edges = int((monitor.skew_bus(BUS_START, TREF, QUICK_CYCLES, KEEP_CYCLES, len(READ_ORDER))[1] - 1e-9) / TREF) + 1
-    print(f"monitor: nominal die's schedule: the small step after {len(plan[0])} of {edges} reference edges, "
-          f"cmp_out sampled before {len(plan[1])}", file=sys.stderr, flush=True)
-    others = [seed for seed in dies if seed != 0]
+    print(f"monitor: the logic's schedule ({schedule_seconds:.1f} s): the small step after {len(plan[0])} of "
+          f"{edges} reference edges, {FALL_SPAN * 1e12:.0f} ps of it after the {len(plan[1])} at which the "
+          f"comparator clock falls, cmp_out sampled before those", file=sys.stderr, flush=True)
     with ThreadPoolExecutor(PARALLEL) as pool:
-        results.update(zip(others, pool.map(lambda seed: job_controller(seed, plan), others)))
-    results = {seed: results[seed][:3] for seed in dies}
+        results = dict(zip(dies, pool.map(lambda seed: job_controller(seed, plan), dies)))
 
     rows = ["die,skew_deg,code,duties,measured_iq_deg,qerr_iq_deg,error_iq_deg,duty_i,duty_q,detector_s,controller_s"]
     errors = {}
@@ -465,7 +499,7 @@ def main():
     sim.figure("held_level_error_deg", abs(held_error))
     sim.figure("held_level_drift_deg", abs(drift / step_deg))
     sim.figure("detector_s", calibration[3] + settled_seconds + sum(found[seed][3] for seed in dies))
-    sim.figure("controller_s", sum(seconds for _, _, seconds in results.values()))
+    sim.figure("controller_s", schedule_seconds + sum(seconds for _, _, seconds in results.values()))
 
 
 if __name__ == "__main__":

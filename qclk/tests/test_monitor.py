@@ -308,3 +308,28 @@ def test_schedule_fails_on_a_missing_bit_or_a_still_clock():
         monitor.schedule(wave, 1.0, 1.0, 1.0)
     with pytest.raises(monitor.MonitorError):
         monitor.schedule(_bits_wave([], [2]), 1.0, 1.0, 1.0)
+
+
+def test_schedule_deck_runs_the_controllers_logic():
+    """The logic-alone deck that gives the controller runs their schedule holds
+    the same controller instance, bus, clocks and monitor-bit bridges as the
+    controller deck, and saves every bit that the schedule reads."""
+    from pathlib import Path
+    import re
+    root = Path(__file__).resolve().parents[2]
+    deck = (root / "benches/monitor.sp").read_text()
+    logic = (root / "benches/monitor_schedule.sp").read_text()
+
+    def element(text, name):
+        match = re.search(rf"^{name} .*?(?=^[^+\s])", text, re.M | re.S)
+        assert match, f"no {name}"
+        return " ".join(match.group(0).replace("\n+", " ").split())
+
+    for name in ("actl", "abus", "aclocks", r"\.model ctl", r"\.model bus", r"\.model clocks", r"\.model d2a",
+                 r"\.model a2d"):
+        assert element(deck, name) == element(logic, name)
+    # the same controller outputs into the bridges, in the same order
+    assert element(deck, "aout").split("]")[0] == element(logic, "aout").split("]")[0]
+    saved = " ".join(re.findall(r"^(?:\.save|\+) (.*)$", logic, re.M))
+    for bit in monitor.SCHEDULE_BITS:
+        assert bit in saved.split(), f"the schedule deck saves no {bit}"

@@ -1190,6 +1190,46 @@ the truncation error: the grid's eleven breakpoints a cycle each restart the
 step at a tenth of their spacing (about 55 points a cycle) and the sampling
 pulse's four corners (about 20). Not kept.
 
+**The detector at 4 ps reads another truth than at 2 ps (design review J7).**
+At tt four of the seven drawn and nominal dies and the calibration run stop at
+a 4 ps step and read at 2 ps; the other three, and every die at the doubled
+wire load, read at 4 ps. The nominal die at tt run at 4 ps with trap damped by
+xmu = 0.4 ran to its end (3601 points, 4.9 Newton iterations a point, 42 s
+against 65 s at 2 ps on the same loaded machine), but its measured I/Q error
+moved by +0.20, +0.61 and +0.40 deg at -6, 0 and +6 deg and its held levels by
+up to 1.06 deg of XOR phase against its 2 ps run. Plain trap differs too: the
+nominal die at the doubled load, which runs through at 4 ps, read -0.15, -0.08
+and -0.26 deg and held levels up to 0.43 deg off when run at 2 ps (monitor
+bench's decks of 25 Dec 2026 by hand, schematic). So a 4 ps step (damped or not)
+moves the figures by more than error_deg's register step of 0.5 deg can hide,
+and the detector step was not changed. The bench mixes the two steps between
+dies at tt; the dies read at 4 ps carry up to about 0.4 deg of the step (open).
+
+**Fewer periods a detector state moved the fitted levels.** The fit of each
+state's settled level (mean(x) = a + b f1 over the per-period means, one slope
+a run) leaves a residual of 0.064 deg rms (0.107 deg at most, in XOR phase) on
+the nominal die at tt with three periods a state. From the same run's data,
+two periods a state (the first two, or the last two) moved the slope from
+0.069 to 0.041 or 0.110 and the levels by up to 0.29 or 0.41 deg: the slope
+needs all three. Not changed.
+
+**The controller's grid cannot go after the comparator's decisions.** On the
+schedule (controller decks of drawn dies at tt and its twin, by hand, 25 Dec
+2026): with no grid after the edges at which the comparator clock falls, the run
+stopped 21 ps after one (55.421 ns, edge 17: the clock falls, ladder bit 3
+rises and bit 4 falls), at the end of the bridges' 20 ps ramps; with no grid
+at all, under Gear-2 or under trap with xmu = 0.4, it stopped 10 ps after the
+first rising comparator clock (45.81 ns, node held_f1); the grid after rising
+edges every 12 ps to 62 ps and every 24 ps on to 110 ps passed on two dies
+with the same registers (-16% Newton iterations with the 48 ps grid after the
+falling edges), but the same pattern moved
+1 ps earlier stopped 71.5 ps after a rising edge (436.27 ns), so a sparser tail
+only passed by where its breakpoints fell. A 48 ps grid after the falling
+edges ran on four dies with the same registers (-12% iterations) and is kept.
+The sampling pulse with 10 or 20 ps edges in place of 5 ps, and a step limit
+of 3.2 ns in place of 500 ps where nothing moves, saved under 3% of the points
+and doubled the rejected steps; not kept.
+
 ## Dies bench CPU
 
 **Tune runs made twice.** At tt (dies, schematic, 24 Dec 2026, commit 2bcfadc)

@@ -109,17 +109,28 @@ cycle at every edge: the grid's eleven breakpoints take about 55 of them (each
 breakpoint restarts the step at a tenth of the grid's spacing) and the
 sampling pulse's four corners about 20.
 
-The nominal die's controller run places both at every reference edge. Its
-waveform gives the schedule of the others: the small step after the edges at
-which a monitor bit (the comparator clock, sel, pol, swap, the ladder code)
-moves and at each search's start, the sampling pulse before the edges at which
-the comparator clock falls, where chop_search reads cmp_out. chop_search's
-timing does not depend on its decisions, so every die run on the same bus
-moves its bits at the same edges (the small step after 246 of 338 and the
-sampling before 120 at tt). Each die's own
-waveform is checked against the schedule after its run; a die whose bits
-moved at another edge, or whose run stops (timestep too small), runs again at
-every edge.
+The schedule comes from the controller's logic alone (`benches/monitor_schedule.sp`:
+qclk_ctrl under d_cosim on the controller runs' bus and clocks, the same
+bridges into resistors, the comparator's input held low; under a second of
+CPU): the small step after the edges at which a monitor bit (the comparator
+clock, sel, pol, swap, the ladder code) moves and at each search's start, the
+sampling pulse before the edges at which the comparator clock falls, where
+chop_search reads cmp_out. chop_search's timing does not depend on its
+decisions, so every die run on the same bus moves its bits at the same edges
+(the small step after 246 of 338 and the sampling before 120); the logic's
+schedule is edge for edge the one that the nominal die's run at every edge
+gave (tt's doubled-load twin, 25 Dec 2026), and every die's controller run,
+the nominal die's included, takes it. After an edge at which the comparator clock falls (the
+comparator resets and the ladder code moves; no decision) the grid spans 48 ps
+in place of 120: with none there the run stopped 21 ps after such an edge, at
+the end of the bridges' ramps (see the failure notes). Each die's own waveform
+is checked against the schedule after its run; a die whose run stops
+(timestep too small) runs again on the 8 ps grid on the schedule, then on the
+8 ps grid at every edge, and a die whose bits moved at another edge runs again
+at every edge with the full grid. At ff_cold three dies stopped on the 12 ps
+grid both on the schedule and at every edge before their 8 ps run at every
+edge (monitor bench, schematic, 25 Dec 2026), so the 12 ps grid at every edge
+is no longer tried after a stop on the schedule.
 
 ## Cost
 
@@ -139,6 +150,34 @@ nominal die's 30 603; controller_s 1240 s against 1695, detector_s 1071
 against 1086, cpu_s 2287 against 2738 (-16%). Every register the controller
 runs read, every held level and every BIST case came out the same as at every
 edge; no die left the schedule, at tt or its twin.
+
+With the logic's schedule for every die and the 48 ps grid after the falling
+comparator clock (monitor bench alone at tt and its twin side by side,
+schematic, 25 Dec 2026, against the same bench on the commit before it the
+same morning): every register that the controller runs read, every held level,
+every measured error and every BIST case came out the same, so every figure is
+unchanged; no die left the schedule and no controller run stopped.
+
+| Figure | tt before | tt after | twin before | twin after |
+|---|---|---|---|---|
+| error_deg (worst die, skew) | 1.65652 (die 2, +6 deg) | 1.65652 (die 2, +6 deg) | 1.62565 (die 6, -6 deg) | 1.62565 (die 6, -6 deg) |
+| held_level_error_deg | 0.051123 | 0.051123 | 0.0779483 | 0.0779483 |
+| bist_misflags, bist_cases, bist_undefined | 0, 104, 22 | 0, 104, 22 | 0, 103, 23 | 0, 103, 23 |
+| skew codes | 10, 15, 21 | 10, 15, 21 | 10, 15, 21 | 10, 15, 21 |
+| controller runs' Newton iterations | 389 475 | 326 058 | 388 426 | 325 210 |
+| detector runs' Newton iterations (last run of each) | 249 523 | 249 523 | 155 255 | 155 255 |
+| cpu_s | 1248 | 1010 | 957 | 792 |
+| detector_s, controller_s | 607, 704 | 472, 552 | 313, 699 | 271, 535 |
+
+The controller runs take 16% fewer iterations (the nominal die's from about
+72 000 to 46 000, the drawn dies' from about 52 800 to 46 500). The cpu_s
+cut (-19% and -17%) is larger than the work's, since the machine was less
+loaded on the second run: the detector runs, the same decks to the iteration,
+took 0.78 and 0.86 of their first seconds. At the first run's seconds an
+iteration, the cut is about 9% at tt and 11% at its twin, short of the 35%
+that design review J7 asks for. The detector runs (half of tt's CPU) and the
+controller's grid after the decisions did not come down without moving a
+figure (see the failure notes).
 
 ## Figures
 
