@@ -197,7 +197,7 @@ same bench at the doubled wire load of 0.30 fF, which feeds the rows ending in
 | flow | command, benches/flow.py | qclk_ctrl from rtl/qclk_ctrl.f through the kit's stock ORFS flow for asap7 (flow/config.mk) in an emptied build/flow, once, without corners: synthesis at the slow corner, repair and timing at the slow and fast Liberty corners together with a 5% derate, routed | setup_slack_ns, hold_slack_ns, violations; also each corner's slack, the DRC errors and antenna nets, cells, cell and die area, cpu_s | flow_setup, flow_hold, flow_violations | 9.2 alone, 11.9 under signoff sim (one thread, 23 Dec 2026, commit 31e7e97); on four threads 10.7 CPU minutes in 4.7 of wall time (24 Dec 2026) |
 | power | command, benches/power.py with tb/tb_power_activity.sv | the logic: rtl/ synthesised by yosys (read_slang, abc) onto the kit's TT RVT cells merged into one liberty, every input through a kit BUFx2, simulated at gate level in Icarus from reset through the band search, lock and trim in the logic bench's behavioural loop at 312.5 MHz, its VCD over 64 reference cycles in lock read by OpenSTA's report_power (clocks 312.5 MHz and 1.25 GHz, every pin annotated). The analog: the loop bench's band search and tuning on its deck, then design/qclk.spice's qclk itself on transistors, each supply pin from its own source, each control pin at the controller's level in lock (the band from the search), 20 fF on each output, the reference through 50 ohm and a pad with 30 ps edges, aligned on the divider's first edge of a first-edge run of the same deck, the pump enabled after the first pair, one reference cycle to settle and 10 read, on trap from a 2.5 ps step | total_mw (the six pins over the 10 cycles plus the logic), lock_ps (worst offset over every cycle after the enable), drift_ps_per_cycle; also ring_mw, buf_mw, div_mw, loop_mw, mon_mw, ctl_mw, logic_mw, analog_mw, cycle_spread_pct, count_ok, f_i_ghz, band, preset_vctrl and the CPU of the logic, the tuning and the top level | power, power_wires (tt) | 21.6 at tt, 20.9 at its twin (23 Dec 2026, the two run side by side) |
 | dies | command, benches/dies.py with benches/dies.spice, dies_tune.sp and dies_measure.sp | the nominal die and six seeds; on each, the controller's band search at the die's vpreset and vctrl tuned to 4.0 and 5.0 GHz (one run a die at 80 steps a cycle, 2.5 ps, from its start; a die with no operating point starts its runs from zero); at each target (one run at 2 ps) the duty and spacings at code 16, the controller's Q then Qb trim search from code 16 (five decisions each, taken in the run), the error at the final codes; at 4.0 GHz Q and Qb forced to 0 and 31; at 5.0 GHz 5 mV peak of 100 MHz ripple on vdd for 21.5 ns | duty_error_pct, quad_pre_trim_deg, quad_error_deg, supply_jitter_pp_ps, trim_margin_pct; also each worst's sign, die, target and output or pair, the nominal die's duty and jitter, the codes' extremes and trim failures, the least reach, Kpush, the frequency reached, the band and vctrl chosen | duty_cycle, quad_error, quad_error_stretch, quad_pre_trim, supply_jitter, supply_jitter_stretch, quad_trim_range and the twins of duty_cycle, quad_error, quad_pre_trim and supply_jitter | 27.0 at tt, 28.7 at ss_hot (runs of 22 Dec 2026) |
-| monitor | command, benches/monitor.py with monitor_detector.sp, monitor.sp and monitor_schedule.sp | the nominal die and six seeds. A detector run a die: four phase_buf, the divider and dummy loads, quad_det and chop_cmp (held in reset as a load) on transistors, fed by a bench stand-in for the ring (ring-like 5 GHz waves through 1 kOhm) and a stand-in for the ladder (two resistors at mid-scale), stepped through the detector states that the controller reads (eight at 0 deg, the XOR's four at -6 and +6 deg), each state's settled level fitted from its per-period means. A controller run a die, on the edges at which the logic alone moves the monitor's bits: ref_ladder and chop_cmp of that die on transistors, qclk_ctrl under d_cosim reading I/Q at the three skews (qerr alone at 0 deg, then the XOR alone keeping those duties, window bit 7), with a bench stand-in for the detector (a source at the held level of the selected skew and state behind copies of quad_det's filter passives), the monitor bits through bridges and 1.2 kOhm in place of the kit buffers, and cmp_out sampled 50 ps before each reference edge. Skew codes from the nominal die's readings at codes 0, 16 and 31. A 30 ns run of the nominal die held in one state checks the fitted levels. Then the BIST of qclk_ctrl in Icarus (tb/tb_bist_replay.sv) on each die's readings at each skew (the duties of I and Q, the qerr of I/Q at that skew, Ib and Qb taking I and Q's; the controller's own count over 32 cycles of a /4 clock at a quarter of I's measured frequency, 128 with the 5 GHz stand-in): a probe at limits 255, then limits one step over every reading, each of frequency, duty and qerr one step under its reading in turn, and every limit at its reading (doc/monitor.md, BIST cases) | error_deg, bist_misflags; also the signed error, the worst die and skew, the skew codes, held_level_error_deg, the detector's and controller's CPU, bist_cases, bist_undefined (cases that no limit value makes, as a count of 128 under any lim_freq), bist_count_min and _max | monitor_accuracy and its twin, monitor_held_levels, bist_flags | 19.5 at tt, 16.5 at its twin (alone, 23 Dec 2026); 24.8 at tt and 20.9 at its twin with the BIST cases, on a machine loaded by other work (23 Dec 2026, commit 07793d0), the BIST replay about 1 CPU s of it; 16.8 at tt and 13.2 at its twin against 20.8 and 16.0 the same morning with every controller run on the logic's schedule and a 48 ps grid after the falling comparator clock, every figure the same (alone, 25 Dec 2026; about 9% and 11% less work, the rest a lighter machine: Monitor: accuracy bench, Cost) |
+| monitor | command, benches/monitor.py with monitor_detector.sp, monitor.sp and monitor_schedule.sp | the nominal die and six seeds. A detector run a die: four phase_buf, the divider and dummy loads, quad_det and chop_cmp (held in reset as a load) on transistors, fed by a bench stand-in for the ring (ring-like 5 GHz waves through 1 kOhm) and a stand-in for the ladder (two resistors at mid-scale), stepped through the detector states that the controller reads (eight at 0 deg, the XOR's four at -6 and +6 deg), each state's settled level fitted from its per-period means. A controller run a die, on the edges at which the logic alone moves the monitor's bits: ref_ladder and chop_cmp of that die on transistors, qclk_ctrl under d_cosim reading I/Q at the three skews (qerr alone at 0 deg, then the XOR alone keeping those duties, window bit 7), with a bench stand-in for the detector (a source at the held level of the selected skew and state behind copies of quad_det's filter passives), the monitor bits through bridges and 1.2 kOhm in place of the kit buffers, and cmp_out sampled 50 ps before each reference edge. Skew codes from the nominal die's readings at codes 0, 16 and 31. A 30 ns run of the nominal die held in one state checks the fitted levels. Then the BIST of qclk_ctrl in Icarus (tb/tb_bist_replay.sv) on each die's readings at each skew (the duties of I and Q, the qerr of I/Q at that skew, Ib and Qb taking I and Q's; the controller's own count over 32 cycles of a /4 clock at a quarter of I's measured frequency, 128 with the 5 GHz stand-in): a probe at limits 255, then limits one step over every reading, each of frequency, duty and qerr one step under its reading in turn, and every limit at its reading (doc/monitor.md, BIST cases) | error_deg, bist_misflags; also the signed error, the worst die and skew, the skew codes, held_level_error_deg, the detector's and controller's CPU, bist_cases, bist_undefined (cases that no limit value makes, as a count of 128 under any lim_freq), bist_count_min and _max | monitor_accuracy and its twin, monitor_held_levels, bist_flags | 19.5 at tt, 16.5 at its twin (alone, 23 Dec 2026); 24.8 at tt and 20.9 at its twin with the BIST cases, on a machine loaded by other work (23 Dec 2026, commit 07793d0), the BIST replay about 1 CPU s of it; 16.8 at tt and 13.2 at its twin against 20.8 and 16.0 the same morning with every controller run on the logic's schedule and a 48 ps grid after the falling comparator clock, every figure the same (alone, 25 Dec 2026; about 9% and 11% less work, the rest a lighter machine); 21.0 at ff_cold and 17.5 at its twin against 30.0 and 21.3, about 16% and 8% less work (Monitor: accuracy bench, Cost) |
 
 dies, cp_mismatch and start are command benches because ASAP7 has no mismatch models.
 Each writes delvtrand into every transistor line of the netlist, kit cells

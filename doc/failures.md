@@ -1230,6 +1230,14 @@ The sampling pulse with 10 or 20 ps edges in place of 5 ps, and a step limit
 of 3.2 ns in place of 500 ps where nothing moves, saved under 3% of the points
 and doubled the rejected steps; not kept.
 
+**Controller runs at ff_cold stopped on both 12 ps grids.** Dies 2, 3 and 5 at
+ff_cold stopped with "timestep too small" on the 12 ps grid on the schedule
+and again at every edge before their 8 ps run at every edge read (monitor
+bench, schematic, 25 Dec 2026): 265, 191 and 303 CPU s against about 95 for a
+die that runs through. Cause not traced (the retries overwrite the logs). Fix:
+a run that stops on the schedule runs again on the 8 ps grid on the schedule
+(147, 115 and 154 s, the same registers), then at every edge.
+
 ## Dies bench CPU
 
 **Tune runs made twice.** At tt (dies, schematic, 24 Dec 2026, commit 2bcfadc)

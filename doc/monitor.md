@@ -179,6 +179,19 @@ that design review J7 asks for. The detector runs (half of tt's CPU) and the
 controller's grid after the decisions did not come down without moving a
 figure (see the failure notes).
 
+At ff_cold and its twin (the same two commits, run after tt, schematic, 25 Dec
+2026) every register, held level, measured error and BIST case came out the
+same too: error_deg 0.688003 (die 6, +6 deg) and 0.9727 (die 5, -6 deg),
+held_level_error_deg 0.0220518 and 0.162421, skew codes 6, 16, 25 and 7, 15,
+24, bist_misflags 0, bist_cases 104 and 104, bist_undefined 22 and 22, before
+and after. Dies 2, 3 and 5 at ff_cold stopped on the 12 ps grid on the
+schedule in both runs; before, each stopped again on the 12 ps grid at every
+edge and read at 8 ps at every edge (265, 191 and 303 s), after, each read at
+8 ps on the schedule (147, 115 and 154 s) with the same registers. cpu_s 1799
+to 1262 at ff_cold (-30%; controller_s 1196 to 718) and 1280 to 1047 at its
+twin (-18%), on a machine again lighter the second time (the same detector
+runs took 0.80 and 0.77 of their first seconds): about 16% and 8% less work.
+
 ## Figures
 
 CI run of 23 Dec 2026 (commit 1b30787, schematic), the nominal die and six
