@@ -441,7 +441,18 @@ review of the quadrature path, the flow and the power. A finding whose part is n
        and starts a die with no operating point from zero at once; the
        monitor's controller runs after the nominal die take their small
        step only at the edges where its bits move; the own rows longest
-       bench first.
+       bench first. Since 25 Dec 2026: the transfer and mismatch benches at
+       resolving settings on fewer cycles (about half their CPU, J1); the
+       model's charge slope at those settings (99 against 177 CPU s, the
+       model bench 260 CPU s at tt); the loop and power benches under Gear
+       from a 4 ps limit, where trap stalled at tt (the loop at tt 2149 CPU s
+       with lock_ps within 0.1 ps of trap's); every monitor die, the nominal
+       one too, on the schedule of edges that a run of the logic alone gives,
+       and a shorter grid after the comparator clock's falling edges (about
+       9% of the bench's work, every figure byte for byte). Tried and not
+       kept: the dies bench's ripple window, steps and methods, and the
+       detector at 4 ps, each of which moved a figure past its resolution
+       (doc/failures.md, Dies bench CPU and Monitor bench CPU).
      - The README's CI time by bench from the whole CI run; each bench's
        CPU figures (cpu_s and its parts); qclk/tests/test_monitor.py (the
        schedule of edges), test_dies.py (a missing operating point told from
