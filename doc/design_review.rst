@@ -456,8 +456,11 @@ review of the quadrature path, the flow and the power. A finding whose part is n
      - The README's CI time by bench from the whole CI run; each bench's
        CPU figures (cpu_s and its parts); qclk/tests/test_monitor.py (the
        schedule of edges), test_dies.py (a missing operating point told from
-       a stall); ci_time in the open items while a whole run is over 80
-       minutes.
+       a stall). The CI run of 25 Dec 2026 (commit 091cf81, fresh clone,
+       empty HOME, idle machine) took 4698 s (78.3 minutes: spec 4321 s,
+       faults 359 s), so ci_time left the open items; the README gives its
+       CPU by bench and its longest run (the loop at ff_cold, 45.7 CPU
+       minutes).
    * - J8
      - The README hides its results and open items; the datasheet is not
        generated; nothing joins qclk and qclk_ctrl pin for pin.

@@ -244,55 +244,60 @@ that run's folder.
 
 <!-- results table: written by benches/results.py from a run's spec/values.csv -->
 
-Figures of the CI run of 23 Dec 2026 (commit 1b30787, schematic). Several figures in one cell are the values that the bench printed under that row (one a reference, band or seed group); a row ending in _wires is at cwire 0.30 fF.
+Figures of the CI run of 25 Dec 2026 (commit 091cf81, schematic). Several figures in one cell are the values that the bench printed under that row (one a reference, band or seed group); a row ending in _wires is at cwire 0.30 fF.
 
 | Row | Limit | tt | ss_hot | ff_cold | Figure |
 |---|---|---|---|---|---|
+| lock_typical | at most 20 ps | 11.06 |  |  | loop.lock_ps |
+| lock_corners | at most 20 ps | 11.06 | 10.24 | 8.357 | loop.lock_ps |
+| lock_typical_wires | at most 20 ps | 9.564 |  |  | loop.lock_ps |
+| model_agreement | at most 20 % | 2.557 | 4.949 | 5.712 | loop.model_error_pct |
+| quad_error | at most 2.0 deg | 0.6429 | 0.7792 | 0.3686 | dies.quad_error_deg |
+| quad_error_stretch | at most 1.0 deg, stretch | 0.6429 | 0.7792 | 0.3686 | dies.quad_error_deg |
+| quad_pre_trim | stated, stretch | 5.819 | 6.015 | 6.651 | dies.quad_pre_trim_deg |
+| duty_cycle | at most 2.0 % | 2.566 | 1.915 | 2.396 | dies.duty_error_pct |
+| supply_jitter | at most 12 ps | 5.684 | 6.481 | 5.982 | dies.supply_jitter_pp_ps |
+| supply_jitter_stretch | at most 6 ps, stretch | 5.684 | 6.481 | 5.982 | dies.supply_jitter_pp_ps |
+| quad_error_wires | at most 2.0 deg | 0.6469 | 0.8326 | 0.4855 | dies.quad_error_deg |
+| quad_pre_trim_wires | stated, stretch | 5.958 | 6.175 | 6.486 | dies.quad_pre_trim_deg |
+| duty_cycle_wires | at most 2.0 % | 2.391 | 2.161 | 2.335 | dies.duty_error_pct |
+| supply_jitter_wires | at most 12 ps | 5.888 | 7.51 | 6.319 | dies.supply_jitter_pp_ps |
+| monitor_accuracy | at most 1.0 deg | 1.657 | 0.9364 | 0.688 | monitor.error_deg |
+| bist_flags | at most 0 | 0 | 0 | 0 | monitor.bist_misflags |
+| monitor_accuracy_wires | at most 1.0 deg | 1.626 | 1.352 | 0.9727 | monitor.error_deg |
+| power | at most 16 mW | 1.094 |  |  | power.total_mw |
+| power_wires | at most 16 mW | 1.134 |  |  | power.total_mw |
 | range_low | at most 4.0 GHz | 2.842 | 2.321 | 3.619 | osc.f_min_ghz |
 | range_high | at least 5.0 GHz | 6.527 | 5.398 | 7.798 | osc.f_max_ghz |
 | band_overlap | at least 30 % | 66.24 | 45.17 | 78.65 | osc.overlap_pct |
-| lock_time | at most 2.0 us | 1.489, 1.168, 1.394 ... | 1.441, 1.146, 1.435 ... | 1.645, 1.136, 1.371 ... | model.lock_time_us |
-| loop_bandwidth | 10 to 20 MHz | 14.07, 16.59, 15.4 | 13.11, 14.74 | 15.72, 18.74, 17.74 | model.bw_mhz |
+| lock_time | at most 2.0 us | 1.437, 1.382, 1.334 ... | 1.521, 1.458, 1.366 ... | 1.641, 1.36, 1.281 ... | model.lock_time_us |
+| loop_bandwidth | 10 to 20 MHz | 14.53, 17.14, 15.9 | 13.42, 15.1 | 16.21, 19.36, 18.31 | model.bw_mhz |
 | random_jitter | at most 5.0 ps | 2.898 | 3.212 | 2.77 | noise.rj_ps |
 | isf_dc | stated, stretch | 0.09012 | 0.03343 | 0.15 | noise.c0_ratio |
-| quad_error | at most 2.0 deg | 0.6429 | 0.7888 | 0.3686 | dies.quad_error_deg |
-| quad_error_stretch | at most 1.0 deg, stretch | 0.6429 | 0.7888 | 0.3686 | dies.quad_error_deg |
-| quad_pre_trim | stated, stretch | 5.819 | 6.009 | 6.651 | dies.quad_pre_trim_deg |
-| duty_cycle | at most 2.0 % | 2.566 | 1.91 | 2.396 | dies.duty_error_pct |
-| supply_jitter | at most 12 ps | 5.609 | 6.466 | 5.982 | dies.supply_jitter_pp_ps |
-| supply_jitter_stretch | at most 6 ps, stretch | 5.609 | 6.466 | 5.982 | dies.supply_jitter_pp_ps |
-| monitor_accuracy | at most 1.0 deg | 1.657 | 0.9364 | 0.688 | monitor.error_deg |
-| bist_flags | at most 0 | no figure |  |  | monitor.bist_misflags |
-| power | at most 16 mW | no figure |  |  | power.total_mw |
-| lock_typical | at most 20 ps | 10.4 |  |  | loop.lock_ps |
-| lock_corners | at most 20 ps | 10.4 | 9.74 | 7.632 | loop.lock_ps |
-| model_agreement | at most 20 % | 1.612 | 5.515 | 7.318 | loop.model_error_pct |
 | logic_bench | at most 0 | 0 (configured) |  |  | logic.failures |
 | logic_reset | at most 0 | 0 (configured) |  |  | logic.unknown_outputs |
-| flow_setup | at least 0 ns | no figure |  |  | flow.setup_slack_ns |
-| flow_hold | at least 0 ns | no figure |  |  | flow.hold_slack_ns |
-| flow_violations | at most 0 | no figure |  |  | flow.violations |
+| flow_setup | at least 0 ns | 0.0225 (configured) |  |  | flow.setup_slack_ns |
+| flow_hold | at least 0 ns | 0.02036 (configured) |  |  | flow.hold_slack_ns |
+| flow_violations | at most 0 | 0 (configured) |  |  | flow.violations |
 | range_low_wires | at most 4.0 GHz | 2.83 | 2.312 | 3.602 | osc.f_min_ghz |
 | range_high_wires | at least 5.0 GHz | 6.336 | 5.238 | 7.593 | osc.f_max_ghz |
 | band_overlap_wires | at least 30 % | 68.74 | 48.56 | 80.49 | osc.overlap_pct |
 | isf_dc_wires | stated, stretch | 0.09286 | 0.02782 | 0.1546 | noise.c0_ratio |
 | random_jitter_wires | at most 5.0 ps | 2.982 | 3.16 | 2.825 | noise.rj_ps |
-| quad_error_wires | at most 2.0 deg | 0.5596 | 0.902 | 0.4855 | dies.quad_error_deg |
-| quad_pre_trim_wires | stated, stretch | 5.983 | 6.15 | 6.486 | dies.quad_pre_trim_deg |
-| duty_cycle_wires | at most 2.0 % | 2.394 | 2.164 | 2.335 | dies.duty_error_pct |
-| supply_jitter_wires | at most 12 ps | 5.826 | 7.599 | 6.319 | dies.supply_jitter_pp_ps |
-| monitor_accuracy_wires | at most 1.0 deg | 1.626 | 1.352 | 0.9727 | monitor.error_deg |
-| power_wires | at most 16 mW | no figure |  |  | power.total_mw |
-| lock_typical_wires | at most 20 ps | 9.135 |  |  | loop.lock_ps |
-| lock_drift | at most 0.5 ps | 0.1096 | 0.1138 | 0.09861 | loop.drift_ps_per_cycle |
+| drift_lock | at least 1 | 1 | 1 | 1 | model_ramp.ramp_lock |
+| cp_zero_mismatch | at most 5 ps | 110.2 | 67.28 | 118.4 | cp_mismatch.zero_ps |
+| cp_zero | at most 5 ps | 7.061 | 9.243 | 5.745 | cp_transfer.zero_ps |
+| cp_gain_low | at least 0.8 | 0.9892 | 0.9908 | 0.9796 | cp_transfer.gain_ratio_min |
+| cp_gain_high | at most 1.2 | 1.129 | 1.122 | 1.144 | cp_transfer.gain_ratio_max |
+| cp_resolution | at most 0.5 ps | 0.0562 | 0.03807 | 0.06815 | cp_transfer.resolution_ps |
+| lock_drift | at most 0.5 ps | 0.133 | 0.1621 | 0.1167 | loop.drift_ps_per_cycle |
+| model_agreement_near_lock | at most 20 % | 14.41 | 6.682 | 11.57 | loop.model_error_near_lock_pct |
 | ring_start | at least 1 | 1 | 1 | 1 | osc.startup_ok |
+| ring_start_mismatch | at most 0 | 0 | 0 | 0 | start.failures |
 | pfd_in_lock | at most 0 | 0 | 0 | 0 | pfd_window.inlock_ld |
-| pfd_overlap | at most 80 ps | 53.04 | 75.83 | 38.51 | pfd_window.overlap_ps |
-| pfd_skew | at most 1 ps | 0.0808 | 0.177 | 0.28 | pfd_window.width_skew_ps |
+| pfd_overlap | at most 80 ps | 55.67 | 78.08 | 40.87 | pfd_window.overlap_ps |
+| pfd_skew | at most 1 ps | 0.194 | 0.223 | 0.352 | pfd_window.width_skew_ps |
 | pump_match | at most 10 % | 1.898 | 1.641 | 3.251 | cpump.mismatch_pct |
-| cp_zero | at most 5 ps | 6.703 | 8.521 | 6.142 | cp_transfer.zero_ps |
-| cp_gain_low | at least 0.8 | 0.7821 | -0.3406 | 0.5432 | cp_transfer.gain_ratio_min |
-| cp_gain_high | at most 1.2 | 1.296 | 2.725 | 1.799 | cp_transfer.gain_ratio_max |
 | divider_ratio | at least 1 | 1 | 1 | 1 | div.div_ok |
 | divider_speed | at least 1 | 1 | 1 | 1 | div.f_max_ok_6ghz |
 | buffer_duty | 48 to 52 % | 50.26 | 49.28 | 50.43 | buf.duty_pct |
@@ -302,19 +307,21 @@ Figures of the CI run of 23 Dec 2026 (commit 1b30787, schematic). Several figure
 | ladder_linearity | at most 0.5 | 0.01996 | 0.07629 | 0.006995 | ladder.inl_lsb |
 | comparator_resolution | at most 1 mV | 0.5 | 0.5 | 0.5 | cmp.resolution_mv |
 | comparator_swap | at least 1 | 1 | 1 | 1 | cmp.swap_ok |
-| loop_margin | at least 45 deg | 55.7, 57.78, 57.54 | 58.79, 59.92 | 49.66, 53.05, 52.58 | model.pm_deg |
-| drift_lock | at least 1 | 1 | 1 | 1 | model.ramp_lock |
+| loop_margin | at least 45 deg | 55.85, 57.84, 57.66 | 58.79, 59.88 | 49.97, 53.29, 52.86 | model.pm_deg |
 | preset_window | 0.24 to 0.275 V | 0.2546 | 0.2609 | 0.2532 | osc.vpreset_v |
 | preset_reach | at most 3.95 GHz | 2.999 | 2.438 | 3.836 | osc.f_preset_slow_ghz |
+| preset_window_ss_cold | 0.24 to 0.275 V |  | 0.2632 |  | osc.vpreset_v |
+| preset_reach_ss_cold | at most 3.95 GHz |  | 2.222 |  | osc.f_preset_slow_ghz |
+| preset_window_ff_hot_low | 0.24 to 0.275 V |  |  | 0.249 | osc.vpreset_v |
+| preset_reach_ff_hot_low | at most 3.95 GHz |  |  | 4.059 | osc.f_preset_slow_ghz |
 | rj_ring | stated, stretch | 2.187 | 2.651 | 1.972 | noise.rj_ring_ps |
 | rj_tune | stated, stretch | 1.52 | 1.469 | 1.542 | noise.rj_tune_ps |
 | rj_pump | stated, stretch | 0.9432 | 0.8516 | 1.002 | noise.rj_pump_ps |
 | rj_r1 | stated, stretch | 0.6434 | 0.6389 | 0.6331 | noise.rj_r1_ps |
 | phase_noise_1mhz | stated, stretch | -104 | -101.8 | -105.1 | noise.pn_total_1mhz_dbc |
 | phase_noise_10mhz | stated, stretch | -96.81 | -96.16 | -96.52 | noise.pn_total_10mhz_dbc |
-| cp_zero_mismatch | at most 5 ps | no figure |  |  | cp_mismatch.zero_ps |
 | monitor_held_levels | at most 0.25 deg | 0.05112 | 0.02665 | 0.02205 | monitor.held_level_error_deg |
-| quad_trim_range | at least 30 % | 102.3 | 239.2 | 5.618 | dies.trim_margin_pct |
+| quad_trim_range | at least 30 % | 102.3 | 223.3 | 5.618 | dies.trim_margin_pct |
 | trim_monotonic | at least 0.1 ps | 0.4464 | 0.612 | 0.1774 | buf.step_min_ps |
 
 <!-- end of results table -->
@@ -363,14 +370,14 @@ again at 2.5 ps and the ff_cold figures come from the finer step.
 
 <!-- loop table: written by benches/results.py from a run's loop logs -->
 
-The loop bench in the CI run of 23 Dec 2026 (commit 1b30787, schematic), from the figures it printed:
+The loop bench in the CI run of 25 Dec 2026 (commit 091cf81, schematic), from the figures it printed:
 
 | Corner | lock (ps) | drift (ps a cycle) | model error (%) | step (ps) | settled (ns) | count /16 | band | preset vctrl (V) | Kvco (GHz/V) | run (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_cold | 7.632 | 0.09861 | 7.318 | 395.7 | 99.2 | 1 | 4 | 0.31 | 5.076 | 214.4 | 2959 |
-| ss_hot | 9.74 | 0.1138 | 5.515 | 393.4 | 160 | 1 | 0 | 0.3489 | 3.318 | 265.6 | 2200 |
-| tt | 10.4 | 0.1096 | 1.612 | 397.6 | 131.2 | 1 | 1 | 0.2758 | 4.485 | 201.6 | 2832 |
-| tt_cwire_3e-16 | 9.135 | 0.1996 | 3.002 | 393.9 | 128 | 1 | 1 | 0.309 | 4.402 | 201.6 | 1632 |
+| ff_cold | 8.357 | 0.1167 | 5.712 | 395.5 | 99.2 | 1 | 4 | 0.3109 | 5.092 | 214.4 | 2743 |
+| ss_hot | 10.24 | 0.1621 | 4.949 | 393.2 | 166.4 | 1 | 0 | 0.3532 | 3.271 | 265.6 | 1997 |
+| tt | 11.06 | 0.133 | 2.557 | 394.3 | 134.4 | 1 | 1 | 0.2796 | 4.45 | 201.6 | 1759 |
+| tt_cwire_3e-16 | 9.564 | 0.2047 | 4.469 | 393.8 | 131.2 | 1 | 1 | 0.3125 | 4.368 | 201.6 | 1599 |
 
 <!-- end of loop table -->
 
@@ -418,31 +425,63 @@ The loop and power benches under Gear at 4 ps).
 
 <!-- cpu table: written by benches/results.py from a run's logs -->
 
-CPU minutes of each bench in the CI run of 23 Dec 2026 (commit 1b30787, schematic), from each run's own record (a command bench's cpu_s, a deck's ngspice rusage):
+CPU minutes of each bench in the CI run of 25 Dec 2026 (commit 091cf81, schematic), from each run's own record (a command bench's cpu_s, a deck's ngspice rusage):
 
-| Bench | tt | tt_cwire_3e-16 | ss_hot | ss_hot_cwire_3e-16 | ff_cold | ff_cold_cwire_3e-16 | Sum |
-|---|---|---|---|---|---|---|---|
-| loop | 47.2 | 27.2 | 36.7 |  | 49.3 |  | 160.4 |
-| div | 0.6 |  | 0.6 |  | 0.7 |  | 1.9 |
-| buf | 0.4 |  | 0.3 |  | 0.3 |  | 1.0 |
-| qdet | 1.5 |  | 1.4 |  | 1.3 |  | 4.1 |
-| pfd_window | 3.7 |  | 3.8 |  | 4.0 |  | 11.4 |
-| cpump | 0.1 |  | 0.1 |  | 0.1 |  | 0.4 |
-| cp_transfer | 14.4 |  | 14.2 |  | 13.9 |  | 42.6 |
-| noise | 2.8 | 4.0 | 2.8 | 4.0 | 4.2 | 4.8 | 22.5 |
-| osc | 2.2 | 3.6 | 1.9 | 2.5 | 2.8 | 3.9 | 16.9 |
-| ladder | 1.3 |  | 1.3 |  | 1.3 |  | 4.0 |
-| cmp | 1.2 |  | 1.2 |  | 1.2 |  | 3.5 |
-| model | 5.0 |  | 4.4 |  | 5.3 |  | 14.6 |
-| logic | no record |  |  |  |  |  | 0.0 |
-| cp_mismatch | no record |  | no record |  | 12.1 |  | 12.1 |
-| monitor | 23.2 | 20.7 | 20.0 | 22.6 | 29.4 | 21.9 | 137.9 |
-| dies | 34.6 | 33.2 | 30.7 | 31.0 | 44.3 | 41.3 | 215.0 |
-| all |  |  |  |  |  |  | 648.4 |
+| Bench | tt | tt_cwire_3e-16 | ss_hot | ss_hot_cwire_3e-16 | ff_cold | ff_cold_cwire_3e-16 | ff_cold_temp_105_vdd_0.665 | ss_hot_temp_-20 | Sum |
+|---|---|---|---|---|---|---|---|---|---|
+| loop | 29.3 | 26.7 | 33.3 |  | 45.7 |  |  |  | 135.0 |
+| power | 13.0 | 11.1 |  |  |  |  |  |  | 24.1 |
+| div | 0.6 |  | 0.6 |  | 0.6 |  |  |  | 1.8 |
+| buf | 0.4 |  | 0.3 |  | 0.4 |  |  |  | 1.1 |
+| qdet | 1.3 |  | 1.2 |  | 1.2 |  |  |  | 3.7 |
+| pfd_window | 3.6 |  | 3.7 |  | 3.5 |  |  |  | 10.7 |
+| cpump | 0.1 |  | 0.1 |  | 0.1 |  |  |  | 0.4 |
+| cp_transfer | 6.7 |  | 5.2 |  | 7.4 |  |  |  | 19.3 |
+| noise | 3.0 | 4.5 | 3.0 | 4.4 | 3.4 | 4.9 |  |  | 23.1 |
+| osc | 2.1 | 2.3 | 1.7 | 1.9 | 3.1 | 3.6 | 2.3 | 2.0 | 19.2 |
+| ladder | 1.5 |  | 1.4 |  | 1.3 |  |  |  | 4.2 |
+| cmp | 1.2 |  | 1.3 |  | 1.2 |  |  |  | 3.6 |
+| cp_mismatch | 6.6 |  | 5.2 |  | 7.3 |  |  |  | 19.2 |
+| start | 1.8 |  | 1.5 |  | 1.8 |  |  |  | 5.0 |
+| model | 4.1 |  | 3.4 |  | 4.5 |  |  |  | 12.0 |
+| model_ramp | 5.1 |  | 4.3 |  | 5.5 |  |  |  | 14.8 |
+| logic | no record |  |  |  |  |  |  |  | 0.0 |
+| flow | 12.4 |  |  |  |  |  |  |  | 12.4 |
+| monitor | 16.4 | 12.5 | 12.9 | 13.7 | 19.4 | 16.5 |  |  | 91.6 |
+| dies | 27.5 | 26.8 | 25.4 | 24.4 | 29.4 | 29.2 |  |  | 162.8 |
+| all |  |  |  |  |  |  |  |  | 564.1 |
 
 <!-- end of cpu table -->
 
-CI took 5370 s of wall time in that run, 89.5 minutes against CI's budget of
+CI took 4698 s of wall time in that run (78.3 minutes, on a fresh clone with an
+empty HOME, a machine that nothing else loaded), inside CI's 80 minutes: the
+builds and the project's tests about 2 minutes, the spec check 4321 s (54 of 63
+items passed, every failed item in the open items), the faults check 359 s (4
+of 4 faults caught; the pump fault's model bench, about 4 CPU minutes a corner,
+the longest). The longest single run is the loop at ff_cold (45.7 CPU minutes:
+at ff_cold every run of the bench stalls at a 4 ps step under Gear, as under
+trap, and runs at 2.5 ps); it started first and ended 45 minutes into the spec
+check. The spec check ended with the osc bench's crossing runs and the
+project's short block benches, started 68 to 69 minutes in; its longest tail
+was the dies bench at ff_cold's doubled-load twin (26 to 57 minutes) and the
+monitor at ff_cold's twin (41 to 60), then model_ramp and cp_mismatch (57 to
+68). File times of that run's folder give these minutes, counted from the start
+of CI.
+
+The cuts of 25 Dec 2026 against the CI run of c4ad7b6 (102.2 minutes): the
+transfer and mismatch benches at resolving settings on fewer cycles (19.3 and
+19.2 CPU minutes in all, against 42.6 and about 36), the model's charge slope
+at those settings (the model bench 12.0 CPU minutes in all, and the pump
+fault's rerun with it: faults 359 s against 1166), the loop and power benches
+under Gear from 4 ps (the loop 135.0 CPU minutes against 143.1), and the
+monitor's controller runs on the logic's schedule (91.6 against about 101 to
+138). On a machine 1.4 times slower the same run would take about 110
+minutes, inside CI's 120; the margin to the 80 minutes is 1.7 minutes, and the
+dies bench (162.8 CPU minutes) is the largest part of what is left.
+
+#### Earlier CI runs
+
+The CI run of commit 1b30787 (23 Dec 2026) took 5370 s of wall time, 89.5 minutes against CI's budget of
 80 minutes with the monitor bench, and under the 100 that the budget allows
 once the flow, power and faults come in (ci_time in the open items). The monitor bench added 138 CPU minutes (20 to 29 a corner in CI,
 16.5 to 19.5 alone). The longest single run is the loop at ff_cold (49.3 CPU
