@@ -1325,9 +1325,10 @@ schematic; scratch copies of the bench's decks unless said):
   one ripple period from the same start reads 4.69 ps against 5.50, and a
   lead of 1.0, 0.5 or 0 ns in place of 1.5 reads 5.38, 5.30 and 5.11 ps.
 - The ripple in a run of its own at the final codes, from the ring's start
-  (the lead of 1.5 ns taken as its settling), at 3 ps, its TIE from the
-  cubic through four samples and the bench printing the change from linear
-  crossings as its resolution (the whole bench on that code, signoff sim):
+  (the bench's 1.5 ns before the supply-jitter window, RIPPLE_LEAD, taken as
+  the ring's settling), at 3 ps, the supply jitter read from I's edge times
+  on a cubic through four samples and the bench printing their change from
+  linear crossings as its resolution (the whole bench on that code, signoff sim):
   cpu_s 1750.4 at tt and 1710.0 at the twin (-11.6% and -10.5%; the nominal
   die's iterations 83035 against 94597), every other figure the same to the
   last digit, but supply_jitter_pp_ps 5.590 ps against 5.684 at tt (seed 2
