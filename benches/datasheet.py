@@ -22,6 +22,13 @@ from reset, searches the band, trims the I/Q skew once locked, and reads
 frequency, duty cycle and I/Q error back into registers through an on-chip
 monitor (an XOR detector, a resistor ladder and a chopped comparator)."""
 
+# which trim the quadrature rows are read after (the item quad_trim_on_detector)
+QUAD_TRIM = """\
+quad_error, quad_error_stretch and quad_error_wires are read after a trim that decides on the
+measured rising-edge spacing, not on the IP's own detector (open item quad_trim_on_detector).
+With the IP's own detector deciding the trim, the 1 deg stretch row fails on a die at ss_hot
+and 5.0 GHz."""
+
 # each plot and what it shows; a plot missing from doc/plots fails
 PLOTS = [
     ("tuning.png", "tuning curves of every band"),
@@ -77,6 +84,8 @@ def main():
         "",
         "A row ending in _wires is its twin at cwire 0.30 fF (doubled wire loads). A cell holds every",
         "figure that the bench printed under the row at that corner (one a band, reference or seed group).",
+        "",
+        QUAD_TRIM,
         "",
         datasheet.row_table(specs, values, table),
         "",

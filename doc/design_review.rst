@@ -416,6 +416,12 @@ review of the quadrature path, the flow and the power. A finding whose part is n
        input path.
      - Rows quad_error, monitor_accuracy and detector_gain, and the item
        quad_trim_on_detector, in the open items.
+   * - J4, replay
+     - With the die's own detector deciding the trim, the 1 deg stretch row
+       fails on a die at ss_hot and 5.0 GHz.
+     - Medium
+     - The README and datasheet say which trim the quad_error rows follow.
+     - The item quad_trim_on_detector.
    * - J5
      - vpreset follows the bias resistor and the temperature; under mismatch
        band search fails at ff_cold on some dies.

@@ -242,6 +242,11 @@ threshold offset on every transistor over six fixed seeds and print the worst
 die. `make plots RUN=... LABEL=...` rewrote the table below and the plots from
 that run's folder.
 
+quad_error, quad_error_stretch and quad_error_wires are read after a trim that
+decides on the measured rising-edge spacing, not on the IP's own detector (open
+item quad_trim_on_detector). With the IP's own detector deciding the trim, the
+1 deg stretch row fails on a die at ss_hot and 5.0 GHz.
+
 <!-- results table: written by benches/results.py from a run's spec/values.csv -->
 
 Figures of the CI run of 25 Dec 2026 (commit 091cf81, schematic). Several figures in one cell are the values that the bench printed under that row (one a reference, band or seed group); a row ending in _wires is at cwire 0.30 fF.
