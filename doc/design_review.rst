@@ -466,7 +466,9 @@ review of the quadrature path, the flow and the power. A finding whose part is n
        empty HOME, idle machine) took 4698 s (78.3 minutes: spec 4321 s,
        faults 359 s), so ci_time left the open items; the README gives its
        CPU by bench and its longest run (the loop at ff_cold, 45.7 CPU
-       minutes).
+       minutes). The CI run of commit bbc782c, the same work with the same
+       figures, took 97.8 minutes and 18% more CPU, so ci_time is open
+       again.
    * - J8
      - The README hides its results and open items; the datasheet is not
        generated; nothing joins qclk and qclk_ctrl pin for pin.

@@ -229,11 +229,9 @@ through round-off alone; every drawn die starts within 0.43 ns at band 7 and
 ## Results
 
 Unless a figure names another run, it comes from the sign-off run of the CI
-script on a fresh clone with an empty HOME (CI run of 23 Dec 2026 on commit
-1b30787: 5370 s of wall time on 8 cores and 648 CPU minutes, ending SIGNOFF
-OPEN with every failed row in the open items). Later commits change documents,
-the open items' wording and the monitor bench's retry code, not a circuit or a
-run's settings. All are from the schematic netlists with
+script on a fresh clone with an empty HOME (CI run of 25 Dec 2026 on commit
+bbc782c: 5865 s of wall time on 8 cores and 665 CPU minutes, ending SIGNOFF
+OPEN with every failed row in the open items). All are from the schematic netlists with
 the kit's device models, the kit cells' extracted parasitics and estimated wire
 loads (cwire 0.15 fF on every net); none is from an extracted layout of the IP.
 The corners are tt (0.70 V, 25 C), ss_hot (0.665 V, 105 C, passives +20%) and
@@ -249,7 +247,7 @@ item quad_trim_on_detector). With the IP's own detector deciding the trim, the
 
 <!-- results table: written by benches/results.py from a run's spec/values.csv -->
 
-Figures of the CI run of 25 Dec 2026 (commit 091cf81, schematic). Several figures in one cell are the values that the bench printed under that row (one a reference, band or seed group); a row ending in _wires is at cwire 0.30 fF.
+Figures of the CI run of 25 Dec 2026 (commit bbc782c, schematic). Several figures in one cell are the values that the bench printed under that row (one a reference, band or seed group); a row ending in _wires is at cwire 0.30 fF.
 
 | Row | Limit | tt | ss_hot | ff_cold | Figure |
 |---|---|---|---|---|---|
@@ -375,14 +373,14 @@ again at 2.5 ps and the ff_cold figures come from the finer step.
 
 <!-- loop table: written by benches/results.py from a run's loop logs -->
 
-The loop bench in the CI run of 25 Dec 2026 (commit 091cf81, schematic), from the figures it printed:
+The loop bench in the CI run of 25 Dec 2026 (commit bbc782c, schematic), from the figures it printed:
 
 | Corner | lock (ps) | drift (ps a cycle) | model error (%) | step (ps) | settled (ns) | count /16 | band | preset vctrl (V) | Kvco (GHz/V) | run (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_cold | 8.357 | 0.1167 | 5.712 | 395.5 | 99.2 | 1 | 4 | 0.3109 | 5.092 | 214.4 | 2743 |
-| ss_hot | 10.24 | 0.1621 | 4.949 | 393.2 | 166.4 | 1 | 0 | 0.3532 | 3.271 | 265.6 | 1997 |
-| tt | 11.06 | 0.133 | 2.557 | 394.3 | 134.4 | 1 | 1 | 0.2796 | 4.45 | 201.6 | 1759 |
-| tt_cwire_3e-16 | 9.564 | 0.2047 | 4.469 | 393.8 | 131.2 | 1 | 1 | 0.3125 | 4.368 | 201.6 | 1599 |
+| ff_cold | 8.357 | 0.1167 | 5.712 | 395.5 | 99.2 | 1 | 4 | 0.3109 | 5.092 | 214.4 | 3430 |
+| ss_hot | 10.24 | 0.1621 | 4.949 | 393.2 | 166.4 | 1 | 0 | 0.3532 | 3.271 | 265.6 | 2436 |
+| tt | 11.06 | 0.133 | 2.557 | 394.3 | 134.4 | 1 | 1 | 0.2796 | 4.45 | 201.6 | 2182 |
+| tt_cwire_3e-16 | 9.564 | 0.2047 | 4.469 | 393.8 | 131.2 | 1 | 1 | 0.3125 | 4.368 | 201.6 | 2021 |
 
 <!-- end of loop table -->
 
@@ -430,59 +428,64 @@ The loop and power benches under Gear at 4 ps).
 
 <!-- cpu table: written by benches/results.py from a run's logs -->
 
-CPU minutes of each bench in the CI run of 25 Dec 2026 (commit 091cf81, schematic), from each run's own record (a command bench's cpu_s, a deck's ngspice rusage):
+CPU minutes of each bench in the CI run of 25 Dec 2026 (commit bbc782c, schematic), from each run's own record (a command bench's cpu_s, a deck's ngspice rusage):
 
 | Bench | tt | tt_cwire_3e-16 | ss_hot | ss_hot_cwire_3e-16 | ff_cold | ff_cold_cwire_3e-16 | ff_cold_temp_105_vdd_0.665 | ss_hot_temp_-20 | Sum |
 |---|---|---|---|---|---|---|---|---|---|
-| loop | 29.3 | 26.7 | 33.3 |  | 45.7 |  |  |  | 135.0 |
-| power | 13.0 | 11.1 |  |  |  |  |  |  | 24.1 |
+| loop | 36.4 | 33.7 | 40.6 |  | 57.2 |  |  |  | 167.8 |
+| power | 16.4 | 15.1 |  |  |  |  |  |  | 31.5 |
 | div | 0.6 |  | 0.6 |  | 0.6 |  |  |  | 1.8 |
-| buf | 0.4 |  | 0.3 |  | 0.4 |  |  |  | 1.1 |
-| qdet | 1.3 |  | 1.2 |  | 1.2 |  |  |  | 3.7 |
-| pfd_window | 3.6 |  | 3.7 |  | 3.5 |  |  |  | 10.7 |
-| cpump | 0.1 |  | 0.1 |  | 0.1 |  |  |  | 0.4 |
-| cp_transfer | 6.7 |  | 5.2 |  | 7.4 |  |  |  | 19.3 |
-| noise | 3.0 | 4.5 | 3.0 | 4.4 | 3.4 | 4.9 |  |  | 23.1 |
-| osc | 2.1 | 2.3 | 1.7 | 1.9 | 3.1 | 3.6 | 2.3 | 2.0 | 19.2 |
-| ladder | 1.5 |  | 1.4 |  | 1.3 |  |  |  | 4.2 |
-| cmp | 1.2 |  | 1.3 |  | 1.2 |  |  |  | 3.6 |
-| cp_mismatch | 6.6 |  | 5.2 |  | 7.3 |  |  |  | 19.2 |
-| start | 1.8 |  | 1.5 |  | 1.8 |  |  |  | 5.0 |
-| model | 4.1 |  | 3.4 |  | 4.5 |  |  |  | 12.0 |
-| model_ramp | 5.1 |  | 4.3 |  | 5.5 |  |  |  | 14.8 |
+| buf | 0.3 |  | 0.3 |  | 0.3 |  |  |  | 0.9 |
+| qdet | 1.3 |  | 1.3 |  | 1.4 |  |  |  | 4.0 |
+| pfd_window | 4.6 |  | 4.8 |  | 4.5 |  |  |  | 13.9 |
+| cpump | 0.1 |  | 0.1 |  | 0.1 |  |  |  | 0.3 |
+| cp_transfer | 8.4 |  | 7.4 |  | 9.4 |  |  |  | 25.2 |
+| noise | 2.9 | 4.6 | 2.9 | 4.5 | 3.4 | 4.7 |  |  | 23.0 |
+| osc | 2.5 | 2.3 | 2.3 | 1.9 | 3.9 | 3.5 | 2.3 | 2.0 | 20.6 |
+| ladder | 1.7 |  | 1.6 |  | 1.7 |  |  |  | 5.0 |
+| cmp | 1.1 |  | 1.2 |  | 1.1 |  |  |  | 3.5 |
+| cp_mismatch | 8.5 |  | 7.3 |  | 10.1 |  |  |  | 26.0 |
+| start | 1.8 |  | 1.6 |  | 2.0 |  |  |  | 5.4 |
+| model | 4.7 |  | 3.9 |  | 4.5 |  |  |  | 13.1 |
+| model_ramp | 5.2 |  | 4.4 |  | 5.4 |  |  |  | 14.9 |
 | logic | no record |  |  |  |  |  |  |  | 0.0 |
-| flow | 12.4 |  |  |  |  |  |  |  | 12.4 |
-| monitor | 16.4 | 12.5 | 12.9 | 13.7 | 19.4 | 16.5 |  |  | 91.6 |
-| dies | 27.5 | 26.8 | 25.4 | 24.4 | 29.4 | 29.2 |  |  | 162.8 |
-| all |  |  |  |  |  |  |  |  | 564.1 |
+| flow | 13.0 |  |  |  |  |  |  |  | 13.0 |
+| monitor | 18.5 | 14.1 | 14.4 | 15.0 | 22.7 | 19.8 |  |  | 104.5 |
+| dies | 31.2 | 29.4 | 29.0 | 30.8 | 33.7 | 36.5 |  |  | 190.7 |
+| all |  |  |  |  |  |  |  |  | 665.0 |
 
 <!-- end of cpu table -->
 
-CI took 4698 s of wall time in that run (78.3 minutes, on a fresh clone with an
-empty HOME, a machine that nothing else loaded), inside CI's 80 minutes: the
-builds and the project's tests about 2 minutes, the spec check 4321 s (54 of 63
-items passed, every failed item in the open items), the faults check 359 s (4
-of 4 faults caught; the pump fault's model bench, about 4 CPU minutes a corner,
-the longest). The longest single run is the loop at ff_cold (45.7 CPU minutes:
-at ff_cold every run of the bench stalls at a 4 ps step under Gear, as under
-trap, and runs at 2.5 ps); it started first and ended 45 minutes into the spec
-check. The spec check ended with the osc bench's crossing runs and the
-project's short block benches, started 68 to 69 minutes in; its longest tail
-was the dies bench at ff_cold's doubled-load twin (26 to 57 minutes) and the
-monitor at ff_cold's twin (41 to 60), then model_ramp and cp_mismatch (57 to
-68). File times of that run's folder give these minutes, counted from the start
-of CI.
+CI took 5865 s of wall time in that run (97.8 minutes, on a fresh clone with an
+empty HOME, a machine that nothing else loaded), over CI's 80 minutes (ci_time
+in the open items): the spec check 5093 s (54 of 63 items passed, every failed
+item in the open items), the faults check 754 s (4 of 4 faults caught; the pump
+fault's model bench the longest, 361 to 591 CPU s a corner), the builds and the
+project's tests the other 18 s. The longest single run is the loop at ff_cold
+(57.2 CPU minutes: at ff_cold every run of the bench stalls at a 4 ps step
+under Gear, as under trap, and runs at 2.5 ps); it started first and ended 57
+minutes into CI. The spec check ended with the osc bench's crossing runs and
+the project's short block benches, started 79 to 83 minutes in; its longest
+tail was the dies bench at ff_cold's doubled-load twin (31 to 70 minutes) and
+the monitor at ff_cold's twin (48 to 70), then model_ramp (68 to 74) and
+cp_mismatch (70 to 83). File times of that run's folder give these minutes,
+counted from the start of CI.
 
-The cuts of 25 Dec 2026 against the CI run of c4ad7b6 (102.2 minutes): the
-transfer and mismatch benches at resolving settings on fewer cycles (19.3 and
-19.2 CPU minutes in all, against 42.6 and about 36), the model's charge slope
-at those settings (the model bench 12.0 CPU minutes in all, and the pump
-fault's rerun with it: faults 359 s against 1166), the loop and power benches
-under Gear from 4 ps (the loop 135.0 CPU minutes against 143.1), and the
-monitor's controller runs on the logic's schedule (91.6 against about 101 to
-138). On a machine 1.4 times slower the same run would take about 110
-minutes, inside CI's 120; the margin to the 80 minutes is 1.7 minutes, and the
-dies bench (162.8 CPU minutes) is the largest part of what is left.
+The CI run of commit 091cf81 (25 Dec 2026, fresh clone, empty HOME, idle
+machine) ran the same benches at the same settings, with every row's figure
+the same, in 4698 s (78.3 minutes: spec 4321 s, faults 359 s) and 564 CPU
+minutes. This run took 18% more CPU for that work: the loop 24% more, the dies
+17%, the monitor 14%, cp_transfer and cp_mismatch about 31 and 35%, the noise
+and model_ramp benches about the same. The margin that 091cf81 left under the
+80 minutes, 1.7 minutes, does not cover that spread, and the dies bench (190.7
+CPU minutes here) is the largest part of the run. The cuts
+of 25 Dec 2026 against the CI run of c4ad7b6 (102.2 minutes): the transfer and
+mismatch benches at resolving settings on fewer cycles (19.3 and 19.2 CPU
+minutes in the run of 091cf81, against 42.6 and about 36), the model's charge
+slope at those settings (the model bench 12.0 CPU minutes in all there), the
+loop and power benches under Gear from 4 ps (the loop 135.0 CPU minutes there
+against 143.1), and the monitor's controller runs on the logic's schedule (91.6
+there against about 101 to 138).
 
 #### Earlier CI runs
 

@@ -1,6 +1,6 @@
 # Wire loads: how each margin moves when cwire doubles
 
-Written by benches/wire_loads.py from spec/values.csv of the CI run of 25 Dec 2026 (commit 091cf81, schematic); not edited by hand.
+Written by benches/wire_loads.py from spec/values.csv of the CI run of 25 Dec 2026 (commit bbc782c, schematic); not edited by hand.
 Every local net carries cwire to vss: 0.15 fF at every corner, 0.30 fF in a row ending in _wires
 (the plan, "Views and the one layout step"). All figures are from the schematic netlists; random
 jitter and the ISF are estimates from the ISF and .noise. A margin is the distance from the worst
